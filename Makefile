@@ -1,0 +1,46 @@
+# orcdqs build and runs
+
+PYTHON_VENV := build/venv
+PYTHON := $(PYTHON_VENV)/bin/python
+LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(LEAVES:%=build/%.spice)
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_subckt 1; set undo_type memory'
+
+.SECONDARY:
+
+.PHONY: all netlists venv test signoff lock-transient plots clean
+
+all: netlists venv
+
+netlists: $(NETLISTS)
+
+# LEAF NETLISTS
+build/xschem/%.spice: cells/%.sch xschem/xschemrc $(wildcard xschem/symbols/*.sym)
+	@mkdir -p build/xschem $(HOME)/.xschem
+	$(XSCHEM) -o build/xschem -N $*.spice $<
+	@test -s $@
+
+build/%.spice: build/xschem/%.spice tools/leafnet.py
+	python3 tools/leafnet.py $< $@
+
+# PYTHON
+venv: $(PYTHON_VENV)/.done
+
+$(PYTHON_VENV)/.done: requirements.txt
+	python3 -m venv $(PYTHON_VENV)
+	$(PYTHON_VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+# CHECKS
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/orcdqs.toml
+
+# LONG RUNS (recorded in the datasheet, not part of CI)
+lock-transient: all
+	$(PYTHON) benches/lock_transient.py
+
+clean:
+	rm -rf build
