@@ -8,7 +8,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_subckt 1; s
 
 .SECONDARY:
 
-.PHONY: all netlists venv test signoff lock-transient plots clean
+.PHONY: all netlists venv test signoff check lock-transient time-segment plots clean
 
 all: netlists venv
 
@@ -38,9 +38,18 @@ test: all
 signoff: all
 	signoff run signoff/orcdqs.toml
 
+check: test signoff
+
 # LONG RUNS (recorded in the datasheet, not part of CI)
 lock-transient: all
-	$(PYTHON) benches/lock_transient.py
+	signoff sim signoff/orcdqs.toml lock_long --corner tt
+	$(PYTHON) -m tools.plots lock build/signoff/orcdqs.sim.lock_long/spec/lock_long/tt doc/lock_transient.png
+
+time-segment: all
+	signoff sim signoff/orcdqs.toml segment --corner tt
+
+plots: all
+	$(PYTHON) -m tools.plots tuning build/signoff/orcdqs/spec/loop doc/tuning_curves.png
 
 clean:
 	rm -rf build

@@ -1,0 +1,274 @@
+"""Block measurements at one corner, for the loop model and the behavioural ring and divider."""
+
+import dataclasses
+import json
+import re
+
+import numpy as np
+
+from orcdqs import spice, waves
+
+FREF = 250e6
+# The kit cells' parasitic nodes hold attofarads, so the charge tolerance must sit far below ngspice's default
+# of 10 fC, or long steps ring on those nodes and the run stops with a timestep too small.
+CHARGE_TOLERANCE = ".option chgtol=1e-17 klu\n"
+VWINDOW = (0.30, 0.55)
+TUNING_POINTS = np.array([0.30, 0.36, 0.42, 0.48, 0.55])
+RING_FILES = ("ring.sp", "oscillator.sp")
+
+
+@dataclasses.dataclass
+class Blocks:
+    band: int
+    f_mid_by_band: list
+    vctrl_points: np.ndarray      # V, oscillator with its regulator
+    f_by_vctrl: np.ndarray        # Hz at clk0
+    vreg_points: np.ndarray       # V, ring alone on a forced supply
+    f_by_vreg: np.ndarray         # Hz
+    i_by_vreg: np.ndarray         # A drawn by the ring from vreg
+    icp_up: float                 # A into vctrl
+    icp_dn: float                 # A out of vctrl
+    reg_pole_hz: float
+    div_delay: float              # s, input edge to div edge
+    overlap: float                # s, up and dn both on at zero error
+
+
+# DECK PIECES
+def head(corner, title, files=()):
+    lines = [f"* {title}", f".include {corner['header']}", f".include {corner['netlist']}"]
+    lines += [f".include {spice.ROOT / 'spice' / name}" for name in files]
+    return "\n".join(lines) + "\n"
+
+
+def logic(names, value):
+    """DC sources for a bus of vdd-level bits, least significant first."""
+    return "".join(f"V{name} {name} 0 {{{'vdd' if value >> index & 1 else 0}}}\n" for index, name in enumerate(names))
+
+
+BAND = ("band0", "band1", "band2")
+ICODE = ("icode0", "icode1", "icode2", "icode3", "icode4")
+CLOCKS = " ".join(f"clk{k}" for k in range(8))
+
+
+def divider_code(n):
+    """P and S of N = 4P + S with S <= P."""
+    p, s = divmod(n, 4)
+    if not 12 <= n <= 16 or s > p:
+        raise ValueError(f"N = {n} has no P and S with S <= P")
+    return p, s
+
+
+def control(values, name):
+    return f"let {name} = {values}\n"
+
+
+def table_run(corner, deck, name, end):
+    log = spice.run(deck, corner["dir"], name, end=end)
+    return log, spice.read_table(corner["dir"] / f"{name}.txt")
+
+
+def tran_control(step, stop, vectors, name, extra="", uic=False):
+    return (f".control\nset wr_singlescale\nset wr_vecnames\ntran {step} {stop}{' uic' * uic}\n{spice.end_marker()}\n"
+            f"wrdata {name}.txt {' '.join(vectors)}\n{extra}.endc\n.end\n")
+
+
+# RING AND REGULATOR
+def enable(vdd, at=0.2e-9):
+    """en rising through a kit buffer, so the operating point is found with the ring gated."""
+    return f"Ven en_src 0 pwl(0 0 {at} 0 {at + 20e-12} {vdd})\nxen_drive 0 vdd en_src en BUFx4_ASAP7_75t_R\n"
+
+
+def oscillator_frequency(corner, band, vctrl, name, stop=3e-9, step="1p"):
+    """Frequency at clk0 and the mean vreg, with the regulator fed vctrl."""
+    deck = head(corner, f"oscillator band {band} at {vctrl} V", RING_FILES)
+    deck += f"Vdd vdd 0 {{vdd}}\nVvctrl vctrl 0 {vctrl}\n" + enable(corner["vdd"]) + logic(BAND, band)
+    deck += f"xosc vctrl en band0 band1 band2 {CLOCKS} divclk vreg vdd 0 oscillator\n"
+    deck += tran_control(step, stop, ["v(clk0)", "v(vreg)"], name)
+    _, table = table_run(corner, deck, name, stop)
+    start = stop / 2
+    frequency = waves.frequency(table["time"], table["v(clk0)"], corner["vdd"] / 2, start=start)
+    late = table["time"] >= start
+    return frequency, float(np.mean(table["v(vreg)"][late]))
+
+
+def ring_on_supply(corner, band, vreg, name, stop=4e-9, step="1p"):
+    """Frequency and current of the ring and its phase buffers on a forced vreg, the regulator's load."""
+    deck = head(corner, f"ring band {band} on {vreg} V", RING_FILES)
+    deck += f"Vdd vdd 0 {{vdd}}\nVreg vreg 0 pwl(0 0 0.1n {vreg})\nVstart start 0 pwl(0 0 0.2n 0 0.22n {{vdd}})\n" + logic(BAND, band)
+    deck += f"xring band0 band1 band2 start vreg {' '.join(f'ph{k}' for k in range(8))} 0 ring\n"
+    deck += "".join(f"xbuf{k} ph{k} ph{(k + 4) % 8} clk{k} vdd 0 phase_buffer\n" for k in range(8))
+    deck += "".join(f"xload{k} 0 vdd clk{k} phy{k} BUFx4_ASAP7_75t_R\nCphy{k} phy{k} 0 5f\n" for k in range(8))
+    deck += "".join(f"xpair{k} 0 vdd clk{k} pair{k} BUFx4_ASAP7_75t_R\nCpair{k} pair{k} 0 5f\n" for k in range(8))
+    deck += tran_control(step, stop, ["v(clk0)", "i(Vreg)"], name)
+    _, table = table_run(corner, deck, name, stop)
+    edges = waves.crossings(table["time"], table["v(clk0)"], corner["vdd"] / 2)
+    edges = edges[edges >= 1.2e-9]
+    if edges.size < 4:
+        raise spice.SimulationError(f"{name}: {edges.size} clk0 edges after 1.2 ns")
+    # mean current over whole periods only
+    late = (table["time"] >= edges[0]) & (table["time"] <= edges[-1])
+    current = -np.trapezoid(table["i(vreg)"][late], table["time"][late]) / (edges[-1] - edges[0])
+    return (edges.size - 1) / (edges[-1] - edges[0]), float(current)
+
+
+def regulator_pole(corner, vctrl, load_ohm, name):
+    """-3 dB frequency of vreg over vctrl, with the ring's mean current as a resistive load."""
+    deck = head(corner, "regulator response")
+    deck += f"Vdd vdd 0 {{vdd}}\nVvctrl vctrl 0 dc {vctrl} ac 1\nVen en 0 {{vdd}}\nRload vreg 0 {load_ohm}\n"
+    deck += "xldo vctrl en vreg vdd 0 ldo\n"
+    deck += (f".control\nset wr_singlescale\nset wr_vecnames\nac dec 40 1e5 1e11\n"
+             f"let gain = mag(v(vreg))\nwrdata {name}.txt gain\n.endc\n.end\n")
+    spice.run(deck, corner["dir"], name)
+    table = spice.read_table(corner["dir"] / f"{name}.txt")
+    gain = table["gain"]
+    low = gain[0]
+    below = np.nonzero(gain < low / np.sqrt(2))[0]
+    if low <= 0.5 or below.size == 0:
+        raise spice.SimulationError(f"{name}: the regulator's gain is {low:.3g} at low frequency or never falls 3 dB")
+    first = below[0]
+    frequency = table["frequency"] if "frequency" in table else table["time"]
+    return float(np.interp(low / np.sqrt(2), gain[first - 1:first + 1][::-1], frequency[first - 1:first + 1][::-1]))
+
+
+# PUMP
+def pump_currents(corner, n, band, vctrl, name):
+    """Up and down currents at vctrl, from the bias's current for N and the band."""
+    deck = head(corner, f"pump at {vctrl} V")
+    deck += f"Vdd vdd 0 {{vdd}}\nVen en 0 {{vdd}}\nVcpen cp_en 0 {{vdd}}\n" + logic(BAND, band) + logic(ICODE, n)
+    deck += "xbias en icode0 icode1 icode2 icode3 icode4 band0 band1 band2 iref vlow vmid vhigh vdd 0 bias\n"
+    deck += "xcp up upb dn dnb cp_en iref vctrl vdd 0 cp\n"
+    deck += f"Vvctrl vctrl 0 {vctrl}\nVup up 0 {{vdd}}\nVupb upb 0 0\nVdn dn 0 0\nVdnb dnb 0 {{vdd}}\n"
+    vdd = corner["vdd"]
+    deck += (f".control\nop\nprint i(Vvctrl)\nalter Vup dc=0\nalter Vupb dc={vdd}\nalter Vdn dc={vdd}\nalter Vdnb dc=0\n"
+             "op\nprint i(Vvctrl)\n.endc\n.end\n")
+    log = spice.run(deck, corner["dir"], name)
+    currents = [float(value) for value in re.findall(r"(?m)^i\(vvctrl\)\s*=\s*(\S+)", log)]
+    if len(currents) != 2:
+        raise spice.SimulationError(f"{name}: expected two pump currents in the log, found {len(currents)}")
+    # A source's current is positive from its + node through it, so the up current enters Vvctrl
+    up, down = currents[0], -currents[1]
+    if up <= 0 or down <= 0:
+        raise spice.SimulationError(f"{name}: pump currents up {up:.3g} A and down {down:.3g} A have the wrong sign")
+    return up, down
+
+
+# DIVIDER AND PHASE DETECTOR
+def clock_source(name, node, period, delay, vdd, edge=20e-12):
+    """A pulse source behind a kit BUFx4, so the block sees a real edge."""
+    high = period / 2 - edge
+    return (f"V{name} {name}_src 0 pulse(0 {vdd} {delay} {edge} {edge} {high} {period})\n"
+            f"x{name}_drive 0 vdd {name}_src {node} BUFx4_ASAP7_75t_R\n")
+
+
+def divider_delay(corner, n, frequency, name):
+    """Time from a clk0 edge to the div edge that it makes, through the ninth buffer and the divider."""
+    p, s = divider_code(n)
+    period = 1 / frequency
+    stop = 1e-9 + 3.2 * n * period
+    deck = head(corner, f"divider delay at N = {n}", ("divider.sp",))
+    # The TSPC divider has no operating point, so the run starts from zero with the supply ramped.
+    deck += f"Vdd vdd 0 pwl(0 0 0.2n {corner['vdd']})\n" + clock_source("clk", "clk0", period, 0.3e-9, corner["vdd"])
+    deck += "xninth 0 vdd clk0 divclk BUFx4_ASAP7_75t_R\n"
+    deck += f"Vrst rst 0 pwl(0 {corner['vdd']} 0.8n {corner['vdd']} 0.82n 0)\n" + logic(("p0", "p1", "p2"), p) + logic(("s0", "s1"), s)
+    deck += "xdiv divclk p0 p1 p2 s0 s1 rst div vdd 0 divider\n"
+    deck += "xload ref div en up upb dn dnb vdd 0 pfd\nVref ref 0 0\nVen en 0 {vdd}\n"
+    deck += CHARGE_TOLERANCE + tran_control("2p", stop, ["v(clk0)", "v(div)"], name, uic=True)
+    _, table = table_run(corner, deck, name, stop)
+    level = corner["vdd"] / 2
+    clocks = waves.crossings(table["time"], table["v(clk0)"], level)
+    divided = waves.crossings(table["time"], table["v(div)"], level)
+    divided = divided[divided > 1e-9]
+    if divided.size < 2:
+        raise spice.SimulationError(f"{name}: the divider made {divided.size} edges")
+    delays = [edge - clocks[clocks < edge][-1] for edge in divided]
+    return float(np.mean(delays))
+
+
+def reset_overlap(corner, name):
+    """Width of the shorter of up and dn when ref and div arrive together: the PFD's reset overlap."""
+    period = 1 / FREF
+    stop = 3 * period
+    deck = head(corner, "phase detector overlap")
+    deck += f"Vdd vdd 0 {{vdd}}\nVen en 0 {{vdd}}\n"
+    deck += clock_source("ref", "ref_in", period, 0.5e-9, corner["vdd"]) + clock_source("div", "div", period, 0.5e-9, corner["vdd"])
+    deck += "xrefbuf ref_in ref vdd 0 refbuf\nxpfd ref div en up upb dn dnb vdd 0 pfd\n"
+    deck += "xcp up upb dn dnb en iref vctrl vdd 0 cp\nIref vdd iref 8u\nVvctrl vctrl 0 0.42\n"
+    deck += tran_control("1p", stop, ["v(up)", "v(dn)"], name)
+    _, table = table_run(corner, deck, name, stop)
+    level = corner["vdd"] / 2
+    widths = []
+    for signal in ("v(up)", "v(dn)"):
+        rises = waves.crossings(table["time"], table[signal], level)
+        falls = waves.crossings(table["time"], table[signal], level, rising=False)
+        pulses = [fall - rises[rises < fall][-1] for fall in falls if np.any(rises < fall)]
+        if not pulses:
+            raise spice.SimulationError(f"{name}: no {signal} pulse")
+        widths.append(np.median(pulses))
+    return float(min(widths))
+
+
+# ALL OF THEM
+def regulator_output(corner, vctrl_points, load_ohm, name):
+    """vreg at each vctrl, the regulator loaded by the ring's mean current as a resistor."""
+    deck = head(corner, "regulator transfer")
+    deck += f"Vdd vdd 0 {{vdd}}\nVvctrl vctrl 0 0.42\nVen en 0 {{vdd}}\nRload vreg 0 {load_ohm}\n"
+    deck += "xldo vctrl en vreg vdd 0 ldo\n.control\n"
+    for index, vctrl in enumerate(vctrl_points):
+        deck += f"alter Vvctrl dc={vctrl}\nop\nlet vreg_{index} = v(vreg)\nprint vreg_{index}\n"
+    deck += ".endc\n.end\n"
+    log = spice.run(deck, corner["dir"], name)
+    found = re.findall(r"(?m)^vreg_(\d+)\s*=\s*(\S+)", log)
+    if len(found) != len(vctrl_points):
+        raise spice.SimulationError(f"{name}: {len(found)} regulator outputs printed for {len(vctrl_points)} inputs")
+    return np.array([float(value) for _, value in sorted(found, key=lambda pair: int(pair[0]))])
+
+
+def measure(corner, n, log=print, step="3p"):
+    """The blocks that the loop at this N uses, at this corner. The band is the one nearest N x fref at vmid."""
+    target = n * FREF
+    at_mid = [ring_on_supply(corner, band, 0.42, f"band{band}", step=step) for band in range(8)]
+    f_mid = [f for f, _ in at_mid]
+    band = int(np.argmin([abs(f - target) for f in f_mid]))
+    log(f"bands at vmid (GHz): {' '.join(f'{f / 1e9:.3f}' for f in f_mid)}; band {band} chosen")
+
+    load = 0.42 / at_mid[band][1]
+    vreg_at = regulator_output(corner, TUNING_POINTS, load, "regulator_dc")
+    ring = [ring_on_supply(corner, band, v, f"ring{index}", step=step) for index, v in enumerate(vreg_at)]
+    f_vreg = np.array([f for f, _ in ring])
+    i_vreg = np.array([i for _, i in ring])
+
+    up, down = pump_currents(corner, n, band, 0.42, "pump")
+    pole = regulator_pole(corner, 0.42, load, "regulator_ac")
+    delay = divider_delay(corner, n, target, "divider")
+    overlap = reset_overlap(corner, "overlap")
+    return Blocks(band, f_mid, TUNING_POINTS.copy(), f_vreg.copy(), vreg_at, f_vreg, i_vreg, up, down, pole, delay, overlap)
+
+
+def polynomial(x, y, degree):
+    """Least-squares polynomial, highest power first, as numpy.polyfit gives it."""
+    return np.polyfit(np.asarray(x, float), np.asarray(y, float), degree)
+
+
+def expression(coefficients, variable):
+    """A polynomial as an ngspice expression in Horner form."""
+    text = f"{coefficients[0]:.12g}"
+    for coefficient in coefficients[1:]:
+        text = f"({text})*{variable}+({coefficient:.12g})"
+    return text
+
+
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "": 1.0}
+
+
+def number(text):
+    """A SPICE number such as 3.3k or 82p."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf]?)", text.strip().lower())
+    if not match:
+        raise ValueError(f"{text!r} is not a SPICE number")
+    return float(match[1]) * SCALES[match[2]]
+
+
+def save(measured, path):
+    """The measurements as JSON, for the datasheet's plots."""
+    table = {key: np.asarray(value).tolist() for key, value in dataclasses.asdict(measured).items()}
+    path.write_text(json.dumps(table, indent=1))

@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the
+specification and the plan and worked concrete cases through it. Ten faults came out
+of that review (R1 to R10), and a second reading of the plan added four cases (S1 to
+S4). Each row below gives the failing case, how much it mattered, the fix, and the test
+or run that covers it now. Rows whose covering part is not built yet say so, and the
+part is on the pending list.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Zero at fc/4 and third pole at 4 fc peak at 1.57 dB, and the closed-loop
+       bandwidth is about 1.5 fc, so the planned crossover read 11 to 12 MHz.
+     - Blocks peaking and bandwidth rows
+     - Crossover near 4.5 MHz at N = 14, zero at fc/8, third pole at 5 fc, regulator
+       pole above 100 MHz and carried by the model.
+     - Known-answer test of the bandwidth and peaking reader
+       (tests/test_linear.py). The bandwidth and peaking rows over N at every corner
+       wait for the model bench (open).
+   * - R2
+     - Icp = N Iu with Kvco proportional to N fref makes the crossover grow as N.
+     - Blocks bandwidth rows
+     - The unit current carries a binary band factor in the ratio of the ring's band
+       capacitors.
+     - Ring bench prints Kvco/f at vmid for each band. Bias bench measures the band
+       factor and the N scaling. The model bench over N and bands is open.
+   * - R3
+     - The kit flop's reset arc makes the PFD overlap 60 to 160 ps, so 5% pump
+       mismatch fails the static phase error at ss.
+     - Blocks static phase error at ss
+     - Overlap held at or under 160 ps, pump mismatch at or under 1.5% over the
+       control window.
+     - pfd bench (row pfd_overlap) and cp bench at 0.30, 0.42 and 0.55 V (row
+       cp_mismatch) at every corner; loop.phase_error_ps at every corner.
+   * - R4
+     - A preset to vmid leaves up to 6% frequency error, and a whole transistor
+       settling run takes 40 to 120 minutes a corner.
+     - Blocks the loop rows and the CI time
+     - C1 and C2 preset to the lock vctrl of the model fitted in the same run, the
+       model started from the run's own start error, six slow time constants, and the
+       two-run form.
+     - loop bench at every corner; the timed 60 ns transistor segment and the whole
+       transistor loop at tt (make lock-transient), both in the datasheet.
+   * - R5
+     - The search counted every band at vmid, so the divider saw up to 6.3 GHz;
+       error was raised for targets an end band still reaches.
+     - Blocks range and the divider
+     - Upward search stopping at the first band that reaches the count; error only
+       after an end band recounted at vlow or vhigh still misses.
+     - divider bench at 1.8, 4.8 and 6.6 GHz at every corner. The logic's search
+       cases are open.
+   * - R6
+     - The lock window's replica had no band input, so its delay followed the corner.
+     - Blocks the lock definition at ss
+     - lock_window takes band[2:0] and uses a ring_stage replica with the ring's load.
+     - Open: lock_window is not built.
+   * - R7
+     - A band that no finished search chose survives standby or a write of n.
+     - Blocks relock and the error flag
+     - band_valid, cleared by reset, writes and standby during a search.
+     - Open: the logic is not built.
+   * - R8
+     - Standby holds the divider, so the sticky lost_lock set on every standby.
+     - Blocks loss-of-lock
+     - Standby clears lock and freezes the counters; lost_lock is armed only after
+       lock is declared.
+     - Open: the logic is not built.
+   * - R9
+     - The leakage rule was 50 times looser than the droop it claimed, and wake
+       released the divider before C2 had settled.
+     - Costs margin; the model fault may not be caught
+     - Droop at or under 1 mV in 10 us (100 pA per pF), the model bench reports the
+       largest droop that relocks, wake closes hold with the pump off.
+     - The bias bench measures the hold switch's leakage. The model bench and its
+       fault are open.
+   * - R10
+     - The worst of eight statistics from 30 seeds reads about 25% above the true
+       3 sigma.
+     - Blocks phase spacing and duty cycle
+     - Random sigma budgets of 0.7 ps and 0.36%, ring and buffer devices from 16
+       fins.
+     - Open: the phases bench and its unit test are not built.

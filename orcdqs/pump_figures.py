@@ -1,0 +1,86 @@
+"""Pulse widths of the phase detector and currents of the charge pump, from sampled waveforms."""
+
+import numpy as np
+
+from orcdqs import waves
+
+
+class FigureError(ValueError):
+    pass
+
+
+def rises_between(time, value, level, start, stop):
+    """Rising crossings of level from start up to stop."""
+    rises = waves.crossings(time, value, level, rising=True)
+    return rises[(rises >= start) & (rises < stop)]
+
+
+def pulse_width(time, value, level, start, stop):
+    """Width of the first high pulse that rises between start and stop, measured at level."""
+    rises = rises_between(time, value, level, start, stop)
+    if rises.size == 0:
+        raise FigureError(f"no pulse rises between {start:g} and {stop:g} s")
+    falls = waves.crossings(time, value, level, rising=False)
+    falls = falls[falls > rises[0]]
+    if falls.size == 0:
+        raise FigureError(f"the pulse that rises at {rises[0]:g} s never falls")
+    return float(falls[0] - rises[0])
+
+
+def single_edge(time, value, level, start, stop):
+    """Time of the one rising crossing of level between start and stop."""
+    rises = rises_between(time, value, level, start, stop)
+    if rises.size != 1:
+        raise FigureError(f"{rises.size} rising edges between {start:g} and {stop:g} s, one expected")
+    return float(rises[0])
+
+
+def pulse_count(time, value, level, start, stop):
+    """Number of pulses that rise between start and stop."""
+    return int(rises_between(time, value, level, start, stop).size)
+
+
+def overlap(up_widths, down_widths):
+    """Mean and worst of the up and down pulse widths at zero phase error."""
+    widths = np.concatenate([np.ravel(up_widths), np.ravel(down_widths)]).astype(float)
+    if widths.size < 2 or np.size(up_widths) == 0 or np.size(down_widths) == 0:
+        raise FigureError("the overlap needs up and down widths")
+    if not np.all(np.isfinite(widths)) or np.any(widths <= 0):
+        raise FigureError(f"pulse widths must be positive and finite: {widths}")
+    return float(np.mean(widths)), float(np.max(widths))
+
+
+def net_pulse(up_width, down_width):
+    """Up width minus down width, positive when the pump adds charge to the control node."""
+    if not (np.isfinite(up_width) and np.isfinite(down_width)) or up_width <= 0 or down_width <= 0:
+        raise FigureError(f"pulse widths must be positive and finite: up {up_width}, down {down_width}")
+    return float(up_width - down_width)
+
+
+def mean_between(time, value, start, stop):
+    """Time average of value from start to stop, by the trapezoid rule with the ends interpolated."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or time.size < 2 or not np.all(np.isfinite(value)):
+        raise FigureError("an average needs finite samples with one time each")
+    if stop <= start or time[0] > start or time[-1] < stop:
+        raise FigureError(f"the samples do not cover {start:g} to {stop:g} s")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate([[start], time[inside], [stop]])
+    v = np.concatenate([[np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]])
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (stop - start))
+
+
+def mismatch_pct(up_current, down_current):
+    """100 |Iup - Idn| / mean, from the currents into the control node: up sources (> 0), down sinks (< 0)."""
+    up, down = float(up_current), float(down_current)
+    if not (np.isfinite(up) and np.isfinite(down)) or up <= 0 or down >= 0:
+        raise FigureError(f"up must source and down must sink: up {up_current}, down {down_current}")
+    return 100 * abs(up + down) / ((up - down) / 2)
+
+
+def worst_magnitude(values):
+    """Largest magnitude among values."""
+    values = np.ravel(np.asarray(values, float))
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise FigureError(f"the worst of {values} can't be taken")
+    return float(np.max(np.abs(values)))

@@ -1,0 +1,35 @@
+* orcdqs_analog: every analog block of the PLL
+
+.subckt orcdqs_analog ref_in clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7
++ en cp_en hold preset0 preset1 band0 band1 band2 icode0 icode1 icode2 icode3 icode4
++ p0 p1 p2 s0 s1 div_rst vctrl vreg vdd vss
+
+* REFERENCE AND PHASE DETECTOR
+xrefbuf ref_in ref vdd vss refbuf
+xpfd ref div cp_en up upb dn dnb vdd vss pfd
+
+* PUMP, BIAS AND FILTER
+xcp up upb dn dnb cp_en iref vctrl vdd vss cp
+xbias en icode0 icode1 icode2 icode3 icode4 band0 band1 band2 iref vlow vmid vhigh vdd vss bias
+xfilter vctrl hold preset0 preset1 vlow vmid vhigh vdd vss filter
+
+* REGULATOR, RING AND PHASE BUFFERS
+xosc vctrl en band0 band1 band2 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 divclk vreg vdd vss oscillator
+
+* FEEDBACK DIVIDER
+xdiv divclk p0 p1 p2 s0 s1 div_rst div vdd vss divider
+
+* WIRE LOADS
+Cw_ref ref vss {0.15f*wire_scale}
+Cw_div div vss {0.15f*wire_scale}
+Cw_up up vss {0.15f*wire_scale}
+Cw_upb upb vss {0.15f*wire_scale}
+Cw_dn dn vss {0.15f*wire_scale}
+Cw_dnb dnb vss {0.15f*wire_scale}
+Cw_iref iref vss {0.15f*wire_scale}
+Cw_vctrl vctrl vss {0.15f*wire_scale}
+Cw_vlow vlow vss {0.15f*wire_scale}
+Cw_vmid vmid vss {0.15f*wire_scale}
+Cw_vhigh vhigh vss {0.15f*wire_scale}
+Cw_divclk divclk vss {0.15f*wire_scale}
+.ends orcdqs_analog

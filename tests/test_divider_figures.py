@@ -1,0 +1,104 @@
+import numpy as np
+import pytest
+
+from orcdqs import divider_figures as figures
+
+CLOCK = np.arange(400) * 1.0
+
+
+def outputs(*periods, start=10.4):
+    return start + np.concatenate([[0.0], np.cumsum(periods)])
+
+
+def test_counts_of_known_periods():
+    assert list(figures.cycle_counts(CLOCK, outputs(12, 13, 16))) == [12, 13, 16]
+
+
+def test_an_edge_on_a_clock_edge_belongs_to_the_period_that_it_ends():
+    assert list(figures.cycle_counts(CLOCK, [10.0, 22.0, 34.0])) == [12, 12]
+    assert list(figures.cycle_counts(CLOCK, [9.999, 22.0, 34.001])) == [13, 12]
+
+
+def test_counts_reject_garbled_edges():
+    with pytest.raises(figures.FigureError):
+        figures.cycle_counts(CLOCK, [10.4])
+    with pytest.raises(figures.FigureError):
+        figures.cycle_counts(CLOCK, [22.4, 10.4])
+    with pytest.raises(figures.FigureError):
+        figures.cycle_counts(CLOCK, [10.4, np.nan])
+    with pytest.raises(figures.FigureError):
+        figures.cycle_counts(CLOCK[:20], [10.4, 22.4, 34.4])
+
+
+def test_edges_while_high_samples_before_the_edge_moves_it():
+    time = np.array([0.0, 1.0, 1.1, 3.0, 3.1, 9.0])
+    load = np.array([0.0, 0.0, 0.7, 0.7, 0.0, 0.0])
+    assert list(figures.edges_while_high([0.5, 2.0, 4.0], time, load, 0.35)) == [2.0]
+    with pytest.raises(figures.FigureError):
+        figures.edges_while_high([0.5, 2.0], time, load[:-1], 0.35)
+
+
+def test_in_force_takes_the_last_change_before():
+    changes = [(10.0, 16), (20.0, 13)]
+    assert [figures.in_force(changes, 12, when) for when in (5.0, 10.0, 15.0, 25.0)] == [12, 16, 16, 13]
+
+
+def run_of(periods):
+    """Edges, counts and reloads of a run whose reload comes 4 cycles before each period."""
+    edges = outputs(*periods)
+    return edges, figures.cycle_counts(CLOCK, edges), edges - 4.2
+
+
+def test_a_clean_run_has_no_errors():
+    edges, counts, reloads = run_of([12, 12, 12])
+    assert figures.check_periods(edges, counts, reloads, [], 12, 0.03) == (0, 0, 3)
+
+
+def test_a_wrong_period_far_from_a_change_is_a_ratio_error():
+    edges, counts, reloads = run_of([12, 13, 12, 12, 16, 16])
+    change = [(edges[3] + 1.0, 16)]
+    assert figures.check_periods(edges, counts, reloads, change, 12, 0.03) == (1, 0, 6)
+
+
+def test_the_change_must_land_at_the_next_reload():
+    edges, counts, reloads = run_of([12, 12, 16, 16])
+    change = [(reloads[2] - 0.5, 16)]
+    assert figures.check_periods(edges, counts, reloads, change, 12, 0.03) == (0, 0, 4)
+    late = [(reloads[1] - 0.5, 16)]
+    assert figures.check_periods(edges, counts, reloads, late, 12, 0.03) == (0, 1, 4)
+    early = [(reloads[3] - 0.5, 16)]
+    assert figures.check_periods(edges, counts, reloads, early, 12, 0.03) == (0, 1, 4)
+
+
+def test_a_long_last_period_of_the_old_n_is_a_switch_error():
+    edges, counts, reloads = run_of([16, 16, 17, 13, 13])
+    change = [(edges[2] + 2.0, 13)]
+    assert figures.check_periods(edges, counts, reloads, change, 16, 0.03) == (0, 1, 5)
+
+
+def test_a_change_at_the_reload_may_land_there_or_at_the_next():
+    change_time = outputs(12, 12)[2] - 4.2
+    for periods in ([12, 12, 16, 16], [12, 12, 12, 16]):
+        edges, counts, reloads = run_of(periods)
+        assert figures.check_periods(edges, counts, reloads, [(change_time, 16)], 12, 0.03) == (0, 0, 4)
+    edges, counts, reloads = run_of([12, 12, 20, 16])
+    assert figures.check_periods(edges, counts, reloads, [(change_time, 16)], 12, 0.03) == (0, 1, 4)
+
+
+def test_check_rejects_missing_or_garbled_input():
+    edges, counts, reloads = run_of([12, 12])
+    with pytest.raises(figures.FigureError):
+        figures.check_periods(edges, counts[:1], reloads, [], 12, 0.03)
+    with pytest.raises(figures.FigureError):
+        figures.check_periods(edges, counts, reloads + 5.0, [], 12, 0.03)
+    with pytest.raises(figures.FigureError):
+        figures.check_periods(edges, counts, reloads, [(30.0, 16), (20.0, 13)], 12, 0.03)
+    with pytest.raises(figures.FigureError):
+        figures.check_periods(edges, counts, reloads, [], 12, -1.0)
+
+
+def test_restart_counts_from_each_release():
+    assert figures.restart_counts(CLOCK, [9.6, 40.6], [15.06, 20.06, 46.06]) == [6, 6]
+    assert figures.restart_counts(CLOCK, [9.6, 40.6], [15.06, 47.06]) == [6, 7]
+    with pytest.raises(figures.FigureError):
+        figures.restart_counts(CLOCK, [9.6, 60.6], [15.06, 46.06])

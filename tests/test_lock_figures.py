@@ -1,0 +1,95 @@
+import numpy as np
+import pytest
+
+from orcdqs import lock_figures as figures
+
+PS = 1e-12
+
+
+# LOCK
+def test_locked_needs_sixteen_cycles_through_the_end():
+    settling = [300 * PS, -120 * PS, 60 * PS]
+    assert figures.locked(settling + [10 * PS] * 16) == 1
+    assert figures.locked(settling + [10 * PS] * 15) == 0
+    assert figures.locked([10 * PS] * 20 + [60 * PS]) == 0
+    assert figures.locked([-49 * PS] * 16) == 1
+    assert figures.locked([-51 * PS] + [0.0] * 16) == 1
+    assert figures.locked([0.0] * 16 + [-51 * PS]) == 0
+
+
+def test_phase_error_is_the_signed_mean_of_the_last_ten():
+    assert figures.phase_error_ps([400 * PS] * 5 + [3 * PS] * 10) == pytest.approx(3.0)
+    assert figures.phase_error_ps([-400 * PS] * 5 + [-2 * PS, -4 * PS] * 5) == pytest.approx(-3.0)
+    with pytest.raises(figures.LockFigureError):
+        figures.phase_error_ps([1 * PS] * 9)
+
+
+# MODEL AGREEMENT
+def test_model_error_takes_the_worst_cycle_in_either_order():
+    transistor = np.array([100, 60, 20, -10, 0]) * PS
+    early = np.array([90, 60, 20, -10, 0]) * PS
+    late = np.array([100, 60, 20, -10, -30]) * PS
+    assert figures.model_error_pct(transistor, early) == pytest.approx(10.0)
+    assert figures.model_error_pct(transistor, late) == pytest.approx(30.0)
+    assert figures.model_error_pct(transistor[::-1], late[::-1]) == pytest.approx(30.0)
+    assert figures.model_error_pct(-transistor, -late) == pytest.approx(30.0)
+
+
+def test_model_error_scales_by_the_transistor_run():
+    transistor = np.array([50, -100, 0]) * PS
+    model = np.array([50, -100, 20, 7]) * PS
+    assert figures.model_error_pct(transistor, model) == pytest.approx(20.0)
+    with pytest.raises(figures.LockFigureError):
+        figures.model_error_pct(transistor, model[:2])
+    with pytest.raises(figures.LockFigureError):
+        figures.model_error_pct([0.0, 0.0], [0.0, 1 * PS])
+
+
+# TRANSISTOR-ALONE RUN
+def test_count_errors():
+    assert figures.count_errors([14, 14, 15, 14, 13, 14], 14) == 2
+    assert figures.count_errors([13, 14, 14], 14) == 1
+    assert figures.count_errors([14] * 10, 14) == 0
+    with pytest.raises(figures.LockFigureError):
+        figures.count_errors([14, 14.5], 14)
+    with pytest.raises(figures.LockFigureError):
+        figures.count_errors([14, -1], 14)
+    with pytest.raises(figures.LockFigureError):
+        figures.count_errors([14, 14], 0)
+
+
+def test_correction_sign():
+    rising = [0.420, 0.421, 0.4215, 0.4216, 0.4217, 0.4217]
+    falling = rising[::-1]
+    assert figures.correction_ok(rising, 30 * PS) == 1
+    assert figures.correction_ok(falling, 30 * PS) == 0
+    assert figures.correction_ok(falling, -30 * PS) == 1
+    assert figures.correction_ok(rising, -30 * PS) == 0
+    assert figures.correction_ok(rising, -30 * PS, gain_sign=-1) == 1
+    assert figures.correction_ok([0.42] * 6, 30 * PS) == 0
+    with pytest.raises(figures.LockFigureError):
+        figures.correction_ok(rising, 0.0)
+    with pytest.raises(figures.LockFigureError):
+        figures.correction_ok(rising[:4], 30 * PS)
+    with pytest.raises(figures.LockFigureError):
+        figures.correction_ok(rising, 30 * PS, gain_sign=0)
+
+
+# GARBLED INPUT
+@pytest.mark.parametrize("errors", [None, [], [1 * PS, float("nan")], ["a", "b"], [[1 * PS, 2 * PS]], [5.0] * 20])
+def test_garbled_errors_fail(errors):
+    for figure in (figures.locked, figures.phase_error_ps):
+        with pytest.raises(figures.LockFigureError):
+            figure(errors)
+    with pytest.raises(figures.LockFigureError):
+        figures.model_error_pct(errors, [1 * PS] * 20)
+    with pytest.raises(figures.LockFigureError):
+        figures.model_error_pct([1 * PS] * 2, errors)
+
+
+@pytest.mark.parametrize("values", [None, [], [14, float("nan")], ["x"]])
+def test_garbled_counts_and_vctrl_fail(values):
+    with pytest.raises(figures.LockFigureError):
+        figures.count_errors(values, 14)
+    with pytest.raises(figures.LockFigureError):
+        figures.correction_ok(values, 30 * PS)

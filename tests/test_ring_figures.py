@@ -1,0 +1,121 @@
+import numpy as np
+import pytest
+
+from orcdqs import ring_figures as figures
+
+
+def square(time, frequency, start=0.0, high=0.7):
+    return np.where(np.sin(2 * np.pi * frequency * (time - start)) > 0, high, 0.0)
+
+
+# BAND OVERLAP
+def test_overlap_known_answer():
+    f_vlow = [3.0e9, 2.7e9, 2.5e9]
+    f_vhigh = [5.0e9, 3.3e9, 2.9e9]
+    assert figures.band_overlaps(f_vlow, f_vhigh) == pytest.approx([10.0, 100 * 0.2 / 2.7])
+    assert figures.overlap_min(f_vlow, f_vhigh) == pytest.approx(100 * 0.2 / 2.7)
+
+
+def test_overlap_takes_the_worst_in_either_order():
+    assert figures.overlap_min([3.0e9, 2.0e9, 1.0e9], [4.0e9, 3.3e9, 2.04e9]) == pytest.approx(2.0)
+    assert figures.overlap_min([3.0e9, 2.0e9, 1.0e9], [4.0e9, 3.06e9, 2.2e9]) == pytest.approx(2.0)
+
+
+def test_gap_between_bands_is_negative():
+    assert figures.overlap_min([3.0e9, 2.0e9], [4.0e9, 2.7e9]) == pytest.approx(-10.0)
+
+
+def test_overlap_rejects_bad_input():
+    with pytest.raises(figures.FigureError):
+        figures.overlap_min([3.0e9, 2.0e9], [4.0e9])
+    with pytest.raises(figures.FigureError):
+        figures.overlap_min([3.0e9, np.nan], [4.0e9, 3.0e9])
+    with pytest.raises(figures.FigureError):
+        figures.overlap_min([3.0e9], [4.0e9])
+    with pytest.raises(figures.FigureError):
+        figures.overlap_min([], [])
+
+
+# BAND RATIO AND GAIN
+def test_band_ratio_known_answer():
+    f0 = 4.0e9
+    bands = np.arange(8)
+    assert figures.band_ratios(f0 / (1 + bands / 8)) == pytest.approx(bands / 8)
+
+
+def test_band_ratio_rejects_zero():
+    with pytest.raises(figures.FigureError):
+        figures.band_ratios([4.0e9, 0.0])
+
+
+def test_kvco_over_f_known_answer_and_sign():
+    f_minus = np.array([3.5e9, 2.0e9])
+    f_plus = f_minus * np.exp(4.0 * 0.01)
+    assert figures.kvco_over_f(f_minus, f_plus, 0.42, 0.43) == pytest.approx([4.0, 4.0])
+    assert figures.kvco_over_f(f_plus, f_minus, 0.42, 0.43) == pytest.approx([-4.0, -4.0])
+
+
+def test_kvco_over_f_rejects_bad_input():
+    with pytest.raises(figures.FigureError):
+        figures.kvco_over_f([3.5e9], [3.6e9], 0.43, 0.42)
+    with pytest.raises(figures.FigureError):
+        figures.kvco_over_f([3.5e9, 3.0e9], [3.6e9], 0.42, 0.43)
+
+
+# WINDOWED FREQUENCY
+def test_window_frequency_known_answer():
+    time = np.arange(0, 10e-9, 1e-12)
+    value = np.where(time < 5e-9, square(time, 2e9), square(time, 4e9))
+    assert figures.window_frequency(time, value, 0.35, 0.1e-9, 4.9e-9, 0.07, 0.63) == pytest.approx(2e9, rel=1e-3)
+    assert figures.window_frequency(time, value, 0.35, 5.1e-9, 9.9e-9, 0.07, 0.63) == pytest.approx(4e9, rel=1e-3)
+
+
+def test_window_frequency_fails_without_swing_or_edges():
+    time = np.arange(0, 4e-9, 1e-12)
+    with pytest.raises(figures.FigureError):
+        figures.window_frequency(time, 0.3 + 0.1 * square(time, 4e9), 0.35, 0, 4e-9, 0.07, 0.63)
+    with pytest.raises(figures.FigureError):
+        figures.window_frequency(time, square(time, 4e9), 0.35, 0.05e-9, 0.3e-9, 0.07, 0.63)
+    with pytest.raises(figures.FigureError):
+        figures.window_frequency(time, square(time, 4e9), 0.35, 5e-9, 6e-9, 0.07, 0.63)
+
+
+# START-UP
+def test_start_time_known_answer():
+    period = 250e-12
+    early = np.array([1.0e-9, 1.4e-9, 1.7e-9])
+    steady = 1.9e-9 + period * np.arange(20)
+    edges = np.concatenate([early, steady])
+    assert figures.start_time(edges, 0.2e-9, period) == pytest.approx(1.7e-9)
+
+
+def test_start_time_ignores_edges_before_enable():
+    period = 250e-12
+    edges = period * np.arange(40)
+    assert figures.start_time(edges, 1.05e-9, period) == pytest.approx(1.25e-9 - 1.05e-9)
+
+
+def test_start_time_fails_when_the_ring_does_not_settle():
+    edges = 1e-9 + np.cumsum(np.full(30, 300e-12))
+    with pytest.raises(figures.FigureError):
+        figures.start_time(edges, 0.2e-9, 250e-12)
+    with pytest.raises(figures.FigureError):
+        figures.start_time([], 0.2e-9, 250e-12)
+
+
+# REGULATOR STEP
+def test_step_pole_known_answer_both_directions():
+    time = np.arange(0, 20e-9, 1e-12)
+    tau = 1 / (2 * np.pi * 150e6)
+    rising = 0.42 + 0.01 * (1 - np.exp(-np.clip(time - 2e-9, 0, None) / tau))
+    falling = 0.43 - 0.01 * (1 - np.exp(-np.clip(time - 2e-9, 0, None) / tau))
+    assert figures.step_pole(time, rising, 2e-9, 0.42, 0.43) == pytest.approx(150e6, rel=1e-2)
+    assert figures.step_pole(time, falling, 2e-9, 0.43, 0.42) == pytest.approx(150e6, rel=1e-2)
+
+
+def test_step_pole_fails_without_a_response():
+    time = np.arange(0, 5e-9, 1e-12)
+    with pytest.raises(figures.FigureError):
+        figures.step_pole(time, np.full(time.size, 0.42), 1e-9, 0.42, 0.43)
+    with pytest.raises(figures.FigureError):
+        figures.step_pole(time, np.full(time.size, 0.42), 1e-9, 0.42, 0.42)
