@@ -1,6 +1,7 @@
 """Bias and loop filter bench: pump current codes, taps, start-up, hold switch and presets."""
 
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -38,7 +39,7 @@ SETTLE_TOLERANCE = 1e-3
 RB_SCALE = 1.1
 HELD = [0.30, 0.42, 0.55]
 CONTROL_POINTS = [0.30, 0.35, 0.40, 0.45, 0.50, 0.55]
-STEP = 10e-3
+PROBE_STEP = 10e-3
 
 
 def code_levels(n, band):
@@ -160,10 +161,10 @@ def exponent_run(corner):
 def hold_run(corner, taps):
     """Operating points of the filter with C1 replaced by a source that pins its node.
 
-    The switch resistance comes from a STEP across R and the switch, the leakages from the pinned node's source
+    The switch resistance comes from PROBE_STEP across R and the switch, the leakages from the pinned node's source
     and from the vctrl source with hold high. The control pins take DC levels: no edge is involved, and the op
     of the kit buffers fails at the fast corner."""
-    netlist = figures.probe_capacitor(open(corner["netlist"]).read(), "filter", "C1", "vheld")
+    netlist = figures.probe_capacitor(Path(corner["netlist"]).read_text(), "filter", "C1", "vheld")
     (corner["dir"] / "filter_probe.spice").write_text(netlist)
     lines = [f"* hold switch, corner {corner['name']}", f".include {corner['header']}",
              f".include {corner['dir'] / 'filter_probe.spice'}", "Vdd vdd 0 {vdd}", "Vss vss 0 0",
@@ -174,7 +175,7 @@ def hold_run(corner, taps):
     control = [".control", "let resistance = @r.xf.r1[resistance]", "print resistance"]
     cases = []
     for index, level in enumerate(CONTROL_POINTS):
-        control += [f"alterparam vheld={level}", f"alterparam vcontrol={level + STEP}", "alterparam hold_level=0",
+        control += [f"alterparam vheld={level}", f"alterparam vcontrol={level + PROBE_STEP}", "alterparam hold_level=0",
                     "reset", "op", f"let on_{index} = i(v.xf.vvheld)", f"print on_{index}"]
     for held in HELD:
         for level in (0.30, 0.55):
@@ -187,7 +188,7 @@ def hold_run(corner, taps):
     found = spice.values(spice.run(deck, corner["dir"], "hold"))
     try:
         resistance = found["resistance"]
-        percent = [figures.switch_percent(STEP, found[f"on_{index}"], resistance) for index in range(len(CONTROL_POINTS))]
+        percent = [figures.switch_percent(PROBE_STEP, found[f"on_{index}"], resistance) for index in range(len(CONTROL_POINTS))]
         held = [abs(found[f"held_{index}"]) for index in range(len(cases))]
         ctrl = [abs(found[f"ctrl_{index}"]) for index in range(len(cases))]
     except KeyError as missing:

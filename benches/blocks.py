@@ -223,7 +223,7 @@ def regulator_output(corner, vctrl_points, load_ohm, name):
     return np.array([float(value) for _, value in sorted(found, key=lambda pair: int(pair[0]))])
 
 
-def measure(corner, n, log=print, step="3p"):
+def measure(corner, n, log=print, step="2p"):
     """The blocks that the loop at this N uses, at this corner. The band is the one nearest N x fref at vmid."""
     target = n * FREF
     at_mid = [ring_on_supply(corner, band, 0.42, f"band{band}", step=step) for band in range(8)]

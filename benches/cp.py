@@ -5,11 +5,12 @@ from orcdqs import pump_figures, spice
 RAMP = 300e-9
 START = 2e-6
 HOLD = 1e-6
+# Trapezoidal steps make i(vctrl) alternate by about 0.25% from one step to the next, so each current is the
+# mean over a 200 ns window of some 400 steps.
 WINDOW = 200e-9
 EDGE = 50e-12
 SLEW = 10e-9
 MAX_STEP = "0.5n"
-IDEAL_IREF = 8e-6
 CODE = {"icode0": 0, "icode1": 1, "icode2": 1, "icode3": 1, "icode4": 0, "band0": 1, "band1": 1, "band2": 0}
 
 # Each state: control voltage, pump state. The first state also covers the bias start-up. Both disabled states
@@ -21,7 +22,7 @@ LEVELS = {"up": {"up": 1, "dn": 0, "en": 1}, "down": {"up": 0, "dn": 1, "en": 1}
 
 
 def schedule():
-    """Start, end and state of each hold; the current is averaged over the last WINDOW of each."""
+    """Start, end and state of each hold, in order."""
     spans, time = [], 0.0
     for index, state in enumerate(STATES):
         length = START if index == 0 else HOLD
@@ -44,24 +45,21 @@ def pwl(points, vdd):
     return "pwl(" + " ".join(text) + ")"
 
 
-def iref_source(netlist):
-    """The bias cell at icode 14 and band 3 when it is built, else an ideal current."""
-    if ".subckt bias " not in open(netlist).read().lower():
-        return f"ibias vdd iref_bias dc {IDEAL_IREF:g}\n", False
+def bias_instance():
+    """The bias cell at icode 14 and band 3, its code pins tied to the supplies."""
     pins = " ".join("vdd" if CODE[name] else "0" for name in CODE)
-    return f"xbias vdd {pins} iref_bias vlow vmid vhigh vdd 0 bias\n", True
+    return f"xbias vdd {pins} iref_bias vlow vmid vhigh vdd 0 bias"
 
 
 def deck(corner):
     vdd = corner["vdd"]
     spans = schedule()
     stop = spans[-1][1]
-    control = {name: pwl([(start, bool(LEVELS[state][key])) for start, _, (_, state) in spans], vdd)
-               for name, key in (("up", "up"), ("dn", "dn"), ("en", "en"))}
-    inverse = {name: pwl([(start, not LEVELS[state][key]) for start, _, (_, state) in spans], vdd)
-               for name, key in (("upb", "up"), ("dnb", "dn"))}
+    control = {name: pwl([(start, bool(LEVELS[state][name])) for start, _, (_, state) in spans], vdd)
+               for name in ("up", "dn", "en")}
+    control.update({f"{name}b": pwl([(start, not LEVELS[state][name]) for start, _, (_, state) in spans], vdd)
+                    for name in ("up", "dn")})
     held = pwl([(start, volts) for start, _, (volts, _) in spans], vdd)
-    source, from_bias = iref_source(corner["netlist"])
     text = f"""* cp bench
 .include {corner['header']}
 .include {corner['netlist']}
@@ -69,13 +67,14 @@ def deck(corner):
 
 * SUPPLY AND BIAS
 vsupply vdd 0 pwl(0 0 {RAMP:.6e} {{vdd}})
-{source}viref iref_bias iref 0
+{bias_instance()}
+viref iref_bias iref 0
 
 * STATIC PUMP CONTROLS AND HELD CONTROL VOLTAGE
 vup up 0 {control['up']}
-vupb upb 0 {inverse['upb']}
+vupb upb 0 {control['upb']}
 vdn dn 0 {control['dn']}
-vdnb dnb 0 {inverse['dnb']}
+vdnb dnb 0 {control['dnb']}
 ven en 0 {control['en']}
 vctrl vctrl 0 {held}
 xcp up upb dn dnb en iref vctrl vdd 0 cp
@@ -89,12 +88,12 @@ wrdata cp.txt i(vctrl) i(viref)
 .endc
 .end
 """
-    return text, stop, from_bias
+    return text, stop
 
 
 def main():
     corner = spice.corner()
-    text, stop, from_bias = deck(corner)
+    text, stop = deck(corner)
     spice.run(text, corner["dir"], "cp", end=stop)
     table = spice.read_table(corner["dir"] / "cp.txt")
     time = table["time"]
@@ -109,7 +108,6 @@ def main():
                 for volts in (0.30, 0.42, 0.55)}
     leak = pump_figures.worst_magnitude([current[(0.30, "off")], current[(0.55, "off")]])
 
-    print(f"iref_from_bias = {int(from_bias)}")
     print(f"iref_ua = {iref * 1e6:.4f}")
     print(f"icp_up_ua = {current[(0.42, 'up')] * 1e6:.4f}")
     print(f"icp_dn_ua = {-current[(0.42, 'down')] * 1e6:.4f}")

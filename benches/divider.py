@@ -13,10 +13,11 @@ FMAX_STEPS = (4.8e9, 5.4e9, 6.0e9, 6.6e9, 7.2e9)
 BITS = ("p0", "p1", "p2", "s0", "s1")
 
 # CHANGES OF P AND S
-# The chain holds every ordered pair of N once. Offsets are in input cycles from the reload that a change aims at:
-# just before, at and just after it, a quarter and a full cycle either side, and five cycles early.
+# The chain holds every ordered pair of N once. Offsets are in input cycles from the counter edge at which the
+# divider takes P and S for the reload that a change aims at: half, a quarter and a tenth of a cycle either side of
+# it, on it, one and five cycles early, and four cycles late, where the counters load.
 CHAIN = (12, 16, 13, 15, 14, 12, 13, 16, 15, 12, 14, 16, 12, 15, 13, 14, 15, 16, 14, 13, 12)
-OFFSETS = (-0.5, 0.0, 0.5, -5.0, -0.25, 0.25, -0.1, 0.1, -1.0, 1.0)
+OFFSETS = (-0.5, 0.0, 0.5, -5.0, -0.25, 0.25, -0.1, 0.1, 4.0, -1.0)
 RUNS = 4
 PER_RUN = 5
 FIRST_CHANGE = 3
@@ -25,15 +26,16 @@ SPACING = 4
 # STIMULUS TIMING
 RAMP = 0.5e-9
 EDGE = 20e-12
-RESET_CYCLES = 3
-LATENCY = 30e-12
-WINDOW = 30e-12
-LOOK = 150e-12
+RESET_CYCLES = 3          # the prescaler's reset is synchronous and needs three clock edges
+LATENCY = 30e-12          # clock source to counter edge, less a bit's own driver
+SETUP = 35e-12            # the pins reach the flop that sees them through the comparator
+WINDOW = 55e-12           # a change this close to that instant may land at either reload
+LOOK = 150e-12            # a bit reaches its pin within this time of its source
 
-# The kit buffers' parasitic nets stop trapezoidal integration with timestep too small when a step above about
-# 4 ps lands on a clock edge, at the fast corner first. 3 ps runs through at every corner; a run that still stops
-# is repeated once at half the step.
-MAX_STEP = 3e-12
+# The kit buffers' parasitic nets stop trapezoidal integration with timestep too small when a step of more than a
+# few ps lands on a clock edge, at the fast corner first and mostly in the first clock cycles. Each run starts at
+# the largest step and is repeated at the next one when it stops.
+MAX_STEPS = (5e-12, 3e-12, 1.5e-12)
 WORKERS = 2
 
 
@@ -41,9 +43,9 @@ WORKERS = 2
 class Segment:
     """A restart from reset at one N, then changes of P and S.
 
-    Each change is (new N, reload, offset): the pins change offset after the reload of that number, counted from
-    the load that the restart forces, and a change that comes after its reload is taken at the next one. The
-    segment ends `tail` periods after the last change has taken effect."""
+    Each change is (new N, reload, offset): the pins change offset after the counter edge at which the reload of
+    that number, counted from the load that the restart forces, takes P and S. A change that comes after that edge
+    is taken at the next reload. The segment ends `tail` periods after the last change has taken effect."""
 
     n: int
     changes: tuple = ()
@@ -65,26 +67,28 @@ def bits(n):
 
 
 def count_edges(release, taken, reloads):
-    """Clock edge numbers of the reloads and div edges after a release at clock edge `release`.
+    """Clock edge numbers of the counter edges that take P and S for each reload, and of the div edges, after a
+    release at clock edge `release`.
 
     taken(i) is the N that reload i takes. The counters clock one edge after the release, with init forcing the
-    first load. A prescaler cycle is 5 clock edges when mc was high before the counter edge that starts it."""
-    edge, state, mc_before, last_was_reload = release + 1, 0, False, False
-    swallow, found, divs = 0, [], []
+    first load, and a reload takes what the pins held at the counter edge before it. A prescaler cycle is 5 clock
+    edges when mc was high before the counter edge that starts it."""
+    edge, previous, state, mc_before, last_was_reload = release + 1, release, 0, False, False
+    swallow, samples, divs = 0, [], []
     while len(divs) < reloads:
-        reload = not found or state == 1
+        reload = not samples or state == 1
         if last_was_reload:
             divs.append(edge)
         if reload:
-            p, swallow = divmod(taken(len(found) + 1), 4)
+            p, swallow = divmod(taken(len(samples) + 1), 4)
             state = p
-            found.append(edge)
+            samples.append(previous)
         else:
             state -= 1
             swallow = max(swallow - 1, 0)
         last_was_reload = reload
-        edge, mc_before = edge + 4 + mc_before, swallow > 0
-    return found, divs
+        previous, edge, mc_before = edge, edge + 4 + mc_before, swallow > 0
+    return samples, divs
 
 
 class Stimulus:
@@ -110,23 +114,27 @@ class Stimulus:
             self.levels[bit].append((when, level))
 
     def add(self, segment, release):
+        # Sources turn off the clock's corners: two sources that turn at the same instant stop the run.
         self.set_bits(self.time(release - RESET_CYCLES + 0.25), segment.n)
         release_time = self.time(release - 0.4)
         self.reset.append((release_time, 0))
         schedule = sorted(segment.changes, key=lambda change: change[1])
 
+        def late(offset):
+            return LATENCY + offset > -SETUP
+
         def taken(i):
             n = segment.n
             for new, reload, offset in schedule:
-                if i > reload or i == reload and offset <= 0:
+                if i > reload or i == reload and not late(offset):
                     n = new
             return n
 
-        last = max([reload + (offset > 0) for _, reload, offset in schedule], default=1)
-        reloads, divs = count_edges(release, taken, last + segment.tail)
+        last = max([reload + late(offset) for _, reload, offset in schedule], default=1)
+        samples, divs = count_edges(release, taken, last + segment.tail)
         planned = []
         for new, reload, offset in schedule:
-            when = self.time(reloads[reload - 1]) + LATENCY + offset
+            when = self.time(samples[reload - 1]) + LATENCY + offset
             self.set_bits(when, new)
             planned.append((when, new))
         end = divs[last + segment.tail - 1]
@@ -177,12 +185,13 @@ def deck(corner, stimulus, name, step):
 def simulate(corner, run):
     stimulus = Stimulus(run)
     name = f"divider_{run.name}"
-    try:
-        spice.run(deck(corner, stimulus, name, MAX_STEP), corner["dir"], name, end=stimulus.stop)
-    except spice.SimulationError:
-        if "Timestep too small" not in (corner["dir"] / f"{name}.log").read_text():
-            raise
-        spice.run(deck(corner, stimulus, name, MAX_STEP / 2), corner["dir"], name, end=stimulus.stop)
+    for step in MAX_STEPS:
+        try:
+            spice.run(deck(corner, stimulus, name, step), corner["dir"], name, end=stimulus.stop)
+            break
+        except spice.SimulationError:
+            if step == MAX_STEPS[-1] or "Timestep too small" not in (corner["dir"] / f"{name}.log").read_text():
+                raise
     return stimulus, spice.read_table(corner["dir"] / f"{name}.txt")
 
 
@@ -204,6 +213,7 @@ def evaluate(stimulus, table, level):
     outputs = waves.crossings(time, table["v(div)"], level)
     counter = waves.crossings(time, table["v(xdivider.count)"], level)
     reloads = divider_figures.edges_while_high(counter, time, table["v(xdivider.load)"], level)
+    samples = counter[np.searchsorted(counter, reloads[reloads > counter[0]]) - 1] - SETUP
     falls = waves.crossings(time, table["v(rst)"], level, rising=False)
     releases = [falls[falls > start][0] for start, *_ in stimulus.segments]
     totals = np.zeros(3, int)
@@ -215,7 +225,7 @@ def evaluate(stimulus, table, level):
             if moved:
                 changes.append((float(np.mean([pin_change(table, bit, when, level) for bit in moved])), new))
         counts = divider_figures.cycle_counts(clock, edges)
-        totals += divider_figures.check_periods(edges, counts, reloads, changes, n, WINDOW)
+        totals += divider_figures.check_periods(edges, counts, samples, changes, n, WINDOW)
     return (*totals, divider_figures.restart_counts(clock, releases, outputs))
 
 
@@ -237,7 +247,7 @@ def switching(frequency, part):
     pairs = list(zip(CHAIN, CHAIN[1:]))[part * PER_RUN:(part + 1) * PER_RUN]
     changes = tuple((new, FIRST_CHANGE + k * SPACING, OFFSETS[(part * PER_RUN + k) % len(OFFSETS)] / frequency)
                     for k, (_, new) in enumerate(pairs))
-    return Run(f"switching_{part + 1}", frequency, [Segment(pairs[0][0], changes, tail=3)])
+    return Run(f"switching_{part + 1}", frequency, [Segment(pairs[0][0], changes, tail=4)])
 
 
 def fastest(corner, level, results):

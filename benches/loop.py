@@ -186,7 +186,9 @@ def main():
     _, table = blocks.table_run(corner, deck, "settle", stop)
     ref, errors = cycle_errors(table, corner["vdd"])
     errors = errors[:cycles]
-    frequency_error = -(errors[1] - errors[0]) * N * FREF ** 2
+    # The ring's frequency at the first reference edge, read through the deck's own fitted curve
+    tuning = blocks.polynomial(measured.vreg_points, measured.f_by_vreg, 3)
+    frequency_error = np.polyval(tuning, np.interp(ref[0], table["time"], table["v(vreg)"])) - N * FREF
     state = loop.State(vctrl=vlock, vc1=vlock, phase_error=float(errors[0]), frequency_error=float(frequency_error))
     model = loop.simulate(parameters, state, errors.size)
 

@@ -4,16 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {CONSTANT-GM CORE: I = f(1/(mu RB^2)), N2 has four times the fins of N1} -100 -560 0 0 0.3 0.3 {}
-T {8 fins: headroom above vbn} -30 -420 0 0 0.15 0.15 {}
+T {CONSTANT-GM CORE: K = 4, N1 and N2 in strong inversion, two in series} -100 -560 0 0 0.3 0.3 {}
+T {16 fins: headroom above vbn} -30 -420 0 0 0.15 0.15 {}
 T {series with MP1A: length} 230 -420 0 0 0.15 0.15 {}
 T {1 fin: strong inversion} 490 -420 0 0 0.15 0.15 {}
 T {series with MN1A: length} 750 -420 0 0 0.15 0.15 {}
-T {8 fins: matches MP1} 1010 -420 0 0 0.15 0.15 {}
+T {16 fins: matches MP1} 1010 -420 0 0 0.15 0.15 {}
 T {series with MP2A: length} 1270 -420 0 0 0.15 0.15 {}
 T {4 fins: K = 4} 1530 -420 0 0 0.15 0.15 {}
 T {series with MN2A: length} 1790 -420 0 0 0.15 0.15 {}
-T {sets I0, same kind as filter R} -30 -180 0 0 0.15 0.15 {}
+T {RB: same kind as filter R} -30 -180 0 0 0.15 0.15 {}
 T {1 fin: off clamp only} 230 -180 0 0 0.15 0.15 {}
 T {1 fin: off clamp only} 490 -180 0 0 0.15 0.15 {}
 T {quiets vbn, slows the kick} 750 -180 0 0 0.15 0.15 {}
@@ -24,20 +24,20 @@ T {2 fins: drives the footer} 1790 -180 0 0 0.15 0.15 {}
 T {2 fins: drives the footer} -30 60 0 0 0.15 0.15 {}
 T {weak pull-up: trips at low vbn} -30 300 0 0 0.15 0.15 {}
 T {series with MSUPA: length} 230 300 0 0 0.15 0.15 {}
-T {1 fin: wins once vbn is up} 490 300 0 0 0.15 0.15 {}
+T {1 fin: pulls start low} 490 300 0 0 0.15 0.15 {}
 T {rvt: no leak when idle} 750 300 0 0 0.15 0.15 {}
 T {1 fin: no fight when off} 1010 300 0 0 0.15 0.15 {}
 T {slows the release of the kick} 1270 300 0 0 0.15 0.15 {}
 T {4 fins: core copy, ratio sets I0} -30 540 0 0 0.15 0.15 {}
 T {series with MP3A: length} 230 540 0 0 0.15 0.15 {}
-T {9 fins: I0 per fin} 490 540 0 0 0.15 0.15 {}
+T {5 fins: I0 per fin} 490 540 0 0 0.15 0.15 {}
 T {series with MNDA: length} 750 540 0 0 0.15 0.15 {}
 T {1 fin: off clamp only} 1010 540 0 0 0.15 0.15 {}
 T {quiets the unit gate line} 1270 540 0 0 0.15 0.15 {}
 T {ICODE: binary units of I0 into the wide-swing reference} -100 580 0 0 0.3 0.3 {}
-T {1 fins: weight 1} -30 720 0 0 0.15 0.15 {}
+T {1 fin: weight 1} -30 720 0 0 0.15 0.15 {}
 T {series with MU0A: length} 230 720 0 0 0.15 0.15 {}
-T {1 fins: scales with unit} 490 720 0 0 0.15 0.15 {}
+T {1 fin: scales with unit} 490 720 0 0 0.15 0.15 {}
 T {2 fins: weight 2} 750 720 0 0 0.15 0.15 {}
 T {series with MU1A: length} 1010 720 0 0 0.15 0.15 {}
 T {2 fins: scales with unit} 1270 720 0 0 0.15 0.15 {}
@@ -50,9 +50,9 @@ T {8 fins: scales with unit} 490 960 0 0 0.15 0.15 {}
 T {16 fins: weight 16} 750 960 0 0 0.15 0.15 {}
 T {series with MU4A: length} 1010 960 0 0 0.15 0.15 {}
 T {16 fins: scales with unit} 1270 960 0 0 0.15 0.15 {}
-T {8 fins: band reference} -30 1200 0 0 0.15 0.15 {}
+T {16 fins: sets the 8/8 point} -30 1200 0 0 0.15 0.15 {}
 T {series with MPDA: length} 230 1200 0 0 0.15 0.15 {}
-T {8 fins: replica of switches} 490 1200 0 0 0.15 0.15 {}
+T {16 fins: replica of output cascodes} 490 1200 0 0 0.15 0.15 {}
 T {series with MPCA: length} 750 1200 0 0 0.15 0.15 {}
 T {1 fin: off clamp only} 1010 1200 0 0 0.15 0.15 {}
 T {holds Vsg of the outputs} 1270 1200 0 0 0.15 0.15 {}
@@ -78,21 +78,21 @@ T {1 fin: NAND with en} 490 2020 0 0 0.15 0.15 {}
 T {1 fin: NAND with en} 750 2020 0 0 0.15 0.15 {}
 T {1 fin: NAND with en} 1010 2020 0 0 0.15 0.15 {}
 T {1 fin: NAND with en} 1270 2020 0 0 0.15 0.15 {}
-T {8 fins: the 8/8 of Iu} -30 2260 0 0 0.15 0.15 {}
+T {16 fins: the 8/8 of Iu} -30 2260 0 0 0.15 0.15 {}
 T {series with MOBA: length} 230 2260 0 0 0.15 0.15 {}
-T {8 fins: cascode and switch} 490 2260 0 0 0.15 0.15 {}
+T {16 fins: cascode and switch} 490 2260 0 0 0.15 0.15 {}
 T {series with MSBA: length} 750 2260 0 0 0.15 0.15 {}
-T {1 fins: 1/8 of Iu} 1010 2260 0 0 0.15 0.15 {}
+T {2 fins: 1/8 of Iu} 1010 2260 0 0 0.15 0.15 {}
 T {series with MO0A: length} 1270 2260 0 0 0.15 0.15 {}
-T {1 fins: cascode and switch} 1530 2260 0 0 0.15 0.15 {}
+T {2 fins: cascode and switch} 1530 2260 0 0 0.15 0.15 {}
 T {series with MS0A: length} 1790 2260 0 0 0.15 0.15 {}
-T {2 fins: 2/8 of Iu} -30 2500 0 0 0.15 0.15 {}
+T {4 fins: 2/8 of Iu} -30 2500 0 0 0.15 0.15 {}
 T {series with MO1A: length} 230 2500 0 0 0.15 0.15 {}
-T {2 fins: cascode and switch} 490 2500 0 0 0.15 0.15 {}
+T {4 fins: cascode and switch} 490 2500 0 0 0.15 0.15 {}
 T {series with MS1A: length} 750 2500 0 0 0.15 0.15 {}
-T {4 fins: 4/8 of Iu} 1010 2500 0 0 0.15 0.15 {}
+T {8 fins: 4/8 of Iu} 1010 2500 0 0 0.15 0.15 {}
 T {series with MO2A: length} 1270 2500 0 0 0.15 0.15 {}
-T {4 fins: cascode and switch} 1530 2500 0 0 0.15 0.15 {}
+T {8 fins: cascode and switch} 1530 2500 0 0 0.15 0.15 {}
 T {series with MS2A: length} 1790 2500 0 0 0.15 0.15 {}
 T {TAPS: ratio of vdd, off with en} -100 2640 0 0 0.3 0.3 {}
 T {vhigh 0.55 V at 0.7 V} -30 2780 0 0 0.15 0.15 {}
@@ -115,47 +115,47 @@ C {opin.sym} -400 40 0 0 {name=p12 lab=vmid}
 C {opin.sym} -400 80 0 0 {name=p13 lab=vhigh}
 C {iopin.sym} -400 120 0 1 {name=p14 lab=vdd}
 C {iopin.sym} -400 160 0 1 {name=p15 lab=vss}
-C {pfet.sym} 0 -460 0 0 {name=MP1A model=pmos_lvt nfin=8}
+C {pfet.sym} 0 -460 0 0 {name=MP1A model=pmos_slvt nfin=16}
 C {lab_pin.sym} -20 -460 0 0 {name=l1 lab=vbp}
 C {lab_pin.sym} 20 -490 0 1 {name=l2 lab=vbn}
 C {lab_pin.sym} 20 -430 0 1 {name=l3 lab=mp1_1}
 C {lab_pin.sym} 20 -460 0 1 {name=l4 lab=vdd}
-C {pfet.sym} 260 -460 0 0 {name=MP1B model=pmos_lvt nfin=8}
+C {pfet.sym} 260 -460 0 0 {name=MP1B model=pmos_slvt nfin=16}
 C {lab_pin.sym} 240 -460 0 0 {name=l5 lab=vbp}
 C {lab_pin.sym} 280 -490 0 1 {name=l6 lab=mp1_1}
 C {lab_pin.sym} 280 -430 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 280 -460 0 1 {name=l8 lab=vdd}
-C {nfet.sym} 520 -460 0 0 {name=MN1A model=nmos_lvt nfin=1}
+C {nfet.sym} 520 -460 0 0 {name=MN1A model=nmos_slvt nfin=1}
 C {lab_pin.sym} 500 -460 0 0 {name=l9 lab=vbn}
 C {lab_pin.sym} 540 -490 0 1 {name=l10 lab=vbn}
 C {lab_pin.sym} 540 -430 0 1 {name=l11 lab=mn1_1}
 C {lab_pin.sym} 540 -460 0 1 {name=l12 lab=vss}
-C {nfet.sym} 780 -460 0 0 {name=MN1B model=nmos_lvt nfin=1}
+C {nfet.sym} 780 -460 0 0 {name=MN1B model=nmos_slvt nfin=1}
 C {lab_pin.sym} 760 -460 0 0 {name=l13 lab=vbn}
 C {lab_pin.sym} 800 -490 0 1 {name=l14 lab=mn1_1}
 C {lab_pin.sym} 800 -430 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 800 -460 0 1 {name=l16 lab=vss}
-C {pfet.sym} 1040 -460 0 0 {name=MP2A model=pmos_lvt nfin=8}
+C {pfet.sym} 1040 -460 0 0 {name=MP2A model=pmos_slvt nfin=16}
 C {lab_pin.sym} 1020 -460 0 0 {name=l17 lab=vbp}
 C {lab_pin.sym} 1060 -490 0 1 {name=l18 lab=vbp}
 C {lab_pin.sym} 1060 -430 0 1 {name=l19 lab=mp2_1}
 C {lab_pin.sym} 1060 -460 0 1 {name=l20 lab=vdd}
-C {pfet.sym} 1300 -460 0 0 {name=MP2B model=pmos_lvt nfin=8}
+C {pfet.sym} 1300 -460 0 0 {name=MP2B model=pmos_slvt nfin=16}
 C {lab_pin.sym} 1280 -460 0 0 {name=l21 lab=vbp}
 C {lab_pin.sym} 1320 -490 0 1 {name=l22 lab=mp2_1}
 C {lab_pin.sym} 1320 -430 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 1320 -460 0 1 {name=l24 lab=vdd}
-C {nfet.sym} 1560 -460 0 0 {name=MN2A model=nmos_lvt nfin=4}
+C {nfet.sym} 1560 -460 0 0 {name=MN2A model=nmos_slvt nfin=4}
 C {lab_pin.sym} 1540 -460 0 0 {name=l25 lab=vbn}
 C {lab_pin.sym} 1580 -490 0 1 {name=l26 lab=vbp}
 C {lab_pin.sym} 1580 -430 0 1 {name=l27 lab=mn2_1}
 C {lab_pin.sym} 1580 -460 0 1 {name=l28 lab=vss}
-C {nfet.sym} 1820 -460 0 0 {name=MN2B model=nmos_lvt nfin=4}
+C {nfet.sym} 1820 -460 0 0 {name=MN2B model=nmos_slvt nfin=4}
 C {lab_pin.sym} 1800 -460 0 0 {name=l29 lab=vbn}
 C {lab_pin.sym} 1840 -490 0 1 {name=l30 lab=mn2_1}
 C {lab_pin.sym} 1840 -430 0 1 {name=l31 lab=nrb}
 C {lab_pin.sym} 1840 -460 0 1 {name=l32 lab=vss}
-C {res.sym} 0 -220 0 0 {name=RB value="\{16.5k*res_scale\}"}
+C {res.sym} 0 -220 0 0 {name=RB value="\{17.5k*res_scale\}"}
 C {lab_pin.sym} 0 -250 0 1 {name=l33 lab=nrb}
 C {lab_pin.sym} 0 -190 0 1 {name=l34 lab=vss}
 C {pfet.sym} 260 -220 0 0 {name=MOFFP model=pmos_rvt nfin=1}
@@ -222,22 +222,22 @@ C {lab_pin.sym} 1060 260 0 1 {name=l82 lab=vss}
 C {cap.sym} 1300 260 0 0 {name=CST value="\{20f*cap_scale\}"}
 C {lab_pin.sym} 1300 230 0 1 {name=l83 lab=start}
 C {lab_pin.sym} 1300 290 0 1 {name=l84 lab=vss}
-C {pfet.sym} 0 500 0 0 {name=MP3A model=pmos_lvt nfin=4}
+C {pfet.sym} 0 500 0 0 {name=MP3A model=pmos_slvt nfin=4}
 C {lab_pin.sym} -20 500 0 0 {name=l85 lab=vbp}
 C {lab_pin.sym} 20 470 0 1 {name=l86 lab=vbd}
 C {lab_pin.sym} 20 530 0 1 {name=l87 lab=mp3_1}
 C {lab_pin.sym} 20 500 0 1 {name=l88 lab=vdd}
-C {pfet.sym} 260 500 0 0 {name=MP3B model=pmos_lvt nfin=4}
+C {pfet.sym} 260 500 0 0 {name=MP3B model=pmos_slvt nfin=4}
 C {lab_pin.sym} 240 500 0 0 {name=l89 lab=vbp}
 C {lab_pin.sym} 280 470 0 1 {name=l90 lab=mp3_1}
 C {lab_pin.sym} 280 530 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 280 500 0 1 {name=l92 lab=vdd}
-C {nfet.sym} 520 500 0 0 {name=MNDA model=nmos_lvt nfin=9}
+C {nfet.sym} 520 500 0 0 {name=MNDA model=nmos_lvt nfin=5}
 C {lab_pin.sym} 500 500 0 0 {name=l93 lab=vbd}
 C {lab_pin.sym} 540 470 0 1 {name=l94 lab=vbd}
 C {lab_pin.sym} 540 530 0 1 {name=l95 lab=mnd_1}
 C {lab_pin.sym} 540 500 0 1 {name=l96 lab=vss}
-C {nfet.sym} 780 500 0 0 {name=MNDB model=nmos_lvt nfin=9}
+C {nfet.sym} 780 500 0 0 {name=MNDB model=nmos_lvt nfin=5}
 C {lab_pin.sym} 760 500 0 0 {name=l97 lab=vbd}
 C {lab_pin.sym} 800 470 0 1 {name=l98 lab=mnd_1}
 C {lab_pin.sym} 800 530 0 1 {name=l99 lab=vss}
@@ -325,22 +325,22 @@ C {lab_pin.sym} 1280 920 0 0 {name=l163 lab=icode4}
 C {lab_pin.sym} 1320 890 0 1 {name=l164 lab=vbc}
 C {lab_pin.sym} 1320 950 0 1 {name=l165 lab=u4}
 C {lab_pin.sym} 1320 920 0 1 {name=l166 lab=vss}
-C {pfet.sym} 0 1160 0 0 {name=MPDA model=pmos_rvt nfin=8}
+C {pfet.sym} 0 1160 0 0 {name=MPDA model=pmos_rvt nfin=16}
 C {lab_pin.sym} -20 1160 0 0 {name=l167 lab=vbc}
 C {lab_pin.sym} 20 1130 0 1 {name=l168 lab=ref}
 C {lab_pin.sym} 20 1190 0 1 {name=l169 lab=mpd_1}
 C {lab_pin.sym} 20 1160 0 1 {name=l170 lab=vdd}
-C {pfet.sym} 260 1160 0 0 {name=MPDB model=pmos_rvt nfin=8}
+C {pfet.sym} 260 1160 0 0 {name=MPDB model=pmos_rvt nfin=16}
 C {lab_pin.sym} 240 1160 0 0 {name=l171 lab=vbc}
 C {lab_pin.sym} 280 1130 0 1 {name=l172 lab=mpd_1}
 C {lab_pin.sym} 280 1190 0 1 {name=l173 lab=vdd}
 C {lab_pin.sym} 280 1160 0 1 {name=l174 lab=vdd}
-C {pfet.sym} 520 1160 0 0 {name=MPCA model=pmos_rvt nfin=8}
+C {pfet.sym} 520 1160 0 0 {name=MPCA model=pmos_rvt nfin=16}
 C {lab_pin.sym} 500 1160 0 0 {name=l175 lab=vcas}
 C {lab_pin.sym} 540 1130 0 1 {name=l176 lab=vbc}
 C {lab_pin.sym} 540 1190 0 1 {name=l177 lab=mpc_1}
 C {lab_pin.sym} 540 1160 0 1 {name=l178 lab=vdd}
-C {pfet.sym} 780 1160 0 0 {name=MPCB model=pmos_rvt nfin=8}
+C {pfet.sym} 780 1160 0 0 {name=MPCB model=pmos_rvt nfin=16}
 C {lab_pin.sym} 760 1160 0 0 {name=l179 lab=vcas}
 C {lab_pin.sym} 800 1130 0 1 {name=l180 lab=mpc_1}
 C {lab_pin.sym} 800 1190 0 1 {name=l181 lab=ref}
@@ -456,82 +456,82 @@ C {lab_pin.sym} 1280 1980 0 0 {name=l267 lab=on}
 C {lab_pin.sym} 1320 1950 0 1 {name=l268 lab=nand2}
 C {lab_pin.sym} 1320 2010 0 1 {name=l269 lab=vcas}
 C {lab_pin.sym} 1320 1980 0 1 {name=l270 lab=vss}
-C {pfet.sym} 0 2220 0 0 {name=MOBA model=pmos_rvt nfin=8}
+C {pfet.sym} 0 2220 0 0 {name=MOBA model=pmos_rvt nfin=16}
 C {lab_pin.sym} -20 2220 0 0 {name=l271 lab=vbc}
 C {lab_pin.sym} 20 2190 0 1 {name=l272 lab=obase}
 C {lab_pin.sym} 20 2250 0 1 {name=l273 lab=mob_1}
 C {lab_pin.sym} 20 2220 0 1 {name=l274 lab=vdd}
-C {pfet.sym} 260 2220 0 0 {name=MOBB model=pmos_rvt nfin=8}
+C {pfet.sym} 260 2220 0 0 {name=MOBB model=pmos_rvt nfin=16}
 C {lab_pin.sym} 240 2220 0 0 {name=l275 lab=vbc}
 C {lab_pin.sym} 280 2190 0 1 {name=l276 lab=mob_1}
 C {lab_pin.sym} 280 2250 0 1 {name=l277 lab=vdd}
 C {lab_pin.sym} 280 2220 0 1 {name=l278 lab=vdd}
-C {pfet.sym} 520 2220 0 0 {name=MSBA model=pmos_rvt nfin=8}
+C {pfet.sym} 520 2220 0 0 {name=MSBA model=pmos_rvt nfin=16}
 C {lab_pin.sym} 500 2220 0 0 {name=l279 lab=gbase}
 C {lab_pin.sym} 540 2190 0 1 {name=l280 lab=iref}
 C {lab_pin.sym} 540 2250 0 1 {name=l281 lab=msb_1}
 C {lab_pin.sym} 540 2220 0 1 {name=l282 lab=vdd}
-C {pfet.sym} 780 2220 0 0 {name=MSBB model=pmos_rvt nfin=8}
+C {pfet.sym} 780 2220 0 0 {name=MSBB model=pmos_rvt nfin=16}
 C {lab_pin.sym} 760 2220 0 0 {name=l283 lab=gbase}
 C {lab_pin.sym} 800 2190 0 1 {name=l284 lab=msb_1}
 C {lab_pin.sym} 800 2250 0 1 {name=l285 lab=obase}
 C {lab_pin.sym} 800 2220 0 1 {name=l286 lab=vdd}
-C {pfet.sym} 1040 2220 0 0 {name=MO0A model=pmos_rvt nfin=1}
+C {pfet.sym} 1040 2220 0 0 {name=MO0A model=pmos_rvt nfin=2}
 C {lab_pin.sym} 1020 2220 0 0 {name=l287 lab=vbc}
 C {lab_pin.sym} 1060 2190 0 1 {name=l288 lab=ob0}
 C {lab_pin.sym} 1060 2250 0 1 {name=l289 lab=mo0_1}
 C {lab_pin.sym} 1060 2220 0 1 {name=l290 lab=vdd}
-C {pfet.sym} 1300 2220 0 0 {name=MO0B model=pmos_rvt nfin=1}
+C {pfet.sym} 1300 2220 0 0 {name=MO0B model=pmos_rvt nfin=2}
 C {lab_pin.sym} 1280 2220 0 0 {name=l291 lab=vbc}
 C {lab_pin.sym} 1320 2190 0 1 {name=l292 lab=mo0_1}
 C {lab_pin.sym} 1320 2250 0 1 {name=l293 lab=vdd}
 C {lab_pin.sym} 1320 2220 0 1 {name=l294 lab=vdd}
-C {pfet.sym} 1560 2220 0 0 {name=MS0A model=pmos_rvt nfin=1}
+C {pfet.sym} 1560 2220 0 0 {name=MS0A model=pmos_rvt nfin=2}
 C {lab_pin.sym} 1540 2220 0 0 {name=l295 lab=gband0}
 C {lab_pin.sym} 1580 2190 0 1 {name=l296 lab=iref}
 C {lab_pin.sym} 1580 2250 0 1 {name=l297 lab=ms0_1}
 C {lab_pin.sym} 1580 2220 0 1 {name=l298 lab=vdd}
-C {pfet.sym} 1820 2220 0 0 {name=MS0B model=pmos_rvt nfin=1}
+C {pfet.sym} 1820 2220 0 0 {name=MS0B model=pmos_rvt nfin=2}
 C {lab_pin.sym} 1800 2220 0 0 {name=l299 lab=gband0}
 C {lab_pin.sym} 1840 2190 0 1 {name=l300 lab=ms0_1}
 C {lab_pin.sym} 1840 2250 0 1 {name=l301 lab=ob0}
 C {lab_pin.sym} 1840 2220 0 1 {name=l302 lab=vdd}
-C {pfet.sym} 0 2460 0 0 {name=MO1A model=pmos_rvt nfin=2}
+C {pfet.sym} 0 2460 0 0 {name=MO1A model=pmos_rvt nfin=4}
 C {lab_pin.sym} -20 2460 0 0 {name=l303 lab=vbc}
 C {lab_pin.sym} 20 2430 0 1 {name=l304 lab=ob1}
 C {lab_pin.sym} 20 2490 0 1 {name=l305 lab=mo1_1}
 C {lab_pin.sym} 20 2460 0 1 {name=l306 lab=vdd}
-C {pfet.sym} 260 2460 0 0 {name=MO1B model=pmos_rvt nfin=2}
+C {pfet.sym} 260 2460 0 0 {name=MO1B model=pmos_rvt nfin=4}
 C {lab_pin.sym} 240 2460 0 0 {name=l307 lab=vbc}
 C {lab_pin.sym} 280 2430 0 1 {name=l308 lab=mo1_1}
 C {lab_pin.sym} 280 2490 0 1 {name=l309 lab=vdd}
 C {lab_pin.sym} 280 2460 0 1 {name=l310 lab=vdd}
-C {pfet.sym} 520 2460 0 0 {name=MS1A model=pmos_rvt nfin=2}
+C {pfet.sym} 520 2460 0 0 {name=MS1A model=pmos_rvt nfin=4}
 C {lab_pin.sym} 500 2460 0 0 {name=l311 lab=gband1}
 C {lab_pin.sym} 540 2430 0 1 {name=l312 lab=iref}
 C {lab_pin.sym} 540 2490 0 1 {name=l313 lab=ms1_1}
 C {lab_pin.sym} 540 2460 0 1 {name=l314 lab=vdd}
-C {pfet.sym} 780 2460 0 0 {name=MS1B model=pmos_rvt nfin=2}
+C {pfet.sym} 780 2460 0 0 {name=MS1B model=pmos_rvt nfin=4}
 C {lab_pin.sym} 760 2460 0 0 {name=l315 lab=gband1}
 C {lab_pin.sym} 800 2430 0 1 {name=l316 lab=ms1_1}
 C {lab_pin.sym} 800 2490 0 1 {name=l317 lab=ob1}
 C {lab_pin.sym} 800 2460 0 1 {name=l318 lab=vdd}
-C {pfet.sym} 1040 2460 0 0 {name=MO2A model=pmos_rvt nfin=4}
+C {pfet.sym} 1040 2460 0 0 {name=MO2A model=pmos_rvt nfin=8}
 C {lab_pin.sym} 1020 2460 0 0 {name=l319 lab=vbc}
 C {lab_pin.sym} 1060 2430 0 1 {name=l320 lab=ob2}
 C {lab_pin.sym} 1060 2490 0 1 {name=l321 lab=mo2_1}
 C {lab_pin.sym} 1060 2460 0 1 {name=l322 lab=vdd}
-C {pfet.sym} 1300 2460 0 0 {name=MO2B model=pmos_rvt nfin=4}
+C {pfet.sym} 1300 2460 0 0 {name=MO2B model=pmos_rvt nfin=8}
 C {lab_pin.sym} 1280 2460 0 0 {name=l323 lab=vbc}
 C {lab_pin.sym} 1320 2430 0 1 {name=l324 lab=mo2_1}
 C {lab_pin.sym} 1320 2490 0 1 {name=l325 lab=vdd}
 C {lab_pin.sym} 1320 2460 0 1 {name=l326 lab=vdd}
-C {pfet.sym} 1560 2460 0 0 {name=MS2A model=pmos_rvt nfin=4}
+C {pfet.sym} 1560 2460 0 0 {name=MS2A model=pmos_rvt nfin=8}
 C {lab_pin.sym} 1540 2460 0 0 {name=l327 lab=gband2}
 C {lab_pin.sym} 1580 2430 0 1 {name=l328 lab=iref}
 C {lab_pin.sym} 1580 2490 0 1 {name=l329 lab=ms2_1}
 C {lab_pin.sym} 1580 2460 0 1 {name=l330 lab=vdd}
-C {pfet.sym} 1820 2460 0 0 {name=MS2B model=pmos_rvt nfin=4}
+C {pfet.sym} 1820 2460 0 0 {name=MS2B model=pmos_rvt nfin=8}
 C {lab_pin.sym} 1800 2460 0 0 {name=l331 lab=gband2}
 C {lab_pin.sym} 1840 2430 0 1 {name=l332 lab=ms2_1}
 C {lab_pin.sym} 1840 2490 0 1 {name=l333 lab=ob2}

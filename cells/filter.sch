@@ -4,13 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {LOOP FILTER: R and C1 from vctrl, C2 shunt. Change R, C1, C2 here only} -100 -560 0 0 0.3 0.3 {}
-T {R: zero at fc/8} -30 -420 0 0 0.15 0.15 {}
-T {C1: zero at fc/8} 230 -420 0 0 0.15 0.15 {}
-T {C2: third pole at 5 fc} 490 -420 0 0 0.15 0.15 {}
-T {HOLD: opens C1, both devices reverse biased in 0.30 to 0.55 V} -100 -200 0 0 0.3 0.3 {}
-T {112 fins: under 3% of R low} -30 -60 0 0 0.15 0.15 {}
-T {184 fins: under 3% of R high} 230 -60 0 0 0.15 0.15 {}
+T {LOOP FILTER: R and C1 from vctrl, C2 shunt. Values change here only; keep the names R1 and C1, which the bias bench reads} -100 -560 0 0 0.3 0.3 {}
+T {start value: zero at fc/8} -30 -420 0 0 0.15 0.15 {}
+T {start value: zero at fc/8} 230 -420 0 0 0.15 0.15 {}
+T {start value: pole at 5 fc} 490 -420 0 0 0.15 0.15 {}
+T {HOLD: opens C1. Off, both gates lie beyond the 0.30 to 0.55 V window, so the switch leaks little} -100 -200 0 0 0.3 0.3 {}
+T {176 fins: under 3% of R low} -30 -60 0 0 0.15 0.15 {}
+T {280 fins: under 3% of R high} 230 -60 0 0 0.15 0.15 {}
 T {2 fins: drives switch gates} 490 -60 0 0 0.15 0.15 {}
 T {2 fins: drives switch gates} 750 -60 0 0 0.15 0.15 {}
 T {2 fins: drives switch gates} 1010 -60 0 0 0.15 0.15 {}
@@ -38,12 +38,12 @@ T {2 fins: drives switch gates} 490 780 0 0 0.15 0.15 {}
 T {2 fins: drives switch gates} 750 780 0 0 0.15 0.15 {}
 T {2 fins: drives switch gates} 1010 780 0 0 0.15 0.15 {}
 T {2 fins: drives switch gates} 1270 780 0 0 0.15 0.15 {}
-T {40 fins: settles C1 in 1 us} -30 1020 0 0 0.15 0.15 {}
-T {8 fins: settles C1 in 1 us} 230 1020 0 0 0.15 0.15 {}
-T {48 fins: settles C1 in 1 us} 490 1020 0 0 0.15 0.15 {}
-T {48 fins: settles C1 in 1 us} 750 1020 0 0 0.15 0.15 {}
-T {16 fins: settles C1 in 1 us} 1010 1020 0 0 0.15 0.15 {}
-T {64 fins: settles C1 in 1 us} 1270 1020 0 0 0.15 0.15 {}
+T {40 fins: carries vlow to C1} -30 1020 0 0 0.15 0.15 {}
+T {8 fins: helps above vlow} 230 1020 0 0 0.15 0.15 {}
+T {48 fins: half of the vmid path} 490 1020 0 0 0.15 0.15 {}
+T {48 fins: half of the vmid path} 750 1020 0 0 0.15 0.15 {}
+T {16 fins: helps below vhigh} 1010 1020 0 0 0.15 0.15 {}
+T {64 fins: carries vhigh to C1} 1270 1020 0 0 0.15 0.15 {}
 C {iopin.sym} -400 -400 0 1 {name=p1 lab=vctrl}
 C {ipin.sym} -400 -360 0 0 {name=p2 lab=hold}
 C {ipin.sym} -400 -320 0 0 {name=p3 lab=preset0}
@@ -62,12 +62,12 @@ C {lab_pin.sym} 260 -430 0 1 {name=l4 lab=vss}
 C {cap.sym} 520 -460 0 0 {name=C2 value="\{1.79p*cap_scale\}"}
 C {lab_pin.sym} 520 -490 0 1 {name=l5 lab=vctrl}
 C {lab_pin.sym} 520 -430 0 1 {name=l6 lab=vss}
-C {nfet.sym} 0 -100 0 0 {name=MHN model=nmos_slvt nfin=112}
+C {nfet.sym} 0 -100 0 0 {name=MHN model=nmos_slvt nfin=176}
 C {lab_pin.sym} -20 -100 0 0 {name=l7 lab=hold_b}
 C {lab_pin.sym} 20 -130 0 1 {name=l8 lab=vr}
 C {lab_pin.sym} 20 -70 0 1 {name=l9 lab=vc1}
 C {lab_pin.sym} 20 -100 0 1 {name=l10 lab=vss}
-C {pfet.sym} 260 -100 0 0 {name=MHP model=pmos_sram nfin=184}
+C {pfet.sym} 260 -100 0 0 {name=MHP model=pmos_sram nfin=280}
 C {lab_pin.sym} 240 -100 0 0 {name=l11 lab=hold_d}
 C {lab_pin.sym} 280 -130 0 1 {name=l12 lab=vr}
 C {lab_pin.sym} 280 -70 0 1 {name=l13 lab=vc1}

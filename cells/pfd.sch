@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {tri-state PFD: kit flops with D high, reset when both are set, en low holds reset} -400 -700 0 0 0.3 0.3 {}
-T {reset delay: two NOR2 and the flop's reset arc, 105 ps tt and 149 ps ss; an added inverter pair breaks 160 ps at ss} -400 -660 0 0 0.2 0.2 {}
+T {reset delay is two NOR2 and the flop's reset arc, 105 ps at tt and 148 ps at ss} -400 -660 0 0 0.2 0.2 {}
+T {an inverter pair added to the reset path gives 169 ps at ss, over the 160 ps limit} -400 -630 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -560 0 0 {name=p1 lab=ref}
 C {ipin.sym} -400 -520 0 0 {name=p2 lab=div}
 C {ipin.sym} -400 -480 0 0 {name=p3 lab=en}

@@ -93,25 +93,25 @@ C {lab_pin.sym} 380 630 0 1 {name=l54 lab=yb}
 C {lab_pin.sym} 380 690 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 380 660 0 1 {name=l56 lab=vdd}
 T {2 fins: fast edge wins both} 420 615 0 0 0.2 0.2 {}
-C {nfet.sym} 720 660 0 0 {name=MON model=nmos_lvt nfin=4}
+C {nfet.sym} 720 660 0 0 {name=MON model=nmos_lvt nfin=3}
 C {lab_pin.sym} 700 660 0 0 {name=l57 lab=yb}
 C {lab_pin.sym} 740 630 0 1 {name=l58 lab=out}
 C {lab_pin.sym} 740 690 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 740 660 0 1 {name=l60 lab=vss}
-T {4 fins: two BUFx4 inputs} 780 615 0 0 0.2 0.2 {}
-C {pfet.sym} 1080 660 0 0 {name=MOP model=pmos_lvt nfin=4}
+T {3 fins: late fall for 50% duty} 780 615 0 0 0.2 0.2 {}
+C {pfet.sym} 1080 660 0 0 {name=MOP model=pmos_lvt nfin=8}
 C {lab_pin.sym} 1060 660 0 0 {name=l61 lab=yb}
 C {lab_pin.sym} 1100 630 0 1 {name=l62 lab=out}
 C {lab_pin.sym} 1100 690 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 1100 660 0 1 {name=l64 lab=vdd}
-T {4 fins: two BUFx4 inputs} 1140 615 0 0 0.2 0.2 {}
-C {nfet.sym} 0 880 0 0 {name=MDN model=nmos_lvt nfin=4}
+T {8 fins: early rise for 50% duty} 1140 615 0 0 0.2 0.2 {}
+C {nfet.sym} 0 880 0 0 {name=MDN model=nmos_lvt nfin=3}
 C {lab_pin.sym} -20 880 0 0 {name=l65 lab=y}
 C {lab_pin.sym} 20 850 0 1 {name=l66 lab=z}
 C {lab_pin.sym} 20 910 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 20 880 0 1 {name=l68 lab=vss}
 T {dummy: equal load on y} 60 835 0 0 0.2 0.2 {}
-C {pfet.sym} 360 880 0 0 {name=MDP model=pmos_lvt nfin=4}
+C {pfet.sym} 360 880 0 0 {name=MDP model=pmos_lvt nfin=8}
 C {lab_pin.sym} 340 880 0 0 {name=l69 lab=y}
 C {lab_pin.sym} 380 850 0 1 {name=l70 lab=z}
 C {lab_pin.sym} 380 910 0 1 {name=l71 lab=vdd}

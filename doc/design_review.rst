@@ -92,3 +92,54 @@ First review
      - Random sigma budgets of 0.7 ps and 0.36%, ring and buffer devices from 16
        fins.
      - Open: the phases bench and its unit test are not built.
+
+Second reading
+--------------
+
+A second reading of the plan, also by hand, gave four more cases. Each was checked
+against what is built here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - After a standby much longer than 10 us at ff and 105 C, the held control can
+       drift to a rail, so the ring wakes several GHz fast, the divider drops edges and
+       the loop never relocks, while band_valid keeps any search from rescuing it.
+     - Blocks relock after a long standby
+     - The logic counts reference cycles in standby, and past the time that the droop
+       budget covers it presets vctrl to vmid on wake, keeping the band, before the
+       divider is released.
+     - Open: the logic is not built. The case is on the pending list.
+   * - S2
+     - Standby grounds vreg, so all eight ring nodes rise together on wake and the
+       ring can latch with outp equal to outn in every stage; no row required a start
+       from vreg = 0.
+     - Blocks every row after wake at a weak corner
+     - The first stage has a start input that holds its outputs apart until vreg is
+       up (tied to en in the oscillator); the other stages carry the same devices,
+       held off, so the load stays equal.
+     - ring bench, start from a gated supply with no initial conditions at every
+       corner (row ring_start).
+   * - S3
+     - The end-band recount at vhigh runs the ring near 5.9 GHz at ss, above the
+       divider bench's 4.8 GHz, and the search released preset without returning to
+       vmid.
+     - Can reject a reachable target
+     - Run the divider up to the fastest band at vhigh, and return preset to vmid
+       before the pump is enabled.
+     - divider bench at 6.6 GHz at every corner (ratio_errors_fast, fmax_ghz). The
+       search's return to vmid is open with the logic.
+   * - S4
+     - Standby froze the lock counters at 16, so one good cycle after wake declared
+       lock, and lost_lock stayed armed through a normal relock.
+     - False lock and false loss of lock
+     - Standby and every search start clear lock and both counters and disarm
+       lost_lock; counting starts at the first PFD comparison with the pump enabled.
+     - Open: the logic is not built. The case is on the pending list.

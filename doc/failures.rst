@@ -33,3 +33,43 @@ recovered, because its ring fit came from an earlier regulator. The preset is no
 taken from the same fitted curve that the deck's behavioural ring uses, measured in
 the same run, and the model starts from the frequency error that the run shows in its
 first cycles.
+
+Pump sources out of reach at ss
+-------------------------------
+The replica op-amp first drove 12-fin lvt sources, and at ss with vctrl at 0.55 V it
+could not pull their gates low enough, which left 26% mismatch. The sources are now
+large slvt devices in weak inversion, with the op-amp's loads at the same current
+density, which gives 0.03%. A symmetrical OTA tried on the way had 12 to 20 mV of
+offset (1 to 2% mismatch) and was dropped.
+
+Pump charge at zero phase error
+-------------------------------
+Slow switch edges gave a net charge equal to about +5 ps at ss and 0.30 V. Switches of
+12 PMOS and 8 NMOS fins bring it to +1.9 ps.
+
+PFD output skew
+---------------
+A 2-fin pass gate on the true side made up lead upb by 4.7 ps. A 1-fin pass gate brings
+each complementary pair within 2.4 ps. An inverter pair added to the reset path gave
+169 ps of overlap at ss, over the 160 ps budget, so no delay was added: the two NOR
+gates and the flop's reset arc give 105 ps at tt and 148 ps at ss.
+
+Bias mirror and switches
+------------------------
+A plain PMOS output mirror gave 1.4 to 2.2% band-factor error as iref moved with the
+current. Switches that double as cascodes at vcas, with a wide-swing reference, bring
+it to 0.06 to 0.38%. Low-threshold icode and band switches leaked about 50 nA at ss and
+105 C; rvt switches, two in series, replaced them. The lvt core ran out of headroom at
+slow and hot with R x 0.8, so the core is slvt with 16 PMOS fins; it is still limited
+there (I0 of 0.79 uA and 2.7% band error at ss, 105 C, R x 0.8). The start-up inverter's
+output flipped within one step at ff, which a 20 fF capacitor on that node cured.
+
+Hold switch resistance
+----------------------
+The hold switch reached 2.9% of R at ss and 0 C, and 4.1% with R x 0.8. At 176 slvt NMOS
+and 280 sram PMOS fins it stays at or under 2.7%.
+
+DC sweeps of stacked devices
+----------------------------
+DC sweeps through ASAP7 series stacks converged to nonsense (-8.7 kV on an internal
+node). The benches take one operating point a value, or a transient, instead.

@@ -24,7 +24,10 @@ def window_means(time, value, windows):
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
         raise FigureError("the waveform holds a value that is not finite")
     means = []
+    slack = 1e-9 * (time[-1] - time[0])
     for start, end in windows:
+        if start < end and time[0] - slack <= start and end <= time[-1] + slack:
+            start, end = max(start, time[0]), min(end, time[-1])
         if not time[0] <= start < end <= time[-1]:
             raise FigureError(f"the window {start:g} to {end:g} s lies outside the run, {time[0]:g} to {time[-1]:g} s")
         inside = (time > start) & (time < end)

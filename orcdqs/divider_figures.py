@@ -60,9 +60,9 @@ def in_force(changes, initial, when):
 def check_periods(output_edges, counts, reloads, changes, initial, window):
     """(ratio errors, switch errors, periods checked) of one run.
 
-    Period i runs from output_edges[i] to output_edges[i + 1] and takes the N that the pins held at its reload,
-    the last reload before the period starts. A change within window of that reload may be taken there or at the
-    next one, so either N passes. A period is a switching period when a change comes before its end and no later
+    reloads are the instants at which the divider takes P and S. Period i runs from output_edges[i] to
+    output_edges[i + 1] and takes the N that the pins held at its reload, the last reload before the period starts.
+    A change within window of that reload may be taken there or at the next one, so either N passes. A period is a switching period when a change comes before its end and no later
     than window after the reload of the period before it: that covers the period in which the pins change, the
     last period of the old N and the first of the new one. Errors in switching periods are switch errors, all
     others ratio errors."""

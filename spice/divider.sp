@@ -21,11 +21,150 @@ Ninit_p2 init initb init_x vdd pmos_lvt nfin=2 l=21n
 Ninit_n1 init clear vss vss nmos_lvt nfin=1 l=21n
 Ninit_n2 init initb vss vss nmos_lvt nfin=1 l=21n
 
+* HELD P AND S
+* The pins can change at any moment, and flops that sample five bits at one edge can catch some bits old and some
+* new. So the counters load v0 to v4, latches that follow the pins only while open. open is high through reset,
+* and after reset only from the counter edge that first sees the pins differ from the latches until they agree,
+* so the latches move just after a counter edge, well clear of the next one. A change of the pins is taken at the
+* first reload whose preceding counter edge comes after it.
+* p0
+Nlatch0_n1 p0 open store0 vss nmos_lvt nfin=1 l=21n
+Nlatch0_p1 p0 openb store0 vdd pmos_lvt nfin=1 l=21n
+Nlatch0_p2 vb0 store0 vdd vdd pmos_lvt nfin=1 l=21n
+Nlatch0_n2 vb0 store0 vss vss nmos_lvt nfin=1 l=21n
+Nlatch0_p3 v0 vb0 vdd vdd pmos_lvt nfin=2 l=21n
+Nlatch0_n3 v0 vb0 vss vss nmos_lvt nfin=2 l=21n
+Nlatch0_n4 v0 openb store0 vss nmos_lvt nfin=1 l=21n
+Nlatch0_p4 v0 open store0 vdd pmos_lvt nfin=1 l=21n
+Npinb0_p pinb0 p0 vdd vdd pmos_lvt nfin=1 l=21n
+Npinb0_n pinb0 p0 vss vss nmos_lvt nfin=1 l=21n
+Nvx0_p vx0 v0 vdd vdd pmos_lvt nfin=1 l=21n
+Nvx0_n vx0 v0 vss vss nmos_lvt nfin=1 l=21n
+Ndiff0_p1 diff0_x v0 vdd vdd pmos_lvt nfin=2 l=21n
+Ndiff0_p2 diff0_x p0 vdd vdd pmos_lvt nfin=2 l=21n
+Ndiff0_p3 diff0 vx0 diff0_x vdd pmos_lvt nfin=2 l=21n
+Ndiff0_p4 diff0 pinb0 diff0_x vdd pmos_lvt nfin=2 l=21n
+Ndiff0_n1 diff0 v0 diff0_u vss nmos_lvt nfin=1 l=21n
+Ndiff0_n2 diff0_u p0 vss vss nmos_lvt nfin=1 l=21n
+Ndiff0_n3 diff0 vx0 diff0_w vss nmos_lvt nfin=1 l=21n
+Ndiff0_n4 diff0_w pinb0 vss vss nmos_lvt nfin=1 l=21n
+* p1
+Nlatch1_n1 p1 open store1 vss nmos_lvt nfin=1 l=21n
+Nlatch1_p1 p1 openb store1 vdd pmos_lvt nfin=1 l=21n
+Nlatch1_p2 vb1 store1 vdd vdd pmos_lvt nfin=1 l=21n
+Nlatch1_n2 vb1 store1 vss vss nmos_lvt nfin=1 l=21n
+Nlatch1_p3 v1 vb1 vdd vdd pmos_lvt nfin=2 l=21n
+Nlatch1_n3 v1 vb1 vss vss nmos_lvt nfin=2 l=21n
+Nlatch1_n4 v1 openb store1 vss nmos_lvt nfin=1 l=21n
+Nlatch1_p4 v1 open store1 vdd pmos_lvt nfin=1 l=21n
+Npinb1_p pinb1 p1 vdd vdd pmos_lvt nfin=1 l=21n
+Npinb1_n pinb1 p1 vss vss nmos_lvt nfin=1 l=21n
+Nvx1_p vx1 v1 vdd vdd pmos_lvt nfin=1 l=21n
+Nvx1_n vx1 v1 vss vss nmos_lvt nfin=1 l=21n
+Ndiff1_p1 diff1_x v1 vdd vdd pmos_lvt nfin=2 l=21n
+Ndiff1_p2 diff1_x p1 vdd vdd pmos_lvt nfin=2 l=21n
+Ndiff1_p3 diff1 vx1 diff1_x vdd pmos_lvt nfin=2 l=21n
+Ndiff1_p4 diff1 pinb1 diff1_x vdd pmos_lvt nfin=2 l=21n
+Ndiff1_n1 diff1 v1 diff1_u vss nmos_lvt nfin=1 l=21n
+Ndiff1_n2 diff1_u p1 vss vss nmos_lvt nfin=1 l=21n
+Ndiff1_n3 diff1 vx1 diff1_w vss nmos_lvt nfin=1 l=21n
+Ndiff1_n4 diff1_w pinb1 vss vss nmos_lvt nfin=1 l=21n
+* p2
+Nlatch2_n1 p2 open store2 vss nmos_lvt nfin=1 l=21n
+Nlatch2_p1 p2 openb store2 vdd pmos_lvt nfin=1 l=21n
+Nlatch2_p2 vb2 store2 vdd vdd pmos_lvt nfin=1 l=21n
+Nlatch2_n2 vb2 store2 vss vss nmos_lvt nfin=1 l=21n
+Nlatch2_p3 v2 vb2 vdd vdd pmos_lvt nfin=2 l=21n
+Nlatch2_n3 v2 vb2 vss vss nmos_lvt nfin=2 l=21n
+Nlatch2_n4 v2 openb store2 vss nmos_lvt nfin=1 l=21n
+Nlatch2_p4 v2 open store2 vdd pmos_lvt nfin=1 l=21n
+Npinb2_p pinb2 p2 vdd vdd pmos_lvt nfin=1 l=21n
+Npinb2_n pinb2 p2 vss vss nmos_lvt nfin=1 l=21n
+Nvx2_p vx2 v2 vdd vdd pmos_lvt nfin=1 l=21n
+Nvx2_n vx2 v2 vss vss nmos_lvt nfin=1 l=21n
+Ndiff2_p1 diff2_x v2 vdd vdd pmos_lvt nfin=2 l=21n
+Ndiff2_p2 diff2_x p2 vdd vdd pmos_lvt nfin=2 l=21n
+Ndiff2_p3 diff2 vx2 diff2_x vdd pmos_lvt nfin=2 l=21n
+Ndiff2_p4 diff2 pinb2 diff2_x vdd pmos_lvt nfin=2 l=21n
+Ndiff2_n1 diff2 v2 diff2_u vss nmos_lvt nfin=1 l=21n
+Ndiff2_n2 diff2_u p2 vss vss nmos_lvt nfin=1 l=21n
+Ndiff2_n3 diff2 vx2 diff2_w vss nmos_lvt nfin=1 l=21n
+Ndiff2_n4 diff2_w pinb2 vss vss nmos_lvt nfin=1 l=21n
+* s0
+Nlatch3_n1 s0 open store3 vss nmos_lvt nfin=1 l=21n
+Nlatch3_p1 s0 openb store3 vdd pmos_lvt nfin=1 l=21n
+Nlatch3_p2 vb3 store3 vdd vdd pmos_lvt nfin=1 l=21n
+Nlatch3_n2 vb3 store3 vss vss nmos_lvt nfin=1 l=21n
+Nlatch3_p3 v3 vb3 vdd vdd pmos_lvt nfin=2 l=21n
+Nlatch3_n3 v3 vb3 vss vss nmos_lvt nfin=2 l=21n
+Nlatch3_n4 v3 openb store3 vss nmos_lvt nfin=1 l=21n
+Nlatch3_p4 v3 open store3 vdd pmos_lvt nfin=1 l=21n
+Npinb3_p pinb3 s0 vdd vdd pmos_lvt nfin=1 l=21n
+Npinb3_n pinb3 s0 vss vss nmos_lvt nfin=1 l=21n
+Nvx3_p vx3 v3 vdd vdd pmos_lvt nfin=1 l=21n
+Nvx3_n vx3 v3 vss vss nmos_lvt nfin=1 l=21n
+Ndiff3_p1 diff3_x v3 vdd vdd pmos_lvt nfin=2 l=21n
+Ndiff3_p2 diff3_x s0 vdd vdd pmos_lvt nfin=2 l=21n
+Ndiff3_p3 diff3 vx3 diff3_x vdd pmos_lvt nfin=2 l=21n
+Ndiff3_p4 diff3 pinb3 diff3_x vdd pmos_lvt nfin=2 l=21n
+Ndiff3_n1 diff3 v3 diff3_u vss nmos_lvt nfin=1 l=21n
+Ndiff3_n2 diff3_u s0 vss vss nmos_lvt nfin=1 l=21n
+Ndiff3_n3 diff3 vx3 diff3_w vss nmos_lvt nfin=1 l=21n
+Ndiff3_n4 diff3_w pinb3 vss vss nmos_lvt nfin=1 l=21n
+* s1
+Nlatch4_n1 s1 open store4 vss nmos_lvt nfin=1 l=21n
+Nlatch4_p1 s1 openb store4 vdd pmos_lvt nfin=1 l=21n
+Nlatch4_p2 vb4 store4 vdd vdd pmos_lvt nfin=1 l=21n
+Nlatch4_n2 vb4 store4 vss vss nmos_lvt nfin=1 l=21n
+Nlatch4_p3 v4 vb4 vdd vdd pmos_lvt nfin=2 l=21n
+Nlatch4_n3 v4 vb4 vss vss nmos_lvt nfin=2 l=21n
+Nlatch4_n4 v4 openb store4 vss nmos_lvt nfin=1 l=21n
+Nlatch4_p4 v4 open store4 vdd pmos_lvt nfin=1 l=21n
+Npinb4_p pinb4 s1 vdd vdd pmos_lvt nfin=1 l=21n
+Npinb4_n pinb4 s1 vss vss nmos_lvt nfin=1 l=21n
+Nvx4_p vx4 v4 vdd vdd pmos_lvt nfin=1 l=21n
+Nvx4_n vx4 v4 vss vss nmos_lvt nfin=1 l=21n
+Ndiff4_p1 diff4_x v4 vdd vdd pmos_lvt nfin=2 l=21n
+Ndiff4_p2 diff4_x s1 vdd vdd pmos_lvt nfin=2 l=21n
+Ndiff4_p3 diff4 vx4 diff4_x vdd pmos_lvt nfin=2 l=21n
+Ndiff4_p4 diff4 pinb4 diff4_x vdd pmos_lvt nfin=2 l=21n
+Ndiff4_n1 diff4 v4 diff4_u vss nmos_lvt nfin=1 l=21n
+Ndiff4_n2 diff4_u s1 vss vss nmos_lvt nfin=1 l=21n
+Ndiff4_n3 diff4 vx4 diff4_w vss nmos_lvt nfin=1 l=21n
+Ndiff4_n4 diff4_w pinb4 vss vss nmos_lvt nfin=1 l=21n
+* differ = diff0 or ... or diff4
+Nsame_a_p1 same_a_x diff0 vdd vdd pmos_lvt nfin=2 l=21n
+Nsame_a_p2 same_a_y diff1 same_a_x vdd pmos_lvt nfin=2 l=21n
+Nsame_a_p3 same_a diff2 same_a_y vdd pmos_lvt nfin=2 l=21n
+Nsame_a_n1 same_a diff0 vss vss nmos_lvt nfin=1 l=21n
+Nsame_a_n2 same_a diff1 vss vss nmos_lvt nfin=1 l=21n
+Nsame_a_n3 same_a diff2 vss vss nmos_lvt nfin=1 l=21n
+Nsame_b_p1 same_b_x diff3 vdd vdd pmos_lvt nfin=2 l=21n
+Nsame_b_p2 same_b diff4 same_b_x vdd pmos_lvt nfin=2 l=21n
+Nsame_b_n1 same_b diff3 vss vss nmos_lvt nfin=1 l=21n
+Nsame_b_n2 same_b diff4 vss vss nmos_lvt nfin=1 l=21n
+Ndiffer_p1 differ same_a vdd vdd pmos_lvt nfin=1 l=21n
+Ndiffer_p2 differ same_b vdd vdd pmos_lvt nfin=1 l=21n
+Ndiffer_n1 differ same_a differ_x vss nmos_lvt nfin=2 l=21n
+Ndiffer_n2 differ_x same_b vss vss nmos_lvt nfin=2 l=21n
+* seen = differ at the last counter edge, keep = not (seen and differ), open = init or not keep
+xseen count differ vss vss seen seenb vdd vss load_flop
+Nkeep_p1 keep seen vdd vdd pmos_lvt nfin=1 l=21n
+Nkeep_p2 keep differ vdd vdd pmos_lvt nfin=1 l=21n
+Nkeep_n1 keep seen keep_x vss nmos_lvt nfin=2 l=21n
+Nkeep_n2 keep_x differ vss vss nmos_lvt nfin=2 l=21n
+Nopen_p1 open initb vdd vdd pmos_lvt nfin=1 l=21n
+Nopen_p2 open keep vdd vdd pmos_lvt nfin=1 l=21n
+Nopen_n1 open initb open_x vss nmos_lvt nfin=2 l=21n
+Nopen_n2 open_x keep vss vss nmos_lvt nfin=2 l=21n
+Nopenb_p openb open vdd vdd pmos_lvt nfin=2 l=21n
+Nopenb_n openb open vss vss nmos_lvt nfin=2 l=21n
+
 * P COUNTER
 * Counts down from P. The edge after the count of 1 reloads P and S together.
-xc0 count c0b load p0 c0 c0b vdd vss load_flop
-xc1 count next1 load p1 c1 c1b vdd vss load_flop
-xc2 count next2 load p2 c2 c2b vdd vss load_flop
+xc0 count c0b load v0 c0 c0b vdd vss load_flop
+xc1 count next1 load v1 c1 c1b vdd vss load_flop
+xc2 count next2 load v2 c2 c2b vdd vss load_flop
 * next1 = c1 xnor c0
 Nnext1_p1 next1_x c1 vdd vdd pmos_lvt nfin=2 l=21n
 Nnext1_p2 next1_x c0b vdd vdd pmos_lvt nfin=2 l=21n
@@ -57,8 +196,8 @@ Nload_n2 load_x initb vss vss nmos_lvt nfin=2 l=21n
 * S COUNTER
 * Counts down from S and stops at 0. mc is high while the count is not 0, and the prescaler acts on it one
 * prescaler cycle later, through its retiming flop.
-xs0 count next3 load s0 w0 w0b vdd vss load_flop
-xs1 count next4 load s1 w1 w1b vdd vss load_flop
+xs0 count next3 load v3 w0 w0b vdd vss load_flop
+xs1 count next4 load v4 w1 w1b vdd vss load_flop
 * next3 = w1 and not w0
 Nnext3_p1 next3_x w0 vdd vdd pmos_lvt nfin=2 l=21n
 Nnext3_p2 next3 w1b next3_x vdd pmos_lvt nfin=2 l=21n
@@ -93,40 +232,99 @@ Ndiv_n2 div init vss vss nmos_lvt nfin=2 l=21n
 Cw_mc mc vss {0.15f*wire_scale}
 Cw_count count vss {0.15f*wire_scale}
 Cw_countb countb vss {0.15f*wire_scale}
-Cw_clear clear vss {0.15f*wire_scale}
 Cw_clear_x clear_x vss {0.15f*wire_scale}
-Cw_initb initb vss {0.15f*wire_scale}
+Cw_clear clear vss {0.15f*wire_scale}
 Cw_initb_x initb_x vss {0.15f*wire_scale}
+Cw_initb initb vss {0.15f*wire_scale}
 Cw_init init vss {0.15f*wire_scale}
 Cw_init_x init_x vss {0.15f*wire_scale}
-Cw_c0 c0 vss {0.15f*wire_scale}
+Cw_open open vss {0.15f*wire_scale}
+Cw_store0 store0 vss {0.15f*wire_scale}
+Cw_openb openb vss {0.15f*wire_scale}
+Cw_vb0 vb0 vss {0.15f*wire_scale}
+Cw_v0 v0 vss {0.15f*wire_scale}
+Cw_pinb0 pinb0 vss {0.15f*wire_scale}
+Cw_vx0 vx0 vss {0.15f*wire_scale}
+Cw_diff0_x diff0_x vss {0.15f*wire_scale}
+Cw_diff0 diff0 vss {0.15f*wire_scale}
+Cw_diff0_u diff0_u vss {0.15f*wire_scale}
+Cw_diff0_w diff0_w vss {0.15f*wire_scale}
+Cw_store1 store1 vss {0.15f*wire_scale}
+Cw_vb1 vb1 vss {0.15f*wire_scale}
+Cw_v1 v1 vss {0.15f*wire_scale}
+Cw_pinb1 pinb1 vss {0.15f*wire_scale}
+Cw_vx1 vx1 vss {0.15f*wire_scale}
+Cw_diff1_x diff1_x vss {0.15f*wire_scale}
+Cw_diff1 diff1 vss {0.15f*wire_scale}
+Cw_diff1_u diff1_u vss {0.15f*wire_scale}
+Cw_diff1_w diff1_w vss {0.15f*wire_scale}
+Cw_store2 store2 vss {0.15f*wire_scale}
+Cw_vb2 vb2 vss {0.15f*wire_scale}
+Cw_v2 v2 vss {0.15f*wire_scale}
+Cw_pinb2 pinb2 vss {0.15f*wire_scale}
+Cw_vx2 vx2 vss {0.15f*wire_scale}
+Cw_diff2_x diff2_x vss {0.15f*wire_scale}
+Cw_diff2 diff2 vss {0.15f*wire_scale}
+Cw_diff2_u diff2_u vss {0.15f*wire_scale}
+Cw_diff2_w diff2_w vss {0.15f*wire_scale}
+Cw_store3 store3 vss {0.15f*wire_scale}
+Cw_vb3 vb3 vss {0.15f*wire_scale}
+Cw_v3 v3 vss {0.15f*wire_scale}
+Cw_pinb3 pinb3 vss {0.15f*wire_scale}
+Cw_vx3 vx3 vss {0.15f*wire_scale}
+Cw_diff3_x diff3_x vss {0.15f*wire_scale}
+Cw_diff3 diff3 vss {0.15f*wire_scale}
+Cw_diff3_u diff3_u vss {0.15f*wire_scale}
+Cw_diff3_w diff3_w vss {0.15f*wire_scale}
+Cw_store4 store4 vss {0.15f*wire_scale}
+Cw_vb4 vb4 vss {0.15f*wire_scale}
+Cw_v4 v4 vss {0.15f*wire_scale}
+Cw_pinb4 pinb4 vss {0.15f*wire_scale}
+Cw_vx4 vx4 vss {0.15f*wire_scale}
+Cw_diff4_x diff4_x vss {0.15f*wire_scale}
+Cw_diff4 diff4 vss {0.15f*wire_scale}
+Cw_diff4_u diff4_u vss {0.15f*wire_scale}
+Cw_diff4_w diff4_w vss {0.15f*wire_scale}
+Cw_same_a_x same_a_x vss {0.15f*wire_scale}
+Cw_same_a_y same_a_y vss {0.15f*wire_scale}
+Cw_same_a same_a vss {0.15f*wire_scale}
+Cw_same_b_x same_b_x vss {0.15f*wire_scale}
+Cw_same_b same_b vss {0.15f*wire_scale}
+Cw_differ differ vss {0.15f*wire_scale}
+Cw_differ_x differ_x vss {0.15f*wire_scale}
+Cw_seen seen vss {0.15f*wire_scale}
+Cw_seenb seenb vss {0.15f*wire_scale}
+Cw_keep keep vss {0.15f*wire_scale}
+Cw_keep_x keep_x vss {0.15f*wire_scale}
+Cw_open_x open_x vss {0.15f*wire_scale}
 Cw_c0b c0b vss {0.15f*wire_scale}
+Cw_load load vss {0.15f*wire_scale}
+Cw_c0 c0 vss {0.15f*wire_scale}
+Cw_next1 next1 vss {0.15f*wire_scale}
 Cw_c1 c1 vss {0.15f*wire_scale}
 Cw_c1b c1b vss {0.15f*wire_scale}
+Cw_next2 next2 vss {0.15f*wire_scale}
 Cw_c2 c2 vss {0.15f*wire_scale}
 Cw_c2b c2b vss {0.15f*wire_scale}
-Cw_next1 next1 vss {0.15f*wire_scale}
 Cw_next1_x next1_x vss {0.15f*wire_scale}
 Cw_next1_u next1_u vss {0.15f*wire_scale}
 Cw_next1_w next1_w vss {0.15f*wire_scale}
-Cw_next2 next2 vss {0.15f*wire_scale}
 Cw_next2_x next2_x vss {0.15f*wire_scale}
 Cw_next2_u next2_u vss {0.15f*wire_scale}
 Cw_lastb lastb vss {0.15f*wire_scale}
 Cw_lastb_x lastb_x vss {0.15f*wire_scale}
 Cw_lastb_y lastb_y vss {0.15f*wire_scale}
-Cw_load load vss {0.15f*wire_scale}
 Cw_load_x load_x vss {0.15f*wire_scale}
+Cw_next3 next3 vss {0.15f*wire_scale}
 Cw_w0 w0 vss {0.15f*wire_scale}
 Cw_w0b w0b vss {0.15f*wire_scale}
+Cw_next4 next4 vss {0.15f*wire_scale}
 Cw_w1 w1 vss {0.15f*wire_scale}
 Cw_w1b w1b vss {0.15f*wire_scale}
-Cw_next3 next3 vss {0.15f*wire_scale}
 Cw_next3_x next3_x vss {0.15f*wire_scale}
-Cw_next4 next4 vss {0.15f*wire_scale}
 Cw_next4_x next4_x vss {0.15f*wire_scale}
-Cw_spent spent vss {0.15f*wire_scale}
 Cw_spent_x spent_x vss {0.15f*wire_scale}
+Cw_spent spent vss {0.15f*wire_scale}
 Cw_mc_x mc_x vss {0.15f*wire_scale}
 Cw_lead lead vss {0.15f*wire_scale}
 Cw_leadb leadb vss {0.15f*wire_scale}

@@ -18,6 +18,12 @@ def test_mean_sees_a_step_inside_the_window():
     assert figures.window_means(time, value, [(0.0, 1.0)])[0] == pytest.approx(1.0, rel=1e-5)
 
 
+def test_window_may_end_at_the_last_sample_within_rounding():
+    time = np.linspace(0, 3.2e-6, 321)
+    time[-1] = 3.2e-6 * (1 - 1e-12)
+    assert figures.window_means(time, time, [(3.1e-6, 3.2e-6)])[0] == pytest.approx(3.15e-6)
+
+
 def test_window_outside_the_run_fails():
     time = np.linspace(0, 1, 11)
     with pytest.raises(figures.FigureError):
