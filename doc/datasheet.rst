@@ -143,7 +143,9 @@ re-chosen) chose band 1, preset C1 and C2 to 0.4114 V, settled for 361 reference
 (six of the model's slowest closed-loop time constants of 233 ns, plus ten) from an
 86 ps start error, and held lock: locked = 1 and -7.7 ps of phase error, the mean of the
 last ten cycles. Its transistor run, every block as transistors from the same preset,
-counted 14 clk0 edges in each of 10 divider periods. The same run started 0.7% slow,
+counted 14 clk0 edges in each of 10 divider periods. With the re-chosen filter
+(R = 4.05 kOhm, C1 = 69.8 pF, C2 = 1.79 pF) the same bench at tt settled for 376 cycles
+from the same 86 ps start and held lock with -6.6 ps of phase error. The same run started 0.7% slow,
 so its phase error grew by 27 ps a cycle; the bench now measures the ring's frequency in
 its first run and moves the preset by the error over Kvco before the second.
 

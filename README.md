@@ -30,8 +30,8 @@ R in the damping.
 | ring_start (project row) | ≤ 40 ns | 3.5 ns (tt, 105 °C) | ring bench, `signoff sim` | schematic |
 | pfd_overlap (project row) | ≤ 160 ps | 105 / 148 / 79 ps (tt / ss / ff) | pfd bench, `signoff sim` | schematic |
 | cp_mismatch (project row) | ≤ 1.5% | 0.014% / 0.033% / 0.018% (tt / ss / ff) | cp bench, `signoff sim`, bias as the current source | schematic |
-| lock_typical | locked | 1 (361 cycles, settling run) | loop bench at tt, `signoff sim` | schematic, ring and divider behavioural |
-| static_phase_error | ≤ 10 ps | -7.7 ps (tt) | loop bench at tt, settling run | schematic, ring and divider behavioural |
+| lock_typical | locked | 1 (376 cycles, settling run, R 4.05k, C1 69.8p, C2 1.79p) | loop bench at tt, `signoff sim` | schematic, ring and divider behavioural |
+| static_phase_error | ≤ 10 ps | -6.6 ps (tt) | loop bench at tt, settling run | schematic, ring and divider behavioural |
 | lock_count | 0 | 0 in 10 cycles (tt) | loop bench's transistor run at tt | schematic, every block |
 | peaking, bandwidth (design point) | ≤ 1.5 dB, 4 to 12 MHz | 0.81 dB, 6.3 MHz (tt, N = 14) | `python -m orcdqs.design` with the tt loop bench's Kvco and Icp | model |
 | all other rows | | not built or not run yet | see signoff/pending | |
