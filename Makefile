@@ -48,8 +48,10 @@ lock-transient: all
 time-segment: all
 	signoff sim signoff/orcdqs.toml segment --corner tt
 
+# the datasheet's plots from the last whole signoff run
 plots: all
 	$(PYTHON) -m tools.plots tuning build/signoff/orcdqs/spec/loop doc/tuning_curves.png
+	$(PYTHON) -m tools.plots settling build/signoff/orcdqs/spec/loop doc/settling.png
 
 clean:
 	rm -rf build

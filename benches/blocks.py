@@ -1,26 +1,30 @@
 """Block measurements at one corner, for the loop model and the behavioural ring and divider."""
 
+import concurrent.futures
 import dataclasses
 import json
 import re
 
 import numpy as np
 
-from orcdqs import spice, waves
+from orcdqs import pump_figures, spice, waves
 
 FREF = 250e6
 # The kit cells' parasitic nodes hold attofarads, so the charge tolerance must sit far below ngspice's default
-# of 10 fC, or long steps ring on those nodes and the run stops with a timestep too small.
+# of 10 fC, or long steps ring on those nodes and the run stops with a timestep too small. At ff the operating point
+# of a deck with kit buffers and the bias fails with the default sparse solver and is found with KLU.
 CHARGE_TOLERANCE = ".option chgtol=1e-17 klu\n"
 VWINDOW = (0.30, 0.55)
 TUNING_POINTS = np.array([0.30, 0.36, 0.42, 0.48, 0.55])
+VMID = 0.42
+BANDS = 8
 RING_FILES = ("ring.sp", "oscillator.sp")
 
 
 @dataclasses.dataclass
 class Blocks:
     band: int
-    f_mid_by_band: list
+    f_mid_by_band: list           # [band, Hz at vmid] of the bands that the search ran
     vctrl_points: np.ndarray      # V, oscillator with its regulator
     f_by_vctrl: np.ndarray        # Hz at clk0
     vreg_points: np.ndarray       # V, ring alone on a forced supply
@@ -31,13 +35,15 @@ class Blocks:
     reg_pole_hz: float
     div_delay: float              # s, input edge to div edge
     overlap: float                # s, up and dn both on at zero error
+    charge: float                 # C into vctrl in one comparison at zero error at the PFD inputs
 
 
 # DECK PIECES
 def head(corner, title, files=()):
+    """Title, corner, cells and SPICE levels, with the charge tolerance and the KLU solver that the kit cells need."""
     lines = [f"* {title}", f".include {corner['header']}", f".include {corner['netlist']}"]
     lines += [f".include {spice.ROOT / 'spice' / name}" for name in files]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n" + CHARGE_TOLERANCE
 
 
 def logic(names, value):
@@ -62,14 +68,15 @@ def control(values, name):
     return f"let {name} = {values}\n"
 
 
-def table_run(corner, deck, name, end):
-    log = spice.run(deck, corner["dir"], name, end=end)
+def table_run(corner, deck, name, end, minutes=30):
+    log = spice.run(deck, corner["dir"], name, end=end, minutes=minutes)
     return log, spice.read_table(corner["dir"] / f"{name}.txt")
 
 
 def tran_control(step, stop, vectors, name, extra="", uic=False):
-    return (f".control\nset wr_singlescale\nset wr_vecnames\ntran {step} {stop}{' uic' * uic}\n{spice.end_marker()}\n"
-            f"wrdata {name}.txt {' '.join(vectors)}\n{extra}.endc\n.end\n")
+    """A transient that keeps only the vectors that it writes, so long runs hold little in memory."""
+    return (f".control\nset wr_singlescale\nset wr_vecnames\nsave {' '.join(vectors)}\ntran {step} {stop}{' uic' * uic}\n"
+            f"{spice.end_marker()}\nwrdata {name}.txt {' '.join(vectors)}\n{extra}.endc\n.end\n")
 
 
 # RING AND REGULATOR
@@ -172,7 +179,7 @@ def divider_delay(corner, n, frequency, name):
     deck += f"Vrst rst 0 pwl(0 {corner['vdd']} 0.8n {corner['vdd']} 0.82n 0)\n" + logic(("p0", "p1", "p2"), p) + logic(("s0", "s1"), s)
     deck += "xdiv divclk p0 p1 p2 s0 s1 rst div vdd 0 divider\n"
     deck += "xload ref div en up upb dn dnb vdd 0 pfd\nVref ref 0 0\nVen en 0 {vdd}\n"
-    deck += CHARGE_TOLERANCE + tran_control("2p", stop, ["v(clk0)", "v(div)"], name, uic=True)
+    deck += tran_control("2p", stop, ["v(clk0)", "v(div)"], name, uic=True)
     _, table = table_run(corner, deck, name, stop)
     level = corner["vdd"] / 2
     clocks = waves.crossings(table["time"], table["v(clk0)"], level)
@@ -184,16 +191,20 @@ def divider_delay(corner, n, frequency, name):
     return float(np.mean(delays))
 
 
-def reset_overlap(corner, name):
-    """Width of the shorter of up and dn when ref and div arrive together: the PFD's reset overlap."""
+def reset_overlap(corner, n, band, name):
+    """The PFD's reset overlap, and the pump's charge in one comparison with its phase error at the PFD inputs, when
+    ref and div are sent together. The pump runs on the bias at this N and band, into vctrl held at vmid.
+
+    The overlap is the width of the shorter of up and dn; the charge is taken over the last period."""
     period = 1 / FREF
     stop = 3 * period
-    deck = head(corner, "phase detector overlap")
-    deck += f"Vdd vdd 0 {{vdd}}\nVen en 0 {{vdd}}\n"
+    deck = head(corner, "phase detector overlap and switching charge")
+    deck += f"Vdd vdd 0 {{vdd}}\nVen en 0 {{vdd}}\n" + logic(BAND, band) + logic(ICODE, n)
     deck += clock_source("ref", "ref_in", period, 0.5e-9, corner["vdd"]) + clock_source("div", "div", period, 0.5e-9, corner["vdd"])
     deck += "xrefbuf ref_in ref vdd 0 refbuf\nxpfd ref div en up upb dn dnb vdd 0 pfd\n"
-    deck += "xcp up upb dn dnb en iref vctrl vdd 0 cp\nIref vdd iref 8u\nVvctrl vctrl 0 0.42\n"
-    deck += tran_control("1p", stop, ["v(up)", "v(dn)"], name)
+    deck += "xbias en icode0 icode1 icode2 icode3 icode4 band0 band1 band2 iref vlow vmid vhigh vdd 0 bias\n"
+    deck += f"xcp up upb dn dnb en iref vctrl vdd 0 cp\nVvctrl vctrl 0 {VMID}\n"
+    deck += tran_control("1p", stop, ["v(up)", "v(dn)", "v(ref)", "v(div)", "i(Vvctrl)"], name)
     _, table = table_run(corner, deck, name, stop)
     level = corner["vdd"] / 2
     widths = []
@@ -204,14 +215,22 @@ def reset_overlap(corner, name):
         if not pulses:
             raise spice.SimulationError(f"{name}: no {signal} pulse")
         widths.append(np.median(pulses))
-    return float(min(widths))
+    # the last comparison, from a quarter period before its edges to the end of the run less a step
+    start, end = 2 * period + 0.25e-9, stop - 10e-12
+    ref = pump_figures.single_edge(table["time"], table["v(ref)"], level, start, end)
+    div = pump_figures.single_edge(table["time"], table["v(div)"], level, start, end)
+    # A source's current is positive from its + node through it, so charge into vctrl is positive
+    cycle_charge = pump_figures.charge(table["time"], table["i(vvctrl)"], start, end)
+    return float(min(widths)), cycle_charge, div - ref
 
 
 # ALL OF THEM
-def regulator_output(corner, vctrl_points, load_ohm, name):
-    """vreg at each vctrl, the regulator loaded by the ring's mean current as a resistor."""
+def regulator_output(corner, vctrl_points, load, name):
+    """vreg at each vctrl, the regulator loaded by the ring's mean current: a resistance (Ohm), or the current of a
+    behavioural ring as an expression in v(vreg)."""
     deck = head(corner, "regulator transfer")
-    deck += f"Vdd vdd 0 {{vdd}}\nVvctrl vctrl 0 0.42\nVen en 0 {{vdd}}\nRload vreg 0 {load_ohm}\n"
+    deck += f"Vdd vdd 0 {{vdd}}\nVvctrl vctrl 0 0.42\nVen en 0 {{vdd}}\n"
+    deck += f"Bload vreg 0 I = {load}\n" if isinstance(load, str) else f"Rload vreg 0 {load}\n"
     deck += "xldo vctrl en vreg vdd 0 ldo\n.control\n"
     for index, vctrl in enumerate(vctrl_points):
         deck += f"alter Vvctrl dc={vctrl}\nop\nlet vreg_{index} = v(vreg)\nprint vreg_{index}\n"
@@ -223,25 +242,78 @@ def regulator_output(corner, vctrl_points, load_ohm, name):
     return np.array([float(value) for _, value in sorted(found, key=lambda pair: int(pair[0]))])
 
 
-def measure(corner, n, log=print, step="2p"):
-    """The blocks that the loop at this N uses, at this corner. The band is the one nearest N x fref at vmid."""
-    target = n * FREF
-    at_mid = [ring_on_supply(corner, band, 0.42, f"band{band}", step=step) for band in range(8)]
-    f_mid = [f for f, _ in at_mid]
-    band = int(np.argmin([abs(f - target) for f in f_mid]))
-    log(f"bands at vmid (GHz): {' '.join(f'{f / 1e9:.3f}' for f in f_mid)}; band {band} chosen")
+def operating_point(corner, n, band, vctrl, load, name):
+    """Node voltages of the bias, pump and regulator at their operating point with vctrl held, the pump idle and enabled,
+    and the regulator loaded by the ring's current (an expression in v(vreg)), by instance: {"xbias.node": volts}.
 
-    load = 0.42 / at_mid[band][1]
+    The bias starts up in tens of nanoseconds and the pump's replica amplifier slews its 2 pF for some 200 ns after
+    enable, so a short run on every block starts these nodes here."""
+    deck = head(corner, "bias, pump and regulator at the preset")
+    deck += f"Vdd vdd 0 {{vdd}}\nVen en 0 {{vdd}}\n" + logic(BAND, band) + logic(ICODE, n)
+    deck += "xbias en icode0 icode1 icode2 icode3 icode4 band0 band1 band2 iref vlow vmid vhigh vdd 0 bias\n"
+    deck += f"xcp 0 vdd 0 vdd en iref vctrl vdd 0 cp\nVvctrl vctrl 0 {vctrl}\n"
+    deck += f"xldo vctrl en vreg vdd 0 ldo\nBload vreg 0 I = {load}\n"
+    deck += ".control\nop\nprint all\n.endc\n.end\n"
+    log = spice.run(deck, corner["dir"], name)
+    found = {}
+    for node, value in re.findall(r"(?m)^((?:xbias|xcp|xldo)\.[\w.]+|iref|vlow|vmid|vhigh|vreg)\s*=\s*(\S+)\s*$", log):
+        found[node] = float(value)
+    if not {"iref", "vreg"} <= set(found) or not any(node.startswith("xcp.") for node in found):
+        raise spice.SimulationError(f"{name}: the operating point printed {len(found)} of the bias, pump and regulator nodes")
+    return found
+
+
+def choose_band(corner, target, step):
+    """The band whose ring at vmid is nearest target, and {band: (frequency, current)} of the bands run.
+
+    The ring slows as the band code rises, so a bisection finds the first band below target in four runs or fewer,
+    and the nearer of it and the band before it is chosen."""
+    runs = {}
+
+    def at(band):
+        if band not in runs:
+            runs[band] = ring_on_supply(corner, band, VMID, f"band{band}", step=step)
+        return runs[band][0]
+
+    low, high = 0, BANDS
+    while low < high:
+        middle = (low + high) // 2
+        if at(middle) < target:
+            high = middle
+        else:
+            low = middle + 1
+    candidates = [band for band in (low - 1, low) if 0 <= band < BANDS]
+    return min(candidates, key=lambda band: abs(at(band) - target)), runs
+
+
+def measure(corner, n, log=print, step="2p", workers=3):
+    """The blocks that the loop at this N uses, at this corner. The band is the one nearest N x fref at vmid.
+
+    After the band search, the ring points, the pump, the regulator's pole, the divider and the phase detector run
+    side by side on `workers` ngspice processes."""
+    target = n * FREF
+    band, runs = choose_band(corner, target, step)
+    log(f"bands at vmid (GHz): {' '.join(f'{b}: {runs[b][0] / 1e9:.3f}' for b in sorted(runs))}; band {band} chosen")
+
+    load = VMID / runs[band][1]
     vreg_at = regulator_output(corner, TUNING_POINTS, load, "regulator_dc")
-    ring = [ring_on_supply(corner, band, v, f"ring{index}", step=step) for index, v in enumerate(vreg_at)]
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        ring = [pool.submit(ring_on_supply, corner, band, v, f"ring{index}", step=step) for index, v in enumerate(vreg_at)]
+        pump = pool.submit(pump_currents, corner, n, band, VMID, "pump")
+        pole = pool.submit(regulator_pole, corner, VMID, load, "regulator_ac")
+        delay = pool.submit(divider_delay, corner, n, target, "divider")
+        overlap = pool.submit(reset_overlap, corner, n, band, "overlap")
+        ring = [future.result() for future in ring]
+        up, down = pump.result()
+        pole, delay, (overlap, cycle_charge, error) = pole.result(), delay.result(), overlap.result()
+    charge = pump_figures.charge_at_zero_error(cycle_charge, error, up, down)
+    log(f"pump: up {up * 1e6:.3f} uA, down {down * 1e6:.3f} uA; one comparison gives {cycle_charge * 1e18:.1f} aC at "
+        f"{error * 1e12:.1f} ps, {charge * 1e18:.1f} aC at zero error")
     f_vreg = np.array([f for f, _ in ring])
     i_vreg = np.array([i for _, i in ring])
-
-    up, down = pump_currents(corner, n, band, 0.42, "pump")
-    pole = regulator_pole(corner, 0.42, load, "regulator_ac")
-    delay = divider_delay(corner, n, target, "divider")
-    overlap = reset_overlap(corner, "overlap")
-    return Blocks(band, f_mid, TUNING_POINTS.copy(), f_vreg.copy(), vreg_at, f_vreg, i_vreg, up, down, pole, delay, overlap)
+    f_mid = [[b, runs[b][0]] for b in sorted(runs)]
+    return Blocks(band, f_mid, TUNING_POINTS.copy(), f_vreg.copy(), vreg_at, f_vreg, i_vreg, up, down, pole, delay, overlap,
+                  charge)
 
 
 def polynomial(x, y, degree):

@@ -21,7 +21,11 @@ OFFSETS = (-0.5, 0.0, 0.5, -5.0, -0.25, 0.25, -0.1, 0.1, 4.0, -1.0)
 RUNS = 4
 PER_RUN = 5
 FIRST_CHANGE = 3
-SPACING = 4
+SPACING = 2
+TAIL = 8                  # periods counted after the last change of a switching run
+# The fast ladders go up and down twice, so that every corner counts more than the hundred periods that the
+# specification asks for where a period costs least to simulate.
+UP_AND_DOWN = (13, 14, 15, 16, 15, 14, 13, 12) * 2
 
 # STIMULUS TIMING
 RAMP = 0.5e-9
@@ -31,12 +35,14 @@ LATENCY = 30e-12          # clock source to counter edge, less a bit's own drive
 SETUP = 35e-12            # the pins reach the flop that sees them through the comparator
 WINDOW = 55e-12           # a change this close to that instant may land at either reload
 LOOK = 150e-12            # a bit reaches its pin within this time of its source
+SOURCE_OHM = "1k"         # source resistance of reset and the code bits
 
 # The kit buffers' parasitic nets stop trapezoidal integration with timestep too small when a step of more than a
-# few ps lands on a clock edge, at the fast corner first and mostly in the first clock cycles. Each run starts at
-# the largest step and is repeated at the next one when it stops.
+# few ps lands on a clock edge, mostly in the first clock cycles. 5 ps runs through with a 1.8 GHz clock at the
+# typical corner, and faster clocks start at 3 ps. A run that stops is repeated at the next step.
 MAX_STEPS = (5e-12, 3e-12, 1.5e-12)
-WORKERS = 2
+FIRST_STEP_ABOVE = 2e9
+WORKERS = 3
 
 
 @dataclasses.dataclass
@@ -167,9 +173,12 @@ def deck(corner, stimulus, name, step):
              f"vin in_source 0 {stimulus.clock(False)}", f"vinb inb_source 0 {stimulus.clock(True)}",
              f"vrst rst_source 0 {stimulus.pwl(stimulus.reset)}"]
     lines += [f"v{bit} {bit}_source 0 {stimulus.pwl(stimulus.levels[bit])}" for bit in BITS]
-    lines += ["", "* DRIVERS", "xin_driver vss vdd in_source in BUFx4_ASAP7_75t_R", "xinb_driver vss vdd inb_source inb BUFx4_ASAP7_75t_R",
-              "xrst_driver vss vdd rst_source rst BUFx4_ASAP7_75t_R"]
-    lines += [f"x{bit}_driver vss vdd {bit}_source {bit} BUFx4_ASAP7_75t_R" for bit in BITS]
+    lines += ["", "* DRIVERS",
+              "* The clock comes through kit buffers. Reset and the code bits change a few times a run, so each comes",
+              "* through 1 kOhm, about a BUFx4's output resistance, which spares the run fourteen hundred parasitics.",
+              "xin_driver vss vdd in_source in BUFx4_ASAP7_75t_R", "xinb_driver vss vdd inb_source inb BUFx4_ASAP7_75t_R",
+              f"rrst_driver rst_source rst {SOURCE_OHM}"]
+    lines += [f"r{bit}_driver {bit}_source {bit} {SOURCE_OHM}" for bit in BITS]
     lines += ["", "* DIVIDER, CLOCKED BY A PHASE BUFFER AND LOADED BY THE PFD",
               "xbuffer in inb clk vdd vss phase_buffer",
               "xdivider clk p0 p1 p2 s0 s1 rst div vdd vss divider",
@@ -177,7 +186,7 @@ def deck(corner, stimulus, name, step):
               "xpfd vss div vss up upb dn dnb vdd vss pfd"]
     lines += [f"Cw_{net} {net} vss {{0.15f*wire_scale}}" for net in ("in", "inb", "clk", "rst", "div", *BITS)]
     probes = " ".join(f"v({net})" for net in ("clk", "div", "xdivider.count", "xdivider.load", "rst", *BITS))
-    lines += ["", ".control", f"tran 1p {stimulus.stop:.6e} 0 {step:.2e} uic", spice.end_marker(),
+    lines += ["", ".control", f"save {probes}", f"tran 1p {stimulus.stop:.6e} 0 {step:.2e} uic", spice.end_marker(),
               "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt {probes}", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -185,12 +194,13 @@ def deck(corner, stimulus, name, step):
 def simulate(corner, run):
     stimulus = Stimulus(run)
     name = f"divider_{run.name}"
-    for step in MAX_STEPS:
+    steps = MAX_STEPS if run.frequency < FIRST_STEP_ABOVE else MAX_STEPS[1:]
+    for step in steps:
         try:
             spice.run(deck(corner, stimulus, name, step), corner["dir"], name, end=stimulus.stop)
             break
         except spice.SimulationError:
-            if step == MAX_STEPS[-1] or "Timestep too small" not in (corner["dir"] / f"{name}.log").read_text():
+            if step == steps[-1] or "Timestep too small" not in (corner["dir"] / f"{name}.log").read_text():
                 raise
     return stimulus, spice.read_table(corner["dir"] / f"{name}.txt")
 
@@ -229,31 +239,24 @@ def evaluate(stimulus, table, level):
     return (*totals, divider_figures.restart_counts(clock, releases, outputs))
 
 
-def restarts(frequency, name):
-    """Every N from a restart, one period each, so no period follows a change."""
-    return Run(name, frequency, [Segment(n) for n in N_VALUES])
-
-
-def ladder(frequency, name):
-    """Every N in one run, changed five input cycles before each reload."""
-    steps = (*N_VALUES[1:], N_VALUES[0])
+def ladder(frequency, name, steps=(*N_VALUES[1:], N_VALUES[0])):
+    """N from 12 through steps, each change five input cycles before the reload that takes it."""
     return Run(name, frequency, [Segment(N_VALUES[0], tuple((n, k + 2, -5 / frequency) for k, n in enumerate(steps)))])
 
 
-def switching(frequency, part):
+def switching(frequency, part, name):
     """Part of the chain of every ordered pair of N, each change at its own offset from a reload.
 
     Changes come every SPACING reloads, so the N between two changes has periods that no change touches."""
     pairs = list(zip(CHAIN, CHAIN[1:]))[part * PER_RUN:(part + 1) * PER_RUN]
     changes = tuple((new, FIRST_CHANGE + k * SPACING, OFFSETS[(part * PER_RUN + k) % len(OFFSETS)] / frequency)
                     for k, (_, new) in enumerate(pairs))
-    return Run(f"switching_{part + 1}", frequency, [Segment(pairs[0][0], changes, tail=4)])
+    return Run(name, frequency, [Segment(pairs[0][0], changes, tail=TAIL)])
 
 
-def fastest(corner, level, results):
+def fastest(corner, level, results, fast_runs):
     """The highest step of FMAX_STEPS at which every N counts right, from the runs already made and more if needed."""
-    switching_runs = [name for name in results if name.startswith("switching")]
-    works = {MAIN: sum(sum(results[name][:2]) for name in switching_runs) == 0, FAST: sum(results["fast"][:2]) == 0,
+    works = {MAIN: sum(results["main"][:2]) == 0, FAST: sum(sum(results[name][:2]) for name in fast_runs) == 0,
              FMAX_STEPS[-1]: sum(results["top"][:2]) == 0}
     for frequency in FMAX_STEPS[1:3][::-1]:
         if not works[FAST]:
@@ -266,17 +269,22 @@ def fastest(corner, level, results):
 def main():
     corner = spice.corner()
     level = corner["vdd"] / 2
-    plan = [restarts(SLOW, "slow"), *(switching(MAIN, part) for part in range(RUNS)),
-            ladder(FAST, "fast"), ladder(FMAX_STEPS[-1], "top")]
+    # The first part of the chain, with 12 to 16, 16 to 13, 13 to 15, 15 to 14 and 14 to 12 just before, at and just
+    # after a reload, runs at 4.8 GHz. The rest runs at 6.6 GHz, where a period costs a third less to simulate. Every N
+    # is also counted once at 1.8 GHz, each changed five input cycles before its reload.
+    fast_switching = [switching(FAST, part, f"fast_switching_{part}") for part in range(1, RUNS)]
+    plan = [switching(MAIN, 0, "main"), ladder(SLOW, "slow"), *fast_switching, ladder(FAST, "fast", UP_AND_DOWN),
+            ladder(FMAX_STEPS[-1], "top", UP_AND_DOWN)]
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         outcomes = pool.map(lambda run: evaluate(*simulate(corner, run), level), plan)
         results = dict(zip([run.name for run in plan], outcomes))
-    fmax = fastest(corner, level, results)
-    rated = ["slow", *(name for name in results if name.startswith("switching"))]
-    print(f"ratio_errors = {sum(results[name][0] for name in rated)}")
-    print(f"switch_errors = {sum(results[name][1] for name in rated)}")
+    fast_runs = ["fast", *(run.name for run in fast_switching)]
+    fmax = fastest(corner, level, results, fast_runs)
+    # The slow ladder's changes land five cycles clear of their reloads, so a miscount there is a ratio error.
+    print(f"ratio_errors = {sum(results['slow'][:2]) + results['main'][0]}")
+    print(f"switch_errors = {sum(results[name][1] for name in ('main', *fast_runs))}")
     print(f"periods_checked = {sum(result[2] for result in results.values())}")
-    print(f"ratio_errors_fast = {sum(results['fast'][:2])}")
+    print(f"ratio_errors_fast = {sum(results['fast'][:2]) + sum(results[run.name][0] for run in fast_switching)}")
     print(f"fmax_ghz = {fmax / 1e9:.1f}")
     restart = [count for result in results.values() for count in result[3]]
     print(f"restart_cycles_min = {min(restart)}")

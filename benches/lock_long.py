@@ -15,7 +15,7 @@ SEGMENT = 60e-9
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--segment", action="store_true", help="time a 60 ns segment and stop")
-    parser.add_argument("--cycles", type=int, default=60)
+    parser.add_argument("--cycles", type=int, default=40)
     args = parser.parse_args()
     corner = spice.corner()
     measured = blocks.measure(corner, loop.N, log=loop.note)
@@ -24,15 +24,18 @@ def main():
 
     if args.segment:
         start = time.time()
-        deck = loop.transistor_deck(corner, measured.band, vlock, vlock, 5e-9, SEGMENT, "segment")
-        blocks.table_run(corner, deck, "segment", SEGMENT)
+        state = blocks.operating_point(corner, loop.N, measured.band, vlock, loop.ring_load(measured), "segment_op")
+        state["vctrl_preset"] = vlock
+        deck = loop.transistor_deck(corner, measured.band, vlock, vlock, state, 5e-9, SEGMENT, "segment")
+        blocks.table_run(corner, deck, "segment", SEGMENT, minutes=110)
         print(f"segment_ns = {SEGMENT * 1e9:.0f}")
         print(f"segment_minutes = {(time.time() - start) / 60:.2f}")
         return
 
     start = time.time()
     kvco = float(model.TuningCurve(parameters.tuning_vreg, parameters.tuning_frequency).gain(vlock))
-    table, _ = loop.transistor_run(corner, measured.band, vlock, vlock, kvco, loop.START_ERROR, args.cycles, "lock")
+    # 40 cycles of every block on transistors: about an hour and a half
+    table, _ = loop.transistor_run(corner, measured, vlock, vlock, kvco, loop.START_ERROR, args.cycles, "lock", minutes=230)
     errors, counts, vctrl, _ = loop.transistor_figures(table, corner["vdd"])
     np.savetxt(corner["dir"] / "lock_errors.txt", np.column_stack([errors[:len(vctrl)], vctrl[:len(errors)]]),
                header="phase_error_s vctrl_v")

@@ -1,18 +1,19 @@
 """Loop bench at N = 14: block measurements, the fitted model, the settling run and the transistor run."""
 
+import concurrent.futures
 import sys
+import time
 
 import numpy as np
 
 from benches import blocks
-from orcdqs import lock_figures, loop, spice, waves
+from orcdqs import lock_figures, loop, pump_figures, spice, waves
 
 N = 14
 FREF = blocks.FREF
 START_ERROR = 100e-12          # div lags ref at the first edge
 OFFSET_ERROR = 60e-12          # transistor run, started in lock
 FILTER_C1 = ("xfilter.vr", "xfilter.vc1")   # both sides of the hold switch
-OPTIONS = blocks.CHARGE_TOLERANCE
 
 
 def note(text):
@@ -20,10 +21,18 @@ def note(text):
 
 
 # SETTLING RUN (ring and divider behavioural)
-def settling_deck(corner, measured, vlock, cycles, theta0):
+def ring_load(measured):
+    """The ring's supply current as an expression in v(vreg): the fitted quadratic, held at its ends beyond the
+    measured points, so that no operating point is found on the fit's far side at a negative vreg."""
+    low, high = min(measured.vreg_points), max(measured.vreg_points)
+    return blocks.expression(blocks.polynomial(measured.vreg_points, measured.i_by_vreg, 2),
+                             f"max(min(v(vreg),{high:.6g}),{low:.6g})")
+
+
+def settling_deck(corner, measured, vlock, vreg_lock, cycles, theta0):
     vdd = corner["vdd"]
     tuning = blocks.expression(blocks.polynomial(measured.vreg_points, measured.f_by_vreg, 3), "v(vreg)")
-    load = blocks.expression(blocks.polynomial(measured.vreg_points, measured.i_by_vreg, 2), "v(vreg)")
+    load = ring_load(measured)
     stop = (cycles + 1) / FREF
     deck = blocks.head(corner, "loop settling run with a behavioural ring and divider")
     deck += f"Vdd vdd 0 {{vdd}}\nVen en 0 {{vdd}}\nVcpen cp_en 0 {{vdd}}\nVhold hold 0 0\n"
@@ -38,12 +47,14 @@ def settling_deck(corner, measured, vlock, cycles, theta0):
     deck += "* behavioural ring and divider, fitted at this corner\n"
     deck += f"Bring vreg 0 I = {load}\n"
     deck += f"Cphase phase 0 1\nBphase 0 phase I = (({tuning}) - {N * FREF:.12g})/{N}\n"
-    deck += (f"Bdiv div 0 V = {vdd / 2}*(1+tanh(40*sin(6.283185307179586*({FREF:.12g}*time + v(phase)"
+    # The divider's edge reaches the PFD through a kit buffer, as the divider's own output stage drives it, so the
+    # PFD's flop sees a real edge and not the 35 ps tanh ramp.
+    deck += (f"Bdiv div_ramp 0 V = {vdd / 2}*(1+tanh(40*sin(6.283185307179586*({FREF:.12g}*time + v(phase)"
              f" - {FREF * measured.div_delay:.12g}))))\n")
+    deck += "xdiv_drive 0 vdd div_ramp div BUFx4_ASAP7_75t_R\n"
     for net in ("ref", "div", "up", "upb", "dn", "dnb", "iref", "vctrl", "vreg", "vlow", "vmid", "vhigh"):
         deck += f"Cw_{net} {net} 0 {{0.15f*wire_scale}}\n"
-    deck += f".ic v(vctrl)={vlock} {' '.join(f'v({node})={vlock}' for node in FILTER_C1)} v(vreg)={vlock} v(phase)={theta0}\n"
-    deck += OPTIONS
+    deck += f".ic v(vctrl)={vlock} {' '.join(f'v({node})={vlock}' for node in FILTER_C1)} v(vreg)={vreg_lock} v(phase)={theta0}\n"
     deck += blocks.tran_control("20p", stop, ["v(ref)", "v(div)", "v(vctrl)", "v(vreg)", f"v({FILTER_C1[1]})"], "settle")
     return deck, stop
 
@@ -55,22 +66,42 @@ def cycle_errors(table, vdd):
 
 
 # TRANSISTOR RUN (every block as transistors)
-POWER_UP = 0.3e-9
-RELEASE = 8e-9                 # divider reset falls and the pump wakes once bias, pump and ring have settled
-KICK_BEFORE = 20e-12           # vctrl sampled this long before the first reference edge
-KICK_AFTER = 400e-12           # and this long after it, past the pump pulse and the reset overlap
+POWER_UP = 0.3e-9              # the PFD's flops come up from zero in reset for this long
+ENABLE_AT = 1e-12              # en rises at once: the bias, held at its operating point, restarts slowly after en is low
+RELEASE = 6e-9                 # divider reset falls once the regulator and ring have settled (3 ns at tt)
+PROBE_AFTER = 3e-9             # the probe runs this long past the release, past the first divider edge
+RUN_MINUTES = 75               # limit of the settling run and of the transistor run, within the bench's own
+KICK_BEFORE = (-1.0e-9, -0.1e-9)   # vctrl averaged over this window about the first reference edge
+KICK_AFTER = (0.4e-9, 1.3e-9)      # and over this one, past the pump pulse and the reset overlap
 
 
-def transistor_deck(corner, band, vctrl, vc1, ref_start, stop, name):
-    """The whole analog top, powered up from zero with the filter preset. ref_start None leaves the reference idle."""
+# Nodes of the operating point by their name inside the analog top
+TOP_NAMES = {"xbias.": "xtop.xbias.", "xcp.": "xtop.xcp.", "xldo.": "xtop.xosc.xldo.", "iref": "xtop.iref",
+             "vlow": "xtop.vlow", "vmid": "xtop.vmid", "vhigh": "xtop.vhigh", "vreg": "vreg"}
+
+
+def top_node(node):
+    for prefix, top in TOP_NAMES.items():
+        if node.startswith(prefix):
+            return top + node[len(prefix):]
+    raise ValueError(f"{node} is no node of the bias, pump or regulator")
+
+
+def transistor_deck(corner, band, vctrl, vc1, state, ref_start, stop, name):
+    """The whole analog top with the filter preset and the bias, pump and regulator at their operating point (state),
+    everything else from zero. ref_start None leaves the reference idle."""
     vdd = corner["vdd"]
     p, s = blocks.divider_code(N)
     deck = blocks.head(corner, "loop on transistors", ("ring.sp", "oscillator.sp", "divider.sp", "orcdqs_analog.sp"))
-    # The TSPC divider has no operating point, so the run starts from zero with the supply ramped, as at power-up.
-    deck += f"Vdd vdd 0 pwl(0 0 {POWER_UP} {vdd})\nVhold hold 0 0\n" + blocks.enable(vdd, at=2 * POWER_UP)
+    # The TSPC divider has no operating point, so the run starts from the initial conditions (uic): the filter, bias,
+    # pump and regulator where they stand in lock, the ring, divider and PFD from zero. en rises after vreg is up,
+    # so the ring starts through its start input.
+    deck += f"Vdd vdd 0 {{vdd}}\nVhold hold 0 0\n" + blocks.enable(vdd, at=ENABLE_AT)
     deck += blocks.logic(("preset0", "preset1"), 0) + blocks.logic(blocks.BAND, band) + blocks.logic(blocks.ICODE, N)
     deck += blocks.logic(("p0", "p1", "p2"), p) + blocks.logic(("s0", "s1"), s)
-    deck += f"Vcpen cp_en 0 pwl(0 0 {RELEASE} 0 {RELEASE + 20e-12} {vdd})\n"
+    # The pump's enable also clears the PFD: it is low only while the flops come up from zero, so the pump's replica
+    # amplifier keeps its operating point (after a long enable low it slews its 2 pF for some 200 ns).
+    deck += f"Vcpen cp_en 0 pwl(0 0 {POWER_UP} 0 {POWER_UP + 20e-12} {vdd})\n"
     deck += f"Vrst div_rst 0 pwl(0 {vdd} {RELEASE} {vdd} {RELEASE + 20e-12} 0)\n"
     if ref_start is None:
         deck += "Vref ref_in 0 0\n"
@@ -78,44 +109,74 @@ def transistor_deck(corner, band, vctrl, vc1, ref_start, stop, name):
         deck += blocks.clock_source("ref", "ref_in", 1 / FREF, ref_start, vdd)
     deck += f"xtop ref_in {blocks.CLOCKS} en cp_en hold preset0 preset1 band0 band1 band2 icode0 icode1 icode2 icode3 icode4 "
     deck += "p0 p1 p2 s0 s1 div_rst vctrl vreg vdd 0 orcdqs_analog\n"
-    deck += f".ic v(vctrl)={vctrl} v({FILTER_C1[0].replace('xfilter', 'xtop.xfilter')})={vc1} v({FILTER_C1[1].replace('xfilter', 'xtop.xfilter')})={vc1}\n"
-    deck += OPTIONS
+    # Under uic a node without an initial condition starts at 0 V whatever drives it, so the supply and the code bits
+    # are given theirs, or the bias's and pump's capacitors to vdd would start 0.7 V off.
+    initial = {"vdd": vdd, **{bit: vdd * (value >> index & 1) for bits, value in
+                              ((blocks.BAND, band), (blocks.ICODE, N), (("p0", "p1", "p2"), p), (("s0", "s1"), s))
+                              for index, bit in enumerate(bits)}}
+    # The ring's first phases start apart, as the start input would leave them, since vreg is up before en.
+    initial |= {"xtop.xosc.ph0": state["vreg"], "xtop.xosc.ph4": 0.0}
+    initial |= {"vctrl": vctrl, FILTER_C1[0].replace("xfilter", "xtop.xfilter"): vc1,
+               FILTER_C1[1].replace("xfilter", "xtop.xfilter"): vc1}
+    initial |= {top_node(node): value + (vctrl - state["vctrl_preset"]) * (node == "vreg")
+                for node, value in state.items() if node != "vctrl_preset"}
+    deck += ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items()) + "\n"
     deck += blocks.tran_control("2p", stop, ["v(xtop.ref)", "v(xtop.div)", "v(clk0)", "v(vctrl)", "v(vreg)"], name, uic=True)
     return deck
 
 
-def transistor_run(corner, band, vctrl, vc1, kvco, offset, cycles, name):
+def transistor_run(corner, measured, vctrl, vc1, kvco, offset, cycles, name, minutes=RUN_MINUTES):
     """A first run with the reference idle finds the ring's frequency and the first divider edge. The filter preset
     is then moved by the frequency error over Kvco, and the reference is placed offset ahead of that edge."""
     vdd = corner["vdd"]
-    probe_stop = RELEASE + 1.6 / FREF
-    _, table = blocks.table_run(corner, transistor_deck(corner, band, vctrl, vc1, None, probe_stop, f"{name}_probe"), f"{name}_probe", probe_stop)
+    band = measured.band
+    state = blocks.operating_point(corner, N, band, vctrl, ring_load(measured), f"{name}_op")
+    state["vctrl_preset"] = vctrl
+    probe_stop = RELEASE + PROBE_AFTER
+    deck = transistor_deck(corner, band, vctrl, vc1, state, None, probe_stop, f"{name}_probe")
+    _, table = blocks.table_run(corner, deck, f"{name}_probe", probe_stop)
     divided = waves.crossings(table["time"], table["v(xtop.div)"], vdd / 2)
     divided = divided[divided > RELEASE]
     if divided.size < 1:
         raise spice.SimulationError(f"{name}_probe: the divider made no edge after its reset")
-    frequency = waves.frequency(table["time"], table["v(clk0)"], vdd / 2, start=RELEASE - 2e-9)
+    # The first divider edge finds no reference edge, so the pump sinks from then on: the frequency is read before it.
+    before = table["time"] <= divided[0]
+    frequency = waves.frequency(table["time"][before], table["v(clk0)"][before], vdd / 2, start=RELEASE - 1.5e-9)
     shift = (N * FREF - frequency) / kvco
-    note(f"{name}: probe ran at {frequency / 1e9:.4f} GHz, preset moved by {shift * 1e3:.2f} mV")
+    # With the preset moved the ring runs at N fref from its first edge on, so the divider's first edge comes earlier
+    # by the frequency error over the whole time since the ring started.
+    started = waves.crossings(table["time"], table["v(clk0)"], vdd / 2)[0]
+    first = waves.edge_at_frequency(divided[0], started, frequency, N * FREF)
+    note(f"{name}: probe ran at {frequency / 1e9:.4f} GHz, preset moved by {shift * 1e3:.2f} mV, first divider edge "
+         f"expected {(first - divided[0]) * 1e12:.1f} ps from the probe's")
     # the reference reaches the PFD through the driver and refbuf, about two gate delays late
-    ref_start = divided[0] - offset - 30e-12
+    ref_start = first - offset - 30e-12
     stop = ref_start + (cycles + 0.5) / FREF
-    deck = transistor_deck(corner, band, vctrl + shift, vc1 + shift, ref_start, stop, name)
-    _, table = blocks.table_run(corner, deck, name, stop)
+    deck = transistor_deck(corner, band, vctrl + shift, vc1 + shift, state, ref_start, stop, name)
+    # some 50 ns of every block on transistors: about 25 minutes on a loaded machine
+    began = time.time()
+    _, table = blocks.table_run(corner, deck, name, stop, minutes=minutes)
+    note(f"{name}: {stop * 1e9:.1f} ns of every block on transistors in {(time.time() - began) / 60:.1f} minutes")
     return table, frequency
 
 
 def transistor_figures(table, vdd):
     """Per-cycle phase errors, clk0 edges per divider period, vctrl at each reference edge, and vctrl just before the
     first reference edge and just after the pump pulse that it starts."""
+    # Nodes start from zero with the supply up, so the buffers may cross once at the start: only edges after the
+    # divider's release count.
     ref = waves.crossings(table["time"], table["v(xtop.ref)"], vdd / 2)
+    ref = ref[ref > RELEASE]
     divided = waves.crossings(table["time"], table["v(xtop.div)"], vdd / 2)
+    divided = divided[divided > RELEASE]
     clocks = waves.crossings(table["time"], table["v(clk0)"], vdd / 2)
     errors = waves.phase_errors(ref, divided)
     divided = divided[divided > ref[0] - 0.5 / FREF]
     counts = [np.count_nonzero((clocks > start) & (clocks <= end)) for start, end in zip(divided[:-1], divided[1:])]
     at_ref = np.interp(ref, table["time"], table["v(vctrl)"])
-    kick = np.interp([ref[0] - KICK_BEFORE, ref[0] + KICK_AFTER], table["time"], table["v(vctrl)"])
+    # vctrl carries the ring's ripple through the regulator's input, so each side is a mean over a few ring periods
+    kick = [pump_figures.mean_between(table["time"], table["v(vctrl)"], ref[0] + begin, ref[0] + end)
+            for begin, end in (KICK_BEFORE, KICK_AFTER)]
     return errors, counts, at_ref, kick
 
 
@@ -126,7 +187,8 @@ def model_parameters(measured, corner):
     return loop.Parameters(icp_up=measured.icp_up, icp_down=measured.icp_dn, r=r, c1=c1, c2=c2,
                            tuning_vreg=tuple(measured.vctrl_points), tuning_frequency=tuple(measured.f_by_vctrl),
                            w_reg=2 * np.pi * measured.reg_pole_hz, tau_div=measured.div_delay, n=N, fref=FREF,
-                           overlap=measured.overlap)
+                           overlap=measured.overlap,
+                           charge=measured.charge - (measured.icp_up - measured.icp_dn) * measured.overlap)
 
 
 def filter_values(corner):
@@ -143,7 +205,7 @@ def filter_values(corner):
 
 
 def preset_vctrl(measured):
-    """vctrl at which the settling run's own ring model, through the measured regulator, runs at N fref.
+    """vctrl at which the settling run's own ring model, through the measured regulator, runs at N fref, and vreg there.
 
     The preset comes from the same polynomial that the deck uses, so the run starts with no frequency error."""
     tuning = blocks.polynomial(measured.vreg_points, measured.f_by_vreg, 3)
@@ -152,45 +214,63 @@ def preset_vctrl(measured):
     inside = [root.real for root in roots if abs(root.imag) < 1e-9 and low <= root.real <= high]
     if len(inside) != 1:
         raise spice.SimulationError(f"N fref is reached at {len(inside)} supply voltages of the band's fitted curve")
-    return float(np.interp(inside[0], measured.vreg_points, measured.vctrl_points))
-
-
-def slowest_time_constant(parameters, vctrl):
-    """1/|Re p| of the slowest closed-loop pole, from the continuous loop without delay."""
-    curve = loop.TuningCurve(parameters.tuning_vreg, parameters.tuning_frequency)
-    kvco = float(curve.gain(vctrl))
-    icp = (parameters.icp_up + parameters.icp_down) / 2
-    r, c1, c2 = parameters.r, parameters.c1, parameters.c2
-    pole = r * c1 * c2 / (c1 + c2)
-    regulator = 1 / parameters.w_reg
-    open_loop = np.polymul(np.polymul([c1 + c2, 0, 0], [pole, 1]), [regulator, 1])
-    closed = np.polyadd(open_loop, icp * kvco / parameters.n * np.array([r * c1, 1]))
-    return 1 / np.min(np.abs(np.roots(closed).real))
+    return float(np.interp(inside[0], measured.vreg_points, measured.vctrl_points)), float(inside[0])
 
 
 # MAIN
+SETTLED = 1e-12               # the settling run lasts until the model's phase error stays within this
+
+
+def lock_preset(corner, measured, vlock, vreg_lock, step=2e-3):
+    """vctrl at which the settling deck's own regulator, loaded by the deck's behavioural ring, holds vreg at the
+    fitted curve's lock point. The regulator map of the block measurements has a resistive load and points 60 mV
+    apart, which leaves a few tenths of a millivolt, a 0.1% frequency error at the start of the settling run."""
+    load = ring_load(measured)
+    below, above = blocks.regulator_output(corner, [vlock - step, vlock + step], load, "regulator_lock")
+    return vlock - step + (vreg_lock - below) / (above - below) * 2 * step
+
+
+def settling_cycles(parameters, vlock):
+    """Cycles until the model, started as the settling run starts, stays within SETTLED, then a lock count and the
+    mean's window: the length of the settling run."""
+    state = loop.State(vctrl=vlock, vc1=vlock, phase_error=START_ERROR, frequency_error=0.0)
+    preview = loop.simulate(parameters, state, 2000)
+    return lock_figures.settled_cycles(preview.phase_error, SETTLED) + lock_figures.LOCK_CYCLES + lock_figures.MEAN_CYCLES
+
+
+def settling(corner, measured, parameters, vlock, vreg_lock, cycles):
+    """The settling run and the model started from its first reference edge.
+
+    Both start with vctrl, C1 and vreg where the deck's own ring model runs at N fref, so with no frequency error."""
+    first_ref = 1e-9 + 30e-12
+    theta0 = 1 - FREF * (first_ref + START_ERROR) + FREF * measured.div_delay
+    deck, stop = settling_deck(corner, measured, vlock, vreg_lock, cycles, theta0)
+    began = time.time()
+    _, table = blocks.table_run(corner, deck, "settle", stop, minutes=RUN_MINUTES)
+    note(f"settling run: {stop * 1e9:.0f} ns in {(time.time() - began) / 60:.1f} minutes")
+    _, errors = cycle_errors(table, corner["vdd"])
+    errors = errors[:cycles]
+    state = loop.State(vctrl=vlock, vc1=vlock, phase_error=float(errors[0]), frequency_error=0.0)
+    return errors, loop.simulate(parameters, state, errors.size)
+
+
 def main():
     corner = spice.corner()
     measured = blocks.measure(corner, N, log=note)
     blocks.save(measured, corner["dir"] / "blocks.json")
     parameters = model_parameters(measured, corner)
-    vlock = preset_vctrl(measured)
-    tau = slowest_time_constant(parameters, vlock)
-    cycles = int(np.ceil(6 * tau * FREF)) + 10
-    note(f"lock vctrl {vlock:.4f} V, slowest closed-loop time constant {tau * 1e9:.1f} ns, {cycles} cycles")
+    vlock, vreg_lock = preset_vctrl(measured)
+    vlock = lock_preset(corner, measured, vlock, vreg_lock)
+    cycles = settling_cycles(parameters, vlock)
+    kvco = float(loop.TuningCurve(parameters.tuning_vreg, parameters.tuning_frequency).gain(vlock))
+    note(f"lock vctrl {vlock:.4f} V, settling run of {cycles} cycles")
 
-    # settling run
-    first_ref = 1e-9 + 30e-12
-    theta0 = 1 - FREF * (first_ref + START_ERROR) + FREF * measured.div_delay
-    deck, stop = settling_deck(corner, measured, vlock, cycles, theta0)
-    _, table = blocks.table_run(corner, deck, "settle", stop)
-    ref, errors = cycle_errors(table, corner["vdd"])
-    errors = errors[:cycles]
-    # The ring's frequency at the first reference edge, read through the deck's own fitted curve
-    tuning = blocks.polynomial(measured.vreg_points, measured.f_by_vreg, 3)
-    frequency_error = np.polyval(tuning, np.interp(ref[0], table["time"], table["v(vreg)"])) - N * FREF
-    state = loop.State(vctrl=vlock, vc1=vlock, phase_error=float(errors[0]), frequency_error=float(frequency_error))
-    model = loop.simulate(parameters, state, errors.size)
+    # The settling run and the transistor run share nothing but the preset, so they run side by side.
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        settled = pool.submit(settling, corner, measured, parameters, vlock, vreg_lock, cycles)
+        transistors = pool.submit(transistor_run, corner, measured, vlock, vlock, kvco, OFFSET_ERROR, 10, "transistors")
+        errors, model = settled.result()
+        run, probe_frequency = transistors.result()
 
     figures = {
         "locked": lock_figures.locked(errors),
@@ -198,20 +278,15 @@ def main():
         "model_error_pct": lock_figures.model_error_pct(errors, model.phase_error),
         "band": measured.band,
         "vlock_v": vlock,
+        "charge_ac": measured.charge * 1e18,
         "icp_up_ua": measured.icp_up * 1e6,
         "icp_dn_ua": measured.icp_dn * 1e6,
-        "kvco_ghz_per_v": float(loop.TuningCurve(parameters.tuning_vreg, parameters.tuning_frequency).gain(vlock)) / 1e9,
+        "kvco_ghz_per_v": kvco / 1e9,
         "reg_pole_mhz": measured.reg_pole_hz / 1e6,
         "div_delay_ps": measured.div_delay * 1e12,
         "overlap_ps": measured.overlap * 1e12,
         "settle_cycles": errors.size,
     }
-    # transistor run, started in lock from the settled control voltages
-    late = table["time"] >= table["time"][-1] - 2 / FREF
-    vctrl_end = float(np.mean(table["v(vctrl)"][late]))
-    vc1_end = float(np.mean(table[f"v({FILTER_C1[1]})"][late]))
-    kvco = float(loop.TuningCurve(parameters.tuning_vreg, parameters.tuning_frequency).gain(vctrl_end))
-    run, probe_frequency = transistor_run(corner, measured.band, vctrl_end, vc1_end, kvco, OFFSET_ERROR, 10, "transistors")
     run_errors, counts, vctrl_at_ref, kick = transistor_figures(run, corner["vdd"])
     figures["count_errors"] = lock_figures.count_errors(counts, N)
     # the pump's kick on vctrl across the first comparison; the integral path moves microvolts in ten cycles

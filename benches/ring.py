@@ -12,19 +12,21 @@ BANDS = 8
 ENABLE = 0.2e-9
 EDGE = 20e-12
 RAMP = 1e-9
+STEP_EDGE = 0.1e-9
+# A 2 ps step moves the period by 0.02% against 1 ps and halves the run time.
 MAX_STEP = 2e-12
 START_WINDOW = 7e-9
 
 # SWEEP SCHEDULE
 # Windows are sized from the band 0 frequency at vmid that the start deck measures, times a low guess of
-# the frequency ratio at each level. Each window lets the ring settle for one period after a band change
-# and then holds two rising edges or more. A sweep whose windows still come up short is run once more
-# with every window longer.
+# the frequency ratio at each level. The period that starts after a band change is already within 0.1% of
+# the settled one, so a window waits a third of a period and then holds two rising edges or more. A sweep
+# whose windows still come up short is run once more with every window longer.
 LEVELS = [VLOW, VMID - STEP, VMID + STEP, VHIGH]
-GUESS = {VLOW: 0.4, VMID - STEP: 0.9, VMID + STEP: 0.9, VHIGH: 1.0}
-BAND_SETTLE = 1.0
-WINDOW = 2.2
-LEVEL_SETTLE = {VLOW: 1.5e-9, VMID - STEP: 2.5e-9, VMID + STEP: 2e-9, VHIGH: 2.5e-9}
+GUESS = {VLOW: 0.38, VMID - STEP: 0.85, VMID + STEP: 0.85, VHIGH: 1.2}
+BAND_SETTLE = 0.3
+WINDOW = 2.05
+LEVEL_SETTLE = {VLOW: 2e-9, VMID - STEP: 3e-9, VMID + STEP: 2.5e-9, VHIGH: 2.5e-9}
 LONGER = 1.6
 
 
@@ -49,7 +51,10 @@ def deck(corner, name, vctrl, bands, stop, enable=True):
              "* SUPPLIES AND CONTROLS",
              "vvdd vdd 0 {vdd}",
              "vlogic logic 0 {vdd}",
-             f"vvctrl vctrl 0 pwl({vctrl_points})",
+             "* vctrl comes through 1 kOhm, as from the loop filter. An ideal source straight on the OTA's gate",
+             "* stops the transient at band changes.",
+             f"vvctrl vctrl_source 0 pwl({vctrl_points})",
+             "rvctrl vctrl_source vctrl 1k",
              f"ven en_in 0 pwl({enable_points})",
              "xen 0 logic en_in en BUFx4_ASAP7_75t_R"]
     for bit in range(3):
@@ -71,8 +76,10 @@ def deck(corner, name, vctrl, bands, stop, enable=True):
         lines.append(f".ic v(vreg)={level} v(xosc.xldo.g)={{vdd}} {phases}")
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",
               "* A kit buffer whose output rests at 0 V makes Newton chatter on picoamps at the default abstol,",
-              "* which costs ten iterations a step, so currents converge to 100 pA.",
-              "option method=trap abstol=1e-10",
+              "* which costs ten iterations a step, so currents converge to 100 pA. The band capacitors' plates",
+              "* float while their switch is off, and a band change then stops the transient unless every node",
+              "* has the 1 TOhm of rshunt to ground.",
+              "option method=trap abstol=1e-10 rshunt=1e12",
               f"tran 1p {ps(stop)} 0 {ps(MAX_STEP)}{'' if enable else ' uic'}", spice.end_marker(), "rusage trantime traniter tranpoints",
               f"wrdata {name}.txt v(clk0) v(vreg) i(vvdd)", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -112,8 +119,8 @@ def sweep(corner, f_band0, stretch=1.0):
     vctrl, bands, begin = [(0.0, VLOW)], [], 0.0
     for band, level, measure_from, stop in windows:
         if level != vctrl[-1][1]:
-            # the step across vmid is sharp, so the regulator's pole can be read from it
-            change = EDGE if level == VMID + STEP else RAMP
+            # the step across vmid is fast against the regulator, so its pole can be read from it
+            change = STEP_EDGE if level == VMID + STEP else RAMP
             vctrl += [(begin, vctrl[-1][1]), (begin + change, level)]
         bands.append((begin, band))
         begin = stop
@@ -155,7 +162,7 @@ def main():
     by_level = {level: [window for window in windows if window[1] == level] for level in LEVELS}
     before = window_mean(table, "v(vreg)", *by_level[VMID - STEP][-1][2:])
     after = window_mean(table, "v(vreg)", *by_level[VMID + STEP][0][2:])
-    step_time = by_level[VMID - STEP][-1][3]
+    step_time = by_level[VMID - STEP][-1][3] + STEP_EDGE / 2
     pole = ring_figures.step_pole(table["time"], table["v(vreg)"], step_time, before, after)
     offsets = [window_mean(table, "v(vreg)", *by_level[level][-1][2:]) - level for level in LEVELS]
     nearest = min((window for window in windows if window[1] in (VMID - STEP, VMID + STEP)),

@@ -94,7 +94,7 @@ T {8 fins: grounds vreg} 420 615 0 0 0.2 0.2 {}
 C {cap.sym} 720 660 0 0 {name=CO value="\{40p*cap_scale\}"}
 C {lab_pin.sym} 720 630 0 1 {name=l55 lab=vreg}
 C {lab_pin.sym} 720 690 0 1 {name=l56 lab=vss}
-T {40p: dominant pole on vreg} 780 615 0 0 0.2 0.2 {}
+T {40 pF: dominant pole on vreg} 780 615 0 0 0.2 0.2 {}
 C {res.sym} 1080 660 0 0 {name=RBL value="\{2k*res_scale\}"}
 C {lab_pin.sym} 1080 630 0 1 {name=l57 lab=vreg}
 C {lab_pin.sym} 1080 690 0 1 {name=l58 lab=vss}

@@ -48,9 +48,9 @@ First review
      - A preset to vmid leaves up to 6% frequency error, and a whole transistor
        settling run takes 40 to 120 minutes a corner.
      - Blocks the loop rows and the CI time
-     - C1 and C2 preset to the lock vctrl of the model fitted in the same run, the
-       model started from the run's own start error, six slow time constants, and the
-       two-run form.
+     - C1 and C2 preset to the lock vctrl of the ring and regulator fitted in the same
+       run, the model started from the run's own start error, a settling run that lasts
+       until the model has settled to 1 ps, and the two-run form.
      - loop bench at every corner; the timed 60 ns transistor segment and the whole
        transistor loop at tt (make lock-transient), both in the datasheet.
    * - R5
@@ -59,7 +59,7 @@ First review
      - Blocks range and the divider
      - Upward search stopping at the first band that reaches the count; error only
        after an end band recounted at vlow or vhigh still misses.
-     - divider bench at 1.8, 4.8 and 6.6 GHz at every corner. The logic's search
+     - divider bench at 1.8, 4.8, 6.6 and 7.2 GHz at every corner. The logic's search
        cases are open.
    * - R6
      - The lock window's replica had no band input, so its delay followed the corner.
@@ -134,8 +134,9 @@ against what is built here.
      - Can reject a reachable target
      - Run the divider up to the fastest band at vhigh, and return preset to vmid
        before the pump is enabled.
-     - divider bench at 6.6 GHz at every corner (ratio_errors_fast, fmax_ghz). The
-       search's return to vmid is open with the logic.
+     - divider bench up to 7.2 GHz at every corner (ratio_errors_fast, fmax_ghz),
+       above the fastest band at vhigh whenever that band is still below 4 GHz at vmid
+       (4.7 GHz at ss and 105 C). The search's return to vmid is open with the logic.
    * - S4
      - Standby froze the lock counters at 16, so one good cycle after wake declared
        lock, and lost_lock stayed armed through a normal relock.

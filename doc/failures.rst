@@ -31,8 +31,49 @@ Stale fits gave the settling run a frequency error
 A trial settling run started 0.8% off frequency and swung to -390 ps before it
 recovered, because its ring fit came from an earlier regulator. The preset is now
 taken from the same fitted curve that the deck's behavioural ring uses, measured in
-the same run, and the model starts from the frequency error that the run shows in its
-first cycles.
+the same run.
+
+A transient read as a lasting frequency error
+---------------------------------------------
+The settling run preset vreg to the vctrl value, 4 mV below the regulator's own output,
+so the ring ran 0.2% fast for the first nanoseconds. The model was started with that
+frequency error and held it for the whole run, and read 46% against the run at tt.
+The deck now presets vreg to the fitted curve's lock point and the model starts with
+no frequency error, which is how both really start.
+
+Pump switching charge left out of the model
+-------------------------------------------
+The settling runs settle to about -7 ps, which the model, with only the pump's DC
+currents and the reset overlap, could not give. The loop bench now measures the charge
+that one comparison puts on vctrl when ref and div arrive together (PFD, pump and bias
+as transistors, vctrl held at vmid), takes the pump current times the residual phase
+error off it, and gives the model the rest as a charge at each reset.
+
+The transistor run started before the bias had
+-----------------------------------------------
+In the ten-cycle transistor run every comparison took about 0.3 mV off vctrl although
+the divider lagged, so the phase error grew from 7 to 103 ps over the ten cycles and the
+pump's first kick had the wrong sign (correction_ok = 0 at every corner). The run
+powered everything up from zero 7.7 ns before the first comparison, but the bias's
+start-up takes 20 to 50 ns and the pump's replica amplifier then slews its 2 pF
+compensation for some 200 ns after enable (iref still at 0.07 V and vbp at vdd at the
+first comparison, against 0.30 V and 0.55 V in lock). The transistor run now starts
+the bias, pump and regulator at their operating point in lock, taken from a DC run of
+those blocks at the preset, and only the ring, divider and PFD from zero. The same
+settling times bear on relock after standby, which the model bench is to judge.
+
+CI ran out of time
+------------------
+The whole sign-off run did not finish in CI's two hours. The divider bench simulated
+seven runs of 50 to 75 ns each with every bit driven by a kit buffer, and the planted
+fault runs that bench again after the rest; the loop bench ran its block measurements
+one after another, timed its settling run by six of the model's slowest time constants
+(376 cycles at tt) and ran the transistor probe and the transistor run after the
+settling run. The divider bench now drives the code bits and reset through 1 kOhm,
+changes N every second reload and counts every N at 1.8 GHz in one ladder; the loop
+bench finds the band by bisection, runs its measurements three at a time, ends the
+settling run when the model has settled to 1 ps (200 cycles at tt), and runs the
+transistor runs beside the settling run.
 
 Pump sources out of reach at ss
 -------------------------------

@@ -50,6 +50,21 @@ def phase_error_ps(errors, cycles=MEAN_CYCLES):
     return float(np.mean(errors[-cycles:]) * 1e12)
 
 
+def settled_cycles(errors, tolerance, tail=0.25):
+    """Cycles before the phase error (s) stays within tolerance (s) of its last value through the end.
+
+    The last `tail` of the run must already be settled, or the run was too short to say where it settles."""
+    errors = _errors(errors)
+    tolerance = float(_errors([tolerance], "tolerance")[0])
+    if tolerance <= 0:
+        raise LockFigureError("the tolerance must be above zero")
+    outside = np.nonzero(np.abs(errors - errors[-1]) > tolerance)[0]
+    settled = int(outside[-1] + 1 if outside.size else 0)
+    if settled > (1 - tail) * errors.size:
+        raise LockFigureError(f"the phase error settles only at cycle {settled} of {errors.size}")
+    return settled
+
+
 def model_error_pct(transistor, model):
     """100 max|e_transistor - e_model| / max|e_transistor|, cycle by cycle over the transistor run."""
     transistor = _errors(transistor, "transistor phase errors")

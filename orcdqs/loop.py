@@ -88,6 +88,7 @@ class Parameters:
     fref: float = 250e6
     overlap: float = 0.0  # s, up and down both on at reset
     leakage: float = 0.0  # A drawn from the C1 node
+    charge: float = 0.0  # C into vctrl as each comparison ends, beyond the pump currents over the pulse widths
 
     def __post_init__(self):
         for name in ("icp_up", "icp_down", "r", "c1", "c2", "fref"):
@@ -96,6 +97,7 @@ class Parameters:
         _real("tau_div", self.tau_div, 0.0)
         _real("overlap", self.overlap, 0.0)
         _real("leakage", self.leakage)
+        _real("charge", self.charge)
         if isinstance(self.n, bool) or not isinstance(self.n, numbers.Integral) or self.n < 1:
             raise ModelError(f"n must be a positive integer, not {self.n!r}")
         if self.tau_div >= 1 / self.fref or self.overlap >= 0.5 / self.fref:
@@ -186,6 +188,13 @@ def _cycles_gained(parameters, frequency, state, current, duration):
     return duration / 2 * float(np.dot(WEIGHTS, frequency(vreg)))
 
 
+def _kick(parameters, analog):
+    """The switching charge of one comparison, landing on C2 (and on vreg when the regulator has no pole)."""
+    step = parameters.charge / parameters.c2
+    v1, v2, vreg = analog
+    return v1, v2 + step, vreg + step * math.isinf(parameters.w_reg)
+
+
 # SIMULATION
 def simulate(parameters, state, cycles):
     """Run the loop for cycles reference cycles from state."""
@@ -248,6 +257,7 @@ def simulate(parameters, state, cycles):
         # PFD events, reset first
         if reset_at == time:
             up, down, reset_at = False, False, math.inf
+            analog = _kick(p, analog)
         if reference * period == time:
             if reference < cycles:
                 vctrl[reference] = analog[1]
@@ -261,6 +271,7 @@ def simulate(parameters, state, cycles):
             reset_at = time + p.overlap
             if p.overlap == 0:
                 up, down, reset_at = False, False, math.inf
+                analog = _kick(p, analog)
 
     errors = np.array(divider_edges[:cycles]) - np.arange(cycles) * period
     return Run(phase_error=errors, vctrl=vctrl, frequency=ring_frequency)

@@ -70,6 +70,26 @@ def mean_between(time, value, start, stop):
     return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (stop - start))
 
 
+def charge(time, current, start, stop):
+    """Charge (C) that current (A) carries from start to stop."""
+    return mean_between(time, current, start, stop) * (stop - start)
+
+
+def charge_at_zero_error(cycle_charge, error, icp_up, icp_down, widest=200e-12):
+    """Charge of one comparison taken back to zero phase error (s, divider lag positive).
+
+    A lagging divider widens the up pulse by the error, a leading one the down pulse, so the pump's current for that
+    side times the error is taken off. widest bounds the error within which both pulses still fire."""
+    values = [float(value) for value in (cycle_charge, error, icp_up, icp_down)]
+    if not all(np.isfinite(values)):
+        raise FigureError(f"charge, error and currents must be finite: {values}")
+    if icp_up <= 0 or icp_down <= 0:
+        raise FigureError(f"pump currents must be above zero: up {icp_up}, down {icp_down}")
+    if abs(error) > widest:
+        raise FigureError(f"a phase error of {error:.3g} s is outside the {widest:.3g} s in which both pulses fire")
+    return float(cycle_charge - (icp_up if error > 0 else icp_down) * error)
+
+
 def mismatch_pct(up_current, down_current):
     """100 |Iup - Idn| / mean, from the currents into the control node: up sources (> 0), down sinks (< 0)."""
     up, down = float(up_current), float(down_current)

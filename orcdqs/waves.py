@@ -41,3 +41,14 @@ def phase_errors(reference_edges, divider_edges):
         if abs(nearest - edge) < period / 2:
             errors.append(nearest - edge)
     return np.array(errors)
+
+
+def edge_at_frequency(edge, start, frequency, new_frequency):
+    """Time of an edge that came at `edge` from an oscillation that began at `start` at `frequency`, had the
+    oscillation run at `new_frequency` instead: the same count of cycles, in a time scaled by the frequency ratio."""
+    values = [float(value) for value in (edge, start, frequency, new_frequency)]
+    if not all(np.isfinite(values)) or frequency <= 0 or new_frequency <= 0:
+        raise WaveError(f"an edge needs finite times and frequencies above zero: {values}")
+    if edge < start:
+        raise WaveError(f"the edge at {edge:g} s comes before the oscillation starts at {start:g} s")
+    return float(start + (edge - start) * frequency / new_frequency)

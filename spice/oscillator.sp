@@ -19,6 +19,7 @@ xbuffer7 ph7 ph3 clk7 vdd vss phase_buffer
 
 * CLOCK LOADS
 * Each phase drives the PHY's buffer and one more BUFx4: the divider's on clk0, an equal dummy on the others.
+* The dummies' 5 fF stands for the divider's clock input, which loads divclk outside this level.
 xphy0 vss vdd clk0 phy0 BUFx4_ASAP7_75t_R
 Cphy0 phy0 vss {5f*wire_scale}
 xphy1 vss vdd clk1 phy1 BUFx4_ASAP7_75t_R

@@ -5,6 +5,9 @@
 * STAGES
 * Each stage is non-inverting between its differential input and output, so the crossed wrap closes the
 * loop with one inversion and stage k drives ph(k+1) and ph(k+5).
+* The ring also has a static state with the two outputs of each stage equal. Only the first stage's start
+* hold is powered, and it holds that stage's outp low while vreg comes up, so the ring wakes with its
+* stages apart. The others carry the same devices unpowered, so that all eight nodes see the same load.
 xstage1 ph0 ph4 ph1 ph5 band0 band1 band2 start vreg vss ring_stage
 xstage2 ph1 ph5 ph2 ph6 band0 band1 band2 vss vreg vss ring_stage
 xstage3 ph2 ph6 ph3 ph7 band0 band1 band2 vss vreg vss ring_stage

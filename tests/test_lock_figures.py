@@ -24,6 +24,23 @@ def test_phase_error_is_the_signed_mean_of_the_last_ten():
         figures.phase_error_ps([1 * PS] * 9)
 
 
+def test_settled_cycles_counts_to_the_last_cycle_outside():
+    tail = [-5 * PS] * 12
+    assert figures.settled_cycles([100 * PS, -40 * PS, -8 * PS, -5.5 * PS] + tail, 1 * PS) == 3
+    assert figures.settled_cycles([100 * PS, -40 * PS, -8 * PS, -5.5 * PS] + tail, 5 * PS) == 2
+    assert figures.settled_cycles([-40 * PS, 100 * PS, -8 * PS, -5.5 * PS] + tail, 5 * PS) == 2
+    assert figures.settled_cycles([-5.5 * PS, -2 * PS, -5 * PS] + tail, 1 * PS) == 2
+    assert figures.settled_cycles([-4.9 * PS] + tail, 1 * PS) == 0
+    # settled about a static offset, not about zero
+    assert figures.settled_cycles([30 * PS] + [7 * PS] * 20, 1 * PS) == 1
+    with pytest.raises(figures.LockFigureError):
+        figures.settled_cycles([100 * PS] * 10 + [3 * PS] * 2, 1 * PS)
+    with pytest.raises(figures.LockFigureError):
+        figures.settled_cycles([100 * PS] + tail, 0.0)
+    with pytest.raises(figures.LockFigureError):
+        figures.settled_cycles([], 1 * PS)
+
+
 # MODEL AGREEMENT
 def test_model_error_takes_the_worst_cycle_in_either_order():
     transistor = np.array([100, 60, 20, -10, 0]) * PS

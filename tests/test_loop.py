@@ -94,6 +94,14 @@ def test_static_error_from_pump_mismatch(up, down, expected):
     assert np.mean(run.phase_error[-10:]) == pytest.approx(expected, rel=0.02)
 
 
+@pytest.mark.parametrize("charge", [40e-18, -40e-18])
+def test_static_error_from_switching_charge(charge):
+    # charge into vctrl at each comparison is cancelled by a pulse of charge / Icp on the other side
+    p = parameters(charge=charge, overlap=100e-12)
+    run = loop.simulate(p, start(p), 2500)
+    assert np.mean(run.phase_error[-10:]) == pytest.approx(-charge / 8e-6, rel=0.02)
+
+
 def test_static_error_from_leakage():
     p = parameters(leakage=20e-9)
     run = loop.simulate(p, start(p), 2500)

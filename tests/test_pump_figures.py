@@ -107,3 +107,38 @@ def test_single_edge_known_answer_and_count():
     _, late = pulse(1.5e-9, 1.6e-9)
     with pytest.raises(figures.FigureError):
         figures.single_edge(time, value + late, 0.35, 0.5e-9, 2e-9)
+
+
+# CHARGE OF ONE COMPARISON
+def pulses(up_width, down_width, up=7e-6, down=7e-6, extra=0.0):
+    """An up and a down pulse from 1 ns, sampled every 0.1 ps, with an extra charge spread over 10 ps after them."""
+    time = np.arange(0, 4e-9, 0.1e-12)
+    current = up * ((time >= 1e-9) & (time < 1e-9 + up_width)) - down * ((time >= 1e-9) & (time < 1e-9 + down_width))
+    current += extra / 10e-12 * ((time >= 2e-9) & (time < 2.01e-9))
+    return time, current
+
+
+def test_charge_known_answer():
+    time, current = pulses(150e-12, 100e-12, extra=30e-18)
+    assert figures.charge(time, current, 0.5e-9, 3e-9) == pytest.approx(7e-6 * 50e-12 + 30e-18, rel=2e-3)
+
+
+@pytest.mark.parametrize("error", [40e-12, -40e-12])
+def test_charge_at_zero_error_takes_the_widened_side_off(error):
+    # up 8 uA and down 6 uA differ, so taking the wrong side off would miss by 80 aC
+    up, down, extra, overlap = 8e-6, 6e-6, 25e-18, 100e-12
+    time, current = pulses(overlap + max(error, 0), overlap + max(-error, 0), up, down, extra)
+    cycle = figures.charge(time, current, 0.5e-9, 3e-9)
+    expected = (up - down) * overlap + extra
+    assert figures.charge_at_zero_error(cycle, error, up, down) == pytest.approx(expected, rel=1e-2)
+
+
+def test_charge_at_zero_error_rejects_garbled_input():
+    with pytest.raises(figures.FigureError):
+        figures.charge_at_zero_error(1e-16, 300e-12, 7e-6, 7e-6)
+    with pytest.raises(figures.FigureError):
+        figures.charge_at_zero_error(float("nan"), 10e-12, 7e-6, 7e-6)
+    with pytest.raises(figures.FigureError):
+        figures.charge_at_zero_error(1e-16, 10e-12, -7e-6, 7e-6)
+    with pytest.raises(figures.FigureError):
+        figures.charge(np.array([0.0, 1e-9]), np.array([1.0, 1.0]), 0.0, 2e-9)

@@ -34,3 +34,17 @@ def test_garbled_input_fails():
         waves.crossings([0, 1, 2], [0, np.nan, 1], 0.5)
     with pytest.raises(waves.WaveError):
         waves.crossings([0, 1], [0, 1, 2], 0.5)
+
+
+def test_edge_at_frequency_known_answer():
+    # 70 cycles of 3.5 GHz from 1 ns come at 21 ns; at 3.5 GHz x 1.01 they come 0.2 ns sooner
+    assert waves.edge_at_frequency(21e-9, 1e-9, 3.5e9, 3.5e9 * 1.01) == pytest.approx(1e-9 + 20e-9 / 1.01, rel=1e-12)
+    assert waves.edge_at_frequency(21e-9, 1e-9, 3.5e9 * 1.01, 3.5e9) == pytest.approx(1e-9 + 20e-9 * 1.01, rel=1e-12)
+    assert waves.edge_at_frequency(5e-9, 1e-9, 3e9, 3e9) == pytest.approx(5e-9)
+
+
+@pytest.mark.parametrize("edge, start, frequency, new", [(1e-9, 2e-9, 3e9, 3e9), (5e-9, 1e-9, 0.0, 3e9),
+                                                          (5e-9, 1e-9, 3e9, -3e9), (float("nan"), 1e-9, 3e9, 3e9)])
+def test_edge_at_frequency_rejects_garbled_input(edge, start, frequency, new):
+    with pytest.raises(waves.WaveError):
+        waves.edge_at_frequency(edge, start, frequency, new)

@@ -52,5 +52,28 @@ def lock(folder, target):
     figure.savefig(target)
 
 
+def settling(folder, target):
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=110)
+    found = 0
+    for corner, colour in zip(CORNERS, ("C0", "C1", "C2")):
+        path = Path(folder) / corner / "settle_errors.txt"
+        if not path.exists():
+            continue
+        found += 1
+        data = np.loadtxt(path, ndmin=2)
+        cycles = np.arange(data.shape[0])
+        axes.plot(cycles, data[:, 0] * 1e12, "-", color=colour, label=f"{corner}, settling run")
+        axes.plot(cycles, data[:, 1] * 1e12, ":", color=colour, label=f"{corner}, model")
+    if not found:
+        raise SystemExit(f"plots: no settle_errors.txt under {folder}")
+    axes.axhspan(-50, 50, color="0.93", zorder=0)
+    axes.set_xlabel("reference cycle")
+    axes.set_ylabel("phase error at the PFD (ps)")
+    axes.set_title("Loop bench, N = 14, from a 100 ps phase error")
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
 if __name__ == "__main__":
-    {"tuning": tuning, "lock": lock}[sys.argv[1]](*sys.argv[2:4])
+    {"tuning": tuning, "lock": lock, "settling": settling}[sys.argv[1]](*sys.argv[2:4])
