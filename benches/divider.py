@@ -9,7 +9,8 @@ from orcdqs import divider_figures, spice, waves
 
 N_VALUES = (12, 13, 14, 15, 16)
 SLOW, MAIN, FAST = 1.8e9, 4.8e9, 6.6e9
-FMAX_STEPS = (4.8e9, 5.4e9, 6.0e9, 6.6e9, 7.2e9)
+TOP = 7.2e9
+FMAX_STEPS = (MAIN, FAST, TOP)
 BITS = ("p0", "p1", "p2", "s0", "s1")
 
 # CHANGES OF P AND S
@@ -254,16 +255,17 @@ def switching(frequency, part, name):
     return Run(name, frequency, [Segment(pairs[0][0], changes, tail=TAIL)])
 
 
-def fastest(corner, level, results, fast_runs):
-    """The highest step of FMAX_STEPS at which every N counts right, from the runs already made and more if needed."""
-    works = {MAIN: sum(results["main"][:2]) == 0, FAST: sum(sum(results[name][:2]) for name in fast_runs) == 0,
-             FMAX_STEPS[-1]: sum(results["top"][:2]) == 0}
-    for frequency in FMAX_STEPS[1:3][::-1]:
-        if not works[FAST]:
-            run = ladder(frequency, f"step_{frequency / 1e9:.1f}")
-            results[run.name] = evaluate(*simulate(corner, run), level)
-            works[frequency] = sum(results[run.name][:2]) == 0
-    return max([frequency for frequency in FMAX_STEPS if works.get(frequency)], default=0.0)
+def fastest(results, fast_runs):
+    """The highest clock of FMAX_STEPS up to which every run counts right, or 0 if the 4.8 GHz run misses: a step
+    counts only when every step below it does."""
+    works = (sum(results["main"][:2]) == 0, sum(sum(results[name][:2]) for name in fast_runs) == 0,
+             sum(results["top"][:2]) == 0)
+    fmax = 0.0
+    for frequency, counted in zip(FMAX_STEPS, works):
+        if not counted:
+            break
+        fmax = frequency
+    return fmax
 
 
 def main():
@@ -274,12 +276,12 @@ def main():
     # is also counted once at 1.8 GHz, each changed five input cycles before its reload.
     fast_switching = [switching(FAST, part, f"fast_switching_{part}") for part in range(1, RUNS)]
     plan = [switching(MAIN, 0, "main"), ladder(SLOW, "slow"), *fast_switching, ladder(FAST, "fast", UP_AND_DOWN),
-            ladder(FMAX_STEPS[-1], "top", UP_AND_DOWN)]
+            ladder(TOP, "top", UP_AND_DOWN)]
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         outcomes = pool.map(lambda run: evaluate(*simulate(corner, run), level), plan)
         results = dict(zip([run.name for run in plan], outcomes))
     fast_runs = ["fast", *(run.name for run in fast_switching)]
-    fmax = fastest(corner, level, results, fast_runs)
+    fmax = fastest(results, fast_runs)
     # The slow ladder's changes land five cycles clear of their reloads, so a miscount there is a ratio error.
     print(f"ratio_errors = {sum(results['slow'][:2]) + results['main'][0]}")
     print(f"switch_errors = {sum(results[name][1] for name in ('main', *fast_runs))}")

@@ -68,7 +68,7 @@ def cycle_errors(table, vdd):
 # TRANSISTOR RUN (every block as transistors)
 POWER_UP = 0.3e-9              # the PFD's flops come up from zero in reset for this long
 ENABLE_AT = 1e-12              # en rises at once: the bias, held at its operating point, restarts slowly after en is low
-RELEASE = 6e-9                 # divider reset falls once the regulator and ring have settled (3 ns at tt)
+RELEASE = 4e-9                 # divider reset falls once the regulator and ring have settled (2 to 3 ns)
 PROBE_AFTER = 3e-9             # the probe runs this long past the release, past the first divider edge
 RUN_MINUTES = 75               # limit of the settling run and of the transistor run, within the bench's own
 KICK_BEFORE = (-1.0e-9, -0.1e-9)   # vctrl averaged over this window about the first reference edge

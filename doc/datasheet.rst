@@ -73,25 +73,105 @@ Loop design
 
 The loop was first closed on the model (``orcdqs/loop.py``, a sampled model that steps
 once a reference cycle with the exact discrete filter, the fitted tuning curve, the
-regulator pole and the divider delay). R, C1, C2 and the unit current were chosen with
-``python -m orcdqs.design``, the behavioural loop design, from the ring gain that the
-loop bench measured at tt: Kvco = 15.7 GHz/V at band 1 near 3.5 GHz and Icp = 6.45 uA at
-N = 14 from the bias. For fc = 4.5 MHz, the zero at fc/8 and the third pole at 5 fc it
-gives R = 4.05 kOhm, C1 = 69.8 pF and C2 = 1.79 pF, a phase margin of 71 degrees,
-0.81 dB of peaking and a closed-loop bandwidth of 6.3 MHz (model, N = 14, tt). The first
-values, 3.3 kOhm, 86 pF and 2 pF, had been chosen for the planned 15 GHz/V at 8 uA.
+regulator pole, the divider delay, the reset overlap and the pump's switching charge).
+R, C1, C2 and the unit current were chosen with ``python -m orcdqs.design``, the
+behavioural loop design, from the ring gain that an earlier loop bench measured at tt:
+Kvco = 15.7 GHz/V at band 1 near 3.5 GHz and Icp = 6.45 uA at N = 14 from the bias. For
+fc = 4.5 MHz, the zero at fc/8 and the third pole at 5 fc it gives R = 4.05 kOhm,
+C1 = 69.8 pF and C2 = 1.79 pF, a phase margin of 71 degrees, 0.81 dB of peaking and a
+closed-loop bandwidth of 6.3 MHz (model, N = 14, tt). The first values, 3.3 kOhm, 86 pF
+and 2 pF, had been chosen for the planned 15 GHz/V at 8 uA. In the CI run the ring
+chooses band 2 at tt, where the bias gives 7.03 uA (the band factor 1 + 2/8) and the
+ring 15.9 GHz/V, so Icp Kvco is 11% above the design point.
 
-The blocks were then swapped in as transistors. The loop bench keeps the PFD, pump,
-bias, filter and regulator as transistors and replaces the ring and divider by
-behavioural sources fitted at the same corner (the ring's tuning and its supply current,
-which loads the regulator, and the divider's delay). A second run has every block as
-transistors, started in lock with a small phase offset.
+The blocks were then swapped in as transistors. The loop bench (``benches/loop.py``) uses
+the specification's two-run form at every corner:
+
+- It measures the blocks that N = 14 uses at the corner: the band nearest 3.5 GHz at
+  vmid (by bisection over the eight bands), the ring with its phase buffers and clock
+  loads on a forced vreg at five points (frequency and supply current), the regulator's
+  DC transfer and its pole, the pump's DC currents from the bias, the divider's delay,
+  the PFD's reset overlap and the charge that one comparison puts on vctrl at zero
+  phase error. The model takes all of these.
+- The settling run keeps the reference buffer, PFD, pump, bias, filter and regulator as
+  transistors; the ring is a behavioural phase integrator with the fitted tuning and
+  supply current (which loads the regulator), and the divider a behavioural edge at the
+  measured delay, reaching the PFD through a kit buffer. It starts with C1, C2 and vreg
+  where the deck's own ring model runs at N fref and a 100 ps phase error, and lasts
+  until the model, started the same way, has settled to within 1 ps, plus 26 cycles.
+  It gives locked, phase_error_ps and model_error_pct.
+- The transistor run has every block as transistors (``orcdqs_analog``). The TSPC
+  divider has no operating point, so it starts from initial conditions: the filter
+  preset, and the bias, pump and regulator at the operating point of a DC run of those
+  blocks at the preset; the ring, divider and PFD start from zero. A first 9 ns run with
+  the reference idle measures the ring's frequency and the first divider edge; the
+  preset is moved by the frequency error over Kvco and the reference is placed 60 ps
+  ahead of that edge for ten reference cycles. It gives count_errors and correction_ok
+  (the mean of vctrl over 0.4 to 1.3 ns after the first reference edge against 1 to
+  0.1 ns before it).
 
 Figures
 -------
 
-Block figures, each from ``signoff sim signoff/orcdqs.toml BENCH --corner C`` on the
-schematics:
+Every figure below comes from one whole ``signoff run signoff/orcdqs.toml`` on a clean
+clone (``bash .ci/run``, 2026-12-21, 00:36 to 02:23 UTC), on the schematics: each block as its transistor
+netlist, nothing extracted.
+
+Ring with its phase buffers and clock loads (ring bench), each band at vlow (0.30 V) and
+vhigh (0.55 V) on the regulator:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, temperature
+     - Lowest (GHz), limit 3.0
+     - Highest (GHz), limit 4.0
+     - Least band overlap (%)
+     - Start (ns)
+     - Kvco/f at vmid (1/V)
+   * - tt, 0 C
+     - 1.044
+     - 6.866
+     - 206.6
+     - 2.31
+     - 4.44 to 4.64
+   * - tt, 105 C
+     - 1.416
+     - 6.421
+     - 114.9
+     - 1.91
+     - 3.26 to 3.41
+   * - ss, 0 C
+     - 0.688
+     - 4.998
+     - 217.1
+     - 3.12
+     - 4.59 to 4.78
+   * - ss, 105 C
+     - 0.940
+     - 4.660
+     - 121.2
+     - 2.26
+     - 3.39 to 3.55
+   * - ff, 0 C
+     - 1.576
+     - 9.341
+     - 199.3
+     - 1.87
+     - 4.33 to 4.53
+   * - ff, 105 C
+     - 2.119
+     - 8.745
+     - 111.6
+     - 1.73
+     - 3.19 to 3.42
+
+With wire loads doubled the worst figures are 2.099 GHz lowest (ff, 105 C), 4.494 GHz
+highest (ss, 105 C) and 113.7% overlap (ff, 105 C). The start is measured from a gated
+supply with no initial conditions, to ten periods within 2% of the final one.
+
+Divider (divider bench: every N at 1.8 GHz in a ladder, the chain of changes of P and S
+at 4.8 and 6.6 GHz, every N up and down twice at 6.6 and 7.2 GHz):
 
 .. list-table::
    :header-rows: 1
@@ -100,80 +180,182 @@ schematics:
      - tt
      - ss
      - ff
-   * - PFD reset overlap, worst (ps)
-     - 105.4
+   * - ratio_errors (limit 0)
+     - 0
+     - 0
+     - 0
+   * - switch_errors (limit 0)
+     - 0
+     - 0
+     - 0
+   * - periods_checked (at least 100)
+     - 113
+     - 113
+     - 113
+   * - fastest input that counts right (GHz, highest step run)
+     - 7.2
+     - 7.2
+     - 7.2
+   * - input cycles from reset to the first output edge
+     - 6
+     - 6
+     - 6
+
+The planted fault (the prescaler's modulus retiming bypassed, tests/faults/) is run by
+the same command. It was caught at every corner: 19 switch errors and 2 ratio errors at
+each of tt, ss and ff (the faults check passed in 2209 s).
+
+Phase detector and pump:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - PFD reset overlap, worst (ps), limit 160
+     - 105.5
      - 148.1
      - 79.0
-   * - Pump mismatch, worst of 0.30, 0.42, 0.55 V (%)
+   * - Input skew, ref against div (ps)
+     - -9.4
+     - -12.7
+     - -7.4
+   * - Pump mismatch, worst of 0.30, 0.42, 0.55 V (%), limit 1.5
      - 0.014
      - 0.033
      - 0.018
+   * - Pump current, pump bench (uA)
+     - 7.72
+     - 8.18
+     - 9.76
    * - Pump leakage with en low (nA)
      - 0.090
      - 1.084
      - 0.061
-   * - I0 of the bias (uA)
-     - 0.397
-     - 0.423
-     - 0.499
-   * - Icp at N = 14, band 3 (uA)
-     - 7.64
-     - 8.15
-     - 9.61
-   * - Band factor error, worst (%)
-     - 0.063
-     - 0.376
-     - 0.062
-   * - Taps vlow / vmid / vhigh (V)
-     - 0.300 / 0.420 / 0.550
-     - 0.286 / 0.400 / 0.523
-     - 0.315 / 0.441 / 0.578
-   * - Hold switch leakage into C1 (pA)
-     - 396
-     - 1348
-     - 550
 
-The ring bench at tt and 105 C gives 1.22 GHz for the slowest band at 0.30 V, 5.67 GHz
-for the fastest at 0.55 V, 80% least overlap between adjacent bands, and a start from a
-gated supply in 3.5 ns; with wire loads doubled, 1.21 GHz, 5.47 GHz and 79.7%. Kvco/f at
-vmid is 3.1 to 3.7 per volt over bands 0 to 6.
+Closed loop at N = 14 (loop bench, two-run form):
 
-The loop bench at tt (R = 3.3 kOhm, C1 = 86 pF, C2 = 2 pF, before the filter was
-re-chosen) chose band 1, preset C1 and C2 to 0.4114 V, settled for 361 reference cycles
-(six of the model's slowest closed-loop time constants of 233 ns, plus ten) from an
-86 ps start error, and held lock: locked = 1 and -7.7 ps of phase error, the mean of the
-last ten cycles. Its transistor run, every block as transistors from the same preset,
-counted 14 clk0 edges in each of 10 divider periods. With the re-chosen filter
-(R = 4.05 kOhm, C1 = 69.8 pF, C2 = 1.79 pF) the same bench at tt settled for 376 cycles
-from the same 86 ps start and held lock with -6.6 ps of phase error. The same run started 0.7% slow,
-so its phase error grew by 27 ps a cycle; the bench now measures the ring's frequency in
-its first run and moves the preset by the error over Kvco before the second.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Band chosen (bands run in the search)
+     - 2 (2, 3, 4)
+     - 0 (0, 1, 2, 4)
+     - 7 (4, 6, 7)
+   * - Lock preset vctrl (V)
+     - 0.4100
+     - 0.4329
+     - 0.4161
+   * - Pump up / down from the bias (uA)
+     - 7.029 / 7.028
+     - 5.996 / 5.993
+     - 13.218 / 13.216
+   * - Kvco at the preset (GHz/V)
+     - 15.93
+     - 11.50
+     - 16.32
+   * - Regulator pole (MHz)
+     - 669
+     - 187
+     - 1091
+   * - Divider delay (ps)
+     - 74.1
+     - 98.0
+     - 59.6
+   * - Reset overlap (ps)
+     - 100.4
+     - 140.4
+     - 75.3
+   * - Switching charge of one comparison at zero error (aC)
+     - -16.1
+     - -10.1
+     - -21.6
+   * - Settling run length (reference cycles)
+     - 198
+     - 268
+     - 137
+   * - locked, settling run (limit 1)
+     - 1
+     - 1
+     - 1
+   * - Static phase error, settling run (ps), limit 10
+     - -0.62
+     - -0.96
+     - -0.54
+   * - Model against the settling run (%), limit 20
+     - 3.64
+     - 4.06
+     - 2.70
+   * - Transistor run: start error at the first comparison (ps)
+     - 47.8
+     - 325.2
+     - 53.8
+   * - Transistor run: count_errors in 10 cycles (limit 0)
+     - 0
+     - 0
+     - 0
+   * - Transistor run: vctrl kick of the first comparison (mV), correction_ok
+     - +0.16, 1
+     - +0.84, 1
+     - +0.42, 1
+   * - Transistor run: ring in the probe run (GHz), preset moved (mV)
+     - 3.4782, 1.37
+     - 3.4727, 2.38
+     - 3.4851, 0.91
+
+At ss the transistor run started 325 ps from lock, not the 60 ps it aims at: with the
+preset moved, the divider's first edge after its reset came one ring period later than
+in the probe run, which the bench's prediction (the probe's edge scaled by the frequency
+ratio) does not foresee. The run still counted 14 edges in every period and the first
+comparison moved vctrl the right way, but it did not start within the 50 ps that lock
+means. The model's static error reads +0.8 to +1.5 ps against -0.5 to -1.0 ps in the
+settling runs: the measured switching charge slightly overstates what the loop sees.
+The settling run against the model is plotted in doc/settling.png, and the tuning at
+each corner in doc/tuning_curves.png (both from this run, by ``make plots``).
 
 Run time
 --------
 
-The whole transistor loop (orcdqs_analog with every block) simulated 60.6 ns, a 14 ns
-first run and a 46.6 ns second run, in 28.1 minutes of wall time, single-threaded
-ngspice on a machine loaded with eight to fifteen other ngspice runs on eight cores.
-The settling run with the ring and divider behavioural took about 24 minutes for
-1.43 us at tt on the same loaded machine. The loop bench therefore uses the
-specification's two-run form. The whole transistor loop at typical, locking from preset
-codes, is ``make lock-transient``; it was not run to its end in this landing, so no
-lock transient from it is recorded and doc/lock_transient.png is not yet made.
+The whole transistor loop (orcdqs_analog with every block) costs about half a minute of
+single-threaded ngspice per nanosecond: a 60.6 ns segment (a 14 ns and a 46.6 ns run)
+took 28.1 minutes on a machine loaded with eight to fifteen other runs, and in the CI
+run above the ten-cycle transistor runs took 30.0 minutes for 49.6 ns (tt), 21.5 minutes
+for 49.4 ns (ss) and 28.3 minutes for 49.6 ns (ff). At that rate a settling run of 200 to 270
+cycles on transistors would take 7 to 9 hours a corner, so the loop bench uses the two-run form;
+its settling runs took 19.4 minutes for 796 ns (tt), 17.0 minutes for 1076 ns (ss) and
+11.4 minutes for 552 ns (ff). The whole CI run (build, 163 unit tests, ``signoff run``
+with the planted fault) took 107 minutes on eight cores; the spec check alone took
+69 minutes and the planted fault 37. A ``make lock-transient`` run shared the machine
+for the whole of it. After that run the divider bench stopped searching between 4.8 and
+6.6 GHz when a fast run fails (only the planted fault reaches that search), and the
+transistor run releases the divider at 4 ns instead of 6; the figures above come from
+the run before those two changes.
+
+``make lock-transient`` runs the whole transistor loop at tt for 40 reference cycles
+from a 100 ps phase error, after the same probe run, and plots doc/lock_transient.png.
+A run of it was started in this landing beside the CI run and had not finished when this
+datasheet was written, so no lock transient is recorded yet and doc/lock_transient.png is
+not made.
 
 Open at this landing
 --------------------
 
-- At ff and 0 C the ring bench's sweep deck stops with "timestep too small", so the
-  ring rows are unmet there and stand in the pending list.
-- At ff the loop bench's settling run finds no operating point (the pump's replica
-  mirror reads NaN with the kit buffers in the deck), so every loop row but
-  lock_typical is unmet and listed.
-- model_agreement reads 24% at tt against its 20% limit: the run settles to a -7.7 ps
-  offset that the model has no term for, and its response is faster than the model's.
-- The loop bench at ss and the divider bench at every corner were started on the
-  committed circuits but had not finished when this datasheet was written; their
-  figures come from CI.
+- At ss the transistor run starts 325 ps from lock (see above); the placement of the
+  reference needs to count the divider's restart in ring periods.
+- In a run of the bias and pump alone at tt from a ramped supply, the bias took 20 to
+  50 ns to start and the pump's replica amplifier then slewed its 2 pF for some 200 ns
+  after enable. Relock after standby (300 ns at ff and 105 C) is judged
+  by the model bench, which is not built; the wake sequence will have to keep the pump
+  biased or allow for this.
+- The divider is counted up to 7.2 GHz at every corner; the fastest band at vhigh runs
+  up to 9.3 GHz at ff and 0 C. The search recounts at vhigh only an end band that misses
+  at vmid, which at ff is never the fastest band, but the search is not built yet.
 
 Not built yet
 -------------

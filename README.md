@@ -21,26 +21,35 @@ R in the damping.
 
 ## Results
 
-| Row | Limit | Figure | Run | From |
-| --- | --- | --- | --- | --- |
-| range_low (lowest band at 0.30 V) | ≤ 3.0 GHz | 1.22 GHz (tt, 105 °C) | ring bench, `signoff sim` | schematic |
-| range_high (highest band at 0.55 V) | ≥ 4.0 GHz | 5.67 GHz (tt, 105 °C) | ring bench, `signoff sim` | schematic |
-| band_overlap | ≥ 3% | 80.3% (tt, 105 °C) | ring bench, `signoff sim` | schematic |
-| range rows, wire loads doubled | as above | 1.21 / 5.47 GHz, 79.7% (tt, 105 °C) | ring bench, `signoff sim` | schematic |
-| ring_start (project row) | ≤ 40 ns | 3.5 ns (tt, 105 °C) | ring bench, `signoff sim` | schematic |
-| pfd_overlap (project row) | ≤ 160 ps | 105 / 148 / 79 ps (tt / ss / ff) | pfd bench, `signoff sim` | schematic |
-| cp_mismatch (project row) | ≤ 1.5% | 0.014% / 0.033% / 0.018% (tt / ss / ff) | cp bench, `signoff sim`, bias as the current source | schematic |
-| lock_typical | locked | 1 (376 cycles, settling run, R 4.05k, C1 69.8p, C2 1.79p) | loop bench at tt, `signoff sim` | schematic, ring and divider behavioural |
-| static_phase_error | ≤ 10 ps | -6.6 ps (tt) | loop bench at tt, settling run | schematic, ring and divider behavioural |
-| lock_count | 0 | 0 in 10 cycles (tt) | loop bench's transistor run at tt | schematic, every block |
-| peaking, bandwidth (design point) | ≤ 1.5 dB, 4 to 12 MHz | 0.81 dB, 6.3 MHz (tt, N = 14) | `python -m orcdqs.design` with the tt loop bench's Kvco and Icp | model |
-| all other rows | | not built or not run yet | see signoff/pending | |
+From one whole `signoff run signoff/orcdqs.toml` on a clean clone (`bash .ci/run`, 2026-12-21,
+before two changes of run time that the datasheet names), on the schematics; worst over the corners tt, ss (105 °C) and ff (0 °C), and for the
+ring over 0 and 105 °C at each. Nothing is drawn, so no figure comes from an extracted
+layout.
 
-The figures above come from single-bench runs (`signoff sim`) during the design, not from one whole
-`signoff run`; the datasheet names each run. The whole run is what CI does.
+| Row | Limit | Worst figure | Where | Run | From |
+| --- | --- | --- | --- | --- | --- |
+| range_low | ≤ 3.0 GHz | 2.119 GHz | ff, 105 °C | ring bench | schematic |
+| range_high | ≥ 4.0 GHz | 4.660 GHz | ss, 105 °C | ring bench | schematic |
+| band_overlap | ≥ 3% | 111.6% | ff, 105 °C | ring bench | schematic |
+| range_low / range_high / band_overlap, wire loads doubled | as above | 2.099 GHz / 4.494 GHz / 113.7% | ff 105 °C / ss 105 °C / ff 105 °C | ring bench | schematic |
+| ring_start (project row) | ≤ 40 ns | 2.33 ns | tt | ring bench, from a gated supply | schematic |
+| divider_ratio / divider_switch | 0 / 0 | 0 / 0 | every corner | divider bench | schematic |
+| divider_periods | ≥ 100 | 113 | every corner | divider bench | schematic |
+| pfd_overlap (project row) | ≤ 160 ps | 148.1 ps | ss | pfd bench | schematic |
+| cp_mismatch (project row) | ≤ 1.5% | 0.033% | ss | cp bench, bias as the source | schematic |
+| lock_typical, lock | locked | 1 | every corner | loop bench, settling run | schematic; ring and divider behavioural |
+| static_phase_error | ≤ 10 ps | -0.96 ps | ss | loop bench, settling run | schematic; ring and divider behavioural |
+| model_agreement | ≤ 20% | 4.06% | ss | loop bench, settling run against the model | schematic and model |
+| lock_count | 0 | 0 in 10 cycles | every corner | loop bench, transistor run | schematic, every block |
+| lock_correction | 1 | 1 | every corner | loop bench, transistor run | schematic, every block |
+| all other rows | | not built yet | | see signoff/pending | |
+
+The filter's design point, 0.81 dB of peaking and 6.3 MHz of bandwidth at N = 14, comes
+from the model (`python -m orcdqs.design`); the rows over N and bands wait for the model
+bench. doc/datasheet.rst gives every figure per corner, the run times and what is open.
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. This landing ends in
-`SIGNOFF OPEN`: the rows and parts in `signoff/pending` are not met or not built yet.
+`SIGNOFF OPEN`: the rows and parts in `signoff/pending` are not built yet.
 
 ## Using it
 
@@ -67,7 +76,7 @@ make check             # netlists, unit tests, then signoff run on signoff/orcdq
 | orcdqs | the loop model, its linear reader, the filter design and the bench measurements |
 | xschem | symbols for the kit's devices and cells, and the xschemrc |
 | tools | netlist post-processing, kit symbol generator, plots |
-| doc | datasheet, design review, failure notes, plots |
+| doc | datasheet, design review, failure notes, plots (made by `make plots` and `make lock-transient` from tools/plots.py) |
 | signoff | configuration, the locked limits and the pending list |
 
 The leaf netlists in `build/` are made from the schematics by `tools/leafnet.py`, which
