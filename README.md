@@ -48,8 +48,11 @@ The filter's design point, 0.81 dB of peaking and 6.3 MHz of bandwidth at N = 14
 from the model (`python -m orcdqs.design`); the rows over N and bands wait for the model
 bench. doc/datasheet.rst gives every figure per corner, the run times and what is open.
 
-Only `SIGNOFF PASS` from `signoff run` is signed off. This landing ends in
-`SIGNOFF OPEN`: the rows and parts in `signoff/pending` are not built yet.
+Only `SIGNOFF PASS` from `signoff run` is signed off. That run ended in `SIGNOFF FAIL`
+only because two pending rows, for the stretch rows phase_spacing_stretch and
+relock_stretch, covered nothing (a stretch row gates nothing, so it never fails). They
+were taken off the list, and every other failing item of the run is on it, which makes
+the verdict `SIGNOFF OPEN`: the rows and parts in `signoff/pending` are not built yet.
 
 ## Using it
 
