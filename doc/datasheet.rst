@@ -339,9 +339,12 @@ the run before those two changes.
 
 ``make lock-transient`` runs the whole transistor loop at tt for 40 reference cycles
 from a 100 ps phase error, after the same probe run, and plots doc/lock_transient.png.
-A run of it was started in this landing beside the CI run and had not finished when this
-datasheet was written, so no lock transient is recorded yet and doc/lock_transient.png is
-not made.
+Its run in this landing (the code of the CI run, divider released at 6 ns; beside the CI
+run, 105 minutes for 41 cycles) started with a phase error of 87.8 ps, came within the 50 ps lock
+window after 6 cycles and within 10 ps after 16, and held lock: locked = 1, a phase
+error of +0.65 ps (mean of the last ten cycles) and 14 clk0 edges in every divider
+period (count_errors = 0). It settles without the -9 ps undershoot of the settling runs;
+doc/lock_transient.png shows it.
 
 Open at this landing
 --------------------

@@ -44,6 +44,10 @@ layout.
 | lock_correction | 1 | 1 | every corner | loop bench, transistor run | schematic, every block |
 | all other rows | | not built yet | | see signoff/pending | |
 
+The whole loop on transistors at tt (`make lock-transient`, 40 reference cycles from an
+88 ps phase error, run beside the CI run) locked within 6 cycles and settled to +0.65 ps
+with no count error; doc/lock_transient.png shows it.
+
 The filter's design point, 0.81 dB of peaking and 6.3 MHz of bandwidth at N = 14, comes
 from the model (`python -m orcdqs.design`); the rows over N and bands wait for the model
 bench. doc/datasheet.rst gives every figure per corner, the run times and what is open.
