@@ -335,7 +335,11 @@ with the planted fault) took 107 minutes on eight cores; the spec check alone to
 for the whole of it. After that run the divider bench stopped searching between 4.8 and
 6.6 GHz when a fast run fails (only the planted fault reaches that search), and the
 transistor run releases the divider at 4 ns instead of 6; the figures above come from
-the run before those two changes.
+the run before those two changes. A loop bench at tt with the release at 4 ns
+(``signoff sim signoff/orcdqs.toml loop --corner tt`` after the CI run, machine
+otherwise idle) met every loop row with the same settling figures, a start error of
+47.7 ps, a kick of +0.16 mV, and 47.6 ns of transistor run in 22.9 minutes; the bench
+took 34 minutes in all.
 
 ``make lock-transient`` runs the whole transistor loop at tt for 40 reference cycles
 from a 100 ps phase error, after the same probe run, and plots doc/lock_transient.png.
