@@ -244,7 +244,8 @@ def regulator_output(corner, vctrl_points, load, name):
 
 def operating_point(corner, n, band, vctrl, load, name):
     """Node voltages of the bias, pump and regulator at their operating point with vctrl held, the pump idle and enabled,
-    and the regulator loaded by the ring's current (an expression in v(vreg)), by instance: {"xbias.node": volts}.
+    and the regulator loaded by the ring's current (an expression in v(vreg)), by instance: {"xbias.node": volts},
+    with the held vctrl under "vctrl".
 
     The bias starts up in tens of nanoseconds and the pump's replica amplifier slews its 2 pF for some 200 ns after
     enable, so a short run on every block starts these nodes here."""
@@ -256,9 +257,9 @@ def operating_point(corner, n, band, vctrl, load, name):
     deck += ".control\nop\nprint all\n.endc\n.end\n"
     log = spice.run(deck, corner["dir"], name)
     found = {}
-    for node, value in re.findall(r"(?m)^((?:xbias|xcp|xldo)\.[\w.]+|iref|vlow|vmid|vhigh|vreg)\s*=\s*(\S+)\s*$", log):
+    for node, value in re.findall(r"(?m)^((?:xbias|xcp|xldo)\.[\w.]+|iref|vlow|vmid|vhigh|vreg|vctrl)\s*=\s*(\S+)\s*$", log):
         found[node] = float(value)
-    if not {"iref", "vreg"} <= set(found) or not any(node.startswith("xcp.") for node in found):
+    if not {"iref", "vreg", "vctrl"} <= set(found) or not any(node.startswith("xcp.") for node in found):
         raise spice.SimulationError(f"{name}: the operating point printed {len(found)} of the bias, pump and regulator nodes")
     return found
 

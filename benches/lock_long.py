@@ -25,7 +25,6 @@ def main():
     if args.segment:
         start = time.time()
         state = blocks.operating_point(corner, loop.N, measured.band, vlock, loop.ring_load(measured), "segment_op")
-        state["vctrl_preset"] = vlock
         deck = loop.transistor_deck(corner, measured.band, vlock, vlock, state, 5e-9, SEGMENT, "segment")
         blocks.table_run(corner, deck, "segment", SEGMENT, minutes=110)
         print(f"segment_ns = {SEGMENT * 1e9:.0f}")

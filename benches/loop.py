@@ -94,8 +94,8 @@ def transistor_deck(corner, band, vctrl, vc1, state, ref_start, stop, name):
     p, s = blocks.divider_code(N)
     deck = blocks.head(corner, "loop on transistors", ("ring.sp", "oscillator.sp", "divider.sp", "orcdqs_analog.sp"))
     # The TSPC divider has no operating point, so the run starts from the initial conditions (uic): the filter, bias,
-    # pump and regulator where they stand in lock, the ring, divider and PFD from zero. en rises after vreg is up,
-    # so the ring starts through its start input.
+    # pump and regulator where they stand in lock, the ring, divider and PFD from zero but for two ring phases set
+    # apart. en rises at once, so the bias is never gated.
     deck += f"Vdd vdd 0 {{vdd}}\nVhold hold 0 0\n" + blocks.enable(vdd, at=ENABLE_AT)
     deck += blocks.logic(("preset0", "preset1"), 0) + blocks.logic(blocks.BAND, band) + blocks.logic(blocks.ICODE, N)
     deck += blocks.logic(("p0", "p1", "p2"), p) + blocks.logic(("s0", "s1"), s)
@@ -118,8 +118,9 @@ def transistor_deck(corner, band, vctrl, vc1, state, ref_start, stop, name):
     initial |= {"xtop.xosc.ph0": state["vreg"], "xtop.xosc.ph4": 0.0}
     initial |= {"vctrl": vctrl, FILTER_C1[0].replace("xfilter", "xtop.xfilter"): vc1,
                FILTER_C1[1].replace("xfilter", "xtop.xfilter"): vc1}
-    initial |= {top_node(node): value + (vctrl - state["vctrl_preset"]) * (node == "vreg")
-                for node, value in state.items() if node != "vctrl_preset"}
+    # vreg follows a moved preset; the held vctrl of the operating point is replaced by the preset above
+    initial |= {top_node(node): value + (vctrl - state["vctrl"]) * (node == "vreg")
+                for node, value in state.items() if node != "vctrl"}
     deck += ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items()) + "\n"
     deck += blocks.tran_control("2p", stop, ["v(xtop.ref)", "v(xtop.div)", "v(clk0)", "v(vctrl)", "v(vreg)"], name, uic=True)
     return deck
@@ -131,7 +132,6 @@ def transistor_run(corner, measured, vctrl, vc1, kvco, offset, cycles, name, min
     vdd = corner["vdd"]
     band = measured.band
     state = blocks.operating_point(corner, N, band, vctrl, ring_load(measured), f"{name}_op")
-    state["vctrl_preset"] = vctrl
     probe_stop = RELEASE + PROBE_AFTER
     deck = transistor_deck(corner, band, vctrl, vc1, state, None, probe_stop, f"{name}_probe")
     _, table = blocks.table_run(corner, deck, f"{name}_probe", probe_stop)
