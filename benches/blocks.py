@@ -68,8 +68,8 @@ def control(values, name):
     return f"let {name} = {values}\n"
 
 
-def table_run(corner, deck, name, end, minutes=30):
-    log = spice.run(deck, corner["dir"], name, end=end, minutes=minutes)
+def table_run(corner, deck, name, end):
+    log = spice.run(deck, corner["dir"], name, end=end)
     return log, spice.read_table(corner["dir"] / f"{name}.txt")
 
 

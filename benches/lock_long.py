@@ -26,7 +26,7 @@ def main():
         start = time.time()
         state = blocks.operating_point(corner, loop.N, measured.band, vlock, loop.ring_load(measured), "segment_op")
         deck = loop.transistor_deck(corner, measured.band, vlock, vlock, state, 5e-9, SEGMENT, "segment")
-        blocks.table_run(corner, deck, "segment", SEGMENT, minutes=110)
+        blocks.table_run(corner, deck, "segment", SEGMENT)
         print(f"segment_ns = {SEGMENT * 1e9:.0f}")
         print(f"segment_minutes = {(time.time() - start) / 60:.2f}")
         return
@@ -34,7 +34,7 @@ def main():
     start = time.time()
     kvco = float(model.TuningCurve(parameters.tuning_vreg, parameters.tuning_frequency).gain(vlock))
     # 40 cycles of every block on transistors: about an hour and a half
-    table, _ = loop.transistor_run(corner, measured, vlock, vlock, kvco, loop.START_ERROR, args.cycles, "lock", minutes=230)
+    table, _ = loop.transistor_run(corner, measured, vlock, vlock, kvco, loop.START_ERROR, args.cycles, "lock")
     errors, counts, vctrl, _ = loop.transistor_figures(table, corner["vdd"])
     np.savetxt(corner["dir"] / "lock_errors.txt", np.column_stack([errors[:len(vctrl)], vctrl[:len(errors)]]),
                header="phase_error_s vctrl_v")

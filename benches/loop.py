@@ -70,7 +70,6 @@ POWER_UP = 0.3e-9              # the PFD's flops come up from zero in reset for 
 ENABLE_AT = 1e-12              # en rises at once: the bias, held at its operating point, restarts slowly after en is low
 RELEASE = 4e-9                 # divider reset falls once the regulator and ring have settled (2 to 3 ns)
 PROBE_AFTER = 3e-9             # the probe runs this long past the release, past the first divider edge
-RUN_MINUTES = 75               # limit of the settling run and of the transistor run, within the bench's own
 KICK_BEFORE = (-1.0e-9, -0.1e-9)   # vctrl averaged over this window about the first reference edge
 KICK_AFTER = (0.4e-9, 1.3e-9)      # and over this one, past the pump pulse and the reset overlap
 
@@ -126,7 +125,7 @@ def transistor_deck(corner, band, vctrl, vc1, state, ref_start, stop, name):
     return deck
 
 
-def transistor_run(corner, measured, vctrl, vc1, kvco, offset, cycles, name, minutes=RUN_MINUTES):
+def transistor_run(corner, measured, vctrl, vc1, kvco, offset, cycles, name):
     """A first run with the reference idle finds the ring's frequency and the first divider edge. The filter preset
     is then moved by the frequency error over Kvco, and the reference is placed offset ahead of that edge."""
     vdd = corner["vdd"]
@@ -155,7 +154,7 @@ def transistor_run(corner, measured, vctrl, vc1, kvco, offset, cycles, name, min
     deck = transistor_deck(corner, band, vctrl + shift, vc1 + shift, state, ref_start, stop, name)
     # some 50 ns of every block on transistors: about 25 minutes on a loaded machine
     began = time.time()
-    _, table = blocks.table_run(corner, deck, name, stop, minutes=minutes)
+    _, table = blocks.table_run(corner, deck, name, stop)
     note(f"{name}: {stop * 1e9:.1f} ns of every block on transistors in {(time.time() - began) / 60:.1f} minutes")
     return table, frequency
 
@@ -246,7 +245,7 @@ def settling(corner, measured, parameters, vlock, vreg_lock, cycles):
     theta0 = 1 - FREF * (first_ref + START_ERROR) + FREF * measured.div_delay
     deck, stop = settling_deck(corner, measured, vlock, vreg_lock, cycles, theta0)
     began = time.time()
-    _, table = blocks.table_run(corner, deck, "settle", stop, minutes=RUN_MINUTES)
+    _, table = blocks.table_run(corner, deck, "settle", stop)
     note(f"settling run: {stop * 1e9:.0f} ns in {(time.time() - began) / 60:.1f} minutes")
     _, errors = cycle_errors(table, corner["vdd"])
     errors = errors[:cycles]

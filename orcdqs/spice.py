@@ -29,18 +29,18 @@ def corner():
         raise SimulationError(f"not run by signoff: {missing.args[0]} is unset") from None
 
 
-def run(deck, folder, name, end=None, minutes=30):
-    """Run one deck in folder. Any ngspice error, a non-zero exit or a transient that stops short of end raises."""
+def run(deck, folder, name, end=None):
+    """Run one deck in folder. Any ngspice error, a non-zero exit or a transient that stops short of end raises.
+
+    There is no limit in seconds: a loaded machine runs any deck at half speed, and signoff's own minutes for the
+    bench guard against a hang."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if "SPICE_USERINIT_DIR" not in os.environ and not (folder / ".spiceinit").exists():
         pdk = os.environ["PDK_ROOT"]
         (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
     (folder / f"{name}.sp").write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:
