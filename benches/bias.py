@@ -8,10 +8,9 @@ import numpy as np
 from orcdqs import spice
 from orcdqs import bias_figures as figures
 
-BIAS_CONTROLS = ["en", "icode0", "icode1", "icode2", "icode3", "icode4", "band0", "band1", "band2"]
+BIAS_CONTROLS = ["en", "icode0", "icode1", "icode2", "icode3", "icode4"]
 FILTER_CONTROLS = ["hold", "preset0", "preset1"]
-CODES = range(12, 17)
-BANDS = range(8)
+CODES = (1, 12, 13, 14, 15, 16)
 
 # TIMING OF THE CODE RUN
 RAMP = 100e-9
@@ -42,10 +41,8 @@ CONTROL_POINTS = [0.30, 0.35, 0.40, 0.45, 0.50, 0.55]
 PROBE_STEP = 10e-3
 
 
-def code_levels(n, band):
-    bits = {f"icode{k}": (n >> k) & 1 for k in range(5)}
-    bits.update({f"band{k}": (band >> k) & 1 for k in range(3)})
-    return bits
+def code_levels(n):
+    return {f"icode{k}": (n >> k) & 1 for k in range(5)}
 
 
 def pwl(points):
@@ -77,7 +74,7 @@ def preamble(corner, supply):
 
 
 def bias_instance():
-    return ["Xb en icode0 icode1 icode2 icode3 icode4 band0 band1 band2 iref vlow vmid vhigh vdd vss bias",
+    return ["Xb en icode0 icode1 icode2 icode3 icode4 iref vlow vmid vhigh vdd vss bias",
             "* pump input: an NMOS diode to vss",
             "Vm iref iref_load 0", "Nload iref_load iref_load vss vss nmos_lvt nfin=3 l=21n"]
 
@@ -91,18 +88,17 @@ def transient(lines, stop, table, vectors):
 # CODE RUN
 def code_run(corner):
     """Power-up from all nodes at 0, every code, en low, then en high again."""
-    schedule = [(0.0, {"en": 1, **code_levels(14, 3)})]
+    schedule = [(0.0, {"en": 1, **code_levels(14)})]
     windows = {}
     time = START
     for n in CODES:
-        for band in BANDS:
-            schedule.append((time, {"en": 1, **code_levels(n, band)}))
-            windows[(n, band)] = (time + WINDOW - TAIL, time + WINDOW)
-            time += WINDOW
-    schedule.append((time, {"en": 0, **code_levels(14, 3)}))
+        schedule.append((time, {"en": 1, **code_levels(n)}))
+        windows[n] = (time + WINDOW - TAIL, time + WINDOW)
+        time += WINDOW
+    schedule.append((time, {"en": 0, **code_levels(14)}))
     off_window = (time + OFF - 2 * TAIL, time + OFF)
     time += OFF
-    schedule.append((time, {"en": 1, **code_levels(14, 3)}))
+    schedule.append((time, {"en": 1, **code_levels(14)}))
     restart = time
     stop = time + START
     holds = [(t, {**levels, "hold": 0, "preset0": 0, "preset1": 0}) for t, levels in schedule]
@@ -119,8 +115,8 @@ def code_run(corner):
     keys = list(windows)
     means = figures.window_means(time_axis, icp, [windows[key] for key in keys])
     current = dict(zip(keys, means))
-    reference = current[(14, 3)]
-    taps = {name: figures.window_means(time_axis, table[f"v({name})"], [windows[(14, 3)]])[0]
+    reference = current[14]
+    taps = {name: figures.window_means(time_axis, table[f"v({name})"], [windows[14]])[0]
             for name in ("vlow", "vmid", "vhigh")}
     first, again = figures.window_means(time_axis, icp, [(START - TAIL, START), (stop - TAIL, stop)])
     return {
@@ -136,8 +132,8 @@ def code_run(corner):
 
 # RESISTOR EXPONENT
 def exponent_run(corner):
-    """Icp at N = 14, band 0 with RB as drawn and with RB x RB_SCALE."""
-    schedule = [(0.0, {"en": 1, **code_levels(14, 0)})]
+    """Icp at N = 14 with RB as drawn and with RB x RB_SCALE."""
+    schedule = [(0.0, {"en": 1, **code_levels(14)})]
     lines = preamble(corner, f"Vdd vdd 0 PWL(0 0 {RAMP:.3e} {{vdd}})")
     lines += drivers(schedule, BIAS_CONTROLS)
     lines += bias_instance()
@@ -202,7 +198,7 @@ def preset_run(corner):
     """Presets stepped through vhigh, vlow, vhigh and vmid with the taps of the bias."""
     schedule, changes, time = [], [], 0.0
     for code, length in PRESETS:
-        schedule.append((time, {"en": 1, **code_levels(14, 3), "hold": 0, "preset0": code & 1, "preset1": code >> 1}))
+        schedule.append((time, {"en": 1, **code_levels(14), "hold": 0, "preset0": code & 1, "preset1": code >> 1}))
         changes.append((time, time + length, TAP_OF_PRESET[code]))
         time += length
     stop = time
@@ -239,17 +235,11 @@ def main():
     if min(current.values()) <= 0:
         raise spice.SimulationError("the bias gave no current into iref")
 
-    band_error = max(figures.band_factor_error({band: current[(n, band)] for band in BANDS}) for n in CODES)
-    code_error = max(figures.icode_error({n: current[(n, band)] for n in CODES}) for band in BANDS)
-    results = {
-        "icp_ua_n14_b0": current[(14, 0)],
-        "icp_ua_n14_b7": current[(14, 7)],
-        "icp_ua_n12_b3": current[(12, 3)],
-        "icp_ua_n16_b3": current[(16, 3)],
-        "icp_ua_n14_b3": current[(14, 3)],
-        "i0_ua": current[(14, 0)] / 14,
-        "band_factor_err_pct": band_error,
-        "icode_err_pct": code_error,
+    results = {f"icp_ua_n{n}": current[n] for n in CODES if n > 1}
+    results |= {
+        "iu_ua": current[14] / 14,
+        "icp_ua_unit": current[1],
+        "icode_err_pct": figures.icode_error(current),
         "vlow_v": codes["taps"]["vlow"],
         "vmid_v": codes["taps"]["vmid"],
         "vhigh_v": codes["taps"]["vhigh"],

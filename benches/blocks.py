@@ -139,10 +139,11 @@ def regulator_pole(corner, vctrl, load_ohm, name):
 
 # PUMP
 def pump_currents(corner, n, band, vctrl, name):
-    """Up and down currents at vctrl, from the bias's current for N and the band."""
+    """Up and down currents at vctrl, from the bias's current for N. The band no longer enters the bias; the argument
+    stays for callers that pass it."""
     deck = head(corner, f"pump at {vctrl} V")
-    deck += f"Vdd vdd 0 {{vdd}}\nVen en 0 {{vdd}}\nVcpen cp_en 0 {{vdd}}\n" + logic(BAND, band) + logic(ICODE, n)
-    deck += "xbias en icode0 icode1 icode2 icode3 icode4 band0 band1 band2 iref vlow vmid vhigh vdd 0 bias\n"
+    deck += f"Vdd vdd 0 {{vdd}}\nVen en 0 {{vdd}}\nVcpen cp_en 0 {{vdd}}\n" + logic(ICODE, n)
+    deck += "xbias en icode0 icode1 icode2 icode3 icode4 iref vlow vmid vhigh vdd 0 bias\n"
     deck += "xcp up upb dn dnb cp_en iref vctrl vdd 0 cp\n"
     deck += f"Vvctrl vctrl 0 {vctrl}\nVup up 0 {{vdd}}\nVupb upb 0 0\nVdn dn 0 0\nVdnb dnb 0 {{vdd}}\n"
     vdd = corner["vdd"]
@@ -193,16 +194,16 @@ def divider_delay(corner, n, frequency, name):
 
 def reset_overlap(corner, n, band, name):
     """The PFD's reset overlap, and the pump's charge in one comparison with its phase error at the PFD inputs, when
-    ref and div are sent together. The pump runs on the bias at this N and band, into vctrl held at vmid.
+    ref and div are sent together. The pump runs on the bias at this N into vctrl held at vmid; band is not used.
 
     The overlap is the width of the shorter of up and dn; the charge is taken over the last period."""
     period = 1 / FREF
     stop = 3 * period
     deck = head(corner, "phase detector overlap and switching charge")
-    deck += f"Vdd vdd 0 {{vdd}}\nVen en 0 {{vdd}}\n" + logic(BAND, band) + logic(ICODE, n)
+    deck += f"Vdd vdd 0 {{vdd}}\nVen en 0 {{vdd}}\n" + logic(ICODE, n)
     deck += clock_source("ref", "ref_in", period, 0.5e-9, corner["vdd"]) + clock_source("div", "div", period, 0.5e-9, corner["vdd"])
     deck += "xrefbuf ref_in ref vdd 0 refbuf\nxpfd ref div en up upb dn dnb vdd 0 pfd\n"
-    deck += "xbias en icode0 icode1 icode2 icode3 icode4 band0 band1 band2 iref vlow vmid vhigh vdd 0 bias\n"
+    deck += "xbias en icode0 icode1 icode2 icode3 icode4 iref vlow vmid vhigh vdd 0 bias\n"
     deck += f"xcp up upb dn dnb en iref vctrl vdd 0 cp\nVvctrl vctrl 0 {VMID}\n"
     deck += tran_control("1p", stop, ["v(up)", "v(dn)", "v(ref)", "v(div)", "i(Vvctrl)"], name)
     _, table = table_run(corner, deck, name, stop)
@@ -245,13 +246,13 @@ def regulator_output(corner, vctrl_points, load, name):
 def operating_point(corner, n, band, vctrl, load, name):
     """Node voltages of the bias, pump and regulator at their operating point with vctrl held, the pump idle and enabled,
     and the regulator loaded by the ring's current (an expression in v(vreg)), by instance: {"xbias.node": volts},
-    with the held vctrl under "vctrl".
+    with the held vctrl under "vctrl". band is not used: the bias no longer takes it.
 
     The bias starts up in tens of nanoseconds and the pump's replica amplifier slews its 2 pF for some 200 ns after
     enable, so a short run on every block starts these nodes here."""
     deck = head(corner, "bias, pump and regulator at the preset")
-    deck += f"Vdd vdd 0 {{vdd}}\nVen en 0 {{vdd}}\n" + logic(BAND, band) + logic(ICODE, n)
-    deck += "xbias en icode0 icode1 icode2 icode3 icode4 band0 band1 band2 iref vlow vmid vhigh vdd 0 bias\n"
+    deck += f"Vdd vdd 0 {{vdd}}\nVen en 0 {{vdd}}\n" + logic(ICODE, n)
+    deck += "xbias en icode0 icode1 icode2 icode3 icode4 iref vlow vmid vhigh vdd 0 bias\n"
     deck += f"xcp 0 vdd 0 vdd en iref vctrl vdd 0 cp\nVvctrl vctrl 0 {vctrl}\n"
     deck += f"xldo vctrl en vreg vdd 0 ldo\nBload vreg 0 I = {load}\n"
     deck += ".control\nop\nprint all\n.endc\n.end\n"

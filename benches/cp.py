@@ -11,7 +11,7 @@ WINDOW = 200e-9
 EDGE = 50e-12
 SLEW = 10e-9
 MAX_STEP = "0.5n"
-CODE = {"icode0": 0, "icode1": 1, "icode2": 1, "icode3": 1, "icode4": 0, "band0": 1, "band1": 1, "band2": 0}
+CODE = {"icode0": 0, "icode1": 1, "icode2": 1, "icode3": 1, "icode4": 0}
 
 # Each state: control voltage, pump state. The first state also covers the bias start-up. Both disabled states
 # come last: re-enabling the pump kicks the bias output through the mirror gates, and the bias cell's start-up
@@ -46,7 +46,7 @@ def pwl(points, vdd):
 
 
 def bias_instance():
-    """The bias cell at icode 14 and band 3, its code pins tied to the supplies."""
+    """The bias cell at icode 14, its code pins tied to the supplies."""
     pins = " ".join("vdd" if CODE[name] else "0" for name in CODE)
     return f"xbias vdd {pins} iref_bias vlow vmid vhigh vdd 0 bias"
 

@@ -36,12 +36,12 @@ def settling_deck(corner, measured, vlock, vreg_lock, cycles, theta0):
     stop = (cycles + 1) / FREF
     deck = blocks.head(corner, "loop settling run with a behavioural ring and divider")
     deck += f"Vdd vdd 0 {{vdd}}\nVen en 0 {{vdd}}\nVcpen cp_en 0 {{vdd}}\nVhold hold 0 0\n"
-    deck += blocks.logic(("preset0", "preset1"), 0) + blocks.logic(blocks.BAND, measured.band) + blocks.logic(blocks.ICODE, N)
+    deck += blocks.logic(("preset0", "preset1"), 0) + blocks.logic(blocks.ICODE, N)
     deck += blocks.clock_source("ref", "ref_in", 1 / FREF, 1e-9, vdd)
     deck += "xrefbuf ref_in ref vdd 0 refbuf\n"
     deck += "xpfd ref div cp_en up upb dn dnb vdd 0 pfd\n"
     deck += "xcp up upb dn dnb cp_en iref vctrl vdd 0 cp\n"
-    deck += "xbias en icode0 icode1 icode2 icode3 icode4 band0 band1 band2 iref vlow vmid vhigh vdd 0 bias\n"
+    deck += "xbias en icode0 icode1 icode2 icode3 icode4 iref vlow vmid vhigh vdd 0 bias\n"
     deck += "xfilter vctrl hold preset0 preset1 vlow vmid vhigh vdd 0 filter\n"
     deck += "xldo vctrl en vreg vdd 0 ldo\n"
     deck += "* behavioural ring and divider, fitted at this corner\n"

@@ -50,7 +50,7 @@ T {8 fins: scales with unit} 490 960 0 0 0.15 0.15 {}
 T {16 fins: weight 16} 750 960 0 0 0.15 0.15 {}
 T {series with MU4A: length} 1010 960 0 0 0.15 0.15 {}
 T {16 fins: scales with unit} 1270 960 0 0 0.15 0.15 {}
-T {16 fins: sets the 8/8 point} -30 1200 0 0 0.15 0.15 {}
+T {16 fins: reference of the output} -30 1200 0 0 0.15 0.15 {}
 T {series with MPDA: length} 230 1200 0 0 0.15 0.15 {}
 T {16 fins: replica of output cascodes} 490 1200 0 0 0.15 0.15 {}
 T {series with MPCA: length} 750 1200 0 0 0.15 0.15 {}
@@ -63,37 +63,13 @@ T {series with MPVA: length} 750 1440 0 0 0.15 0.15 {}
 T {4 fins: 4 I0 for vcas} 1010 1440 0 0 0.15 0.15 {}
 T {series with MNVA: length} 1270 1440 0 0 0.15 0.15 {}
 T {absorbs switch gate charge} 1530 1440 0 0 0.15 0.15 {}
-T {BAND: switches are cascodes whose on level is vcas} -100 1640 0 0 0.3 0.3 {}
+T {OUTPUT: the switch is the cascode, on at vcas} -100 1640 0 0 0.3 0.3 {}
 T {1 fin: gate driver} -30 1780 0 0 0.15 0.15 {}
 T {1 fin: gate driver} 230 1780 0 0 0.15 0.15 {}
-T {1 fin: NAND with en} 490 1780 0 0 0.15 0.15 {}
-T {1 fin: NAND with en} 750 1780 0 0 0.15 0.15 {}
-T {1 fin: NAND with en} 1010 1780 0 0 0.15 0.15 {}
-T {1 fin: NAND with en} 1270 1780 0 0 0.15 0.15 {}
-T {1 fin: NAND with en} 1530 1780 0 0 0.15 0.15 {}
-T {1 fin: NAND with en} 1790 1780 0 0 0.15 0.15 {}
-T {1 fin: NAND with en} -30 2020 0 0 0.15 0.15 {}
-T {1 fin: NAND with en} 230 2020 0 0 0.15 0.15 {}
-T {1 fin: NAND with en} 490 2020 0 0 0.15 0.15 {}
-T {1 fin: NAND with en} 750 2020 0 0 0.15 0.15 {}
-T {1 fin: NAND with en} 1010 2020 0 0 0.15 0.15 {}
-T {1 fin: NAND with en} 1270 2020 0 0 0.15 0.15 {}
-T {16 fins: the 8/8 of Iu} -30 2260 0 0 0.15 0.15 {}
+T {19 fins: Iu = 19/16 I0 a unit} -30 2260 0 0 0.15 0.15 {}
 T {series with MOBA: length} 230 2260 0 0 0.15 0.15 {}
-T {16 fins: cascode and switch} 490 2260 0 0 0.15 0.15 {}
+T {19 fins: cascode and switch} 490 2260 0 0 0.15 0.15 {}
 T {series with MSBA: length} 750 2260 0 0 0.15 0.15 {}
-T {2 fins: 1/8 of Iu} 1010 2260 0 0 0.15 0.15 {}
-T {series with MO0A: length} 1270 2260 0 0 0.15 0.15 {}
-T {2 fins: cascode and switch} 1530 2260 0 0 0.15 0.15 {}
-T {series with MS0A: length} 1790 2260 0 0 0.15 0.15 {}
-T {4 fins: 2/8 of Iu} -30 2500 0 0 0.15 0.15 {}
-T {series with MO1A: length} 230 2500 0 0 0.15 0.15 {}
-T {4 fins: cascode and switch} 490 2500 0 0 0.15 0.15 {}
-T {series with MS1A: length} 750 2500 0 0 0.15 0.15 {}
-T {8 fins: 4/8 of Iu} 1010 2500 0 0 0.15 0.15 {}
-T {series with MO2A: length} 1270 2500 0 0 0.15 0.15 {}
-T {8 fins: cascode and switch} 1530 2500 0 0 0.15 0.15 {}
-T {series with MS2A: length} 1790 2500 0 0 0.15 0.15 {}
 T {TAPS: ratio of vdd, off with en} -100 2640 0 0 0.3 0.3 {}
 T {vhigh 0.55 V at 0.7 V} -30 2780 0 0 0.15 0.15 {}
 T {vmid 0.42 V at 0.7 V} 230 2780 0 0 0.15 0.15 {}
@@ -106,9 +82,6 @@ C {ipin.sym} -400 -320 0 0 {name=p3 lab=icode1}
 C {ipin.sym} -400 -280 0 0 {name=p4 lab=icode2}
 C {ipin.sym} -400 -240 0 0 {name=p5 lab=icode3}
 C {ipin.sym} -400 -200 0 0 {name=p6 lab=icode4}
-C {ipin.sym} -400 -160 0 0 {name=p7 lab=band0}
-C {ipin.sym} -400 -120 0 0 {name=p8 lab=band1}
-C {ipin.sym} -400 -80 0 0 {name=p9 lab=band2}
 C {opin.sym} -400 -40 0 0 {name=p10 lab=iref}
 C {opin.sym} -400 0 0 0 {name=p11 lab=vlow}
 C {opin.sym} -400 40 0 0 {name=p12 lab=vmid}
@@ -396,146 +369,26 @@ C {lab_pin.sym} 240 1740 0 0 {name=l219 lab=on}
 C {lab_pin.sym} 280 1710 0 1 {name=l220 lab=gbase}
 C {lab_pin.sym} 280 1770 0 1 {name=l221 lab=vcas}
 C {lab_pin.sym} 280 1740 0 1 {name=l222 lab=vss}
-C {pfet.sym} 520 1740 0 0 {name=MNB0P model=pmos_rvt nfin=1}
-C {lab_pin.sym} 500 1740 0 0 {name=l223 lab=band0}
-C {lab_pin.sym} 540 1710 0 1 {name=l224 lab=gband0}
-C {lab_pin.sym} 540 1770 0 1 {name=l225 lab=vdd}
-C {lab_pin.sym} 540 1740 0 1 {name=l226 lab=vdd}
-C {pfet.sym} 780 1740 0 0 {name=MNB0Q model=pmos_rvt nfin=1}
-C {lab_pin.sym} 760 1740 0 0 {name=l227 lab=on}
-C {lab_pin.sym} 800 1710 0 1 {name=l228 lab=gband0}
-C {lab_pin.sym} 800 1770 0 1 {name=l229 lab=vdd}
-C {lab_pin.sym} 800 1740 0 1 {name=l230 lab=vdd}
-C {nfet.sym} 1040 1740 0 0 {name=MNB0N model=nmos_rvt nfin=1}
-C {lab_pin.sym} 1020 1740 0 0 {name=l231 lab=band0}
-C {lab_pin.sym} 1060 1710 0 1 {name=l232 lab=gband0}
-C {lab_pin.sym} 1060 1770 0 1 {name=l233 lab=nand0}
-C {lab_pin.sym} 1060 1740 0 1 {name=l234 lab=vss}
-C {nfet.sym} 1300 1740 0 0 {name=MNB0M model=nmos_rvt nfin=1}
-C {lab_pin.sym} 1280 1740 0 0 {name=l235 lab=on}
-C {lab_pin.sym} 1320 1710 0 1 {name=l236 lab=nand0}
-C {lab_pin.sym} 1320 1770 0 1 {name=l237 lab=vcas}
-C {lab_pin.sym} 1320 1740 0 1 {name=l238 lab=vss}
-C {pfet.sym} 1560 1740 0 0 {name=MNB1P model=pmos_rvt nfin=1}
-C {lab_pin.sym} 1540 1740 0 0 {name=l239 lab=band1}
-C {lab_pin.sym} 1580 1710 0 1 {name=l240 lab=gband1}
-C {lab_pin.sym} 1580 1770 0 1 {name=l241 lab=vdd}
-C {lab_pin.sym} 1580 1740 0 1 {name=l242 lab=vdd}
-C {pfet.sym} 1820 1740 0 0 {name=MNB1Q model=pmos_rvt nfin=1}
-C {lab_pin.sym} 1800 1740 0 0 {name=l243 lab=on}
-C {lab_pin.sym} 1840 1710 0 1 {name=l244 lab=gband1}
-C {lab_pin.sym} 1840 1770 0 1 {name=l245 lab=vdd}
-C {lab_pin.sym} 1840 1740 0 1 {name=l246 lab=vdd}
-C {nfet.sym} 0 1980 0 0 {name=MNB1N model=nmos_rvt nfin=1}
-C {lab_pin.sym} -20 1980 0 0 {name=l247 lab=band1}
-C {lab_pin.sym} 20 1950 0 1 {name=l248 lab=gband1}
-C {lab_pin.sym} 20 2010 0 1 {name=l249 lab=nand1}
-C {lab_pin.sym} 20 1980 0 1 {name=l250 lab=vss}
-C {nfet.sym} 260 1980 0 0 {name=MNB1M model=nmos_rvt nfin=1}
-C {lab_pin.sym} 240 1980 0 0 {name=l251 lab=on}
-C {lab_pin.sym} 280 1950 0 1 {name=l252 lab=nand1}
-C {lab_pin.sym} 280 2010 0 1 {name=l253 lab=vcas}
-C {lab_pin.sym} 280 1980 0 1 {name=l254 lab=vss}
-C {pfet.sym} 520 1980 0 0 {name=MNB2P model=pmos_rvt nfin=1}
-C {lab_pin.sym} 500 1980 0 0 {name=l255 lab=band2}
-C {lab_pin.sym} 540 1950 0 1 {name=l256 lab=gband2}
-C {lab_pin.sym} 540 2010 0 1 {name=l257 lab=vdd}
-C {lab_pin.sym} 540 1980 0 1 {name=l258 lab=vdd}
-C {pfet.sym} 780 1980 0 0 {name=MNB2Q model=pmos_rvt nfin=1}
-C {lab_pin.sym} 760 1980 0 0 {name=l259 lab=on}
-C {lab_pin.sym} 800 1950 0 1 {name=l260 lab=gband2}
-C {lab_pin.sym} 800 2010 0 1 {name=l261 lab=vdd}
-C {lab_pin.sym} 800 1980 0 1 {name=l262 lab=vdd}
-C {nfet.sym} 1040 1980 0 0 {name=MNB2N model=nmos_rvt nfin=1}
-C {lab_pin.sym} 1020 1980 0 0 {name=l263 lab=band2}
-C {lab_pin.sym} 1060 1950 0 1 {name=l264 lab=gband2}
-C {lab_pin.sym} 1060 2010 0 1 {name=l265 lab=nand2}
-C {lab_pin.sym} 1060 1980 0 1 {name=l266 lab=vss}
-C {nfet.sym} 1300 1980 0 0 {name=MNB2M model=nmos_rvt nfin=1}
-C {lab_pin.sym} 1280 1980 0 0 {name=l267 lab=on}
-C {lab_pin.sym} 1320 1950 0 1 {name=l268 lab=nand2}
-C {lab_pin.sym} 1320 2010 0 1 {name=l269 lab=vcas}
-C {lab_pin.sym} 1320 1980 0 1 {name=l270 lab=vss}
-C {pfet.sym} 0 2220 0 0 {name=MOBA model=pmos_rvt nfin=16}
+C {pfet.sym} 0 2220 0 0 {name=MOBA model=pmos_rvt nfin=19}
 C {lab_pin.sym} -20 2220 0 0 {name=l271 lab=vbc}
 C {lab_pin.sym} 20 2190 0 1 {name=l272 lab=obase}
 C {lab_pin.sym} 20 2250 0 1 {name=l273 lab=mob_1}
 C {lab_pin.sym} 20 2220 0 1 {name=l274 lab=vdd}
-C {pfet.sym} 260 2220 0 0 {name=MOBB model=pmos_rvt nfin=16}
+C {pfet.sym} 260 2220 0 0 {name=MOBB model=pmos_rvt nfin=19}
 C {lab_pin.sym} 240 2220 0 0 {name=l275 lab=vbc}
 C {lab_pin.sym} 280 2190 0 1 {name=l276 lab=mob_1}
 C {lab_pin.sym} 280 2250 0 1 {name=l277 lab=vdd}
 C {lab_pin.sym} 280 2220 0 1 {name=l278 lab=vdd}
-C {pfet.sym} 520 2220 0 0 {name=MSBA model=pmos_rvt nfin=16}
+C {pfet.sym} 520 2220 0 0 {name=MSBA model=pmos_rvt nfin=19}
 C {lab_pin.sym} 500 2220 0 0 {name=l279 lab=gbase}
 C {lab_pin.sym} 540 2190 0 1 {name=l280 lab=iref}
 C {lab_pin.sym} 540 2250 0 1 {name=l281 lab=msb_1}
 C {lab_pin.sym} 540 2220 0 1 {name=l282 lab=vdd}
-C {pfet.sym} 780 2220 0 0 {name=MSBB model=pmos_rvt nfin=16}
+C {pfet.sym} 780 2220 0 0 {name=MSBB model=pmos_rvt nfin=19}
 C {lab_pin.sym} 760 2220 0 0 {name=l283 lab=gbase}
 C {lab_pin.sym} 800 2190 0 1 {name=l284 lab=msb_1}
 C {lab_pin.sym} 800 2250 0 1 {name=l285 lab=obase}
 C {lab_pin.sym} 800 2220 0 1 {name=l286 lab=vdd}
-C {pfet.sym} 1040 2220 0 0 {name=MO0A model=pmos_rvt nfin=2}
-C {lab_pin.sym} 1020 2220 0 0 {name=l287 lab=vbc}
-C {lab_pin.sym} 1060 2190 0 1 {name=l288 lab=ob0}
-C {lab_pin.sym} 1060 2250 0 1 {name=l289 lab=mo0_1}
-C {lab_pin.sym} 1060 2220 0 1 {name=l290 lab=vdd}
-C {pfet.sym} 1300 2220 0 0 {name=MO0B model=pmos_rvt nfin=2}
-C {lab_pin.sym} 1280 2220 0 0 {name=l291 lab=vbc}
-C {lab_pin.sym} 1320 2190 0 1 {name=l292 lab=mo0_1}
-C {lab_pin.sym} 1320 2250 0 1 {name=l293 lab=vdd}
-C {lab_pin.sym} 1320 2220 0 1 {name=l294 lab=vdd}
-C {pfet.sym} 1560 2220 0 0 {name=MS0A model=pmos_rvt nfin=2}
-C {lab_pin.sym} 1540 2220 0 0 {name=l295 lab=gband0}
-C {lab_pin.sym} 1580 2190 0 1 {name=l296 lab=iref}
-C {lab_pin.sym} 1580 2250 0 1 {name=l297 lab=ms0_1}
-C {lab_pin.sym} 1580 2220 0 1 {name=l298 lab=vdd}
-C {pfet.sym} 1820 2220 0 0 {name=MS0B model=pmos_rvt nfin=2}
-C {lab_pin.sym} 1800 2220 0 0 {name=l299 lab=gband0}
-C {lab_pin.sym} 1840 2190 0 1 {name=l300 lab=ms0_1}
-C {lab_pin.sym} 1840 2250 0 1 {name=l301 lab=ob0}
-C {lab_pin.sym} 1840 2220 0 1 {name=l302 lab=vdd}
-C {pfet.sym} 0 2460 0 0 {name=MO1A model=pmos_rvt nfin=4}
-C {lab_pin.sym} -20 2460 0 0 {name=l303 lab=vbc}
-C {lab_pin.sym} 20 2430 0 1 {name=l304 lab=ob1}
-C {lab_pin.sym} 20 2490 0 1 {name=l305 lab=mo1_1}
-C {lab_pin.sym} 20 2460 0 1 {name=l306 lab=vdd}
-C {pfet.sym} 260 2460 0 0 {name=MO1B model=pmos_rvt nfin=4}
-C {lab_pin.sym} 240 2460 0 0 {name=l307 lab=vbc}
-C {lab_pin.sym} 280 2430 0 1 {name=l308 lab=mo1_1}
-C {lab_pin.sym} 280 2490 0 1 {name=l309 lab=vdd}
-C {lab_pin.sym} 280 2460 0 1 {name=l310 lab=vdd}
-C {pfet.sym} 520 2460 0 0 {name=MS1A model=pmos_rvt nfin=4}
-C {lab_pin.sym} 500 2460 0 0 {name=l311 lab=gband1}
-C {lab_pin.sym} 540 2430 0 1 {name=l312 lab=iref}
-C {lab_pin.sym} 540 2490 0 1 {name=l313 lab=ms1_1}
-C {lab_pin.sym} 540 2460 0 1 {name=l314 lab=vdd}
-C {pfet.sym} 780 2460 0 0 {name=MS1B model=pmos_rvt nfin=4}
-C {lab_pin.sym} 760 2460 0 0 {name=l315 lab=gband1}
-C {lab_pin.sym} 800 2430 0 1 {name=l316 lab=ms1_1}
-C {lab_pin.sym} 800 2490 0 1 {name=l317 lab=ob1}
-C {lab_pin.sym} 800 2460 0 1 {name=l318 lab=vdd}
-C {pfet.sym} 1040 2460 0 0 {name=MO2A model=pmos_rvt nfin=8}
-C {lab_pin.sym} 1020 2460 0 0 {name=l319 lab=vbc}
-C {lab_pin.sym} 1060 2430 0 1 {name=l320 lab=ob2}
-C {lab_pin.sym} 1060 2490 0 1 {name=l321 lab=mo2_1}
-C {lab_pin.sym} 1060 2460 0 1 {name=l322 lab=vdd}
-C {pfet.sym} 1300 2460 0 0 {name=MO2B model=pmos_rvt nfin=8}
-C {lab_pin.sym} 1280 2460 0 0 {name=l323 lab=vbc}
-C {lab_pin.sym} 1320 2430 0 1 {name=l324 lab=mo2_1}
-C {lab_pin.sym} 1320 2490 0 1 {name=l325 lab=vdd}
-C {lab_pin.sym} 1320 2460 0 1 {name=l326 lab=vdd}
-C {pfet.sym} 1560 2460 0 0 {name=MS2A model=pmos_rvt nfin=8}
-C {lab_pin.sym} 1540 2460 0 0 {name=l327 lab=gband2}
-C {lab_pin.sym} 1580 2430 0 1 {name=l328 lab=iref}
-C {lab_pin.sym} 1580 2490 0 1 {name=l329 lab=ms2_1}
-C {lab_pin.sym} 1580 2460 0 1 {name=l330 lab=vdd}
-C {pfet.sym} 1820 2460 0 0 {name=MS2B model=pmos_rvt nfin=8}
-C {lab_pin.sym} 1800 2460 0 0 {name=l331 lab=gband2}
-C {lab_pin.sym} 1840 2430 0 1 {name=l332 lab=ms2_1}
-C {lab_pin.sym} 1840 2490 0 1 {name=l333 lab=ob2}
-C {lab_pin.sym} 1840 2460 0 1 {name=l334 lab=vdd}
 C {res.sym} 0 2740 0 0 {name=RL1 value="\{900*res_scale\}"}
 C {lab_pin.sym} 0 2710 0 1 {name=l335 lab=vdd}
 C {lab_pin.sym} 0 2770 0 1 {name=l336 lab=vhigh}

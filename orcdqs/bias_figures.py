@@ -39,21 +39,6 @@ def window_means(time, value, windows):
     return means
 
 
-def band_factor_error(current_by_band):
-    """Worst |Icp(b)/Icp(0) - (1 + b/8)| over the bands given, in percent of Icp(0)."""
-    if 0 not in current_by_band or len(current_by_band) < 2:
-        raise FigureError("the band factor needs band 0 and at least one other band")
-    base = _finite("Icp at band 0", current_by_band[0])
-    if base <= 0:
-        raise FigureError("Icp at band 0 must be positive")
-    worst = 0.0
-    for band, current in current_by_band.items():
-        if not 0 <= band <= 7:
-            raise FigureError(f"band {band} is outside 0 to 7")
-        worst = max(worst, abs(_finite(f"Icp at band {band}", current) / base - (1 + band / 8)))
-    return 100 * worst
-
-
 def icode_error(current_by_code, reference=14):
     """Worst |Icp(n)/Icp(14) - n/14| over the codes given, in percent of Icp(14)."""
     if reference not in current_by_code or len(current_by_code) < 2:

@@ -10,7 +10,7 @@ xpfd ref div cp_en up upb dn dnb vdd vss pfd
 
 * PUMP, BIAS AND FILTER
 xcp up upb dn dnb cp_en iref vctrl vdd vss cp
-xbias en icode0 icode1 icode2 icode3 icode4 band0 band1 band2 iref vlow vmid vhigh vdd vss bias
+xbias en icode0 icode1 icode2 icode3 icode4 iref vlow vmid vhigh vdd vss bias
 xfilter vctrl hold preset0 preset1 vlow vmid vhigh vdd vss filter
 
 * REGULATOR, RING AND PHASE BUFFERS

@@ -40,44 +40,6 @@ def test_garbled_waveform_fails():
 
 
 # RATIO ERRORS
-def ideal_bands(unit=1.0):
-    return {band: unit * (1 + band / 8) for band in range(8)}
-
-
-def test_ideal_band_factor_reads_zero_at_any_scale():
-    assert figures.band_factor_error(ideal_bands()) == pytest.approx(0, abs=1e-12)
-    assert figures.band_factor_error(ideal_bands(5.7e-6)) == pytest.approx(0, abs=1e-9)
-
-
-def test_band_factor_error_is_in_percent_of_band_zero():
-    current = ideal_bands(2.0)
-    current[4] += 0.02
-    assert figures.band_factor_error(current) == pytest.approx(1.0)
-
-
-def test_band_factor_takes_the_worst_in_either_order():
-    current = ideal_bands()
-    current[2] += 0.005
-    current[5] -= 0.02
-    assert figures.band_factor_error(current) == pytest.approx(2.0)
-    assert figures.band_factor_error(dict(reversed(list(current.items())))) == pytest.approx(2.0)
-    current[2], current[5] = 1.25 - 0.02, 1.625 + 0.005
-    assert figures.band_factor_error(current) == pytest.approx(2.0)
-
-
-def test_band_factor_needs_band_zero():
-    with pytest.raises(figures.FigureError):
-        figures.band_factor_error({1: 1.125, 2: 1.25})
-    with pytest.raises(figures.FigureError):
-        figures.band_factor_error({0: 1.0})
-    with pytest.raises(figures.FigureError):
-        figures.band_factor_error({0: 0.0, 3: 1.375})
-    with pytest.raises(figures.FigureError):
-        figures.band_factor_error({0: 1.0, 3: math.nan})
-    with pytest.raises(figures.FigureError):
-        figures.band_factor_error({0: 1.0, 9: 2.125})
-
-
 def test_icode_error_against_code_14():
     current = {n: 0.4e-6 * n for n in range(12, 17)}
     assert figures.icode_error(current) == pytest.approx(0, abs=1e-9)
