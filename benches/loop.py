@@ -66,8 +66,7 @@ def cycle_errors(table, vdd):
 
 
 # TRANSISTOR RUN (every block as transistors)
-POWER_UP = 0.3e-9              # the PFD's flops come up from zero in reset for this long
-ENABLE_AT = 1e-12              # en rises at once: the bias, held at its operating point, restarts slowly after en is low
+ENABLE_AT = 1e-12              # en and reg_en rise at once: the bias, held at its operating point, restarts slowly
 RELEASE = 4e-9                 # divider reset falls once the regulator and ring have settled (2 to 3 ns)
 PROBE_AFTER = 3e-9             # the probe runs this long past the release, past the first divider edge
 KICK_BEFORE = (-1.0e-9, -0.1e-9)   # vctrl averaged over this window about the first reference edge
@@ -94,23 +93,23 @@ def transistor_deck(corner, band, vctrl, vc1, state, ref_start, stop, name):
     deck = blocks.head(corner, "loop on transistors", ("ring.sp", "oscillator.sp", "divider.sp", "orcdqs_analog.sp"))
     # The TSPC divider has no operating point, so the run starts from the initial conditions (uic): the filter, bias,
     # pump and regulator where they stand in lock, the ring, divider and PFD from zero but for two ring phases set
-    # apart. en rises at once, so the bias is never gated.
-    deck += f"Vdd vdd 0 {{vdd}}\nVhold hold 0 0\n" + blocks.enable(vdd, at=ENABLE_AT)
+    # apart. en and reg_en rise at once, so the bias is never gated.
+    deck += f"Vdd vdd 0 {{vdd}}\nVhold hold 0 0\nVcpen cp_en 0 {{vdd}}\n" + blocks.enable(vdd, at=ENABLE_AT)
     deck += blocks.logic(("preset0", "preset1"), 0) + blocks.logic(blocks.BAND, band) + blocks.logic(blocks.ICODE, N)
     deck += blocks.logic(("p0", "p1", "p2"), p) + blocks.logic(("s0", "s1"), s)
-    # The pump's enable also clears the PFD: it is low only while the flops come up from zero, so the pump's replica
-    # amplifier keeps its operating point (after a long enable low it slews its 2 pF for some 200 ns).
-    deck += f"Vcpen cp_en 0 pwl(0 0 {POWER_UP} 0 {POWER_UP + 20e-12} {vdd})\n"
+    # As on a wake, pump_on holds the PFD's flops in reset from power-up and rises with the divider's release, while
+    # cp_en stays high, so the pump's replica amplifier keeps its operating point.
     deck += f"Vrst div_rst 0 pwl(0 {vdd} {RELEASE} {vdd} {RELEASE + 20e-12} 0)\n"
+    deck += f"Vpump pump_on 0 pwl(0 0 {RELEASE} 0 {RELEASE + 20e-12} {vdd})\n"
     if ref_start is None:
         deck += "Vref ref_in 0 0\n"
     else:
         deck += blocks.clock_source("ref", "ref_in", 1 / FREF, ref_start, vdd)
-    deck += f"xtop ref_in {blocks.CLOCKS} en cp_en hold preset0 preset1 band0 band1 band2 icode0 icode1 icode2 icode3 icode4 "
+    deck += f"xtop ref_in {blocks.CLOCKS} en en cp_en pump_on hold preset0 preset1 band0 band1 band2 icode0 icode1 icode2 icode3 icode4 "
     deck += "p0 p1 p2 s0 s1 div_rst vctrl vreg vdd 0 orcdqs_analog\n"
     # Under uic a node without an initial condition starts at 0 V whatever drives it, so the supply and the code bits
     # are given theirs, or the bias's and pump's capacitors to vdd would start 0.7 V off.
-    initial = {"vdd": vdd, **{bit: vdd * (value >> index & 1) for bits, value in
+    initial = {"vdd": vdd, "cp_en": vdd, **{bit: vdd * (value >> index & 1) for bits, value in
                               ((blocks.BAND, band), (blocks.ICODE, N), (("p0", "p1", "p2"), p), (("s0", "s1"), s))
                               for index, bit in enumerate(bits)}}
     # The ring's first phases start apart, as the start input would leave them, since vreg is up before en.

@@ -1,12 +1,14 @@
 * orcdqs_analog: every analog block of the PLL
 
 .subckt orcdqs_analog ref_in clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7
-+ en cp_en hold preset0 preset1 band0 band1 band2 icode0 icode1 icode2 icode3 icode4
++ en reg_en cp_en pump_on hold preset0 preset1 band0 band1 band2 icode0 icode1 icode2 icode3 icode4
 + p0 p1 p2 s0 s1 div_rst vctrl vreg vdd vss
 
 * REFERENCE AND PHASE DETECTOR
+* pump_on low holds the flops in reset, so up and dn stay low and the pump idles into its dummy branch with its
+* replica amplifier and the bias still on. cp_en gates the pump itself and falls only while the PLL is disabled.
 xrefbuf ref_in ref vdd vss refbuf
-xpfd ref div cp_en up upb dn dnb vdd vss pfd
+xpfd ref div pump_on up upb dn dnb vdd vss pfd
 
 * PUMP, BIAS AND FILTER
 xcp up upb dn dnb cp_en iref vctrl vdd vss cp
@@ -14,7 +16,8 @@ xbias en icode0 icode1 icode2 icode3 icode4 iref vlow vmid vhigh vdd vss bias
 xfilter vctrl hold preset0 preset1 vlow vmid vhigh vdd vss filter
 
 * REGULATOR, RING AND PHASE BUFFERS
-xosc vctrl en band0 band1 band2 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 divclk vreg vdd vss oscillator
+* reg_en turns off the pass device and grounds vreg in standby, while en keeps the bias up.
+xosc vctrl reg_en band0 band1 band2 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 divclk vreg vdd vss oscillator
 
 * FEEDBACK DIVIDER
 xdiv divclk p0 p1 p2 s0 s1 div_rst div vdd vss divider
