@@ -335,20 +335,19 @@ module orcdqs_logic #(
   end
 
   // LOCK DETECTION
-  logic                compare_seen;
-  logic                counting_lock;
-  logic                armed;
-  logic [HIT_BITS-1:0] hit_count;
+  logic                 compare_seen;
+  logic                 counting_lock;
+  logic [ HIT_BITS-1:0] hit_count;
   logic [MISS_BITS-1:0] miss_count;
 
   // The first cycle with pump_on high makes no comparison, and the window then reads high, so it is not counted.
+  // lost_lock is armed by lock itself, so a standby, a search or a loss disarms it until lock is declared again.
   assign counting_lock = state == RUN && pump_on && compare_seen;
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       compare_seen <= 1'b0;
       lock         <= 1'b0;
-      armed        <= 1'b0;
       hit_count    <= '0;
       miss_count   <= '0;
       lost_lock    <= 1'b0;
@@ -358,22 +357,18 @@ module orcdqs_logic #(
       if (!counting_lock) begin
         hit_count  <= '0;
         miss_count <= '0;
-        if (state != RUN) begin
-          lock  <= 1'b0;
-          armed <= 1'b0;
-        end
+        if (state != RUN) lock <= 1'b0;
       end else if (in_window) begin
         miss_count <= '0;
         if (!lock) begin
           if (hit_count == HIT_BITS'(LOCK_CYCLES - 1)) begin
             lock      <= 1'b1;
-            armed     <= 1'b1;
             hit_count <= '0;
           end else hit_count <= hit_count + 1'b1;
         end
       end else begin
         hit_count <= '0;
-        if (armed) begin
+        if (lock) begin
           if (miss_count == MISS_BITS'(LOST_CYCLES - 1)) begin
             lost_lock  <= 1'b1;
             lock       <= 1'b0;

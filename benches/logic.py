@@ -1,0 +1,99 @@
+"""Logic bench: the cocotb cases around the per-cycle plant in Icarus, then a reset test for unknown outputs."""
+
+import json
+import os
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+from cocotb_tools.runner import get_runner
+
+from benches.logic_tb import cases
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
+TOP = "orcdqs_logic"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def folder():
+    base = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "logic"
+    base.mkdir(parents=True, exist_ok=True)
+    return base
+
+
+def results(path):
+    """Names of the passed and failed test cases in a JUnit file that cocotb wrote."""
+    try:
+        tree = ElementTree.parse(path)
+    except (OSError, ElementTree.ParseError) as error:
+        raise BenchError(f"no readable results in {path}: {error}") from None
+    passed, failed = [], []
+    for testcase in tree.iter("testcase"):
+        name = testcase.get("name", "?")
+        (failed if testcase.find("failure") is not None or testcase.find("error") is not None else passed).append(name)
+    return passed, failed
+
+
+def run(runner, module, base, extra_env=None):
+    xml = base / f"{module.rsplit('.', 1)[-1]}.xml"
+    if xml.exists():
+        xml.unlink()
+    env = {"PYTHONPATH": os.pathsep.join([str(ROOT), os.environ.get("PYTHONPATH", "")])}
+    env.update(extra_env or {})
+    try:
+        runner.test(test_module=module, hdl_toplevel=TOP, build_dir=base / "sim", test_dir=base, results_xml=str(xml),
+                    extra_env=env, timescale=("1ps", "1ps"), log_file=base / f"{module.rsplit('.', 1)[-1]}.log")
+    except SystemExit as error:
+        raise BenchError(f"{module}: the simulator exited with {error.code}") from None
+    except Exception as error:
+        raise BenchError(f"{module}: {error}") from None
+    return results(xml)
+
+
+def main():
+    if not SOURCES:
+        raise BenchError("no RTL under rtl/")
+    base = folder()
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=SOURCES, hdl_toplevel=TOP, build_dir=base / "sim", timescale=("1ps", "1ps"), always=True,
+                     log_file=base / "build.log")
+    except Exception as error:
+        raise BenchError(f"Icarus could not build the RTL: {error}") from None
+
+    # CASES AROUND THE PLANT
+    passed, failed = run(runner, "benches.logic_tb.cases", base)
+    ran = len(passed) + len(failed)
+    if ran != cases.CASE_COUNT:
+        raise BenchError(f"{ran} of {cases.CASE_COUNT} cases reported; the run stopped early (see {base})")
+    for name in passed + failed:
+        verdict = "FAIL" if name in failed else "pass"
+        print(f"{verdict} {name.replace('/', ' ').replace('=', ' ')}")
+
+    # RESET TEST
+    report = base / "reset.json"
+    if report.exists():
+        report.unlink()
+    run(runner, "benches.logic_tb.reset", base, {"LOGIC_RESET_REPORT": str(report)})
+    try:
+        unknown = json.loads(report.read_text())["unknown"]
+    except (OSError, ValueError, KeyError) as error:
+        raise BenchError(f"the reset test left no report: {error}") from None
+    for name in unknown:
+        print(f"unknown after reset: {name}")
+
+    print(f"failures = {len(failed)}")
+    print(f"cases = {ran}")
+    print(f"reset_unknown_outputs = {len(unknown)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,332 @@
+"""Cases of the logic's bench, each a cocotb test that closes the loops around the plant and checks what it sees."""
+
+import cocotb
+
+from benches.logic_tb.harness import (OFF, CONFIG, CTRL, FAILED, PARAMETERS, SEARCH, SEARCHING, SETTLE, STANDBY, STATUS,
+                                      TAP_HIGH, TAP_MID, TAP_NONE, Bench, config_word, parameter_set)
+
+CORNERS = ("tt", "ss", "ff")
+N_RANGE = (12, 13, 14, 15, 16)
+RELOCK_LIMIT_NS = 300
+WAKE_LIMIT = 400
+TEN_US = 2500
+NAMES = []
+
+
+def case(function):
+    NAMES.append(function.__name__)
+    return cocotb.test()(function)
+
+
+async def locked_bench(dut, name, n):
+    bench = Bench(dut, parameter_set(name))
+    await bench.start()
+    locked = await bench.power_up(n)
+    bench.check(locked is not None and bench.now.lock, f"no lock at N = {n} from power-up")
+    return bench
+
+
+def check_search_order(bench, start=0):
+    """The search counts from the slowest band toward the fastest, one band at a time."""
+    bands = []
+    for r in bench.since(start)[:-1]:
+        # outputs follow the state by a cycle
+        band = bench.history[r.cycle + 1].band
+        if r.state == SEARCHING and (not bands or bands[-1] != band):
+            bands.append(band)
+    if bench.check(bands and bands[0] == 7, f"search began at band {bands[:1]}, not at 7"):
+        bench.check(all(a - b == 1 for a, b in zip(bands, bands[1:])), f"search stepped through bands {bands}")
+    return bands
+
+
+def check_wake(bench, wake_cycle, preset_expected):
+    """Wake order: hold closes with the pump off, an optional preset to vmid, then the regulator, then the release."""
+    after = bench.since(wake_cycle)
+    hold_closed = next((r.cycle for r in after if not r.hold), None)
+    regulator = next((r.cycle for r in after if r.reg_en), None)
+    release = next((r.cycle for r in after if r.pump_on), None)
+    if not bench.check(None not in (hold_closed, regulator, release), "wake did not reach the release"):
+        return
+    window = bench.history[hold_closed:release]
+    bench.check(regulator - hold_closed >= PARAMETERS["HOLD_CLOSE_CYCLES"],
+                f"regulator on {regulator - hold_closed} cycles after hold closed")
+    bench.check(release - regulator == PARAMETERS["REG_START_CYCLES"],
+                f"release {release - regulator} cycles after the regulator")
+    released = bench.history[release]
+    bench.check(released.div_rst == 0 and bench.history[release - 1].div_rst == 1,
+                "divider not released on the edge that raises pump_on")
+    presets = [r for r in window if r.preset != TAP_NONE]
+    if preset_expected:
+        bench.check(len(presets) >= PARAMETERS["PRESET_SETTLE_CYCLES"] and all(r.preset == TAP_MID for r in presets),
+                    f"wake preset to vmid for {len(presets)} cycles")
+        bench.check(all(r.reg_en == 0 for r in presets), "wake preset with the regulator on")
+    else:
+        bench.check(not presets, f"wake preset for {len(presets)} cycles after a short standby")
+    bench.check(not any(r.state == SEARCHING for r in window), "wake searched with band_valid set")
+
+
+# POWER-UP OVER EVERY TARGET IN RANGE
+@cocotb.parametrize(corner=CORNERS, n=N_RANGE)
+async def power_up(dut, corner, n):
+    """Lock from power-up with a search; error stays low and the search keeps the rule's band."""
+    bench = Bench(dut, parameter_set(corner))
+    await bench.start()
+    bench.check(bench.now.state == OFF and bench.now.en == 0, "not off after reset")
+    locked = await bench.power_up(n)
+    bench.check(locked is not None and bench.now.lock == 1, f"no lock at N = {n}")
+    bench.check(not any(r.error for r in bench.history), "error raised for a target in range")
+    bench.check(bench.searched(), "no search at power-up")
+    bench.check(bench.now.band_valid == 1, "band_valid clear after the search")
+    expected = bench.expected_bands(n)
+    release = next((r.cycle for r in bench.history if r.pump_on), None)
+    if locked is not None and release is not None:
+        dut._log.info("%s N = %d: band %d, lock %.0f ns after the release", corner, n, bench.now.band,
+                      (locked - release) * 4.0)
+    bench.check(bench.now.band in expected, f"band {bench.now.band} kept, the rule gives {sorted(expected, key=str)}")
+    check_search_order(bench)
+    biased = next((r.cycle for r in bench.history if r.en), None)
+    first_count = next((r.cycle for r in bench.history if r.state == SEARCHING), None)
+    if bench.check(None not in (biased, first_count), "no bias or no search"):
+        bench.check(first_count - biased >= PARAMETERS["BIAS_SETTLE_CYCLES"] - 1,
+                    f"search {first_count - biased} cycles after the bias came on")
+    if locked is not None:
+        await bench.cycles(200)
+        bench.check(all(r.lock for r in bench.since(locked)), "lock dropped within 200 cycles")
+        bench.check(not bench.now.lost_lock, "lost_lock set at power-up")
+    bench.finish()
+
+
+
+# TARGET OUTSIDE EVERY BAND
+@case
+async def outside_every_band(dut):
+    """The ring slowed so that 4 GHz lies beyond the fastest band at vhigh: error, after a recount at vhigh."""
+    bench = Bench(dut, parameter_set("slow"))
+    await bench.start()
+    bench.check(bench.expected_bands(16) == {None}, "the slow set puts N = 16 within a band")
+    ended = await bench.power_up(16)
+    bench.check(ended is not None and bench.now.error == 1, "no error for a target outside every band")
+    recount = [r for r in bench.history if r.state == SEARCHING and r.preset == TAP_HIGH]
+    bench.check(recount and all(r.band == 0 and r.hold for r in recount), "no recount of band 0 at vhigh")
+    await bench.cycles(100)
+    bench.check(not any(r.pump_on or r.lock for r in bench.history), "pump on or lock after the search failed")
+    bench.check(bench.now.state == FAILED and bench.now.band_valid == 0, "not parked in error")
+    status = await bench.read(STATUS)
+    bench.check(status & 0x4, "STATUS.error clear")
+    bench.finish()
+
+
+@case
+async def recount_at_vhigh(dut):
+    """N = 12 on the slow set lies above band 0 at vmid but within it at vhigh: lock in band 0, C1 back at vmid."""
+    bench = Bench(dut, parameter_set("slow"))
+    await bench.start()
+    bench.check(bench.expected_bands(12) == {0}, "the slow set does not need a recount at N = 12")
+    locked = await bench.power_up(12)
+    bench.check(locked is not None and bench.now.lock, "no lock after a recount at vhigh")
+    recount = [r for r in bench.history if r.state == SEARCHING and r.preset == TAP_HIGH]
+    bench.check(len(recount) >= PARAMETERS["WINDOW_DEFAULT"], "no recount at vhigh")
+    bench.check(bench.now.band == 0 and not any(r.error for r in bench.history), "band or error wrong")
+    if recount:
+        settle = [r for r in bench.since(recount[-1].cycle + 1) if r.state == SETTLE]
+        bench.check(len(settle) == PARAMETERS["PRESET_SETTLE_CYCLES"],
+                    f"{len(settle)} cycles of settling at vmid after the recount")
+        bench.check(all(bench.history[r.cycle + 1].preset == TAP_MID for r in settle[:-1]), "settling not at vmid")
+    bench.finish()
+
+
+# STANDBY
+@case
+async def standby_10us(dut):
+    """10 us of standby from lock: outputs held, no search, no preset, no early lock, lost_lock clear, fast relock."""
+    bench = await locked_bench(dut, "tt", 14)
+    band, start = bench.now.band, bench.now.cycle
+    await bench.write(CTRL, 3)
+    await bench.cycles(8)
+    r = bench.now
+    bench.check((r.en, r.cp_en, r.reg_en, r.pump_on, r.hold, r.div_rst, r.preset) == (1, 1, 0, 0, 1, 1, TAP_NONE),
+                f"standby outputs en {r.en} cp_en {r.cp_en} reg_en {r.reg_en} pump_on {r.pump_on} hold {r.hold} "
+                f"div_rst {r.div_rst} preset {r.preset}")
+    bench.check(r.lock == 0 and r.band == band and r.band_valid == 1, "standby cleared the band or kept lock")
+    await bench.cycles(TEN_US)
+    await bench.write(CTRL, 1)
+    wake = bench.now.cycle
+    relocked = await bench.until(lambda r: r.lock, WAKE_LIMIT)
+    bench.check(relocked is not None, "no relock after 10 us of standby")
+    check_wake(bench, wake, preset_expected=False)
+    relock = bench.relock_ns(wake - 1)
+    dut._log.info("relock after 10 us of standby: %.0f ns", relock)
+    bench.check(relock <= RELOCK_LIMIT_NS, f"relock took {relock:.0f} ns")
+    bench.check(not any(r.lost_lock for r in bench.since(start)), "lost_lock set by standby or wake")
+    bench.check(not bench.searched(start), "searched after a standby with band_valid set")
+    bench.finish()
+
+
+@case
+async def standby_mid_search(dut):
+    """Standby in the middle of the search aborts it and clears band_valid; wake runs the whole search again."""
+    bench = Bench(dut, parameter_set("tt"))
+    await bench.start()
+    await bench.write(CONFIG, config_word(14))
+    await bench.write(CTRL, 1)
+    reached = await bench.until(lambda r: r.state == SEARCHING and r.band == 5, 3000)
+    bench.check(reached is not None, "search never reached band 5")
+    await bench.write(CTRL, 3)
+    await bench.cycles(4)
+    bench.check(bench.now.state == STANDBY and bench.now.band_valid == 0, "standby kept the search or band_valid")
+    await bench.cycles(200)
+    await bench.write(CTRL, 1)
+    wake = bench.now.cycle
+    locked = await bench.until(lambda r: r.lock or r.error, 8000)
+    bench.check(locked is not None and bench.now.lock, "no lock after a search cut by standby")
+    bench.check(not any(r.error for r in bench.history), "error after a search cut by standby")
+    check_search_order(bench, wake)
+    bench.check(bench.now.band in bench.expected_bands(14), f"band {bench.now.band} after the restarted search")
+    bench.finish()
+
+
+@case
+async def standby_whole_register(dut):
+    """Standby in and out by writes of whole registers with N unchanged: no search, lock within the relock time."""
+    bench = await locked_bench(dut, "tt", 14)
+    start = bench.now.cycle
+    same = await bench.read(CONFIG)
+    await bench.write(CTRL, 3)
+    await bench.write(CONFIG, same)
+    await bench.cycles(500)
+    await bench.write(CONFIG, same)
+    await bench.write(CTRL, 1)
+    wake = bench.now.cycle
+    await bench.write(CONFIG, same)
+    relocked = await bench.until(lambda r: r.lock, WAKE_LIMIT)
+    bench.check(relocked is not None, "no relock")
+    bench.check(not bench.searched(start), "a whole-register write with the same N started a search")
+    bench.check(all(r.band_valid for r in bench.since(start)), "band_valid cleared by writes of the same values")
+    relock = bench.relock_ns(wake - 1)
+    bench.check(relock <= RELOCK_LIMIT_NS, f"relock took {relock:.0f} ns")
+    bench.finish()
+
+
+async def long_standby(dut, cycles, long_count=40):
+    """Standby of the given length against a long-standby count written through the bus."""
+    bench = await locked_bench(dut, "tt", 14)
+    await bench.write(SEARCH, (long_count << 12) | PARAMETERS["WINDOW_DEFAULT"])
+    await bench.cycles(20)
+    start = bench.now.cycle
+    await bench.write(CTRL, 3)
+    await bench.cycles(cycles - 2)
+    await bench.write(CTRL, 1)
+    relocked = await bench.until(lambda r: r.lock, WAKE_LIMIT + PARAMETERS["PRESET_SETTLE_CYCLES"])
+    held = sum(r.hold for r in bench.since(start))
+    bench.check(held == cycles, f"standby lasted {held} cycles, not {cycles}")
+    wake = next(r.cycle for r in bench.since(start) if r.hold)
+    check_wake(bench, wake + held, preset_expected=held > long_count)
+    bench.check(relocked is not None, "no relock")
+    bench.check(not bench.searched(start) and not bench.now.lost_lock, "search or lost_lock after the standby")
+    bench.finish()
+
+
+@case
+async def long_standby_below(dut):
+    """One cycle under the long-standby count: no preset."""
+    await long_standby(dut, 39)
+
+
+@case
+async def long_standby_at(dut):
+    """At the long-standby count: no preset."""
+    await long_standby(dut, 40)
+
+
+@case
+async def long_standby_above(dut):
+    """One cycle over the long-standby count: preset to vmid, keeping the band."""
+    await long_standby(dut, 41)
+
+
+# CHANGES WHILE LOCKED
+@case
+async def n_change_locked(dut):
+    """A change of N while locked searches again and locks at the new N without lost_lock."""
+    bench = await locked_bench(dut, "tt", 14)
+    start = bench.now.cycle
+    await bench.write(CONFIG, config_word(16))
+    dropped = await bench.until(lambda r: not r.lock, 4)
+    bench.check(dropped is not None, "lock held after N changed")
+    locked = await bench.until(lambda r: r.lock or r.error, 8000)
+    bench.check(bench.searched(start), "no search after N changed")
+    bench.check(locked is not None and bench.now.lock and bench.now.icode == 16, "no lock at N = 16")
+    bench.check(bench.now.band in bench.expected_bands(16), f"band {bench.now.band} at N = 16")
+    bench.check(not any(r.lost_lock or r.error for r in bench.since(start)), "lost_lock or error after N changed")
+    check_search_order(bench, start)
+    bench.finish()
+
+
+@case
+async def forced_band_locked(dut):
+    """With auto_band off, a band written while locked loses lock and sets lost_lock, which stays until cleared."""
+    bench = await locked_bench(dut, "tt", 14)
+    band = bench.now.band
+    await bench.write(CONFIG, config_word(14, 0, band))
+    await bench.cycles(100)
+    bench.check(bench.now.lock and not bench.now.lost_lock and bench.now.band == band,
+                "manual band equal to the searched one disturbed lock")
+    wrong = band + 3 if band < 4 else band - 3
+    await bench.write(CONFIG, config_word(14, 0, wrong))
+    lost = await bench.until(lambda r: r.lost_lock, 100)
+    bench.check(lost is not None, "lost_lock not set by a wrong band")
+    await bench.cycles(200)
+    bench.check(bench.now.lost_lock == 1, "lost_lock not sticky")
+    status = await bench.read(STATUS)
+    bench.check(status & 0x2, "STATUS.lost_lock clear")
+    await bench.write(STATUS, 0x2)
+    await bench.cycles(2)
+    bench.check(bench.now.lost_lock == 0, "write-one did not clear lost_lock")
+    bench.finish()
+
+
+@case
+async def refused_n(dut):
+    """Writes of N = 11 and 17 while locked are refused: lock and N kept, the refused bit set and cleared by a one."""
+    bench = await locked_bench(dut, "tt", 14)
+    start = bench.now.cycle
+    for bad in (11, 17):
+        await bench.write(CONFIG, config_word(bad))
+        await bench.cycles(100)
+        bench.check(bench.now.lock and bench.now.icode == 14 and (bench.now.p, bench.now.s) == (3, 2),
+                    f"a write of N = {bad} moved the divider or lock")
+        config = await bench.read(CONFIG)
+        bench.check(config & 0x1F == 14, f"CONFIG.n reads {config & 0x1F} after a write of {bad}")
+        status = await bench.read(STATUS)
+        bench.check(status >> 12 & 1, f"refused bit clear after a write of {bad}")
+        await bench.write(STATUS, 1 << 12)
+        status = await bench.read(STATUS)
+        bench.check(not status >> 12 & 1, "write-one did not clear the refused bit")
+    bench.check(not bench.searched(start) and all(r.lock for r in bench.since(start)), "refused N broke lock")
+    bench.finish()
+
+
+@case
+async def bus_errors(dut):
+    """Reset values over the bus; an address that does not exist returns pslverr and changes nothing."""
+    bench = Bench(dut, parameter_set("tt"))
+    await bench.start()
+    expected = {CTRL: 0, CONFIG: config_word(14, 1, 0),
+                SEARCH: (PARAMETERS["LONG_STANDBY_DEFAULT"] << 12) | PARAMETERS["WINDOW_DEFAULT"]}
+    for address, value in expected.items():
+        read = await bench.read(address)
+        bench.check(read == value, f"{address:#x} reads {read:#x} after reset, not {value:#x}")
+    for address in (0x10, 0x14, 0x02, 0xFC):
+        _, error = await bench.transfer(address, 0xFFFFFFFF, True)
+        bench.check(error == 1, f"no pslverr on a write to {address:#x}")
+        _, error = await bench.transfer(address, 0, False)
+        bench.check(error == 1, f"no pslverr on a read of {address:#x}")
+    for address, value in expected.items():
+        read = await bench.read(address)
+        bench.check(read == value, f"{address:#x} reads {read:#x} after writes elsewhere")
+    bench.check(bench.now.state == OFF, "a write elsewhere enabled the PLL")
+    bench.finish()
+
+
+CASE_COUNT = len(NAMES) + len(CORNERS) * len(N_RANGE)
+
