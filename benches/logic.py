@@ -26,16 +26,13 @@ def folder():
 
 
 def results(path):
-    """Names of the passed and failed test cases in a JUnit file that cocotb wrote."""
+    """(name, passed) of each test case in a JUnit file that cocotb wrote, in the order run."""
     try:
         tree = ElementTree.parse(path)
     except (OSError, ElementTree.ParseError) as error:
         raise BenchError(f"no readable results in {path}: {error}") from None
-    passed, failed = [], []
-    for testcase in tree.iter("testcase"):
-        name = testcase.get("name", "?")
-        (failed if testcase.find("failure") is not None or testcase.find("error") is not None else passed).append(name)
-    return passed, failed
+    return [(testcase.get("name", "?"), testcase.find("failure") is None and testcase.find("error") is None)
+            for testcase in tree.iter("testcase")]
 
 
 def run(runner, module, base, extra_env=None):
@@ -66,13 +63,12 @@ def main():
         raise BenchError(f"Icarus could not build the RTL: {error}") from None
 
     # CASES AROUND THE PLANT
-    passed, failed = run(runner, "benches.logic_tb.cases", base)
-    ran = len(passed) + len(failed)
-    if ran != cases.CASE_COUNT:
-        raise BenchError(f"{ran} of {cases.CASE_COUNT} cases reported; the run stopped early (see {base})")
-    for name in passed + failed:
-        verdict = "FAIL" if name in failed else "pass"
-        print(f"{verdict} {name.replace('/', ' ').replace('=', ' ')}")
+    outcomes = run(runner, "benches.logic_tb.cases", base)
+    if len(outcomes) != cases.CASE_COUNT:
+        raise BenchError(f"{len(outcomes)} of {cases.CASE_COUNT} cases reported; the run stopped early (see {base})")
+    for name, passed in outcomes:
+        print(f"{'pass' if passed else 'FAIL'} {name.replace('/', ' ').replace('=', ' ')}")
+    failures = sum(not passed for _, passed in outcomes)
 
     # RESET TEST
     report = base / "reset.json"
@@ -86,8 +82,8 @@ def main():
     for name in unknown:
         print(f"unknown after reset: {name}")
 
-    print(f"failures = {len(failed)}")
-    print(f"cases = {ran}")
+    print(f"failures = {failures}")
+    print(f"cases = {len(outcomes)}")
     print(f"reset_unknown_outputs = {len(unknown)}")
 
 

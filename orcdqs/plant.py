@@ -249,11 +249,18 @@ class Plant:
         self.en_at = self.cp_en_at = self.ring_at = -1.0
         self.v1, self.v2, self.vreg = vc1, vctrl, vctrl
         self.counting = True
-        self.phase = (self.set.div_delay - phase_error) * self.frequency[controls.band](vctrl)
         if phase_error >= 0:
+            self.phase = (self.set.div_delay - phase_error) * self.frequency[controls.band](vctrl)
             self.rises = [phase_error]
-        else:
-            self.down, self.down_at, self.solo_from = True, phase_error, phase_error
+            return
+
+        # The divider edge came first, so dn has driven the pump since then.
+        self.phase = self.set.div_delay * self.frequency[controls.band](vctrl)
+        self.time = phase_error
+        self.down, self.down_at, self.solo_from = self.enabled, phase_error, phase_error if self.enabled else None
+        self.phase += self._ring_cycles(self.time, -phase_error)
+        self._advance(-phase_error)
+        self.time = 0.0
 
     # ANALOG STATE
     def _tap_voltage(self, time):
@@ -442,7 +449,7 @@ class Plant:
                 bisect.insort(self.falls, self.time + min(half, self.period / 2))
                 self._edge("down", result)
 
-        if self.solo_from is not None and not self.solo_flagged and end - self.solo_from > self._threshold():
+        if self.solo_from is not None and end - self.solo_from > self._threshold():
             result["in_window"] = False
             self.solo_flagged = True
         result["div"].sort()
