@@ -294,7 +294,6 @@ module orcdqs_logic #(
           chosen_band <= pick;
           band_valid  <= 1'b1;
         end
-        if (state == SEARCH && next_state == STANDBY) band_valid <= 1'b0;
       end
 
       if (config_change) band_valid <= 1'b0;

@@ -2,7 +2,7 @@
 
 import cocotb
 
-from benches.logic_tb.harness import (OFF, CONFIG, CTRL, FAILED, PARAMETERS, SEARCH, SEARCHING, SETTLE, STANDBY, STATUS,
+from benches.logic_tb.harness import (LOCK_CYCLES, OFF, CONFIG, CTRL, FAILED, PARAMETERS, SEARCH, SEARCHING, SETTLE, STANDBY, STATUS,
                                       TAP_HIGH, TAP_MID, TAP_NONE, Bench, config_word, parameter_set)
 
 CORNERS = ("tt", "ss", "ff")
@@ -204,6 +204,29 @@ async def standby_whole_register(dut):
     bench.check(all(r.band_valid for r in bench.since(start)), "band_valid cleared by writes of the same values")
     relock = bench.relock_ns(wake - 1)
     bench.check(relock <= RELOCK_LIMIT_NS, f"relock took {relock:.0f} ns")
+    bench.finish()
+
+
+@case
+async def wake_within_window(dut):
+    """A wake whose first comparison already lies in the window locks at exactly the 16th comparison, since the
+    release cycle compares nothing and the window reads high there."""
+    parameters = parameter_set("tt")
+    parameters.restart_error = 5e-12
+    bench = Bench(dut, parameters)
+    await bench.start()
+    locked = await bench.power_up(14)
+    bench.check(locked is not None and bench.now.lock, "no lock at N = 14 from power-up")
+    await bench.write(CTRL, 3)
+    await bench.cycles(100)
+    await bench.write(CTRL, 1)
+    wake = bench.now.cycle
+    relocked = await bench.until(lambda r: r.lock, WAKE_LIMIT)
+    release = next((r.cycle for r in bench.since(wake) if r.pump_on), None)
+    if bench.check(None not in (relocked, release), "no relock"):
+        bench.check(relocked - release == LOCK_CYCLES + 1,
+                    f"lock {relocked - release} cycles after the release, not {LOCK_CYCLES + 1}")
+        bench.check(all(r.good for r in bench.history[release + 1:relocked]), "a comparison after the wake missed")
     bench.finish()
 
 
