@@ -1,0 +1,484 @@
+"""Model bench: block measurements at one point, then bandwidth and peaking over N and bands, or relock after standby."""
+
+import concurrent.futures
+import json
+import math
+import re
+import sys
+
+import numpy as np
+
+from benches import blocks
+from benches.loop import filter_values
+from orcdqs import loop, model_figures, pump_figures, rtl, spice, waves
+
+FREF = blocks.FREF
+PERIOD = 1 / FREF
+N_VALUES = (12, 13, 14, 15, 16)
+RELOCK_N = 14
+BANDS = blocks.BANDS
+VCTRL_POINTS = blocks.TUNING_POINTS
+VMID = blocks.VMID
+WINDOW = blocks.VWINDOW
+# Band 7 switches in every capacitor and is the slowest; the search steps from it toward band 0.
+SEARCH_ORDER = tuple(range(BANDS - 1, -1, -1))
+STANDBY = 10e-6
+RELOCK_LIMIT = 300e-9
+WAKE_TOLERANCE = 0.005
+WORKERS = 2
+
+
+def note(text):
+    print(f"# {text}", file=sys.stderr)
+
+
+def at_relock_point(corner):
+    return model_figures.relock_point(corner["name"], corner["temp"])
+
+
+# TUNING
+# One transient per group of bands drives vreg in steps through the regulator's DC outputs at the control points.
+# Each window waits SETTLE guessed periods after a band or vreg step, by which the period is within 0.1% of its final
+# value, and then holds MEASURE more, so that one whole period of clk0 or clk2, rising or falling, falls inside. The
+# guess scales the period of band 0 at vmid, measured first, by a low estimate of the ring's frequency at each control
+# point and a band factor above the capacitor ratio. A group whose windows come up short is run once more with every
+# window LONGER.
+EDGE = 20e-12
+START = 0.2e-9
+FIRST_SETTLE = 0.7e-9
+SETTLE = 0.5
+MEASURE = 1.3
+LONGER = 1.6
+PERIOD_GUESS = {0.30: 2.3, 0.36: 1.4, 0.42: 1.05, 0.48: 0.85, 0.55: 0.72}
+TUNING_STEP = "2p"
+TUNING_CLOCKS = ("v(clk0)", "v(clk2)")
+
+
+def ps(time):
+    return f"{time * 1e12:.3f}p"
+
+
+def band_bits(points, vdd):
+    """PWL sources of the three band bits through kit buffers, from (time, band) changes."""
+    text = ""
+    for bit in range(3):
+        pairs, level = [], None
+        for time, band in points:
+            new = band >> bit & 1
+            if level is None:
+                pairs.append((0.0, new))
+            elif new != level:
+                pairs += [(time, level), (time + EDGE, new)]
+            level = new
+        values = " ".join(f"{ps(time)} {vdd * value:.4f}" for time, value in pairs)
+        text += f"Vband{bit} band{bit}_src 0 pwl({values})\nxband{bit} 0 vdd band{bit}_src band{bit} BUFx4_ASAP7_75t_R\n"
+    return text
+
+
+def tuning_deck(corner, windows, name):
+    """Ring, phase buffers and clock loads on a driven vreg; windows are (band, vreg, measure_from, stop)."""
+    vdd = corner["vdd"]
+    deck = blocks.head(corner, f"tuning of bands {sorted({window[0] for window in windows})}", blocks.RING_FILES)
+    vreg, begin = [(0.0, 0.0), (0.1e-9, windows[0][1])], 0.0
+    bands = []
+    for band, level, _, stop in windows:
+        if level != vreg[-1][1]:
+            vreg += [(begin, vreg[-1][1]), (begin + EDGE, level)]
+        bands.append((begin, band))
+        begin = stop
+    deck += f"Vdd vdd 0 {{vdd}}\nVreg vreg 0 pwl({' '.join(f'{ps(t)} {v:.5f}' for t, v in vreg)})\n"
+    deck += f"Vstart start 0 pwl(0 0 {ps(START)} 0 {ps(START + EDGE)} {{vdd}})\n" + band_bits(bands, vdd)
+    deck += f"xring band0 band1 band2 start vreg {' '.join(f'ph{k}' for k in range(8))} 0 ring\n"
+    deck += "".join(f"xbuf{k} ph{k} ph{(k + 4) % 8} clk{k} vdd 0 phase_buffer\n" for k in range(8))
+    deck += "".join(f"xload{k} 0 vdd clk{k} phy{k} BUFx4_ASAP7_75t_R\nCphy{k} phy{k} 0 {{5f*wire_scale}}\n" for k in range(8))
+    deck += "".join(f"xpair{k} 0 vdd clk{k} pair{k} BUFx4_ASAP7_75t_R\nCpair{k} pair{k} 0 {{5f*wire_scale}}\n" for k in range(8))
+    # The band capacitors' plates float while their switch is off, so every node gets 1 TOhm to ground, or a band
+    # change stops the transient. Currents converge to 100 pA, which spares Newton the picoamps of the kit buffers.
+    stop = round(windows[-1][3], 15)
+    vectors = " ".join(TUNING_CLOCKS) + " i(Vreg)"
+    deck += (f".control\nset wr_singlescale\nset wr_vecnames\noption method=trap abstol=1e-10 rshunt=1e12\n"
+             f"save {vectors}\ntran {TUNING_STEP} {ps(stop)} 0 {TUNING_STEP}\n{spice.end_marker()}\n"
+             f"wrdata {name}.txt {vectors}\n.endc\n.end\n")
+    return deck, stop
+
+
+def schedule(bands, levels, period0, stretch=1.0):
+    """Windows (band, vreg, measure_from, stop): levels downward for the first band, upward for the next, and so on."""
+    windows, time = [], 0.0
+    for index, band in enumerate(bands):
+        order = list(enumerate(levels))
+        if index % 2 == 0:
+            order.reverse()
+        for point, level in order:
+            guess = stretch * period0 * PERIOD_GUESS[round(float(VCTRL_POINTS[point]), 2)] * (1 + band / 6.5)
+            settle = SETTLE * guess + (START + FIRST_SETTLE if not windows else 0.0)
+            stop = time + settle + MEASURE * guess
+            windows.append((band, float(level), time + settle, stop))
+            time = stop
+    return windows
+
+
+def window_figures(table, vdd, start, stop):
+    """Frequency (Hz) and mean supply current (A) of one window, over the longest run of whole periods between like
+    edges of one clock."""
+    inside = (table["time"] >= start) & (table["time"] <= stop)
+    time = table["time"][inside]
+    spans = []
+    for clock in TUNING_CLOCKS:
+        value = table[clock][inside]
+        if time.size < 2 or value.min() > 0.1 * vdd or value.max() < 0.9 * vdd:
+            raise model_figures.ModelFigureError(f"{clock} does not swing between {start:.4g} s and {stop:.4g} s")
+        for rising in (True, False):
+            edges = waves.crossings(time, value, vdd / 2, rising=rising)
+            if edges.size >= 2:
+                spans.append((edges.size - 1, edges[0], edges[-1]))
+    if not spans:
+        raise model_figures.ModelFigureError(f"no whole period between {start:.4g} s and {stop:.4g} s")
+    periods, first, last = max(spans, key=lambda span: span[2] - span[1])
+    covered = (table["time"] >= first) & (table["time"] <= last)
+    current = -np.trapezoid(table["i(vreg)"][covered], table["time"][covered]) / (last - first)
+    return periods / (last - first), float(current)
+
+
+def tuning_run(corner, bands, levels, period0, name):
+    """{band: (frequencies, currents)} at the driven levels; retried once with longer windows."""
+    for stretch in (1.0, LONGER):
+        windows = schedule(bands, levels, period0, stretch)
+        deck, stop = tuning_deck(corner, windows, name)
+        _, table = blocks.table_run(corner, deck, name, stop)
+        try:
+            found = {(band, level): window_figures(table, corner["vdd"], start, end) for band, level, start, end in windows}
+            break
+        except model_figures.ModelFigureError as short:
+            if stretch == LONGER:
+                raise
+            note(f"{name}: {short}; run again with longer windows")
+    return {band: (np.array([found[band, float(level)][0] for level in levels]),
+                   np.array([found[band, float(level)][1] for level in levels])) for band in bands}
+
+
+def first_period(corner):
+    """Period and supply current of band 0 at the regulator's output for vmid, as the tuning windows' scale."""
+    windows = [(0, VMID, START + FIRST_SETTLE, START + FIRST_SETTLE + 0.7e-9)]
+    deck, stop = tuning_deck(corner, windows, "estimate")
+    _, table = blocks.table_run(corner, deck, "estimate", stop)
+    frequency, current = window_figures(table, corner["vdd"], windows[0][2], windows[0][3])
+    return 1 / frequency, current
+
+
+def regulator_maps(corner, loads, name):
+    """vreg at every control point for each band, one regulator per band loaded by that band's ring current."""
+    deck = blocks.head(corner, "regulator transfer per band")
+    deck += f"Vdd vdd 0 {{vdd}}\nVvctrl vctrl 0 {VMID}\nVen en 0 {{vdd}}\n"
+    for band, load in loads.items():
+        deck += f"xldo{band} vctrl en vreg{band} vdd 0 ldo\nBload{band} vreg{band} 0 I = {load}\n"
+    deck += ".control\n"
+    for index, vctrl in enumerate(VCTRL_POINTS):
+        deck += f"alter Vvctrl dc={vctrl}\nop\n"
+        deck += "".join(f"let vreg_{band}_{index} = v(vreg{band})\nprint vreg_{band}_{index}\n" for band in loads)
+    deck += ".endc\n.end\n"
+    log = spice.run(deck, corner["dir"], name)
+    found = {(int(band), int(index)): float(value)
+             for band, index, value in re.findall(r"(?m)^vreg_(\d+)_(\d+)\s*=\s*(\S+)", log)}
+    if len(found) != len(loads) * len(VCTRL_POINTS):
+        raise spice.SimulationError(f"{name}: {len(found)} regulator outputs printed, {len(loads) * len(VCTRL_POINTS)} expected")
+    return {band: np.array([found[band, index] for index in range(len(VCTRL_POINTS))]) for band in loads}
+
+
+def ring_load(levels, currents):
+    """The ring's supply current as an expression in its vreg, held at the measured ends."""
+    low, high = min(levels), max(levels)
+    return blocks.expression(blocks.polynomial(levels, currents, 2), f"max(min(v(vreg{{band}}),{high:.6g}),{low:.6g})")
+
+
+def start_tuning(corner, pool, period0, current0):
+    """The regulator's DC outputs at the control points under a resistive load, and the tuning runs started on them."""
+    levels = pool.submit(blocks.regulator_output, corner, VCTRL_POINTS, VMID / current0, "regulator_dc").result()
+    groups = [list(range(0, BANDS, 2)), list(range(1, BANDS, 2))]
+    return levels, [pool.submit(tuning_run, corner, group, levels, period0, f"tuning{index}")
+                    for index, group in enumerate(groups)]
+
+
+def finish_tuning(corner, pool, levels, runs):
+    """Every band's frequency at the control points, through the regulator's DC transfer under that band's load."""
+    measured = {}
+    for run in runs:
+        measured |= run.result()
+    loads = {band: ring_load(levels, measured[band][1]).replace("{band}", str(band)) for band in range(BANDS)}
+    outputs = pool.submit(regulator_maps, corner, loads, "regulator_bands").result()
+    curves, frequencies = {}, {}
+    for band in range(BANDS):
+        driven = loop.TuningCurve(levels, measured[band][0])
+        frequencies[band] = np.asarray(driven.frequency(outputs[band]), float)
+        curves[band] = loop.TuningCurve(VCTRL_POINTS, frequencies[band])
+    currents = {band: np.interp(outputs[band], levels, measured[band][1]) for band in range(BANDS)}
+    return outputs, frequencies, currents, curves
+
+
+# PUMP AND TAPS
+def pump_and_taps(corner, ns, name):
+    """Up and down currents (A) at every control point for each N, and the bias taps (V), from operating points of
+    the bias and pump. The band does not enter the pump current."""
+    vdd = corner["vdd"]
+    deck = blocks.head(corner, "bias taps and pump currents")
+    deck += f"Vdd vdd 0 {{vdd}}\nVen en 0 {{vdd}}\nVcpen cp_en 0 {{vdd}}\n" + blocks.logic(blocks.ICODE, ns[0])
+    deck += "xbias en icode0 icode1 icode2 icode3 icode4 iref vlow vmid vhigh vdd 0 bias\n"
+    deck += "xcp up upb dn dnb cp_en iref vctrl vdd 0 cp\n"
+    deck += f"Vvctrl vctrl 0 {VMID}\nVup up 0 0\nVupb upb 0 {vdd}\nVdn dn 0 0\nVdnb dnb 0 {vdd}\n.control\n"
+    deck += "op\nprint v(vlow) v(vmid) v(vhigh)\n"
+    sides = {"up": (vdd, 0, 0, vdd), "dn": (0, vdd, vdd, 0)}
+    for n in ns:
+        deck += "".join(f"alter Vicode{bit} dc={vdd * (n >> bit & 1)}\n" for bit in range(5))
+        for index, vctrl in enumerate(VCTRL_POINTS):
+            deck += f"alter Vvctrl dc={vctrl}\n"
+            for side, (up, upb, dn, dnb) in sides.items():
+                deck += f"alter Vup dc={up}\nalter Vupb dc={upb}\nalter Vdn dc={dn}\nalter Vdnb dc={dnb}\nop\n"
+                deck += f"let {side}_{n}_{index} = i(Vvctrl)\nprint {side}_{n}_{index}\n"
+    deck += ".endc\n.end\n"
+    log = spice.run(deck, corner["dir"], name)
+    taps = {}
+    for tap in ("vlow", "vmid", "vhigh"):
+        found = re.findall(rf"(?m)^v\({tap}\)\s*=\s*(\S+)", log)
+        if len(found) != 1:
+            raise spice.SimulationError(f"{name}: the tap {tap} was printed {len(found)} times")
+        taps[tap] = float(found[0])
+    values = {(side, int(n), int(index)): float(value)
+              for side, n, index, value in re.findall(r"(?m)^(up|dn)_(\d+)_(\d+)\s*=\s*(\S+)", log)}
+    if len(values) != 2 * len(ns) * len(VCTRL_POINTS):
+        raise spice.SimulationError(f"{name}: {len(values)} pump currents printed, {2 * len(ns) * len(VCTRL_POINTS)} expected")
+    # A source's current is positive from its + node through it, so the up current enters Vvctrl
+    up = {n: np.array([values["up", n, index] for index in range(len(VCTRL_POINTS))]) for n in ns}
+    down = {n: -np.array([values["dn", n, index] for index in range(len(VCTRL_POINTS))]) for n in ns}
+    for n in ns:
+        if np.any(up[n] <= 0) or np.any(down[n] <= 0):
+            raise spice.SimulationError(f"{name}: the pump currents at N = {n} have the wrong sign")
+    return up, down, taps
+
+
+# STANDBY AND WAKE
+def standby_currents(corner, n, vlock, name):
+    """Currents (A) that leave the C1 node and the vctrl node with both held at vlock, hold open, the pump enabled and
+    tri-stated by its phase detector held off, the regulator off and the bias on."""
+    deck = blocks.head(corner, "standby currents of the held control")
+    deck += f"Vdd vdd 0 {{vdd}}\nVen en 0 {{vdd}}\nVcpen cp_en 0 {{vdd}}\nVpumpon pump_on 0 0\nVregen reg_en 0 0\n"
+    deck += "Vhold hold 0 {vdd}\nVref ref 0 0\nVdiv div 0 0\n" + blocks.logic(("preset0", "preset1"), 0) + blocks.logic(blocks.ICODE, n)
+    deck += "xbias en icode0 icode1 icode2 icode3 icode4 iref vlow vmid vhigh vdd 0 bias\n"
+    deck += "xpfd ref div pump_on up upb dn dnb vdd 0 pfd\nxcp up upb dn dnb cp_en iref vctrl vdd 0 cp\n"
+    deck += "xfilter vctrl hold preset0 preset1 vlow vmid vhigh vdd 0 filter\nxldo vctrl reg_en vreg vdd 0 ldo\n"
+    # C1 sits inside the filter, so its node is held through its hierarchical name
+    deck += f"Vvctrl vctrl 0 {vlock:.6f}\nVc1 xfilter.vc1 0 {vlock:.6f}\n"
+    deck += ".control\nop\nlet leak_vctrl = -i(Vvctrl)\nlet leak_c1 = -i(Vc1)\nprint leak_vctrl leak_c1\nprint v(up) v(dn)\n.endc\n.end\n"
+    log = spice.run(deck, corner["dir"], name)
+    found = {key: float(value) for key, value in re.findall(r"(?m)^(leak_vctrl|leak_c1)\s*=\s*(\S+)", log)}
+    levels = [float(value) for value in re.findall(r"(?m)^v\((?:up|dn)\)\s*=\s*(\S+)", log)]
+    if len(found) != 2 or len(levels) != 2:
+        raise spice.SimulationError(f"{name}: the standby currents or the pump's inputs were not printed")
+    if max(levels) > 0.1 * corner["vdd"]:
+        raise spice.SimulationError(f"{name}: up and dn stand at {levels} V, not low, with pump_on low")
+    return found["leak_c1"], found["leak_vctrl"]
+
+
+def wake_deck(corner, band, vlock, n, counts, name):
+    """Regulator, ring, buffers and divider from the gated state: reg_en rises on a reference edge with vctrl held at
+    vlock, and the divider is released on the reference edge REG_START_CYCLES later."""
+    vdd = corner["vdd"]
+    p, s = blocks.divider_code(n)
+    enable = 1e-9
+    release = enable + counts["REG_START_CYCLES"] * PERIOD
+    stop = release + PERIOD + 0.6e-9
+    deck = blocks.head(corner, "wake of the regulator and ring, and the divider's restart", blocks.RING_FILES + ("divider.sp",))
+    # The TSPC divider has no operating point, so the run starts from zero with the supply ramped, and the regulator
+    # and ring sit gated for 1 ns before reg_en rises.
+    deck += f"Vdd vdd 0 pwl(0 0 0.2n {vdd})\n"
+    deck += f"Vvctrl vctrl_src 0 {vlock:.6f}\nRvctrl vctrl_src vctrl 1k\n"
+    # reg_en and div_rst come from the logic's flops on reference edges; here each leaves a kit buffer, as ref_in does
+    deck += f"Vregen reg_en_src 0 pwl(0 0 {ps(enable)} 0 {ps(enable + EDGE)} {vdd})\nxregen 0 vdd reg_en_src reg_en BUFx4_ASAP7_75t_R\n"
+    deck += f"Vrst rst_src 0 pwl(0 {vdd} {ps(release)} {vdd} {ps(release + EDGE)} 0)\nxrst 0 vdd rst_src div_rst BUFx4_ASAP7_75t_R\n"
+    deck += blocks.clock_source("ref", "ref_in", PERIOD, enable, vdd) + "xrefbuf ref_in ref vdd 0 refbuf\n"
+    deck += blocks.logic(blocks.BAND, band) + blocks.logic(("p0", "p1", "p2"), p) + blocks.logic(("s0", "s1"), s)
+    deck += f"xosc vctrl reg_en band0 band1 band2 {blocks.CLOCKS} divclk vreg vdd 0 oscillator\n"
+    deck += "xdiv divclk p0 p1 p2 s0 s1 div_rst div vdd 0 divider\n"
+    deck += "Vpumpon pump_on 0 0\nxpfd ref div pump_on up upb dn dnb vdd 0 pfd\n"
+    deck += "Cw_ref ref 0 {0.15f*wire_scale}\nCw_div div 0 {0.15f*wire_scale}\n"
+    deck += blocks.tran_control("2p", stop, ["v(clk0)", "v(ref)", "v(div)", "v(vreg)"], name, uic=True)
+    return deck, enable, release, stop
+
+
+def wake_and_restart(corner, band, vlock, n, counts, name):
+    """Wake time (s), the ring's final frequency (Hz), the restart error (s) and the divider delay seen at the
+    restart (s)."""
+    deck, enable, release, stop = wake_deck(corner, band, vlock, n, counts, name)
+    _, table = blocks.table_run(corner, deck, name, stop)
+    level = corner["vdd"] / 2
+    clocks = waves.crossings(table["time"], table["v(clk0)"], level)
+    wake, frequency = model_figures.wake_time(clocks, enable, WAKE_TOLERANCE)
+    references = waves.crossings(table["time"], table["v(ref)"], level)
+    divided = waves.crossings(table["time"], table["v(div)"], level)
+    divided = divided[divided > release]
+    error = model_figures.restart_error(references, divided, release)
+    delay = float(divided[0] - clocks[clocks < divided[0]][-1])
+    return wake, frequency, error, delay
+
+
+# DIVIDER
+def divider_delay(corner, n, frequency, name):
+    """Time from a clk0 edge to the div edge that it makes, through the ninth buffer and the divider, at the first div
+    edge after the divider's release."""
+    p, s = blocks.divider_code(n)
+    period = 1 / frequency
+    release = 0.8e-9
+    stop = release + (n + 2) * period + 0.3e-9
+    deck = blocks.head(corner, f"divider delay at N = {n}", ("divider.sp",))
+    # The TSPC divider has no operating point, so the run starts from zero with the supply ramped.
+    deck += f"Vdd vdd 0 pwl(0 0 0.2n {corner['vdd']})\n" + blocks.clock_source("clk", "clk0", period, 0.3e-9, corner["vdd"])
+    deck += "xninth 0 vdd clk0 divclk BUFx4_ASAP7_75t_R\n"
+    deck += f"Vrst rst_src 0 pwl(0 {corner['vdd']} {ps(release)} {corner['vdd']} {ps(release + EDGE)} 0)\n"
+    deck += "xrst 0 vdd rst_src rst BUFx4_ASAP7_75t_R\n"
+    deck += blocks.logic(("p0", "p1", "p2"), p) + blocks.logic(("s0", "s1"), s)
+    deck += "xdiv divclk p0 p1 p2 s0 s1 rst div vdd 0 divider\n"
+    deck += "xload ref div en up upb dn dnb vdd 0 pfd\nVref ref 0 0\nVen en 0 0\n"
+    deck += blocks.tran_control("2p", stop, ["v(clk0)", "v(div)"], name, uic=True)
+    _, table = blocks.table_run(corner, deck, name, stop)
+    level = corner["vdd"] / 2
+    clocks = waves.crossings(table["time"], table["v(clk0)"], level)
+    divided = waves.crossings(table["time"], table["v(div)"], level)
+    divided = divided[divided > release]
+    if divided.size < 1:
+        raise spice.SimulationError(f"{name}: the divider made no edge after its release")
+    return float(divided[0] - clocks[clocks < divided[0]][-1])
+
+
+# MODEL
+def parameters_for(n, band, frequencies, up, down, filter_rc, pole, delay, overlap=0.0, charge=0.0):
+    r, c1, c2 = filter_rc
+    return loop.Parameters(icp_up=up, icp_down=down, r=r, c1=c1, c2=c2, tuning_vreg=tuple(VCTRL_POINTS),
+                           tuning_frequency=tuple(frequencies[band]), w_reg=2 * math.pi * pole, tau_div=delay, n=n,
+                           fref=FREF, overlap=overlap, charge=charge - (up - down) * overlap)
+
+
+def write_model(corner, path, **values):
+    """model.json in the shared schema."""
+    run = f"signoff sim signoff/orcdqs.toml model --corner {corner['name']}"
+    if at_relock_point(corner):
+        run += f" --at temp={corner['temp']:g}"
+    table = {"run": run, "corner": corner["name"], "process": corner["process"], "vdd": corner["vdd"],
+             "temp": corner["temp"], "fref_hz": FREF}
+    table.update(values)
+    path.write_text(json.dumps(table, indent=1))
+
+
+def main():
+    corner = spice.corner()
+    relock_point = at_relock_point(corner)
+    ns = (RELOCK_N,) if relock_point else N_VALUES
+    counts = rtl.parameters() if relock_point else None
+    filter_rc = filter_values(corner)
+    figures = {}
+
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        # BLOCKS
+        first = pool.submit(first_period, corner)
+        pumps = pool.submit(pump_and_taps, corner, ns, "pump")
+        period0, current0 = first.result()
+        note(f"band 0 at vmid: {1 / period0 / 1e9:.3f} GHz, {current0 * 1e3:.3f} mA")
+        levels, runs = start_tuning(corner, pool, period0, current0)
+        delay_run = pool.submit(divider_delay, corner, RELOCK_N, RELOCK_N * FREF, "divider")
+        overlap_run = pool.submit(blocks.reset_overlap, corner, RELOCK_N, 0, "overlap")
+        outputs, frequencies, currents, curves = finish_tuning(corner, pool, levels, runs)
+        up, down, taps = pumps.result()
+
+        # BAND SEARCH
+        f_mid = [float(curves[band].frequency(taps["vmid"])) for band in range(BANDS)]
+        f_vlow = [float(curves[band].frequency(taps["vlow"])) for band in range(BANDS)]
+        f_vhigh = [float(curves[band].frequency(taps["vhigh"])) for band in range(BANDS)]
+        chosen = {n: model_figures.search_band(f_mid, f_vlow, f_vhigh, n * FREF, SEARCH_ORDER) for n in ns}
+        modelled = {n: model_figures.candidate_bands(curves, n * FREF, chosen[n], WINDOW) for n in ns}
+        locks = {(n, band): curves[band].vreg(n * FREF) for n in ns for band in modelled[n]}
+        vlock = locks[RELOCK_N, chosen[RELOCK_N]]
+        ring_current = float(np.interp(vlock, VCTRL_POINTS, currents[chosen[RELOCK_N]]))
+        pole_run = pool.submit(blocks.regulator_pole, corner, vlock, vlock / ring_current, "regulator_ac")
+        if relock_point:
+            wake_run = pool.submit(wake_and_restart, corner, chosen[RELOCK_N], vlock, RELOCK_N, counts, "wake")
+            leak_run = pool.submit(standby_currents, corner, RELOCK_N, vlock, "standby")
+        pole, delay = pole_run.result(), delay_run.result()
+        overlap, cycle_charge, overlap_error = overlap_run.result()
+        if relock_point:
+            wake, wake_frequency, restart, restart_delay = wake_run.result()
+            leak_c1, leak_vctrl = leak_run.result()
+
+    # BANDWIDTH AND PEAKING
+    pumps_at = {key: (float(np.interp(vctrl, VCTRL_POINTS, up[key[0]])), float(np.interp(vctrl, VCTRL_POINTS, down[key[0]])))
+                for key, vctrl in locks.items()}
+    results = {}
+    for (n, band), (icp_up, icp_down) in pumps_at.items():
+        parameters = parameters_for(n, band, frequencies, icp_up, icp_down, filter_rc, pole, delay)
+        results[n, band] = model_figures.loop_figures(parameters)
+        figures[f"bandwidth_mhz_n{n}_b{band}"] = results[n, band][0] / 1e6
+        figures[f"peaking_db_n{n}_b{band}"] = results[n, band][1]
+        figures[f"kvco_ghz_per_v_n{n}_b{band}"] = float(curves[band].gain(locks[n, band])) / 1e9
+        figures[f"vlock_v_n{n}_b{band}"] = locks[n, band]
+    for n in ns:
+        figures[f"band_n{n}"] = chosen[n]
+        figures[f"icp_ua_n{n}"] = pumps_at[n, chosen[n]][0] * 1e6
+        figures[f"icp_dn_ua_n{n}"] = pumps_at[n, chosen[n]][1] * 1e6
+    (least, least_at), (most, most_at), (peak, peak_at) = model_figures.extremes(results)
+    if not relock_point:
+        figures["bandwidth_min_mhz"] = least / 1e6
+        figures["bandwidth_max_mhz"] = most / 1e6
+        figures["peaking_max_db"] = peak
+    note(f"least bandwidth at N = {least_at[0]}, band {least_at[1]}; greatest at N = {most_at[0]}, band {most_at[1]}; "
+         f"greatest peaking at N = {peak_at[0]}, band {peak_at[1]}")
+    figures |= {"vlow_v": taps["vlow"], "vmid_v": taps["vmid"], "vhigh_v": taps["vhigh"], "reg_pole_mhz": pole / 1e6,
+                "div_delay_ps": delay * 1e12, "overlap_ps": overlap * 1e12, "r_kohm": filter_rc[0] / 1e3,
+                "c1_pf": filter_rc[1] * 1e12, "c2_pf": filter_rc[2] * 1e12}
+    for band in range(BANDS):
+        figures[f"f_mid_ghz_b{band}"] = f_mid[band] / 1e9
+
+    icp_up, icp_down = pumps_at[RELOCK_N, chosen[RELOCK_N]]
+    vmid_up = float(np.interp(VMID, VCTRL_POINTS, up[RELOCK_N]))
+    vmid_down = float(np.interp(VMID, VCTRL_POINTS, down[RELOCK_N]))
+    charge = pump_figures.charge_at_zero_error(cycle_charge, overlap_error, vmid_up, vmid_down)
+    model = dict(taps_v=taps, tuning={"vctrl_v": VCTRL_POINTS.tolist(),
+                                      "frequency_hz": {str(band): frequencies[band].tolist() for band in range(BANDS)}},
+                 icp_up_a={str(n): pumps_at[n, chosen[n]][0] for n in ns},
+                 icp_dn_a={str(n): pumps_at[n, chosen[n]][1] for n in ns},
+                 filter={"r_ohm": filter_rc[0], "c1_f": filter_rc[1], "c2_f": filter_rc[2]},
+                 reg_pole_hz=pole, div_delay_s=delay, overlap_s=overlap, bands_chosen={str(n): chosen[n] for n in ns})
+
+    # RELOCK
+    if relock_point:
+        parameters = parameters_for(RELOCK_N, chosen[RELOCK_N], frequencies, icp_up, icp_down, filter_rc, pole, delay,
+                                    overlap, charge)
+        r, c1, c2 = filter_rc
+        droop_c1 = model_figures.droop(leak_c1, c1, STANDBY)
+        droop_vctrl = model_figures.droop(leak_vctrl, c2, STANDBY)
+        # The lock window's leaf is not built yet, so its threshold is taken as an eighth of the ring's period at lock
+        threshold = 1 / (8 * RELOCK_N * FREF)
+        result = model_figures.relock(parameters, vlock, counts, droop_c1, droop_vctrl, restart, threshold, cycles=1000)
+        limit = model_figures.droop_limit(parameters, vlock, counts, restart, threshold, RELOCK_LIMIT)
+        preset_error = abs(taps["vmid"] - vlock)
+        long_standby = model_figures.long_standby_cycles(leak_c1, leak_vctrl, c1, c2, preset_error, FREF)
+        if not result.locked:
+            note("the model did not lock within 1000 reference cycles; relock_ns is that run's length")
+        figures |= {"relock_ns": result.total * 1e9, "relock_locked": int(result.locked),
+                    "hold_ns": result.hold * 1e9, "reg_start_ns": result.start * 1e9, "release_ns": result.release * 1e9,
+                    "wake_ns": wake * 1e9, "wake_margin_ns": (result.start - wake) * 1e9,
+                    "wake_frequency_ghz": wake_frequency / 1e9,
+                    "droop_c1_mv": droop_c1 * 1e3, "droop_vctrl_mv": droop_vctrl * 1e3,
+                    "shared_droop_mv": (vlock - model_figures.shared_voltage(vlock - droop_c1, c1, vlock - droop_vctrl, c2)) * 1e3,
+                    "leak_c1_pa": leak_c1 * 1e12, "leak_vctrl_pa": leak_vctrl * 1e12,
+                    "restart_error_ps": restart * 1e12, "first_error_ps": result.first_error * 1e12,
+                    "restart_div_delay_ps": restart_delay * 1e12,
+                    "settle_ns": result.settle * 1e9, "lock_count_ns": result.lock_count * 1e9,
+                    "lock_threshold_ps": threshold * 1e12, "relock_droop_max_mv": limit * 1e3,
+                    "preset_error_mv": preset_error * 1e3, "long_standby_cycles": long_standby}
+        model |= dict(wake_s=wake, leak_c1_a=leak_c1, leak_vctrl_a=leak_vctrl, restart_error_s=restart,
+                      lock_threshold_s=threshold)
+
+    write_model(corner, corner["dir"] / "model.json", **model)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
