@@ -1,5 +1,7 @@
 """Ring bench: band frequencies over the control window, tuning gain at vmid and start-up, on transistors."""
 
+import concurrent.futures
+import re
 import sys
 
 import numpy as np
@@ -8,26 +10,53 @@ from orcdqs import ring_figures, spice, waves
 
 VLOW, VMID, VHIGH = 0.30, 0.42, 0.55
 STEP = 0.01
+LEVELS = [VLOW, VMID - STEP, VMID + STEP, VHIGH]
 BANDS = 8
+PHASES = 8
 ENABLE = 0.2e-9
 EDGE = 20e-12
-RAMP = 1e-9
-STEP_EDGE = 0.1e-9
 # A 2 ps step moves the period by 0.02% against 1 ps and halves the run time.
 MAX_STEP = 2e-12
 START_WINDOW = 7e-9
+# Two ngspice processes at once, since CI runs twelve of these benches side by side on eight cores
+WORKERS = 2
 
 # SWEEP SCHEDULE
-# Windows are sized from the band 0 frequency at vmid that the start deck measures, times a low guess of
-# the frequency ratio at each level. The period that starts after a band change is already within 0.1% of
-# the settled one, so a window waits a third of a period and then holds two rising edges or more. A sweep
-# whose windows still come up short is run once more with every window longer.
-LEVELS = [VLOW, VMID - STEP, VMID + STEP, VHIGH]
-GUESS = {VLOW: 0.38, VMID - STEP: 0.85, VMID + STEP: 0.85, VHIGH: 1.2}
-BAND_SETTLE = 0.3
-WINDOW = 2.05
-LEVEL_SETTLE = {VLOW: 2e-9, VMID - STEP: 3e-9, VMID + STEP: 2.5e-9, VHIGH: 2.5e-9}
+# The ring runs on a driven vreg, so no window waits for the regulator's 40 pF. A run starts from a snapshot
+# of the phases and is steady after one period. After a change of band the periods that start within 0.6 of a
+# period are up to 0.4% off when all three bits flip, and later ones agree within the 0.05% of the time step.
+# A window then holds one whole period of the earliest of the eight phases' sixteen edges, and the periods
+# of all the edges that fit are averaged. Periods are guessed from the band 0 frequency that a probe run
+# measures at each level, with b/8 more for band b and a margin of 10%. A run whose windows still come up
+# short is run once more with every window longer.
+PARTS = [[VLOW, VHIGH], [VMID - STEP, VMID + STEP]]
+START_SETTLE = 2.0
+LEVEL_SETTLE = 1.0
+BAND_SETTLE = 0.6
+MARGIN = 1.1
 LONGER = 1.6
+RAMP = 50e-12
+
+# The probe knows no frequency yet, so its periods are bounds on band 0 over the corners and wire loads. It
+# starts at vmid, where the ring settles sooner than at vlow.
+PROBE_PERIOD = {VLOW: 0.9e-9, VMID - STEP: 0.4e-9, VMID + STEP: 0.38e-9, VHIGH: 0.27e-9}
+PROBE_LEVELS = [VMID - STEP, VMID + STEP, VHIGH, VLOW]
+
+# REGULATOR POINTS
+# vreg of every window is the regulator's DC output with the ring's current as its load. The probe's band 0
+# current sets it before the sweep, and the sweep's own currents check it after. A level whose vreg is off by
+# more than 0.1 mV, 0.1% of frequency at vlow where the ring tunes fastest, is run once more at the corrected
+# vreg. The bands draw a little more current as their code rises, which at vhigh can cost that rerun.
+VREG_TOLERANCE = 0.1e-3
+POLE_STEP_AT = 1e-9
+STEP_EDGE = 0.1e-9
+POLE_STOP = 31e-9
+
+OPTIONS = ["* A kit buffer whose output rests at 0 V makes Newton chatter on picoamps at the default abstol,",
+           "* which costs ten iterations a step, so currents converge to 100 pA. The band capacitors' plates",
+           "* float while their switch is off, and a band change then stops the transient unless every node",
+           "* has the 1 TOhm of rshunt to ground.",
+           "option method=trap abstol=1e-10 rshunt=1e12"]
 
 
 def ps(time):
@@ -38,25 +67,26 @@ def bits(band):
     return [(band >> bit) & 1 for bit in range(3)]
 
 
-def deck(corner, name, vctrl, bands, stop, enable=True):
-    """A deck around the oscillator; vctrl and bands are (time, value) lists, bands holding band codes.
+# DECK PIECES
+def without_regulator(text):
+    """The oscillator subcircuit less its regulator instance, renamed ring_clocks: the ring, its phase buffers and
+    their clock loads, with vreg a port for the bench to drive."""
+    lines = text.splitlines()
+    found = {key: [index for index, line in enumerate(lines) if re.match(pattern, line, re.IGNORECASE)]
+             for key, pattern in (("regulator", r"xldo\s"), ("header", r"\.subckt\s+oscillator\s"),
+                                  ("end", r"\.ends\s+oscillator\s*$"))}
+    if any(len(indices) != 1 for indices in found.values()):
+        counts = ", ".join(f"{len(indices)} {key}" for key, indices in found.items())
+        raise spice.SimulationError(f"the oscillator holds {counts}; one of each expected")
+    lines[found["header"][0]] = re.sub(r"(?i)oscillator", "ring_clocks", lines[found["header"][0]], count=1)
+    lines[found["end"][0]] = ".ends ring_clocks"
+    del lines[found["regulator"][0]]
+    return "\n".join(lines) + "\n"
 
-    With enable the deck raises en at ENABLE from the gated state. Without it the transient skips the
-    operating point, which does not converge with the loop closed, and starts from vreg at the first control
-    level, the pass device off and the ring in a running snapshot of its eight phases."""
-    vctrl_points = " ".join(f"{ps(time)} {value:.4f}" for time, value in vctrl)
-    enable_points = f"0 0 {ps(ENABLE)} 0 {ps(ENABLE + EDGE)} {{vdd}}" if enable else "0 {vdd}"
-    lines = [f"* ring bench: {name}", f".include {corner['header']}", f".include {corner['netlist']}",
-             f".include {spice.ROOT}/spice/ring.sp", f".include {spice.ROOT}/spice/oscillator.sp", "",
-             "* SUPPLIES AND CONTROLS",
-             "vvdd vdd 0 {vdd}",
-             "vlogic logic 0 {vdd}",
-             "* vctrl comes through 1 kOhm, as from the loop filter. An ideal source straight on the OTA's gate",
-             "* stops the transient at band changes.",
-             f"vvctrl vctrl_source 0 pwl({vctrl_points})",
-             "rvctrl vctrl_source vctrl 1k",
-             f"ven en_in 0 pwl({enable_points})",
-             "xen 0 logic en_in en BUFx4_ASAP7_75t_R"]
+
+def band_sources(bands):
+    """The band bits through kit buffers; bands is a list of (time, band code)."""
+    lines = []
     for bit in range(3):
         points = []
         for time, band in bands:
@@ -67,29 +97,39 @@ def deck(corner, name, vctrl, bands, stop, enable=True):
                 points += [(time, points[-1][1]), (time + EDGE, level)]
         text = " ".join(f"{ps(time)} {{{level}*vdd}}" for time, level in points)
         lines += [f"vband{bit} band{bit}_in 0 pwl({text})", f"xband{bit} 0 logic band{bit}_in band{bit} BUFx4_ASAP7_75t_R"]
-    lines += ["", "* OSCILLATOR AND THE DIVIDER'S LOAD",
-              "xosc vctrl en band0 band1 band2 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 divclk vreg vdd 0 oscillator",
-              "cdivclk divclk 0 {5f*wire_scale}"]
-    if not enable:
-        level = vctrl[0][1]
-        phases = " ".join(f"v(xosc.ph{phase})={0 if phase < 4 else level}" for phase in range(8))
-        lines.append(f".ic v(vreg)={level} v(xosc.xldo.g)={{vdd}} {phases}")
-    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",
-              "* A kit buffer whose output rests at 0 V makes Newton chatter on picoamps at the default abstol,",
-              "* which costs ten iterations a step, so currents converge to 100 pA. The band capacitors' plates",
-              "* float while their switch is off, and a band change then stops the transient unless every node",
-              "* has the 1 TOhm of rshunt to ground.",
-              "option method=trap abstol=1e-10 rshunt=1e12",
-              f"tran 1p {ps(stop)} 0 {ps(MAX_STEP)}{'' if enable else ' uic'}", spice.end_marker(), "rusage trantime traniter tranpoints",
-              f"wrdata {name}.txt v(clk0) v(vreg) i(vvdd)", ".endc", ".end", ""]
-    return "\n".join(lines)
+    return lines
+
+
+def transient(name, stop, vectors, uic=False):
+    return (["", ".control", "set wr_singlescale", "set wr_vecnames"] + OPTIONS +
+            [f"tran 1p {ps(stop)} 0 {ps(MAX_STEP)}{' uic' * uic}", spice.end_marker(), "rusage trantime traniter tranpoints",
+             f"wrdata {name}.txt {' '.join(vectors)}", ".endc", ".end", ""])
 
 
 # START TEST
+def start_deck(corner, stop):
+    """The oscillator with its regulator, en rising at ENABLE from the gated state, vctrl at vmid and band 0."""
+    lines = ["* ring bench: start", f".include {corner['header']}", f".include {corner['netlist']}",
+             f".include {spice.ROOT}/spice/ring.sp", f".include {spice.ROOT}/spice/oscillator.sp", "",
+             "* SUPPLIES AND CONTROLS",
+             "vvdd vdd 0 {vdd}",
+             "vlogic logic 0 {vdd}",
+             "* vctrl comes through 1 kOhm, as from the loop filter",
+             f"vvctrl vctrl_source 0 {VMID}",
+             "rvctrl vctrl_source vctrl 1k",
+             f"ven en_in 0 pwl(0 0 {ps(ENABLE)} 0 {ps(ENABLE + EDGE)} {{vdd}})",
+             "xen 0 logic en_in en BUFx4_ASAP7_75t_R"]
+    lines += band_sources([(0.0, 0)])
+    lines += ["", "* OSCILLATOR AND THE DIVIDER'S LOAD",
+              "xosc vctrl en band0 band1 band2 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 divclk vreg vdd 0 oscillator",
+              "cdivclk divclk 0 {5f*wire_scale}"]
+    return "\n".join(lines + transient("start", stop, ["v(clk0)", "v(vreg)"]))
+
+
 def start_test(corner):
     """clk0 rising edges after en rises from the gated state, vctrl at vmid and band 0."""
     stop = ENABLE + START_WINDOW
-    spice.run(deck(corner, "start", [(0.0, VMID)], [(0.0, 0)], stop), corner["dir"], "start", end=stop)
+    spice.run(start_deck(corner, stop), corner["dir"], "start", end=stop)
     table = spice.read_table(corner["dir"] / "start.txt")
     edges = waves.crossings(table["time"], table["v(clk0)"], corner["vdd"] / 2)
     edges = edges[edges > ENABLE]
@@ -98,79 +138,208 @@ def start_test(corner):
     return edges
 
 
-# BAND SWEEP
-def schedule(f_band0, stretch):
-    """Windows (band, vctrl, measure_from, stop) with every control step upward; bands alternate direction."""
+# RING ON A DRIVEN VREG
+def ring_deck(corner, name, vreg, bands, stop):
+    """The ring with its phase buffers and clock loads on a driven vreg, started from a snapshot of its phases;
+    vreg and bands are (time, value) lists."""
+    points = " ".join(f"{ps(time)} {value:.6f}" for time, value in vreg)
+    lines = [f"* ring bench: {name}", f".include {corner['header']}", f".include {corner['netlist']}",
+             f".include {spice.ROOT}/spice/ring.sp", "", without_regulator((spice.ROOT / "spice" / "oscillator.sp").read_text()),
+             "* SUPPLIES AND CONTROLS",
+             "vvdd vdd 0 {vdd}",
+             "vlogic logic 0 {vdd}",
+             f"vvreg vreg 0 pwl({points})",
+             "ven en_in 0 {vdd}",
+             "xen 0 logic en_in en BUFx4_ASAP7_75t_R"]
+    lines += band_sources(bands)
+    lines += ["", "* RING, PHASE BUFFERS AND CLOCK LOADS",
+              "xosc 0 en band0 band1 band2 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 divclk vreg vdd 0 ring_clocks",
+              "cdivclk divclk 0 {5f*wire_scale}",
+              ".ic " + " ".join(f"v(xosc.ph{phase})={0 if phase < 4 else vreg[0][1]:.6f}" for phase in range(PHASES))]
+    vectors = [f"v(clk{phase})" for phase in range(PHASES)] + ["i(vvreg)", "i(vvdd)"]
+    return "\n".join(lines + transient(name, stop, vectors, uic=True))
+
+
+def schedule(levels, periods, stretch=1.0, bands=tuple(range(BANDS))):
+    """Windows (band, level, begin, measure_from, stop) from the period guess periods(band, level); the bands
+    run up at the first level and down at the next, so that the code changes by one band at a level change."""
     windows, time = [], 0.0
-    for index, level in enumerate(LEVELS):
-        order = list(range(BANDS)) if index % 2 == 0 else list(reversed(range(BANDS)))
+    for index, level in enumerate(levels):
+        order = list(bands) if index % 2 == 0 else list(reversed(bands))
         for position, band in enumerate(order):
-            period = stretch * (1 + band / 8) / (f_band0 * GUESS[level])
-            settle = LEVEL_SETTLE[level] if position == 0 else BAND_SETTLE * period
-            stop = round(time + settle + WINDOW * period, 12)
-            windows.append((band, level, time + settle, stop))
+            period = stretch * periods(band, level)
+            if not windows:
+                settle = START_SETTLE * period
+            elif position == 0:
+                settle = RAMP + LEVEL_SETTLE * period
+            else:
+                settle = BAND_SETTLE * period
+            stop = round(time + settle + (1 + 1 / PHASES) * period + EDGE, 12)
+            windows.append((band, level, time, time + settle, stop))
             time = stop
     return windows
 
 
-def sweep(corner, f_band0, stretch=1.0):
-    """Frequency of every window, the windows and the waveforms; raises if a window holds too few edges."""
-    windows = schedule(f_band0, stretch)
-    vctrl, bands, begin = [(0.0, VLOW)], [], 0.0
-    for band, level, measure_from, stop in windows:
-        if level != vctrl[-1][1]:
-            # the step across vmid is fast against the regulator, so its pole can be read from it
-            change = STEP_EDGE if level == VMID + STEP else RAMP
-            vctrl += [(begin, vctrl[-1][1]), (begin + change, level)]
+def run_windows(corner, name, windows, vreg):
+    """Frequency, ring current and vdd current of every window, with vreg[band, level] driven in it.
+
+    The frequency is the mean of the first whole periods of the phases and edges that have one in the window,
+    and the currents are means over the earliest of those periods."""
+    drive, bands = [(0.0, vreg[windows[0][:2]])], []
+    for previous, (band, level, begin, _, _) in zip([None] + windows[:-1], windows):
+        if previous is not None:
+            change = RAMP if level != previous[1] else EDGE
+            drive += [(begin, drive[-1][1]), (begin + change, vreg[band, level])]
         bands.append((begin, band))
-        begin = stop
-    stop = windows[-1][3]
-    spice.run(deck(corner, "sweep", vctrl, bands, stop, enable=False), corner["dir"], "sweep", end=stop)
-    table = spice.read_table(corner["dir"] / "sweep.txt")
+    stop = windows[-1][4]
+    spice.run(ring_deck(corner, name, drive, bands, stop), corner["dir"], name, end=stop)
+    table = spice.read_table(corner["dir"] / f"{name}.txt")
     vdd = corner["vdd"]
+    phases = [table[f"v(clk{phase})"] for phase in range(PHASES)]
     found = {}
-    for band, level, measure_from, stop in windows:
-        found[band, level] = ring_figures.window_frequency(table["time"], table["v(clk0)"], vdd / 2, measure_from, stop,
-                                                           0.1 * vdd, 0.9 * vdd)
-    return found, windows, table
+    for band, level, _, measure_from, stop in windows:
+        periods = ring_figures.phase_periods(table["time"], phases, vdd / 2, measure_from, stop, 0.1 * vdd, 0.9 * vdd)
+        first = min(periods)
+        ring = -ring_figures.period_mean(table["time"], table["i(vvreg)"], *first)
+        clocks = -ring_figures.period_mean(table["time"], table["i(vvdd)"], *first)
+        found[band, level] = 1 / np.mean([end - start for start, end in periods]), ring, clocks
+    return found
 
 
-def window_mean(table, name, start, stop):
-    inside = (table["time"] >= start) & (table["time"] <= stop)
-    return float(np.mean(table[name][inside]))
+def run_part(corner, name, windows_of, vreg):
+    """run_windows on the windows that windows_of(stretch) gives, once more with longer windows if one comes up short."""
+    try:
+        return run_windows(corner, name, windows_of(1.0), vreg)
+    except ring_figures.FigureError as short:
+        print(f"{name} rerun with longer windows: {short}", file=sys.stderr)
+        return run_windows(corner, name, windows_of(LONGER), vreg)
+
+
+def probe(corner):
+    """Band 0 at each level with vreg at the level: {level: (frequency, ring current)}."""
+    windows_of = lambda stretch: schedule(PROBE_LEVELS, lambda band, level: PROBE_PERIOD[level], stretch, bands=(0,))
+    found = run_part(corner, "probe", windows_of, {(0, level): level for level in LEVELS})
+    return {level: found[0, level][:2] for level in LEVELS}
+
+
+# REGULATOR
+def regulator_dc(corner, points, name):
+    """vreg and the regulator's vdd current at each (vctrl, load), the load a current as an expression in v(vreg).
+    Every point is a regulator of its own, so one operating point gives them all."""
+    lines = [f"* ring bench: {name}", f".include {corner['header']}", f".include {corner['netlist']}", ".option reltol=1e-6",
+             "ven en 0 {vdd}"]
+    for index, (vctrl, load) in enumerate(points):
+        lines += [f"vvdd{index} vdd{index} 0 {{vdd}}", f"vvctrl{index} vctrl{index} 0 {vctrl:.6f}",
+                  f"xldo{index} vctrl{index} en vreg{index} vdd{index} 0 ldo",
+                  f"bload{index} vreg{index} 0 I = {load.replace('v(vreg)', f'v(vreg{index})')}"]
+    lines += ["", ".control", "op"]
+    for index in range(len(points)):
+        lines += [f"let vreg_{index} = v(vreg{index})", f"let supply_{index} = -i(vvdd{index})", f"print vreg_{index} supply_{index}"]
+    lines += [".endc", ".end", ""]
+    log = spice.run("\n".join(lines), corner["dir"], name)
+    found = {(key, int(index)): float(value)
+             for key, index, value in re.findall(r"(?m)^(vreg|supply)_(\d+)\s*=\s*(\S+)\s*$", log)}
+    if len(found) != 2 * len(points):
+        raise spice.SimulationError(f"{name}: {len(found)} of {2 * len(points)} regulator values printed")
+    return ([found["vreg", index] for index in range(len(points))],
+            [found["supply", index] for index in range(len(points))])
+
+
+def ring_load(current, vreg, exponent):
+    """The ring's current as an expression in v(vreg): current at vreg, and a power law in vreg about it."""
+    return f"{current:.9g}*pwr(v(vreg)/{vreg:.9g}, {exponent:.6g})"
+
+
+def regulator_points(corner, loads, name):
+    """{(band, level): vreg} and {(band, level): the regulator's vdd current}, loaded by loads[band, level]."""
+    keys = sorted(loads)
+    vreg, supply = regulator_dc(corner, [(level, loads[band, level]) for band, level in keys], name)
+    return dict(zip(keys, vreg)), dict(zip(keys, supply))
+
+
+def regulator_pole(corner, load, name):
+    """Pole of vreg over a step of vctrl across vmid, the regulator loaded by the ring's current as an expression
+    in v(vreg)."""
+    change = f"{ps(POLE_STEP_AT)} {VMID - STEP} {ps(POLE_STEP_AT + STEP_EDGE)} {VMID + STEP}"
+    lines = [f"* ring bench: {name}", f".include {corner['header']}", f".include {corner['netlist']}",
+             "vvdd vdd 0 {vdd}", f"vvctrl vctrl_source 0 pwl(0 {VMID - STEP} {change})", "rvctrl vctrl_source vctrl 1k",
+             "ven en 0 {vdd}", f"bload vreg 0 I = {load}", "xldo vctrl en vreg vdd 0 ldo", "", ".control",
+             "set wr_singlescale", "set wr_vecnames", f"tran 1p {ps(POLE_STOP)} 0 {ps(MAX_STEP)}", spice.end_marker(),
+             f"wrdata {name}.txt v(vreg)", ".endc", ".end", ""]
+    spice.run("\n".join(lines), corner["dir"], name, end=POLE_STOP)
+    table = spice.read_table(corner["dir"] / f"{name}.txt")
+    time, vreg = table["time"], table["v(vreg)"]
+    before = ring_figures.period_mean(time, vreg, 0.0, POLE_STEP_AT)
+    after = ring_figures.period_mean(time, vreg, POLE_STOP - 1e-9, POLE_STOP)
+    return ring_figures.step_pole(time, vreg, POLE_STEP_AT + STEP_EDGE / 2, before, after)
+
+
+# SWEEP
+def run_parts(pool, corner, parts, vreg):
+    """run_part of every part on the pool, the results merged."""
+    futures = [pool.submit(run_part, corner, name, windows_of, vreg) for name, (windows_of, _) in parts.items()]
+    found = {}
+    for future in futures:
+        found.update(future.result())
+    return found
+
+
+def sweep(pool, corner, band0):
+    """Frequency, ring current and vdd current of every band at every level, the vreg that each ran at, the
+    regulator's DC output and vdd current at those currents, with the two vreg checked against each other."""
+    periods = lambda band, level: MARGIN * (1 + band / BANDS) / band0[level][0]
+    parts = {f"sweep{index}": ((lambda stretch, levels=levels: schedule(levels, periods, stretch)), levels)
+             for index, levels in enumerate(PARTS)}
+    # the ring's current goes about as a power of vreg, with the exponent of the probe's four points
+    exponent = np.polyfit(np.log(LEVELS), np.log([band0[level][1] for level in LEVELS]), 1)[0]
+    loads = {(band, level): ring_load(band0[level][1], level, exponent) for band in range(BANDS) for level in LEVELS}
+    vreg, _ = regulator_points(corner, loads, "regulator_guess")
+    found = run_parts(pool, corner, parts, vreg)
+    for attempt in range(2):
+        loads = {key: ring_load(found[key][1], vreg[key], exponent) for key in found}
+        settled, supply = regulator_points(corner, loads, f"regulator_check{attempt}")
+        off = sorted({key[1] for key in found if abs(settled[key] - vreg[key]) > VREG_TOLERANCE})
+        if not off:
+            return found, vreg, settled, supply
+        worst = max(abs(settled[key] - vreg[key]) for key in found)
+        if attempt == 1:
+            raise ring_figures.FigureError(f"vreg is still {worst * 1e3:.3f} mV off the regulator's DC output")
+        print(f"levels {', '.join(f'{level:g}' for level in off)} rerun at the regulator's DC output, "
+              f"{worst * 1e3:.3f} mV off", file=sys.stderr)
+        vreg = {key: settled[key] if key[1] in off else value for key, value in vreg.items()}
+        again = {f"level{LEVELS.index(level)}": (lambda stretch, level=level: schedule([level], periods, stretch), [level])
+                 for level in off}
+        found.update(run_parts(pool, corner, again, vreg))
 
 
 def main():
     corner = spice.corner()
-    start_edges = start_test(corner)
-    f_band0 = 1 / np.median(np.diff(start_edges[-4:]))
-    try:
-        found, windows, table = sweep(corner, f_band0)
-    except ring_figures.FigureError as short:
-        print(f"sweep rerun with longer windows: {short}", file=sys.stderr)
-        found, windows, table = sweep(corner, f_band0, LONGER)
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        start = pool.submit(start_test, corner)
+        band0 = pool.submit(probe, corner).result()
+        found, vreg, settled, regulator_supply = sweep(pool, corner, band0)
+        start_edges = start.result()
 
-    f_vlow = np.array([found[band, VLOW] for band in range(BANDS)])
-    f_vhigh = np.array([found[band, VHIGH] for band in range(BANDS)])
-    f_minus = np.array([found[band, VMID - STEP] for band in range(BANDS)])
-    f_plus = np.array([found[band, VMID + STEP] for band in range(BANDS)])
+    frequency = {key: value[0] for key, value in found.items()}
+    f_vlow = np.array([frequency[band, VLOW] for band in range(BANDS)])
+    f_vhigh = np.array([frequency[band, VHIGH] for band in range(BANDS)])
+    f_minus = np.array([frequency[band, VMID - STEP] for band in range(BANDS)])
+    f_plus = np.array([frequency[band, VMID + STEP] for band in range(BANDS)])
     gain = ring_figures.kvco_over_f(f_minus, f_plus, VMID - STEP, VMID + STEP)
     f_mid = np.sqrt(f_minus * f_plus)
     start = ring_figures.start_time(start_edges, ENABLE, 1 / f_mid[0])
 
     # REGULATOR
-    by_level = {level: [window for window in windows if window[1] == level] for level in LEVELS}
-    before = window_mean(table, "v(vreg)", *by_level[VMID - STEP][-1][2:])
-    after = window_mean(table, "v(vreg)", *by_level[VMID + STEP][0][2:])
-    step_time = by_level[VMID - STEP][-1][3] + STEP_EDGE / 2
-    pole = ring_figures.step_pole(table["time"], table["v(vreg)"], step_time, before, after)
-    offsets = [window_mean(table, "v(vreg)", *by_level[level][-1][2:]) - level for level in LEVELS]
-    nearest = min((window for window in windows if window[1] in (VMID - STEP, VMID + STEP)),
-                  key=lambda window: abs(found[window[0], window[1]] - 4e9))
-    supply = -window_mean(table, "i(vvdd)", *nearest[2:])
+    # the ring's band 0 current as a line through its two points across vmid
+    (v_minus, i_minus), (v_plus, i_plus) = [(vreg[0, level], found[0, level][1]) for level in (VMID - STEP, VMID + STEP)]
+    load = f"{i_minus:.9g} + {(i_plus - i_minus) / (v_plus - v_minus):.9g}*(v(vreg) - {v_minus:.9g})"
+    pole = regulator_pole(corner, load, "regulator_step")
+    error = max((settled[key] - key[1] for key in settled), key=abs)
+    nearest = min((key for key in found if key[1] in (VMID - STEP, VMID + STEP)), key=lambda key: abs(frequency[key] - 4e9))
+    supply = found[nearest][2] + regulator_supply[nearest]
 
-    print(f"f_low_ghz = {found[BANDS - 1, VLOW] / 1e9:.4f}")
-    print(f"f_high_ghz = {found[0, VHIGH] / 1e9:.4f}")
+    print(f"f_low_ghz = {frequency[BANDS - 1, VLOW] / 1e9:.4f}")
+    print(f"f_high_ghz = {frequency[0, VHIGH] / 1e9:.4f}")
     # overlap of bands b and b+1 is 100 (f_vhigh(b+1) - f_vlow(b)) / f_vlow(b), and the row takes the least over b
     print(f"overlap_min_pct = {ring_figures.overlap_min(f_vlow, f_vhigh):.2f}")
     for band in range(BANDS):
@@ -185,9 +354,9 @@ def main():
         print(f"f_vlow_ghz_b{band} = {f_vlow[band] / 1e9:.4f}")
         print(f"f_vhigh_ghz_b{band} = {f_vhigh[band] / 1e9:.4f}")
     print(f"regulator_pole_mhz = {pole / 1e6:.1f}")
-    print(f"regulator_error_max_mv = {1e3 * max(offsets, key=abs):.2f}")
+    print(f"regulator_error_max_mv = {1e3 * error:.2f}")
     print(f"supply_ma = {supply * 1e3:.3f}")
-    print(f"supply_f_ghz = {found[nearest[0], nearest[1]] / 1e9:.4f}")
+    print(f"supply_f_ghz = {frequency[nearest] / 1e9:.4f}")
 
 
 if __name__ == "__main__":

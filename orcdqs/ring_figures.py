@@ -46,8 +46,8 @@ def kvco_over_f(f_minus, f_plus, v_minus, v_plus):
     return np.log(f_plus / f_minus) / (v_plus - v_minus)
 
 
-def window_frequency(time, value, level, start, stop, low, high, periods=1):
-    """Mean frequency of the rising edges between start and stop; the wave must swing below low and above high."""
+def window_edges(time, value, level, start, stop, low, high, rising=True):
+    """Rising (or falling) edges between start and stop; the wave must swing below low and above high there."""
     time, value = np.asarray(time, float), np.asarray(value, float)
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 2:
@@ -55,10 +55,47 @@ def window_frequency(time, value, level, start, stop, low, high, periods=1):
     if value[inside].min() > low or value[inside].max() < high:
         raise FigureError(f"the wave swings {value[inside].min():.3f} to {value[inside].max():.3f}, "
                           f"not past {low:.3f} and {high:.3f}, between {start:g} s and {stop:g} s")
-    edges = waves.crossings(time[inside], value[inside], level)
+    return waves.crossings(time[inside], value[inside], level, rising)
+
+
+def window_frequency(time, value, level, start, stop, low, high, periods=1):
+    """Mean frequency of the rising edges between start and stop; the wave must swing below low and above high."""
+    edges = window_edges(time, value, level, start, stop, low, high)
     if edges.size < periods + 1:
         raise FigureError(f"{edges.size} rising edges between {start:g} s and {stop:g} s, {periods + 1} needed")
     return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def phase_periods(time, phases, level, start, stop, low, high):
+    """Start and end of the first whole period of every phase and edge, rising to rising and falling to falling,
+    that lies between start and stop, earliest first. Every phase must swing below low and above high there.
+
+    With eight phases the earliest whole period begins within a sixteenth of a period of start, so a window needs
+    little more than one period, and the periods that fit average the time step's error on each edge."""
+    if len(phases) < 1:
+        raise FigureError("periods need one phase or more")
+    found = []
+    for value in phases:
+        for rising in (True, False):
+            edges = window_edges(time, value, level, start, stop, low, high, rising)
+            if edges.size >= 2:
+                found.append((float(edges[0]), float(edges[1])))
+    if not found:
+        raise FigureError(f"no phase holds a whole period between {start:g} s and {stop:g} s")
+    return sorted(found)
+
+
+def period_mean(time, value, start, stop):
+    """Mean of a sampled value from start to stop, with the ends interpolated, so that a whole period of a pulsed
+    current averages to its mean whatever the time step."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or time.size < 2 or not np.all(np.isfinite(value)):
+        raise FigureError("a mean needs finite samples with one time each")
+    if not time[0] <= start < stop <= time[-1]:
+        raise FigureError(f"{start:g} s to {stop:g} s is not inside the samples")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
 
 
 def start_time(edges, enable, period, count=10, tolerance=0.02):

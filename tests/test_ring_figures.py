@@ -119,3 +119,89 @@ def test_step_pole_fails_without_a_response():
         figures.step_pole(time, np.full(time.size, 0.42), 1e-9, 0.42, 0.43)
     with pytest.raises(figures.FigureError):
         figures.step_pole(time, np.full(time.size, 0.42), 1e-9, 0.42, 0.42)
+
+
+# PERIODS OF EIGHT PHASES
+def phases(time, frequency, count=8):
+    return [square(time, frequency, start=k / (count * frequency)) for k in range(count)]
+
+
+def test_window_edges_falling():
+    time = np.arange(0, 4e-9, 1e-12)
+    rising = figures.window_edges(time, square(time, 1e9), 0.35, 0.1e-9, 3.9e-9, 0.07, 0.63)
+    falling = figures.window_edges(time, square(time, 1e9), 0.35, 0.1e-9, 3.9e-9, 0.07, 0.63, rising=False)
+    assert rising == pytest.approx([1e-9, 2e-9, 3e-9], abs=2e-12)
+    assert falling == pytest.approx([0.5e-9, 1.5e-9, 2.5e-9, 3.5e-9], abs=2e-12)
+
+
+def test_phase_periods_known_answer():
+    time = np.arange(0, 3e-9, 1e-12)
+    found = figures.phase_periods(time, phases(time, 4e9), 0.35, 1.01e-9, 1.35e-9, 0.07, 0.63)
+    # a phase falls as the opposite one rises, so each start comes twice
+    assert [start for start, _ in found] == pytest.approx(np.repeat([1.03125e-9, 1.0625e-9, 1.09375e-9], 2), abs=2e-12)
+    assert [end - start for start, end in found] == pytest.approx(np.full(6, 0.25e-9), rel=1e-2)
+
+
+def test_phase_periods_earliest_first_in_either_order():
+    time = np.arange(0, 3e-9, 1e-12)
+    waves = phases(time, 4e9)
+    forward = figures.phase_periods(time, waves, 0.35, 1.01e-9, 1.5e-9, 0.07, 0.63)
+    backward = figures.phase_periods(time, waves[::-1], 0.35, 1.01e-9, 1.5e-9, 0.07, 0.63)
+    assert forward == backward
+    assert [start for start, _ in forward] == sorted(start for start, _ in forward)
+
+
+def test_phase_periods_fail_without_a_period_or_swing():
+    time = np.arange(0, 3e-9, 1e-12)
+    with pytest.raises(figures.FigureError):
+        figures.phase_periods(time, phases(time, 4e9), 0.35, 1.01e-9, 1.2e-9, 0.07, 0.63)
+    with pytest.raises(figures.FigureError):
+        figures.phase_periods(time, phases(time, 4e9) + [np.full(time.size, 0.3)], 0.35, 1.01e-9, 1.5e-9, 0.07, 0.63)
+    with pytest.raises(figures.FigureError):
+        figures.phase_periods(time, [], 0.35, 1.01e-9, 1.5e-9, 0.07, 0.63)
+
+
+# MEAN OVER A PERIOD
+def test_period_mean_of_a_pulse_whatever_the_step():
+    time = np.arange(0, 4e-9, 7e-12)
+    pulse = np.where((time % 1e-9) < 0.25e-9, 2e-3, 0.0)
+    assert figures.period_mean(time, pulse, 1.1e-9, 2.1e-9) == pytest.approx(0.5e-3, rel=2e-2)
+    assert figures.period_mean(time, 0.42 + 0.01 * time / 4e-9, 0.0, 2e-9) == pytest.approx(0.4225)
+
+
+def test_period_mean_rejects_bad_input():
+    time = np.arange(0, 4e-9, 1e-12)
+    with pytest.raises(figures.FigureError):
+        figures.period_mean(time, np.ones(time.size), 3e-9, 5e-9)
+    with pytest.raises(figures.FigureError):
+        figures.period_mean(time, np.ones(time.size), 2e-9, 1e-9)
+    with pytest.raises(figures.FigureError):
+        figures.period_mean(time, np.full(time.size, np.nan), 1e-9, 2e-9)
+
+
+# RING BENCH SCHEDULE AND DECK
+def test_oscillator_without_its_regulator():
+    from benches import ring
+    text = (ring.spice.ROOT / "spice" / "oscillator.sp").read_text()
+    clocks = ring.without_regulator(text)
+    assert "xldo" not in clocks.lower()
+    assert ".subckt ring_clocks vctrl en " in clocks and ".ends ring_clocks" in clocks
+    assert len(clocks.splitlines()) == len(text.splitlines()) - 1
+    with pytest.raises(ring.spice.SimulationError):
+        ring.without_regulator(clocks)
+    with pytest.raises(ring.spice.SimulationError):
+        ring.without_regulator(text.replace("xldo vctrl", "xldo vctrl en vreg vdd vss ldo\nxldo vctrl"))
+
+
+def test_schedule_windows_hold_a_period_and_follow_each_other():
+    from benches import ring
+    period = {ring.VLOW: 0.5e-9, ring.VHIGH: 0.15e-9}
+    windows = ring.schedule([ring.VLOW, ring.VHIGH], lambda band, level: period[level] * (1 + band / 8))
+    assert [band for band, *_ in windows] == list(range(8)) + list(range(7, -1, -1))
+    assert [level for _, level, *_ in windows] == [ring.VLOW] * 8 + [ring.VHIGH] * 8
+    for previous, window in zip(windows, windows[1:]):
+        assert window[2] == pytest.approx(previous[4])
+    for band, level, begin, measure_from, stop in windows:
+        assert stop - measure_from >= (1 + 1 / 8) * period[level] * (1 + band / 8)
+    assert windows[0][3] - windows[0][2] == pytest.approx(ring.START_SETTLE * 0.5e-9)
+    assert windows[8][3] - windows[8][2] > period[ring.VHIGH] * (1 + 7 / 8)
