@@ -44,10 +44,11 @@ PROBE_LEVELS = [VMID - STEP, VMID + STEP, VHIGH, VLOW]
 
 # REGULATOR POINTS
 # vreg of every window is the regulator's DC output with the ring's current as its load. The probe's band 0
-# current sets it before the sweep, and the sweep's own currents check it after. A level whose vreg is off by
-# more than 0.1 mV, 0.1% of frequency at vlow where the ring tunes fastest, is run once more at the corrected
-# vreg. The bands draw a little more current as their code rises, which at vhigh can cost that rerun.
-VREG_TOLERANCE = 0.1e-3
+# current sets it before the sweep, and the sweep's own currents check it after. The bands draw up to 4% more
+# current than band 0 as their code rises, which moves the regulator's output by up to 0.3 mV at vhigh, so each
+# frequency is carried to the checked vreg along the band's own tuning slope to the nearest level. A level whose
+# step would move a frequency by more than 0.1% is run once more at the checked vreg instead.
+SHIFT_TOLERANCE = 1e-3
 POLE_STEP_AT = 1e-9
 STEP_EDGE = 0.1e-9
 POLE_STOP = 31e-9
@@ -285,8 +286,8 @@ def run_parts(pool, corner, parts, vreg):
 
 
 def sweep(pool, corner, band0):
-    """Frequency, ring current and vdd current of every band at every level, the vreg that each ran at, the
-    regulator's DC output and vdd current at those currents, with the two vreg checked against each other."""
+    """Frequency, ring current and vdd current of every band at every level, the vreg that each ran at, and the
+    regulator's DC output and vdd current at those currents; the frequencies are carried to that output."""
     periods = lambda band, level: MARGIN * (1 + band / BANDS) / band0[level][0]
     parts = {f"sweep{index}": ((lambda stretch, levels=levels: schedule(levels, periods, stretch)), levels)
              for index, levels in enumerate(PARTS)}
@@ -298,14 +299,16 @@ def sweep(pool, corner, band0):
     for attempt in range(2):
         loads = {key: ring_load(found[key][1], vreg[key], exponent) for key in found}
         settled, supply = regulator_points(corner, loads, f"regulator_check{attempt}")
-        off = sorted({key[1] for key in found if abs(settled[key] - vreg[key]) > VREG_TOLERANCE})
+        shift = {key: ring_figures.tuning_shift(found, vreg, key, settled[key]) for key in found}
+        off = sorted({key[1] for key in found if abs(shift[key]) > SHIFT_TOLERANCE})
         if not off:
+            found = {key: (value[0] * np.exp(shift[key]),) + value[1:] for key, value in found.items()}
             return found, vreg, settled, supply
-        worst = max(abs(settled[key] - vreg[key]) for key in found)
+        worst = max(abs(value) for value in shift.values())
         if attempt == 1:
-            raise ring_figures.FigureError(f"vreg is still {worst * 1e3:.3f} mV off the regulator's DC output")
+            raise ring_figures.FigureError(f"vreg is still {100 * worst:.3f}% of frequency off the regulator's DC output")
         print(f"levels {', '.join(f'{level:g}' for level in off)} rerun at the regulator's DC output, "
-              f"{worst * 1e3:.3f} mV off", file=sys.stderr)
+              f"{100 * worst:.3f}% of frequency off", file=sys.stderr)
         vreg = {key: settled[key] if key[1] in off else value for key, value in vreg.items()}
         again = {f"level{LEVELS.index(level)}": (lambda stretch, level=level: schedule([level], periods, stretch), [level])
                  for level in off}

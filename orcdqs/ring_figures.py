@@ -126,3 +126,17 @@ def step_pole(time, value, step_time, before, after):
     if crossed.size == 0:
         raise FigureError("the step response never reaches 63% of its step")
     return 1 / (2 * np.pi * (crossed[0] - step_time))
+
+
+def tuning_shift(found, vreg, key, target):
+    """ln f(target) - ln f(vreg[key]) for the window key = (band, level), along the slope of ln f over vreg from
+    that window to the same band at the nearest other level; found[band, level] starts with the frequency."""
+    band, level = key
+    others = [other for other_band, other in found if other_band == band and other != level]
+    if not others:
+        raise FigureError(f"band {band} has no second level to give a tuning slope")
+    other = (band, min(others, key=lambda value: abs(value - level)))
+    rise = vreg[other] - vreg[key]
+    if not rise or found[key][0] <= 0 or found[other][0] <= 0:
+        raise FigureError(f"no tuning slope between {key} and {other}")
+    return float(np.log(found[other][0] / found[key][0]) / rise * (target - vreg[key]))

@@ -205,3 +205,32 @@ def test_schedule_windows_hold_a_period_and_follow_each_other():
         assert stop - measure_from >= (1 + 1 / 8) * period[level] * (1 + band / 8)
     assert windows[0][3] - windows[0][2] == pytest.approx(ring.START_SETTLE * 0.5e-9)
     assert windows[8][3] - windows[8][2] > period[ring.VHIGH] * (1 + 7 / 8)
+
+
+# TUNING SHIFT TO THE REGULATOR'S OUTPUT
+def tuning(levels, slope=4.0, f0=3e9):
+    vreg = {(0, level): level + 0.004 for level in levels}
+    found = {key: (f0 * np.exp(slope * (value - 0.41)), 1e-4) for key, value in vreg.items()}
+    return found, vreg
+
+
+def test_tuning_shift_known_answer_and_sign():
+    found, vreg = tuning([0.30, 0.41, 0.43, 0.55])
+    assert figures.tuning_shift(found, vreg, (0, 0.41), vreg[0, 0.41] + 1e-3) == pytest.approx(0.004)
+    assert figures.tuning_shift(found, vreg, (0, 0.55), vreg[0, 0.55] - 2e-3) == pytest.approx(-0.008)
+
+
+def test_tuning_shift_takes_the_nearest_level_in_either_order():
+    levels = [0.30, 0.41, 0.43, 0.55]
+    found, vreg = tuning(levels)
+    found[0, 0.30] = (found[0, 0.30][0] * 0.5, 1e-4)
+    for order in (levels, levels[::-1]):
+        ordered = {(0, level): found[0, level] for level in order}
+        assert figures.tuning_shift(ordered, vreg, (0, 0.43), vreg[0, 0.43] + 1e-3) == pytest.approx(0.004)
+        assert figures.tuning_shift(ordered, vreg, (0, 0.41), vreg[0, 0.41] + 1e-3) == pytest.approx(0.004)
+
+
+def test_tuning_shift_needs_a_second_level():
+    found, vreg = tuning([0.41])
+    with pytest.raises(figures.FigureError):
+        figures.tuning_shift(found, vreg, (0, 0.41), 0.415)
