@@ -29,7 +29,10 @@ WORKERS = 2
 # of all the edges that fit are averaged. Periods are guessed from the band 0 frequency that a probe run
 # measures at each level, with b/8 more for band b and a margin of 10%. A run whose windows still come up
 # short is run once more with every window longer.
-PARTS = [[VLOW, VHIGH], [VMID - STEP, VMID + STEP]]
+# The bands run up at one level and down at the next, so that the code changes by one band at a level change.
+# The sweep is cut in two runs that end together, one after the probe and one after the start test.
+SWEEP = ([(band, VLOW) for band in range(BANDS)] + [(band, VHIGH) for band in reversed(range(BANDS))] +
+         [(band, VMID - STEP) for band in range(BANDS)] + [(band, VMID + STEP) for band in reversed(range(BANDS))])
 START_SETTLE = 2.0
 LEVEL_SETTLE = 1.0
 BAND_SETTLE = 0.6
@@ -40,7 +43,7 @@ RAMP = 50e-12
 # The probe knows no frequency yet, so its periods are bounds on band 0 over the corners and wire loads. It
 # starts at vmid, where the ring settles sooner than at vlow.
 PROBE_PERIOD = {VLOW: 0.9e-9, VMID - STEP: 0.4e-9, VMID + STEP: 0.38e-9, VHIGH: 0.27e-9}
-PROBE_LEVELS = [VMID - STEP, VMID + STEP, VHIGH, VLOW]
+PROBE = [(0, VMID - STEP), (0, VMID + STEP), (0, VHIGH), (0, VLOW)]
 
 # REGULATOR POINTS
 # vreg of every window is the regulator's DC output with the ring's current as its load. The probe's band 0
@@ -161,24 +164,30 @@ def ring_deck(corner, name, vreg, bands, stop):
     return "\n".join(lines + transient(name, stop, vectors, uic=True))
 
 
-def schedule(levels, periods, stretch=1.0, bands=tuple(range(BANDS))):
-    """Windows (band, level, begin, measure_from, stop) from the period guess periods(band, level); the bands
-    run up at the first level and down at the next, so that the code changes by one band at a level change."""
+def schedule(pairs, periods, stretch=1.0):
+    """Windows (band, level, begin, measure_from, stop) of the (band, level) pairs in turn, from the period guess
+    periods(band, level)."""
     windows, time = [], 0.0
-    for index, level in enumerate(levels):
-        order = list(bands) if index % 2 == 0 else list(reversed(bands))
-        for position, band in enumerate(order):
-            period = stretch * periods(band, level)
-            if not windows:
-                settle = START_SETTLE * period
-            elif position == 0:
-                settle = RAMP + LEVEL_SETTLE * period
-            else:
-                settle = BAND_SETTLE * period
-            stop = round(time + settle + (1 + 1 / PHASES) * period + EDGE, 12)
-            windows.append((band, level, time, time + settle, stop))
-            time = stop
+    for band, level in pairs:
+        period = stretch * periods(band, level)
+        if not windows:
+            settle = START_SETTLE * period
+        elif level != windows[-1][1]:
+            settle = RAMP + LEVEL_SETTLE * period
+        else:
+            settle = BAND_SETTLE * period
+        stop = round(time + settle + (1 + 1 / PHASES) * period + EDGE, 12)
+        windows.append((band, level, time, time + settle, stop))
+        time = stop
     return windows
+
+
+def split(pairs, periods, lead):
+    """pairs cut in two for two runs side by side, the first of which may start lead seconds before the second,
+    at the cut that ends both soonest."""
+    length = lambda part: schedule(part, periods)[-1][4]
+    cut = min(range(1, len(pairs)), key=lambda index: max(length(pairs[:index]), lead + length(pairs[index:])))
+    return pairs[:cut], pairs[cut:]
 
 
 def run_windows(corner, name, windows, vreg):
@@ -218,7 +227,7 @@ def run_part(corner, name, windows_of, vreg):
 
 def probe(corner):
     """Band 0 at each level with vreg at the level: {level: (frequency, ring current)}."""
-    windows_of = lambda stretch: schedule(PROBE_LEVELS, lambda band, level: PROBE_PERIOD[level], stretch, bands=(0,))
+    windows_of = lambda stretch: schedule(PROBE, lambda band, level: PROBE_PERIOD[level], stretch)
     found = run_part(corner, "probe", windows_of, {(0, level): level for level in LEVELS})
     return {level: found[0, level][:2] for level in LEVELS}
 
@@ -289,8 +298,9 @@ def sweep(pool, corner, band0):
     """Frequency, ring current and vdd current of every band at every level, the vreg that each ran at, and the
     regulator's DC output and vdd current at those currents; the frequencies are carried to that output."""
     periods = lambda band, level: MARGIN * (1 + band / BANDS) / band0[level][0]
-    parts = {f"sweep{index}": ((lambda stretch, levels=levels: schedule(levels, periods, stretch)), levels)
-             for index, levels in enumerate(PARTS)}
+    lead = ENABLE + START_WINDOW - schedule(PROBE, lambda band, level: PROBE_PERIOD[level])[-1][4]
+    parts = {f"sweep{index}": ((lambda stretch, pairs=pairs: schedule(pairs, periods, stretch)), {level for _, level in pairs})
+             for index, pairs in enumerate(split(SWEEP, periods, lead))}
     # the ring's current goes about as a power of vreg, with the exponent of the probe's four points
     exponent = np.polyfit(np.log(LEVELS), np.log([band0[level][1] for level in LEVELS]), 1)[0]
     loads = {(band, level): ring_load(band0[level][1], level, exponent) for band in range(BANDS) for level in LEVELS}
@@ -310,8 +320,8 @@ def sweep(pool, corner, band0):
         print(f"levels {', '.join(f'{level:g}' for level in off)} rerun at the regulator's DC output, "
               f"{100 * worst:.3f}% of frequency off", file=sys.stderr)
         vreg = {key: settled[key] if key[1] in off else value for key, value in vreg.items()}
-        again = {f"level{LEVELS.index(level)}": (lambda stretch, level=level: schedule([level], periods, stretch), [level])
-                 for level in off}
+        again = {f"level{LEVELS.index(level)}": (lambda stretch, level=level: schedule(
+            [(band, level) for band in range(BANDS)], periods, stretch), {level}) for level in off}
         found.update(run_parts(pool, corner, again, vreg))
 
 

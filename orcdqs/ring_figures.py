@@ -70,7 +70,7 @@ def phase_periods(time, phases, level, start, stop, low, high):
     """Start and end of the first whole period of every phase and edge, rising to rising and falling to falling,
     that lies between start and stop, earliest first. Every phase must swing below low and above high there.
 
-    With eight phases the earliest whole period begins within a sixteenth of a period of start, so a window needs
+    With eight phases the earliest whole period begins within an eighth of a period of start, so a window needs
     little more than one period, and the periods that fit average the time step's error on each edge."""
     if len(phases) < 1:
         raise FigureError("periods need one phase or more")

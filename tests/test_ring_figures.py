@@ -196,7 +196,7 @@ def test_oscillator_without_its_regulator():
 def test_schedule_windows_hold_a_period_and_follow_each_other():
     from benches import ring
     period = {ring.VLOW: 0.5e-9, ring.VHIGH: 0.15e-9}
-    windows = ring.schedule([ring.VLOW, ring.VHIGH], lambda band, level: period[level] * (1 + band / 8))
+    windows = ring.schedule(ring.SWEEP[:16], lambda band, level: period[level] * (1 + band / 8))
     assert [band for band, *_ in windows] == list(range(8)) + list(range(7, -1, -1))
     assert [level for _, level, *_ in windows] == [ring.VLOW] * 8 + [ring.VHIGH] * 8
     for previous, window in zip(windows, windows[1:]):
@@ -205,6 +205,20 @@ def test_schedule_windows_hold_a_period_and_follow_each_other():
         assert stop - measure_from >= (1 + 1 / 8) * period[level] * (1 + band / 8)
     assert windows[0][3] - windows[0][2] == pytest.approx(ring.START_SETTLE * 0.5e-9)
     assert windows[8][3] - windows[8][2] > period[ring.VHIGH] * (1 + 7 / 8)
+
+
+def test_split_ends_both_runs_together():
+    from benches import ring
+    pairs = [(0, ring.VLOW)] * 16
+    periods = lambda band, level: 0.3e-9
+    first, second = ring.split(pairs, periods, 0.0)
+    assert (len(first), len(second)) == (8, 8)
+    window = ring.schedule(pairs[:2], periods)[1][4] - ring.schedule(pairs[:1], periods)[0][4]
+    first, second = ring.split(pairs, periods, 4 * window)
+    assert (len(first), len(second)) == (10, 6)
+    first, second = ring.split(pairs, periods, -4 * window)
+    assert (len(first), len(second)) == (6, 10)
+    assert ring.split(pairs[:2], periods, 0.0) == (pairs[:1], pairs[1:2])
 
 
 # TUNING SHIFT TO THE REGULATOR'S OUTPUT
