@@ -4,6 +4,7 @@ import concurrent.futures
 import dataclasses
 import json
 import re
+import types
 
 import numpy as np
 
@@ -265,27 +266,76 @@ def operating_point(corner, n, band, vctrl, load, name):
     return found
 
 
-def choose_band(corner, target, step):
+def choose_band(corner, target, step, workers=1):
     """The band whose ring at vmid is nearest target, and {band: (frequency, current)} of the bands run.
 
-    The ring slows as the band code rises, so a bisection finds the first band below target in four runs or fewer,
-    and the nearer of it and the band before it is chosen."""
+    The ring slows as the band code rises. Each round runs up to `workers` bands spread over those still undecided,
+    until the first band below target is known; the nearer of it and the band before it is chosen. Three workers
+    settle the eight bands in two rounds, one worker bisects in four runs or fewer."""
     runs = {}
 
-    def at(band):
-        if band not in runs:
-            runs[band] = ring_on_supply(corner, band, VMID, f"band{band}", step=step)
-        return runs[band][0]
+    def run(bands):
+        with concurrent.futures.ThreadPoolExecutor(max(1, min(workers, len(bands)))) as pool:
+            found = list(pool.map(lambda band: ring_on_supply(corner, band, VMID, f"band{band}", step=step), bands))
+        runs.update(zip(bands, found))
 
+    # the first band below target lies in low..high, high = BANDS when none is
     low, high = 0, BANDS
     while low < high:
-        middle = (low + high) // 2
-        if at(middle) < target:
-            high = middle
-        else:
-            low = middle + 1
+        undecided = high - low
+        count = min(workers, undecided)
+        picks = sorted({low - 1 + -(-(index + 1) * (undecided + 1) // (count + 1)) for index in range(count)})
+        run([band for band in picks if band not in runs])
+        for band in picks:
+            if runs[band][0] < target:
+                high = min(high, band)
+            else:
+                low = max(low, band + 1)
     candidates = [band for band in (low - 1, low) if 0 <= band < BANDS]
-    return min(candidates, key=lambda band: abs(at(band) - target)), runs
+    run([band for band in candidates if band not in runs])
+    return min(candidates, key=lambda band: abs(runs[band][0] - target)), runs
+
+
+def search(corner, n, log=print, step="2p", workers=3):
+    """The band nearest N x fref at vmid, the bands run, the ring's load on the regulator there, and vreg at each
+    tuning point."""
+    target = n * FREF
+    band, runs = choose_band(corner, target, step, workers)
+    log(f"bands at vmid (GHz): {' '.join(f'{b}: {runs[b][0] / 1e9:.3f}' for b in sorted(runs))}; band {band} chosen")
+    load = VMID / runs[band][1]
+    return band, runs, load, regulator_output(corner, TUNING_POINTS, load, "regulator_dc")
+
+
+def submit(pool, corner, n, band, load, vreg_at, step="2p"):
+    """The ring points first, then the pump, the regulator's pole, the divider and the phase detector, on pool."""
+    return {"ring": [pool.submit(ring_on_supply, corner, band, v, f"ring{index}", step=step)
+                     for index, v in enumerate(vreg_at)],
+            "pump": pool.submit(pump_currents, corner, n, band, VMID, "pump"),
+            "pole": pool.submit(regulator_pole, corner, VMID, load, "regulator_ac"),
+            "delay": pool.submit(divider_delay, corner, n, n * FREF, "divider"),
+            "overlap": pool.submit(reset_overlap, corner, n, band, "overlap")}
+
+
+def tuning(band, vreg_at, ring):
+    """The ring's part of the measurements, from its finished points: what the lock preset and the ring's load need."""
+    f_vreg = np.array([future.result()[0] for future in ring])
+    i_vreg = np.array([future.result()[1] for future in ring])
+    return types.SimpleNamespace(band=band, vctrl_points=TUNING_POINTS.copy(), f_by_vctrl=f_vreg.copy(),
+                                 vreg_points=np.asarray(vreg_at), f_by_vreg=f_vreg, i_by_vreg=i_vreg)
+
+
+def collect(futures, band, runs, vreg_at, log=print):
+    """The Blocks of the loop from the finished runs of submit."""
+    ring = tuning(band, vreg_at, futures["ring"])
+    up, down = futures["pump"].result()
+    pole, delay = futures["pole"].result(), futures["delay"].result()
+    overlap, cycle_charge, error = futures["overlap"].result()
+    charge = pump_figures.charge_at_zero_error(cycle_charge, error, up, down)
+    log(f"pump: up {up * 1e6:.3f} uA, down {down * 1e6:.3f} uA; one comparison gives {cycle_charge * 1e18:.1f} aC at "
+        f"{error * 1e12:.1f} ps, {charge * 1e18:.1f} aC at zero error")
+    f_mid = [[b, runs[b][0]] for b in sorted(runs)]
+    return Blocks(band, f_mid, ring.vctrl_points, ring.f_by_vctrl, ring.vreg_points, ring.f_by_vreg, ring.i_by_vreg,
+                  up, down, pole, delay, overlap, charge)
 
 
 def measure(corner, n, log=print, step="2p", workers=3):
@@ -293,29 +343,10 @@ def measure(corner, n, log=print, step="2p", workers=3):
 
     After the band search, the ring points, the pump, the regulator's pole, the divider and the phase detector run
     side by side on `workers` ngspice processes."""
-    target = n * FREF
-    band, runs = choose_band(corner, target, step)
-    log(f"bands at vmid (GHz): {' '.join(f'{b}: {runs[b][0] / 1e9:.3f}' for b in sorted(runs))}; band {band} chosen")
-
-    load = VMID / runs[band][1]
-    vreg_at = regulator_output(corner, TUNING_POINTS, load, "regulator_dc")
+    band, runs, load, vreg_at = search(corner, n, log, step, workers)
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        ring = [pool.submit(ring_on_supply, corner, band, v, f"ring{index}", step=step) for index, v in enumerate(vreg_at)]
-        pump = pool.submit(pump_currents, corner, n, band, VMID, "pump")
-        pole = pool.submit(regulator_pole, corner, VMID, load, "regulator_ac")
-        delay = pool.submit(divider_delay, corner, n, target, "divider")
-        overlap = pool.submit(reset_overlap, corner, n, band, "overlap")
-        ring = [future.result() for future in ring]
-        up, down = pump.result()
-        pole, delay, (overlap, cycle_charge, error) = pole.result(), delay.result(), overlap.result()
-    charge = pump_figures.charge_at_zero_error(cycle_charge, error, up, down)
-    log(f"pump: up {up * 1e6:.3f} uA, down {down * 1e6:.3f} uA; one comparison gives {cycle_charge * 1e18:.1f} aC at "
-        f"{error * 1e12:.1f} ps, {charge * 1e18:.1f} aC at zero error")
-    f_vreg = np.array([f for f, _ in ring])
-    i_vreg = np.array([i for _, i in ring])
-    f_mid = [[b, runs[b][0]] for b in sorted(runs)]
-    return Blocks(band, f_mid, TUNING_POINTS.copy(), f_vreg.copy(), vreg_at, f_vreg, i_vreg, up, down, pole, delay, overlap,
-                  charge)
+        futures = submit(pool, corner, n, band, load, vreg_at, step)
+        return collect(futures, band, runs, vreg_at, log)
 
 
 def polynomial(x, y, degree):

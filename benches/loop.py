@@ -1,6 +1,7 @@
 """Loop bench at N = 14: block measurements, the fitted model, the settling run and the transistor run."""
 
 import concurrent.futures
+import dataclasses
 import sys
 import time
 
@@ -12,7 +13,9 @@ from orcdqs import lock_figures, loop, pump_figures, spice, waves
 N = 14
 FREF = blocks.FREF
 START_ERROR = 100e-12          # div lags ref at the first edge
-OFFSET_ERROR = 60e-12          # transistor run, started in lock
+OFFSET_ERROR = 30e-12          # transistor run, started in lock: half the loop_start row, of either sign
+STOP_MARGIN = 0.4e-9           # past the last reference edge, for its div edge
+WORKERS = 3                    # ngspice processes at once
 FILTER_C1 = ("xfilter.vr", "xfilter.vc1")   # both sides of the hold switch
 
 
@@ -67,8 +70,10 @@ def cycle_errors(table, vdd):
 
 # TRANSISTOR RUN (every block as transistors)
 ENABLE_AT = 1e-12              # en and reg_en rise at once: the bias, held at its operating point, restarts slowly
-RELEASE = 4e-9                 # divider reset falls once the regulator and ring have settled (2 to 3 ns)
-PROBE_AFTER = 3e-9             # the probe runs this long past the release, past the first divider edge
+RELEASE = 3e-9                 # divider reset and pump_on fall and rise once the regulator and ring have settled
+PROBE_REF = 1e-9               # the probe's one reference pulse, while pump_on still holds the PFD in reset
+PROBE_PERIODS = N + 2          # the probe runs this many ring periods at N fref past the release
+EDGE = 20e-12                  # of the reference source; its mid-point comes half of it after the start of the edge
 KICK_BEFORE = (-1.0e-9, -0.1e-9)   # vctrl averaged over this window about the first reference edge
 KICK_AFTER = (0.4e-9, 1.3e-9)      # and over this one, past the pump pulse and the reset overlap
 
@@ -85,9 +90,9 @@ def top_node(node):
     raise ValueError(f"{node} is no node of the bias, pump or regulator")
 
 
-def transistor_deck(corner, band, vctrl, vc1, state, ref_start, stop, name):
+def transistor_deck(corner, band, vctrl, vc1, state, ref_start, stop, name, release=RELEASE):
     """The whole analog top with the filter preset and the bias, pump and regulator at their operating point (state),
-    everything else from zero. ref_start None leaves the reference idle."""
+    everything else from zero. ref_start None gives the reference one pulse at PROBE_REF, before the release."""
     vdd = corner["vdd"]
     p, s = blocks.divider_code(N)
     deck = blocks.head(corner, "loop on transistors", ("ring.sp", "oscillator.sp", "divider.sp", "orcdqs_analog.sp"))
@@ -99,19 +104,20 @@ def transistor_deck(corner, band, vctrl, vc1, state, ref_start, stop, name):
     deck += blocks.logic(("p0", "p1", "p2"), p) + blocks.logic(("s0", "s1"), s)
     # As on a wake, pump_on holds the PFD's flops in reset from power-up and rises with the divider's release, while
     # cp_en stays high, so the pump's replica amplifier keeps its operating point.
-    deck += f"Vrst div_rst 0 pwl(0 {vdd} {RELEASE} {vdd} {RELEASE + 20e-12} 0)\n"
-    deck += f"Vpump pump_on 0 pwl(0 0 {RELEASE} 0 {RELEASE + 20e-12} {vdd})\n"
+    deck += f"Vrst div_rst 0 pwl(0 {vdd} {release:.6e} {vdd} {release + EDGE:.6e} 0)\n"
+    deck += f"Vpump pump_on 0 pwl(0 0 {release:.6e} 0 {release + EDGE:.6e} {vdd})\n"
     if ref_start is None:
-        deck += "Vref ref_in 0 0\n"
+        deck += (f"Vref ref_src 0 pulse(0 {vdd} {PROBE_REF} {EDGE} {EDGE} {PROBE_REF - EDGE} 1)\n"
+                 "xref_drive 0 vdd ref_src ref_in BUFx4_ASAP7_75t_R\n")
     else:
-        deck += blocks.clock_source("ref", "ref_in", 1 / FREF, ref_start, vdd)
+        deck += blocks.clock_source("ref", "ref_in", 1 / FREF, ref_start, vdd, edge=EDGE)
     deck += f"xtop ref_in {blocks.CLOCKS} en en cp_en pump_on hold preset0 preset1 band0 band1 band2 icode0 icode1 icode2 icode3 icode4 "
     deck += "p0 p1 p2 s0 s1 div_rst vctrl vreg vdd 0 orcdqs_analog\n"
     # Under uic a node without an initial condition starts at 0 V whatever drives it, so the supply and the code bits
     # are given theirs, or the bias's and pump's capacitors to vdd would start 0.7 V off.
     initial = {"vdd": vdd, "cp_en": vdd, **{bit: vdd * (value >> index & 1) for bits, value in
-                              ((blocks.BAND, band), (blocks.ICODE, N), (("p0", "p1", "p2"), p), (("s0", "s1"), s))
-                              for index, bit in enumerate(bits)}}
+                                            ((blocks.BAND, band), (blocks.ICODE, N), (("p0", "p1", "p2"), p), (("s0", "s1"), s))
+                                            for index, bit in enumerate(bits)}}
     # The ring's first phases start apart, as the start input would leave them, since vreg is up before en.
     initial |= {"xtop.xosc.ph0": state["vreg"], "xtop.xosc.ph4": 0.0}
     initial |= {"vctrl": vctrl, FILTER_C1[0].replace("xfilter", "xtop.xfilter"): vc1,
@@ -124,38 +130,55 @@ def transistor_deck(corner, band, vctrl, vc1, state, ref_start, stop, name):
     return deck
 
 
-def transistor_run(corner, measured, vctrl, vc1, kvco, offset, cycles, name):
-    """A first run with the reference idle finds the ring's frequency and the first divider edge. The filter preset
-    is then moved by the frequency error over Kvco, and the reference is placed offset ahead of that edge."""
+@dataclasses.dataclass
+class Probe:
+    frequency: float      # Hz at clk0, from the first edge after the release to the one that makes the first div edge
+    started: float        # s, first clk0 edge
+    first_clock: float    # s, first clk0 edge after the release
+    periods: int          # clk0 edges from the release through the one that makes the first div edge
+    div_delay: float      # s, from that edge to the div edge
+    ref_delay: float      # s, from the reference source's mid-edge to the PFD's ref input
+
+
+def probe_run(corner, band, vctrl, vc1, state, name):
+    """The transistor deck with the reference idle but for one pulse before the release: the ring's frequency, the
+    divider's restart in ring periods, and the delay of the reference path."""
     vdd = corner["vdd"]
-    band = measured.band
-    state = blocks.operating_point(corner, N, band, vctrl, ring_load(measured), f"{name}_op")
-    probe_stop = RELEASE + PROBE_AFTER
-    deck = transistor_deck(corner, band, vctrl, vc1, state, None, probe_stop, f"{name}_probe")
-    _, table = blocks.table_run(corner, deck, f"{name}_probe", probe_stop)
+    stop = RELEASE + PROBE_PERIODS / (N * FREF)
+    _, table = blocks.table_run(corner, transistor_deck(corner, band, vctrl, vc1, state, None, stop, name), name, stop)
+    clocks = waves.crossings(table["time"], table["v(clk0)"], vdd / 2)
     divided = waves.crossings(table["time"], table["v(xtop.div)"], vdd / 2)
     divided = divided[divided > RELEASE]
-    if divided.size < 1:
-        raise spice.SimulationError(f"{name}_probe: the divider made no edge after its reset")
-    # The first divider edge finds no reference edge, so the pump sinks from then on: the frequency is read before it.
-    before = table["time"] <= divided[0]
-    frequency = waves.frequency(table["time"][before], table["v(clk0)"][before], vdd / 2, start=RELEASE - 1.5e-9)
-    shift = (N * FREF - frequency) / kvco
-    # With the preset moved the ring runs at N fref from its first edge on, so the divider's first edge comes earlier
-    # by the frequency error over the whole time since the ring started.
-    started = waves.crossings(table["time"], table["v(clk0)"], vdd / 2)[0]
-    first = waves.edge_at_frequency(divided[0], started, frequency, N * FREF)
-    note(f"{name}: probe ran at {frequency / 1e9:.4f} GHz, preset moved by {shift * 1e3:.2f} mV, first divider edge "
-         f"expected {(first - divided[0]) * 1e12:.1f} ps from the probe's")
-    # the reference reaches the PFD through the driver and refbuf, about two gate delays late
-    ref_start = first - offset - 30e-12
-    stop = ref_start + (cycles + 0.5) / FREF
-    deck = transistor_deck(corner, band, vctrl + shift, vc1 + shift, state, ref_start, stop, name)
-    # some 50 ns of every block on transistors: about 25 minutes on a loaded machine
+    reference = waves.crossings(table["time"], table["v(xtop.ref)"], vdd / 2)
+    reference = reference[(reference > PROBE_REF) & (reference < RELEASE)]
+    if divided.size < 1 or reference.size != 1 or clocks.size < 2:
+        raise spice.SimulationError(f"{name}: {divided.size} div edges after the release, {reference.size} reference "
+                                    f"edges before it and {clocks.size} clk0 edges")
+    periods, first_clock, div_delay = lock_figures.restart(clocks, RELEASE, divided[0])
+    frequency = (periods - 1) / (divided[0] - div_delay - first_clock)
+    return Probe(frequency, float(clocks[0]), first_clock, periods, div_delay, float(reference[0] - PROBE_REF - EDGE / 2))
+
+
+def transistor_run(corner, measured, vctrl, vc1, kvco, offset, cycles, name):
+    """A probe finds the ring's frequency and the divider's restart in ring periods. The filter preset is then moved
+    by the frequency error over Kvco, the release moves with the ring's edges, and the reference reaches the PFD
+    offset ahead of the first div edge. measured needs the band and the ring's supply points and currents."""
+    band = measured.band
+    state = blocks.operating_point(corner, N, band, vctrl, ring_load(measured), f"{name}_op")
+    probe = probe_run(corner, band, vctrl, vc1, state, f"{name}_probe")
+    shift = (N * FREF - probe.frequency) / kvco
+    release, first = lock_figures.placed_restart(probe.started, RELEASE, probe.first_clock, probe.periods,
+                                                 probe.div_delay, probe.frequency, N * FREF)
+    ref_start = first - offset - probe.ref_delay - EDGE / 2
+    note(f"{name}: probe ran at {probe.frequency / 1e9:.4f} GHz, the divider restarted in {probe.periods} ring periods "
+         f"and {probe.div_delay * 1e12:.1f} ps, the reference path takes {probe.ref_delay * 1e12:.1f} ps; preset moved "
+         f"by {shift * 1e3:.2f} mV, release at {release * 1e9:.4f} ns, first div edge expected at {first * 1e9:.4f} ns")
+    stop = ref_start + cycles / FREF + STOP_MARGIN
+    deck = transistor_deck(corner, band, vctrl + shift, vc1 + shift, state, ref_start, stop, name, release=release)
     began = time.time()
     _, table = blocks.table_run(corner, deck, name, stop)
     note(f"{name}: {stop * 1e9:.1f} ns of every block on transistors in {(time.time() - began) / 60:.1f} minutes")
-    return table, frequency
+    return table, probe
 
 
 def transistor_figures(table, vdd):
@@ -252,23 +275,42 @@ def settling(corner, measured, parameters, vlock, vreg_lock, cycles):
     return errors, loop.simulate(parameters, state, errors.size)
 
 
+def lock_start(corner, band, vreg_at, points):
+    """The lock preset from the ring's points alone (futures of blocks.submit), vreg there and Kvco, so that the
+    transistor run waits for no other block."""
+    ring = blocks.tuning(band, vreg_at, points)
+    vlock, vreg_lock = preset_vctrl(ring)
+    vlock = lock_preset(corner, ring, vlock, vreg_lock)
+    return vlock, vreg_lock, float(loop.TuningCurve(tuple(ring.vctrl_points), tuple(ring.f_by_vctrl)).gain(vlock))
+
+
+def started_run(corner, band, vreg_at, points, start):
+    """The ten-cycle transistor run from the lock preset of lock_start (a future)."""
+    vlock, _, kvco = start.result()
+    return transistor_run(corner, blocks.tuning(band, vreg_at, points), vlock, vlock, kvco, OFFSET_ERROR, 10,
+                          "transistors")
+
+
 def main():
     corner = spice.corner()
-    measured = blocks.measure(corner, N, log=note)
-    blocks.save(measured, corner["dir"] / "blocks.json")
-    parameters = model_parameters(measured, corner)
-    vlock, vreg_lock = preset_vctrl(measured)
-    vlock = lock_preset(corner, measured, vlock, vreg_lock)
-    cycles = settling_cycles(parameters, vlock)
-    kvco = float(loop.TuningCurve(parameters.tuning_vreg, parameters.tuning_frequency).gain(vlock))
-    note(f"lock vctrl {vlock:.4f} V, settling run of {cycles} cycles")
+    began = time.time()
+    band, runs, load, vreg_at = blocks.search(corner, N, log=note, workers=WORKERS)
 
-    # The settling run and the transistor run share nothing but the preset, so they run side by side.
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        settled = pool.submit(settling, corner, measured, parameters, vlock, vreg_lock, cycles)
-        transistors = pool.submit(transistor_run, corner, measured, vlock, vlock, kvco, OFFSET_ERROR, 10, "transistors")
-        errors, model = settled.result()
-        run, probe_frequency = transistors.result()
+    # Once the ring's points are in, the lock preset and the transistor run (the longest part) start while the other
+    # blocks are measured; the settling run follows those measurements.
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        futures = blocks.submit(pool, corner, N, band, load, vreg_at)
+        start = pool.submit(lock_start, corner, band, vreg_at, futures["ring"])
+        transistors = pool.submit(started_run, corner, band, vreg_at, futures["ring"], start)
+        measured = blocks.collect(futures, band, runs, vreg_at, log=note)
+        blocks.save(measured, corner["dir"] / "blocks.json")
+        parameters = model_parameters(measured, corner)
+        vlock, vreg_lock, kvco = start.result()
+        cycles = settling_cycles(parameters, vlock)
+        note(f"lock vctrl {vlock:.4f} V, settling run of {cycles} cycles, {(time.time() - began) / 60:.1f} minutes in")
+        errors, model = pool.submit(settling, corner, measured, parameters, vlock, vreg_lock, cycles).result()
+        run, probe = transistors.result()
+    note(f"loop bench: {(time.time() - began) / 60:.1f} minutes")
 
     figures = {
         "locked": lock_figures.locked(errors),
@@ -290,8 +332,10 @@ def main():
     # the pump's kick on vctrl across the first comparison; the integral path moves microvolts in ten cycles
     figures["correction_ok"] = lock_figures.correction_ok(kick, run_errors[0], cycles=1)
     figures["correction_kick_mv"] = (kick[1] - kick[0]) * 1e3
+    figures["start_error_ps"] = lock_figures.start_error_ps(run_errors)
     figures["transistor_start_error_ps"] = run_errors[0] * 1e12
-    figures["transistor_probe_ghz"] = probe_frequency / 1e9
+    figures["transistor_restart_periods"] = probe.periods
+    figures["transistor_probe_ghz"] = probe.frequency / 1e9
     figures["transistor_cycles"] = len(counts)
     np.savetxt(corner["dir"] / "settle_errors.txt", np.column_stack([errors, model.phase_error[:errors.size]]),
                header="transistor_s model_s")

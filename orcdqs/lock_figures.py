@@ -101,3 +101,40 @@ def correction_ok(vctrl, initial_error, cycles=4, gain_sign=1):
         raise LockFigureError(f"vctrl needs more than {cycles!r} cycles")
     change = vctrl[cycles] - vctrl[0]
     return int(change * initial_error * gain_sign > 0)
+
+
+def restart(clocks, release, first_divided):
+    """The divider's restart counted in ring periods: clk0 edges from the release through the one that makes the
+    first div edge, the first clk0 edge after the release, and the delay from the making edge to the div edge.
+
+    The making edge is the last clk0 edge before the div edge, since the divider's delay is under one ring period."""
+    clocks = _series(clocks, "clk0 edges")
+    release = float(_series([release], "release")[0])
+    first_divided = float(_series([first_divided], "first div edge")[0])
+    if np.any(np.diff(clocks) <= 0):
+        raise LockFigureError("clk0 edges must rise in time")
+    counted = clocks[(clocks > release) & (clocks < first_divided)]
+    if counted.size < 2:
+        raise LockFigureError(f"{counted.size} clk0 edges between the release and the first div edge")
+    return int(counted.size), float(counted[0]), float(first_divided - counted[-1])
+
+
+def placed_restart(started, release, first_clock, periods, delay, frequency, new_frequency):
+    """The release and the first div edge of a run whose ring runs at new_frequency from its start, from a run at
+    frequency: the release moves with the ring's edges, so the divider counts the same periods after it."""
+    values = [float(value) for value in (started, release, first_clock, delay, frequency, new_frequency)]
+    if not all(np.isfinite(values)) or frequency <= 0 or new_frequency <= 0:
+        raise LockFigureError(f"the placement needs finite times and frequencies above zero: {values}")
+    if not started <= release < first_clock:
+        raise LockFigureError("the ring must start before the release, and its first edge after it come later")
+    if isinstance(periods, bool) or not isinstance(periods, numbers.Integral) or periods < 1:
+        raise LockFigureError(f"periods must be a positive whole number, not {periods!r}")
+    ratio = frequency / new_frequency
+    moved_release = started + (release - started) * ratio
+    moved_first = started + (first_clock - started) * ratio
+    return moved_release, moved_first + (periods - 1) / new_frequency + delay
+
+
+def start_error_ps(errors):
+    """Distance from lock at the first comparison, |e| in ps."""
+    return float(abs(_errors(errors)[0]) * 1e12)

@@ -19,12 +19,20 @@ def ring(monkeypatch):
     return ran
 
 
+@pytest.mark.parametrize("workers", [1, 3])
 @pytest.mark.parametrize("target, band", [(3.5, 1), (3.35, 2), (3.0, 3), (2.13, 7), (2.58, 4), (3.8, 0), (3.85, 0)])
-def test_band_search_takes_the_nearest_band(ring, target, band):
-    chosen, runs = blocks.choose_band({}, target * GHZ, "2p")
+def test_band_search_takes_the_nearest_band(ring, target, band, workers):
+    chosen, runs = blocks.choose_band({}, target * GHZ, "2p", workers)
     assert chosen == band
     assert len(ring) <= 5 and len(set(ring)) == len(ring)
     assert set(runs) == set(ring)
+
+
+@pytest.mark.parametrize("target", [3.5, 3.0, 2.5, 2.15, 1.0, 5.0])
+def test_band_search_on_three_workers_starts_across_the_bands(ring, target):
+    blocks.choose_band({}, target * GHZ, "2p", 3)
+    assert sorted(ring[:3]) == [2, 4, 6]
+    assert len(ring) <= 5
 
 
 def test_band_search_at_the_ends(ring):

@@ -110,3 +110,65 @@ def test_garbled_counts_and_vctrl_fail(values):
         figures.count_errors(values, 14)
     with pytest.raises(figures.LockFigureError):
         figures.correction_ok(values, 30 * PS)
+
+
+# RESTART OF THE DIVIDER
+def test_restart_counts_ring_periods_from_the_release():
+    period = 285 * PS
+    clocks = 0.4e-9 + period * np.arange(40)
+    release = 3e-9
+    first_after = clocks[clocks > release][0]
+    making = first_after + 13 * period
+    assert figures.restart(clocks, release, making + 80 * PS) == (14, pytest.approx(first_after), pytest.approx(80 * PS))
+    # a release just past an edge leaves that edge out of the count
+    assert figures.restart(clocks, first_after + 1 * PS, making + 80 * PS)[0] == 13
+    assert figures.restart(clocks, release, making + period + 80 * PS)[0] == 15
+
+
+def test_restart_garbled_input_fails():
+    clocks = 285 * PS * np.arange(40)
+    with pytest.raises(figures.LockFigureError):
+        figures.restart(clocks, 3e-9, 3.1e-9)
+    with pytest.raises(figures.LockFigureError):
+        figures.restart(clocks[::-1], 3e-9, 8e-9)
+    with pytest.raises(figures.LockFigureError):
+        figures.restart(clocks, np.nan, 8e-9)
+    with pytest.raises(figures.LockFigureError):
+        figures.restart(None, 3e-9, 8e-9)
+
+
+def test_placed_restart_at_the_same_frequency_is_the_measured_one():
+    period = 285 * PS
+    release, first = figures.placed_restart(0.0, 3e-9, 3.1e-9, 14, 80 * PS, 1 / period, 1 / period)
+    assert release == pytest.approx(3e-9)
+    assert first == pytest.approx(3.1e-9 + 13 * period + 80 * PS)
+
+
+def test_placed_restart_moves_the_release_with_the_ring():
+    # a ring 1% slower in the probe runs at its new frequency from the start: both its edges and the release come
+    # earlier, by 1% of the time since the ring started
+    f_probe, f_new = 3.465e9, 3.5e9
+    release, first = figures.placed_restart(0.1e-9, 3.1e-9, 3.2e-9, 14, 70 * PS, f_probe, f_new)
+    assert release == pytest.approx(0.1e-9 + 3e-9 * 0.99)
+    assert first == pytest.approx(0.1e-9 + 3.1e-9 * 0.99 + 13 / f_new + 70 * PS)
+    # the other way, a faster probe moves them later
+    release, _ = figures.placed_restart(0.1e-9, 3.1e-9, 3.2e-9, 14, 70 * PS, f_new, f_probe)
+    assert release > 3.1e-9
+
+
+@pytest.mark.parametrize("case", [dict(periods=0), dict(periods=14.0), dict(frequency=0.0), dict(new_frequency=np.nan),
+                                  dict(release=3.3e-9), dict(started=3.2e-9)])
+def test_placed_restart_garbled_input_fails(case):
+    values = dict(started=0.1e-9, release=3.1e-9, first_clock=3.2e-9, periods=14, delay=70 * PS, frequency=3.5e9,
+                  new_frequency=3.5e9) | case
+    with pytest.raises(figures.LockFigureError):
+        figures.placed_restart(**values)
+
+
+def test_start_error_is_the_first_distance_in_ps():
+    assert figures.start_error_ps([-42 * PS, 10 * PS]) == pytest.approx(42)
+    assert figures.start_error_ps([42 * PS, -10 * PS]) == pytest.approx(42)
+    with pytest.raises(figures.LockFigureError):
+        figures.start_error_ps([])
+    with pytest.raises(figures.LockFigureError):
+        figures.start_error_ps([42.0])
