@@ -1,4 +1,5 @@
-"""Divider ratio at every N, P and S changed together mid-run, and the fastest input that still counts right."""
+"""Divider ratio at every N, P and S changed together mid-run, the first edge after reset, and the fastest input
+that still counts right."""
 
 import concurrent.futures
 import dataclasses
@@ -8,39 +9,42 @@ import numpy as np
 from orcdqs import divider_figures, spice, waves
 
 N_VALUES = (12, 13, 14, 15, 16)
-SLOW, MAIN, FAST = 1.8e9, 4.8e9, 6.6e9
-TOP = 7.2e9
-FMAX_STEPS = (MAIN, FAST, TOP)
 BITS = ("p0", "p1", "p2", "s0", "s1")
 
+# FREQUENCIES
+# In lock the divider sees 3.0 to 4.0 GHz. The band search counts each band at vmid upward from the slowest and
+# stops at the first that reaches the target, at most one band step above 4 GHz. It recounts the fastest band at
+# vhigh only when that band misses the target at vmid, which happens at ss alone, where the band gives 4.7 GHz at
+# vhigh; and it recounts the slowest band at vlow only when that band already reaches the target at vmid, at ff,
+# where it gives 1.6 GHz. The slowest band at vmid at ss is about 1.7 GHz. So every check runs at 4.8 GHz, and
+# every N is counted again at 1.5 GHz, where the dynamic nodes hold longest.
+FAST, SLOW = 4.8e9, 1.5e9
+
 # CHANGES OF P AND S
-# The chain holds every ordered pair of N once. Offsets are in input cycles from the counter edge at which the
-# divider takes P and S for the reload that a change aims at: half, a quarter and a tenth of a cycle either side of
-# it, on it, one and five cycles early, and four cycles late, where the counters load.
-CHAIN = (12, 16, 13, 15, 14, 12, 13, 16, 15, 12, 14, 16, 12, 15, 13, 14, 15, 16, 14, 13, 12)
+# The chain holds every ordered pair of N once, in segments of four changes that each start from a restart at
+# another N. Offsets are in input cycles from the counter edge at which the divider takes P and S for the reload
+# that a change aims at: half, a quarter and a tenth of a cycle either side of it, on it, one and five cycles early,
+# and four cycles late, where the counters load.
+CHAIN = (12, 13, 12, 14, 13, 14, 12, 15, 14, 15, 12, 16, 15, 13, 16, 14, 16, 13, 15, 16, 12)
+PER_SEGMENT = 4
 OFFSETS = (-0.5, 0.0, 0.5, -5.0, -0.25, 0.25, -0.1, 0.1, 4.0, -1.0)
-RUNS = 4
-PER_RUN = 5
-FIRST_CHANGE = 3
-SPACING = 2
-TAIL = 8                  # periods counted after the last change of a switching run
-# The fast ladders go up and down twice, so that every corner counts more than the hundred periods that the
-# specification asks for where a period costs least to simulate.
-UP_AND_DOWN = (13, 14, 15, 16, 15, 14, 13, 12) * 2
+FIRST_CHANGE = 3          # the reload that the first change of a segment aims at
+SPACING = 4               # reloads from one change to the next
+TAIL = 5                  # periods counted after the last change of a segment has taken effect
 
 # STIMULUS TIMING
 RAMP = 0.5e-9
 EDGE = 20e-12
-RESET_CYCLES = 3          # the prescaler's reset is synchronous and needs three clock edges
+RESET_CYCLES = 3          # one clock edge more than the prescaler's synchronous reset needs
 LATENCY = 30e-12          # clock source to counter edge, less a bit's own driver
 SETUP = 35e-12            # the pins reach the flop that sees them through the comparator
 WINDOW = 55e-12           # a change this close to that instant may land at either reload
 LOOK = 150e-12            # a bit reaches its pin within this time of its source
 SOURCE_OHM = "1k"         # source resistance of reset and the code bits
 
-# The kit buffers' parasitic nets stop trapezoidal integration with timestep too small when a step of more than a
-# few ps lands on a clock edge, mostly in the first clock cycles. 5 ps runs through with a 1.8 GHz clock at the
-# typical corner, and faster clocks start at 3 ps. A run that stops is repeated at the next step.
+# Steps of more than 3 ps stop trapezoidal integration with timestep too small near a clock edge at 4.8 GHz: 4 ps
+# did in three of four trial runs and 5 to 10 ps in all, whatever the integration method, solver or tolerances, and
+# with the kit buffers taken out too. Slow clocks start at 5 ps. A run that stops is repeated at the next step.
 MAX_STEPS = (5e-12, 3e-12, 1.5e-12)
 FIRST_STEP_ABOVE = 2e9
 WORKERS = 3
@@ -50,9 +54,10 @@ WORKERS = 3
 class Segment:
     """A restart from reset at one N, then changes of P and S.
 
-    Each change is (new N, reload, offset): the pins change offset after the counter edge at which the reload of
-    that number, counted from the load that the restart forces, takes P and S. A change that comes after that edge
-    is taken at the next reload. The segment ends `tail` periods after the last change has taken effect."""
+    Each change is (new N, reload, offset): the pins change offset after the counter edge at which reload number
+    `reload` takes P and S. Reload 1 is the load that the restart forces at the first counter edge, which belongs
+    to the first period, and the held P and S follow the pins until that edge, so changes aim at reloads from 3 on.
+    A change that comes after that edge is taken at the next reload. The segment ends `tail` periods after the last change has taken effect."""
 
     n: int
     changes: tuple = ()
@@ -74,27 +79,30 @@ def bits(n):
 
 
 def count_edges(release, taken, reloads):
-    """Clock edge numbers of the counter edges that take P and S for each reload, and of the div edges, after a
-    release at clock edge `release`.
+    """Clock edge numbers of the counter edges before each reload, at which the divider takes P and S for it, and
+    of the div edges, after a release whose first clock edge with reset low is `release`.
 
-    taken(i) is the N that reload i takes. The counters clock one edge after the release, with init forcing the
-    first load, and a reload takes what the pins held at the counter edge before it. A prescaler cycle is 5 clock
-    edges when mc was high before the counter edge that starts it."""
-    edge, previous, state, mc_before, last_was_reload = release + 1, release, 0, False, False
-    swallow, samples, divs = 0, [], []
+    taken(i) is the N that reload i takes. The release stands for a div edge at the clock edge before it. A
+    prescaler cycle is 5 clock edges when mc was high at the counter edge that starts it. From the release to the
+    first counter edge mc is S >= 1, at that edge S >= 2, and after it the S counter, which the first load starts
+    at S - 2. The first load leaves the P counter at P - 2, and a reload comes at the counter edge after the count
+    of 1, with div one counter edge later."""
+    p, s = divmod(taken(1), 4)
+    edge = release - 1 + 4 + (s >= 1)
+    count, swallow, lead, mc = p - 2, max(s - 2, 0), False, s >= 2
+    samples, divs, previous = [edge], [], edge
     while len(divs) < reloads:
-        reload = not samples or state == 1
-        if last_was_reload:
+        edge, mc = edge + 4 + mc, swallow > 0
+        if lead:
             divs.append(edge)
-        if reload:
+        lead = count == 1
+        if lead:
             p, swallow = divmod(taken(len(samples) + 1), 4)
-            state = p
+            count = p
             samples.append(previous)
         else:
-            state -= 1
-            swallow = max(swallow - 1, 0)
-        last_was_reload = reload
-        previous, edge, mc_before = edge, edge + 4 + mc_before, swallow > 0
+            count, swallow = count - 1, max(swallow - 1, 0)
+        previous = edge
     return samples, divs
 
 
@@ -126,6 +134,8 @@ class Stimulus:
         release_time = self.time(release - 0.4)
         self.reset.append((release_time, 0))
         schedule = sorted(segment.changes, key=lambda change: change[1])
+        if any(reload < 3 for _, reload, _ in schedule):
+            raise ValueError("a change can aim at reload 3 at the earliest")
 
         def late(offset):
             return LATENCY + offset > -SETUP
@@ -137,6 +147,7 @@ class Stimulus:
                     n = new
             return n
 
+        # Period k starts at div edge k and takes reload k + 1.
         last = max([reload + late(offset) for _, reload, offset in schedule], default=1)
         samples, divs = count_edges(release, taken, last + segment.tail)
         planned = []
@@ -183,8 +194,9 @@ def deck(corner, stimulus, name, step):
     lines += ["", "* DIVIDER, CLOCKED BY A PHASE BUFFER AND LOADED BY THE PFD",
               "xbuffer in inb clk vdd vss phase_buffer",
               "xdivider clk p0 p1 p2 s0 s1 rst div vdd vss divider",
-              # The PFD is held in reset by en, so only its flop's clock pin loads div.
-              "xpfd vss div vss up upb dn dnb vdd vss pfd"]
+              # div drives only the clock pin of the PFD's div flop, so that flop, held in reset as the PFD holds it
+              # with en low, is the whole load; the rest of the PFD would add sixty idle devices to every step.
+              "xpfd_div vss vdd div vdd vss vdd qnd DFFASRHQNx1_ASAP7_75t_R"]
     lines += [f"Cw_{net} {net} vss {{0.15f*wire_scale}}" for net in ("in", "inb", "clk", "rst", "div", *BITS)]
     probes = " ".join(f"v({net})" for net in ("clk", "div", "xdivider.count", "xdivider.load", "rst", *BITS))
     lines += ["", ".control", f"save {probes}", f"tran 1p {stimulus.stop:.6e} 0 {step:.2e} uic", spice.end_marker(),
@@ -216,9 +228,17 @@ def pin_change(table, bit, planned, level):
     return found[0]
 
 
+@dataclasses.dataclass
+class Result:
+    ratio: int = 0
+    switch: int = 0
+    periods: int = 0
+    restarts: list = dataclasses.field(default_factory=list)     # (N, input cycles to the first div edge)
+
+
 def evaluate(stimulus, table, level):
-    """(ratio errors, switch errors, periods checked) over the segments of one run, and the input cycles from each
-    release of reset to the first div edge."""
+    """Errors and periods over the segments of one run, and the input cycles from each release to its first div
+    edge."""
     time = table["time"]
     clock = waves.crossings(time, table["v(clk)"], level)
     outputs = waves.crossings(time, table["v(div)"], level)
@@ -226,9 +246,14 @@ def evaluate(stimulus, table, level):
     reloads = divider_figures.edges_while_high(counter, time, table["v(xdivider.load)"], level)
     samples = counter[np.searchsorted(counter, reloads[reloads > counter[0]]) - 1] - SETUP
     falls = waves.crossings(time, table["v(rst)"], level, rising=False)
-    releases = [falls[falls > start][0] for start, *_ in stimulus.segments]
-    totals = np.zeros(3, int)
+    releases, ends = [], []
+    result = Result()
     for start, end, n, planned in stimulus.segments:
+        later = falls[(falls > start - stimulus.period) & (falls < end)]
+        if later.size != 1:
+            raise divider_figures.FigureError(f"reset falls {later.size} times in the segment from {start:.4e} s")
+        releases.append(later[0])
+        ends.append(end)
         edges = outputs[(outputs > start) & (outputs < end)]
         changes = []
         for when, new in planned:
@@ -236,61 +261,60 @@ def evaluate(stimulus, table, level):
             if moved:
                 changes.append((float(np.mean([pin_change(table, bit, when, level) for bit in moved])), new))
         counts = divider_figures.cycle_counts(clock, edges)
-        totals += divider_figures.check_periods(edges, counts, samples, changes, n, WINDOW)
-    return (*totals, divider_figures.restart_counts(clock, releases, outputs))
+        ratio, switch, periods = divider_figures.check_periods(edges, counts, samples, changes, n, WINDOW)
+        result.ratio, result.switch, result.periods = result.ratio + ratio, result.switch + switch, result.periods + periods
+    # The count runs from the fall of reset at the divider's pin, over every clk rising edge after it, up to and
+    # including the last one before the first div edge: the divider's delay, 60 to 100 ps, is under an input
+    # period at every frequency run here, so that edge is the one that makes div.
+    counts = divider_figures.restart_counts(clock, releases, outputs, ends)
+    result.restarts = [(n, count) for (_, _, n, _), count in zip(stimulus.segments, counts)]
+    return result
 
 
 def ladder(frequency, name, steps=(*N_VALUES[1:], N_VALUES[0])):
-    """N from 12 through steps, each change five input cycles before the reload that takes it."""
-    return Run(name, frequency, [Segment(N_VALUES[0], tuple((n, k + 2, -5 / frequency) for k, n in enumerate(steps)))])
+    """A restart at N = 12, then N through steps, each change five input cycles before the reload that takes it."""
+    changes = tuple((n, FIRST_CHANGE + k, -5 / frequency) for k, n in enumerate(steps))
+    return Run(name, frequency, [Segment(N_VALUES[0], changes)])
 
 
-def switching(frequency, part, name):
+def chain_segment(part, frequency):
     """Part of the chain of every ordered pair of N, each change at its own offset from a reload.
 
     Changes come every SPACING reloads, so the N between two changes has periods that no change touches."""
-    pairs = list(zip(CHAIN, CHAIN[1:]))[part * PER_RUN:(part + 1) * PER_RUN]
-    changes = tuple((new, FIRST_CHANGE + k * SPACING, OFFSETS[(part * PER_RUN + k) % len(OFFSETS)] / frequency)
-                    for k, (_, new) in enumerate(pairs))
-    return Run(name, frequency, [Segment(pairs[0][0], changes, tail=TAIL)])
+    first = part * PER_SEGMENT
+    news = CHAIN[first + 1:first + PER_SEGMENT + 1]
+    changes = tuple((new, FIRST_CHANGE + k * SPACING, OFFSETS[(first + k) % len(OFFSETS)] / frequency)
+                    for k, new in enumerate(news))
+    return Segment(CHAIN[first], changes, tail=TAIL)
 
 
-def fastest(results, fast_runs):
-    """The highest clock of FMAX_STEPS up to which every run counts right, or 0 if the 4.8 GHz run misses: a step
-    counts only when every step below it does."""
-    works = (sum(results["main"][:2]) == 0, sum(sum(results[name][:2]) for name in fast_runs) == 0,
-             sum(results["top"][:2]) == 0)
-    fmax = 0.0
-    for frequency, counted in zip(FMAX_STEPS, works):
-        if not counted:
-            break
-        fmax = frequency
-    return fmax
+def plan():
+    """Two fast runs of two segments each, and a third of one segment that the slow ladder follows on its worker:
+    a slow cycle costs about two and a half fast ones, so the three workers end close together."""
+    segments = [chain_segment(part, FAST) for part in range(len(N_VALUES))]
+    return [Run("fast_0", FAST, [segments[0], segments[3]]), Run("fast_1", FAST, [segments[1], segments[4]]),
+            Run("fast_2", FAST, [segments[2]]), ladder(SLOW, "slow")]
 
 
 def main():
     corner = spice.corner()
     level = corner["vdd"] / 2
-    # The first part of the chain, with 12 to 16, 16 to 13, 13 to 15, 15 to 14 and 14 to 12 just before, at and just
-    # after a reload, runs at 4.8 GHz. The rest runs at 6.6 GHz, where a period costs a third less to simulate. Every N
-    # is also counted once at 1.8 GHz, each changed five input cycles before its reload.
-    fast_switching = [switching(FAST, part, f"fast_switching_{part}") for part in range(1, RUNS)]
-    plan = [switching(MAIN, 0, "main"), ladder(SLOW, "slow"), *fast_switching, ladder(FAST, "fast", UP_AND_DOWN),
-            ladder(TOP, "top", UP_AND_DOWN)]
+    runs = plan()
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        outcomes = pool.map(lambda run: evaluate(*simulate(corner, run), level), plan)
-        results = dict(zip([run.name for run in plan], outcomes))
-    fast_runs = ["fast", *(run.name for run in fast_switching)]
-    fmax = fastest(results, fast_runs)
+        outcomes = pool.map(lambda run: evaluate(*simulate(corner, run), level), runs)
+        results = dict(zip([run.name for run in runs], outcomes))
+    fast = [results[run.name] for run in runs if run.frequency == FAST]
+    slow = results["slow"]
     # The slow ladder's changes land five cycles clear of their reloads, so a miscount there is a ratio error.
-    print(f"ratio_errors = {sum(results['slow'][:2]) + results['main'][0]}")
-    print(f"switch_errors = {sum(results[name][1] for name in ('main', *fast_runs))}")
-    print(f"periods_checked = {sum(result[2] for result in results.values())}")
-    print(f"ratio_errors_fast = {sum(results['fast'][:2]) + sum(results[run.name][0] for run in fast_switching)}")
-    print(f"fmax_ghz = {fmax / 1e9:.1f}")
-    restart = [count for result in results.values() for count in result[3]]
-    print(f"restart_cycles_min = {min(restart)}")
-    print(f"restart_cycles_max = {max(restart)}")
+    print(f"ratio_errors = {sum(result.ratio for result in fast) + slow.ratio + slow.switch}")
+    print(f"switch_errors = {sum(result.switch for result in fast)}")
+    print(f"periods_checked = {sum(result.periods for result in results.values())}")
+    restarts = [restart for result in results.values() for restart in result.restarts]
+    print(f"restart_errors = {len(divider_figures.restart_errors(restarts, N_VALUES))}")
+    for n in N_VALUES:
+        print(f"restart_cycles_n{n} = {divider_figures.worst_restart(restarts, n)}")
+    counted = all(result.ratio + result.switch == 0 for result in fast)
+    print(f"fmax_ghz = {FAST / 1e9 if counted else 0.0:.1f}")
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {TSPC 4/5 prescaler. The reset is synchronous: three clk edges with rst high park the state at q1 q2 q3 = 100, so out is low.} -160 -300 0 0 0.3 0.3 {}
+T {TSPC 4/5 prescaler. The reset is synchronous: two clk edges with rst high park q1 q2 at 01, the state just after a counter edge, so out is high.} -160 -300 0 0 0.3 0.3 {}
 T {Divides by 5 when the retimed mc is high at the edge that leaves q1 q2 = 01. mc acts one prescaler cycle after the counters set it.} -160 -270 0 0 0.3 0.3 {}
 T {Every clocked pull-up sits next to its dynamic node, so a late input change cannot share charge onto it while clk is high.} -160 -240 0 0 0.3 0.3 {}
 C {ipin.sym} -200 -160 0 0 {name=p1 lab=clk}
@@ -13,19 +13,6 @@ C {ipin.sym} -200 -80 0 0 {name=p3 lab=rst}
 C {opin.sym} 400 -40 0 0 {name=p4 lab=out}
 C {iopin.sym} -200 0 0 1 {name=p5 lab=vdd}
 C {iopin.sym} -200 40 0 1 {name=p6 lab=vss}
-T {RESET} -160 110 0 0 0.3 0.3 {}
-C {pfet.sym} 0 200 0 0 {name=MR1 model=pmos_lvt nfin=1}
-C {lab_pin.sym} -20 200 0 0 {name=l1 lab=rst}
-C {lab_pin.sym} 20 170 0 1 {name=l2 lab=vdd}
-C {lab_pin.sym} 20 230 0 1 {name=l3 lab=rstb}
-C {lab_pin.sym} 20 200 0 1 {name=l4 lab=vdd}
-T {1 fin: rst is static} -60 245 0 0 0.2 0.2 {}
-C {nfet.sym} 300 200 0 0 {name=MR2 model=nmos_lvt nfin=1}
-C {lab_pin.sym} 280 200 0 0 {name=l5 lab=rst}
-C {lab_pin.sym} 320 170 0 1 {name=l6 lab=rstb}
-C {lab_pin.sym} 320 230 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} 320 200 0 1 {name=l8 lab=vss}
-T {1 fin: rst is static} 240 245 0 0 0.2 0.2 {}
 T {FLOP 1, NOR OF Q2 AND Q3 MERGED} -160 470 0 0 0.3 0.3 {}
 C {pfet.sym} 0 560 0 0 {name=M11 model=pmos_lvt nfin=4}
 C {lab_pin.sym} -20 560 0 0 {name=l9 lab=q2}
@@ -93,37 +80,37 @@ C {lab_pin.sym} 1220 730 0 1 {name=l50 lab=k1}
 C {lab_pin.sym} 1220 790 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 1220 760 0 1 {name=l52 lab=vss}
 T {2 fins: two in series} 1140 805 0 0 0.2 0.2 {}
-T {FLOP 2, RESET THROUGH ITS NAND} -160 1030 0 0 0.3 0.3 {}
+T {FLOP 2, RESET THROUGH ITS NOR} -160 1030 0 0 0.3 0.3 {}
 C {pfet.sym} 0 1120 0 0 {name=M21 model=pmos_lvt nfin=4}
 C {lab_pin.sym} -20 1120 0 0 {name=l53 lab=q1}
 C {lab_pin.sym} 20 1090 0 1 {name=l54 lab=vdd}
 C {lab_pin.sym} 20 1150 0 1 {name=l55 lab=x2}
 C {lab_pin.sym} 20 1120 0 1 {name=l56 lab=vdd}
-T {4 fins: two in series} -60 1165 0 0 0.2 0.2 {}
-C {pfet.sym} 300 1120 0 0 {name=M22 model=pmos_lvt nfin=1}
-C {lab_pin.sym} 280 1120 0 0 {name=l57 lab=rstb}
-C {lab_pin.sym} 320 1090 0 1 {name=l58 lab=vdd}
-C {lab_pin.sym} 320 1150 0 1 {name=l59 lab=x2}
+T {4 fins: three in series} -60 1165 0 0 0.2 0.2 {}
+C {pfet.sym} 300 1120 0 0 {name=M22 model=pmos_lvt nfin=4}
+C {lab_pin.sym} 280 1120 0 0 {name=l57 lab=rst}
+C {lab_pin.sym} 320 1090 0 1 {name=l58 lab=x2}
+C {lab_pin.sym} 320 1150 0 1 {name=l59 lab=y2}
 C {lab_pin.sym} 320 1120 0 1 {name=l60 lab=vdd}
-T {1 fin: rstb is static} 240 1165 0 0 0.2 0.2 {}
+T {4 fins: three in series} 240 1165 0 0 0.2 0.2 {}
 C {pfet.sym} 600 1120 0 0 {name=M23 model=pmos_lvt nfin=4}
 C {lab_pin.sym} 580 1120 0 0 {name=l61 lab=clk}
-C {lab_pin.sym} 620 1090 0 1 {name=l62 lab=x2}
+C {lab_pin.sym} 620 1090 0 1 {name=l62 lab=y2}
 C {lab_pin.sym} 620 1150 0 1 {name=l63 lab=a2}
 C {lab_pin.sym} 620 1120 0 1 {name=l64 lab=vdd}
-T {4 fins: two in series} 540 1165 0 0 0.2 0.2 {}
-C {nfet.sym} 900 1120 0 0 {name=M24 model=nmos_lvt nfin=3}
+T {4 fins: three in series} 540 1165 0 0 0.2 0.2 {}
+C {nfet.sym} 900 1120 0 0 {name=M24 model=nmos_lvt nfin=2}
 C {lab_pin.sym} 880 1120 0 0 {name=l65 lab=q1}
 C {lab_pin.sym} 920 1090 0 1 {name=l66 lab=a2}
-C {lab_pin.sym} 920 1150 0 1 {name=l67 lab=y2}
+C {lab_pin.sym} 920 1150 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 920 1120 0 1 {name=l68 lab=vss}
-T {3 fins: two in series} 840 1165 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 1120 0 0 {name=M25 model=nmos_lvt nfin=3}
-C {lab_pin.sym} 1180 1120 0 0 {name=l69 lab=rstb}
-C {lab_pin.sym} 1220 1090 0 1 {name=l70 lab=y2}
+T {2 fins: parallel pull-down} 840 1165 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 1120 0 0 {name=M25 model=nmos_lvt nfin=2}
+C {lab_pin.sym} 1180 1120 0 0 {name=l69 lab=rst}
+C {lab_pin.sym} 1220 1090 0 1 {name=l70 lab=a2}
 C {lab_pin.sym} 1220 1150 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1220 1120 0 1 {name=l72 lab=vss}
-T {3 fins: two in series} 1140 1165 0 0 0.2 0.2 {}
+T {2 fins: parallel pull-down} 1140 1165 0 0 0.2 0.2 {}
 C {pfet.sym} 1500 1120 0 0 {name=M2B1 model=pmos_lvt nfin=2}
 C {lab_pin.sym} 1480 1120 0 0 {name=l73 lab=clk}
 C {lab_pin.sym} 1520 1090 0 1 {name=l74 lab=vdd}

@@ -26,17 +26,42 @@ def cycle_counts(clock_edges, output_edges):
     return np.diff(np.searchsorted(clock, output, side="right"))
 
 
-def restart_counts(clock_edges, releases, output_edges):
-    """Input clock edges from each release of reset to the first output edge after it, counted over (release, edge]."""
-    clock, releases, output = (_times(values, name) for values, name in
-                               ((clock_edges, "clock edges"), (releases, "releases"), (output_edges, "output edges")))
+def restart_counts(clock_edges, releases, output_edges, ends):
+    """Input clock edges from each release of reset to the first output edge after it, counted over (release, edge].
+
+    The first output edge after a release must come before the end that goes with it."""
+    clock, releases, output, ends = (_times(values, name) for values, name in
+                                     ((clock_edges, "clock edges"), (releases, "releases"),
+                                      (output_edges, "output edges"), (ends, "ends")))
+    if ends.size != releases.size or np.any(ends <= releases):
+        raise FigureError("each release needs an end after it")
     counts = []
-    for release in releases:
-        later = output[output > release]
+    for release, end in zip(releases, ends):
+        later = output[(output > release) & (output <= end)]
         if later.size == 0:
-            raise FigureError(f"no output edge after the release at {release:.4g} s")
+            raise FigureError(f"no output edge between the release at {release:.4g} s and {end:.4g} s")
+        if clock.size == 0 or clock[0] > release or clock[-1] < later[0]:
+            raise FigureError(f"the clock edges do not span the release at {release:.4g} s")
         counts.append(int(np.sum((clock > release) & (clock <= later[0]))))
     return counts
+
+
+def restart_errors(restarts, n_values):
+    """The values of N at which some release did not give its first output edge N input cycles later.
+
+    restarts holds (N, input cycles) for each release, and every N of n_values must have one."""
+    seen = {n for n, _ in restarts}
+    if seen != set(n_values):
+        raise FigureError(f"releases ran at N = {sorted(seen)}, not at every N of {sorted(n_values)}")
+    return sorted({n for n, count in restarts if count != n})
+
+
+def worst_restart(restarts, n):
+    """The count of the releases at N that lies furthest from N, the earlier of two at the same distance."""
+    counts = sorted(count for m, count in restarts if m == n)
+    if not counts:
+        raise FigureError(f"no release ran at N = {n}")
+    return max(counts, key=lambda count: (abs(count - n), -count))
 
 
 def edges_while_high(edges, time, value, level):

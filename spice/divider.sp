@@ -4,14 +4,28 @@
 xprescaler clk mc rst count vdd vss prescaler
 
 * START AFTER RESET
-* The counter clock stops in reset, so the counters can't be cleared through it. init is set by rst and cleared by
-* the first counter clock edge after rst falls: that edge loads P and S, and until it mc stays low.
+* The prescaler parks just after a counter edge with count high, so the release stands for a div edge and the
+* counters must start from the state two counter edges after a reload. The counter clock stops in reset, so they
+* load that state at the first counter edge after the release, while init is high. armed is set once count has
+* fallen after the release, and the next rise of count clears init.
 Ncountb_p countb count vdd vdd pmos_lvt nfin=1 l=21n
 Ncountb_n countb count vss vss nmos_lvt nfin=1 l=21n
+Narm_p1 arm_x count vdd vdd pmos_lvt nfin=2 l=21n
+Narm_p2 arm rst arm_x vdd pmos_lvt nfin=2 l=21n
+Narm_n1 arm count vss vss nmos_lvt nfin=1 l=21n
+Narm_n2 arm rst vss vss nmos_lvt nfin=1 l=21n
+Narmedb_p1 armedb_x arm vdd vdd pmos_lvt nfin=2 l=21n
+Narmedb_p2 armedb armed armedb_x vdd pmos_lvt nfin=2 l=21n
+Narmedb_n1 armedb arm vss vss nmos_lvt nfin=1 l=21n
+Narmedb_n2 armedb armed vss vss nmos_lvt nfin=1 l=21n
+Narmed_p1 armed_x rst vdd vdd pmos_lvt nfin=2 l=21n
+Narmed_p2 armed armedb armed_x vdd pmos_lvt nfin=2 l=21n
+Narmed_n1 armed rst vss vss nmos_lvt nfin=1 l=21n
+Narmed_n2 armed armedb vss vss nmos_lvt nfin=1 l=21n
 Nclear_p1 clear_x countb vdd vdd pmos_lvt nfin=2 l=21n
-Nclear_p2 clear rst clear_x vdd pmos_lvt nfin=2 l=21n
+Nclear_p2 clear armedb clear_x vdd pmos_lvt nfin=2 l=21n
 Nclear_n1 clear countb vss vss nmos_lvt nfin=1 l=21n
-Nclear_n2 clear rst vss vss nmos_lvt nfin=1 l=21n
+Nclear_n2 clear armedb vss vss nmos_lvt nfin=1 l=21n
 Ninitb_p1 initb_x rst vdd vdd pmos_lvt nfin=2 l=21n
 Ninitb_p2 initb init initb_x vdd pmos_lvt nfin=2 l=21n
 Ninitb_n1 initb rst vss vss nmos_lvt nfin=1 l=21n
@@ -161,10 +175,26 @@ Nopenb_p openb open vdd vdd pmos_lvt nfin=2 l=21n
 Nopenb_n openb open vss vss nmos_lvt nfin=2 l=21n
 
 * P COUNTER
-* Counts down from P. The edge after the count of 1 reloads P and S together.
+* Counts down from P. The edge after the count of 1 reloads P and S together. The first load after reset takes P - 2.
 xc0 count c0b load v0 c0 c0b vdd vss load_flop
-xc1 count next1 load v1 c1 c1b vdd vss load_flop
-xc2 count next2 load v2 c2 c2b vdd vss load_flop
+xc1 count next1 load first1 c1 c1b vdd vss load_flop
+xc2 count next2 load first2 c2 c2b vdd vss load_flop
+* first1 = v1 xor init
+Nfirst1_p1 first1_x v1 vdd vdd pmos_lvt nfin=1 l=21n
+Nfirst1_p2 first1_x init vdd vdd pmos_lvt nfin=1 l=21n
+Nfirst1_p3 first1 vb1 first1_x vdd pmos_lvt nfin=1 l=21n
+Nfirst1_p4 first1 initb first1_x vdd pmos_lvt nfin=1 l=21n
+Nfirst1_n1 first1 v1 first1_u vss nmos_lvt nfin=1 l=21n
+Nfirst1_n2 first1_u init vss vss nmos_lvt nfin=1 l=21n
+Nfirst1_n3 first1 vb1 first1_w vss nmos_lvt nfin=1 l=21n
+Nfirst1_n4 first1_w initb vss vss nmos_lvt nfin=1 l=21n
+* first2 = v2 and (v1 or not init)
+Nfirst2_p1 first2_x vb2 vdd vdd pmos_lvt nfin=1 l=21n
+Nfirst2_p2 first2 vb1 first2_x vdd pmos_lvt nfin=1 l=21n
+Nfirst2_p3 first2 init first2_x vdd pmos_lvt nfin=1 l=21n
+Nfirst2_n1 first2 vb2 vss vss nmos_lvt nfin=1 l=21n
+Nfirst2_n2 first2 vb1 first2_u vss nmos_lvt nfin=1 l=21n
+Nfirst2_n3 first2_u init vss vss nmos_lvt nfin=1 l=21n
 * next1 = c1 xnor c0
 Nnext1_p1 next1_x c1 vdd vdd pmos_lvt nfin=2 l=21n
 Nnext1_p2 next1_x c0b vdd vdd pmos_lvt nfin=2 l=21n
@@ -195,9 +225,9 @@ Nload_n2 load_x initb vss vss nmos_lvt nfin=2 l=21n
 
 * S COUNTER
 * Counts down from S and stops at 0. mc is high while the count is not 0, and the prescaler acts on it one
-* prescaler cycle later, through its retiming flop.
-xs0 count next3 load v3 w0 w0b vdd vss load_flop
-xs1 count next4 load v4 w1 w1b vdd vss load_flop
+* prescaler cycle later, through its retiming flop. The first load after reset takes S - 2, or 0.
+xs0 count next3 load first3 w0 w0b vdd vss load_flop
+xs1 count next4 load first4 w1 w1b vdd vss load_flop
 * next3 = w1 and not w0
 Nnext3_p1 next3_x w0 vdd vdd pmos_lvt nfin=2 l=21n
 Nnext3_p2 next3 w1b next3_x vdd pmos_lvt nfin=2 l=21n
@@ -208,20 +238,49 @@ Nnext4_p1 next4_x w1b vdd vdd pmos_lvt nfin=2 l=21n
 Nnext4_p2 next4 w0b next4_x vdd pmos_lvt nfin=2 l=21n
 Nnext4_n1 next4 w1b vss vss nmos_lvt nfin=1 l=21n
 Nnext4_n2 next4 w0b vss vss nmos_lvt nfin=1 l=21n
-* spent = count is 0, mc = not spent and not init
-Nspent_p1 spent_x w0 vdd vdd pmos_lvt nfin=2 l=21n
-Nspent_p2 spent w1 spent_x vdd pmos_lvt nfin=2 l=21n
-Nspent_n1 spent w0 vss vss nmos_lvt nfin=1 l=21n
-Nspent_n2 spent w1 vss vss nmos_lvt nfin=1 l=21n
-Nmc_p1 mc_x spent vdd vdd pmos_lvt nfin=2 l=21n
-Nmc_p2 mc init mc_x vdd pmos_lvt nfin=2 l=21n
-Nmc_n1 mc spent vss vss nmos_lvt nfin=1 l=21n
-Nmc_n2 mc init vss vss nmos_lvt nfin=1 l=21n
+* first3 = v3 and (v4 or not init)
+Nfirst3_p1 first3_x vb3 vdd vdd pmos_lvt nfin=1 l=21n
+Nfirst3_p2 first3 vb4 first3_x vdd pmos_lvt nfin=1 l=21n
+Nfirst3_p3 first3 init first3_x vdd pmos_lvt nfin=1 l=21n
+Nfirst3_n1 first3 vb3 vss vss nmos_lvt nfin=1 l=21n
+Nfirst3_n2 first3 vb4 first3_u vss nmos_lvt nfin=1 l=21n
+Nfirst3_n3 first3_u init vss vss nmos_lvt nfin=1 l=21n
+* first4 = v4 and not init
+Nfirst4_p1 first4_x vb4 vdd vdd pmos_lvt nfin=1 l=21n
+Nfirst4_p2 first4 init first4_x vdd pmos_lvt nfin=1 l=21n
+Nfirst4_n1 first4 vb4 vss vss nmos_lvt nfin=1 l=21n
+Nfirst4_n2 first4 init vss vss nmos_lvt nfin=1 l=21n
+
+* MODULUS CONTROL
+* While init is high mc gives the swallows of the first two prescaler cycles from the held S: S >= 1 in reset,
+* which the prescaler takes for its cycle from the release, then S >= 2 once armed, for the cycle from the first
+* counter edge. Afterwards mc = count is not 0.
+* hold_b = not (initb and (w0 or w1))
+Nhold_p1 hold_b initb vdd vdd pmos_lvt nfin=1 l=21n
+Nhold_p2 hold_x w0 vdd vdd pmos_lvt nfin=2 l=21n
+Nhold_p3 hold_b w1 hold_x vdd pmos_lvt nfin=2 l=21n
+Nhold_n1 hold_b initb hold_u vss nmos_lvt nfin=2 l=21n
+Nhold_n2 hold_u w0 vss vss nmos_lvt nfin=2 l=21n
+Nhold_n3 hold_u w1 vss vss nmos_lvt nfin=2 l=21n
+* start_b = not (init and (v4 or (v3 and armedb)))
+Nstart_p1 start_b init vdd vdd pmos_lvt nfin=1 l=21n
+Nstart_p2 start_x v4 vdd vdd pmos_lvt nfin=2 l=21n
+Nstart_p3 start_b v3 start_x vdd pmos_lvt nfin=2 l=21n
+Nstart_p4 start_b armedb start_x vdd pmos_lvt nfin=2 l=21n
+Nstart_n1 start_b init start_u vss nmos_lvt nfin=2 l=21n
+Nstart_n2 start_u v4 vss vss nmos_lvt nfin=2 l=21n
+Nstart_n3 start_u v3 start_w vss nmos_lvt nfin=2 l=21n
+Nstart_n4 start_w armedb vss vss nmos_lvt nfin=2 l=21n
+* mc = not (hold_b and start_b)
+Nmc_p1 mc hold_b vdd vdd pmos_lvt nfin=1 l=21n
+Nmc_p2 mc start_b vdd vdd pmos_lvt nfin=1 l=21n
+Nmc_n1 mc hold_b mc_x vss nmos_lvt nfin=2 l=21n
+Nmc_n2 mc_x start_b vss vss nmos_lvt nfin=2 l=21n
 
 * OUTPUT
 * div rises one counter clock edge after the reload, so each period starts together with the swallows that its
-* reload set up. period is cleared at the first edge after reset, and div stays low while init is high.
-xlead count load vss vss lead leadb vdd vss load_flop
+* reload set up. lead and period are cleared at the first edge after reset, and div stays low while init is high.
+xlead count load init vss lead leadb vdd vss load_flop
 xperiod count lead init vss period periodb vdd vss load_flop
 Ndiv_p1 div_x periodb vdd vdd pmos_lvt nfin=4 l=21n
 Ndiv_p2 div init div_x vdd pmos_lvt nfin=4 l=21n
@@ -232,6 +291,12 @@ Ndiv_n2 div init vss vss nmos_lvt nfin=2 l=21n
 Cw_mc mc vss {0.15f*wire_scale}
 Cw_count count vss {0.15f*wire_scale}
 Cw_countb countb vss {0.15f*wire_scale}
+Cw_arm_x arm_x vss {0.15f*wire_scale}
+Cw_arm arm vss {0.15f*wire_scale}
+Cw_armedb_x armedb_x vss {0.15f*wire_scale}
+Cw_armedb armedb vss {0.15f*wire_scale}
+Cw_armed_x armed_x vss {0.15f*wire_scale}
+Cw_armed armed vss {0.15f*wire_scale}
 Cw_clear_x clear_x vss {0.15f*wire_scale}
 Cw_clear clear vss {0.15f*wire_scale}
 Cw_initb_x initb_x vss {0.15f*wire_scale}
@@ -323,9 +388,26 @@ Cw_w1 w1 vss {0.15f*wire_scale}
 Cw_w1b w1b vss {0.15f*wire_scale}
 Cw_next3_x next3_x vss {0.15f*wire_scale}
 Cw_next4_x next4_x vss {0.15f*wire_scale}
-Cw_spent_x spent_x vss {0.15f*wire_scale}
-Cw_spent spent vss {0.15f*wire_scale}
 Cw_mc_x mc_x vss {0.15f*wire_scale}
+Cw_first1_x first1_x vss {0.15f*wire_scale}
+Cw_first1 first1 vss {0.15f*wire_scale}
+Cw_first1_u first1_u vss {0.15f*wire_scale}
+Cw_first1_w first1_w vss {0.15f*wire_scale}
+Cw_first2_x first2_x vss {0.15f*wire_scale}
+Cw_first2 first2 vss {0.15f*wire_scale}
+Cw_first2_u first2_u vss {0.15f*wire_scale}
+Cw_first3_x first3_x vss {0.15f*wire_scale}
+Cw_first3 first3 vss {0.15f*wire_scale}
+Cw_first3_u first3_u vss {0.15f*wire_scale}
+Cw_first4_x first4_x vss {0.15f*wire_scale}
+Cw_first4 first4 vss {0.15f*wire_scale}
+Cw_hold_b hold_b vss {0.15f*wire_scale}
+Cw_hold_x hold_x vss {0.15f*wire_scale}
+Cw_hold_u hold_u vss {0.15f*wire_scale}
+Cw_start_b start_b vss {0.15f*wire_scale}
+Cw_start_x start_x vss {0.15f*wire_scale}
+Cw_start_u start_u vss {0.15f*wire_scale}
+Cw_start_w start_w vss {0.15f*wire_scale}
 Cw_lead lead vss {0.15f*wire_scale}
 Cw_leadb leadb vss {0.15f*wire_scale}
 Cw_period period vss {0.15f*wire_scale}

@@ -97,8 +97,53 @@ def test_check_rejects_missing_or_garbled_input():
         figures.check_periods(edges, counts, reloads, [], 12, -1.0)
 
 
-def test_restart_counts_from_each_release():
-    assert figures.restart_counts(CLOCK, [9.6, 40.6], [15.06, 20.06, 46.06]) == [6, 6]
-    assert figures.restart_counts(CLOCK, [9.6, 40.6], [15.06, 47.06]) == [6, 7]
+def test_restart_count_of_the_right_edge():
+    assert figures.restart_counts(CLOCK, [9.6, 40.6], [21.06, 33.06, 54.06], [38.0, 70.0]) == [12, 14]
+
+
+def test_restart_count_of_an_early_or_late_edge():
+    assert figures.restart_counts(CLOCK, [9.6], [20.06], [38.0]) == [11]
+    assert figures.restart_counts(CLOCK, [9.6], [22.06], [38.0]) == [13]
+
+
+def test_restart_counts_an_edge_on_a_clock_edge_with_it():
+    assert figures.restart_counts(CLOCK, [9.6], [22.0], [38.0]) == [13]
+    assert figures.restart_counts(CLOCK, [9.999], [22.0], [38.0]) == [13]
+
+
+def test_restart_fails_without_an_edge_before_the_end():
     with pytest.raises(figures.FigureError):
-        figures.restart_counts(CLOCK, [9.6, 60.6], [15.06, 46.06])
+        figures.restart_counts(CLOCK, [9.6, 40.6], [21.06, 33.06], [38.0, 70.0])
+    with pytest.raises(figures.FigureError):
+        figures.restart_counts(CLOCK, [9.6], [40.06], [38.0])
+
+
+def test_restart_rejects_garbled_input():
+    with pytest.raises(figures.FigureError):
+        figures.restart_counts(CLOCK, [9.6, 40.6], [21.06, 54.06], [38.0])
+    with pytest.raises(figures.FigureError):
+        figures.restart_counts(CLOCK, [9.6], [21.06], [5.0])
+    with pytest.raises(figures.FigureError):
+        figures.restart_counts(CLOCK[15:], [9.6], [21.06], [38.0])
+    with pytest.raises(figures.FigureError):
+        figures.restart_counts(CLOCK, [np.nan], [21.06], [38.0])
+
+
+def test_restart_errors_name_each_n_once():
+    restarts = [(12, 12), (13, 13), (14, 13), (14, 14), (15, 16), (16, 16), (12, 12)]
+    assert figures.restart_errors(restarts, (12, 13, 14, 15, 16)) == [14, 15]
+    assert figures.restart_errors(restarts[::-1], (12, 13, 14, 15, 16)) == [14, 15]
+
+
+def test_restart_errors_need_every_n():
+    with pytest.raises(figures.FigureError):
+        figures.restart_errors([(12, 12), (13, 13), (14, 14), (15, 15)], (12, 13, 14, 15, 16))
+
+
+def test_worst_restart_is_the_count_furthest_from_n():
+    assert figures.worst_restart([(14, 14), (14, 16), (14, 13)], 14) == 16
+    assert figures.worst_restart([(14, 13), (14, 14), (14, 16)], 14) == 16
+    assert figures.worst_restart([(14, 15), (14, 13)], 14) == 13
+    assert figures.worst_restart([(14, 14), (13, 6)], 14) == 14
+    with pytest.raises(figures.FigureError):
+        figures.worst_restart([(13, 13)], 14)
