@@ -216,24 +216,28 @@ def finish_tuning(corner, pool, levels, runs):
 
 
 # PUMP AND TAPS
+PUMP_SWEEP = (0.55, 0.30, -0.01)
+
+
 def pump_and_taps(corner, ns, name):
-    """Up and down currents (A) at every control point for each N, and the bias taps (V), from operating points of
-    the bias and pump. The band does not enter the pump current."""
+    """Up and down currents (A) against vctrl for each N, as (vctrl, current) pairs, and the bias taps (V), from the bias
+    and pump. The band does not enter the pump current.
+
+    Each side is a DC sweep of vctrl down from the top of the window, since an operating point found alone fails at
+    some codes with the sink on at 0.30 V, where the sweep's continuation does not."""
     vdd = corner["vdd"]
     deck = blocks.head(corner, "bias taps and pump currents")
     deck += f"Vdd vdd 0 {{vdd}}\nVen en 0 {{vdd}}\nVcpen cp_en 0 {{vdd}}\n" + blocks.logic(blocks.ICODE, ns[0])
     deck += "xbias en icode0 icode1 icode2 icode3 icode4 iref vlow vmid vhigh vdd 0 bias\n"
     deck += "xcp up upb dn dnb cp_en iref vctrl vdd 0 cp\n"
-    deck += f"Vvctrl vctrl 0 {VMID}\nVup up 0 0\nVupb upb 0 {vdd}\nVdn dn 0 0\nVdnb dnb 0 {vdd}\n.control\n"
-    deck += "op\nprint v(vlow) v(vmid) v(vhigh)\n"
+    deck += f"Vvctrl vctrl 0 {VMID}\nVup up 0 0\nVupb upb 0 {vdd}\nVdn dn 0 0\nVdnb dnb 0 {vdd}\n"
+    deck += ".control\nset wr_singlescale\nset wr_vecnames\nop\nprint v(vlow) v(vmid) v(vhigh)\n"
     sides = {"up": (vdd, 0, 0, vdd), "dn": (0, vdd, vdd, 0)}
     for n in ns:
         deck += "".join(f"alter Vicode{bit} dc={vdd * (n >> bit & 1)}\n" for bit in range(5))
-        for index, vctrl in enumerate(VCTRL_POINTS):
-            deck += f"alter Vvctrl dc={vctrl}\n"
-            for side, (up, upb, dn, dnb) in sides.items():
-                deck += f"alter Vup dc={up}\nalter Vupb dc={upb}\nalter Vdn dc={dn}\nalter Vdnb dc={dnb}\nop\n"
-                deck += f"let {side}_{n}_{index} = i(Vvctrl)\nprint {side}_{n}_{index}\n"
+        for side, (up, upb, dn, dnb) in sides.items():
+            deck += f"alter Vup dc={up}\nalter Vupb dc={upb}\nalter Vdn dc={dn}\nalter Vdnb dc={dnb}\n"
+            deck += f"dc Vvctrl {' '.join(str(value) for value in PUMP_SWEEP)}\nwrdata {name}_{side}_{n}.txt i(Vvctrl)\n"
     deck += ".endc\n.end\n"
     log = spice.run(deck, corner["dir"], name)
     taps = {}
@@ -242,17 +246,27 @@ def pump_and_taps(corner, ns, name):
         if len(found) != 1:
             raise spice.SimulationError(f"{name}: the tap {tap} was printed {len(found)} times")
         taps[tap] = float(found[0])
-    values = {(side, int(n), int(index)): float(value)
-              for side, n, index, value in re.findall(r"(?m)^(up|dn)_(\d+)_(\d+)\s*=\s*(\S+)", log)}
-    if len(values) != 2 * len(ns) * len(VCTRL_POINTS):
-        raise spice.SimulationError(f"{name}: {len(values)} pump currents printed, {2 * len(ns) * len(VCTRL_POINTS)} expected")
-    # A source's current is positive from its + node through it, so the up current enters Vvctrl
-    up = {n: np.array([values["up", n, index] for index in range(len(VCTRL_POINTS))]) for n in ns}
-    down = {n: -np.array([values["dn", n, index] for index in range(len(VCTRL_POINTS))]) for n in ns}
+    points = round((PUMP_SWEEP[1] - PUMP_SWEEP[0]) / PUMP_SWEEP[2]) + 1
+    currents = {}
     for n in ns:
-        if np.any(up[n] <= 0) or np.any(down[n] <= 0):
-            raise spice.SimulationError(f"{name}: the pump currents at N = {n} have the wrong sign")
-    return up, down, taps
+        for side in sides:
+            table = spice.read_table(corner["dir"] / f"{name}_{side}_{n}.txt")
+            vctrl, current = table["v-sweep"][::-1], table["i(vvctrl)"][::-1]
+            if vctrl.size != points or np.any(np.diff(vctrl) <= 0):
+                raise spice.SimulationError(f"{name}: the {side} sweep at N = {n} holds {vctrl.size} of {points} points")
+            # A source's current is positive from its + node through it, so the up current enters Vvctrl
+            currents[side, n] = (vctrl, current if side == "up" else -current)
+            if np.any(currents[side, n][1] <= 0):
+                raise spice.SimulationError(f"{name}: the {side} current at N = {n} has the wrong sign")
+    return {n: currents["up", n] for n in ns}, {n: currents["dn", n] for n in ns}, taps
+
+
+def current_at(sweep, vctrl):
+    """A pump current (A) at vctrl from its sweep."""
+    points, current = sweep
+    if not points[0] <= vctrl <= points[-1]:
+        raise model_figures.ModelFigureError(f"vctrl {vctrl:.4f} V lies outside the pump sweep")
+    return float(np.interp(vctrl, points, current))
 
 
 # STANDBY AND WAKE
@@ -278,46 +292,74 @@ def standby_currents(corner, n, vlock, name):
     return found["leak_c1"], found["leak_vctrl"]
 
 
-def wake_deck(corner, band, vlock, n, counts, name):
-    """Regulator, ring, buffers and divider from the gated state: reg_en rises on a reference edge with vctrl held at
-    vlock, and the divider is released on the reference edge REG_START_CYCLES later."""
+WAKE_ENABLE = 0.2e-9
+WAKE_RUN = 7e-9
+RESTART_AT = 2.5e-9
+DRIVER_DELAY = 15e-12
+
+
+def wake(corner, band, vlock, name):
+    """Wake time (s), final frequency (Hz) and clk0 rising edges (s) of the regulator and ring from the gated state,
+    reg_en rising at WAKE_ENABLE with vctrl held at vlock."""
+    vdd = corner["vdd"]
+    stop = WAKE_ENABLE + WAKE_RUN
+    deck = blocks.head(corner, "wake of the regulator and ring", blocks.RING_FILES)
+    deck += f"Vdd vdd 0 {{vdd}}\nVvctrl vctrl_src 0 {vlock:.6f}\nRvctrl vctrl_src vctrl 1k\n"
+    # reg_en comes from a flop of the logic; here it leaves a kit buffer
+    deck += (f"Vregen reg_en_src 0 pwl(0 0 {ps(WAKE_ENABLE)} 0 {ps(WAKE_ENABLE + EDGE)} {vdd})\n"
+             "xregen 0 vdd reg_en_src reg_en BUFx4_ASAP7_75t_R\n") + blocks.logic(blocks.BAND, band)
+    deck += f"xosc vctrl reg_en band0 band1 band2 {blocks.CLOCKS} divclk vreg vdd 0 oscillator\n"
+    deck += "Cdivclk divclk 0 {5f*wire_scale}\n"
+    deck += blocks.tran_control("2p", stop, ["v(clk0)", "v(vreg)"], name)
+    _, table = blocks.table_run(corner, deck, name, stop)
+    clocks = waves.crossings(table["time"], table["v(clk0)"], vdd / 2)
+    started, frequency = model_figures.wake_time(clocks, WAKE_ENABLE, WAKE_TOLERANCE)
+    return started, frequency, clocks[clocks > WAKE_ENABLE]
+
+
+def restart(corner, n, counts, clocks, frequency, name):
+    """The divider's restart error (s) and its delay from clk0 (s) at the first div edge, released on the reference
+    edge REG_START_CYCLES after reg_en rose in the wake run.
+
+    The ring runs at its final frequency long before the release, so its clk0 edges are the wake run's last edge plus
+    whole periods. This run starts RESTART_AT before the release and drives clk0 from a source behind a kit buffer on
+    those edges; what is left of the buffer's delay is measured and taken off the divider's edge."""
     vdd = corner["vdd"]
     p, s = blocks.divider_code(n)
-    enable = 1e-9
-    release = enable + counts["REG_START_CYCLES"] * PERIOD
-    stop = release + PERIOD + 0.6e-9
-    deck = blocks.head(corner, "wake of the regulator and ring, and the divider's restart", blocks.RING_FILES + ("divider.sp",))
-    # The TSPC divider has no operating point, so the run starts from zero with the supply ramped, and the regulator
-    # and ring sit gated for 1 ns before reg_en rises.
+    release = WAKE_ENABLE + counts["REG_START_CYCLES"] * PERIOD
+    shift = release - RESTART_AT
+    period = 1 / frequency
+    first = clocks[-1] + math.ceil((shift + 1e-9 - clocks[-1]) * frequency) * period - shift
+    stop = RESTART_AT + PERIOD + 0.6e-9
+    deck = blocks.head(corner, "restart of the divider on a reference edge", ("divider.sp",))
+    # The TSPC divider has no operating point, so the run starts from zero with the supply ramped.
     deck += f"Vdd vdd 0 pwl(0 0 0.2n {vdd})\n"
-    deck += f"Vvctrl vctrl_src 0 {vlock:.6f}\nRvctrl vctrl_src vctrl 1k\n"
-    # reg_en and div_rst come from the logic's flops on reference edges; here each leaves a kit buffer, as ref_in does
-    deck += f"Vregen reg_en_src 0 pwl(0 0 {ps(enable)} 0 {ps(enable + EDGE)} {vdd})\nxregen 0 vdd reg_en_src reg_en BUFx4_ASAP7_75t_R\n"
-    deck += f"Vrst rst_src 0 pwl(0 {vdd} {ps(release)} {vdd} {ps(release + EDGE)} 0)\nxrst 0 vdd rst_src div_rst BUFx4_ASAP7_75t_R\n"
-    deck += blocks.clock_source("ref", "ref_in", PERIOD, enable, vdd) + "xrefbuf ref_in ref vdd 0 refbuf\n"
-    deck += blocks.logic(blocks.BAND, band) + blocks.logic(("p0", "p1", "p2"), p) + blocks.logic(("s0", "s1"), s)
-    deck += f"xosc vctrl reg_en band0 band1 band2 {blocks.CLOCKS} divclk vreg vdd 0 oscillator\n"
+    deck += blocks.clock_source("clk", "clk0", period, first - EDGE / 2 - DRIVER_DELAY, vdd)
+    deck += "xninth 0 vdd clk0 divclk BUFx4_ASAP7_75t_R\n"
+    # div_rst comes from a flop of the logic on the reference edge; here it leaves a kit buffer, as ref_in does
+    deck += (f"Vrst rst_src 0 pwl(0 {vdd} {ps(RESTART_AT)} {vdd} {ps(RESTART_AT + EDGE)} 0)\n"
+             "xrst 0 vdd rst_src div_rst BUFx4_ASAP7_75t_R\n")
+    deck += blocks.clock_source("ref", "ref_in", PERIOD, RESTART_AT, vdd) + "xrefbuf ref_in ref vdd 0 refbuf\n"
+    deck += blocks.logic(("p0", "p1", "p2"), p) + blocks.logic(("s0", "s1"), s)
     deck += "xdiv divclk p0 p1 p2 s0 s1 div_rst div vdd 0 divider\n"
     deck += "Vpumpon pump_on 0 0\nxpfd ref div pump_on up upb dn dnb vdd 0 pfd\n"
     deck += "Cw_ref ref 0 {0.15f*wire_scale}\nCw_div div 0 {0.15f*wire_scale}\n"
-    deck += blocks.tran_control("2p", stop, ["v(clk0)", "v(ref)", "v(div)", "v(vreg)"], name, uic=True)
-    return deck, enable, release, stop
-
-
-def wake_and_restart(corner, band, vlock, n, counts, name):
-    """Wake time (s), the ring's final frequency (Hz), the restart error (s) and the divider delay seen at the
-    restart (s)."""
-    deck, enable, release, stop = wake_deck(corner, band, vlock, n, counts, name)
+    deck += blocks.tran_control("2p", stop, ["v(clk0)", "v(ref)", "v(div)"], name, uic=True)
     _, table = blocks.table_run(corner, deck, name, stop)
-    level = corner["vdd"] / 2
-    clocks = waves.crossings(table["time"], table["v(clk0)"], level)
-    wake, frequency = model_figures.wake_time(clocks, enable, WAKE_TOLERANCE)
+    level = vdd / 2
+    driven = waves.crossings(table["time"], table["v(clk0)"], level)
+    driven = driven[driven > first - period / 2]
+    if driven.size < 2:
+        raise spice.SimulationError(f"{name}: the clock source made {driven.size} edges")
+    offset = float(np.median(driven - (first + period * np.round((driven - first) / period))))
     references = waves.crossings(table["time"], table["v(ref)"], level)
     divided = waves.crossings(table["time"], table["v(div)"], level)
-    divided = divided[divided > release]
-    error = model_figures.restart_error(references, divided, release)
-    delay = float(divided[0] - clocks[clocks < divided[0]][-1])
-    return wake, frequency, error, delay
+    divided = divided[divided > RESTART_AT]
+    if divided.size == 0:
+        raise spice.SimulationError(f"{name}: the divider made no edge after its release")
+    error = model_figures.restart_error(references, divided, RESTART_AT) - offset
+    delay = float(divided[0] - driven[driven < divided[0]][-1])
+    return error, delay, offset
 
 
 # DIVIDER
@@ -370,7 +412,8 @@ def write_model(corner, path, **values):
 def main():
     corner = spice.corner()
     relock_point = at_relock_point(corner)
-    ns = (RELOCK_N,) if relock_point else N_VALUES
+    # The relock point models N = 14 alone, but measures the pump at every N for the logic's parameter sets
+    ns = N_VALUES
     counts = rtl.parameters() if relock_point else None
     filter_rc = filter_values(corner)
     figures = {}
@@ -382,8 +425,9 @@ def main():
         period0, current0 = first.result()
         note(f"band 0 at vmid: {1 / period0 / 1e9:.3f} GHz, {current0 * 1e3:.3f} mA")
         levels, runs = start_tuning(corner, pool, period0, current0)
-        delay_run = pool.submit(divider_delay, corner, RELOCK_N, RELOCK_N * FREF, "divider")
-        overlap_run = pool.submit(blocks.reset_overlap, corner, RELOCK_N, 0, "overlap")
+        if not relock_point:
+            delay_run = pool.submit(divider_delay, corner, RELOCK_N, RELOCK_N * FREF, "divider")
+            overlap_run = pool.submit(blocks.reset_overlap, corner, RELOCK_N, 0, "overlap")
         outputs, frequencies, currents, curves = finish_tuning(corner, pool, levels, runs)
         up, down, taps = pumps.result()
 
@@ -392,23 +436,29 @@ def main():
         f_vlow = [float(curves[band].frequency(taps["vlow"])) for band in range(BANDS)]
         f_vhigh = [float(curves[band].frequency(taps["vhigh"])) for band in range(BANDS)]
         chosen = {n: model_figures.search_band(f_mid, f_vlow, f_vhigh, n * FREF, SEARCH_ORDER) for n in ns}
-        modelled = {n: model_figures.candidate_bands(curves, n * FREF, chosen[n], WINDOW) for n in ns}
-        locks = {(n, band): curves[band].vreg(n * FREF) for n in ns for band in modelled[n]}
+        modelled = {n: model_figures.candidate_bands(curves, n * FREF, chosen[n], WINDOW)
+                    for n in ((RELOCK_N,) if relock_point else ns)}
+        locks = {(n, band): curves[band].vreg(n * FREF) for n in modelled for band in modelled[n]}
         vlock = locks[RELOCK_N, chosen[RELOCK_N]]
         ring_current = float(np.interp(vlock, VCTRL_POINTS, currents[chosen[RELOCK_N]]))
+        # The wake run is the longest, so at the relock point it starts first and the rest runs beside it
+        if relock_point:
+            wake_run = pool.submit(wake, corner, chosen[RELOCK_N], vlock, "wake")
+            leak_run = pool.submit(standby_currents, corner, RELOCK_N, vlock, "standby")
+            overlap_run = pool.submit(blocks.reset_overlap, corner, RELOCK_N, 0, "overlap")
         pole_run = pool.submit(blocks.regulator_pole, corner, vlock, vlock / ring_current, "regulator_ac")
         if relock_point:
-            wake_run = pool.submit(wake_and_restart, corner, chosen[RELOCK_N], vlock, RELOCK_N, counts, "wake")
-            leak_run = pool.submit(standby_currents, corner, RELOCK_N, vlock, "standby")
-        pole, delay = pole_run.result(), delay_run.result()
-        overlap, cycle_charge, overlap_error = overlap_run.result()
-        if relock_point:
-            wake, wake_frequency, restart, restart_delay = wake_run.result()
+            wake_time, wake_frequency, wake_clocks = wake_run.result()
+            restart_error, delay, restart_offset = pool.submit(restart, corner, RELOCK_N, counts, wake_clocks,
+                                                               wake_frequency, "restart").result()
             leak_c1, leak_vctrl = leak_run.result()
+        else:
+            delay = delay_run.result()
+        pole = pole_run.result()
+        overlap, cycle_charge, overlap_error = overlap_run.result()
 
     # BANDWIDTH AND PEAKING
-    pumps_at = {key: (float(np.interp(vctrl, VCTRL_POINTS, up[key[0]])), float(np.interp(vctrl, VCTRL_POINTS, down[key[0]])))
-                for key, vctrl in locks.items()}
+    pumps_at = {key: (current_at(up[key[0]], vctrl), current_at(down[key[0]], vctrl)) for key, vctrl in locks.items()}
     results = {}
     for (n, band), (icp_up, icp_down) in pumps_at.items():
         parameters = parameters_for(n, band, frequencies, icp_up, icp_down, filter_rc, pole, delay)
@@ -417,10 +467,13 @@ def main():
         figures[f"peaking_db_n{n}_b{band}"] = results[n, band][1]
         figures[f"kvco_ghz_per_v_n{n}_b{band}"] = float(curves[band].gain(locks[n, band])) / 1e9
         figures[f"vlock_v_n{n}_b{band}"] = locks[n, band]
+    chosen_up, chosen_down = {}, {}
     for n in ns:
+        vctrl = float(np.clip(curves[chosen[n]].vreg(n * FREF), *WINDOW))
+        chosen_up[n], chosen_down[n] = current_at(up[n], vctrl), current_at(down[n], vctrl)
         figures[f"band_n{n}"] = chosen[n]
-        figures[f"icp_ua_n{n}"] = pumps_at[n, chosen[n]][0] * 1e6
-        figures[f"icp_dn_ua_n{n}"] = pumps_at[n, chosen[n]][1] * 1e6
+        figures[f"icp_ua_n{n}"] = chosen_up[n] * 1e6
+        figures[f"icp_dn_ua_n{n}"] = chosen_down[n] * 1e6
     (least, least_at), (most, most_at), (peak, peak_at) = model_figures.extremes(results)
     if not relock_point:
         figures["bandwidth_min_mhz"] = least / 1e6
@@ -435,13 +488,11 @@ def main():
         figures[f"f_mid_ghz_b{band}"] = f_mid[band] / 1e9
 
     icp_up, icp_down = pumps_at[RELOCK_N, chosen[RELOCK_N]]
-    vmid_up = float(np.interp(VMID, VCTRL_POINTS, up[RELOCK_N]))
-    vmid_down = float(np.interp(VMID, VCTRL_POINTS, down[RELOCK_N]))
+    vmid_up, vmid_down = current_at(up[RELOCK_N], VMID), current_at(down[RELOCK_N], VMID)
     charge = pump_figures.charge_at_zero_error(cycle_charge, overlap_error, vmid_up, vmid_down)
     model = dict(taps_v=taps, tuning={"vctrl_v": VCTRL_POINTS.tolist(),
                                       "frequency_hz": {str(band): frequencies[band].tolist() for band in range(BANDS)}},
-                 icp_up_a={str(n): pumps_at[n, chosen[n]][0] for n in ns},
-                 icp_dn_a={str(n): pumps_at[n, chosen[n]][1] for n in ns},
+                 icp_up_a={str(n): chosen_up[n] for n in ns}, icp_dn_a={str(n): chosen_down[n] for n in ns},
                  filter={"r_ohm": filter_rc[0], "c1_f": filter_rc[1], "c2_f": filter_rc[2]},
                  reg_pole_hz=pole, div_delay_s=delay, overlap_s=overlap, bands_chosen={str(n): chosen[n] for n in ns})
 
@@ -454,25 +505,26 @@ def main():
         droop_vctrl = model_figures.droop(leak_vctrl, c2, STANDBY)
         # The lock window's leaf is not built yet, so its threshold is taken as an eighth of the ring's period at lock
         threshold = 1 / (8 * RELOCK_N * FREF)
-        result = model_figures.relock(parameters, vlock, counts, droop_c1, droop_vctrl, restart, threshold, cycles=1000)
-        limit = model_figures.droop_limit(parameters, vlock, counts, restart, threshold, RELOCK_LIMIT)
+        result = model_figures.relock(parameters, vlock, counts, droop_c1, droop_vctrl, restart_error, threshold,
+                                      cycles=1000)
+        limit = model_figures.droop_limit(parameters, vlock, counts, restart_error, threshold, RELOCK_LIMIT)
         preset_error = abs(taps["vmid"] - vlock)
         long_standby = model_figures.long_standby_cycles(leak_c1, leak_vctrl, c1, c2, preset_error, FREF)
         if not result.locked:
             note("the model did not lock within 1000 reference cycles; relock_ns is that run's length")
         figures |= {"relock_ns": result.total * 1e9, "relock_locked": int(result.locked),
                     "hold_ns": result.hold * 1e9, "reg_start_ns": result.start * 1e9, "release_ns": result.release * 1e9,
-                    "wake_ns": wake * 1e9, "wake_margin_ns": (result.start - wake) * 1e9,
+                    "wake_ns": wake_time * 1e9, "wake_margin_ns": (result.start - wake_time) * 1e9,
                     "wake_frequency_ghz": wake_frequency / 1e9,
                     "droop_c1_mv": droop_c1 * 1e3, "droop_vctrl_mv": droop_vctrl * 1e3,
                     "shared_droop_mv": (vlock - model_figures.shared_voltage(vlock - droop_c1, c1, vlock - droop_vctrl, c2)) * 1e3,
                     "leak_c1_pa": leak_c1 * 1e12, "leak_vctrl_pa": leak_vctrl * 1e12,
-                    "restart_error_ps": restart * 1e12, "first_error_ps": result.first_error * 1e12,
-                    "restart_div_delay_ps": restart_delay * 1e12,
+                    "restart_error_ps": restart_error * 1e12, "first_error_ps": result.first_error * 1e12,
+                    "restart_clock_offset_ps": restart_offset * 1e12,
                     "settle_ns": result.settle * 1e9, "lock_count_ns": result.lock_count * 1e9,
                     "lock_threshold_ps": threshold * 1e12, "relock_droop_max_mv": limit * 1e3,
                     "preset_error_mv": preset_error * 1e3, "long_standby_cycles": long_standby}
-        model |= dict(wake_s=wake, leak_c1_a=leak_c1, leak_vctrl_a=leak_vctrl, restart_error_s=restart,
+        model |= dict(wake_s=wake_time, leak_c1_a=leak_c1, leak_vctrl_a=leak_vctrl, restart_error_s=restart_error,
                       lock_threshold_s=threshold)
 
     write_model(corner, corner["dir"] / "model.json", **model)
