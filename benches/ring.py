@@ -25,8 +25,8 @@ WORKERS = 2
 # The ring runs on a driven vreg, so no window waits for the regulator's 40 pF. A run starts from a snapshot
 # of the phases and is steady after one period. After a change of band the periods that start within 0.6 of a
 # period are up to 0.4% off when all three bits flip, and later ones agree within the 0.05% of the time step.
-# A window then holds one whole period of the earliest of the eight phases' sixteen edges, and the periods
-# of all the edges that fit are averaged. Periods are guessed from the band 0 frequency that a probe run
+# A window then holds one whole period from the earliest edge of the eight phases, rising or falling, and
+# the periods of all the edges that fit are averaged. Periods are guessed from the band 0 frequency that a probe run
 # measures at each level, with b/8 more for band b and a margin of 10%. A run whose windows still come up
 # short is run once more with every window longer.
 # The bands run up at one level and down at the next, so that the code changes by one band at a level change.
