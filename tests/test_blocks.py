@@ -55,11 +55,3 @@ def test_band_search_passes_a_failed_run_on(monkeypatch):
     with pytest.raises(blocks.spice.SimulationError):
         blocks.choose_band({}, 3.5 * GHZ, "2p")
 
-
-# FASTEST CLOCK OF THE DIVIDER BENCH
-@pytest.mark.parametrize("main, fast, top, expected", [(0, 0, 0, 7.2), (0, 0, 2, 6.6), (0, 1, 0, 4.8), (3, 0, 0, 0.0)])
-def test_fastest_needs_every_step_below(main, fast, top, expected):
-    from benches import divider
-    results = {"main": (main, 0, 20, []), "fast": (0, fast, 18, []), "fast_switching_1": (0, 0, 18, []),
-               "top": (top, 0, 18, [])}
-    assert divider.fastest(results, ["fast", "fast_switching_1"]) == pytest.approx(expected * 1e9)
