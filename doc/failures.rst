@@ -114,3 +114,45 @@ DC sweeps of stacked devices
 ----------------------------
 DC sweeps through ASAP7 series stacks converged to nonsense (-8.7 kV on an internal
 node). The benches take one operating point a value, or a transient, instead.
+
+Ring bench supply read high
+---------------------------
+The ring bench averaged the supply current over a window that was not a whole number
+of periods, so supply_ma read 1.4% high at tt. It is now averaged over whole periods.
+
+Periods read too soon after a band change
+-----------------------------------------
+A period that starts within half a period of a change from band 3 to band 4 (all three
+bits flip) is up to 0.4% off the settled one, and the old wait of 0.3 of a period could
+fall there. The bench now waits 0.6 of a period.
+
+Regulator operating points with alter
+-------------------------------------
+Changing vctrl and the load with ``alter`` and taking ``op`` again in one deck, at the
+default reltol, left vreg 0.7 mV off at 0.55 V and 0.3 mA. The ring bench now gives each
+point its own regulator and sets reltol=1e-6. The loop bench's regulator map
+(``blocks.regulator_output``) still uses the old form.
+
+Logic bench read outputs a cycle early
+--------------------------------------
+The logic's outputs follow its state by one flop, so the first search-order and
+n-change checks read the old band. The checks now read the band a cycle later, and the
+n-change case waits for lock to fall before it waits for the new lock.
+
+lost_lock set again while unlocked
+----------------------------------
+After a written one cleared lost_lock during a lasting loss of lock, it set again,
+because it was armed by a flag that only a new lock cleared. It is now armed by lock
+itself, and lock falls on the same edge that sets it.
+
+A wake fault the bench could not see
+------------------------------------
+A release cycle that has no comparison was counted toward lock, and no case caught it,
+because every wake started outside the window. The case wake_within_window starts a
+wake inside the window and checks that lock comes exactly 17 cycles after the release.
+
+The plant lost the pump's charge before the first edge
+------------------------------------------------------
+Started from a negative phase error, the logic bench's plant dropped the down current
+that flows before the cycle's first edge. It now integrates that span, and it matches
+the sampled loop model to under 1 fs over 120 cycles.
