@@ -24,6 +24,7 @@ WINDOW = blocks.VWINDOW
 SEARCH_ORDER = tuple(range(BANDS - 1, -1, -1))
 STANDBY = 10e-6
 RELOCK_LIMIT = 300e-9
+# wake ends once every later period of the ring is within 0.5% of its final one
 WAKE_TOLERANCE = 0.005
 WORKERS = 2
 
@@ -167,33 +168,38 @@ def first_period(corner):
 
 
 def regulator_maps(corner, loads, name):
-    """vreg at every control point for each band, one regulator per band loaded by that band's ring current."""
+    """vreg at every control point for each band, one regulator per band loaded by that band's ring current.
+
+    A DC sweep of vctrl carries each point from the last, since operating points of the eight regulators found one
+    by one fail at some control points at ff and 0 C."""
     deck = blocks.head(corner, "regulator transfer per band")
     deck += f"Vdd vdd 0 {{vdd}}\nVvctrl vctrl 0 {VMID}\nVen en 0 {{vdd}}\n"
     for band, load in loads.items():
         deck += f"xldo{band} vctrl en vreg{band} vdd 0 ldo\nBload{band} vreg{band} 0 I = {load}\n"
-    deck += ".control\n"
-    for index, vctrl in enumerate(VCTRL_POINTS):
-        deck += f"alter Vvctrl dc={vctrl}\nop\n"
-        deck += "".join(f"let vreg_{band}_{index} = v(vreg{band})\nprint vreg_{band}_{index}\n" for band in loads)
-    deck += ".endc\n.end\n"
-    log = spice.run(deck, corner["dir"], name)
-    found = {(int(band), int(index)): float(value)
-             for band, index, value in re.findall(r"(?m)^vreg_(\d+)_(\d+)\s*=\s*(\S+)", log)}
-    if len(found) != len(loads) * len(VCTRL_POINTS):
-        raise spice.SimulationError(f"{name}: {len(found)} regulator outputs printed, {len(loads) * len(VCTRL_POINTS)} expected")
-    return {band: np.array([found[band, index] for index in range(len(VCTRL_POINTS))]) for band in loads}
+    vectors = " ".join(f"v(vreg{band})" for band in loads)
+    deck += (f".control\nset wr_singlescale\nset wr_vecnames\ndc Vvctrl {VCTRL_POINTS[0]} {VCTRL_POINTS[-1]} 0.01\n"
+             f"wrdata {name}.txt {vectors}\n.endc\n.end\n")
+    spice.run(deck, corner["dir"], name)
+    table = spice.read_table(corner["dir"] / f"{name}.txt")
+    rows = [int(np.argmin(np.abs(table["v-sweep"] - vctrl))) for vctrl in VCTRL_POINTS]
+    if any(abs(table["v-sweep"][row] - vctrl) > 1e-6 for row, vctrl in zip(rows, VCTRL_POINTS)):
+        raise spice.SimulationError(f"{name}: the sweep misses a control point")
+    return {band: table[f"v(vreg{band})"][rows] for band in loads}
 
 
 def ring_load(levels, currents):
-    """The ring's supply current as an expression in its vreg, held at the measured ends."""
+    """The ring's supply current as an expression in its vreg: vreg times the fitted current over vreg, that ratio
+    held at the measured ends. A load that falls to zero with vreg lets the regulators' operating point converge at
+    every corner, where a current held at the ends does not."""
     low, high = min(levels), max(levels)
-    return blocks.expression(blocks.polynomial(levels, currents, 2), f"max(min(v(vreg{{band}}),{high:.6g}),{low:.6g})")
+    clamped = f"max(min(v(vreg{{band}}),{high:.6g}),{low:.6g})"
+    return f"v(vreg{{band}})*({blocks.expression(blocks.polynomial(levels, currents, 2), clamped)})/{clamped}"
 
 
 def start_tuning(corner, pool, period0, current0):
     """The regulator's DC outputs at the control points under a resistive load, and the tuning runs started on them."""
-    levels = pool.submit(blocks.regulator_output, corner, VCTRL_POINTS, VMID / current0, "regulator_dc").result()
+    resistive = {0: f"v(vreg0)/{VMID / current0:.6g}"}
+    levels = pool.submit(regulator_maps, corner, resistive, "regulator_dc").result()[0]
     groups = [list(range(0, BANDS, 2)), list(range(1, BANDS, 2))]
     return levels, [pool.submit(tuning_run, corner, group, levels, period0, f"tuning{index}")
                     for index, group in enumerate(groups)]
@@ -516,6 +522,7 @@ def main():
                     "hold_ns": result.hold * 1e9, "reg_start_ns": result.start * 1e9, "release_ns": result.release * 1e9,
                     "wake_ns": wake_time * 1e9, "wake_margin_ns": (result.start - wake_time) * 1e9,
                     "wake_frequency_ghz": wake_frequency / 1e9,
+                    "wake_frequency_error_pct": 100 * (wake_frequency / (RELOCK_N * FREF) - 1),
                     "droop_c1_mv": droop_c1 * 1e3, "droop_vctrl_mv": droop_vctrl * 1e3,
                     "shared_droop_mv": (vlock - model_figures.shared_voltage(vlock - droop_c1, c1, vlock - droop_vctrl, c2)) * 1e3,
                     "leak_c1_pa": leak_c1 * 1e12, "leak_vctrl_pa": leak_vctrl * 1e12,
