@@ -156,3 +156,21 @@ The plant lost the pump's charge before the first edge
 Started from a negative phase error, the logic bench's plant dropped the down current
 that flows before the cycle's first edge. It now integrates that span, and it matches
 the sampled loop model to under 1 fs over 120 cycles.
+
+Divider restart came six cycles late
+------------------------------------
+The first div edge after reset came 6 input cycles after reset fell at every N: the
+prescaler parked with its output low, and the counters loaded P and S at the first
+counter edge, two input cycles after the release. The prescaler's reset now goes
+through a NOR in its second flop and parks it just after a counter edge with its output
+high, and the first load after reset puts P - 2 and max(S - 2, 0) in the counters, so
+the first div edge comes N input cycles after the release.
+
+The divider's time step cannot grow
+-----------------------------------
+To shorten the divider bench we tried steps above 3 ps at 4.8 GHz. They ended in
+"timestep too small" near a clock edge (4 ps in three of four trial runs, 5 to 10 ps in
+all), with trap or gear, KLU or the default solver, at any tolerance, and with the kit
+buffers removed. Sine clocks avoided the breakpoints but stopped at a change of the code
+bits. The step stays at 3 ps, and the bench was shortened by counting fewer, better
+chosen periods instead.
