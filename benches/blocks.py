@@ -143,6 +143,9 @@ def pump_currents(corner, n, band, vctrl, name):
     """Up and down currents at vctrl, from the bias's current for N. The band no longer enters the bias; the argument
     stays for callers that pass it."""
     deck = head(corner, f"pump at {vctrl} V")
+    # At ff the sinking state has no operating point with KLU, fresh or from the sourcing one, unless every node has a
+    # path to ground: 1 TOhm moves the currents by under 0.001%.
+    deck += ".option rshunt=1e12\n"
     deck += f"Vdd vdd 0 {{vdd}}\nVen en 0 {{vdd}}\nVcpen cp_en 0 {{vdd}}\n" + logic(ICODE, n)
     deck += "xbias en icode0 icode1 icode2 icode3 icode4 iref vlow vmid vhigh vdd 0 bias\n"
     deck += "xcp up upb dn dnb cp_en iref vctrl vdd 0 cp\n"

@@ -13,7 +13,7 @@ from orcdqs import lock_figures, loop, pump_figures, spice, waves
 N = 14
 FREF = blocks.FREF
 START_ERROR = 100e-12          # div lags ref at the first edge
-OFFSET_ERROR = 30e-12          # transistor run, started in lock: half the loop_start row, of either sign
+OFFSET_ERROR = 30e-12          # transistor run, started in lock: half the loop_start limit, for a miss either way
 STOP_MARGIN = 0.4e-9           # past the last reference edge, for its div edge
 WORKERS = 3                    # ngspice processes at once
 FILTER_C1 = ("xfilter.vr", "xfilter.vc1")   # both sides of the hold switch
