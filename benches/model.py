@@ -233,6 +233,9 @@ def pump_and_taps(corner, ns, name):
     some codes with the sink on at 0.30 V, where the sweep's continuation does not."""
     vdd = corner["vdd"]
     deck = blocks.head(corner, "bias taps and pump currents")
+    # At ff the bias has no operating point unless every node has a path to ground: 1 TOhm moves the currents by
+    # under 0.001%.
+    deck += ".option rshunt=1e12\n"
     deck += f"Vdd vdd 0 {{vdd}}\nVen en 0 {{vdd}}\nVcpen cp_en 0 {{vdd}}\n" + blocks.logic(blocks.ICODE, ns[0])
     deck += "xbias en icode0 icode1 icode2 icode3 icode4 iref vlow vmid vhigh vdd 0 bias\n"
     deck += "xcp up upb dn dnb cp_en iref vctrl vdd 0 cp\n"
