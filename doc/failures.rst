@@ -174,3 +174,28 @@ all), with trap or gear, KLU or the default solver, at any tolerance, and with t
 buffers removed. Sine clocks avoided the breakpoints but stopped at a change of the code
 bits. The step stays at 3 ps, and the bench was shortened by counting fewer, better
 chosen periods instead.
+
+Pump operating point at ff
+--------------------------
+At ff the bias and pump found no operating point at N = 16 with the sink on at 0.30 V
+(at 105 C), and at 0 C not even the first one. The pump decks now sweep vctrl in a DC
+run and give every node 1 TOhm to ground.
+
+Regulator transfer at ff and 0 C
+--------------------------------
+Eight regulators under clamped constant-current loads, solved one operating point at a
+time, failed one by one at ff and 0 C. The model bench now takes the regulator's
+transfer from a DC sweep of vctrl under a load that falls to zero with vreg.
+
+A transient read as stopped short
+---------------------------------
+The model bench's tuning deck wrote its stop time to six digits, so the check that the
+transient reached its end failed on a rounding. The stop time is now written to 1 fs.
+
+The wake run was too slow
+-------------------------
+One wake run that released the divider after the RTL's 24 ns start count cost about
+32 s a nanosecond, some 16 minutes. The model bench now runs 7 ns of the regulator and
+ring waking, then a 4.6 ns restart run that drives the divider on the ring's edges
+carried forward to the release. The restart error agreed with the long run within
+3 ps (49.7 against 52.9 ps).
