@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the
 specification and the plan and worked concrete cases through it. Ten faults came out
 of that review (R1 to R10), and a second reading of the plan added four cases (S1 to
-S4). Each row below gives the failing case, how much it mattered, the fix, and the test
+S4). The first loop, once built, was read again with its CI run, and ten more findings
+(L1 to L10) changed the plan. Each row below gives the failing case, how much it mattered, the fix, and the test
 or run that covers it now. Rows whose covering part is not built yet say so, and the
 part is on the pending list.
 
@@ -27,15 +28,15 @@ First review
      - Crossover near 4.5 MHz at N = 14, zero at fc/8, third pole at 5 fc, regulator
        pole above 100 MHz and carried by the model.
      - Known-answer test of the bandwidth and peaking reader
-       (tests/test_linear.py). The bandwidth and peaking rows over N at every corner
-       wait for the model bench (open).
+       (tests/test_linear.py), and the model bench rows bandwidth_low,
+       bandwidth_high and peaking over N at every corner.
    * - R2
      - Icp = N Iu with Kvco proportional to N fref makes the crossover grow as N.
      - Blocks bandwidth rows
-     - The unit current carries a binary band factor in the ratio of the ring's band
-       capacitors.
-     - Ring bench prints Kvco/f at vmid for each band. Bias bench measures the band
-       factor and the N scaling. The model bench over N and bands is open.
+     - First fixed with a binary band factor in the unit current. L10 replaced that
+       fix: Icp = icode x Iu, and the crossover goes as N/(mu R).
+     - Model bench rows bandwidth_low, bandwidth_high and peaking at every corner and
+       N (see L10).
    * - R3
      - The kit flop's reset arc makes the PFD overlap 60 to 160 ps, so 5% pump
        mismatch fails the static phase error at ss.
@@ -59,8 +60,8 @@ First review
      - Blocks range and the divider
      - Upward search stopping at the first band that reaches the count; error only
        after an end band recounted at vlow or vhigh still misses.
-     - divider bench at 1.8, 4.8, 6.6 and 7.2 GHz at every corner. The logic's search
-       cases are open.
+     - divider bench at every corner. Logic cases power_up (every N at tt, ss and ff),
+       recount_at_vhigh and outside_every_band.
    * - R6
      - The lock window's replica had no band input, so its delay followed the corner.
      - Blocks the lock definition at ss
@@ -70,21 +71,23 @@ First review
      - A band that no finished search chose survives standby or a write of n.
      - Blocks relock and the error flag
      - band_valid, cleared by reset, writes and standby during a search.
-     - Open: the logic is not built.
+     - Logic cases standby_mid_search and n_change_locked.
    * - R8
      - Standby holds the divider, so the sticky lost_lock set on every standby.
      - Blocks loss-of-lock
      - Standby clears lock and freezes the counters; lost_lock is armed only after
        lock is declared.
-     - Open: the logic is not built.
+     - Logic cases standby_10us (lost_lock stays clear) and forced_band_locked
+       (lost_lock sets after 4 misses).
    * - R9
      - The leakage rule was 50 times looser than the droop it claimed, and wake
        released the divider before C2 had settled.
      - Costs margin; the model fault may not be caught
      - Droop at or under 1 mV in 10 us (100 pA per pF), the model bench reports the
        largest droop that relocks, wake closes hold with the pump off.
-     - The bias bench measures the hold switch's leakage. The model bench and its
-       fault are open.
+     - The model bench's relock at ff and 105 C from the measured standby currents,
+       with the largest droop that still relocks; the planted model fault moved to
+       the icode order (L3).
    * - R10
      - The worst of eight statistics from 30 seeds reads about 25% above the true
        3 sigma.
@@ -116,7 +119,8 @@ against what is built here.
      - The logic counts reference cycles in standby, and past the time that the droop
        budget covers it presets vctrl to vmid on wake, keeping the band, before the
        divider is released.
-     - Open: the logic is not built. The case is on the pending list.
+     - Logic cases long_standby_below, long_standby_at and long_standby_above: the
+       wake presets to vmid only past the count.
    * - S2
      - Standby grounds vreg, so all eight ring nodes rise together on wake and the
        ring can latch with outp equal to outn in every stage; no row required a start
@@ -136,11 +140,110 @@ against what is built here.
        before the pump is enabled.
      - divider bench up to 7.2 GHz at every corner (ratio_errors_fast, fmax_ghz),
        above the fastest band at vhigh whenever that band is still below 4 GHz at vmid
-       (4.7 GHz at ss and 105 C). The search's return to vmid is open with the logic.
+       (4.7 GHz at ss and 105 C). Logic case recount_at_vhigh, and a check on every
+       case that C1 is within 1 mV of its tap and of vctrl when pump_on rises.
    * - S4
      - Standby froze the lock counters at 16, so one good cycle after wake declared
        lock, and lost_lock stayed armed through a normal relock.
      - False lock and false loss of lock
      - Standby and every search start clear lock and both counters and disarm
        lost_lock; counting starts at the first PFD comparison with the pump enabled.
-     - Open: the logic is not built. The case is on the pending list.
+     - Logic cases wake_within_window (lock exactly 17 cycles after the release) and
+       standby_10us; every case checks that lock follows exactly 16 comparisons.
+
+Review of the first loop
+------------------------
+
+The netlists, benches, datasheet and clean-clone CI run of the first loop were read
+against the plan, with single operating points of the off switches at ff and 105 C and
+the project's own sampled reader recomputed from the landed parameters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The clean-clone CI took 107 of its 120 minutes, and a rerun went past 120.
+       Twelve ring runs of 9 to 24 minutes held every core before the loop bench
+       started, and the planted fault reran a divider bench of 30 to 50 minutes a
+       corner.
+     - Blocks every landing
+     - Loop rows first in the limits file. The ring bench measures the ring on a
+       driven vreg mapped from the regulator's DC transfer, and the divider bench
+       counts fewer, shorter runs. Budgets per phase in the datasheet.
+     - The clean-clone CI's wall time and each bench's minutes, in the datasheet.
+   * - L2
+     - The bias takes 20 to 50 ns to start and the pump's amplifier slews for some
+       200 ns after its enable, so a standby that drops either cannot relock in
+       300 ns.
+     - Blocks relock
+     - pump_on drives the PFD's enable, so the pump tri-states through its dummy
+       branch with its amplifier biased. cp_en falls only when the PLL is disabled,
+       and the regulator has its own enable (reg_en).
+     - The model bench's wake run at ff and 105 C (relock row). The logic cases
+       check that pump_on never rises before the bias and amplifier have started.
+   * - L3
+     - The hold switch's gate sits 0.42 V below its source in standby, so 176 off
+       fins leak 1.2 to 1.7 nA at ff and 105 C whatever their flavour. A planted
+       low-threshold switch cannot move relock.
+     - A planted fault that cannot fail
+     - The planted model fault wires the bias's icode bits in reverse order.
+     - The icode fault, caught by bandwidth_low at every corner. The model bench
+       measures the standby leakage all the same.
+   * - L4
+     - The ten-cycle transistor run at ss started 325 ps from lock, because the
+       reference's placement did not count the divider's restart in ring periods.
+     - Weakens lock_count and lock_correction
+     - The reference is placed from the divider's restart counted in ring periods.
+     - Project row loop_start (at most 60 ps) at every corner.
+   * - L5
+     - Noise on vreg and vctrl above the loop bandwidth reaches the output at the
+       ring's full gain of 11 to 16 GHz/V.
+     - Sets the split of the jitter budget
+     - The jitter estimate carries the regulator, the filter resistor, the pump and
+       the bias as sources beside the ring.
+     - Open: the jitter bench is not built.
+   * - L6
+     - The divider's first edge after reset came 6 input cycles late at every N, so
+       a wake started about 2 ns from lock and needed about 400 ns.
+     - Blocks relock; the model's relock read short
+     - The first div edge after reset comes N input cycles later. The model starts
+       relock from the measured restart error.
+     - Project row divider_restart at every corner. The model bench's relock starts
+       from the restart error it measures.
+   * - L7
+     - Software that writes the whole register to enter or leave standby searched at
+       every wake, and a search left running in standby raised error.
+     - Breaks relock without a search; false error
+     - Enable and standby in CTRL, n and band in CONFIG. A field counts as written
+       only when its value changes. Standby aborts a search and wake restarts it.
+     - Logic cases standby_whole_register, standby_mid_search and the power-up cases
+       over every target in range.
+   * - L8
+     - The long-standby preset sat at 10 us, so one cycle more preset the filter 10
+       to 13 mV from lock and relock took about 1.5 us.
+     - Relock hangs on an off-by-one
+     - The long-standby count is a SEARCH field whose default comes from the model
+       bench, near 0.5 ms.
+     - Logic cases long_standby_below, _at and _above. The model bench prints the
+       largest droop that relocks and the count.
+   * - L9
+     - The rows needed 44 runs at up to 40 minutes, and the icode fault would rerun a
+       model bench of 15 to 20 minutes at three corners.
+     - Blocks every landing
+     - The model bench measures only what each point's rows need, and no bench
+       limits itself in seconds.
+     - The clean-clone CI's wall time and each bench's minutes, in the datasheet.
+   * - L10
+     - The band factor in the unit current multiplied the process spread, since a
+       fast corner picks a higher band. At ff and N = 14 the first loop read 11.0 MHz
+       against the 12 MHz limit.
+     - Leaves 8% of margin on bandwidth_high
+     - Icp = icode x Iu with the unit current about 20% higher.
+     - Model bench rows bandwidth_low, bandwidth_high and peaking at every corner and
+       N.
