@@ -9,15 +9,18 @@ those schematics at each corner.
 
 ```
 ref_in -> refbuf -> pfd --up/dn--> cp --> filter (R, C1, C2) --vctrl--> ldo --vreg--> ring (band[2:0]) -> phase buffers -> clk[7:0]
-                     ^             ^                                                                                      |
-                     |            bias (constant gm, Icp = N x Iu(band), vlow, vmid, vhigh)                              | clk[0]
+                     ^ pump_on     ^ cp_en      ^ hold, preset            ^ reg_en                                     |
+                     |            bias (constant gm, Icp = N x Iu, vlow, vmid, vhigh)                                    | clk[0]
                      +---- div <-- P and S counters <-- 4/5 prescaler <-------------------------------------------------+
+                     div, in_window --> logic (reference domain): registers, sequencer, band search, lock, standby
 ```
 
 The pump current is N unit currents from a constant-gm bias whose resistor is of the
-same kind as the filter resistor, and the unit carries a binary band factor in the ratio
-of the ring's band capacitors. At lock this cancels N and the band in the crossover and
-R in the damping.
+same kind as the filter resistor. The band search puts vctrl near vmid at every corner,
+so the ring's gain at lock goes as N fref, the crossover goes as N/(mu R), and the
+matched resistor cancels R in the damping. The logic, clocked at the reference, brings
+the loop up, searches the band, reports lock and loss of lock, and sleeps and wakes
+without a new search.
 
 ## Results
 
@@ -78,9 +81,11 @@ make check             # netlists, unit tests, then signoff run on signoff/orcdq
 | Folder | Contents |
 | --- | --- |
 | cells | leaf xschem schematics (refbuf, pfd, cp, bias, filter, ldo, ring_stage, phase_buffer, prescaler, load_flop) |
+| rtl | the control logic in SystemVerilog (orcdqs_logic and its Gray-coded divider edge counter) |
 | spice | hand-written SPICE levels: ring, oscillator, divider, orcdqs_analog |
-| benches | command benches run by signoff (ring, divider, pfd, cp, bias, loop, lock_long) |
-| orcdqs | the loop model, its linear reader, the filter design and the bench measurements |
+| benches | command benches run by signoff (ring, divider, pfd, cp, bias, loop, model, logic, lock_long); the logic's cocotb cases in benches/logic_tb |
+| orcdqs | the loop model, its linear reader, the per-cycle plant of the logic's bench, the filter design and the bench measurements |
+| tests | unit tests, planted faults (tests/faults) and the logic bench's parameter sets (tests/cases, written by tools/model_cases.py) |
 | xschem | symbols for the kit's devices and cells, and the xschemrc |
 | tools | netlist post-processing, kit symbol generator, plots |
 | doc | datasheet, design review, failure notes, plots (made by `make plots` and `make lock-transient` from tools/plots.py) |
