@@ -16,6 +16,8 @@ START_ERROR = 100e-12          # div lags ref at the first edge
 OFFSET_ERROR = 30e-12          # transistor run, started in lock: half the loop_start limit, for a miss either way
 STOP_MARGIN = 0.4e-9           # past the last reference edge, for its div edge
 WORKERS = 3                    # ngspice processes at once
+NO_OPERATING_POINT = "The operating point could not be simulated"
+SPARSE = ".option chgtol=1e-17\n"
 FILTER_C1 = ("xfilter.vr", "xfilter.vc1")   # both sides of the hold switch
 
 
@@ -267,7 +269,15 @@ def settling(corner, measured, parameters, vlock, vreg_lock, cycles):
     theta0 = 1 - FREF * (first_ref + START_ERROR) + FREF * measured.div_delay
     deck, stop = settling_deck(corner, measured, vlock, vreg_lock, cycles, theta0)
     began = time.time()
-    _, table = blocks.table_run(corner, deck, "settle", stop)
+    try:
+        _, table = blocks.table_run(corner, deck, "settle", stop)
+    except spice.SimulationError:
+        # KLU finds no operating point for this deck at ff, and the sparse solver none for others, so a failed
+        # operating point is tried once more with the sparse solver.
+        if NO_OPERATING_POINT not in (corner["dir"] / "settle.log").read_text():
+            raise
+        note("settling run: no operating point with KLU, run again with the sparse solver")
+        _, table = blocks.table_run(corner, deck.replace(blocks.CHARGE_TOLERANCE, SPARSE, 1), "settle_sparse", stop)
     note(f"settling run: {stop * 1e9:.0f} ns in {(time.time() - began) / 60:.1f} minutes")
     _, errors = cycle_errors(table, corner["vdd"])
     errors = errors[:cycles]
