@@ -256,8 +256,11 @@ def regulator_dc(corner, points, name):
 
 
 def ring_load(current, vreg, exponent):
-    """The ring's current as an expression in v(vreg): current at vreg, and a power law in vreg about it."""
-    return f"{current:.9g}*pwr(v(vreg)/{vreg:.9g}, {exponent:.6g})"
+    """The ring's current as an expression in v(vreg): current at vreg, and a power law in vreg about it.
+
+    v(vreg) is held within 0 to 1 V in the power: Newton's trial points at ss and 0 C reached -4e138 V, and the power
+    of that stopped the operating point."""
+    return f"{current:.9g}*pwr(max(min(v(vreg), 1), 0)/{vreg:.9g}, {exponent:.6g})"
 
 
 def regulator_points(corner, loads, name):

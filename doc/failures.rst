@@ -199,3 +199,28 @@ One wake run that released the divider after the RTL's 24 ns start count cost ab
 ring waking, then a 4.6 ns restart run that drives the divider on the ring's edges
 carried forward to the release. The restart error agreed with the long run within
 3 ps (49.7 against 52.9 ps).
+
+Transistor run started 325 ps from lock at ss
+---------------------------------------------
+The ten-cycle transistor run released the divider at a fixed time while the moved
+preset shifted the ring's edges, so the divider started counting from another ring edge
+than in the probe run. The release now moves with the ring's edges, the restart is
+counted in ring periods in the probe run (14 at N = 14), and the reference path is
+measured there with one reference pulse while pump_on holds the PFD. The start lands
+30.7 ps from lock at tt and 31.3 ps at ss against a 30 ps aim.
+
+Pump and settling operating points at ff
+----------------------------------------
+With the band branches gone from the bias, the pump's sinking state had no operating
+point with KLU at ff, either fresh or from the sourcing state; a 1 TOhm shunt on every
+node gives it one. The settling run's operating point also failed with KLU at ff while
+the default solver finds it, so that run is retried once with the default solver.
+
+Ring bench regulator point at ss and 0 C
+----------------------------------------
+In the clean-clone CI run the ring bench at ss and 0 C (wire loads as drawn) stopped in
+its regulator check: the ring's load, a power law in vreg, was evaluated at a Newton
+trial point of -4e138 V and the power overflowed. The load now holds vreg within 0 to
+1 V inside the power. Rerun at ss and 0 C (``signoff sim ... ring --corner ss --at
+temp=0``) it met every ring row at both wire scales, and the doubled-wire figures came
+out the same as in the CI run.
