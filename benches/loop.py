@@ -277,7 +277,10 @@ def settling(corner, measured, parameters, vlock, vreg_lock, cycles):
         if NO_OPERATING_POINT not in (corner["dir"] / "settle.log").read_text():
             raise
         note("settling run: no operating point with KLU, run again with the sparse solver")
-        _, table = blocks.table_run(corner, deck.replace(blocks.CHARGE_TOLERANCE, SPARSE, 1), "settle_sparse", stop)
+        sparse = deck.replace(blocks.CHARGE_TOLERANCE, SPARSE, 1).replace("wrdata settle.txt", "wrdata settle_sparse.txt", 1)
+        if "wrdata settle_sparse.txt" not in sparse or SPARSE not in sparse:
+            raise
+        _, table = blocks.table_run(corner, sparse, "settle_sparse", stop)
     note(f"settling run: {stop * 1e9:.0f} ns in {(time.time() - began) / 60:.1f} minutes")
     _, errors = cycle_errors(table, corner["vdd"])
     errors = errors[:cycles]
