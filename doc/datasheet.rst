@@ -35,8 +35,8 @@ Blocks
        and op-amp that match sink to source at vctrl; en tri-states
    * - bias
      - xschem
-     - en icode0..4 band0..2 iref vlow vmid vhigh vdd vss
-     - constant-gm core with start-up; Icp = icode x I0 (1 + band/8) into iref; taps
+     - en icode0..4 iref vlow vmid vhigh vdd vss
+     - constant-gm core with start-up; Icp = icode x Iu into iref; taps
    * - filter
      - xschem
      - vctrl hold preset0 preset1 vlow vmid vhigh vdd vss
@@ -62,11 +62,21 @@ Blocks
      - xschem
      - clk d load value q qb vdd vss
      - TSPC flop with synchronous load
-   * - ring, oscillator, divider, orcdqs_analog
+   * - ring, oscillator, divider
      - SPICE
      - see spice/
      - four stages with the wrap crossed; regulator, ring, buffers and clock loads;
-       N = 4P + S with S <= P; the whole analog top
+       N = 4P + S with S <= P, first div edge N input cycles after reset falls
+   * - orcdqs_analog
+     - SPICE
+     - ref_in clk0..7 en reg_en cp_en pump_on hold preset0..1 band0..2 icode0..4
+       p0..2 s0..1 div_rst vctrl vreg vdd vss
+     - every analog block; pump_on enables the PFD, cp_en the pump, reg_en the
+       regulator and ring, en the bias
+   * - orcdqs_logic
+     - SystemVerilog
+     - see Logic below
+     - registers, start-up, band search, lock and loss of lock, standby and wake
 
 Loop design
 -----------
@@ -80,9 +90,13 @@ Kvco = 15.7 GHz/V at band 1 near 3.5 GHz and Icp = 6.45 uA at N = 14 from the bi
 fc = 4.5 MHz, the zero at fc/8 and the third pole at 5 fc it gives R = 4.05 kOhm,
 C1 = 69.8 pF and C2 = 1.79 pF, a phase margin of 71 degrees, 0.81 dB of peaking and a
 closed-loop bandwidth of 6.3 MHz (model, N = 14, tt). The first values, 3.3 kOhm, 86 pF
-and 2 pF, had been chosen for the planned 15 GHz/V at 8 uA. In the CI run the ring
-chooses band 2 at tt, where the bias gives 7.03 uA (the band factor 1 + 2/8) and the
-ring 15.9 GHz/V, so Icp Kvco is 11% above the design point.
+and 2 pF, had been chosen for the planned 15 GHz/V at 8 uA. The first loop's unit
+current carried a band factor (1 + band/8), which multiplied the process spread because
+a fast corner picks a higher band for the same frequency. The factor is gone: the pump
+current is icode x Iu, and the bias's output mirror was raised from 16 to 19 fins so
+that Iu is 0.471 uA at tt (bias bench, ``signoff sim ... bias --corner tt``), 17% above
+the old unit. At tt and N = 14 the pump gives 6.685 uA with the ring at 15.9 GHz/V in
+band 2 (loop bench), 5% under the design point of the filter.
 
 The blocks were then swapped in as transistors. The loop bench (``benches/loop.py``) uses
 the specification's two-run form at every corner:
@@ -103,22 +117,240 @@ the specification's two-run form at every corner:
 - The transistor run has every block as transistors (``orcdqs_analog``). The TSPC
   divider has no operating point, so it starts from initial conditions: the filter
   preset, and the bias, pump and regulator at the operating point of a DC run of those
-  blocks at the preset; the ring, divider and PFD start from zero. A first 9 ns run with
-  the reference idle measures the ring's frequency and the first divider edge; the
-  preset is moved by the frequency error over Kvco and the reference is placed 60 ps
-  ahead of that edge for ten reference cycles. It gives count_errors and correction_ok
-  (the mean of vctrl over 0.4 to 1.3 ns after the first reference edge against 1 to
-  0.1 ns before it).
+  blocks at the preset; the ring, divider and PFD start from zero, and the divider is
+  released at 3 ns with pump_on rising on the same edge, as on a wake. A first 7.6 ns
+  probe run measures the ring's frequency, counts the ring periods from the release to
+  the first divider edge (14 at N = 14, from the divider's restart) and, with one
+  reference pulse while pump_on still holds the PFD, the reference path's delay. The
+  preset is then moved by the frequency error over Kvco, the release moves with the
+  ring's edges, and the reference is aimed 30 ps ahead of the first divider edge for ten
+  reference cycles. It gives count_errors, correction_ok (the mean of vctrl over 0.4 to
+  1.3 ns after the first reference edge against 1 to 0.1 ns before it) and
+  start_error_ps, the distance from lock at the first comparison (row loop_start).
+
+Logic
+-----
+
+The logic (``rtl/orcdqs_logic.sv``) is clocked at the reference and has one
+asynchronous active-low reset. After enable it turns on the bias and the regulator and
+waits 100 cycles, since the bias takes up to 50 ns to start and the pump's amplifier
+about 200 ns. The band search then holds preset at vmid and counts divider edges over
+the window in the divider's own clock domain; the count crosses into the reference
+domain as Gray code through two flops. The search starts at band 7, the slowest, steps
+toward band 0 and stops at the first band whose count reaches the window, then keeps
+whichever of that band and the one before is nearer. An end band that misses is counted
+again at vlow (band 7) or vhigh (band 0), with hold open so that C1 stays at vmid, and
+error is raised only if it still misses. Every search ends with preset at vmid for 400
+cycles before pump_on rises. Lock is 16 consecutive cycles with in_window high, and the
+sticky lost_lock, armed by lock, sets after 4 consecutive misses.
+
+Standby holds the PFD through pump_on, opens hold, turns off the regulator and holds
+the divider in reset, while the bias, the pump's amplifier, the band and the registers
+stay as they are. Wake closes hold for 2 cycles with the pump still off, presets vctrl
+to vmid first only if the standby outlasted the long-standby count, turns the regulator
+on for 6 cycles, and then releases the divider and raises pump_on on the same reference
+edge. A wake searches again only if band_valid is clear.
+
+.. list-table:: Ports of orcdqs_logic
+   :header-rows: 1
+
+   * - Port
+     - Width
+     - Direction
+     - Function
+   * - ref_clk
+     - 1
+     - in
+     - reference clock, 250 MHz
+   * - rst_n
+     - 1
+     - in
+     - asynchronous reset, active low, released in step with ref_clk
+   * - psel, penable, pwrite
+     - 1 each
+     - in
+     - APB controls
+   * - paddr
+     - 8
+     - in
+     - APB address
+   * - pwdata
+     - 32
+     - in
+     - APB write data
+   * - prdata
+     - 32
+     - out
+     - APB read data
+   * - pready
+     - 1
+     - out
+     - always high
+   * - pslverr
+     - 1
+     - out
+     - high for an address that does not exist
+   * - div
+     - 1
+     - in
+     - divider output, in the divider's clock domain
+   * - in_window
+     - 1
+     - in
+     - lock window
+   * - en, reg_en, cp_en, pump_on, hold
+     - 1 each
+     - out
+     - bias, regulator and ring, pump, PFD, hold switch
+   * - preset
+     - 2
+     - out
+     - filter preset: 0 none, 1 vlow, 2 vmid, 3 vhigh
+   * - band
+     - 3
+     - out
+     - band in use
+   * - icode, p, s
+     - 5, 3, 2
+     - out
+     - pump code (n) and divider code, N = 4P + S
+   * - div_rst
+     - 1
+     - out
+     - holds the divider in reset
+   * - lock
+     - 1
+     - out
+     - copy of STATUS.lock
+
+.. list-table:: Registers
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Bits
+     - Field
+     - Reset
+     - Access
+   * - 0x00
+     - CTRL
+     - 0, 1
+     - enable, standby
+     - 0, 0
+     - read and write
+   * - 0x04
+     - CONFIG
+     - 4:0
+     - n; a value outside 12 to 16 is refused, n is kept and n_refused sets
+     - 14
+     - read and write
+   * -
+     -
+     - 8
+     - auto_band
+     - 1
+     - read and write
+   * -
+     -
+     - 18:16
+     - band, used when auto_band is 0
+     - 0
+     - read and write
+   * - 0x08
+     - STATUS
+     - 0
+     - lock
+     - 0
+     - read only
+   * -
+     -
+     - 1
+     - lost_lock, sticky
+     - 0
+     - write one to clear
+   * -
+     -
+     - 2
+     - error; clears when a search starts or the failed state is left
+     - 0
+     - read only
+   * -
+     -
+     - 3, 6:4
+     - band_valid, band
+     - 0
+     - read only
+   * -
+     -
+     - 11:8
+     - state: 0 off, 1 bias, 2 search, 3 settle, 4 run, 5 standby, 6 close, 7 wake
+       preset, 8 start, 9 failed
+     - 0
+     - read only
+   * -
+     -
+     - 12
+     - n_refused
+     - 0
+     - write one to clear
+   * - 0x0C
+     - SEARCH
+     - 9:0
+     - window length in reference cycles (0 acts as 1)
+     - 64
+     - read and write
+   * -
+     -
+     - 31:12
+     - long-standby count in reference cycles
+     - 125000
+     - read and write
+
+A CONFIG field counts as written only when its value changes. A change of n, band or
+auto_band clears band_valid, and with auto_band set it starts a new search. Any other
+address, a misaligned one included, returns pslverr; its reads give 0 and its writes are
+ignored. The counts that the model bench's relock uses are read from the RTL's
+parameters by ``orcdqs/rtl.py``.
+
+Model bench
+-----------
+
+The model bench (``benches/model.py``) judges bandwidth and peaking at tt, ss and ff
+and relock at ff and 105 C, each from block measurements made at that point in the same
+run. At the bandwidth points it measures the pump's up and down currents at every N
+from the transistor bias and pump (the band no longer enters the pump current), the
+tuning curve of all eight bands in one transient per group of bands with vreg stepped
+through the regulator's DC transfer at five control points, the regulator's pole, the
+divider delay and the PFD's reset overlap. The search rule of the logic is applied to
+the measured curves for each N, and every band it may choose (the chosen band and each
+neighbour whose lock vctrl lies in the control window) is carried into the sampled
+linear reader (``orcdqs/linear.py``) with the filter values of the netlist at the
+corner's scale. The rows take the least and greatest closed-loop bandwidth and the
+greatest peaking over all of them.
+
+At the relock point the bench also runs the regulator and ring waking from their
+standby state (reg_en rising, vctrl held at the lock vctrl), then a short restart run
+that releases the divider on a reference edge after the logic's start count, and an
+operating point of the blocks in standby (hold open, pump tri-stated, regulator off,
+bias on) for the currents that leave C1 and the vctrl node. Relock after 10 us of
+standby then adds the logic's counts (read from the RTL), the droop of both nodes and
+C2's charge shared with C1 when hold closes, and the sampled loop model from the
+measured restart error to 16 consecutive cycles within the lock threshold. The lock
+window leaf is not built yet, so the threshold is T/8 of the ring, and the bench prints
+it. The bench also prints the largest droop that still relocks within 300 ns and the
+standby after which the droop exceeds the preset's own error, which sets the
+long-standby count.
 
 Figures
 -------
 
 Every figure below comes from one whole ``signoff run signoff/orcdqs.toml`` on a clean
-clone (``bash .ci/run``, 2026-12-21, 00:36 to 02:23 UTC), on the schematics: each block as its transistor
-netlist, nothing extracted.
+clone (``bash .ci/run``, 2026-12-21, from 09:26 UTC; called the CI run below), on the
+schematics: each block as its transistor netlist, nothing extracted. Where a figure
+comes from another run, the run is named.
 
 Ring with its phase buffers and clock loads (ring bench), each band at vlow (0.30 V) and
-vhigh (0.55 V) on the regulator:
+vhigh (0.55 V) through the regulator's DC transfer:
 
 .. list-table::
    :header-rows: 1
@@ -126,52 +358,165 @@ vhigh (0.55 V) on the regulator:
    * - Corner, temperature
      - Lowest (GHz), limit 3.0
      - Highest (GHz), limit 4.0
-     - Least band overlap (%)
-     - Start (ns)
+     - Least band overlap (%), limit 3
+     - Start (ns), limit 40
      - Kvco/f at vmid (1/V)
    * - tt, 0 C
      - 1.044
      - 6.866
-     - 206.6
+     - 206.7
      - 2.31
-     - 4.44 to 4.64
+     - 4.47 to 4.63
    * - tt, 105 C
      - 1.416
-     - 6.421
-     - 114.9
+     - 6.423
+     - 114.3
      - 1.91
-     - 3.26 to 3.41
+     - 3.29 to 3.44
    * - ss, 0 C
      - 0.688
-     - 4.998
-     - 217.1
-     - 3.12
-     - 4.59 to 4.78
+     - 5.000
+     - 217.8
+     - 2.82
+     - 4.63 to 4.79
    * - ss, 105 C
      - 0.940
-     - 4.660
-     - 121.2
+     - 4.663
+     - 120.0
      - 2.26
-     - 3.39 to 3.55
+     - 3.43 to 3.58
    * - ff, 0 C
      - 1.576
-     - 9.341
-     - 199.3
+     - 9.349
+     - 199.7
      - 1.87
-     - 4.33 to 4.53
+     - 4.34 to 4.51
    * - ff, 105 C
      - 2.119
-     - 8.745
-     - 111.6
+     - 8.747
+     - 111.1
      - 1.73
-     - 3.19 to 3.42
+     - 3.17 to 3.34
 
-With wire loads doubled the worst figures are 2.099 GHz lowest (ff, 105 C), 4.494 GHz
-highest (ss, 105 C) and 113.7% overlap (ff, 105 C). The start is measured from a gated
-supply with no initial conditions, to ten periods within 2% of the final one.
+With wire loads doubled the worst figures are 2.099 GHz lowest (ff, 105 C), 4.496 GHz
+highest (ss, 105 C) and 113.2% overlap (ff, 105 C), and the start is at most 2.89 ns
+(ss, 0 C). The start is measured on the whole oscillator from a gated supply with no
+initial conditions, to ten periods within 2% of the final one. In the CI run the ring
+bench at ss and 0 C with wire loads as drawn stopped in its regulator check (see
+doc/failures.rst); the ss, 0 C row above comes from the same bench after the fix
+(``signoff sim signoff/orcdqs.toml ring --corner ss --at temp=0``), which also gave the
+same doubled-wire figures as the CI run.
 
-Divider (divider bench: every N at 1.8 GHz in a ladder, the chain of changes of P and S
-at 4.8 and 6.6 GHz, every N up and down twice at 6.6 and 7.2 GHz):
+Loop model over N (model bench). Bands are chosen by the logic's search rule on the
+measured curves; the bandwidth and peaking columns take every band that the search may
+choose for that N.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 25 C
+     - ss, 105 C
+     - ff, 0 C
+   * - Bands chosen, N = 12 to 16
+     - 4, 3, 2, 2, 1
+     - 0, 0, 0, 0, 0
+     - 7, 7, 7, 7, 7
+   * - Pump current up, N = 12 to 16 (uA)
+     - 5.75 to 7.61
+     - 6.10 to 8.06
+     - 7.24 to 9.64
+   * - Least closed-loop bandwidth (MHz), limit 4
+     - 4.89 (N = 12, band 5)
+     - 4.67 (N = 16, band 1)
+     - 6.48 (N = 16, band 7)
+   * - Greatest closed-loop bandwidth (MHz), limit 12
+     - 8.37 (N = 16, band 0)
+     - 6.62 (N = 12, band 0)
+     - 7.32 (N = 12, band 6)
+   * - Greatest peaking (dB), limit 1.5
+     - 0.97 (N = 12, band 5)
+     - 0.78 (N = 16, band 1)
+     - 1.10 (N = 16, band 7)
+   * - Regulator pole (MHz)
+     - 660
+     - 206
+     - 1092
+   * - Divider delay (ps)
+     - 73.5
+     - 97.3
+     - 59.0
+   * - Bias taps vlow / vmid / vhigh (V)
+     - 0.300 / 0.420 / 0.550
+     - 0.286 / 0.400 / 0.523
+     - 0.315 / 0.441 / 0.578
+
+The least bandwidth at tt, 4.89 MHz, is the band at the slow end of what the search may
+choose for N = 12 (band 5, whose lock vctrl is 0.438 V); the band the search keeps there
+is band 4 at 5.39 MHz.
+
+Relock after 10 us of standby (model bench at ff and 105 C, N = 14, band 7), from the
+CI run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Figure
+   * - Hold closes, pump off (2 cycles of the logic)
+     - 8 ns
+   * - Regulator and ring start (6 cycles of the logic)
+     - 24 ns; the measured wake takes 2.75 ns
+   * - Release to the first comparison
+     - 4 ns
+   * - Settling into the lock threshold (35.7 ps, T/8 of the ring)
+     - 16 ns
+   * - Lock count (16 cycles)
+     - 64 ns
+   * - Relock, limit 300 ns (stretch 150 ns)
+     - 116 ns
+   * - Standby currents out of C1 / out of the vctrl node
+     - 182 pA / 249 pA
+   * - Droop over 10 us of C1 / of the vctrl node / after C2 shares with C1
+     - 0.033 mV / 1.74 mV / 0.075 mV
+   * - Divider restart error at the first comparison
+     - 52.0 ps
+   * - Largest droop that still relocks in 300 ns
+     - 0.75 mV
+   * - Standby after which the droop exceeds the preset's own error (36 mV)
+     - 1.2 million cycles (4.8 ms), a straight-line estimate
+
+The restart error depends on the ring's phase when the divider is released, which a
+transistor run sets once. The same model with the restart error moved over the whole
+range that a ring period and the divider delay allow (an offline use of the model
+functions on the relock point's model.json from the model bench's own run, pump charge
+at zero error left out) gives 116 to 148 ns for a divider that lags and 132 ns at half a
+ring period early, but 264 ns at 350 ps early, where the loop slips a cycle before it
+settles. Relock stays within its 300 ns limit over that range, and within the 150 ns
+stretch figure only for a divider that lags or is less than about half a ring period
+early. The largest droop that still relocks, 0.75 mV, is below the 1 mV of held control
+budgeted for 10 us; the measured droop is ten times smaller.
+
+Logic (logic bench, Icarus with cocotb around the per-cycle plant, parameter sets from
+the model bench's runs at tt, ss, ff and the relock point, written by
+``tools/model_cases.py`` into tests/cases): 28 cases, 0 failures, and 0 outputs unknown
+after reset. The cases are lock from power-up at every N at tt, ss and ff (the search
+counts and keeps the band that the rule gives), a target outside every band (a tt set
+with the ring 43% slow, which ends in error after a recount of band 0 at vhigh), a
+search that ends on a recount at vhigh, standby of 10 us and wake (no search, no early
+lock, lost_lock clear, 132 ns in the plant), standby in the middle of a search,
+standby entered and left by whole-register writes with n unchanged, a wake that starts
+within the window (lock exactly 17 cycles after the release), standbys of the
+long-standby count and one cycle either side, a change of n while locked, a forced band
+change while locked (lost_lock sets), writes of n = 11 and 17 while locked, and writes
+to addresses that do not exist. The plant gives in_window from T/8 of the ring, since
+the lock_window leaf is not built.
+
+Divider (divider bench: every N counted at 1.5 GHz, all 20 ordered changes of P and S
+in five segments at 4.8 GHz, each segment starting from a restart at a different N).
+The loop sees 3.0 to 4.0 GHz in lock and at most one band step above 4 GHz in the
+search, the recount at vhigh happens only at ss (about 4.7 GHz) and the recount at vlow
+only at ff (about 1.6 GHz), so 4.8 GHz is the fastest input run.
 
 .. list-table::
    :header-rows: 1
@@ -189,21 +534,17 @@ at 4.8 and 6.6 GHz, every N up and down twice at 6.6 and 7.2 GHz):
      - 0
      - 0
    * - periods_checked (at least 100)
-     - 113
-     - 113
-     - 113
-   * - fastest input that counts right (GHz, highest step run)
-     - 7.2
-     - 7.2
-     - 7.2
-   * - input cycles from reset to the first output edge
-     - 6
-     - 6
-     - 6
-
-The planted fault (the prescaler's modulus retiming bypassed, tests/faults/) is run by
-the same command. It was caught at every corner: 19 switch errors and 2 ratio errors at
-each of tt, ss and ff (the faults check passed in 2209 s).
+     - 105
+     - 105
+     - 105
+   * - restart_errors (limit 0)
+     - 0
+     - 0
+     - 0
+   * - input cycles from reset to the first div edge, N = 12 to 16
+     - 12 to 16
+     - 12 to 16
+     - 12 to 16
 
 Phase detector and pump:
 
@@ -223,19 +564,27 @@ Phase detector and pump:
      - -12.7
      - -7.4
    * - Pump mismatch, worst of 0.30, 0.42, 0.55 V (%), limit 1.5
-     - 0.014
-     - 0.033
-     - 0.018
-   * - Pump current, pump bench (uA)
-     - 7.72
-     - 8.18
-     - 9.76
+     - 0.017
+     - 0.042
+     - 0.020
+   * - Pump current at N = 14, pump bench (uA)
+     - 6.685
+     - 7.087
+     - 8.452
    * - Pump leakage with en low (nA)
      - 0.090
      - 1.084
      - 0.061
 
-Closed loop at N = 14 (loop bench, two-run form):
+Closed loop at N = 14 (loop bench, two-run form). The tt and ss columns come from the CI
+run. In the CI run the loop bench at ff gave no figure: its settling run found no
+operating point with KLU, was retried with the sparse solver and ran to its end, but
+the retry wrote its table under the first run's name and the bench read the other (see
+doc/failures.rst). After that fix the bench was started again at ff alone
+(``signoff sim signoff/orcdqs.toml loop --corner ff``). Its settling run ran with the
+sparse solver and was read (620 ns in 10.8 minutes), but its ten-cycle transistor run had
+not ended when this was written, so the ff column gives only what the block
+measurements printed; the rows at ff rest on the next CI run.
 
 .. list-table::
    :header-rows: 1
@@ -244,130 +593,165 @@ Closed loop at N = 14 (loop bench, two-run form):
      - tt
      - ss
      - ff
-   * - Band chosen (bands run in the search)
-     - 2 (2, 3, 4)
-     - 0 (0, 1, 2, 4)
-     - 7 (4, 6, 7)
+   * - Band chosen
+     - 2
+     - 0
+     - 7
    * - Lock preset vctrl (V)
      - 0.4100
      - 0.4329
      - 0.4161
    * - Pump up / down from the bias (uA)
-     - 7.029 / 7.028
-     - 5.996 / 5.993
-     - 13.218 / 13.216
+     - 6.685 / 6.684
+     - 7.087 / 7.084
+     - 8.452 / 8.451
    * - Kvco at the preset (GHz/V)
      - 15.93
      - 11.50
-     - 16.32
+     - not yet
    * - Regulator pole (MHz)
      - 669
      - 187
-     - 1091
+     - not yet
    * - Divider delay (ps)
-     - 74.1
-     - 98.0
-     - 59.6
+     - 73.5
+     - 97.3
+     - not yet
    * - Reset overlap (ps)
      - 100.4
      - 140.4
-     - 75.3
+     - not yet
    * - Switching charge of one comparison at zero error (aC)
-     - -16.1
-     - -10.1
-     - -21.6
+     - -16.9
+     - -7.8
+     - not yet
    * - Settling run length (reference cycles)
-     - 198
-     - 268
-     - 137
+     - 201
+     - 252
+     - not yet
    * - locked, settling run (limit 1)
      - 1
      - 1
-     - 1
+     - not yet
    * - Static phase error, settling run (ps), limit 10
-     - -0.62
-     - -0.96
-     - -0.54
+     - -0.66
+     - -1.24
+     - not yet
    * - Model against the settling run (%), limit 20
-     - 3.64
-     - 4.06
-     - 2.70
-   * - Transistor run: start error at the first comparison (ps)
-     - 47.8
-     - 325.2
-     - 53.8
+     - 3.68
+     - 3.89
+     - not yet
+   * - Transistor run: distance from lock at the first comparison (ps), limit 60
+     - 30.7
+     - 31.3
+     - not yet
+   * - Transistor run: ring periods from the release to the first div edge
+     - 14
+     - 14
+     - not yet
    * - Transistor run: count_errors in 10 cycles (limit 0)
      - 0
      - 0
-     - 0
+     - not yet
    * - Transistor run: vctrl kick of the first comparison (mV), correction_ok
-     - +0.16, 1
-     - +0.84, 1
-     - +0.42, 1
-   * - Transistor run: ring in the probe run (GHz), preset moved (mV)
-     - 3.4782, 1.37
-     - 3.4727, 2.38
-     - 3.4851, 0.91
+     - +0.099, 1
+     - +0.108, 1
+     - not yet
 
-At ss the transistor run started 325 ps from lock, not the 60 ps it aims at: with the
-preset moved, the divider's first edge after its reset came one ring period later than
-in the probe run, which the bench's prediction (the probe's edge scaled by the frequency
-ratio) does not foresee. The run still counted 14 edges in every period and the first
-comparison moved vctrl the right way, but it did not start within the 50 ps that lock
-means. The model's static error reads +0.8 to +1.5 ps against -0.5 to -1.0 ps in the
-settling runs: the measured switching charge slightly overstates what the loop sees.
-The settling run against the model is plotted in doc/settling.png, and the tuning at
-each corner in doc/tuning_curves.png (both from this run, by ``make plots``).
+The settling run and the model are plotted in doc/settling.png and the tuning at each
+corner in doc/tuning_curves.png; both plots come from the first loop's CI run and were
+not made again.
+
+Planted faults (each a patch applied to a copy by ``signoff run``, in the CI run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Row that must fail
+     - Figure with the fault
+   * - the prescaler's modulus retiming bypassed
+     - divider_switch at every corner
+     - 11 switch errors at tt and at ss; the rerun at ff, where the bench runs its fast inputs at a 1.5 ps step, had not ended when this was written
+   * - the bias's icode bits in reverse order
+     - bandwidth_low at every corner
+     - 0.72 / 0.54 / 0.88 MHz least bandwidth at tt / ss / ff (N = 16 gets one unit)
+   * - the lock counter ending at 15
+     - logic_bench
+     - 26 failed cases of 28
 
 Run time
 --------
 
-The whole transistor loop (orcdqs_analog with every block) costs about half a minute of
-single-threaded ngspice per nanosecond: a 60.6 ns segment (a 14 ns and a 46.6 ns run)
-took 28.1 minutes on a machine loaded with eight to fifteen other runs, and in the CI
-run above the ten-cycle transistor runs took 30.0 minutes for 49.6 ns (tt), 21.5 minutes
-for 49.4 ns (ss) and 28.3 minutes for 49.6 ns (ff). At that rate a settling run of 200 to 270
-cycles on transistors would take 7 to 9 hours a corner, so the loop bench uses the two-run form;
-its settling runs took 19.4 minutes for 796 ns (tt), 17.0 minutes for 1076 ns (ss) and
-11.4 minutes for 552 ns (ff). The whole CI run (build, 163 unit tests, ``signoff run``
-with the planted fault) took 107 minutes on eight cores; the spec check alone took
-69 minutes and the planted fault 37. A ``make lock-transient`` run shared the machine
-for the whole of it. After that run the divider bench stopped searching between 4.8 and
-6.6 GHz when a fast run fails (only the planted fault reaches that search), and the
-transistor run releases the divider at 4 ns instead of 6; the figures above come from
-the run before those two changes. A loop bench at tt with the release at 4 ns
-(``signoff sim signoff/orcdqs.toml loop --corner tt`` after the CI run, machine
-otherwise idle) met every loop row with the same settling figures, a start error of
-47.7 ps, a kick of +0.16 mV, and 47.6 ns of transistor run in 22.9 minutes; the bench
-took 34 minutes in all.
+The CI run shared the machine with other runs for part of its time: a loop bench at ff
+for its first 15 minutes, a ring bench at ss and 0 C for 13 minutes in the middle, and a
+loop bench at ff through the planted faults. signoff runs eight benches at a time and
+most benches run two or three ngspice processes, so the load stood at 14 to 19 on the
+eight cores for most of the rows, and every run took about 2.5 times its time on an
+idle machine (the ten-cycle transistor run took 57 to 61 minutes against 23 idle).
 
-``make lock-transient`` runs the whole transistor loop at tt for 40 reference cycles
-from a 100 ps phase error, after the same probe run, and plots doc/lock_transient.png.
-Its run in this landing (the code of the CI run, divider released at 6 ns; beside the CI
-run, 105 minutes for 41 cycles) started with a phase error of 87.8 ps, came within the 50 ps lock
-window after 6 cycles and within 10 ps after 16, and held lock: locked = 1, a phase
-error of +0.65 ps (mean of the last ten cycles) and 14 clk0 edges in every divider
-period (count_errors = 0). It settles without the -9 ps undershoot of the settling runs;
-doc/lock_transient.png shows it.
+.. list-table::
+   :header-rows: 1
 
-Open at this landing
---------------------
+   * - Phase
+     - Budget (minutes)
+     - CI run (minutes)
+   * - loop bench, one corner
+     - 50
+     - 82 (tt), 76 (ss); at ff 47 of transistor run and settling before the error
+   * - ring bench, one run
+     - 10
+     - 7 to 12
+   * - model bench, one point
+     - 10
+     - 15 to 17 (bandwidth points), 20 (relock point)
+   * - divider bench, one corner
+     - 10
+     - 38 to 47
+   * - pfd bench, one corner
+     - 10
+     - 12
+   * - cp bench, logic bench
+     - 10
+     - 1
+   * - every row (signoff's spec check)
+     - 70
+     - 88
+   * - planted faults
+     - 15
+     - over 45 (the rerun at ff was still running 45 minutes after the faults began)
+   * - the whole .ci/run
+     - 90
+     - over 134 (the run had not ended at 11:40 UTC), with the extra runs named above
 
-- At ss the transistor run starts 325 ps from lock (see above); the placement of the
-  reference needs to count the divider's restart in ring periods.
-- In a run of the bias and pump alone at tt from a ramped supply, the bias took 20 to
-  50 ns to start and the pump's replica amplifier then slewed its 2 pF for some 200 ns
-  after enable. Relock after standby (300 ns at ff and 105 C) is judged
-  by the model bench, which is not built; the wake sequence will have to keep the pump
-  biased or allow for this.
-- The divider is counted up to 7.2 GHz at every corner; the fastest band at vhigh runs
-  up to 9.3 GHz at ff and 0 C. The search recounts at vhigh only an end band that misses
-  at vmid, which at ff is never the fastest band, but the search is not built yet.
+The loop, model and divider benches and the rows as a whole are over their budgets. On
+this machine the CI run's wall time is set by the total work of its benches, not by
+the longest one: the benches' ngspice runs add to about 355 minutes on one idle core,
+and eight busy cores do about four idle cores' work. The divider bench and its planted
+fault (about a third of that work between them) and the loop bench's block
+measurements are the first to cut.
+
+Open
+----
+
+- CI time is over the budgets above and close to the 120-minute limit; the first
+  landing's run took 104 minutes.
+- The long-standby count's default, 125000 cycles (0.5 ms), is shorter than the model
+  bench's figure of about 1.2 million cycles (4.8 ms, a straight-line estimate from the
+  10 us droop at ff and 105 C), which does not fit the 20-bit SEARCH field. A standby
+  between the two presets to vmid, 36 mV from lock at ff and 105 C, when waking
+  without it would be closer.
+- orcdqs_analog does not bring div and in_window out to the logic yet. The logic's
+  bench drives both from the model.
+- The bias taps follow the corner: vlow is 0.286 V at ss and vhigh 0.578 V at ff, just
+  outside the 0.30 to 0.55 V control window.
+- Relock is 264 ns, within its limit but past the 150 ns stretch figure, for a divider
+  restart some 350 ps early (offline model, see above).
+- doc/tuning_curves.png and doc/settling.png come from the first loop's CI run.
 
 Not built yet
 -------------
 
-The lock window, the logic, the phases (mismatch) bench, the model bench (bandwidth,
-peaking and relock over N and bands), the power bench and the jitter estimate are not
-built, and their rows stand in the pending list. Three of the four planted faults wait
-for their parts.
+The lock window, the phases (mismatch) bench, the power bench, the jitter estimate and
+the logic's OpenROAD flow are not built, and their rows stand in signoff/pending, with
+the flow's planted fault and the crossings.

@@ -24,42 +24,52 @@ without a new search.
 
 ## Results
 
-From one whole `signoff run signoff/orcdqs.toml` on a clean clone (`bash .ci/run`, 2026-12-21,
-before two changes of run time that the datasheet names), on the schematics; worst over the corners tt, ss (105 °C) and ff (0 °C), and for the
-ring over 0 and 105 °C at each. Nothing is drawn, so no figure comes from an extracted
-layout.
+From one whole `signoff run signoff/orcdqs.toml` on a clean clone (`bash .ci/run`,
+2026-12-21, from 09:26 UTC), on the schematics; worst over the corners tt, ss (105 °C) and
+ff (0 °C), for the ring over 0 and 105 °C at each, and for relock at ff and 105 °C.
+Nothing is drawn, so no figure comes from an extracted layout. That run ended in
+`SIGNOFF FAIL` on two benches that were mended after it and rerun alone, as the table
+says; doc/datasheet.rst gives every figure per corner and the run times.
 
 | Row | Limit | Worst figure | Where | Run | From |
 | --- | --- | --- | --- | --- | --- |
 | range_low | ≤ 3.0 GHz | 2.119 GHz | ff, 105 °C | ring bench | schematic |
-| range_high | ≥ 4.0 GHz | 4.660 GHz | ss, 105 °C | ring bench | schematic |
-| band_overlap | ≥ 3% | 111.6% | ff, 105 °C | ring bench | schematic |
-| range_low / range_high / band_overlap, wire loads doubled | as above | 2.099 GHz / 4.494 GHz / 113.7% | ff 105 °C / ss 105 °C / ff 105 °C | ring bench | schematic |
-| ring_start (project row) | ≤ 40 ns | 2.33 ns | tt | ring bench, from a gated supply | schematic |
-| divider_ratio / divider_switch | 0 / 0 | 0 / 0 | every corner | divider bench | schematic |
-| divider_periods | ≥ 100 | 113 | every corner | divider bench | schematic |
+| range_high | ≥ 4.0 GHz | 4.663 GHz | ss, 105 °C | ring bench | schematic |
+| band_overlap | ≥ 3% | 111.1% | ff, 105 °C | ring bench | schematic |
+| the same, wire loads doubled | as above | 2.099 GHz / 4.496 GHz / 113.2% | ff 105 °C / ss 105 °C / ff 105 °C | ring bench | schematic |
+| ring_start (project row) | ≤ 40 ns | 2.89 ns | ss, 0 °C | ring bench, from a gated supply | schematic |
+| divider_ratio / divider_switch / divider_restart | 0 / 0 / 0 | 0 / 0 / 0 | every corner | divider bench | schematic |
+| divider_periods | ≥ 100 | 105 | every corner | divider bench | schematic |
 | pfd_overlap (project row) | ≤ 160 ps | 148.1 ps | ss | pfd bench | schematic |
-| cp_mismatch (project row) | ≤ 1.5% | 0.033% | ss | cp bench, bias as the source | schematic |
-| lock_typical, lock | locked | 1 | every corner | loop bench, settling run | schematic; ring and divider behavioural |
-| static_phase_error | ≤ 10 ps | -0.96 ps | ss | loop bench, settling run | schematic; ring and divider behavioural |
-| model_agreement | ≤ 20% | 4.06% | ss | loop bench, settling run against the model | schematic and model |
-| lock_count | 0 | 0 in 10 cycles | every corner | loop bench, transistor run | schematic, every block |
-| lock_correction | 1 | 1 | every corner | loop bench, transistor run | schematic, every block |
+| cp_mismatch (project row) | ≤ 1.5% | 0.042% | ss | cp bench, bias as the source | schematic |
+| lock_typical, lock | locked | 1 | tt, ss; ff see below | loop bench, settling run | schematic; ring and divider behavioural |
+| static_phase_error | ≤ 10 ps | -1.24 ps | ss | loop bench, settling run | schematic; ring and divider behavioural |
+| model_agreement | ≤ 20% | 3.89% | ss | loop bench, settling run against the model | schematic and model |
+| lock_count / lock_correction | 0 / 1 | 0 / 1 | tt, ss; ff see below | loop bench, transistor run | schematic, every block |
+| loop_start (project row) | ≤ 60 ps | 31.3 ps | ss | loop bench, transistor run | schematic, every block |
+| bandwidth_low | ≥ 4 MHz | 4.67 MHz | ss, N = 16 | model bench | model from the schematic |
+| bandwidth_high | ≤ 12 MHz | 8.37 MHz | tt, N = 16 | model bench | model from the schematic |
+| peaking | ≤ 1.5 dB | 1.10 dB | ff, N = 16 | model bench | model from the schematic |
+| relock (stretch 150 ns) | ≤ 300 ns | 116 ns | ff, 105 °C | model bench | model from the schematic |
+| logic_bench / logic_cases / logic_reset | 0 / ≥ 6 / 0 | 0 / 28 / 0 | RTL | logic bench, Icarus | RTL and model |
 | all other rows | | not built yet | | see signoff/pending | |
 
+In that run the ring bench at ss and 0 °C (wire loads as drawn) and the loop bench at ff
+gave no figure: the first stopped on an overflow in its load expression, the second
+read its retried settling run's table under the wrong name. Both were mended; the ring
+bench at ss and 0 °C was rerun alone and met its rows (the figures above), and the loop
+bench at ff was started again alone, where its settling run was read with the sparse
+solver but its transistor run had not ended when this was written. The three planted faults were each caught: divider_switch
+with 11 switch errors at tt and ss (the rerun at ff had not ended), bandwidth_low at 0.54 to 0.88 MHz with the icode bits reversed, and 26
+failed logic cases with the lock counter ending at 15.
+
 The whole loop on transistors at tt (`make lock-transient`, 40 reference cycles from an
-88 ps phase error, run beside the CI run) locked within 6 cycles and settled to +0.65 ps
-with no count error; doc/lock_transient.png shows it.
+88 ps phase error, in the first loop's landing) locked within 6 cycles and settled to
++0.65 ps with no count error; doc/lock_transient.png shows it.
 
-The filter's design point, 0.81 dB of peaking and 6.3 MHz of bandwidth at N = 14, comes
-from the model (`python -m orcdqs.design`); the rows over N and bands wait for the model
-bench. doc/datasheet.rst gives every figure per corner, the run times and what is open.
-
-Only `SIGNOFF PASS` from `signoff run` is signed off. That run ended in `SIGNOFF FAIL`
-only because two pending rows, for the stretch rows phase_spacing_stretch and
-relock_stretch, covered nothing (a stretch row gates nothing, so it never fails). They
-were taken off the list, and every other failing item of the run is on it, which makes
-the verdict `SIGNOFF OPEN`: the rows and parts in `signoff/pending` are not built yet.
+Only `SIGNOFF PASS` from `signoff run` is signed off. The rows and parts in
+`signoff/pending` are not built yet, so a run with every built row met ends in
+`SIGNOFF OPEN`.
 
 ## Using it
 
@@ -73,8 +83,11 @@ make check             # netlists, unit tests, then signoff run on signoff/orcdq
 ```
 
 `make time-segment` times 60 ns of the whole transistor loop at typical, and
-`signoff sim signoff/orcdqs.toml BENCH --corner tt` runs one bench at one corner.
-`bash .ci/run` is what CI runs.
+`signoff sim signoff/orcdqs.toml BENCH --corner tt` runs one bench at one corner (the
+loop bench about 40 minutes on an otherwise idle machine, the others 1 to 16 minutes).
+`bash .ci/run` is what CI runs; on eight cores the run above took over 134 minutes, with other runs beside it for part of
+the time, against a limit of 120, and
+`make lock-transient` took 105 minutes in the first landing.
 
 ## Layout
 
