@@ -224,3 +224,19 @@ trial point of -4e138 V and the power overflowed. The load now holds vreg within
 1 V inside the power. Rerun at ss and 0 C (``signoff sim ... ring --corner ss --at
 temp=0``) it met every ring row at both wire scales, and the doubled-wire figures came
 out the same as in the CI run.
+
+The retried settling run was read under the wrong name
+------------------------------------------------------
+In the clean-clone CI run the loop bench at ff retried its settling run with the sparse
+solver, and that run reached its end, but its deck still wrote settle.txt while the
+bench read settle_sparse.txt, so the bench gave no figure at ff. The retried deck now
+writes settle_sparse.txt, and the bench fails if it cannot rename it.
+
+CI over its time
+----------------
+The clean-clone CI run took over 134 minutes against the 120-minute limit, with other
+runs beside it for part of the time. The rows took 88 minutes: the loop bench took 76 to
+82 minutes a corner with the load at 14 to 19 on eight cores, and the divider bench 38
+to 47 minutes, most at ff, where its 4.8 GHz runs need a 1.5 ps step. The planted
+prescaler fault reruns that bench at every corner after the rows. The divider bench and
+the loop bench's block measurements must be cut before anything is added.
