@@ -672,7 +672,7 @@ Planted faults (each a patch applied to a copy by ``signoff run``, in the CI run
      - Figure with the fault
    * - the prescaler's modulus retiming bypassed
      - divider_switch at every corner
-     - 11 switch errors at tt and at ss; the rerun at ff, where the bench runs its fast inputs at a 1.5 ps step, had not ended when this was written
+     - caught at tt, ss and ff (11 switch errors at tt and ss)
    * - the bias's icode bits in reverse order
      - bandwidth_low at every corner
      - 0.72 / 0.54 / 0.88 MHz least bandwidth at tt / ss / ff (N = 16 gets one unit)
@@ -719,10 +719,10 @@ idle machine (the ten-cycle transistor run took 57 to 61 minutes against 23 idle
      - 88
    * - planted faults
      - 15
-     - over 45 (the rerun at ff was still running 45 minutes after the faults began)
+     - 52
    * - the whole .ci/run
      - 90
-     - over 134 (the run had not ended at 11:40 UTC), with the extra runs named above
+     - 142, with the extra runs named above; it ended in SIGNOFF FAIL on the two benches mended after it
 
 The loop, model and divider benches and the rows as a whole are over their budgets. On
 this machine the CI run's wall time is set by the total work of its benches, not by
