@@ -6,6 +6,7 @@ from pathlib import Path
 SOURCE = Path(__file__).resolve().parent.parent / "rtl" / "orcdqs_logic.sv"
 NAMES = ("LOCK_CYCLES", "LOST_CYCLES", "BIAS_SETTLE_CYCLES", "HOLD_CLOSE_CYCLES", "REG_START_CYCLES",
          "PRESET_SETTLE_CYCLES", "WINDOW_DEFAULT", "LONG_STANDBY_DEFAULT")
+LONG_STANDBY_UNIT = 16  # reference cycles in one count of SEARCH[31:12]
 LINE = re.compile(r"\s*parameter\s+int\s+([A-Z][A-Z0-9_]*)\s*=\s*([0-9][0-9_]*)\s*,?\s*(//.*)?")
 
 
@@ -40,4 +41,6 @@ def parameters(path=None):
     missing = [name for name in NAMES if name not in found]
     if missing:
         raise RtlError(f"{path} lacks {', '.join(missing)}")
+    if found["LONG_STANDBY_DEFAULT"] % LONG_STANDBY_UNIT:
+        raise RtlError(f"LONG_STANDBY_DEFAULT in {path} is not a multiple of {LONG_STANDBY_UNIT} cycles")
     return found

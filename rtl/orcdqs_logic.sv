@@ -1,13 +1,13 @@
 // Control logic of the orcdqs PLL: registers, start-up, band search, lock detection and standby.
 module orcdqs_logic #(
-    parameter int LOCK_CYCLES = 16,              // consecutive in-window comparisons that declare lock
-    parameter int LOST_CYCLES = 4,               // consecutive misses after lock that set lost_lock
-    parameter int BIAS_SETTLE_CYCLES = 100,      // 400 ns, twice the pump amplifier's 200 ns start; bias takes 50 ns
-    parameter int HOLD_CLOSE_CYCLES = 2,         // 8 ns, C2 shares its charge with C1 in about 5 ns
-    parameter int REG_START_CYCLES = 6,          // 24 ns, regulator and ring start in about 20 ns
-    parameter int PRESET_SETTLE_CYCLES = 400,    // 1.6 us, 4 R C1 at the slowest corner (0.41 us) take 13 mV to 0.25 mV
-    parameter int WINDOW_DEFAULT = 64,           // 256 ns, one count is 1.6% of frequency
-    parameter int LONG_STANDBY_DEFAULT = 125000  // 0.5 ms, where the held droop reaches the preset's own 10 mV error
+    parameter int LOCK_CYCLES = 16,               // consecutive in-window comparisons that declare lock
+    parameter int LOST_CYCLES = 4,                // consecutive misses after lock that set lost_lock
+    parameter int BIAS_SETTLE_CYCLES = 100,       // 400 ns, twice the pump amplifier's 200 ns start; bias takes 50 ns
+    parameter int HOLD_CLOSE_CYCLES = 2,          // 8 ns, C2 shares its charge with C1 in about 5 ns
+    parameter int REG_START_CYCLES = 6,           // 24 ns, regulator and ring start in about 20 ns
+    parameter int PRESET_SETTLE_CYCLES = 400,     // 1.6 us, 4 R C1 at the slowest corner (0.41 us) take 13 mV to 0.25 mV
+    parameter int WINDOW_DEFAULT = 64,            // 256 ns, one count is 1.6% of frequency
+    parameter int LONG_STANDBY_DEFAULT = 1048576  // 4.19 ms, the held droop reaches the preset's 36 mV error at 4.8 ms
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,
@@ -67,12 +67,20 @@ module orcdqs_logic #(
   localparam int COUNT_BITS = 12;
   localparam int WINDOW_BITS = 10;
   localparam int LONG_BITS = 20;
-  localparam int STANDBY_BITS = LONG_BITS + 1;
+  localparam int UNIT_BITS = 4;
+  localparam int STANDBY_BITS = LONG_BITS + UNIT_BITS + 1;
   localparam int HIT_BITS = $clog2(LOCK_CYCLES + 1);
   localparam int MISS_BITS = $clog2(LOST_CYCLES + 1);
 
   // A band or tap change waits this long before the first count sample, past the synchroniser's two cycles.
   localparam int GAP_CYCLES = 8;
+
+  // SEARCH[31:12] counts the long standby in units of 16 cycles, so the default must be a whole number of units.
+  localparam bit LONG_DEFAULT_OK = LONG_STANDBY_DEFAULT % (1 << UNIT_BITS) == 0 &&
+                                    LONG_STANDBY_DEFAULT < 1 << (LONG_BITS + UNIT_BITS);
+  if (!LONG_DEFAULT_OK) begin : long_standby_check
+    $error("LONG_STANDBY_DEFAULT is not a multiple of 16 below 2^24");
+  end
 
   // REGISTERS
   logic                    enable;
@@ -120,7 +128,7 @@ module orcdqs_logic #(
       auto_band      <= 1'b1;
       config_band    <= 3'd0;
       window         <= WINDOW_BITS'(WINDOW_DEFAULT);
-      long_standby   <= LONG_BITS'(LONG_STANDBY_DEFAULT);
+      long_standby   <= LONG_BITS'(LONG_STANDBY_DEFAULT >> UNIT_BITS);
       n_refused      <= 1'b0;
       config_changed <= 1'b0;
       n_changed      <= 1'b0;
@@ -283,7 +291,7 @@ module orcdqs_logic #(
           end
           CLOSE: begin
             timer       <= TIMER_BITS'(HOLD_CLOSE_CYCLES - 1);
-            wake_preset <= standby_count > STANDBY_BITS'(long_standby) || settle_cut;
+            wake_preset <= standby_count > STANDBY_BITS'({long_standby, UNIT_BITS'(0)}) || settle_cut;
           end
           WAKE_PRESET: timer <= TIMER_BITS'(PRESET_SETTLE_CYCLES - 1);
           START: timer <= TIMER_BITS'(REG_START_CYCLES - 1);

@@ -11,7 +11,7 @@ module orcdqs_logic #(
     parameter int REG_START_CYCLES = 6,  // regulator
     parameter int PRESET_SETTLE_CYCLES = 400,  // preset
     parameter int WINDOW_DEFAULT = 64,  // window
-    parameter int LONG_STANDBY_DEFAULT = 125_000  // long standby
+    parameter int LONG_STANDBY_DEFAULT = 1_048_576  // long standby
 ) (
     input logic ref_clk
 );
@@ -30,7 +30,7 @@ def test_known_answer(tmp_path):
     values = rtl.parameters(write(tmp_path, HEADER))
     assert values == {"LOCK_CYCLES": 16, "LOST_CYCLES": 4, "BIAS_SETTLE_CYCLES": 100, "HOLD_CLOSE_CYCLES": 2,
                       "REG_START_CYCLES": 6, "PRESET_SETTLE_CYCLES": 400, "WINDOW_DEFAULT": 64,
-                      "LONG_STANDBY_DEFAULT": 125000}
+                      "LONG_STANDBY_DEFAULT": 1048576}
 
 
 def test_project_source_has_every_name():
@@ -51,6 +51,13 @@ def test_missing_parameter_fails(tmp_path):
     text = "".join(line for line in HEADER.splitlines(True) if "HOLD_CLOSE_CYCLES" not in line)
     with pytest.raises(rtl.RtlError, match="HOLD_CLOSE_CYCLES"):
         rtl.parameters(write(tmp_path, text))
+
+
+def test_long_standby_off_the_unit_fails(tmp_path):
+    for value in ("1_048_577", "1_048_584", "125_000"):
+        with pytest.raises(rtl.RtlError, match="LONG_STANDBY_DEFAULT"):
+            rtl.parameters(write(tmp_path, HEADER.replace("1_048_576", value)))
+    assert rtl.parameters(write(tmp_path, HEADER.replace("1_048_576", "48")))["LONG_STANDBY_DEFAULT"] == 48
 
 
 def test_duplicate_and_missing_file_fail(tmp_path):

@@ -4,6 +4,7 @@ import cocotb
 
 from benches.logic_tb.harness import (LOCK_CYCLES, OFF, CONFIG, CTRL, FAILED, PARAMETERS, SEARCH, SEARCHING, SETTLE, STANDBY, STATUS,
                                       TAP_HIGH, TAP_MID, TAP_NONE, Bench, config_word, parameter_set)
+from orcdqs import rtl
 
 CORNERS = ("tt", "ss", "ff")
 N_RANGE = (12, 13, 14, 15, 16)
@@ -230,10 +231,11 @@ async def wake_within_window(dut):
     bench.finish()
 
 
-async def long_standby(dut, cycles, long_count=40):
-    """Standby of the given length against a long-standby count written through the bus."""
+async def long_standby(dut, cycles, units=3):
+    """Standby of the given length against a long-standby count written through the bus in units of 16 cycles."""
+    long_count = units * rtl.LONG_STANDBY_UNIT
     bench = await locked_bench(dut, "tt", 14)
-    await bench.write(SEARCH, (long_count << 12) | PARAMETERS["WINDOW_DEFAULT"])
+    await bench.write(SEARCH, (units << 12) | PARAMETERS["WINDOW_DEFAULT"])
     await bench.cycles(20)
     start = bench.now.cycle
     await bench.write(CTRL, 3)
@@ -252,19 +254,19 @@ async def long_standby(dut, cycles, long_count=40):
 @case
 async def long_standby_below(dut):
     """One cycle under the long-standby count: no preset."""
-    await long_standby(dut, 39)
+    await long_standby(dut, 47)
 
 
 @case
 async def long_standby_at(dut):
     """At the long-standby count: no preset."""
-    await long_standby(dut, 40)
+    await long_standby(dut, 48)
 
 
 @case
 async def long_standby_above(dut):
     """One cycle over the long-standby count: preset to vmid, keeping the band."""
-    await long_standby(dut, 41)
+    await long_standby(dut, 49)
 
 
 # CHANGES WHILE LOCKED
@@ -334,8 +336,8 @@ async def bus_errors(dut):
     """Reset values over the bus; an address that does not exist returns pslverr and changes nothing."""
     bench = Bench(dut, parameter_set("tt"))
     await bench.start()
-    expected = {CTRL: 0, CONFIG: config_word(14, 1, 0),
-                SEARCH: (PARAMETERS["LONG_STANDBY_DEFAULT"] << 12) | PARAMETERS["WINDOW_DEFAULT"]}
+    long_units = PARAMETERS["LONG_STANDBY_DEFAULT"] // rtl.LONG_STANDBY_UNIT
+    expected = {CTRL: 0, CONFIG: config_word(14, 1, 0), SEARCH: (long_units << 12) | PARAMETERS["WINDOW_DEFAULT"]}
     for address, value in expected.items():
         read = await bench.read(address)
         bench.check(read == value, f"{address:#x} reads {read:#x} after reset, not {value:#x}")
