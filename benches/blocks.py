@@ -209,7 +209,9 @@ def reset_overlap(corner, n, band, name):
     deck += "xrefbuf ref_in ref vdd 0 refbuf\nxpfd ref div en up upb dn dnb vdd 0 pfd\n"
     deck += "xbias en icode0 icode1 icode2 icode3 icode4 iref vlow vmid vhigh vdd 0 bias\n"
     deck += f"xcp up upb dn dnb en iref vctrl vdd 0 cp\nVvctrl vctrl 0 {VMID}\n"
-    deck += tran_control("1p", stop, ["v(up)", "v(dn)", "v(ref)", "v(div)", "i(Vvctrl)"], name)
+    # Steps of 2 ps give the same charge as 1 ps within 0.03 aC and the overlap within 0.04 ps at tt in half the
+    # time; 3 ps moves the charge by 1.1 aC.
+    deck += tran_control("2p", stop, ["v(up)", "v(dn)", "v(ref)", "v(div)", "i(Vvctrl)"], name)
     _, table = table_run(corner, deck, name, stop)
     level = corner["vdd"] / 2
     widths = []

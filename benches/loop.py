@@ -305,6 +305,7 @@ def started_run(corner, band, vreg_at, points, start):
 
 
 def main():
+    spice.NICENESS = 0
     corner = spice.corner()
     began = time.time()
     band, runs, load, vreg_at = blocks.search(corner, N, log=note, workers=WORKERS)

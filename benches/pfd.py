@@ -14,9 +14,10 @@ SKEW_TOLERANCE = 0.2e-12
 CALIBRATION = 3
 
 # The kit cells' extracted nets give no operating point (NaN, or a first step that never converges), so the run
-# starts from uic with the flops held in reset. KLU runs those nets about five times faster than SPARSE. Half the
-# step moves no figure by more than 0.03 ps.
-MAX_STEP = "1p"
+# starts from uic with the flops held in reset. KLU runs those nets about five times faster than SPARSE. Against
+# 1 ps, a 2 ps step moves the overlap by 0.08 ps at most and a net pulse by 0.1 ps over the three corners; 5 ps
+# moves the edges at the PFD inputs by more than the 0.2 ps that the phase errors are set to.
+MAX_STEP = "2p"
 
 
 def pulse_train(edges, vdd):

@@ -20,6 +20,9 @@ MAX_STEP = 2e-12
 START_WINDOW = 7e-9
 # Two ngspice processes at once, since CI runs twelve of these benches side by side on eight cores
 WORKERS = 2
+# The start test runs at the drawn wire load, where its row reads it; the runs at other wire loads serve the range
+# rows and print no start time.
+START_WIRE_SCALE = 1.0
 
 # SWEEP SCHEDULE
 # The ring runs on a driven vreg, so no window waits for the regulator's 40 pF. A run starts from a snapshot
@@ -297,11 +300,12 @@ def run_parts(pool, corner, parts, vreg):
     return found
 
 
-def sweep(pool, corner, band0):
+def sweep(pool, corner, band0, started):
     """Frequency, ring current and vdd current of every band at every level, the vreg that each ran at, and the
-    regulator's DC output and vdd current at those currents; the frequencies are carried to that output."""
+    regulator's DC output and vdd current at those currents; the frequencies are carried to that output. started
+    tells whether the start test holds the second worker past the probe."""
     periods = lambda band, level: MARGIN * (1 + band / BANDS) / band0[level][0]
-    lead = ENABLE + START_WINDOW - schedule(PROBE, lambda band, level: PROBE_PERIOD[level])[-1][4]
+    lead = ENABLE + START_WINDOW - schedule(PROBE, lambda band, level: PROBE_PERIOD[level])[-1][4] if started else 0.0
     parts = {f"sweep{index}": ((lambda stretch, pairs=pairs: schedule(pairs, periods, stretch)), {level for _, level in pairs})
              for index, pairs in enumerate(split(SWEEP, periods, lead))}
     # the ring's current goes about as a power of vreg, with the exponent of the probe's four points
@@ -330,11 +334,12 @@ def sweep(pool, corner, band0):
 
 def main():
     corner = spice.corner()
+    started = corner["wire_scale"] == START_WIRE_SCALE
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        start = pool.submit(start_test, corner)
+        start = pool.submit(start_test, corner) if started else None
         band0 = pool.submit(probe, corner).result()
-        found, vreg, settled, regulator_supply = sweep(pool, corner, band0)
-        start_edges = start.result()
+        found, vreg, settled, regulator_supply = sweep(pool, corner, band0, started)
+        start_edges = start.result() if started else None
 
     frequency = {key: value[0] for key, value in found.items()}
     f_vlow = np.array([frequency[band, VLOW] for band in range(BANDS)])
@@ -343,7 +348,6 @@ def main():
     f_plus = np.array([frequency[band, VMID + STEP] for band in range(BANDS)])
     gain = ring_figures.kvco_over_f(f_minus, f_plus, VMID - STEP, VMID + STEP)
     f_mid = np.sqrt(f_minus * f_plus)
-    start = ring_figures.start_time(start_edges, ENABLE, 1 / f_mid[0])
 
     # REGULATOR
     # the ring's band 0 current as a line through its two points across vmid
@@ -361,7 +365,8 @@ def main():
     for band in range(BANDS):
         print(f"f_mid_ghz_b{band} = {f_mid[band] / 1e9:.4f}")
         print(f"kvco_over_f_b{band} = {gain[band]:.3f}")
-    print(f"start_ns = {start * 1e9:.3f}")
+    if started:
+        print(f"start_ns = {ring_figures.start_time(start_edges, ENABLE, 1 / f_mid[0]) * 1e9:.3f}")
 
     # FIGURES FOR THE LOOP AND THE DATASHEET
     for band, ratio in enumerate(ring_figures.band_ratios(f_mid)):

@@ -11,6 +11,9 @@ ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|simulation\(s\
                     r"Timestep too small|no such command|Unable to open input file|^Too (few|many) parameters|"
                     r"Undefined parameter|is not a valid .* line")
 ROOT = Path(__file__).resolve().parent.parent
+# ngspice runs at this niceness. CI runs every bench side by side on eight cores; the loop bench, the longest, sets
+# 0 so that its runs take the cores they need and the others share the rest.
+NICENESS = 10
 
 
 class SimulationError(RuntimeError):
@@ -40,7 +43,8 @@ def run(deck, folder, name, end=None):
         pdk = os.environ["PDK_ROOT"]
         (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
     (folder / f"{name}.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    done = subprocess.run(["nice", "-n", str(NICENESS), "ngspice", "-b", f"{name}.sp"], cwd=folder,
+                          capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:
