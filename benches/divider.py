@@ -42,12 +42,15 @@ WINDOW = 55e-12           # a change this close to that instant may land at eith
 LOOK = 150e-12            # a bit reaches its pin within this time of its source
 SOURCE_OHM = "1k"         # source resistance of reset and the code bits
 
+# STEPS
 # Steps of more than 3 ps stop trapezoidal integration with timestep too small near a clock edge at 4.8 GHz: 4 ps
-# did in three of four trial runs and 5 to 10 ps in all, whatever the integration method, solver or tolerances, and
-# with the kit buffers taken out too. Slow clocks start at 5 ps. A run that stops is repeated at the next step.
-MAX_STEPS = (5e-12, 3e-12, 1.5e-12)
+# did in three of four trial runs and 5 to 10 ps in all, whatever the integration method, solver or tolerances.
+# At ff, 3 ps stops too, at the gate behind the clock buffer's extracted input, where the cards' gate tunnelling
+# current sits on a node of almost no charge; gear integration runs there at 3 ps. Slow clocks start at 5 ps. A run
+# that stops is repeated with the next (step, method).
+MAX_STEPS = ((5e-12, "trap"), (3e-12, "trap"), (3e-12, "gear"), (1.5e-12, "trap"))
 FIRST_STEP_ABOVE = 2e9
-WORKERS = 3
+WORKERS = 6
 
 
 @dataclasses.dataclass
@@ -176,11 +179,11 @@ class Stimulus:
         return f"pulse({low} {high} {self.start:.6e} {EDGE:.1e} {EDGE:.1e} {self.period / 2 - EDGE:.6e} {self.period:.6e})"
 
 
-def deck(corner, stimulus, name, step):
+def deck(corner, stimulus, name, step, method):
     lines = [f"* divider bench, {stimulus.run.name}",
              f".include {corner['header']}", f".include {corner['netlist']}", f".include {spice.ROOT / 'spice/divider.sp'}",
              # The kit cells' extracted nets give no operating point, so the run starts from zero with the supply.
-             ".option abstol=1e-10 klu", "",
+             f".option abstol=1e-10 klu method={method}", "",
              "* SUPPLY AND SOURCES", "vsupply vdd 0 pwl(0 0 " + f"{RAMP:.3e}" + " {vdd})", "vground vss 0 0",
              f"vin in_source 0 {stimulus.clock(False)}", f"vinb inb_source 0 {stimulus.clock(True)}",
              f"vrst rst_source 0 {stimulus.pwl(stimulus.reset)}"]
@@ -208,12 +211,12 @@ def simulate(corner, run):
     stimulus = Stimulus(run)
     name = f"divider_{run.name}"
     steps = MAX_STEPS if run.frequency < FIRST_STEP_ABOVE else MAX_STEPS[1:]
-    for step in steps:
+    for step, method in steps:
         try:
-            spice.run(deck(corner, stimulus, name, step), corner["dir"], name, end=stimulus.stop)
+            spice.run(deck(corner, stimulus, name, step, method), corner["dir"], name, end=stimulus.stop)
             break
         except spice.SimulationError:
-            if step == steps[-1] or "Timestep too small" not in (corner["dir"] / f"{name}.log").read_text():
+            if (step, method) == steps[-1] or "Timestep too small" not in (corner["dir"] / f"{name}.log").read_text():
                 raise
     return stimulus, spice.read_table(corner["dir"] / f"{name}.txt")
 
@@ -289,11 +292,8 @@ def chain_segment(part, frequency):
 
 
 def plan():
-    """Two fast runs of two segments each, and a third of one segment that the slow ladder follows on its worker:
-    a slow cycle costs about two and a half fast ones, so the three workers end close together."""
-    segments = [chain_segment(part, FAST) for part in range(len(N_VALUES))]
-    return [Run("fast_0", FAST, [segments[0], segments[3]]), Run("fast_1", FAST, [segments[1], segments[4]]),
-            Run("fast_2", FAST, [segments[2]]), ladder(SLOW, "slow")]
+    """A fast run for each segment of the chain and the slow ladder, each on its own worker."""
+    return [Run(f"fast_{part}", FAST, [chain_segment(part, FAST)]) for part in range(len(N_VALUES))] + [ladder(SLOW, "slow")]
 
 
 def main():

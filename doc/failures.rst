@@ -240,3 +240,19 @@ runs beside it for part of the time. The rows took 88 minutes: the loop bench to
 to 47 minutes, most at ff, where its 4.8 GHz runs need a 1.5 ps step. The planted
 prescaler fault reruns that bench at every corner after the rows. The divider bench and
 the loop bench's block measurements must be cut before anything is added.
+
+Gate tunnelling stops the step
+------------------------------
+The landing CI run was stopped at its 120 minutes, and the divider bench at ff, with
+its 1.5 ps step, was the largest single part of it. A single nmos_slvt of 16 fins
+driven through 1 kOhm from a pulse stopped with "timestep too small" at its gate at a
+10 ps step, and ran at that step with the cards' gate tunnelling current turned off
+(igcmod = 0, in a copy of the cards used for that test alone), with 1 fF on its gate,
+with 12 fins or fewer, or with gear integration. A gate reached through a resistance
+carries that current on a node of almost no charge, and in the divider bench at ff the
+runs stopped at 3 ps on the gate behind the clock buffer's extracted input. Driving the
+pins straight from the sources let ff run at 3 ps, but the benches must drive clocks
+and data through a real source impedance, so the drivers stay, and a run that stops at
+3 ps is repeated at 3 ps with gear integration before it falls back to 1.5 ps. Inside
+the phase buffer and the ring the steps still stop above 3 ps (at 5 ps and at 4 ps),
+with either method, so those steps stay.
