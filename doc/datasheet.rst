@@ -302,8 +302,8 @@ edge. A wake searches again only if band_valid is clear.
    * -
      -
      - 31:12
-     - long-standby count in reference cycles
-     - 125000
+     - long-standby count in units of 16 reference cycles (up to 67 ms)
+     - 65536 (1048576 cycles, 4.19 ms)
      - read and write
 
 A CONFIG field counts as written only when its value changes. A change of n, band or
@@ -736,11 +736,6 @@ Open
 
 - CI time is over the budgets above and close to the 120-minute limit; the first
   landing's run took 104 minutes.
-- The long-standby count's default, 125000 cycles (0.5 ms), is shorter than the model
-  bench's figure of about 1.2 million cycles (4.8 ms, a straight-line estimate from the
-  10 us droop at ff and 105 C), which does not fit the 20-bit SEARCH field. A standby
-  between the two presets to vmid, 36 mV from lock at ff and 105 C, when waking
-  without it would be closer.
 - orcdqs_analog does not bring div and in_window out to the logic yet. The logic's
   bench drives both from the model.
 - The bias taps follow the corner: vlow is 0.286 V at ss and vhigh 0.578 V at ff, just

@@ -228,8 +228,8 @@ the project's own sampled reader recomputed from the landed parameters.
      - The long-standby preset sat at 10 us, so one cycle more preset the filter 10
        to 13 mV from lock and relock took about 1.5 us.
      - Relock hangs on an off-by-one
-     - The long-standby count is a SEARCH field whose default comes from the model
-       bench, near 0.5 ms.
+     - The long-standby count is a SEARCH field in units of 16 cycles, whose default
+       (4.19 ms) sits below the model bench's figure at ff and 105 C (4.8 ms).
      - Logic cases long_standby_below, _at and _above. The model bench prints the
        largest droop that relocks and the count.
    * - L9
