@@ -517,6 +517,10 @@ in five segments at 4.8 GHz, each segment starting from a restart at a different
 The loop sees 3.0 to 4.0 GHz in lock and at most one band step above 4 GHz in the
 search, the recount at vhigh happens only at ss (about 4.7 GHz) and the recount at vlow
 only at ff (about 1.6 GHz), so 4.8 GHz is the fastest input run.
+Each segment and the slow ladder is a run of its own, six at once. The clock comes
+through kit buffers and the code bits through 1 kOhm. The 4.8 GHz runs take a 3 ps step
+with trapezoidal integration at tt and ss; at ff those stop at the clock buffer's input
+and are run again at 3 ps with gear integration (see the failure notes).
 
 .. list-table::
    :header-rows: 1
