@@ -1,0 +1,89 @@
+"""Flow bench: the logic through the kit's stock OpenROAD flow to a routed and timed layout, then its figures."""
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from orcdqs.flow_figures import FlowFiguresError, figures, metrics
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "flow" / "config.mk"
+PLATFORM = "asap7"
+DESIGN = "orcdqs_logic"
+VARIANT = "base"
+LOG_TAIL = 25
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def folder():
+    base = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "flow"
+    work = base / "orfs"
+    # The flow's make rules skip any step whose result exists, so every run starts from an empty folder.
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    return work
+
+
+def read(path):
+    try:
+        return path.read_text()
+    except OSError as error:
+        raise BenchError(f"the flow left no {path}: {error}") from None
+
+
+def tail(path):
+    try:
+        lines = path.read_text(errors="replace").splitlines()
+    except OSError:
+        return ""
+    return "\n".join(lines[-LOG_TAIL:])
+
+
+def main():
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home or not (Path(flow_home) / "Makefile").is_file():
+        raise BenchError(f"FLOW_HOME ({flow_home!r}) holds no OpenROAD flow Makefile")
+    if not CONFIG.is_file():
+        raise BenchError(f"no flow configuration at {CONFIG}")
+    work = folder()
+    stage = Path("logs") / PLATFORM / DESIGN / VARIANT
+
+    # FLOW
+    # Yosys's abc hangs where TMPDIR is long, so the flow gets /tmp.
+    environment = {**os.environ, "TMPDIR": "/tmp"}
+    log = work / "flow.log"
+    command = ["make", "-f", str(Path(flow_home) / "Makefile"), f"DESIGN_CONFIG={CONFIG}", f"FLOW_VARIANT={VARIANT}",
+               str(stage / "6_report.log")]
+    with log.open("w") as output:
+        result = subprocess.run(command, cwd=work, env=environment, stdout=output, stderr=subprocess.STDOUT,
+                                check=False)
+    if result.returncode != 0:
+        raise BenchError(f"the flow stopped with exit code {result.returncode} (log {log}):\n{tail(log)}")
+
+    # FIGURES
+    reports = work / "reports" / PLATFORM / DESIGN / VARIANT
+    try:
+        found = figures(metrics(read(work / stage / "5_2_route.json"), "5_2_route.json"),
+                        metrics(read(work / stage / "6_report.json"), "6_report.json"),
+                        read(reports / "6_corner_slack.rpt"))
+    except FlowFiguresError as error:
+        raise BenchError(str(error)) from None
+
+    print(f"worst setup at {found['setup_corner']}, worst hold at {found['hold_corner']}", file=sys.stderr)
+    print(f"route_violations = {found['route_violations']}")
+    print(f"setup_slack_ns = {found['setup_slack_ns']:.4f}")
+    print(f"hold_slack_ns = {found['hold_slack_ns']:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"flow bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,107 @@
+"""Figures of the logic's OpenROAD flow, read from its metrics and its corner slack report."""
+
+import json
+import math
+import re
+
+CORNERS = ("slow", "fast")
+CHECKS = ("setup", "hold")
+ROUTE_KEYS = ("detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets")
+FINISH_KEYS = {"setup": "finish__timing__setup__ws", "hold": "finish__timing__hold__ws"}
+UNCONSTRAINED_NS = 1e6  # OpenSTA gives a huge slack where no path is constrained
+AGREEMENT_NS = 0.001
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+UNIT_LINE = re.compile(rf"time_unit_ns\s+({NUMBER})")
+SLACK_LINE = re.compile(rf"(\w+)\s+(\w+)\s+({NUMBER})")
+
+
+class FlowFiguresError(ValueError):
+    pass
+
+
+def metrics(text, source="metrics"):
+    """The flat dictionary of one step's metrics file."""
+    try:
+        found = json.loads(text)
+    except ValueError as error:
+        raise FlowFiguresError(f"{source} is not JSON: {error}") from None
+    if not isinstance(found, dict):
+        raise FlowFiguresError(f"{source} holds no dictionary of metrics")
+    return found
+
+
+def count(found, key, source="metrics"):
+    value = found.get(key)
+    if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+        raise FlowFiguresError(f"{source} has no count {key} (found {value!r})")
+    return value
+
+
+def number(found, key, source="metrics"):
+    value = found.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise FlowFiguresError(f"{source} has no number {key} (found {value!r})")
+    return float(value)
+
+
+def route_violations(route_metrics, source="route metrics"):
+    """The detailed router's violations plus the nets that break the antenna rule after it."""
+    return sum(count(route_metrics, key, source) for key in ROUTE_KEYS)
+
+
+def corner_report(text, source="corner slack report"):
+    """(time unit in ns, {(check, corner): slack in ns}) with setup and hold at every corner once."""
+    unit = None
+    slacks = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if not line:
+            continue
+        unit_match = UNIT_LINE.fullmatch(line)
+        slack_match = SLACK_LINE.fullmatch(line)
+        if unit_match is not None:
+            if unit is not None:
+                raise FlowFiguresError(f"{source} gives the time unit twice")
+            unit = float(unit_match.group(1))
+            if not unit > 0:
+                raise FlowFiguresError(f"{source} gives a time unit of {unit} ns")
+        elif slack_match is not None and slack_match.group(1) in CHECKS and slack_match.group(2) in CORNERS:
+            key = (slack_match.group(1), slack_match.group(2))
+            if key in slacks:
+                raise FlowFiguresError(f"{source} gives {key[0]} at {key[1]} twice")
+            value = float(slack_match.group(3))
+            if abs(value) >= UNCONSTRAINED_NS:
+                raise FlowFiguresError(f"{source}: no constrained {key[0]} path at {key[1]}")
+            slacks[key] = value
+        else:
+            raise FlowFiguresError(f"unreadable line in {source}: {line!r}")
+
+    if unit is None:
+        raise FlowFiguresError(f"{source} gives no time unit")
+    missing = [f"{check} at {corner}" for check in CHECKS for corner in CORNERS if (check, corner) not in slacks]
+    if missing:
+        raise FlowFiguresError(f"{source} lacks {', '.join(missing)}")
+    return unit, slacks
+
+
+def worst(slacks, check):
+    """(slack in ns, corner) of the worst corner for one check."""
+    candidates = [(value, corner) for (name, corner), value in slacks.items() if name == check]
+    if not candidates:
+        raise FlowFiguresError(f"no {check} slack to pick from")
+    return min(candidates)
+
+
+def figures(route_metrics, finish_metrics, report_text):
+    """The three flow figures, with the corner of each worst slack, checked against the flow's own worst."""
+    unit, slacks = corner_report(report_text)
+    found = {"route_violations": route_violations(route_metrics)}
+    for check in CHECKS:
+        slack, corner = worst(slacks, check)
+        flow_slack = number(finish_metrics, FINISH_KEYS[check], "final report metrics") * unit
+        if abs(flow_slack - slack) > AGREEMENT_NS:
+            raise FlowFiguresError(f"worst {check} slack {slack:.4f} ns over the corners differs from the final "
+                                   f"report's {flow_slack:.4f} ns")
+        found[f"{check}_slack_ns"] = slack
+        found[f"{check}_corner"] = corner
+    return found
