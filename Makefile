@@ -8,7 +8,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_subckt 1; s
 
 .SECONDARY:
 
-.PHONY: all netlists venv test signoff check lock-transient time-segment plots clean
+.PHONY: all netlists venv test signoff check lock-transient time-segment flow plots clean
 
 all: netlists venv
 
@@ -47,6 +47,10 @@ lock-transient: all
 
 time-segment: all
 	signoff sim signoff/orcdqs.toml segment --corner tt
+
+# the logic through the stock OpenROAD flow, slow and fast corners
+flow: venv
+	$(PYTHON) -m benches.flow
 
 # the datasheet's plots from the last whole signoff run
 plots: all

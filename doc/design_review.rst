@@ -174,8 +174,11 @@ the project's own sampled reader recomputed from the landed parameters.
        corner.
      - Blocks every landing
      - Loop rows first in the limits file. The ring bench measures the ring on a
-       driven vreg mapped from the regulator's DC transfer, and the divider bench
-       counts fewer, shorter runs. Budgets per phase in the datasheet.
+       driven vreg mapped from the regulator's DC transfer and starts the ring only
+       at the drawn wire load. The divider bench counts fewer, shorter runs, one
+       segment a worker, with gear at 3 ps where trap stops at ff. The PFD and the
+       overlap runs take 2 ps steps. Every ngspice run outside the loop bench runs at
+       lower priority. Budgets per phase in the datasheet.
      - The clean-clone CI's wall time and each bench's minutes, in the datasheet.
    * - L2
      - The bias takes 20 to 50 ns to start and the pump's amplifier slews for some

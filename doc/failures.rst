@@ -256,3 +256,24 @@ and data through a real source impedance, so the drivers stay, and a run that st
 3 ps is repeated at 3 ps with gear integration before it falls back to 1.5 ps. Inside
 the phase buffer and the ring the steps still stop above 3 ps (at 5 ps and at 4 ps),
 with either method, so those steps stay.
+
+Flow slack by corner
+--------------------
+The flow's OpenROAD has scenes in place of corners, so report_worst_slack -corner and
+sta::corners do not exist there. The flow's final-report hook (flow/corner_slack.tcl)
+takes each scene's worst setup and hold slack with sta::find_scene and
+sta::worst_slack_scene.
+
+Gray bit merged in synthesis
+----------------------------
+Synthesis merged the top bit of the divider-domain Gray count with the top bit of the
+binary count, so a crossing constraint that named the Gray registers lost one bit. The
+constraint now names the ref_clk synchroniser and the div clock.
+
+Density does not starve the router
+----------------------------------
+The planted flow fault was to raise the placement density until the router ran short
+of tracks. On this block the flow routed with no violation at 80% utilisation and 0.99
+density, using 10 to 15% of the global routing tracks, and above about 83% global
+placement refused the design (GPL-0301). A patch that fails placement tests another
+path of the bench, so it was not kept; capping the routing layers is the next attempt.
