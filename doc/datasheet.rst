@@ -751,6 +751,13 @@ Open
 Not built yet
 -------------
 
-The lock window, the phases (mismatch) bench, the power bench, the jitter estimate and
-the logic's OpenROAD flow are not built, and their rows stand in signoff/pending, with
-the flow's planted fault and the crossings.
+The lock window, the phases (mismatch) bench, the power bench and the jitter estimate are
+not built, and their rows stand in signoff/pending with the crossings.
+
+The logic's flow bench (``make flow``, ``benches/flow.py`` on ``flow/config.mk``) takes
+the RTL through the stock OpenROAD flow on asap7, with the SS and FF Liberty in one run
+and a 5% derate. One run in the working tree, on two threads with the machine lightly
+loaded, took 8.75 minutes and gave 0 routing violations, 1.50 ns of setup slack (slow
+corner) and 0.021 ns of hold slack (fast corner, repaired to 20 ps). signoff does not
+run it yet, so the flow rows stay pending, and its planted fault (a router short of
+tracks) is not built.
