@@ -345,7 +345,8 @@ Figures
 -------
 
 Every figure below comes from one whole ``signoff run signoff/orcdqs.toml`` on a clean
-clone (``bash .ci/run``, 2026-12-21, from 09:26 UTC; called the CI run below), on the
+clone of commit b15ea0c (``bash .ci/run``, 2026-12-21, from 15:50 UTC; called the CI run
+below), on the
 schematics: each block as its transistor netlist, nothing extracted. Where a figure
 comes from another run, the run is named.
 
@@ -399,13 +400,9 @@ vhigh (0.55 V) through the regulator's DC transfer:
      - 3.17 to 3.34
 
 With wire loads doubled the worst figures are 2.099 GHz lowest (ff, 105 C), 4.496 GHz
-highest (ss, 105 C) and 113.2% overlap (ff, 105 C), and the start is at most 2.89 ns
-(ss, 0 C). The start is measured on the whole oscillator from a gated supply with no
-initial conditions, to ten periods within 2% of the final one. In the CI run the ring
-bench at ss and 0 C with wire loads as drawn stopped in its regulator check (see
-doc/failures.rst); the ss, 0 C row above comes from the same bench after the fix
-(``signoff sim signoff/orcdqs.toml ring --corner ss --at temp=0``), which also gave the
-same doubled-wire figures as the CI run.
+highest (ss, 105 C) and 113.2% overlap (ff, 105 C). The start is measured at the drawn
+wire load only, on the whole oscillator from a gated supply with no initial conditions,
+to ten periods within 2% of the final one.
 
 Loop model over N (model bench). Bands are chosen by the logic's search rule on the
 measured curves; the bandwidth and peaking columns take every band that the search may
@@ -561,11 +558,11 @@ Phase detector and pump:
      - ff
    * - PFD reset overlap, worst (ps), limit 160
      - 105.5
-     - 148.1
+     - 148.2
      - 79.0
    * - Input skew, ref against div (ps)
-     - -9.4
-     - -12.7
+     - -9.5
+     - -12.8
      - -7.4
    * - Pump mismatch, worst of 0.30, 0.42, 0.55 V (%), limit 1.5
      - 0.017
@@ -580,15 +577,7 @@ Phase detector and pump:
      - 1.084
      - 0.061
 
-Closed loop at N = 14 (loop bench, two-run form). The tt and ss columns come from the CI
-run. In the CI run the loop bench at ff gave no figure: its settling run found no
-operating point with KLU, was retried with the sparse solver and ran to its end, but
-the retry wrote its table under the first run's name and the bench read the other (see
-doc/failures.rst). After that fix the bench was started again at ff alone
-(``signoff sim signoff/orcdqs.toml loop --corner ff``). Its settling run ran with the
-sparse solver and was read (620 ns in 10.8 minutes), but its ten-cycle transistor run had
-not ended when this was written, so the ff column gives only what the block
-measurements printed; the rows at ff rest on the next CI run.
+Closed loop at N = 14 (loop bench, two-run form), from the CI run:
 
 .. list-table::
    :header-rows: 1
@@ -612,59 +601,59 @@ measurements printed; the rows at ff rest on the next CI run.
    * - Kvco at the preset (GHz/V)
      - 15.93
      - 11.50
-     - not yet
+     - 16.32
    * - Regulator pole (MHz)
      - 669
      - 187
-     - not yet
+     - 1091
    * - Divider delay (ps)
      - 73.5
      - 97.3
-     - not yet
+     - 59.0
    * - Reset overlap (ps)
      - 100.4
      - 140.4
-     - not yet
+     - 75.3
    * - Switching charge of one comparison at zero error (aC)
-     - -16.9
-     - -7.8
-     - not yet
+     - -16.8
+     - -8.1
+     - -28.6
    * - Settling run length (reference cycles)
      - 201
      - 252
-     - not yet
+     - 154
    * - locked, settling run (limit 1)
      - 1
      - 1
-     - not yet
+     - 1
    * - Static phase error, settling run (ps), limit 10
      - -0.66
      - -1.24
-     - not yet
+     - +0.16
    * - Model against the settling run (%), limit 20
-     - 3.68
-     - 3.89
-     - not yet
+     - 3.67
+     - 3.93
+     - 3.03
    * - Transistor run: distance from lock at the first comparison (ps), limit 60
      - 30.7
      - 31.3
-     - not yet
+     - 30.3
    * - Transistor run: ring periods from the release to the first div edge
      - 14
      - 14
-     - not yet
+     - 14
    * - Transistor run: count_errors in 10 cycles (limit 0)
      - 0
      - 0
-     - not yet
+     - 0
    * - Transistor run: vctrl kick of the first comparison (mV), correction_ok
      - +0.099, 1
      - +0.108, 1
-     - not yet
+     - +0.138, 1
 
 The settling run and the model are plotted in doc/settling.png and the tuning at each
-corner in doc/tuning_curves.png; both plots come from the first loop's CI run and were
-not made again.
+corner in doc/tuning_curves.png; both plots were made by ``make plots`` from the CI run's
+loop folders.
 
 Planted faults (each a patch applied to a copy by ``signoff run``, in the CI run):
 
@@ -676,7 +665,7 @@ Planted faults (each a patch applied to a copy by ``signoff run``, in the CI run
      - Figure with the fault
    * - the prescaler's modulus retiming bypassed
      - divider_switch at every corner
-     - caught at tt, ss and ff (11 switch errors at tt and ss)
+     - caught at tt, ss and ff (11 switch errors at each)
    * - the bias's icode bits in reverse order
      - bandwidth_low at every corner
      - 0.72 / 0.54 / 0.88 MHz least bandwidth at tt / ss / ff (N = 16 gets one unit)
@@ -687,12 +676,15 @@ Planted faults (each a patch applied to a copy by ``signoff run``, in the CI run
 Run time
 --------
 
-The CI run shared the machine with other runs for part of its time: a loop bench at ff
-for its first 15 minutes, a ring bench at ss and 0 C for 13 minutes in the middle, and a
-loop bench at ff through the planted faults. signoff runs eight benches at a time and
-most benches run two or three ngspice processes, so the load stood at 14 to 19 on the
-eight cores for most of the rows, and every run took about 2.5 times its time on an
-idle machine (the ten-cycle transistor run took 57 to 61 minutes against 23 idle).
+signoff runs eight benches at a time and most benches run two to six ngspice
+processes, so the load stood at 14 to 22 on the eight cores for most of the rows. Every
+ngspice run outside the loop bench runs at niceness 10, so the three loop benches held
+six cores for their first 45 minutes while the model benches and the first ring run
+waited. The divider bench, whose rows follow the ring's, then started 45 to 54 minutes
+into the rows and ended them. In the planted faults signoff ran five benches at once, so
+the prescaler fault at ff started only when the one at ss had ended and ran alone for
+its last 12 minutes. Runs of the flow bench on two threads may have shared the machine
+in the first minutes of the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -702,51 +694,49 @@ idle machine (the ten-cycle transistor run took 57 to 61 minutes against 23 idle
      - CI run (minutes)
    * - loop bench, one corner
      - 50
-     - 82 (tt), 76 (ss); at ff 47 of transistor run and settling before the error
+     - 53 (tt), 44 (ss), 60 (ff; its ten-cycle transistor run alone took 45)
    * - ring bench, one run
      - 10
-     - 7 to 12
+     - 7 to 14, and 27 for the first (tt, 0 C), beside the loop benches
    * - model bench, one point
      - 10
-     - 15 to 17 (bandwidth points), 20 (relock point)
+     - 31 to 36, beside the loop benches
    * - divider bench, one corner
      - 10
-     - 38 to 47
+     - 24 to 30
    * - pfd bench, one corner
      - 10
-     - 12
+     - 9 to 10
    * - cp bench, logic bench
      - 10
-     - 1
+     - 1 to 2
    * - every row (signoff's spec check)
      - 70
-     - 88
+     - 77
    * - planted faults
      - 15
-     - 52
+     - 33
    * - the whole .ci/run
      - 90
-     - 142, with the extra runs named above; it ended in SIGNOFF FAIL on the two benches mended after it
+     - 111
 
-The loop, model and divider benches and the rows as a whole are over their budgets. On
-this machine the CI run's wall time is set by the total work of its benches, not by
-the longest one: the benches' ngspice runs add to about 355 minutes on one idle core,
-and eight busy cores do about four idle cores' work. The divider bench and its planted
-fault (about a third of that work between them) and the loop bench's block
-measurements are the first to cut.
+The loop bench at tt and ff, the ring, model and divider benches, the rows, the faults
+and the whole run are over their budgets, and the whole run is 9 minutes inside the
+120-minute limit. The wall time is set by the total work of the benches, of which the
+divider bench, run again at every corner by its planted fault, is the largest part, and
+the ten-cycle transistor run at ff takes about 45 minutes even with a core of its own.
 
 Open
 ----
 
-- CI time is over the budgets above and close to the 120-minute limit; the first
-  landing's run took 104 minutes.
+- CI time is over the budgets above and 9 minutes inside the 120-minute limit, so a
+  slower machine may pass the limit.
 - orcdqs_analog does not bring div and in_window out to the logic yet. The logic's
   bench drives both from the model.
 - The bias taps follow the corner: vlow is 0.286 V at ss and vhigh 0.578 V at ff, just
   outside the 0.30 to 0.55 V control window.
 - Relock is 264 ns, within its limit but past the 150 ns stretch figure, for a divider
   restart some 350 ps early (offline model, see above).
-- doc/tuning_curves.png and doc/settling.png come from the first loop's CI run.
 
 Not built yet
 -------------

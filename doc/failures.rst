@@ -277,3 +277,12 @@ of tracks. On this block the flow routed with no violation at 80% utilisation an
 density, using 10 to 15% of the global routing tracks, and above about 83% global
 placement refused the design (GPL-0301). A patch that fails placement tests another
 path of the bench, so it was not kept; capping the routing layers is the next attempt.
+
+CI still over its budget
+------------------------
+After the divider's gear retry at ff, its runs one segment a worker, 2 ps steps in the
+PFD bench and the overlap runs, no start test at doubled wire loads, and ngspice at lower
+priority outside the loop bench, the clean-clone CI took 111 minutes (rows 77, faults
+33) against a 90-minute budget and the 120-minute limit. The ten-cycle transistor run at
+ff took 45 minutes with a core of its own, and the prescaler fault at ff ran alone at
+the end. Further cuts must come from the divider bench's work at every corner.

@@ -24,12 +24,12 @@ without a new search.
 
 ## Results
 
-From one whole `signoff run signoff/orcdqs.toml` on a clean clone (`bash .ci/run`,
-2026-12-21, from 09:26 UTC), on the schematics; worst over the corners tt, ss (105 °C) and
-ff (0 °C), for the ring over 0 and 105 °C at each, and for relock at ff and 105 °C.
-Nothing is drawn, so no figure comes from an extracted layout. That run ended in
-`SIGNOFF FAIL` on two benches that were mended after it and rerun alone, as the table
-says; doc/datasheet.rst gives every figure per corner and the run times.
+From one whole `signoff run signoff/orcdqs.toml` on a clean clone of commit b15ea0c
+(`bash .ci/run`, 2026-12-21, from 15:50 UTC), on the schematics; worst over the corners tt,
+ss (105 °C) and ff (0 °C), for the ring over 0 and 105 °C at each, and for relock at ff and
+105 °C. Nothing is drawn, so no figure comes from an extracted layout. The run ended in
+`SIGNOFF OPEN`: every built row was met at every corner, and what failed is on the
+pending list. doc/datasheet.rst gives every figure per corner and the run times.
 
 | Row | Limit | Worst figure | Where | Run | From |
 | --- | --- | --- | --- | --- | --- |
@@ -37,15 +37,15 @@ says; doc/datasheet.rst gives every figure per corner and the run times.
 | range_high | ≥ 4.0 GHz | 4.663 GHz | ss, 105 °C | ring bench | schematic |
 | band_overlap | ≥ 3% | 111.1% | ff, 105 °C | ring bench | schematic |
 | the same, wire loads doubled | as above | 2.099 GHz / 4.496 GHz / 113.2% | ff 105 °C / ss 105 °C / ff 105 °C | ring bench | schematic |
-| ring_start (project row) | ≤ 40 ns | 2.89 ns | ss, 0 °C | ring bench, from a gated supply | schematic |
+| ring_start (project row) | ≤ 40 ns | 2.82 ns | ss, 0 °C | ring bench, from a gated supply | schematic |
 | divider_ratio / divider_switch / divider_restart | 0 / 0 / 0 | 0 / 0 / 0 | every corner | divider bench | schematic |
 | divider_periods | ≥ 100 | 105 | every corner | divider bench | schematic |
-| pfd_overlap (project row) | ≤ 160 ps | 148.1 ps | ss | pfd bench | schematic |
+| pfd_overlap (project row) | ≤ 160 ps | 148.2 ps | ss | pfd bench | schematic |
 | cp_mismatch (project row) | ≤ 1.5% | 0.042% | ss | cp bench, bias as the source | schematic |
-| lock_typical, lock | locked | 1 | tt, ss; ff see below | loop bench, settling run | schematic; ring and divider behavioural |
-| static_phase_error | ≤ 10 ps | -1.24 ps | ss | loop bench, settling run | schematic; ring and divider behavioural |
-| model_agreement | ≤ 20% | 3.89% | ss | loop bench, settling run against the model | schematic and model |
-| lock_count / lock_correction | 0 / 1 | 0 / 1 | tt, ss; ff see below | loop bench, transistor run | schematic, every block |
+| lock_typical, lock | locked | 1 | every corner | loop bench, settling run | schematic; ring and divider behavioural |
+| static_phase_error | ≤ 10 ps | -1.24 ps (ss), +0.16 ps (ff) | ss, ff | loop bench, settling run | schematic; ring and divider behavioural |
+| model_agreement | ≤ 20% | 3.93% | ss | loop bench, settling run against the model | schematic and model |
+| lock_count / lock_correction | 0 / 1 | 0 / 1 | every corner | loop bench, transistor run | schematic, every block |
 | loop_start (project row) | ≤ 60 ps | 31.3 ps | ss | loop bench, transistor run | schematic, every block |
 | bandwidth_low | ≥ 4 MHz | 4.67 MHz | ss, N = 16 | model bench | model from the schematic |
 | bandwidth_high | ≤ 12 MHz | 8.37 MHz | tt, N = 16 | model bench | model from the schematic |
@@ -54,14 +54,10 @@ says; doc/datasheet.rst gives every figure per corner and the run times.
 | logic_bench / logic_cases / logic_reset | 0 / ≥ 6 / 0 | 0 / 28 / 0 | RTL | logic bench, Icarus | RTL and model |
 | all other rows | | not built yet | | see signoff/pending | |
 
-In that run the ring bench at ss and 0 °C (wire loads as drawn) and the loop bench at ff
-gave no figure: the first stopped on an overflow in its load expression, the second
-read its retried settling run's table under the wrong name. Both were mended; the ring
-bench at ss and 0 °C was rerun alone and met its rows (the figures above), and the loop
-bench at ff was started again alone, where its settling run was read with the sparse
-solver but its transistor run had not ended when this was written. The three planted faults were each caught: divider_switch
-at every corner, bandwidth_low at 0.54 to 0.88 MHz with the icode bits reversed, and 26
-failed logic cases with the lock counter ending at 15.
+The three planted faults were each caught in that run: 11 switch errors at every corner
+with the prescaler's retiming bypassed, bandwidth_low at 0.54 to 0.88 MHz with the icode
+bits reversed, and 26 failed logic cases with the lock counter ending at 15. The flow
+bench (`make flow`) was added after that run and is not yet run by signoff.
 
 The whole loop on transistors at tt (`make lock-transient`, 40 reference cycles from an
 88 ps phase error, in the first loop's landing) locked within 6 cycles and settled to
@@ -85,9 +81,9 @@ make check             # netlists, unit tests, then signoff run on signoff/orcdq
 `make time-segment` times 60 ns of the whole transistor loop at typical, and
 `signoff sim signoff/orcdqs.toml BENCH --corner tt` runs one bench at one corner (the
 loop bench about 40 minutes on an otherwise idle machine, the others 1 to 16 minutes).
-`bash .ci/run` is what CI runs; on eight cores the run above took 142 minutes, with other runs beside it for part of
-the time, against a limit of 120, and
-`make lock-transient` took 105 minutes in the first landing.
+`bash .ci/run` is what CI runs; on eight cores the run above took 111 minutes against a
+limit of 120 and a budget of 90, and `make lock-transient` took 105 minutes in the first
+landing. `make flow` runs the logic's flow bench (about 9 minutes on two threads).
 
 ## Layout
 
@@ -95,8 +91,9 @@ the time, against a limit of 120, and
 | --- | --- |
 | cells | leaf xschem schematics (refbuf, pfd, cp, bias, filter, ldo, ring_stage, phase_buffer, prescaler, load_flop) |
 | rtl | the control logic in SystemVerilog (orcdqs_logic and its Gray-coded divider edge counter) |
+| flow | the logic's configuration and constraints for the stock OpenROAD flow on asap7 |
 | spice | hand-written SPICE levels: ring, oscillator, divider, orcdqs_analog |
-| benches | command benches run by signoff (ring, divider, pfd, cp, bias, loop, model, logic, lock_long); the logic's cocotb cases in benches/logic_tb |
+| benches | command benches run by signoff (ring, divider, pfd, cp, bias, loop, model, logic, lock_long), the flow bench; the logic's cocotb cases in benches/logic_tb |
 | orcdqs | the loop model, its linear reader, the per-cycle plant of the logic's bench, the filter design and the bench measurements |
 | tests | unit tests, planted faults (tests/faults) and the logic bench's parameter sets (tests/cases, written by tools/model_cases.py) |
 | xschem | symbols for the kit's devices and cells, and the xschemrc |
