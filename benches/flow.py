@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from benches import command
+from benches.command import BenchError
 from orcdqs.flow_figures import FlowFiguresError, figures, metrics
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,10 +16,6 @@ PLATFORM = "asap7"
 DESIGN = "orcdqs_logic"
 VARIANT = "base"
 LOG_TAIL = 25
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def folder():
@@ -82,8 +80,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as error:
-        print(f"flow bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    command.run(main, "flow bench")

@@ -2,21 +2,18 @@
 
 import json
 import os
-import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 from cocotb_tools.runner import get_runner
 
+from benches import command
+from benches.command import BenchError
 from benches.logic_tb import cases
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
 TOP = "orcdqs_logic"
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def folder():
@@ -88,8 +85,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as error:
-        print(f"logic bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    command.run(main, "logic bench")
