@@ -11,9 +11,15 @@ import numpy as np
 from orcdqs import pump_figures, spice, waves
 
 FREF = 250e6
-# The kit cells' parasitic nodes hold attofarads, so the charge tolerance must sit far below ngspice's default
-# of 10 fC, or long steps ring on those nodes and the run stops with a timestep too small. At ff the operating point
-# of a deck with kit buffers and the bias fails with the default sparse solver and is found with KLU.
+# The kit cells' parasitic nodes hold attofarads. A transient whose step may grow to tens of picoseconds (the
+# settling run) needs the charge tolerance far below ngspice's default of 10 fC, or long steps ring on those nodes
+# and the run stops with a timestep too small, and so does an operating point that falls back on ngspice's
+# transient op (the bias, pump and regulator at ff). A transient held to a 2 ps step rides those nodes at the
+# default; there the tight tolerance only cut the step, to 1.2 ps on average in 8 ns of the transistor loop run
+# against 2.0 ps without it, for 1.5 times the run time and clk0 edges within 0.34 ps of each other (tt and ff).
+# At ff the operating point of a deck with kit buffers and the bias fails with the default sparse solver and is
+# found with KLU.
+SOLVER = ".option klu\n"
 CHARGE_TOLERANCE = ".option chgtol=1e-17 klu\n"
 VWINDOW = (0.30, 0.55)
 TUNING_POINTS = np.array([0.30, 0.36, 0.42, 0.48, 0.55])
@@ -40,11 +46,12 @@ class Blocks:
 
 
 # DECK PIECES
-def head(corner, title, files=()):
-    """Title, corner, cells and SPICE levels, with the charge tolerance and the KLU solver that the kit cells need."""
+def head(corner, title, files=(), short_steps=False):
+    """Title, corner, cells and SPICE levels, with the KLU solver that the kit cells need, and the tight charge
+    tolerance unless the deck's transient holds its step to 2 ps or less (short_steps)."""
     lines = [f"* {title}", f".include {corner['header']}", f".include {corner['netlist']}"]
     lines += [f".include {spice.ROOT / 'spice' / name}" for name in files]
-    return "\n".join(lines) + "\n" + CHARGE_TOLERANCE
+    return "\n".join(lines) + "\n" + (SOLVER if short_steps else CHARGE_TOLERANCE)
 
 
 def logic(names, value):
@@ -88,7 +95,7 @@ def enable(vdd, at=0.2e-9):
 
 def oscillator_frequency(corner, band, vctrl, name, stop=3e-9, step="1p"):
     """Frequency at clk0 and the mean vreg, with the regulator fed vctrl."""
-    deck = head(corner, f"oscillator band {band} at {vctrl} V", RING_FILES)
+    deck = head(corner, f"oscillator band {band} at {vctrl} V", RING_FILES, short_steps=True)
     deck += f"Vdd vdd 0 {{vdd}}\nVvctrl vctrl 0 {vctrl}\n" + enable(corner["vdd"]) + logic(BAND, band)
     deck += f"xosc vctrl en band0 band1 band2 {CLOCKS} divclk vreg vdd 0 oscillator\n"
     deck += tran_control(step, stop, ["v(clk0)", "v(vreg)"], name)
@@ -101,7 +108,7 @@ def oscillator_frequency(corner, band, vctrl, name, stop=3e-9, step="1p"):
 
 def ring_on_supply(corner, band, vreg, name, stop=4e-9, step="1p"):
     """Frequency and current of the ring and its phase buffers on a forced vreg, the regulator's load."""
-    deck = head(corner, f"ring band {band} on {vreg} V", RING_FILES)
+    deck = head(corner, f"ring band {band} on {vreg} V", RING_FILES, short_steps=True)
     deck += f"Vdd vdd 0 {{vdd}}\nVreg vreg 0 pwl(0 0 0.1n {vreg})\nVstart start 0 pwl(0 0 0.2n 0 0.22n {{vdd}})\n" + logic(BAND, band)
     deck += f"xring band0 band1 band2 start vreg {' '.join(f'ph{k}' for k in range(8))} 0 ring\n"
     deck += "".join(f"xbuf{k} ph{k} ph{(k + 4) % 8} clk{k} vdd 0 phase_buffer\n" for k in range(8))
@@ -177,7 +184,7 @@ def divider_delay(corner, n, frequency, name):
     p, s = divider_code(n)
     period = 1 / frequency
     stop = 1e-9 + 3.2 * n * period
-    deck = head(corner, f"divider delay at N = {n}", ("divider.sp",))
+    deck = head(corner, f"divider delay at N = {n}", ("divider.sp",), short_steps=True)
     # The TSPC divider has no operating point, so the run starts from zero with the supply ramped.
     deck += f"Vdd vdd 0 pwl(0 0 0.2n {corner['vdd']})\n" + clock_source("clk", "clk0", period, 0.3e-9, corner["vdd"])
     deck += "xninth 0 vdd clk0 divclk BUFx4_ASAP7_75t_R\n"
@@ -203,7 +210,7 @@ def reset_overlap(corner, n, band, name):
     The overlap is the width of the shorter of up and dn; the charge is taken over the last period."""
     period = 1 / FREF
     stop = 3 * period
-    deck = head(corner, "phase detector overlap and switching charge")
+    deck = head(corner, "phase detector overlap and switching charge", short_steps=True)
     deck += f"Vdd vdd 0 {{vdd}}\nVen en 0 {{vdd}}\n" + logic(ICODE, n)
     deck += clock_source("ref", "ref_in", period, 0.5e-9, corner["vdd"]) + clock_source("div", "div", period, 0.5e-9, corner["vdd"])
     deck += "xrefbuf ref_in ref vdd 0 refbuf\nxpfd ref div en up upb dn dnb vdd 0 pfd\n"

@@ -24,7 +24,8 @@ def main():
 
     if args.segment:
         start = time.time()
-        state = blocks.operating_point(corner, loop.N, measured.band, vlock, loop.ring_load(measured), "segment_op")
+        state = blocks.operating_point(corner, loop.N, measured.band, vlock, loop.ring_load(measured, through_zero=True),
+                                       "segment_op")
         deck = loop.transistor_deck(corner, measured.band, vlock, vlock, state, 5e-9, SEGMENT, "segment")
         blocks.table_run(corner, deck, "segment", SEGMENT)
         print(f"segment_ns = {SEGMENT * 1e9:.0f}")

@@ -26,12 +26,18 @@ def note(text):
 
 
 # SETTLING RUN (ring and divider behavioural)
-def ring_load(measured):
+def ring_load(measured, through_zero=False):
     """The ring's supply current as an expression in v(vreg): the fitted quadratic, held at its ends beyond the
-    measured points, so that no operating point is found on the fit's far side at a negative vreg."""
+    measured points, so that no operating point is found on the fit's far side at a negative vreg.
+
+    through_zero scales that current by vreg over the held vreg, the same within the measured points but falling to
+    zero with vreg below them. The operating point of the bias, pump and regulator at ff needs it: from its start at
+    0 V a current held at the low end pulls vreg negative, and gmin stepping, source stepping and the transient op
+    all failed there for one vctrl 2 uV from another that converged."""
     low, high = min(measured.vreg_points), max(measured.vreg_points)
-    return blocks.expression(blocks.polynomial(measured.vreg_points, measured.i_by_vreg, 2),
-                             f"max(min(v(vreg),{high:.6g}),{low:.6g})")
+    held = f"max(min(v(vreg),{high:.6g}),{low:.6g})"
+    current = blocks.expression(blocks.polynomial(measured.vreg_points, measured.i_by_vreg, 2), held)
+    return f"v(vreg)*({current})/{held}" if through_zero else current
 
 
 def settling_deck(corner, measured, vlock, vreg_lock, cycles, theta0):
@@ -97,7 +103,8 @@ def transistor_deck(corner, band, vctrl, vc1, state, ref_start, stop, name, rele
     everything else from zero. ref_start None gives the reference one pulse at PROBE_REF, before the release."""
     vdd = corner["vdd"]
     p, s = blocks.divider_code(N)
-    deck = blocks.head(corner, "loop on transistors", ("ring.sp", "oscillator.sp", "divider.sp", "orcdqs_analog.sp"))
+    deck = blocks.head(corner, "loop on transistors", ("ring.sp", "oscillator.sp", "divider.sp", "orcdqs_analog.sp"),
+                       short_steps=True)
     # The TSPC divider has no operating point, so the run starts from the initial conditions (uic): the filter, bias,
     # pump and regulator where they stand in lock, the ring, divider and PFD from zero but for two ring phases set
     # apart. en and reg_en rise at once, so the bias is never gated.
@@ -166,7 +173,7 @@ def transistor_run(corner, measured, vctrl, vc1, kvco, offset, cycles, name):
     by the frequency error over Kvco, the release moves with the ring's edges, and the reference reaches the PFD
     offset ahead of the first div edge. measured needs the band and the ring's supply points and currents."""
     band = measured.band
-    state = blocks.operating_point(corner, N, band, vctrl, ring_load(measured), f"{name}_op")
+    state = blocks.operating_point(corner, N, band, vctrl, ring_load(measured, through_zero=True), f"{name}_op")
     probe = probe_run(corner, band, vctrl, vc1, state, f"{name}_probe")
     shift = (N * FREF - probe.frequency) / kvco
     release, first = lock_figures.placed_restart(probe.started, RELEASE, probe.first_clock, probe.periods,

@@ -79,7 +79,8 @@ def band_bits(points, vdd):
 def tuning_deck(corner, windows, name):
     """Ring, phase buffers and clock loads on a driven vreg; windows are (band, vreg, measure_from, stop)."""
     vdd = corner["vdd"]
-    deck = blocks.head(corner, f"tuning of bands {sorted({window[0] for window in windows})}", blocks.RING_FILES)
+    deck = blocks.head(corner, f"tuning of bands {sorted({window[0] for window in windows})}", blocks.RING_FILES,
+                       short_steps=True)
     vreg, begin = [(0.0, 0.0), (0.1e-9, windows[0][1])], 0.0
     bands = []
     for band, level, _, stop in windows:
@@ -312,7 +313,7 @@ def wake(corner, band, vlock, name):
     reg_en rising at WAKE_ENABLE with vctrl held at vlock."""
     vdd = corner["vdd"]
     stop = WAKE_ENABLE + WAKE_RUN
-    deck = blocks.head(corner, "wake of the regulator and ring", blocks.RING_FILES)
+    deck = blocks.head(corner, "wake of the regulator and ring", blocks.RING_FILES, short_steps=True)
     deck += f"Vdd vdd 0 {{vdd}}\nVvctrl vctrl_src 0 {vlock:.6f}\nRvctrl vctrl_src vctrl 1k\n"
     # reg_en comes from a flop of the logic; here it leaves a kit buffer
     deck += (f"Vregen reg_en_src 0 pwl(0 0 {ps(WAKE_ENABLE)} 0 {ps(WAKE_ENABLE + EDGE)} {vdd})\n"
@@ -340,7 +341,7 @@ def restart(corner, n, counts, clocks, frequency, name):
     period = 1 / frequency
     first = clocks[-1] + math.ceil((shift + 1e-9 - clocks[-1]) * frequency) * period - shift
     stop = RESTART_AT + PERIOD + 0.6e-9
-    deck = blocks.head(corner, "restart of the divider on a reference edge", ("divider.sp",))
+    deck = blocks.head(corner, "restart of the divider on a reference edge", ("divider.sp",), short_steps=True)
     # The TSPC divider has no operating point, so the run starts from zero with the supply ramped.
     deck += f"Vdd vdd 0 pwl(0 0 0.2n {vdd})\n"
     deck += blocks.clock_source("clk", "clk0", period, first - EDGE / 2 - DRIVER_DELAY, vdd)
@@ -379,7 +380,7 @@ def divider_delay(corner, n, frequency, name):
     period = 1 / frequency
     release = 0.8e-9
     stop = release + (n + 2) * period + 0.3e-9
-    deck = blocks.head(corner, f"divider delay at N = {n}", ("divider.sp",))
+    deck = blocks.head(corner, f"divider delay at N = {n}", ("divider.sp",), short_steps=True)
     # The TSPC divider has no operating point, so the run starts from zero with the supply ramped.
     deck += f"Vdd vdd 0 pwl(0 0 0.2n {corner['vdd']})\n" + blocks.clock_source("clk", "clk0", period, 0.3e-9, corner["vdd"])
     deck += "xninth 0 vdd clk0 divclk BUFx4_ASAP7_75t_R\n"

@@ -20,9 +20,10 @@ MAX_STEP = 2e-12
 START_WINDOW = 7e-9
 # Two ngspice processes at once, since CI runs twelve of these benches side by side on eight cores
 WORKERS = 2
-# The start test runs at the drawn wire load, where its row reads it; the runs at other wire loads serve the range
-# rows and print no start time.
-START_WIRE_SCALE = 1.0
+# At the drawn wire load the bench runs the start test and the two levels across vmid, for ring_start, Kvco, the
+# regulator's pole and the supply current, which the datasheet gives. The runs at other wire loads serve the range
+# rows alone, so they sweep vlow and vhigh and print no start time, Kvco or supply.
+DRAWN_WIRE_SCALE = 1.0
 
 # SWEEP SCHEDULE
 # The ring runs on a driven vreg, so no window waits for the regulator's 40 pF. A run starts from a snapshot
@@ -34,8 +35,20 @@ START_WIRE_SCALE = 1.0
 # short is run once more with every window longer.
 # The bands run up at one level and down at the next, so that the code changes by one band at a level change.
 # The sweep is cut in two runs that end together, one after the probe and one after the start test.
-SWEEP = ([(band, VLOW) for band in range(BANDS)] + [(band, VHIGH) for band in reversed(range(BANDS))] +
-         [(band, VMID - STEP) for band in range(BANDS)] + [(band, VMID + STEP) for band in reversed(range(BANDS))])
+# Levels in sweep order: the window's edges alone, or those and the two levels across vmid.
+EDGE_LEVELS = (VLOW, VHIGH)
+ALL_LEVELS = (VLOW, VHIGH, VMID - STEP, VMID + STEP)
+
+
+def sweep_pairs(levels):
+    """(band, level) in sweep order: the bands up at the first level, down at the next, and so on."""
+    pairs = []
+    for index, level in enumerate(levels):
+        order = range(BANDS) if index % 2 == 0 else reversed(range(BANDS))
+        pairs += [(band, level) for band in order]
+    return pairs
+
+
 START_SETTLE = 2.0
 LEVEL_SETTLE = 1.0
 BAND_SETTLE = 0.6
@@ -300,17 +313,17 @@ def run_parts(pool, corner, parts, vreg):
     return found
 
 
-def sweep(pool, corner, band0, started):
-    """Frequency, ring current and vdd current of every band at every level, the vreg that each ran at, and the
+def sweep(pool, corner, band0, levels, started):
+    """Frequency, ring current and vdd current of every band at each of levels, the vreg that each ran at, and the
     regulator's DC output and vdd current at those currents; the frequencies are carried to that output. started
     tells whether the start test holds the second worker past the probe."""
     periods = lambda band, level: MARGIN * (1 + band / BANDS) / band0[level][0]
     lead = ENABLE + START_WINDOW - schedule(PROBE, lambda band, level: PROBE_PERIOD[level])[-1][4] if started else 0.0
     parts = {f"sweep{index}": ((lambda stretch, pairs=pairs: schedule(pairs, periods, stretch)), {level for _, level in pairs})
-             for index, pairs in enumerate(split(SWEEP, periods, lead))}
+             for index, pairs in enumerate(split(sweep_pairs(levels), periods, lead))}
     # the ring's current goes about as a power of vreg, with the exponent of the probe's four points
     exponent = np.polyfit(np.log(LEVELS), np.log([band0[level][1] for level in LEVELS]), 1)[0]
-    loads = {(band, level): ring_load(band0[level][1], level, exponent) for band in range(BANDS) for level in LEVELS}
+    loads = {(band, level): ring_load(band0[level][1], level, exponent) for band in range(BANDS) for level in levels}
     vreg, _ = regulator_points(corner, loads, "regulator_guess")
     found = run_parts(pool, corner, parts, vreg)
     for attempt in range(2):
@@ -334,48 +347,51 @@ def sweep(pool, corner, band0, started):
 
 def main():
     corner = spice.corner()
-    started = corner["wire_scale"] == START_WIRE_SCALE
+    drawn = corner["wire_scale"] == DRAWN_WIRE_SCALE
+    levels = ALL_LEVELS if drawn else EDGE_LEVELS
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        start = pool.submit(start_test, corner) if started else None
+        start = pool.submit(start_test, corner) if drawn else None
         band0 = pool.submit(probe, corner).result()
-        found, vreg, settled, regulator_supply = sweep(pool, corner, band0, started)
-        start_edges = start.result() if started else None
+        found, vreg, settled, regulator_supply = sweep(pool, corner, band0, levels, drawn)
+        start_edges = start.result() if drawn else None
 
     frequency = {key: value[0] for key, value in found.items()}
     f_vlow = np.array([frequency[band, VLOW] for band in range(BANDS)])
     f_vhigh = np.array([frequency[band, VHIGH] for band in range(BANDS)])
-    f_minus = np.array([frequency[band, VMID - STEP] for band in range(BANDS)])
-    f_plus = np.array([frequency[band, VMID + STEP] for band in range(BANDS)])
-    gain = ring_figures.kvco_over_f(f_minus, f_plus, VMID - STEP, VMID + STEP)
-    f_mid = np.sqrt(f_minus * f_plus)
-
-    # REGULATOR
-    # the ring's band 0 current as a line through its two points across vmid
-    (v_minus, i_minus), (v_plus, i_plus) = [(vreg[0, level], found[0, level][1]) for level in (VMID - STEP, VMID + STEP)]
-    load = f"{i_minus:.9g} + {(i_plus - i_minus) / (v_plus - v_minus):.9g}*(v(vreg) - {v_minus:.9g})"
-    pole = regulator_pole(corner, load, "regulator_step")
     error = max((settled[key] - key[1] for key in settled), key=abs)
-    nearest = min((key for key in found if key[1] in (VMID - STEP, VMID + STEP)), key=lambda key: abs(frequency[key] - 4e9))
-    supply = found[nearest][2] + regulator_supply[nearest]
 
     print(f"f_low_ghz = {frequency[BANDS - 1, VLOW] / 1e9:.4f}")
     print(f"f_high_ghz = {frequency[0, VHIGH] / 1e9:.4f}")
     # overlap of bands b and b+1 is 100 (f_vhigh(b+1) - f_vlow(b)) / f_vlow(b), and the row takes the least over b
     print(f"overlap_min_pct = {ring_figures.overlap_min(f_vlow, f_vhigh):.2f}")
     for band in range(BANDS):
-        print(f"f_mid_ghz_b{band} = {f_mid[band] / 1e9:.4f}")
-        print(f"kvco_over_f_b{band} = {gain[band]:.3f}")
-    if started:
-        print(f"start_ns = {ring_figures.start_time(start_edges, ENABLE, 1 / f_mid[0]) * 1e9:.3f}")
+        print(f"f_vlow_ghz_b{band} = {f_vlow[band] / 1e9:.4f}")
+        print(f"f_vhigh_ghz_b{band} = {f_vhigh[band] / 1e9:.4f}")
+    print(f"regulator_error_max_mv = {1e3 * error:.2f}")
+    if not drawn:
+        return
+
+    f_minus = np.array([frequency[band, VMID - STEP] for band in range(BANDS)])
+    f_plus = np.array([frequency[band, VMID + STEP] for band in range(BANDS)])
+    gain = ring_figures.kvco_over_f(f_minus, f_plus, VMID - STEP, VMID + STEP)
+    f_mid = np.sqrt(f_minus * f_plus)
+    print(f"start_ns = {ring_figures.start_time(start_edges, ENABLE, 1 / f_mid[0]) * 1e9:.3f}")
+
+    # REGULATOR
+    # the ring's band 0 current as a line through its two points across vmid
+    (v_minus, i_minus), (v_plus, i_plus) = [(vreg[0, level], found[0, level][1]) for level in (VMID - STEP, VMID + STEP)]
+    load = f"{i_minus:.9g} + {(i_plus - i_minus) / (v_plus - v_minus):.9g}*(v(vreg) - {v_minus:.9g})"
+    pole = regulator_pole(corner, load, "regulator_step")
+    nearest = min((key for key in found if key[1] in (VMID - STEP, VMID + STEP)), key=lambda key: abs(frequency[key] - 4e9))
+    supply = found[nearest][2] + regulator_supply[nearest]
 
     # FIGURES FOR THE LOOP AND THE DATASHEET
     for band, ratio in enumerate(ring_figures.band_ratios(f_mid)):
+        print(f"f_mid_ghz_b{band} = {f_mid[band] / 1e9:.4f}")
+        print(f"kvco_over_f_b{band} = {gain[band]:.3f}")
         print(f"kvco_ghz_per_v_b{band} = {gain[band] * f_mid[band] / 1e9:.3f}")
         print(f"band_ratio_b{band} = {ratio:.4f}")
-        print(f"f_vlow_ghz_b{band} = {f_vlow[band] / 1e9:.4f}")
-        print(f"f_vhigh_ghz_b{band} = {f_vhigh[band] / 1e9:.4f}")
     print(f"regulator_pole_mhz = {pole / 1e6:.1f}")
-    print(f"regulator_error_max_mv = {1e3 * error:.2f}")
     print(f"supply_ma = {supply * 1e3:.3f}")
     print(f"supply_f_ghz = {frequency[nearest] / 1e9:.4f}")
 

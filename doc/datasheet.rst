@@ -402,7 +402,9 @@ vhigh (0.55 V) through the regulator's DC transfer:
 With wire loads doubled the worst figures are 2.099 GHz lowest (ff, 105 C), 4.496 GHz
 highest (ss, 105 C) and 113.2% overlap (ff, 105 C). The start is measured at the drawn
 wire load only, on the whole oscillator from a gated supply with no initial conditions,
-to ten periods within 2% of the final one.
+to ten periods within 2% of the final one. The runs with wire loads doubled sweep every
+band at vlow and vhigh alone, which is what their rows read; Kvco/f, the regulator's
+pole and the supply current come from the drawn wire load.
 
 Loop model over N (model bench). Bands are chosen by the logic's search rule on the
 measured curves; the bandwidth and peaking columns take every band that the search may

@@ -175,9 +175,11 @@ the project's own sampled reader recomputed from the landed parameters.
      - Blocks every landing
      - Loop rows first in the limits file. The ring bench measures the ring on a
        driven vreg mapped from the regulator's DC transfer and starts the ring only
-       at the drawn wire load. The divider bench counts fewer, shorter runs, one
-       segment a worker, with gear at 3 ps where trap stops at ff. The PFD and the
-       overlap runs take 2 ps steps. Every ngspice run outside the loop bench runs at
+       at the drawn wire load; with wire loads doubled it sweeps vlow and vhigh
+       alone. The divider bench counts fewer, shorter runs, one segment a worker,
+       with gear at 3 ps where trap stops at ff. The PFD and the overlap runs take
+       2 ps steps. Transients held to 2 ps no longer set the tight charge tolerance,
+       which had halved their step. Every ngspice run outside the loop bench runs at
        lower priority. Budgets per phase in the datasheet.
      - The clean-clone CI's wall time and each bench's minutes, in the datasheet.
    * - L2

@@ -9,8 +9,10 @@ The settling run stopped with "timestep too small" at the first PFD reset, on a 
 inside the kit buffer that drives the reference. The kit's cell netlists carry
 attofarad parasitics behind few-ohm resistors, and ngspice's default charge tolerance
 (10 fC) let the step grow far beyond those nodes' time constants, so trapezoidal
-integration rang on them until Newton failed. The loop decks now set
-``chgtol=1e-17``; a flop alone ran clean at 50 ps steps with it, and failed without it.
+integration rang on them until Newton failed. The settling run, whose step grows to
+20 ps, sets ``chgtol=1e-17``; a flop alone ran clean at 50 ps steps with it, and failed
+without it. Transients held to a 2 ps step no longer set it (see "The tight charge
+tolerance halved the transistor runs' step").
 
 Behavioural divider edges outrun the step
 -----------------------------------------
@@ -286,3 +288,36 @@ priority outside the loop bench, the clean-clone CI took 111 minutes (rows 77, f
 33) against a 90-minute budget and the 120-minute limit. The ten-cycle transistor run at
 ff took 45 minutes with a core of its own, and the prescaler fault at ff ran alone at
 the end. Further cuts must come from the divider bench's work at every corner.
+
+The tight charge tolerance halved the transistor runs' step
+-----------------------------------------------------------
+Every deck built by the shared deck head set ``chgtol=1e-17``, which the settling run
+needs for its 20 ps steps. In the decks held to a 2 ps step it only made the step control
+cut the step: over the first 8 ns of the ten-cycle transistor run (rusage, one ngspice
+each) it took 6568 timepoints with 1268 rejected at tt and 7686 with 1712 at ff, against
+4034 with 1 rejected at the default tolerance, for about 1.5 times the run time. The clk0
+edges of the two runs lay within 0.34 ps of each other and the ring's period within
+0.004% (tt and ff). The decks held to a 2 ps step now set only KLU. The first try
+dropped the tolerance from every deck, and at ff the operating point of the bias, pump
+and regulator then failed: it falls back on ngspice's transient op, whose steps need
+the tight tolerance. The settling run and the operating-point, DC and AC decks keep it.
+In a loop bench run alone at tt and ss after the change the transistor
+run took 16.5 minutes for 47.2 ns, against 23 before on an idle machine, and every loop
+row kept its figure within 0.3 percentage points of model error and 0.5 ps of phase
+error. The band-0 frequency at vmid of the model bench moved by 0.025%, which moved the
+relock run's restart error, a phase extrapolated over 24 ns of the wake, from 52 to 59 ps
+at ff and 105 C.
+
+
+The operating point at ff hung on a vctrl 2 uV off
+--------------------------------------------------
+The transistor run starts the bias, pump and regulator from an operating point with
+the ring as a current load on vreg, the fitted current held at its value at the lowest
+measured vreg below it. At ff, once the ring's points were measured with the new step
+control, the lock vctrl moved by 2 uV and that operating point failed: gmin stepping,
+source stepping and ngspice's transient op all gave up, the last on the bias's vbn, with
+or without the tight charge tolerance. From its start at 0 V the held load draws a
+third of a milliampere out of vreg. The operating point now takes the same current
+scaled by vreg over the held vreg, equal inside the measured points and falling to zero
+with vreg below them, and the deck that failed converges with it to the same vreg
+(0.4203 V). The settling run keeps the held form, since it starts from its .ic.

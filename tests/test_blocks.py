@@ -55,3 +55,11 @@ def test_band_search_passes_a_failed_run_on(monkeypatch):
     with pytest.raises(blocks.spice.SimulationError):
         blocks.choose_band({}, 3.5 * GHZ, "2p")
 
+
+
+def test_head_drops_the_tight_charge_tolerance_only_for_short_steps():
+    corner = {"header": "h.spice", "netlist": "n.spice"}
+    short = blocks.head(corner, "short", ("ring.sp",), short_steps=True)
+    other = blocks.head(corner, "operating point")
+    assert "chgtol" not in short and ".option klu" in short and "ring.sp" in short
+    assert "chgtol=1e-17" in other and "klu" in other

@@ -158,3 +158,23 @@ def test_garbled_state_or_length_fails():
         loop.simulate(p, start(p, phase_error=2.5e-9), 10)
     with pytest.raises(loop.ModelError):
         loop.simulate(p, start(p), 0)
+
+
+def _load_at(expression, vreg):
+    return eval(expression.replace("v(vreg)", repr(vreg)), {"max": max, "min": min})
+
+
+def test_ring_load_through_zero_agrees_inside_the_points_and_falls_to_zero_below():
+    from types import SimpleNamespace
+
+    from benches import loop as bench
+    measured = SimpleNamespace(vreg_points=[0.30, 0.36, 0.42, 0.48, 0.55],
+                               i_by_vreg=[0.20e-3, 0.26e-3, 0.33e-3, 0.41e-3, 0.50e-3])
+    held, through = bench.ring_load(measured), bench.ring_load(measured, through_zero=True)
+    for vreg in (0.30, 0.40, 0.47, 0.55):
+        assert _load_at(through, vreg) == pytest.approx(_load_at(held, vreg), rel=1e-9)
+    assert _load_at(held, 0.40) == pytest.approx(0.293e-3, rel=0.05)
+    assert _load_at(held, 0.0) == pytest.approx(_load_at(held, 0.30))
+    assert _load_at(through, 0.0) == 0.0
+    assert _load_at(through, 0.15) == pytest.approx(0.5 * _load_at(held, 0.30))
+    assert _load_at(through, -0.1) < 0

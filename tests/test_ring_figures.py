@@ -196,7 +196,7 @@ def test_oscillator_without_its_regulator():
 def test_schedule_windows_hold_a_period_and_follow_each_other():
     from benches import ring
     period = {ring.VLOW: 0.5e-9, ring.VHIGH: 0.15e-9}
-    windows = ring.schedule(ring.SWEEP[:16], lambda band, level: period[level] * (1 + band / 8))
+    windows = ring.schedule(ring.sweep_pairs(ring.EDGE_LEVELS), lambda band, level: period[level] * (1 + band / 8))
     assert [band for band, *_ in windows] == list(range(8)) + list(range(7, -1, -1))
     assert [level for _, level, *_ in windows] == [ring.VLOW] * 8 + [ring.VHIGH] * 8
     for previous, window in zip(windows, windows[1:]):
@@ -205,6 +205,18 @@ def test_schedule_windows_hold_a_period_and_follow_each_other():
         assert stop - measure_from >= (1 + 1 / 8) * period[level] * (1 + band / 8)
     assert windows[0][3] - windows[0][2] == pytest.approx(ring.START_SETTLE * 0.5e-9)
     assert windows[8][3] - windows[8][2] > period[ring.VHIGH] * (1 + 7 / 8)
+
+
+def test_sweep_runs_the_bands_up_and_down_and_the_edge_levels_first():
+    from benches import ring
+    every = ring.sweep_pairs(ring.ALL_LEVELS)
+    edges = ring.sweep_pairs(ring.EDGE_LEVELS)
+    assert len(every) == 32 and len(edges) == 16
+    assert every[:16] == edges
+    assert [band for band, _ in every] == (list(range(8)) + list(range(7, -1, -1))) * 2
+    assert {level for _, level in every} == {ring.VLOW, ring.VMID - ring.STEP, ring.VMID + ring.STEP, ring.VHIGH}
+    # a level change keeps the band, so the code changes by one band at most from window to window
+    assert all(abs(a[0] - b[0]) <= 1 for a, b in zip(every, every[1:]))
 
 
 def test_split_ends_both_runs_together():
