@@ -345,7 +345,7 @@ Figures
 -------
 
 Every figure below comes from one whole ``signoff run signoff/orcdqs.toml`` on a clean
-clone of commit b15ea0c (``bash .ci/run``, 2026-12-21, from 15:50 UTC; called the CI run
+clone of commit 1545652 (``bash .ci/run``, 2026-12-21, from 22:08 UTC; called the CI run
 below), on the
 schematics: each block as its transistor netlist, nothing extracted. Where a figure
 comes from another run, the run is named.
@@ -400,7 +400,7 @@ vhigh (0.55 V) through the regulator's DC transfer:
      - 3.17 to 3.34
 
 With wire loads doubled the worst figures are 2.099 GHz lowest (ff, 105 C), 4.496 GHz
-highest (ss, 105 C) and 113.2% overlap (ff, 105 C). The start is measured at the drawn
+highest (ss, 105 C) and 113.3% overlap (ff, 105 C). The start is measured at the drawn
 wire load only, on the whole oscillator from a gated supply with no initial conditions,
 to ten periods within 2% of the final one. The runs with wire loads doubled sweep every
 band at vlow and vhigh alone, which is what their rows read; Kvco/f, the regulator's
@@ -431,20 +431,20 @@ choose for that N.
      - 6.48 (N = 16, band 7)
    * - Greatest closed-loop bandwidth (MHz), limit 12
      - 8.37 (N = 16, band 0)
-     - 6.62 (N = 12, band 0)
+     - 6.63 (N = 12, band 0)
      - 7.32 (N = 12, band 6)
    * - Greatest peaking (dB), limit 1.5
      - 0.97 (N = 12, band 5)
      - 0.78 (N = 16, band 1)
      - 1.10 (N = 16, band 7)
    * - Regulator pole (MHz)
-     - 660
+     - 658
      - 206
-     - 1092
+     - 1090
    * - Divider delay (ps)
-     - 73.5
+     - 73.8
      - 97.3
-     - 59.0
+     - 59.5
    * - Bias taps vlow / vmid / vhigh (V)
      - 0.300 / 0.420 / 0.550
      - 0.286 / 0.400 / 0.523
@@ -469,17 +469,17 @@ CI run:
    * - Release to the first comparison
      - 4 ns
    * - Settling into the lock threshold (35.7 ps, T/8 of the ring)
-     - 16 ns
+     - 20 ns
    * - Lock count (16 cycles)
      - 64 ns
    * - Relock, limit 300 ns (stretch 150 ns)
-     - 116 ns
+     - 120 ns
    * - Standby currents out of C1 / out of the vctrl node
      - 182 pA / 249 pA
    * - Droop over 10 us of C1 / of the vctrl node / after C2 shares with C1
      - 0.033 mV / 1.74 mV / 0.075 mV
    * - Divider restart error at the first comparison
-     - 52.0 ps
+     - 58.8 ps
    * - Largest droop that still relocks in 300 ns
      - 0.75 mV
    * - Standby after which the droop exceeds the preset's own error (36 mV)
@@ -488,7 +488,8 @@ CI run:
 The restart error depends on the ring's phase when the divider is released, which a
 transistor run sets once. The same model with the restart error moved over the whole
 range that a ring period and the divider delay allow (an offline use of the model
-functions on the relock point's model.json from the model bench's own run, pump charge
+functions on the relock point's model.json from the model bench's run in the CI run of
+b15ea0c, pump charge
 at zero error left out) gives 116 to 148 ns for a divider that lags and 132 ns at half a
 ring period early, but 264 ns at 350 ps early, where the loop slips a cycle before it
 settles. Relock stays within its 300 ns limit over that range, and within the 150 ns
@@ -609,17 +610,17 @@ Closed loop at N = 14 (loop bench, two-run form), from the CI run:
      - 187
      - 1091
    * - Divider delay (ps)
-     - 73.5
+     - 73.8
      - 97.3
-     - 59.0
+     - 59.5
    * - Reset overlap (ps)
-     - 100.4
+     - 100.3
      - 140.4
-     - 75.3
+     - 75.2
    * - Switching charge of one comparison at zero error (aC)
-     - -16.8
-     - -8.1
-     - -28.6
+     - -17.6
+     - -7.2
+     - -29.1
    * - Settling run length (reference cycles)
      - 201
      - 252
@@ -630,16 +631,16 @@ Closed loop at N = 14 (loop bench, two-run form), from the CI run:
      - 1
    * - Static phase error, settling run (ps), limit 10
      - -0.66
-     - -1.24
-     - +0.16
+     - -1.16
+     - +0.14
    * - Model against the settling run (%), limit 20
-     - 3.67
-     - 3.93
-     - 3.03
+     - 3.90
+     - 3.85
+     - 3.08
    * - Transistor run: distance from lock at the first comparison (ps), limit 60
      - 30.7
-     - 31.3
-     - 30.3
+     - 31.4
+     - 30.4
    * - Transistor run: ring periods from the release to the first div edge
      - 14
      - 14
@@ -649,9 +650,9 @@ Closed loop at N = 14 (loop bench, two-run form), from the CI run:
      - 0
      - 0
    * - Transistor run: vctrl kick of the first comparison (mV), correction_ok
-     - +0.099, 1
+     - +0.100, 1
      - +0.108, 1
-     - +0.138, 1
+     - +0.136, 1
 
 The settling run and the model are plotted in doc/settling.png and the tuning at each
 corner in doc/tuning_curves.png; both plots were made by ``make plots`` from the CI run's
@@ -679,14 +680,12 @@ Run time
 --------
 
 signoff runs eight benches at a time and most benches run two to six ngspice
-processes, so the load stood at 14 to 22 on the eight cores for most of the rows. Every
-ngspice run outside the loop bench runs at niceness 10, so the three loop benches held
-six cores for their first 45 minutes while the model benches and the first ring run
-waited. The divider bench, whose rows follow the ring's, then started 45 to 54 minutes
-into the rows and ended them. In the planted faults signoff ran five benches at once, so
-the prescaler fault at ff started only when the one at ss had ended and ran alone for
-its last 12 minutes. Runs of the flow bench on two threads may have shared the machine
-in the first minutes of the CI run.
+processes, so the load stood at 13 to 22 on the eight cores for most of the rows. Every
+ngspice run outside the loop bench runs at niceness 10, so the model benches and the
+first ring run, which start beside the three loop benches, waited for them. The divider
+bench, whose rows follow the ring's, started 28 to 30 minutes into the rows and ended
+them. In the planted faults signoff ran each fault's corners two at a time, so the
+prescaler fault at ff started when the one at ss ended.
 
 .. list-table::
    :header-rows: 1
@@ -696,43 +695,51 @@ in the first minutes of the CI run.
      - CI run (minutes)
    * - loop bench, one corner
      - 50
-     - 53 (tt), 44 (ss), 60 (ff; its ten-cycle transistor run alone took 45)
+     - 26 (tt), 27 (ss), 28 (ff); the ten-cycle transistor runs 19.5 to 21.2
    * - ring bench, one run
      - 10
-     - 7 to 14, and 27 for the first (tt, 0 C), beside the loop benches
+     - 4.5 to 10, and 18 for the first (tt, 0 C), beside the loop benches
    * - model bench, one point
      - 10
-     - 31 to 36, beside the loop benches
+     - 17 to 20 beside the loop benches; 5 to 7 in the planted faults
    * - divider bench, one corner
      - 10
-     - 24 to 30
+     - 21 to 22; 8 to 14 in the planted faults
    * - pfd bench, one corner
      - 10
-     - 9 to 10
+     - 7 to 8
    * - cp bench, logic bench
      - 10
-     - 1 to 2
+     - 1.5, 1
    * - every row (signoff's spec check)
      - 70
-     - 77
+     - 50
    * - planted faults
      - 15
-     - 33
+     - 21
    * - the whole .ci/run
      - 90
-     - 111
+     - 73
 
-The loop bench at tt and ff, the ring, model and divider benches, the rows, the faults
-and the whole run are over their budgets, and the whole run is 9 minutes inside the
-120-minute limit. The wall time is set by the total work of the benches, of which the
-divider bench, run again at every corner by its planted fault, is the largest part, and
-the ten-cycle transistor run at ff takes about 45 minutes even with a core of its own.
+The rows, the loop bench and the whole run are inside their budgets; the planted faults,
+the divider bench, the model bench beside the loop benches and the first ring run are
+over theirs. The divider bench sets both: at tt alone it took 12.6 minutes on its six
+processes and 61 CPU-minutes of ngspice (``signoff sim``, machine otherwise idle), and its
+planted fault runs it again at every corner. Its work is bounded from below by the
+divider_periods row (at least 100 periods, about 1400 input cycles at 4.8 GHz) at the
+3 ps step that the kit cells allow: at 4 ps the runs stopped with a timestep too small in
+three of four trials and at 6 and 10 ps in all, at the gate of the clock driver's input
+or of a device that the source drives, with either integration method (see the failure
+notes). Newton's iterations per step hardly moved with looser tolerances (3.6 per step,
+3.5 at abstol 1e-9 and vntol 1e-5, over 10 ns of one run).
 
 Open
 ----
 
-- CI time is over the budgets above and 9 minutes inside the 120-minute limit, so a
-  slower machine may pass the limit.
+- The planted faults took 21 minutes against their 15-minute budget, and the divider
+  bench, the first ring run and the model bench beside the loop benches each take
+  longer than the 10 minutes budgeted for one bench run (see Run time). The whole run,
+  73 minutes, is inside its 90-minute budget.
 - orcdqs_analog does not bring div and in_window out to the logic yet. The logic's
   bench drives both from the model.
 - The bias taps follow the corner: vlow is 0.286 V at ss and vhigh 0.578 V at ff, just

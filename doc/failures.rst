@@ -321,3 +321,19 @@ third of a milliampere out of vreg. The operating point now takes the same curre
 scaled by vreg over the held vreg, equal inside the measured points and falling to zero
 with vreg below them, and the deck that failed converges with it to the same vreg
 (0.4203 V). The settling run keeps the held form, since it starts from its .ic.
+
+Planted faults still over their budget
+--------------------------------------
+With the transistor runs at their natural step and the doubled-wire ring runs halved,
+the clean-clone CI of 1545652 took 73 minutes (rows 50, faults 21), inside its 90-minute
+budget, but the faults stayed over their 15 minutes and the divider bench over its 10
+minutes a corner. The divider bench is 61 CPU-minutes of ngspice a corner (at tt alone),
+its planted fault runs it at every corner two at a time, and its divider_periods row
+asks for at least 100 periods at a step that cannot pass 3 ps. Larger steps were tried
+once more on 10 ns of one divider run at tt. With 0.2 or 1 fF added on the clock
+driver's input gate the run still stopped there at 6 ps; two hand-built inverters
+between the source and the driver moved the stop to the first inverter's output at 4 and
+6 ps, and an RC of 500 Ohm and 2 fF before them moved it to the driver's input at 6 ps.
+The tight charge tolerance let 6 ps run, but its step control cut the step to 1.3 ps on
+average, for more time than 3 ps without it.
+

@@ -24,8 +24,8 @@ without a new search.
 
 ## Results
 
-From one whole `signoff run signoff/orcdqs.toml` on a clean clone of commit b15ea0c
-(`bash .ci/run`, 2026-12-21, from 15:50 UTC), on the schematics; worst over the corners tt,
+From one whole `signoff run signoff/orcdqs.toml` on a clean clone of commit 1545652
+(`bash .ci/run`, 2026-12-21, from 22:08 UTC), on the schematics; worst over the corners tt,
 ss (105 °C) and ff (0 °C), for the ring over 0 and 105 °C at each, and for relock at ff and
 105 °C. Nothing is drawn, so no figure comes from an extracted layout. The run ended in
 `SIGNOFF OPEN`: every built row was met at every corner, and what failed is on the
@@ -36,28 +36,28 @@ pending list. doc/datasheet.rst gives every figure per corner and the run times.
 | range_low | ≤ 3.0 GHz | 2.119 GHz | ff, 105 °C | ring bench | schematic |
 | range_high | ≥ 4.0 GHz | 4.663 GHz | ss, 105 °C | ring bench | schematic |
 | band_overlap | ≥ 3% | 111.1% | ff, 105 °C | ring bench | schematic |
-| the same, wire loads doubled | as above | 2.099 GHz / 4.496 GHz / 113.2% | ff 105 °C / ss 105 °C / ff 105 °C | ring bench | schematic |
+| the same, wire loads doubled | as above | 2.099 GHz / 4.496 GHz / 113.3% | ff 105 °C / ss 105 °C / ff 105 °C | ring bench | schematic |
 | ring_start (project row) | ≤ 40 ns | 2.82 ns | ss, 0 °C | ring bench, from a gated supply | schematic |
 | divider_ratio / divider_switch / divider_restart | 0 / 0 / 0 | 0 / 0 / 0 | every corner | divider bench | schematic |
 | divider_periods | ≥ 100 | 105 | every corner | divider bench | schematic |
 | pfd_overlap (project row) | ≤ 160 ps | 148.2 ps | ss | pfd bench | schematic |
 | cp_mismatch (project row) | ≤ 1.5% | 0.042% | ss | cp bench, bias as the source | schematic |
 | lock_typical, lock | locked | 1 | every corner | loop bench, settling run | schematic; ring and divider behavioural |
-| static_phase_error | ≤ 10 ps | -1.24 ps (ss), +0.16 ps (ff) | ss, ff | loop bench, settling run | schematic; ring and divider behavioural |
-| model_agreement | ≤ 20% | 3.93% | ss | loop bench, settling run against the model | schematic and model |
+| static_phase_error | ≤ 10 ps | -1.16 ps (ss), +0.14 ps (ff) | ss, ff | loop bench, settling run | schematic; ring and divider behavioural |
+| model_agreement | ≤ 20% | 3.90% | tt | loop bench, settling run against the model | schematic and model |
 | lock_count / lock_correction | 0 / 1 | 0 / 1 | every corner | loop bench, transistor run | schematic, every block |
-| loop_start (project row) | ≤ 60 ps | 31.3 ps | ss | loop bench, transistor run | schematic, every block |
+| loop_start (project row) | ≤ 60 ps | 31.4 ps | ss | loop bench, transistor run | schematic, every block |
 | bandwidth_low | ≥ 4 MHz | 4.67 MHz | ss, N = 16 | model bench | model from the schematic |
 | bandwidth_high | ≤ 12 MHz | 8.37 MHz | tt, N = 16 | model bench | model from the schematic |
 | peaking | ≤ 1.5 dB | 1.10 dB | ff, N = 16 | model bench | model from the schematic |
-| relock (stretch 150 ns) | ≤ 300 ns | 116 ns | ff, 105 °C | model bench | model from the schematic |
+| relock (stretch 150 ns) | ≤ 300 ns | 120 ns | ff, 105 °C | model bench | model from the schematic |
 | logic_bench / logic_cases / logic_reset | 0 / ≥ 6 / 0 | 0 / 28 / 0 | RTL | logic bench, Icarus | RTL and model |
 | all other rows | | not built yet | | see signoff/pending | |
 
 The three planted faults were each caught in that run: 11 switch errors at every corner
 with the prescaler's retiming bypassed, bandwidth_low at 0.54 to 0.88 MHz with the icode
 bits reversed, and 26 failed logic cases with the lock counter ending at 15. The flow
-bench (`make flow`) was added after that run and is not yet run by signoff.
+bench (`make flow`) is not yet run by signoff.
 
 The whole loop on transistors at tt (`make lock-transient`, 40 reference cycles from an
 88 ps phase error, in the first loop's landing) locked within 6 cycles and settled to
@@ -80,10 +80,10 @@ make check             # netlists, unit tests, then signoff run on signoff/orcdq
 
 `make time-segment` times 60 ns of the whole transistor loop at typical, and
 `signoff sim signoff/orcdqs.toml BENCH --corner tt` runs one bench at one corner (the
-loop bench about 40 minutes on an otherwise idle machine, the others 1 to 16 minutes).
-`bash .ci/run` is what CI runs; on eight cores the run above took 111 minutes against a
-limit of 120 and a budget of 90, and `make lock-transient` took 105 minutes in the first
-landing. `make flow` runs the logic's flow bench (about 9 minutes on two threads).
+loop bench about 22 minutes on an otherwise idle machine, the divider bench 13, the
+others 1 to 8). `bash .ci/run` is what CI runs; on eight cores the run above took 73
+minutes against a limit of 120 and a budget of 90, and `make lock-transient` took 105
+minutes in the first landing, before the transistor runs' step was relaxed. `make flow` runs the logic's flow bench (about 9 minutes on two threads).
 
 ## Layout
 
