@@ -366,6 +366,20 @@ def polynomial(x, y, degree):
     return np.polyfit(np.asarray(x, float), np.asarray(y, float), degree)
 
 
+def ring_load(points, currents, node="vreg", through_zero=False):
+    """The ring's supply current as an expression in v(node): the quadratic fitted to currents at points, held at its
+    value at the ends beyond them, so that no operating point is found on the fit's far side at a negative vreg.
+
+    through_zero scales that current by v(node) over the held v(node), the same within the points but falling to zero
+    with the node below them. An operating point that starts from 0 V needs it: a current held at the low end pulls
+    the node negative, and the regulators' operating points then fail at some corners (the model bench's per-band
+    regulator maps; the bias, pump and regulator at ff, for one vctrl 2 uV from another that converged)."""
+    low, high = min(points), max(points)
+    held = f"max(min(v({node}),{high:.6g}),{low:.6g})"
+    current = expression(polynomial(points, currents, 2), held)
+    return f"v({node})*({current})/{held}" if through_zero else current
+
+
 def expression(coefficients, variable):
     """A polynomial as an ngspice expression in Horner form."""
     text = f"{coefficients[0]:.12g}"

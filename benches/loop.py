@@ -27,17 +27,8 @@ def note(text):
 
 # SETTLING RUN (ring and divider behavioural)
 def ring_load(measured, through_zero=False):
-    """The ring's supply current as an expression in v(vreg): the fitted quadratic, held at its ends beyond the
-    measured points, so that no operating point is found on the fit's far side at a negative vreg.
-
-    through_zero scales that current by vreg over the held vreg, the same within the measured points but falling to
-    zero with vreg below them. The operating point of the bias, pump and regulator at ff needs it: from its start at
-    0 V a current held at the low end pulls vreg negative, and gmin stepping, source stepping and the transient op
-    all failed there for one vctrl 2 uV from another that converged."""
-    low, high = min(measured.vreg_points), max(measured.vreg_points)
-    held = f"max(min(v(vreg),{high:.6g}),{low:.6g})"
-    current = blocks.expression(blocks.polynomial(measured.vreg_points, measured.i_by_vreg, 2), held)
-    return f"v(vreg)*({current})/{held}" if through_zero else current
+    """The ring's supply current as an expression in v(vreg), from the measured points (blocks.ring_load)."""
+    return blocks.ring_load(measured.vreg_points, measured.i_by_vreg, through_zero=through_zero)
 
 
 def settling_deck(corner, measured, vlock, vreg_lock, cycles, theta0):

@@ -189,12 +189,9 @@ def regulator_maps(corner, loads, name):
 
 
 def ring_load(levels, currents):
-    """The ring's supply current as an expression in its vreg: vreg times the fitted current over vreg, that ratio
-    held at the measured ends. A load that falls to zero with vreg lets the regulators' operating point converge at
-    every corner, where a current held at the ends does not."""
-    low, high = min(levels), max(levels)
-    clamped = f"max(min(v(vreg{{band}}),{high:.6g}),{low:.6g})"
-    return f"v(vreg{{band}})*({blocks.expression(blocks.polynomial(levels, currents, 2), clamped)})/{clamped}"
+    """The ring's supply current as an expression in its vreg{band}, falling to zero with it below the measured ends
+    (blocks.ring_load), so that the regulators' operating points converge at every corner."""
+    return blocks.ring_load(levels, currents, "vreg{band}", through_zero=True)
 
 
 def start_tuning(corner, pool, period0, current0):
