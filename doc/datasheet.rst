@@ -345,7 +345,7 @@ Figures
 -------
 
 Every figure below comes from one whole ``signoff run signoff/orcdqs.toml`` on a clean
-clone of commit 1545652 (``bash .ci/run``, 2026-12-21, from 22:08 UTC; called the CI run
+clone of commit b6cd141 (``bash .ci/run``, 2026-12-21, from 23:30 UTC; called the CI run
 below), on the
 schematics: each block as its transistor netlist, nothing extracted. Where a figure
 comes from another run, the run is named.
@@ -683,7 +683,7 @@ signoff runs eight benches at a time and most benches run two to six ngspice
 processes, so the load stood at 13 to 22 on the eight cores for most of the rows. Every
 ngspice run outside the loop bench runs at niceness 10, so the model benches and the
 first ring run, which start beside the three loop benches, waited for them. The divider
-bench, whose rows follow the ring's, started 28 to 30 minutes into the rows and ended
+bench, whose rows follow the ring's, started 25 to 26 minutes into the rows and ended
 them. In the planted faults signoff ran each fault's corners two at a time, so the
 prescaler fault at ff started when the one at ss ended.
 
@@ -695,31 +695,31 @@ prescaler fault at ff started when the one at ss ended.
      - CI run (minutes)
    * - loop bench, one corner
      - 50
-     - 26 (tt), 27 (ss), 28 (ff); the ten-cycle transistor runs 19.5 to 21.2
+     - 27 (tt), 23 (ss), 26 (ff); the ten-cycle transistor runs 17.7 to 20.2
    * - ring bench, one run
      - 10
-     - 4.5 to 10, and 18 for the first (tt, 0 C), beside the loop benches
+     - 3.7 to 9.8, and 15 for the first (tt, 0 C), beside the loop benches
    * - model bench, one point
      - 10
-     - 17 to 20 beside the loop benches; 5 to 7 in the planted faults
+     - 14 to 18 beside the loop benches; 4 to 7 in the planted faults
    * - divider bench, one corner
      - 10
-     - 21 to 22; 8 to 14 in the planted faults
+     - 20 to 21; 7 to 14 in the planted faults
    * - pfd bench, one corner
      - 10
-     - 7 to 8
+     - 7
    * - cp bench, logic bench
      - 10
-     - 1.5, 1
+     - 1 to 1.5, 1
    * - every row (signoff's spec check)
      - 70
-     - 50
+     - 48
    * - planted faults
      - 15
-     - 21
+     - 22
    * - the whole .ci/run
      - 90
-     - 73
+     - 70
 
 The rows, the loop bench and the whole run are inside their budgets; the planted faults,
 the divider bench, the model bench beside the loop benches and the first ring run are
@@ -736,10 +736,10 @@ notes). Newton's iterations per step hardly moved with looser tolerances (3.6 pe
 Open
 ----
 
-- The planted faults took 21 minutes against their 15-minute budget, and the divider
+- The planted faults took 22 minutes against their 15-minute budget, and the divider
   bench, the first ring run and the model bench beside the loop benches each take
   longer than the 10 minutes budgeted for one bench run (see Run time). The whole run,
-  73 minutes, is inside its 90-minute budget.
+  70 minutes, is inside its 90-minute budget.
 - orcdqs_analog does not bring div and in_window out to the logic yet. The logic's
   bench drives both from the model.
 - The bias taps follow the corner: vlow is 0.286 V at ss and vhigh 0.578 V at ff, just

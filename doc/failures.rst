@@ -325,8 +325,8 @@ with vreg below them, and the deck that failed converges with it to the same vre
 Planted faults still over their budget
 --------------------------------------
 With the transistor runs at their natural step and the doubled-wire ring runs halved,
-the clean-clone CI of 1545652 took 73 minutes (rows 50, faults 21), inside its 90-minute
-budget, but the faults stayed over their 15 minutes and the divider bench over its 10
+the clean-clone CI of 1545652 took 73 minutes (rows 50, faults 21) and that of b6cd141
+70 minutes (rows 48, faults 22), inside the 90-minute budget, but the faults stayed over their 15 minutes and the divider bench over its 10
 minutes a corner. The divider bench is 61 CPU-minutes of ngspice a corner (at tt alone),
 its planted fault runs it at every corner two at a time, and its divider_periods row
 asks for at least 100 periods at a step that cannot pass 3 ps. Larger steps were tried

@@ -24,8 +24,8 @@ without a new search.
 
 ## Results
 
-From one whole `signoff run signoff/orcdqs.toml` on a clean clone of commit 1545652
-(`bash .ci/run`, 2026-12-21, from 22:08 UTC), on the schematics; worst over the corners tt,
+From one whole `signoff run signoff/orcdqs.toml` on a clean clone of commit b6cd141
+(`bash .ci/run`, 2026-12-21, from 23:30 UTC), on the schematics; worst over the corners tt,
 ss (105 °C) and ff (0 °C), for the ring over 0 and 105 °C at each, and for relock at ff and
 105 °C. Nothing is drawn, so no figure comes from an extracted layout. The run ended in
 `SIGNOFF OPEN`: every built row was met at every corner, and what failed is on the
@@ -81,7 +81,7 @@ make check             # netlists, unit tests, then signoff run on signoff/orcdq
 `make time-segment` times 60 ns of the whole transistor loop at typical, and
 `signoff sim signoff/orcdqs.toml BENCH --corner tt` runs one bench at one corner (the
 loop bench about 22 minutes on an otherwise idle machine, the divider bench 13, the
-others 1 to 8). `bash .ci/run` is what CI runs; on eight cores the run above took 73
+others 1 to 8). `bash .ci/run` is what CI runs; on eight cores the run above took 70
 minutes against a limit of 120 and a budget of 90, and `make lock-transient` took 105
 minutes in the first landing, before the transistor runs' step was relaxed. `make flow` runs the logic's flow bench (about 9 minutes on two threads).
 
