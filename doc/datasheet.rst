@@ -680,7 +680,8 @@ Run time
 --------
 
 signoff runs eight benches at a time and most benches run two to six ngspice
-processes, so the load stood at 13 to 22 on the eight cores for most of the rows. Every
+processes, so the load stood at 13 to 22 on the eight cores for most of the rows (read
+with uptime in the CI run of 1545652, not in this one). Every
 ngspice run outside the loop bench runs at niceness 10, so the model benches and the
 first ring run, which start beside the three loop benches, waited for them. The divider
 bench, whose rows follow the ring's, started 25 to 26 minutes into the rows and ended
