@@ -8,7 +8,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_subckt 1; s
 
 .SECONDARY:
 
-.PHONY: all netlists venv test signoff check lock-transient time-segment flow plots clean
+.PHONY: all netlists venv test signoff check lock-transient time-segment flow plots area clean
 
 all: netlists venv
 
@@ -54,8 +54,13 @@ flow: venv
 
 # the datasheet's plots from the last whole signoff run
 plots: all
-	$(PYTHON) -m tools.plots tuning build/signoff/orcdqs/spec/loop doc/tuning_curves.png
+	$(PYTHON) -m tools.plots tuning build/signoff/orcdqs/spec/ring doc/tuning_curves.png
 	$(PYTHON) -m tools.plots settling build/signoff/orcdqs/spec/loop doc/settling.png
+	$(PYTHON) -m tools.plots noise build/signoff/orcdqs/spec/jitter/tt doc/phase_noise.png
+
+# area estimate of every block, for the datasheet
+area: all
+	$(PYTHON) -m tools.area
 
 clean:
 	rm -rf build

@@ -14,9 +14,10 @@ FREF = 250e6
 # The kit cells' parasitic nodes hold attofarads. A transient whose step may grow to tens of picoseconds (the
 # settling run) needs the charge tolerance far below ngspice's default of 10 fC, or long steps ring on those nodes
 # and the run stops with a timestep too small, and so does an operating point that falls back on ngspice's
-# transient op (the bias, pump and regulator at ff). A transient held to a 2 ps step rides those nodes at the
-# default; there the tight tolerance only cut the step, to 1.2 ps on average in 8 ns of the transistor loop run
-# against 2.0 ps without it, for 1.5 times the run time and clk0 edges within 0.34 ps of each other (tt and ff).
+# transient op (the bias, pump and regulator at ff). Most transients held to a 2 ps step ride those nodes at the
+# default (short_steps), where the tight tolerance cuts the step to about 1.2 ps for 1.5 times the run time. With the
+# ring doubled for mismatch, the ring's short runs from their operating point and the transistor loop run stopped at
+# ff with a timestep too small at the default, so they keep the tight tolerance.
 # At ff the operating point of a deck with kit buffers and the bias fails with the default sparse solver and is
 # found with KLU.
 SOLVER = ".option klu\n"
@@ -95,7 +96,7 @@ def enable(vdd, at=0.2e-9):
 
 def oscillator_frequency(corner, band, vctrl, name, stop=3e-9, step="1p"):
     """Frequency at clk0 and the mean vreg, with the regulator fed vctrl."""
-    deck = head(corner, f"oscillator band {band} at {vctrl} V", RING_FILES, short_steps=True)
+    deck = head(corner, f"oscillator band {band} at {vctrl} V", RING_FILES)
     deck += f"Vdd vdd 0 {{vdd}}\nVvctrl vctrl 0 {vctrl}\n" + enable(corner["vdd"]) + logic(BAND, band)
     deck += f"xosc vctrl en band0 band1 band2 {CLOCKS} divclk vreg vdd 0 oscillator\n"
     deck += tran_control(step, stop, ["v(clk0)", "v(vreg)"], name)
@@ -108,7 +109,7 @@ def oscillator_frequency(corner, band, vctrl, name, stop=3e-9, step="1p"):
 
 def ring_on_supply(corner, band, vreg, name, stop=4e-9, step="1p"):
     """Frequency and current of the ring and its phase buffers on a forced vreg, the regulator's load."""
-    deck = head(corner, f"ring band {band} on {vreg} V", RING_FILES, short_steps=True)
+    deck = head(corner, f"ring band {band} on {vreg} V", RING_FILES)
     deck += f"Vdd vdd 0 {{vdd}}\nVreg vreg 0 pwl(0 0 0.1n {vreg})\nVstart start 0 pwl(0 0 0.2n 0 0.22n {{vdd}})\n" + logic(BAND, band)
     deck += f"xring band0 band1 band2 start vreg {' '.join(f'ph{k}' for k in range(8))} 0 ring\n"
     deck += "".join(f"xbuf{k} ph{k} ph{(k + 4) % 8} clk{k} vdd 0 phase_buffer\n" for k in range(8))

@@ -71,7 +71,7 @@ def cycle_errors(table, vdd):
 ENABLE_AT = 1e-12              # en and reg_en rise at once: the bias, held at its operating point, restarts slowly
 RELEASE = 3e-9                 # divider reset and pump_on fall and rise once the regulator and ring have settled
 PROBE_REF = 1e-9               # the probe's one reference pulse, while pump_on still holds the PFD in reset
-PROBE_PERIODS = N + 2          # the probe runs this many ring periods at N fref past the release
+PROBE_EXTRA = 2                # the probe runs N and this many ring periods at N fref past the release
 EDGE = 20e-12                  # of the reference source; its mid-point comes half of it after the start of the edge
 KICK_BEFORE = (-1.0e-9, -0.1e-9)   # vctrl averaged over this window about the first reference edge
 KICK_AFTER = (0.4e-9, 1.3e-9)      # and over this one, past the pump pulse and the reset overlap
@@ -89,18 +89,19 @@ def top_node(node):
     raise ValueError(f"{node} is no node of the bias, pump or regulator")
 
 
-def transistor_deck(corner, band, vctrl, vc1, state, ref_start, stop, name, release=RELEASE):
+def transistor_deck(corner, band, vctrl, vc1, state, ref_start, stop, name, release=RELEASE, n=N):
     """The whole analog top with the filter preset and the bias, pump and regulator at their operating point (state),
     everything else from zero. ref_start None gives the reference one pulse at PROBE_REF, before the release."""
     vdd = corner["vdd"]
-    p, s = blocks.divider_code(N)
-    deck = blocks.head(corner, "loop on transistors", ("ring.sp", "oscillator.sp", "divider.sp", "orcdqs_analog.sp"),
-                       short_steps=True)
+    p, s = blocks.divider_code(n)
+    # With the ring doubled for mismatch and the lock window in the top, the run at ff stopped at 3.5 ns on a kit
+    # buffer's node at the default charge tolerance, so it takes the settling run's.
+    deck = blocks.head(corner, "loop on transistors", ("ring.sp", "oscillator.sp", "divider.sp", "orcdqs_analog.sp"))
     # The TSPC divider has no operating point, so the run starts from the initial conditions (uic): the filter, bias,
     # pump and regulator where they stand in lock, the ring, divider and PFD from zero but for two ring phases set
     # apart. en and reg_en rise at once, so the bias is never gated.
     deck += f"Vdd vdd 0 {{vdd}}\nVhold hold 0 0\nVcpen cp_en 0 {{vdd}}\n" + blocks.enable(vdd, at=ENABLE_AT)
-    deck += blocks.logic(("preset0", "preset1"), 0) + blocks.logic(blocks.BAND, band) + blocks.logic(blocks.ICODE, N)
+    deck += blocks.logic(("preset0", "preset1"), 0) + blocks.logic(blocks.BAND, band) + blocks.logic(blocks.ICODE, n)
     deck += blocks.logic(("p0", "p1", "p2"), p) + blocks.logic(("s0", "s1"), s)
     # As on a wake, pump_on holds the PFD's flops in reset from power-up and rises with the divider's release, while
     # cp_en stays high, so the pump's replica amplifier keeps its operating point.
@@ -112,11 +113,11 @@ def transistor_deck(corner, band, vctrl, vc1, state, ref_start, stop, name, rele
     else:
         deck += blocks.clock_source("ref", "ref_in", 1 / FREF, ref_start, vdd, edge=EDGE)
     deck += f"xtop ref_in {blocks.CLOCKS} en en cp_en pump_on hold preset0 preset1 band0 band1 band2 icode0 icode1 icode2 icode3 icode4 "
-    deck += "p0 p1 p2 s0 s1 div_rst vctrl vreg vdd 0 orcdqs_analog\n"
+    deck += "p0 p1 p2 s0 s1 div_rst div in_window vctrl vreg vdd 0 orcdqs_analog\n"
     # Under uic a node without an initial condition starts at 0 V whatever drives it, so the supply and the code bits
     # are given theirs, or the bias's and pump's capacitors to vdd would start 0.7 V off.
     initial = {"vdd": vdd, "cp_en": vdd, **{bit: vdd * (value >> index & 1) for bits, value in
-                                            ((blocks.BAND, band), (blocks.ICODE, N), (("p0", "p1", "p2"), p), (("s0", "s1"), s))
+                                            ((blocks.BAND, band), (blocks.ICODE, n), (("p0", "p1", "p2"), p), (("s0", "s1"), s))
                                             for index, bit in enumerate(bits)}}
     # The ring's first phases start apart, as the start input would leave them, since vreg is up before en.
     initial |= {"xtop.xosc.ph0": state["vreg"], "xtop.xosc.ph4": 0.0}
@@ -126,7 +127,7 @@ def transistor_deck(corner, band, vctrl, vc1, state, ref_start, stop, name, rele
     initial |= {top_node(node): value + (vctrl - state["vctrl"]) * (node == "vreg")
                 for node, value in state.items() if node != "vctrl"}
     deck += ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items()) + "\n"
-    deck += blocks.tran_control("2p", stop, ["v(xtop.ref)", "v(xtop.div)", "v(clk0)", "v(vctrl)", "v(vreg)"], name, uic=True)
+    deck += blocks.tran_control("2p", stop, ["v(xtop.ref)", "v(div)", "v(clk0)", "v(vctrl)", "v(vreg)"], name, uic=True)
     return deck
 
 
@@ -140,14 +141,15 @@ class Probe:
     ref_delay: float      # s, from the reference source's mid-edge to the PFD's ref input
 
 
-def probe_run(corner, band, vctrl, vc1, state, name):
+def probe_run(corner, band, vctrl, vc1, state, name, n=N, edit=None):
     """The transistor deck with the reference idle but for one pulse before the release: the ring's frequency, the
     divider's restart in ring periods, and the delay of the reference path."""
     vdd = corner["vdd"]
-    stop = RELEASE + PROBE_PERIODS / (N * FREF)
-    _, table = blocks.table_run(corner, transistor_deck(corner, band, vctrl, vc1, state, None, stop, name), name, stop)
+    stop = RELEASE + (n + PROBE_EXTRA) / (n * FREF)
+    deck = transistor_deck(corner, band, vctrl, vc1, state, None, stop, name, n=n)
+    _, table = blocks.table_run(corner, edit(deck) if edit else deck, name, stop)
     clocks = waves.crossings(table["time"], table["v(clk0)"], vdd / 2)
-    divided = waves.crossings(table["time"], table["v(xtop.div)"], vdd / 2)
+    divided = waves.crossings(table["time"], table["v(div)"], vdd / 2)
     divided = divided[divided > RELEASE]
     reference = waves.crossings(table["time"], table["v(xtop.ref)"], vdd / 2)
     reference = reference[(reference > PROBE_REF) & (reference < RELEASE)]
@@ -159,22 +161,24 @@ def probe_run(corner, band, vctrl, vc1, state, name):
     return Probe(frequency, float(clocks[0]), first_clock, periods, div_delay, float(reference[0] - PROBE_REF - EDGE / 2))
 
 
-def transistor_run(corner, measured, vctrl, vc1, kvco, offset, cycles, name):
+def transistor_run(corner, measured, vctrl, vc1, kvco, offset, cycles, name, n=N, edit=None):
     """A probe finds the ring's frequency and the divider's restart in ring periods. The filter preset is then moved
     by the frequency error over Kvco, the release moves with the ring's edges, and the reference reaches the PFD
-    offset ahead of the first div edge. measured needs the band and the ring's supply points and currents."""
+    offset ahead of the first div edge. measured needs the band and the ring's supply points and currents. edit, if
+    given, turns each deck's text into the one that runs."""
     band = measured.band
-    state = blocks.operating_point(corner, N, band, vctrl, ring_load(measured, through_zero=True), f"{name}_op")
-    probe = probe_run(corner, band, vctrl, vc1, state, f"{name}_probe")
-    shift = (N * FREF - probe.frequency) / kvco
+    state = blocks.operating_point(corner, n, band, vctrl, ring_load(measured, through_zero=True), f"{name}_op")
+    probe = probe_run(corner, band, vctrl, vc1, state, f"{name}_probe", n=n, edit=edit)
+    shift = (n * FREF - probe.frequency) / kvco
     release, first = lock_figures.placed_restart(probe.started, RELEASE, probe.first_clock, probe.periods,
-                                                 probe.div_delay, probe.frequency, N * FREF)
+                                                 probe.div_delay, probe.frequency, n * FREF)
     ref_start = first - offset - probe.ref_delay - EDGE / 2
     note(f"{name}: probe ran at {probe.frequency / 1e9:.4f} GHz, the divider restarted in {probe.periods} ring periods "
          f"and {probe.div_delay * 1e12:.1f} ps, the reference path takes {probe.ref_delay * 1e12:.1f} ps; preset moved "
          f"by {shift * 1e3:.2f} mV, release at {release * 1e9:.4f} ns, first div edge expected at {first * 1e9:.4f} ns")
     stop = ref_start + cycles / FREF + STOP_MARGIN
-    deck = transistor_deck(corner, band, vctrl + shift, vc1 + shift, state, ref_start, stop, name, release=release)
+    deck = transistor_deck(corner, band, vctrl + shift, vc1 + shift, state, ref_start, stop, name, release=release, n=n)
+    deck = edit(deck) if edit else deck
     began = time.time()
     _, table = blocks.table_run(corner, deck, name, stop)
     note(f"{name}: {stop * 1e9:.1f} ns of every block on transistors in {(time.time() - began) / 60:.1f} minutes")
@@ -188,7 +192,7 @@ def transistor_figures(table, vdd):
     # divider's release count.
     ref = waves.crossings(table["time"], table["v(xtop.ref)"], vdd / 2)
     ref = ref[ref > RELEASE]
-    divided = waves.crossings(table["time"], table["v(xtop.div)"], vdd / 2)
+    divided = waves.crossings(table["time"], table["v(div)"], vdd / 2)
     divided = divided[divided > RELEASE]
     clocks = waves.crossings(table["time"], table["v(clk0)"], vdd / 2)
     errors = waves.phase_errors(ref, divided)
@@ -225,12 +229,12 @@ def filter_values(corner):
     return found["r1"], found["c1"], found["c2"]
 
 
-def preset_vctrl(measured):
+def preset_vctrl(measured, n=N):
     """vctrl at which the settling run's own ring model, through the measured regulator, runs at N fref, and vreg there.
 
     The preset comes from the same polynomial that the deck uses, so the run starts with no frequency error."""
     tuning = blocks.polynomial(measured.vreg_points, measured.f_by_vreg, 3)
-    roots = np.roots(np.polysub(tuning, [0, 0, 0, N * FREF]))
+    roots = np.roots(np.polysub(tuning, [0, 0, 0, n * FREF]))
     low, high = measured.vreg_points[0], measured.vreg_points[-1]
     inside = [root.real for root in roots if abs(root.imag) < 1e-9 and low <= root.real <= high]
     if len(inside) != 1:
@@ -286,11 +290,11 @@ def settling(corner, measured, parameters, vlock, vreg_lock, cycles):
     return errors, loop.simulate(parameters, state, errors.size)
 
 
-def lock_start(corner, band, vreg_at, points):
+def lock_start(corner, band, vreg_at, points, n=N):
     """The lock preset from the ring's points alone (futures of blocks.submit), vreg there and Kvco, so that the
     transistor run waits for no other block."""
     ring = blocks.tuning(band, vreg_at, points)
-    vlock, vreg_lock = preset_vctrl(ring)
+    vlock, vreg_lock = preset_vctrl(ring, n)
     vlock = lock_preset(corner, ring, vlock, vreg_lock)
     return vlock, vreg_lock, float(loop.TuningCurve(tuple(ring.vctrl_points), tuple(ring.f_by_vctrl)).gain(vlock))
 

@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from benches import blocks
+from benches import blocks, lock_window
 from benches.loop import filter_values
 from orcdqs import loop, model_figures, pump_figures, rtl, spice, waves
 
@@ -79,8 +79,7 @@ def band_bits(points, vdd):
 def tuning_deck(corner, windows, name):
     """Ring, phase buffers and clock loads on a driven vreg; windows are (band, vreg, measure_from, stop)."""
     vdd = corner["vdd"]
-    deck = blocks.head(corner, f"tuning of bands {sorted({window[0] for window in windows})}", blocks.RING_FILES,
-                       short_steps=True)
+    deck = blocks.head(corner, f"tuning of bands {sorted({window[0] for window in windows})}", blocks.RING_FILES)
     vreg, begin = [(0.0, 0.0), (0.1e-9, windows[0][1])], 0.0
     bands = []
     for band, level, _, stop in windows:
@@ -310,7 +309,7 @@ def wake(corner, band, vlock, name):
     reg_en rising at WAKE_ENABLE with vctrl held at vlock."""
     vdd = corner["vdd"]
     stop = WAKE_ENABLE + WAKE_RUN
-    deck = blocks.head(corner, "wake of the regulator and ring", blocks.RING_FILES, short_steps=True)
+    deck = blocks.head(corner, "wake of the regulator and ring", blocks.RING_FILES)
     deck += f"Vdd vdd 0 {{vdd}}\nVvctrl vctrl_src 0 {vlock:.6f}\nRvctrl vctrl_src vctrl 1k\n"
     # reg_en comes from a flop of the logic; here it leaves a kit buffer
     deck += (f"Vregen reg_en_src 0 pwl(0 0 {ps(WAKE_ENABLE)} 0 {ps(WAKE_ENABLE + EDGE)} {vdd})\n"
@@ -397,6 +396,13 @@ def divider_delay(corner, n, frequency, name):
     return float(divided[0] - clocks[clocks < divided[0]][-1])
 
 
+# LOCK WINDOW
+def window_threshold(corner, band, vreg):
+    """The lock window leaf's threshold in this band and at this vreg, the narrower of its two signs."""
+    found = lock_window.resolve(corner, band, vreg, "lock_window", lock_window.first_guess(RELOCK_N * FREF))
+    return min(found.values())
+
+
 # MODEL
 def parameters_for(n, band, frequencies, up, down, filter_rc, pole, delay, overlap=0.0, charge=0.0):
     r, c1, c2 = filter_rc
@@ -453,12 +459,15 @@ def main():
             wake_run = pool.submit(wake, corner, chosen[RELOCK_N], vlock, "wake")
             leak_run = pool.submit(standby_currents, corner, RELOCK_N, vlock, "standby")
             overlap_run = pool.submit(blocks.reset_overlap, corner, RELOCK_N, 0, "overlap")
+            window_run = pool.submit(window_threshold, corner, chosen[RELOCK_N],
+                                     float(np.interp(vlock, VCTRL_POINTS, outputs[chosen[RELOCK_N]])))
         pole_run = pool.submit(blocks.regulator_pole, corner, vlock, vlock / ring_current, "regulator_ac")
         if relock_point:
             wake_time, wake_frequency, wake_clocks = wake_run.result()
             restart_error, delay, restart_offset = pool.submit(restart, corner, RELOCK_N, counts, wake_clocks,
                                                                wake_frequency, "restart").result()
             leak_c1, leak_vctrl = leak_run.result()
+            threshold = window_run.result()
         else:
             delay = delay_run.result()
         pole = pole_run.result()
@@ -510,8 +519,6 @@ def main():
         r, c1, c2 = filter_rc
         droop_c1 = model_figures.droop(leak_c1, c1, STANDBY)
         droop_vctrl = model_figures.droop(leak_vctrl, c2, STANDBY)
-        # The lock window's leaf is not built yet, so its threshold is taken as an eighth of the ring's period at lock
-        threshold = 1 / (8 * RELOCK_N * FREF)
         result = model_figures.relock(parameters, vlock, counts, droop_c1, droop_vctrl, restart_error, threshold,
                                       cycles=1000)
         limit = model_figures.droop_limit(parameters, vlock, counts, restart_error, threshold, RELOCK_LIMIT)
@@ -530,7 +537,8 @@ def main():
                     "restart_error_ps": restart_error * 1e12, "first_error_ps": result.first_error * 1e12,
                     "restart_clock_offset_ps": restart_offset * 1e12,
                     "settle_ns": result.settle * 1e9, "lock_count_ns": result.lock_count * 1e9,
-                    "lock_threshold_ps": threshold * 1e12, "relock_droop_max_mv": limit * 1e3,
+                    "lock_threshold_ps": threshold * 1e12, "lock_threshold_ratio": threshold * 8 * RELOCK_N * FREF,
+                    "relock_droop_max_mv": limit * 1e3,
                     "preset_error_mv": preset_error * 1e3, "long_standby_cycles": long_standby}
         model |= dict(wake_s=wake_time, leak_c1_a=leak_c1, leak_vctrl_a=leak_vctrl, restart_error_s=restart_error,
                       lock_threshold_s=threshold)

@@ -20,9 +20,9 @@ MAX_STEP = 2e-12
 START_WINDOW = 7e-9
 # Two ngspice processes at once, since CI runs twelve of these benches side by side on eight cores
 WORKERS = 2
-# At the drawn wire load the bench runs the start test and the two levels across vmid, for ring_start, Kvco, the
-# regulator's pole and the supply current, which the datasheet gives. The runs at other wire loads serve the range
-# rows alone, so they sweep vlow and vhigh and print no start time, Kvco or supply.
+# Every wire load runs the start test. At the drawn load the bench also sweeps the two levels across vmid, for Kvco,
+# the regulator's pole and the supply current, which the datasheet gives; the runs at other wire loads serve the
+# range and start rows alone, so they sweep vlow and vhigh and print no Kvco or supply.
 DRAWN_WIRE_SCALE = 1.0
 
 # SWEEP SCHEDULE
@@ -72,11 +72,15 @@ POLE_STEP_AT = 1e-9
 STEP_EDGE = 0.1e-9
 POLE_STOP = 31e-9
 
+SHUNT_OPTION = "option method=trap abstol=1e-10 rshunt=1e9"
 OPTIONS = ["* A kit buffer whose output rests at 0 V makes Newton chatter on picoamps at the default abstol,",
            "* which costs ten iterations a step, so currents converge to 100 pA. The band capacitors' plates",
            "* float while their switch is off, and a band change then stops the transient unless every node",
-           "* has the 1 TOhm of rshunt to ground.",
-           "option method=trap abstol=1e-10 rshunt=1e12"]
+           "* has a shunt to ground. With the ring doubled for mismatch, at ff and 0 C the start test found no",
+           "* operating point of the gated ring at 1 TOhm and does at 1 GOhm (under 1 nA a node), and the probe",
+           "* stopped at a kit buffer's node at 0.18 ns unless the charge tolerance was as tight as the",
+           "* settling run's.",
+           SHUNT_OPTION + " chgtol=1e-17"]
 
 
 def ps(time):
@@ -313,12 +317,12 @@ def run_parts(pool, corner, parts, vreg):
     return found
 
 
-def sweep(pool, corner, band0, levels, started):
+def sweep(pool, corner, band0, levels):
     """Frequency, ring current and vdd current of every band at each of levels, the vreg that each ran at, and the
-    regulator's DC output and vdd current at those currents; the frequencies are carried to that output. started
-    tells whether the start test holds the second worker past the probe."""
+    regulator's DC output and vdd current at those currents; the frequencies are carried to that output. The start
+    test holds the second worker past the probe."""
     periods = lambda band, level: MARGIN * (1 + band / BANDS) / band0[level][0]
-    lead = ENABLE + START_WINDOW - schedule(PROBE, lambda band, level: PROBE_PERIOD[level])[-1][4] if started else 0.0
+    lead = ENABLE + START_WINDOW - schedule(PROBE, lambda band, level: PROBE_PERIOD[level])[-1][4]
     parts = {f"sweep{index}": ((lambda stretch, pairs=pairs: schedule(pairs, periods, stretch)), {level for _, level in pairs})
              for index, pairs in enumerate(split(sweep_pairs(levels), periods, lead))}
     # the ring's current goes about as a power of vreg, with the exponent of the probe's four points
@@ -350,10 +354,10 @@ def main():
     drawn = corner["wire_scale"] == DRAWN_WIRE_SCALE
     levels = ALL_LEVELS if drawn else EDGE_LEVELS
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        start = pool.submit(start_test, corner) if drawn else None
+        start = pool.submit(start_test, corner)
         band0 = pool.submit(probe, corner).result()
-        found, vreg, settled, regulator_supply = sweep(pool, corner, band0, levels, drawn)
-        start_edges = start.result() if drawn else None
+        found, vreg, settled, regulator_supply = sweep(pool, corner, band0, levels)
+        start_edges = start.result()
 
     frequency = {key: value[0] for key, value in found.items()}
     f_vlow = np.array([frequency[band, VLOW] for band in range(BANDS)])
@@ -368,6 +372,8 @@ def main():
         print(f"f_vlow_ghz_b{band} = {f_vlow[band] / 1e9:.4f}")
         print(f"f_vhigh_ghz_b{band} = {f_vhigh[band] / 1e9:.4f}")
     print(f"regulator_error_max_mv = {1e3 * error:.2f}")
+    # the start is judged against the start run's own last ten periods
+    print(f"start_ns = {ring_figures.start_time(start_edges, ENABLE, ring_figures.final_period(start_edges)) * 1e9:.3f}")
     if not drawn:
         return
 
@@ -375,7 +381,6 @@ def main():
     f_plus = np.array([frequency[band, VMID + STEP] for band in range(BANDS)])
     gain = ring_figures.kvco_over_f(f_minus, f_plus, VMID - STEP, VMID + STEP)
     f_mid = np.sqrt(f_minus * f_plus)
-    print(f"start_ns = {ring_figures.start_time(start_edges, ENABLE, 1 / f_mid[0]) * 1e9:.3f}")
 
     # REGULATOR
     # the ring's band 0 current as a line through its two points across vmid

@@ -48,12 +48,19 @@ Blocks
    * - ring_stage
      - xschem
      - inp inn outp outn band0..2 start vreg vss
-     - pseudo-differential inverters, cross-coupled keepers, binary band capacitors,
-       start input
+     - pseudo-differential inverters of 32 fins, cross-coupled keepers, binary band
+       capacitors, start input; sized for phase-spacing mismatch
    * - phase_buffer
      - xschem
      - in inb out vdd vss
-     - restores the vreg swing to vdd
+     - restores the vreg swing to vdd; sized with the ring for mismatch
+   * - lock_window
+     - xschem
+     - up dn band0..2 vreg in_window vdd vss
+     - up and dn each through three ring_stage replicas on vreg and the band code;
+       two kit flops take each side's early tap on the other's tap one stage
+       later, so in_window holds whether up and dn rose within one stage delay
+       (T/8 at lock, less the flop's setup)
    * - prescaler
      - xschem
      - clk mc rst out vdd vss
@@ -70,9 +77,9 @@ Blocks
    * - orcdqs_analog
      - SPICE
      - ref_in clk0..7 en reg_en cp_en pump_on hold preset0..1 band0..2 icode0..4
-       p0..2 s0..1 div_rst vctrl vreg vdd vss
+       p0..2 s0..1 div_rst div in_window vctrl vreg vdd vss
      - every analog block; pump_on enables the PFD, cp_en the pump, reg_en the
-       regulator and ring, en the bias
+       regulator and ring, en the bias; div and in_window go to the logic
    * - orcdqs_logic
      - SystemVerilog
      - see Logic below
@@ -399,12 +406,57 @@ vhigh (0.55 V) through the regulator's DC transfer:
      - 1.73
      - 3.17 to 3.34
 
-With wire loads doubled the worst figures are 2.099 GHz lowest (ff, 105 C), 4.496 GHz
-highest (ss, 105 C) and 113.3% overlap (ff, 105 C). The start is measured at the drawn
-wire load only, on the whole oscillator from a gated supply with no initial conditions,
-to ten periods within 2% of the final one. The runs with wire loads doubled sweep every
-band at vlow and vhigh alone, which is what their rows read; Kvco/f, the regulator's
-pole and the supply current come from the drawn wire load.
+With wire loads doubled the worst figures are @W2LOW GHz lowest (ff, 105 C), @W2HIGH GHz
+highest (ss, 105 C), @W2OVL% overlap (ff, 105 C) and a start of @W2START ns (@W2STARTAT). The start is
+measured at both wire loads, on the whole oscillator from a gated supply with no
+initial conditions, to ten periods within 2% of the start run's own last ten. The runs
+with wire loads doubled sweep every band at vlow and vhigh alone, which is what their
+rows read; Kvco/f, the regulator's pole and the supply current come from the drawn wire
+load. doc/tuning_curves.png draws every band at vlow, vmid and vhigh at 0 and 105 C for
+tt, ss and ff from the ring bench's runs at the drawn wire load.
+
+Phase spacing and duty cycle with mismatch (phases bench). Each of 30 fixed seeds draws
+a threshold offset for every device of the four ring stages and eight phase buffers,
+sigma 15 mV over the root of the device's fins, into that sample's own netlist. The
+ring runs on a driven vreg at 4.0 GHz (within 0.2%) in the band that the search picks
+for N = 16, each sample starting from the nominal ring's node voltages, with a 1 ps
+step, one period to settle and two measured. Each figure is the worst over the eight
+phases of |mean| + 3 sigma over the samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, wire load
+     - Band, vreg (V)
+     - Spacing (ps), limit 3.0, stretch 1.5
+     - Duty (%), limit 2.5
+     - Largest random spacing sigma (ps)
+     - Systematic duty error (%)
+@PHASES
+
+The systematic spacing error of the nominal ring is within 0.03 ps. At 16 fins the
+spacing row read 3.57 ps at tt and 3.69 ps at ff, so every device and capacitor of the
+ring stage and phase buffer was doubled (see the failure notes); the stretch figure of
+1.5 ps is not met and would take about eight times the area.
+
+Lock window (lock_window bench): up and dn from kit buffers with a 150 ps reset overlap,
+one comparison every 0.5 ns, phase errors of either sign resolved to 1 ps in every band
+at vreg for 3.0 and 4.0 GHz where the band reaches them, the ring's vreg for each from
+a sweep of the ring on a driven vreg. The threshold is the widest error still counted
+in lock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, wire load
+     - Widest threshold (ps), limit 50
+     - Narrowest threshold (ps)
+     - Threshold over T/8
+@WINDOW
+
+The window is one replica stage delay less the kit flop's setup, so it sits 6 to 11 ps
+inside T/8. A kit buffer on each late tap to cancel the setup moved the window past T/8
++ 4 ps at tt, too close to the limit at ss, and was left out.
 
 Loop model over N (model bench). Bands are chosen by the logic's search rule on the
 measured curves; the bandwidth and peaking columns take every band that the search may
@@ -654,9 +706,78 @@ Closed loop at N = 14 (loop bench, two-run form), from the CI run:
      - +0.108, 1
      - +0.136, 1
 
-The settling run and the model are plotted in doc/settling.png and the tuning at each
-corner in doc/tuning_curves.png; both plots were made by ``make plots`` from the CI run's
-loop folders.
+The settling run and the model are plotted in doc/settling.png, made by ``make plots``
+from the CI run's loop folders.
+
+Power at 4 GHz (power bench, tt, N = 16): every analog block on transistors, started in
+lock as the loop bench's transistor run starts, and the mean supply current of each
+branch over the first two reference cycles, each block's vdd sensed through 1 mOhm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Power (mW)
+     - Budget (mW)
+@POWER
+
+total_mw counts the IP's own cells, the dummy loads included. The PHY's input buffers on
+clk0 to clk7 are the PHY's cells and are left out; the phase buffers' current into
+them is in the phase buffers' share. The logic's power is not in the figure; it will
+come from its own flow. The regulator and ring are one branch, since the ring draws
+through the regulator's pass device.
+
+Random jitter (jitter bench, tt, N = 16, 4.0 GHz). This is an estimate: ngspice has no
+periodic noise analysis and its devices are silent in a transient, so the ring's
+impulse sensitivity comes from @KICKS charge kicks of 0.1 fC into one ring node over one
+cycle in one transient, each against an unkicked run, and each ring device's drain
+noise (white and flicker) from .noise with the device held at its terminal voltages at
+each kick point. The regulator's output noise (its amplifier and pass device) from
+.noise at its lock point, the filter resistor's 4kTR, the pump's output noise (on for
+the reset overlap of each comparison) and the bias's noise through the pump are each
+taken through their own transfer in the loop's linear model at the same corner: ring
+and regulator noise by 1 - H, the resistor through the filter to vctrl in the closed
+loop, the pump and bias by H with N/Icp. The phase buffers' own noise is not in the
+estimate. Each source is integrated from 10 kHz to 100 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - rms jitter (ps)
+@JITTER
+
+doc/phase_noise.png plots each source's phase noise and their sum. The regulator and
+the filter resistor are each about twice the 1.5 ps that the budget gave them: the
+regulator puts @VREGNOISE nV/sqrt(Hz) on vreg at 1 MHz, and the 4.05 kOhm resistor
+8.2 nV/sqrt(Hz) onto vctrl, both at the ring's 17 GHz/V above the loop's bandwidth.
+
+Area estimate (``make area``). Every device is taken as its fins at the kit's 27 nm fin
+pitch by two 54 nm gate pitches (its gate and one shared contact), three times over for
+wells, spacing, guard rings and routing; capacitors of 1 pF or more as MOS capacitors at
+10 fF/um2 and smaller ones as metal fingers at 2 fF/um2; kit cells at their library
+size. The kit has no capacitor device and nothing here is drawn, so this is an estimate
+only.
+
+========================  =====  =========  ===============  ==========
+Block                     Fins   Caps (pF)  Kit cells (um2)  Area (um2)
+========================  =====  =========  ===============  ==========
+reference buffer          12     0.00       0.00             0.1
+PFD                       36     0.00       0.98             1.3
+pump                      297    3.00       0.00             302.6
+bias                      418    0.52       0.00             263.7
+filter                    716    71.59      0.00             7165.3
+regulator                 671    40.00      0.00             4005.9
+ring                      1120   0.42       0.00             218.6
+phase buffers             1632   0.00       0.00             14.3
+divider and dummy loads   0      0.00       0.82             0.8
+divider                   777    0.00       0.00             6.8
+lock window               3376   0.63       0.85             343.6
+total                     9055   116.15     2.64             12322.9
+========================  =====  =========  ===============  ==========
+
+Of the 0.0123 mm2 in all, the filter's and regulator's capacitors take 0.0112 mm2; the
+devices take 79.2 um2.
 
 Planted faults (each a patch applied to a copy by ``signoff run``, in the CI run):
 

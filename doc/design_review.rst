@@ -66,7 +66,11 @@ First review
      - The lock window's replica had no band input, so its delay followed the corner.
      - Blocks the lock definition at ss
      - lock_window takes band[2:0] and uses a ring_stage replica with the ring's load.
-     - Open: lock_window is not built.
+     - lock_window bench: threshold_max_ps at 3.0 and 4.0 GHz in every band that
+       reaches them, at every corner (row lock_window) and with wire loads doubled
+       (project row lock_window_wire2x); tests/test_window_figures.py and
+       tests/test_lock_window.py. The model's relock counts lock against the leaf's
+       threshold measured at ff and 105 C.
    * - R7
      - A band that no finished search chose survives standby or a write of n.
      - Blocks relock and the error flag
@@ -93,8 +97,12 @@ First review
        3 sigma.
      - Blocks phase spacing and duty cycle
      - Random sigma budgets of 0.7 ps and 0.36%, ring and buffer devices from 16
-       fins.
-     - Open: the phases bench and its unit test are not built.
+       fins. At 16 fins the spacing read 3.57 ps at tt and 3.69 ps at ff, so both
+       cells were doubled (see the failure notes).
+     - tests/test_phase_figures.py (30 x 8 unit-sigma samples read a median of
+       3.69 over 200 seeds) and tests/test_phases.py; the phases bench at tt, ss
+       and ff with wire_scale 1 and 2 (rows phase_spacing, duty_cycle and their
+       wire2x rows).
 
 Second reading
 --------------
@@ -212,7 +220,8 @@ the project's own sampled reader recomputed from the landed parameters.
      - Sets the split of the jitter budget
      - The jitter estimate carries the regulator, the filter resistor, the pump and
        the bias as sources beside the ring.
-     - Open: the jitter bench is not built.
+     - jitter bench at tt (row jitter) with each source's share printed and
+       doc/phase_noise.png; tests/test_jitter_figures.py.
    * - L6
      - The divider's first edge after reset came 6 input cycles late at every N, so
        a wake started about 2 ns from lock and needed about 400 ns.

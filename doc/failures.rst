@@ -337,3 +337,63 @@ between the source and the driver moved the stop to the first inverter's output 
 The tight charge tolerance let 6 ps run, but its step control cut the step to 1.3 ps on
 average, for more time than 3 ps without it.
 
+
+Phase spacing at 16 fins
+------------------------
+The phases bench (30 seeds of threshold offsets, 15 mV over the root of the fin count)
+read 3.57 ps of spacing error at tt and 3.69 ps at ff against the 3.0 ps limit, with
+4.0 GHz in band 1 and band 5; ss met at 2.65 ps and the duty cycle met at every corner
+(1.82 to 1.95%). The random spacing sigma was 0.74 to 1.14 ps a phase against the
+0.7 ps that the budget allows. Runs with offsets on one cell alone split the variance
+about two thirds to the ring stages (2.74 ps) and one third to the phase buffers
+(2.26 ps), so neither cell alone could bring the row in. Every device and capacitor of
+ring_stage and phase_buffer was doubled, which keeps each node's time constant and so
+the band plan, and halves the offset variance. At tt the row then read 2.57 ps and the
+duty 1.21%, and range_high at ss and 105 C moved from 4.663 to 4.667 GHz. The ring now
+draws twice the current, which the power row can afford (0.98 mW in all at 16 fins).
+The stretch figure of 1.5 ps would need about eight times the area and is left unmet.
+
+Runs at ff stopped with the doubled ring
+----------------------------------------
+With the ring and phase buffers doubled and the lock window in the top, five kinds of
+run stopped at ff that had run before, each with a timestep too small:
+
+- the 4 ns runs of one band on a forced vreg that the band search uses, at ff and 0 C
+  (band 6 at 1.38 ns and band 4 at 0.61 ns, at a ring node as the ring started);
+- the ring bench's probe at ff and 0 C, at a kit buffer's node at 0.18 ns;
+- the ring bench's start test at ff and 0 C, whose operating point of the gated ring
+  failed through gmin and source stepping;
+- the loop bench's ten-cycle transistor run at ff, at a kit buffer's node at 3.5 ns;
+- the model bench's tuning run at ff, at a kit buffer's node at 1.95 ns.
+
+1 TOhm from every node to ground cured the first band but not the second, and abstol
+1e-10, gear integration and KLU cured neither. The settling run's charge tolerance
+(chgtol 1e-17) cured each transient, and a 1.5 ps step cured the transistor run's first
+6 ns. Every run that holds the ring (the band runs, the ring bench, the model's tuning
+and wake runs and the transistor run) now takes the tight tolerance, at about 1.5 times
+the time. The start test's operating point needed the
+shunt at 1 GOhm, under 1 nA a node.
+
+The lock window's undriven nets
+-------------------------------
+xschem stopped with "undriven node" on nets of lock_window that reach the kit flops
+only from its code block. Each such net now carries its 0.15 fF wire as a drawn
+capacitor, as the netlister would have added.
+
+The lock window is the stage delay less the flop's setup
+--------------------------------------------------------
+The window came out at 0.64 to 0.94 of T/8, since a kit flop needs its setup before
+the late tap clocks it. A kit BUFx2 on each late tap to cancel it carried the window
+past T/8 + 4 ps at tt and too close to 50 ps at ss, so it was left out. The window then
+reached 20 ps at ss and 4 GHz, the bottom of the 20 to 60 ps search, and the search now
+starts at 10 ps so that a narrower window is read rather than refused. The kit flop's
+decision also moves with the state it holds (at tt, 28 ps read in after an in-window
+comparison and out after an outside one), so the bench alternates signs with a zero
+error first, and the deciding flop is always set, as in lock.
+
+A 0 V source in a block's supply held the transistor run
+--------------------------------------------------------
+The power bench first sensed each block's supply through a 0 V source. Under the
+transistor run's uic start ngspice did not reach 20 ps in two minutes, against about
+4 s without the sources, with or without initial conditions on the branch nodes. Each
+branch is sensed through 1 mOhm instead, at the plain deck's speed.

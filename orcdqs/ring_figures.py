@@ -113,6 +113,14 @@ def start_time(edges, enable, period, count=10, tolerance=0.02):
     raise FigureError(f"no {count} consecutive periods within {100 * tolerance:g}% of {period:g} s after enable")
 
 
+def final_period(edges, count=10):
+    """Mean of the last count periods of a run's edges."""
+    edges = np.asarray(edges, float)
+    if edges.ndim != 1 or edges.size < count + 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise FigureError(f"a final period needs {count + 1} rising, finite edges")
+    return float(np.mean(np.diff(edges[-count - 1:])))
+
+
 def step_pole(time, value, step_time, before, after):
     """Pole in Hz of a first-order step response: 1 / (2 pi t63), t63 the time to 63% of the way from before to after."""
     time, value = np.asarray(time, float), np.asarray(value, float)

@@ -2,7 +2,7 @@
 
 .subckt orcdqs_analog ref_in clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7
 + en reg_en cp_en pump_on hold preset0 preset1 band0 band1 band2 icode0 icode1 icode2 icode3 icode4
-+ p0 p1 p2 s0 s1 div_rst vctrl vreg vdd vss
++ p0 p1 p2 s0 s1 div_rst div in_window vctrl vreg vdd vss
 
 * REFERENCE AND PHASE DETECTOR
 * pump_on low holds the flops in reset, so up and dn stay low and the pump idles into its dummy branch with its
@@ -22,6 +22,10 @@ xosc vctrl reg_en band0 band1 band2 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 divc
 * FEEDBACK DIVIDER
 xdiv divclk p0 p1 p2 s0 s1 div_rst div vdd vss divider
 
+* LOCK WINDOW
+* A replica of one ring stage on vreg and the band code: in_window holds whether up and dn rose within T/8.
+xlock_window up dn band0 band1 band2 vreg in_window vdd vss lock_window
+
 * WIRE LOADS
 Cw_ref ref vss {0.15f*wire_scale}
 Cw_div div vss {0.15f*wire_scale}
@@ -35,4 +39,5 @@ Cw_vlow vlow vss {0.15f*wire_scale}
 Cw_vmid vmid vss {0.15f*wire_scale}
 Cw_vhigh vhigh vss {0.15f*wire_scale}
 Cw_divclk divclk vss {0.15f*wire_scale}
+Cw_in_window in_window vss {0.15f*wire_scale}
 .ends orcdqs_analog

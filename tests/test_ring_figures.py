@@ -104,6 +104,21 @@ def test_start_time_fails_when_the_ring_does_not_settle():
 
 
 # REGULATOR STEP
+def test_final_period_takes_the_last_periods():
+    edges = np.concatenate([np.cumsum(np.full(20, 300e-12)), 6e-9 + np.cumsum(np.full(12, 250e-12))])
+    assert figures.final_period(edges) == pytest.approx(250e-12)
+    assert figures.final_period(edges, count=15) == pytest.approx((3 * 300e-12 + 12 * 250e-12) / 15)
+
+
+def test_final_period_fails_on_short_or_garbled_edges():
+    with pytest.raises(figures.FigureError):
+        figures.final_period(np.arange(5) * 250e-12)
+    with pytest.raises(figures.FigureError):
+        figures.final_period(np.append(np.arange(12) * 250e-12, np.nan))
+    with pytest.raises(figures.FigureError):
+        figures.final_period(np.arange(12)[::-1] * 250e-12)
+
+
 def test_step_pole_known_answer_both_directions():
     time = np.arange(0, 20e-9, 1e-12)
     tau = 1 / (2 * np.pi * 150e6)

@@ -1,6 +1,5 @@
 """Datasheet plots from the runs' saved results."""
 
-import json
 import sys
 from pathlib import Path
 
@@ -11,25 +10,42 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
+VCTRL = (0.30, 0.42, 0.55)        # vlow, vmid and vhigh of the ring bench
+
+
+def ring_values(path):
+    """name = number lines of a ring bench's log."""
+    values = {}
+    for line in path.read_text().splitlines():
+        name, equals, number = line.partition(" = ")
+        if equals:
+            values[name.strip()] = float(number)
+    return values
 
 
 def tuning(folder, target):
-    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=110)
-    found = 0
-    for corner in CORNERS:
-        path = Path(folder) / corner / "blocks.json"
-        if not path.exists():
-            continue
-        found += 1
-        data = json.loads(path.read_text())
-        axes.plot(data["vctrl_points"], np.array(data["f_by_vctrl"]) / 1e9, "o-", label=f"{corner}, band {data['band']}")
-    if not found:
-        raise SystemExit(f"plots: no blocks.json under {folder}")
-    axes.axhspan(3.0, 4.0, color="0.9", zorder=0)
-    axes.set_xlabel("vctrl (V)")
-    axes.set_ylabel("clk0 (GHz)")
-    axes.set_title("Tuning at N = 14, band chosen at vmid (loop bench)")
-    axes.legend(fontsize=8)
+    """Every band over the control window, from the ring bench at the drawn wire load, at 0 and 105 C."""
+    figure, panels = plt.subplots(1, len(CORNERS), figsize=(9, 3.4), dpi=110, sharey=True)
+    colours = plt.cm.viridis(np.linspace(0, 0.9, 8))
+    for corner, axes in zip(CORNERS, panels):
+        for temp, style in ((0, "-"), (105, "--")):
+            path = Path(folder) / f"{corner}_temp_{temp}" / "command.log"
+            if not path.exists():
+                raise SystemExit(f"plots: {path} is missing")
+            values = ring_values(path)
+            for band in range(8):
+                try:
+                    points = [values[f"f_vlow_ghz_b{band}"], values[f"f_mid_ghz_b{band}"], values[f"f_vhigh_ghz_b{band}"]]
+                except KeyError as missing:
+                    raise SystemExit(f"plots: {path} has no {missing.args[0]}") from None
+                axes.plot(VCTRL, points, style, color=colours[band], marker=".",
+                          label=f"band {band}" if temp == 0 else None)
+        axes.axhspan(3.0, 4.0, color="0.9", zorder=0)
+        axes.set_title(f"{corner}, 0 C solid, 105 C dashed", fontsize=9)
+        axes.set_xlabel("vctrl (V)")
+    panels[0].set_ylabel("clk0 (GHz)")
+    panels[-1].legend(fontsize=7, ncol=2)
+    figure.suptitle("Band plan: ring, phase buffers and regulator on transistors (ring bench)", fontsize=10)
     figure.tight_layout()
     figure.savefig(target)
 
@@ -75,5 +91,29 @@ def settling(folder, target):
     figure.savefig(target)
 
 
+def noise(folder, target):
+    path = Path(folder) / "phase_noise.txt"
+    if not path.exists():
+        raise SystemExit(f"plots: {path} is missing")
+    with open(path) as file:
+        names = file.readline().lstrip("#").split()
+    data = np.loadtxt(path, ndmin=2)
+    if len(names) != data.shape[1] or names[0] != "offset_hz":
+        raise SystemExit(f"plots: {path} has {data.shape[1]} columns for {len(names)} names")
+    figure, axes = plt.subplots(figsize=(5, 3.6), dpi=110)
+    for index, name in enumerate(names[1:], start=1):
+        source = name.removesuffix("_dbc")
+        label = "ring, free-running" if source == "ring_free" else source
+        style = {"ring_free": dict(color="0.6", linestyle=":"), "total": dict(color="k", linewidth=2)}.get(source, {})
+        axes.semilogx(data[:, 0], data[:, index], label=label, **style)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L (dBc/Hz)")
+    axes.set_title("Phase noise by source at 4 GHz, tt (estimate)", fontsize=10)
+    axes.grid(True, which="both", color="0.9")
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
 if __name__ == "__main__":
-    {"tuning": tuning, "lock": lock, "settling": settling}[sys.argv[1]](*sys.argv[2:4])
+    {"tuning": tuning, "lock": lock, "settling": settling, "noise": noise}[sys.argv[1]](*sys.argv[2:4])

@@ -1,0 +1,183 @@
+"""Power bench at N = 16: every analog block on transistors, started in lock, its supply current by branch."""
+
+import concurrent.futures
+import re
+import time
+
+from benches import blocks, loop
+from orcdqs import lock_figures, power_figures, spice
+
+N = 16
+WORKERS = 2                    # ngspice processes at once
+# The regulator settles within 2 ns of the start and the first comparison comes at 7 ns; at tt the windows from
+# the first and the second comparison agreed within 0.1% in every branch, so the first cycle is measured.
+SKIP_CYCLES = 0
+TOP = "orcdqs_analog"
+TOP_COPY = "orcdqs_analog_power"
+OSCILLATOR = "oscillator"
+OSCILLATOR_COPY = "oscillator_power"
+
+# Branch of each instance on vdd
+TOP_BRANCHES = {"xrefbuf": "refbuf", "xpfd": "pfd", "xcp": "pump", "xbias": "bias", "xfilter": "filter",
+                "xdiv": "divider", "xlock_window": "lock_window"}
+OSCILLATOR_BRANCHES = {"xldo": "regulator_ring", "xdivider": "divider",
+                       **{f"xbuffer{k}": "phase_buffers" for k in range(8)},
+                       **{f"xphy{k}": "phy_loads" for k in range(8)},
+                       **{f"xdummy{k}": "dummies" for k in range(1, 8)}}
+# The PHY's input buffers are the PHY's own cells and draw from its supply; the phase buffers' current into their
+# inputs is in phase_buffers. The dummies are the IP's cells, on its supply, so they count.
+OUTSIDE = ("phy_loads",)
+SUPPLY = {"supply": ["i(vdd)"]}     # A out of the bench's source
+
+
+class PowerBenchError(RuntimeError):
+    pass
+
+
+# BRANCHED TOP
+def subcircuit(path, name):
+    """The lines of one subcircuit of a SPICE file, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", path.read_text())
+    found = re.findall(rf"(?ims)^\.subckt {name}\s.*?^\.ends {name}\s*$", text)
+    if len(found) != 1:
+        raise PowerBenchError(f"{path} holds {len(found)} subcircuits {name}")
+    return found[0].splitlines()
+
+
+def branched(lines, name, copy, branches, inner=None):
+    """The subcircuit renamed to copy, with each X line on vdd moved onto vdd_<branch> behind a sense resistor of its
+    own branch. An instance not in branches has its own. inner: {instance: (cell, cell's copy)} to swap. Returns the
+    text and the branches made."""
+    inner = inner or {}
+    header = lines[0].split()
+    if header[:2] != [".subckt", name] or "vdd" not in header:
+        raise PowerBenchError(f"{name}: unexpected header {lines[0]!r}")
+    body, made, seen = [f".subckt {copy} {' '.join(header[2:])}"], [], set()
+    for line in lines[1:-1]:
+        tokens = line.split()
+        if not tokens or tokens[0].startswith("*"):
+            continue
+        instance = tokens[0].lower()
+        nodes = tokens[1:-1]
+        if instance in inner:
+            cell, cell_copy = inner[instance]
+            if tokens[-1] != cell:
+                raise PowerBenchError(f"{name}: {instance} instantiates {tokens[-1]}, not {cell}")
+            tokens[-1] = cell_copy
+        elif instance.startswith("x") and "vdd" in nodes:
+            branch = branches.get(instance, instance[1:])
+            tokens = [tokens[0]] + [f"vdd_{branch}" if node == "vdd" else node for node in nodes] + [tokens[-1]]
+            if branch not in made:
+                made.append(branch)
+        elif "vdd" in tokens[1:]:
+            raise PowerBenchError(f"{name}: {tokens[0]} is on vdd but is no subcircuit: {line!r}")
+        seen.add(instance)
+        body.append(" ".join(tokens))
+    missing = sorted((set(branches) | set(inner)) - seen)
+    if missing:
+        raise PowerBenchError(f"{name}: no instance {', '.join(missing)}")
+    # A 0 V source in series with a block's supply holds the uic start of the transistor deck at its first step, so
+    # each branch is sensed by 1 mOhm, which drops microvolts; it is the bench's and not scaled with the corner.
+    body += [f"R{branch} vdd vdd_{branch} 1m" for branch in made]
+    return "\n".join(body + [f".ends {copy}"]) + "\n", made
+
+
+def power_deck(deck, vdd):
+    """The loop's transistor deck on the branched copy of the analog top, saving each branch's current and the
+    supply's."""
+    folder = spice.ROOT / "spice"
+    top, top_branches = branched(subcircuit(folder / "orcdqs_analog.sp", TOP), TOP, TOP_COPY, TOP_BRANCHES,
+                                 {"xosc": (OSCILLATOR, OSCILLATOR_COPY)})
+    oscillator, oscillator_branches = branched(subcircuit(folder / "oscillator.sp", OSCILLATOR), OSCILLATOR,
+                                               OSCILLATOR_COPY, OSCILLATOR_BRANCHES)
+    columns = {}
+    for prefix, made in (("xtop.", top_branches), ("xtop.xosc.", oscillator_branches)):
+        for branch in made:
+            columns.setdefault(branch, []).append(f"@r.{prefix}r{branch}[i]")
+    # Under uic each branch's own vdd needs its initial condition, as the loop deck gives vdd its own.
+    initial = " ".join(f"v({prefix}vdd_{branch})={vdd}" for prefix, made in
+                       (("xtop.", top_branches), ("xtop.xosc.", oscillator_branches)) for branch in made)
+
+    instance = re.findall(rf"(?m)^xtop .* {TOP}$", deck)
+    saved = re.findall(r"(?m)^save .*$", deck)
+    written = re.findall(r"(?m)^wrdata .*$", deck)
+    if len(instance) != 1 or len(saved) != 1 or len(written) != 1 or deck.count("\n.control\n") != 1:
+        raise PowerBenchError(f"the transistor deck holds {len(instance)} top instances, {len(saved)} save and "
+                              f"{len(written)} wrdata lines")
+    vectors = " " + " ".join(column for branch in columns.values() for column in branch) + " i(Vdd)"
+    deck = deck.replace(instance[0], instance[0][:-len(TOP)] + TOP_COPY)
+    deck = deck.replace(saved[0], saved[0] + vectors).replace(written[0], written[0] + vectors)
+    deck = deck.replace("\n.control\n", f"\n{top}{oscillator}.ic {initial}\n.control\n")
+    return deck, columns
+
+
+# FIGURES
+def run_figures(table, columns, vdd):
+    """Power by share over the measured cycles, the frequency and the lock there; a run out of lock fails."""
+    reference = power_figures.edges(table, "v(xtop.ref)", vdd / 2, loop.RELEASE)
+    divided = power_figures.edges(table, "v(div)", vdd / 2, loop.RELEASE)
+    clocks = power_figures.edges(table, "v(clk0)", vdd / 2, loop.RELEASE)
+    every = power_figures.phase_errors(reference, divided)
+    loop.note("phase errors from the first comparison (ps): " + " ".join(f"{error * 1e12:.1f}" for error in every))
+    for first in range(reference.size - power_figures.MEASURED_CYCLES):
+        edges = power_figures.window(reference, first)
+        supply = -power_figures.shares(table, SUPPLY, edges, vdd)["supply"]
+        parts = power_figures.shares(table, columns, edges, vdd)
+        loop.note(f"cycles {first} to {first + power_figures.MEASURED_CYCLES}: supply {supply:.3f} mW, "
+                  + ", ".join(f"{branch} {value:.3f}" for branch, value in parts.items()))
+    edges = power_figures.window(reference, SKIP_CYCLES)
+    errors = power_figures.phase_errors(edges, divided)
+    counts = power_figures.edge_counts(clocks, edges + errors)
+    frequency = power_figures.frequency(clocks, edges[0], edges[-1])
+
+    # shares
+    parts = power_figures.shares(table, columns, edges, vdd)
+    supply = -power_figures.shares(table, SUPPLY, edges, vdd)["supply"]
+    drivers = supply - sum(parts.values())
+    if drivers < -0.01 * supply:
+        raise PowerBenchError(f"the branches draw {sum(parts.values()):.3f} mW of a supply of {supply:.3f} mW")
+    # The logic's power comes later from its own flow: total_mw holds the analog blocks alone.
+    figures = {"total_mw": sum(value for branch, value in parts.items() if branch not in OUTSIDE)}
+    figures |= {f"{branch}_mw": value for branch, value in parts.items()}
+    figures["bench_drivers_mw"] = drivers
+    figures["frequency_ghz"] = frequency / 1e9
+    figures["frequency_error_ppm"] = (frequency / (N * blocks.FREF) - 1) * 1e6
+    figures["count_errors"] = lock_figures.count_errors(counts, N)
+    figures["phase_error_ps"] = power_figures.check_lock(errors) * 1e12
+    figures["skipped_cycles"] = SKIP_CYCLES
+    figures["measured_cycles"] = edges.size - 1
+    return figures
+
+
+# MAIN
+def main():
+    corner = spice.corner()
+    vdd = corner["vdd"]
+    began = time.time()
+    band, _, _, vreg_at = blocks.search(corner, N, log=loop.note, workers=WORKERS)
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        points = [pool.submit(blocks.ring_on_supply, corner, band, v, f"ring{index}", step="2p")
+                  for index, v in enumerate(vreg_at)]
+        vlock, _, kvco = loop.lock_start(corner, band, vreg_at, points, n=N)
+        ring = blocks.tuning(band, vreg_at, points)
+    loop.note(f"lock vctrl {vlock:.4f} V, Kvco {kvco / 1e9:.2f} GHz/V, {(time.time() - began) / 60:.1f} minutes in")
+
+    columns = {}
+
+    def edit(deck):
+        text, made = power_deck(deck, vdd)
+        columns.update(made)
+        return text
+
+    table, _ = loop.transistor_run(corner, ring, vlock, vlock, kvco, loop.OFFSET_ERROR,
+                                   SKIP_CYCLES + power_figures.MEASURED_CYCLES, "power", n=N, edit=edit)
+
+    figures = run_figures(table, columns, vdd)
+    loop.note(f"power bench: {(time.time() - began) / 60:.1f} minutes; total_mw leaves out "
+              f"{', '.join(OUTSIDE)}, the PHY's cells, and the logic, whose power comes from its flow")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

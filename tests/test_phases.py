@@ -1,0 +1,150 @@
+import re
+
+import numpy as np
+import pytest
+
+from benches import phases
+from orcdqs import spice, waves
+
+STAGE = """.subckt ring_stage inp inn outp outn band0 band1 band2 start vreg vss
+NMNA outn inp vss vss nmos_slvt nfin=16 l=21n
+NMPA outn inp vreg vreg pmos_slvt nfin=16 l=21n
+NMKNA outn outp vss vss nmos_slvt nfin=4 l=21n
+C0P outp vss {10f*cap_scale}
+NMS0P bp0 band0 vss vss nmos_lvt nfin=1 l=21n
+.ends ring_stage"""
+BUFFER = """.subckt phase_buffer in inb out vdd vss
+NMXN x in vss vss nmos_slvt nfin=16 l=21n
+NMON out x vdd vdd pmos_lvt nfin=2 l=21n
+Cwire_x x vss {0.15f*wire_scale}
+.ends phase_buffer"""
+NETLIST = f"* cells\n.subckt other a b\nR1 a b 1k\n.ends other\n{STAGE}\n{BUFFER}\n"
+CELLS = {cell: phases.cell_text(NETLIST, cell) for cell in phases.CELLS}
+STAGE_FINS = np.array([16, 16, 4, 1])
+BUFFER_FINS = np.array([16, 2])
+RING = (spice.ROOT / "spice" / "ring.sp").read_text()
+OSCILLATOR = (spice.ROOT / "spice" / "oscillator.sp").read_text()
+
+
+def netlist(seed, tag="s3"):
+    return phases.sample_netlist(CELLS, RING, OSCILLATOR, phases.draw(CELLS, seed), tag)
+
+
+def blocks_of(text):
+    return dict(re.findall(r"(?ms)^\.subckt (\S+)[^\n]*\n(.*?)^\.ends \1$", text))
+
+
+# CELL COPIES
+def test_every_copied_device_carries_one_offset_and_nothing_else_does():
+    found = blocks_of(netlist(3))
+    for cell, count, fins in (("ring_stage", 4, STAGE_FINS), ("phase_buffer", 8, BUFFER_FINS)):
+        for index in phases.COPIES[cell]:
+            body = found.pop(f"{cell}_s3_k{index}")
+            devices = [line for line in body.splitlines() if line.startswith("NM")]
+            assert len(devices) == fins.size
+            assert all(len(re.findall(r"delvtrand=", line)) == 1 for line in devices)
+            assert "delvtrand" not in "".join(line for line in body.splitlines() if not line.startswith("NM"))
+        assert len(phases.COPIES[cell]) == count
+    assert set(found) == {"ring_s3", "ring_clocks"}
+
+
+def test_offsets_are_the_seeds_normal_draws_scaled_by_fifteen_millivolts_over_root_fins():
+    text = netlist(3)
+    written = [float(value) for value in re.findall(r"delvtrand=(\S+)", text)]
+    fins = np.concatenate([STAGE_FINS] * 4 + [BUFFER_FINS] * 8)
+    expected = 15e-3 / np.sqrt(fins) * np.random.default_rng(3).standard_normal(fins.size)
+    assert np.allclose(written, expected, rtol=1e-6)
+
+
+def test_offset_spread_follows_the_fin_count():
+    offsets = [phases.draw(CELLS, seed) for seed in range(1, 401)]
+    wide = np.array([sample["ring_stage", 1][0] for sample in offsets])
+    narrow = np.array([sample["ring_stage", 1][3] for sample in offsets])
+    assert np.std(wide) == pytest.approx(15e-3 / 4, rel=0.1)
+    assert np.std(narrow) == pytest.approx(15e-3, rel=0.1)
+
+
+def test_the_same_seed_gives_the_same_netlist_and_another_seed_another():
+    assert netlist(7) == netlist(7)
+    assert netlist(7) != netlist(8)
+    assert "delvtrand=0.000000e+00" in netlist(None, "nominal")
+    assert set(re.findall(r"delvtrand=(\S+)", netlist(None, "nominal"))) == {"0.000000e+00"}
+
+
+def test_ring_and_clocks_use_the_copies():
+    text = netlist(3)
+    found = blocks_of(text)
+    stages = re.findall(r"(?m)^xstage(\d) .* (\S+)$", found["ring_s3"])
+    assert stages == [(str(k), f"ring_stage_s3_k{k}") for k in range(1, 5)]
+    buffers = re.findall(r"(?m)^xbuffer(\d) .* (\S+)$", found["ring_clocks"])
+    assert buffers == [(str(k), f"phase_buffer_s3_k{k}") for k in range(8)]
+    assert re.search(r"(?m)^xring .* ring_s3$", found["ring_clocks"])
+    assert not re.search(r"(?m)^xldo", found["ring_clocks"])
+    # kit loads as the oscillator has them
+    assert len(re.findall(r"(?m)^x\w+ .* BUFx4_ASAP7_75t_R$", found["ring_clocks"])) == 16
+
+
+def test_missing_or_garbled_cells_fail():
+    with pytest.raises(spice.SimulationError):
+        phases.cell_text(NETLIST, "ldo")
+    with pytest.raises(spice.SimulationError):
+        phases.device_lines(STAGE.replace("nfin=4 ", ""))
+    with pytest.raises(spice.SimulationError):
+        phases.device_lines(STAGE.replace("nfin=4 ", "nfin=4 delvtrand=0.01 "))
+    with pytest.raises(spice.SimulationError):
+        phases.copy_cell(CELLS["ring_stage"], "ring_stage", "copy", np.zeros(3))
+    with pytest.raises(spice.SimulationError):
+        phases.instances(RING, "ring_stage", ["a", "b", "c"])
+
+
+# EDGES
+PERIOD = 250e-12
+VDD = 0.7
+
+
+def clocks(rise, high, periods=4, step=0.5e-12, edge=20e-12):
+    """Trapezoid clocks from 0 to VDD, rising (at mid-swing) at rise[k] + j T and high for high[k]."""
+    time = np.arange(0, periods * PERIOD, step)
+    waves_out = []
+    for start, width in zip(rise, high):
+        phase = np.mod(time - start + edge / 2, PERIOD)
+        level = np.clip(phase / edge, 0, 1) - np.clip((phase - width) / edge, 0, 1)
+        waves_out.append(VDD * level)
+    return time, waves_out
+
+
+def test_edges_of_known_clocks():
+    rise = np.arange(8) * PERIOD / 8 + 30e-12
+    rise[3] += 1.5e-12
+    high = np.full(8, PERIOD / 2)
+    high[5] += 5e-12
+    time, values = clocks(rise, high)
+    found = phases.period_edges(time, values, VDD / 2, 20e-12, 2)
+    assert len(found) == 2
+    for count, (edges_rise, edges_fall, period) in enumerate(found):
+        assert period == pytest.approx(PERIOD, abs=1e-15)
+        assert np.allclose(edges_rise, rise + count * PERIOD, atol=1e-15)
+        assert np.allclose(edges_fall, rise + high + count * PERIOD, atol=1e-15)
+    spacing, duty = phases.errors(found)
+    assert spacing[2] == pytest.approx(1.5e-12, abs=1e-15) and spacing[3] == pytest.approx(-1.5e-12, abs=1e-15)
+    assert duty[5] == pytest.approx(2.0, abs=1e-6)
+    assert np.allclose(np.delete(duty, 5), 0, atol=1e-6)
+
+
+def test_edges_start_at_the_first_clk0_rise_after_start():
+    rise = np.arange(8) * PERIOD / 8 + 30e-12
+    time, values = clocks(rise, np.full(8, PERIOD / 2))
+    found = phases.period_edges(time, values, VDD / 2, 31e-12, 1)
+    assert found[0][0][0] == pytest.approx(30e-12 + PERIOD, abs=1e-15)
+
+
+def test_edges_fail_when_the_run_is_short_or_a_clock_is_still():
+    rise = np.arange(8) * PERIOD / 8 + 30e-12
+    time, values = clocks(rise, np.full(8, PERIOD / 2))
+    with pytest.raises(waves.WaveError):
+        phases.period_edges(time, values, VDD / 2, 20e-12, 4)
+    values[6] = np.zeros_like(time)
+    with pytest.raises(waves.WaveError):
+        phases.period_edges(time, values, VDD / 2, 20e-12, 1)
+    with pytest.raises(waves.WaveError):
+        phases.period_edges(time, values[:7], VDD / 2, 20e-12, 1)

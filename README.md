@@ -89,16 +89,16 @@ minutes in the first landing, before the transistor runs' step was relaxed. `mak
 
 | Folder | Contents |
 | --- | --- |
-| cells | leaf xschem schematics (refbuf, pfd, cp, bias, filter, ldo, ring_stage, phase_buffer, prescaler, load_flop) |
+| cells | leaf xschem schematics (refbuf, pfd, cp, bias, filter, ldo, ring_stage, phase_buffer, prescaler, load_flop, lock_window) |
 | rtl | the control logic in SystemVerilog (orcdqs_logic and its Gray-coded divider edge counter) |
 | flow | the logic's configuration and constraints for the stock OpenROAD flow on asap7 |
 | spice | hand-written SPICE levels: ring, oscillator, divider, orcdqs_analog |
-| benches | command benches run by signoff (ring, divider, pfd, cp, bias, loop, model, logic, lock_long), the flow bench; the logic's cocotb cases in benches/logic_tb |
-| orcdqs | the loop model, its linear reader, the per-cycle plant of the logic's bench, the filter design and the bench measurements |
+| benches | command benches run by signoff (ring, phases, lock_window, divider, pfd, cp, bias, loop, power, model, jitter, logic, lock_long), the flow bench; the logic's cocotb cases in benches/logic_tb |
+| orcdqs | the loop model, its linear reader, the per-cycle plant of the logic's bench, the filter design, the bench measurements and the area estimate |
 | tests | unit tests, planted faults (tests/faults) and the logic bench's parameter sets (tests/cases, written by tools/model_cases.py) |
 | xschem | symbols for the kit's devices and cells, and the xschemrc |
-| tools | netlist post-processing, kit symbol generator, plots |
-| doc | datasheet, design review, failure notes, plots (made by `make plots` and `make lock-transient` from tools/plots.py) |
+| tools | netlist post-processing, kit symbol generator, plots, area table |
+| doc | datasheet, design review, failure notes, plots (made by `make plots` and `make lock-transient` from tools/plots.py: tuning curves, settling, phase noise by source, lock transient) |
 | signoff | configuration, the locked limits and the pending list |
 
 The leaf netlists in `build/` are made from the schematics by `tools/leafnet.py`, which
