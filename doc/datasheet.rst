@@ -351,11 +351,12 @@ long-standby count.
 Figures
 -------
 
-Every figure below comes from one whole ``signoff run signoff/orcdqs.toml`` on a clean
-clone of commit b6cd141 (``bash .ci/run``, 2026-12-21, from 23:30 UTC; called the CI run
-below), on the
-schematics: each block as its transistor netlist, nothing extracted. Where a figure
-comes from another run, the run is named.
+Every figure below is on the schematics: each block as its transistor netlist, nothing
+extracted. "The CI run" is the clean-clone ``bash .ci/run`` of commit e45e4f8 (the doubled
+ring stage and phase buffer, with the lock window in the top), started 2026-12-22 at
+04:20 UTC and stopped before it finished (see Run time). Figures from the last finished
+clean-clone run, of b6cd141 (2026-12-21, the 16-fin cells), and from ``signoff sim`` runs
+are named as such.
 
 Ring with its phase buffers and clock loads (ring bench), each band at vlow (0.30 V) and
 vhigh (0.55 V) through the regulator's DC transfer:
@@ -370,50 +371,57 @@ vhigh (0.55 V) through the regulator's DC transfer:
      - Start (ns), limit 40
      - Kvco/f at vmid (1/V)
    * - tt, 0 C
-     - 1.044
-     - 6.866
-     - 206.7
-     - 2.31
-     - 4.47 to 4.63
-   * - tt, 105 C
-     - 1.416
-     - 6.423
-     - 114.3
-     - 1.91
-     - 3.29 to 3.44
-   * - ss, 0 C
-     - 0.688
-     - 5.000
-     - 217.8
-     - 2.82
-     - 4.63 to 4.79
-   * - ss, 105 C
-     - 0.940
-     - 4.663
-     - 120.0
-     - 2.26
-     - 3.43 to 3.58
-   * - ff, 0 C
-     - 1.576
-     - 9.349
-     - 199.7
+     - 1.040
+     - 6.953
+     - 204.5
      - 1.87
-     - 4.34 to 4.51
+     - 4.46 to 4.64
+   * - tt, 105 C
+     - 1.393
+     - 6.469
+     - 114.3
+     - 1.89
+     - 3.32 to 3.47
+   * - ss, 0 C
+     - 0.686
+     - 5.036
+     - 214.0
+     - 2.80
+     - 4.64 to 4.80
+   * - ss, 105 C
+     - 0.927
+     - 4.667
+     - 118.5
+     - 2.25
+     - 3.46 to 3.62
+   * - ff, 0 C
+     - 1.570
+     - 9.499
+     - 198.5
+     - 1.55
+     - 4.36 to 4.53
    * - ff, 105 C
-     - 2.119
-     - 8.747
-     - 111.1
-     - 1.73
-     - 3.17 to 3.34
+     - 2.084
+     - 8.842
+     - 111.7
+     - 1.57
+     - 3.23 to 3.38
 
-With wire loads doubled the worst figures are @W2LOW GHz lowest (ff, 105 C), @W2HIGH GHz
-highest (ss, 105 C), @W2OVL% overlap (ff, 105 C) and a start of @W2START ns (@W2STARTAT). The start is
+These are from the CI run of e45e4f8 (see Run time), on the doubled ring stage and phase
+buffer. The ring
+with its buffers draws 1.74 mA from vdd at tt and 0 C near 3.9 GHz, with the regulator.
+
+With wire loads doubled the worst figures on the doubled cells are 2.074 GHz lowest (ff,
+105 C), 4.580 GHz highest (ss, 105 C), 112.9% overlap (ff, 105 C) and a start of 2.84 ns
+(ss, 0 C), from the CI run, whose doubled-wire run at ff and 0 C had not finished when
+it was stopped; a ``signoff sim`` run of the ring bench there on the same code gave
+1.562 GHz, 9.295 GHz, 200.2% and 1.42 ns. The start is
 measured at both wire loads, on the whole oscillator from a gated supply with no
 initial conditions, to ten periods within 2% of the start run's own last ten. The runs
 with wire loads doubled sweep every band at vlow and vhigh alone, which is what their
 rows read; Kvco/f, the regulator's pole and the supply current come from the drawn wire
 load. doc/tuning_curves.png draws every band at vlow, vmid and vhigh at 0 and 105 C for
-tt, ss and ff from the ring bench's runs at the drawn wire load.
+tt, ss and ff from the CI run's ring bench runs at the drawn wire load.
 
 Phase spacing and duty cycle with mismatch (phases bench). Each of 30 fixed seeds draws
 a threshold offset for every device of the four ring stages and eight phase buffers,
@@ -432,9 +440,53 @@ phases of |mean| + 3 sigma over the samples.
      - Duty (%), limit 2.5
      - Largest random spacing sigma (ps)
      - Systematic duty error (%)
-@PHASES
+     - Run
+   * - tt, 1
+     - 1, 0.4175
+     - 2.563
+     - 1.211
+     - 0.79
+     - -0.01 to +0.01
+     - CI run
+   * - ss, 1
+     - 0, 0.4799
+     - 1.870
+     - 1.070
+     - 0.57
+     - -0.01 to +0.01
+     - CI run
+   * - ff, 1
+     - 5, 0.4195
+     - 2.626
+     - 1.217
+     - 0.81
+     - -0.03 to -0.01
+     - CI run
+   * - tt, 2
+     - 1, 0.4209
+     - 2.527
+     - 1.205
+     - 0.78
+     - 0.00 to +0.01
+     - CI run
+   * - ss, 2
+     - 0, 0.4869
+     - 1.871
+     - 1.077
+     - 0.57
+     - -0.02 to 0.00
+     - CI run
+   * - ff, 2
+     - 5, 0.4214
+     - 2.611
+     - 1.219
+     - 0.81
+     - -0.03 to -0.01
+     - CI run
 
-The systematic spacing error of the nominal ring is within 0.03 ps. At 16 fins the
+Every row is from the CI run. The systematic spacing error of the nominal ring is within 0.03 ps, and
+the doubled buffer brought the systematic duty error from +0.18 to +0.30% down to within
+0.03%. At 16 fins the
 spacing row read 3.57 ps at tt and 3.69 ps at ff, so every device and capacitor of the
 ring stage and phase buffer was doubled (see the failure notes); the stretch figure of
 1.5 ps is not met and would take about eight times the area.
@@ -452,9 +504,26 @@ in lock.
      - Widest threshold (ps), limit 50
      - Narrowest threshold (ps)
      - Threshold over T/8
-@WINDOW
+     - Run
+   * - tt, 1
+     - 40
+     - 24
+     - 0.77 to 0.96
+     - signoff sim at tt, doubled ring
+   * - ss, 1 and 2
+     - 33
+     - 20
+     - 0.64 to 0.79
+     - signoff sim at ss, doubled ring
+   * - ff, 1
+     - 39
+     - 25
+     - 0.80 to 0.94
+     - signoff sim at ff, 16-fin ring
 
-The window is one replica stage delay less the kit flop's setup, so it sits 6 to 11 ps
+None of the lock_window runs of the CI run had finished when it was stopped. The tt and
+ff runs at wire_scale 2 and the ff run on the doubled ring are not run; at tt the
+doubled wire load read 36 ps on the 16-fin ring. The window is one replica stage delay less the kit flop's setup, so it sits 6 to 11 ps
 inside T/8. A kit buffer on each late tap to cancel the setup moved the window past T/8
 + 4 ps at tt, too close to the limit at ss, and was left out.
 
@@ -478,21 +547,21 @@ choose for that N.
      - 6.10 to 8.06
      - 7.24 to 9.64
    * - Least closed-loop bandwidth (MHz), limit 4
-     - 4.89 (N = 12, band 5)
-     - 4.67 (N = 16, band 1)
-     - 6.48 (N = 16, band 7)
+     - 4.87 (N = 12, band 5)
+     - 4.31 (N = 16, band 1)
+     - 6.44 (N = 16, band 7)
    * - Greatest closed-loop bandwidth (MHz), limit 12
-     - 8.37 (N = 16, band 0)
-     - 6.63 (N = 12, band 0)
-     - 7.32 (N = 12, band 6)
+     - 8.48 (N = 16, band 0)
+     - 6.65 (N = 12, band 0)
+     - 7.30 (N = 12, band 6)
    * - Greatest peaking (dB), limit 1.5
      - 0.97 (N = 12, band 5)
-     - 0.78 (N = 16, band 1)
+     - 0.82 (N = 16, band 1)
      - 1.10 (N = 16, band 7)
    * - Regulator pole (MHz)
-     - 658
-     - 206
-     - 1090
+     - 874
+     - 390
+     - 1351
    * - Divider delay (ps)
      - 73.8
      - 97.3
@@ -502,9 +571,11 @@ choose for that N.
      - 0.286 / 0.400 / 0.523
      - 0.315 / 0.441 / 0.578
 
-The least bandwidth at tt, 4.89 MHz, is the band at the slow end of what the search may
-choose for N = 12 (band 5, whose lock vctrl is 0.438 V); the band the search keeps there
-is band 4 at 5.39 MHz.
+The least bandwidth at tt, 4.87 MHz, is the band at the slow end of what the search may
+choose for N = 12 (band 5); the band the search keeps there is band 4 at 5.40 MHz. With
+the ring doubled the regulator carries twice the ring's current, and its pole moved from
+658 to 874 MHz at tt and from 206 to 390 MHz at ss; at ss the least bandwidth fell from
+4.67 to 4.31 MHz (band 1 at N = 16).
 
 Relock after 10 us of standby (model bench at ff and 105 C, N = 14, band 7), from the
 CI run:
@@ -517,25 +588,26 @@ CI run:
    * - Hold closes, pump off (2 cycles of the logic)
      - 8 ns
    * - Regulator and ring start (6 cycles of the logic)
-     - 24 ns; the measured wake takes 2.75 ns
+     - 24 ns; the measured wake takes 1.91 ns
    * - Release to the first comparison
      - 4 ns
-   * - Settling into the lock threshold (35.7 ps, T/8 of the ring)
-     - 20 ns
+   * - Settling into the lock threshold (30.0 ps, measured on the lock_window leaf,
+       0.84 of T/8)
+     - 0 ns: the first comparison is 0.75 ps from lock
    * - Lock count (16 cycles)
      - 64 ns
    * - Relock, limit 300 ns (stretch 150 ns)
-     - 120 ns
+     - 100 ns
    * - Standby currents out of C1 / out of the vctrl node
-     - 182 pA / 249 pA
+     - 190 pA / 263 pA
    * - Droop over 10 us of C1 / of the vctrl node / after C2 shares with C1
-     - 0.033 mV / 1.74 mV / 0.075 mV
+     - 0.034 mV / 1.83 mV / 0.079 mV
    * - Divider restart error at the first comparison
-     - 58.8 ps
+     - -0.39 ps
    * - Largest droop that still relocks in 300 ns
-     - 0.75 mV
-   * - Standby after which the droop exceeds the preset's own error (36 mV)
-     - 1.2 million cycles (4.8 ms), a straight-line estimate
+     - 0.5 mV
+   * - Standby after which the droop exceeds the preset's own error (32 mV)
+     - 1.0 million cycles (4.1 ms), a straight-line estimate
 
 The restart error depends on the ring's phase when the divider is released, which a
 transistor run sets once. The same model with the restart error moved over the whole
@@ -546,8 +618,10 @@ at zero error left out) gives 116 to 148 ns for a divider that lags and 132 ns a
 ring period early, but 264 ns at 350 ps early, where the loop slips a cycle before it
 settles. Relock stays within its 300 ns limit over that range, and within the 150 ns
 stretch figure only for a divider that lags or is less than about half a ring period
-early. The largest droop that still relocks, 0.75 mV, is below the 1 mV of held control
-budgeted for 10 us; the measured droop is ten times smaller.
+early. That offline use predates the doubled ring and the lock window's measured
+threshold and was not run again. The largest droop that still relocks, 0.5 mV, is below
+the 1 mV of held control budgeted for 10 us; the measured droop after C2 shares with C1
+is six times smaller.
 
 Logic (logic bench, Icarus with cocotb around the per-cycle plant, parameter sets from
 the model bench's runs at tt, ss, ff and the relock point, written by
@@ -561,10 +635,12 @@ standby entered and left by whole-register writes with n unchanged, a wake that 
 within the window (lock exactly 17 cycles after the release), standbys of the
 long-standby count and one cycle either side, a change of n while locked, a forced band
 change while locked (lost_lock sets), writes of n = 11 and 17 while locked, and writes
-to addresses that do not exist. The plant gives in_window from T/8 of the ring, since
-the lock_window leaf is not built.
+to addresses that do not exist. The plant still gives in_window from T/8 of the ring,
+not from the lock_window leaf's measured window, which is narrower (see the lock
+window's table).
 
-Divider (divider bench: every N counted at 1.5 GHz, all 20 ordered changes of P and S
+Divider (divider bench in the run of b6cd141, on the 16-fin phase buffer that drives its
+clock: every N counted at 1.5 GHz, all 20 ordered changes of P and S
 in five segments at 4.8 GHz, each segment starting from a restart at a different N).
 The loop sees 3.0 to 4.0 GHz in lock and at most one band step above 4 GHz in the
 search, the recount at vhigh happens only at ss (about 4.7 GHz) and the recount at vlow
@@ -602,7 +678,8 @@ and are run again at 3 ps with gear integration (see the failure notes).
      - 12 to 16
      - 12 to 16
 
-Phase detector and pump:
+Phase detector and pump (pfd and cp benches in the run of b6cd141; neither holds the
+ring or the phase buffer):
 
 .. list-table::
    :header-rows: 1
@@ -632,7 +709,8 @@ Phase detector and pump:
      - 1.084
      - 0.061
 
-Closed loop at N = 14 (loop bench, two-run form), from the CI run:
+Closed loop at N = 14 (loop bench, two-run form), from the CI run, on the doubled ring
+with the lock window in the top:
 
 .. list-table::
    :header-rows: 1
@@ -646,21 +724,21 @@ Closed loop at N = 14 (loop bench, two-run form), from the CI run:
      - 0
      - 7
    * - Lock preset vctrl (V)
-     - 0.4100
-     - 0.4329
-     - 0.4161
+     - 0.4098
+     - 0.4323
+     - 0.4175
    * - Pump up / down from the bias (uA)
      - 6.685 / 6.684
      - 7.087 / 7.084
      - 8.452 / 8.451
    * - Kvco at the preset (GHz/V)
-     - 15.93
-     - 11.50
-     - 16.32
+     - 16.06
+     - 11.67
+     - 16.31
    * - Regulator pole (MHz)
-     - 669
-     - 187
-     - 1091
+     - 886
+     - 370
+     - 1351
    * - Divider delay (ps)
      - 73.8
      - 97.3
@@ -674,25 +752,25 @@ Closed loop at N = 14 (loop bench, two-run form), from the CI run:
      - -7.2
      - -29.1
    * - Settling run length (reference cycles)
-     - 201
-     - 252
+     - 200
+     - 251
      - 154
    * - locked, settling run (limit 1)
      - 1
      - 1
      - 1
    * - Static phase error, settling run (ps), limit 10
-     - -0.66
-     - -1.16
-     - +0.14
+     - -0.64
+     - -1.14
+     - +0.15
    * - Model against the settling run (%), limit 20
-     - 3.90
-     - 3.85
-     - 3.08
+     - 3.58
+     - 3.97
+     - 2.91
    * - Transistor run: distance from lock at the first comparison (ps), limit 60
+     - 30.3
      - 30.7
-     - 31.4
-     - 30.4
+     - 30.1
    * - Transistor run: ring periods from the release to the first div edge
      - 14
      - 14
@@ -702,12 +780,12 @@ Closed loop at N = 14 (loop bench, two-run form), from the CI run:
      - 0
      - 0
    * - Transistor run: vctrl kick of the first comparison (mV), correction_ok
-     - +0.100, 1
-     - +0.108, 1
-     - +0.136, 1
+     - +0.098, 1
+     - +0.106, 1
+     - +0.141, 1
 
 The settling run and the model are plotted in doc/settling.png, made by ``make plots``
-from the CI run's loop folders.
+from the loop folders of the run of b6cd141.
 
 Power at 4 GHz (power bench, tt, N = 16): every analog block on transistors, started in
 lock as the loop bench's transistor run starts, and the mean supply current of each
@@ -719,7 +797,45 @@ branch over the first two reference cycles, each block's vdd sensed through 1 mO
    * - Branch
      - Power (mW)
      - Budget (mW)
-@POWER
+   * - regulator and ring
+     - 0.501
+     - 3
+   * - phase buffers, into the PHY's inputs too
+     - 0.162
+     - 3
+   * - divider with its clock buffer
+     - 0.024
+     - 1
+   * - bias
+     - 0.139
+     - 1 with the PFD, pump and logic
+   * - pump
+     - 0.028
+     - 
+   * - PFD
+     - 0.003
+     - 
+   * - reference buffer
+     - 0.0002
+     - 
+   * - filter
+     - 0.0000004
+     - 
+   * - dummy clock loads
+     - 0.122
+     - 
+   * - total_mw, limit 13
+     - 0.978
+     - 13 (margin 5)
+   * - PHY's input buffers, not counted
+     - 0.139
+     - 
+
+These figures are from a ``signoff sim`` run of the power bench on the 16-fin ring
+stage and phase buffer, before the lock window joined the top (0 count errors, phase
+errors of 30.9 to 28.4 ps over the measured cycles, 4.001 GHz). The CI run's power
+bench had not finished when the run was stopped, so the doubled cells have no power
+figure yet; they draw about twice the ring's and buffers' current.
 
 total_mw counts the IP's own cells, the dummy loads included. The PHY's input buffers on
 clk0 to clk7 are the PHY's cells and are left out; the phase buffers' current into
@@ -729,7 +845,7 @@ through the regulator's pass device.
 
 Random jitter (jitter bench, tt, N = 16, 4.0 GHz). This is an estimate: ngspice has no
 periodic noise analysis and its devices are silent in a transient, so the ring's
-impulse sensitivity comes from @KICKS charge kicks of 0.1 fC into one ring node over one
+impulse sensitivity comes from 24 charge kicks of 0.1 fC into one ring node over one
 cycle in one transient, each against an unkicked run, and each ring device's drain
 noise (white and flicker) from .noise with the device held at its terminal voltages at
 each kick point. The regulator's output noise (its amplifier and pass device) from
@@ -745,11 +861,30 @@ estimate. Each source is integrated from 10 kHz to 100 MHz.
 
    * - Source
      - rms jitter (ps)
-@JITTER
+   * - ring devices (white and flicker), shaped by 1 - H
+     - 1.55
+   * - regulator, shaped by 1 - H
+     - 3.02
+   * - filter resistor (4.05 kOhm)
+     - 3.10
+   * - pump
+     - 0.69
+   * - bias, through the pump
+     - 0.09
+   * - all, root sum of squares, limit 5
+     - 4.65
+
+The free-running ring reads -86.2 dBc/Hz at 1 MHz (-87.2 from its white noise alone),
+and the loop's sampled closed-loop bandwidth at this point is 7.42 MHz with 17.6 GHz/V
+and 7.61 uA (band 1, vctrl 0.416 V). The kicks moved each node by 0.54% of its swing, a
+kick of twice the charge landed within 2.1% of the sensitivity's peak, and the
+sensitivity peaks at 1400 fs/fC. At 16 fins the ring's share was 2.16 ps and the whole
+4.87 ps (``signoff sim`` at tt); doubling the ring took the ring's share down and left
+the others where they were. The figures are from the CI run.
 
 doc/phase_noise.png plots each source's phase noise and their sum. The regulator and
 the filter resistor are each about twice the 1.5 ps that the budget gave them: the
-regulator puts @VREGNOISE nV/sqrt(Hz) on vreg at 1 MHz, and the 4.05 kOhm resistor
+regulator puts 8.4 nV/sqrt(Hz) on vreg at 1 MHz, and the 4.05 kOhm resistor
 8.2 nV/sqrt(Hz) onto vctrl, both at the ring's 17 GHz/V above the loop's bandwidth.
 
 Area estimate (``make area``). Every device is taken as its fins at the kit's 27 nm fin
@@ -779,7 +914,8 @@ total                     9055   116.15     2.64             12322.9
 Of the 0.0123 mm2 in all, the filter's and regulator's capacitors take 0.0112 mm2; the
 devices take 79.2 um2.
 
-Planted faults (each a patch applied to a copy by ``signoff run``, in the CI run):
+Planted faults (each a patch applied to a copy by ``signoff run``, in the run of
+b6cd141; the CI run was stopped before its faults):
 
 .. list-table::
    :header-rows: 1
@@ -800,80 +936,81 @@ Planted faults (each a patch applied to a copy by ``signoff run``, in the CI run
 Run time
 --------
 
-signoff runs eight benches at a time and most benches run two to six ngspice
-processes, so the load stood at 13 to 22 on the eight cores for most of the rows (read
-with uptime in the CI run of 1545652, not in this one). Every
-ngspice run outside the loop bench runs at niceness 10, so the model benches and the
-first ring run, which start beside the three loop benches, waited for them. The divider
-bench, whose rows follow the ring's, started 25 to 26 minutes into the rows and ended
-them. In the planted faults signoff ran each fault's corners two at a time, so the
-prescaler fault at ff started when the one at ss ended.
+The last clean-clone CI run that finished, of b6cd141 (2026-12-21), took 70 minutes:
+48 for the rows and 22 for the planted faults, with the loop bench at 23 to 27 minutes
+a corner, the divider bench at 20 to 21 (7 to 14 in the faults), the model bench at 14
+to 18 beside the loop benches, the ring bench at 3.7 to 9.8 (15 for the first run), the
+pfd bench at 7 and the cp and logic benches at 1 to 1.5.
+
+The clean-clone CI run of e45e4f8 (the CI run above) started at 04:20 UTC on 2026-12-22
+and was stopped at 06:04 UTC, after 104 minutes, before its planted faults and before
+the last of its rows, since it could not end within CI's 120 minutes. With the doubled ring every run
+that holds the ring takes the tight charge tolerance (see the failure notes), and the
+load stood at 11 to 17 on the eight cores throughout. What it showed:
 
 .. list-table::
    :header-rows: 1
 
-   * - Phase
+   * - Bench, one run
      - Budget (minutes)
-     - CI run (minutes)
-   * - loop bench, one corner
+     - CI run of e45e4f8 (minutes)
+   * - loop bench
      - 50
-     - 27 (tt), 23 (ss), 26 (ff); the ten-cycle transistor runs 17.7 to 20.2
-   * - ring bench, one run
+     - 67 (tt), 59 (ss) and 97 (ff); the ten-cycle transistor runs 52, 46 and 75
+   * - model bench
      - 10
-     - 3.7 to 9.8, and 15 for the first (tt, 0 C), beside the loop benches
-   * - model bench, one point
+     - 15 to 19 (30 at tt, the first), beside the loop benches
+   * - jitter bench
      - 10
-     - 14 to 18 beside the loop benches; 4 to 7 in the planted faults
-   * - divider bench, one corner
+     - 19
+   * - phases bench at the drawn wire load
      - 10
-     - 20 to 21; 7 to 14 in the planted faults
-   * - pfd bench, one corner
+     - 15 to 17
+   * - lock_window bench
      - 10
-     - 7
-   * - cp bench, logic bench
+     - not one corner finished after 103
+   * - power bench
      - 10
-     - 1 to 1.5, 1
-   * - every row (signoff's spec check)
-     - 70
-     - 48
-   * - planted faults
-     - 15
-     - 22
-   * - the whole .ci/run
-     - 90
-     - 70
+     - not finished after 103, its band search alone 31
+   * - ring bench
+     - 10
+     - 13 to 19 for the six at the drawn wire load, started 51 to 60 minutes in
+   * - divider bench
+     - 10
+     - started 96 minutes in, not finished
 
-The rows, the loop bench and the whole run are inside their budgets; the planted faults,
-the divider bench, the model bench beside the loop benches and the first ring run are
-over theirs. The divider bench sets both: at tt alone it took 12.6 minutes on its six
-processes and 61 CPU-minutes of ngspice (``signoff sim``, machine otherwise idle), and its
-planted fault runs it again at every corner. Its work is bounded from below by the
-divider_periods row (at least 100 periods, about 1400 input cycles at 4.8 GHz) at the
-3 ps step that the kit cells allow: at 4 ps the runs stopped with a timestep too small in
-three of four trials and at 6 and 10 ps in all, at the gate of the clock driver's input
-or of a device that the source drives, with either integration method (see the failure
-notes). Newton's iterations per step hardly moved with looser tolerances (3.6 per step,
-3.5 at abstol 1e-9 and vntol 1e-5, over 10 ns of one run).
+The rows alone would have passed the whole run's 120 minutes. The cost comes from three
+things added at once: the tight charge tolerance in the transistor runs (about 1.5
+times), six phases runs and six lock_window runs of 6 to 9 minutes each alone, and the
+ring bench's sweeps at the tight tolerance. The next step is a cheaper cure for the
+kit cells' nodes at ff than the tight tolerance (three of the five failures were at
+nodes inside the bench's own kit buffers that drive en and the band bits, which now see
+twice the band switches' gate load), and lock_window tuning runs at the phases bench's 1 ps step
+without it.
 
 Open
 ----
 
-- The planted faults took 22 minutes against their 15-minute budget, and the divider
-  bench, the first ring run and the model bench beside the loop benches each take
-  longer than the 10 minutes budgeted for one bench run (see Run time). The whole run,
-  70 minutes, is inside its 90-minute budget.
-- orcdqs_analog does not bring div and in_window out to the logic yet. The logic's
-  bench drives both from the model.
+- No clean-clone CI run of the doubled ring has finished (see Run time). The run time
+  must come down before the next landing: the loop bench's transistor runs, the ring
+  bench and the lock_window bench at the tight charge tolerance, and the phases and
+  lock_window benches at six runs each.
+- Not run on the doubled cells to an end: the lock window at ff and at tt and ff with
+  wire loads doubled, the power bench, the divider, pfd and cp benches (the divider's clock comes through a phase
+  buffer) and the planted faults. Their figures above are named by their run.
+- The logic's plant still gives in_window from T/8 of the ring, not from the leaf's
+  narrower window. The logic bench drives div and in_window from the model, though
+  orcdqs_analog now brings both out.
+- The jitter estimate leaves out the phase buffers' own noise. The regulator (3.0 ps) and
+  the filter resistor (3.1 ps) are each twice their 1.5 ps share of the budget, and the
+  row is met by 0.35 ps.
+- The random spacing sigma is 0.79 to 0.81 ps at tt and ff against the 0.7 ps of the
+  budget, and the stretch figure of 1.5 ps is not met (2.63 ps).
 - The bias taps follow the corner: vlow is 0.286 V at ss and vhigh 0.578 V at ff, just
   outside the 0.30 to 0.55 V control window.
-- Relock is 264 ns, within its limit but past the 150 ns stretch figure, for a divider
-  restart some 350 ps early (offline model, see above).
 
 Not built yet
 -------------
-
-The lock window, the phases (mismatch) bench, the power bench and the jitter estimate are
-not built, and their rows stand in signoff/pending with the crossings.
 
 The logic's flow bench (``make flow``, ``benches/flow.py`` on ``flow/config.mk``) takes
 the RTL through the stock OpenROAD flow on asap7, with the SS and FF Liberty in one run
@@ -881,4 +1018,4 @@ and a 5% derate. One run in the working tree, on two threads with the machine li
 loaded, took 8.75 minutes and gave 0 routing violations, 1.50 ns of setup slack (slow
 corner) and 0.021 ns of hold slack (fast corner, repaired to 20 ps). signoff does not
 run it yet, so the flow rows stay pending, and its planted fault (a router short of
-tracks) is not built.
+tracks) is not built. The crossings are not run.

@@ -397,3 +397,15 @@ The power bench first sensed each block's supply through a 0 V source. Under the
 transistor run's uic start ngspice did not reach 20 ps in two minutes, against about
 4 s without the sources, with or without initial conditions on the branch nodes. Each
 branch is sensed through 1 mOhm instead, at the plain deck's speed.
+
+CI ran out of time with the doubled ring
+----------------------------------------
+The clean-clone CI run of the doubled ring, with the phases, lock_window, power and
+jitter benches added, could not end within 120 minutes and was stopped. After 104
+minutes its rows had not finished: the loop bench took 59, 67 and 97 minutes at ss, tt
+and ff (the ten-cycle transistor runs 46, 52 and 75, at the tight charge tolerance with every core
+busy), the lock_window runs, which sweep the bands on ring.py's runs at the tight
+tolerance, had not finished one corner, and the divider had only just started. The tight
+tolerance is a cure for nodes inside the bench's own kit buffers at ff; a cheaper one,
+and the lock_window bench's sweeps at the phases bench's 1 ps step without it, are the
+next step.

@@ -24,40 +24,50 @@ without a new search.
 
 ## Results
 
-From one whole `signoff run signoff/orcdqs.toml` on a clean clone of commit b6cd141
-(`bash .ci/run`, 2026-12-21, from 23:30 UTC), on the schematics; worst over the corners tt,
-ss (105 °C) and ff (0 °C), for the ring over 0 and 105 °C at each, and for relock at ff and
-105 °C. Nothing is drawn, so no figure comes from an extracted layout. The run ended in
-`SIGNOFF OPEN`: every built row was met at every corner, and what failed is on the
-pending list. doc/datasheet.rst gives every figure per corner and the run times.
+The last clean-clone `bash .ci/run` that finished was of commit b6cd141 (2026-12-21, 70
+minutes, `SIGNOFF OPEN` with every built row met). Since then the ring stage and the
+phase buffer were doubled for phase-spacing mismatch, the lock window joined the analog
+top, and the phases, lock_window, power and jitter benches came in (commit e45e4f8). A
+clean-clone run of e45e4f8 was started on 2026-12-22 at 04:20 UTC and stopped at 06:04
+UTC, after 104 minutes, before it finished, because it could not end within CI's 120 minutes (see the
+datasheet's Run time). So no run of this design has reached a verdict, and nothing below
+is signed off. Each figure is the worst over the corners tt, ss (105 °C) and ff (0 °C)
+(the ring over 0 and 105 °C at each, relock at ff and 105 °C), on the schematics; nothing
+is drawn, so no figure comes from an extracted layout. "CI" is that stopped run;
+"sim" is a `signoff sim` run of the same cells; b6cd141 marks a figure not yet measured
+on the doubled cells.
 
 | Row | Limit | Worst figure | Where | Run | From |
 | --- | --- | --- | --- | --- | --- |
-| range_low | ≤ 3.0 GHz | 2.119 GHz | ff, 105 °C | ring bench | schematic |
-| range_high | ≥ 4.0 GHz | 4.663 GHz | ss, 105 °C | ring bench | schematic |
-| band_overlap | ≥ 3% | 111.1% | ff, 105 °C | ring bench | schematic |
-| the same, wire loads doubled | as above | 2.099 GHz / 4.496 GHz / 113.3% | ff 105 °C / ss 105 °C / ff 105 °C | ring bench | schematic |
-| ring_start (project row) | ≤ 40 ns | 2.82 ns | ss, 0 °C | ring bench, from a gated supply | schematic |
-| divider_ratio / divider_switch / divider_restart | 0 / 0 / 0 | 0 / 0 / 0 | every corner | divider bench | schematic |
-| divider_periods | ≥ 100 | 105 | every corner | divider bench | schematic |
-| pfd_overlap (project row) | ≤ 160 ps | 148.2 ps | ss | pfd bench | schematic |
-| cp_mismatch (project row) | ≤ 1.5% | 0.042% | ss | cp bench, bias as the source | schematic |
-| lock_typical, lock | locked | 1 | every corner | loop bench, settling run | schematic; ring and divider behavioural |
-| static_phase_error | ≤ 10 ps | -1.16 ps (ss), +0.14 ps (ff) | ss, ff | loop bench, settling run | schematic; ring and divider behavioural |
-| model_agreement | ≤ 20% | 3.90% | tt | loop bench, settling run against the model | schematic and model |
-| lock_count / lock_correction | 0 / 1 | 0 / 1 | every corner | loop bench, transistor run | schematic, every block |
-| loop_start (project row) | ≤ 60 ps | 31.4 ps | ss | loop bench, transistor run | schematic, every block |
-| bandwidth_low | ≥ 4 MHz | 4.67 MHz | ss, N = 16 | model bench | model from the schematic |
-| bandwidth_high | ≤ 12 MHz | 8.37 MHz | tt, N = 16 | model bench | model from the schematic |
-| peaking | ≤ 1.5 dB | 1.10 dB | ff, N = 16 | model bench | model from the schematic |
-| relock (stretch 150 ns) | ≤ 300 ns | 120 ns | ff, 105 °C | model bench | model from the schematic |
-| logic_bench / logic_cases / logic_reset | 0 / ≥ 6 / 0 | 0 / 28 / 0 | RTL | logic bench, Icarus | RTL and model |
-| all other rows | | not built yet | | see signoff/pending | |
+| range_low | ≤ 3.0 GHz | 2.084 GHz | ff, 105 °C | CI, ring bench | schematic |
+| range_high | ≥ 4.0 GHz | 4.667 GHz | ss, 105 °C | CI, ring bench | schematic |
+| band_overlap | ≥ 3% | 111.7% | ff, 105 °C | CI, ring bench | schematic |
+| the same, wire loads doubled | as above | 2.074 GHz / 4.580 GHz / 112.9% | ff 105 °C / ss 105 °C / ff 105 °C | CI (ff 0 °C: sim) | schematic |
+| ring_start, ring_start_wire2x (project rows) | ≤ 40 ns | 2.80 ns / 2.84 ns | ss, 0 °C | CI (wire2x at ff: sim) | schematic |
+| phase_spacing (stretch 1.5 ps) | ≤ 3.0 ps | 2.626 ps | ff | CI, phases bench | schematic, 30 seeds |
+| duty_cycle | ≤ 2.5% | 1.217% | ff | CI, phases bench | schematic, 30 seeds |
+| phase_spacing_wire2x, duty_cycle_wire2x | ≤ 3.0 ps, ≤ 2.5% | 2.611 ps, 1.219% | ff | CI, phases bench | schematic, 30 seeds |
+| lock_window, lock_window_wire2x (project row) | ≤ 50 ps | 40 ps, 33 ps | tt, ss | sim at tt (drawn wires) and ss (both); ff 39 ps on the 16-fin ring | schematic |
+| divider_ratio / divider_switch / divider_restart | 0 / 0 / 0 | 0 / 0 / 0 | every corner | b6cd141, divider bench | schematic |
+| divider_periods | ≥ 100 | 105 | every corner | b6cd141, divider bench | schematic |
+| pfd_overlap (project row) | ≤ 160 ps | 148.2 ps | ss | b6cd141, pfd bench | schematic |
+| cp_mismatch (project row) | ≤ 1.5% | 0.042% | ss | b6cd141, cp bench | schematic |
+| lock_typical, lock | locked | 1 | every corner | CI, loop bench, settling run | schematic; ring and divider behavioural |
+| static_phase_error | ≤ 10 ps | -1.14 ps | ss | CI, loop bench, settling run | schematic; ring and divider behavioural |
+| model_agreement | ≤ 20% | 3.97% | ss | CI, loop bench | schematic and model |
+| lock_count / lock_correction | 0 / 1 | 0 / 1 | every corner | CI, loop bench, transistor run | schematic, every block |
+| loop_start (project row) | ≤ 60 ps | 30.7 ps | ss | CI, loop bench, transistor run | schematic, every block |
+| bandwidth_low | ≥ 4 MHz | 4.31 MHz | ss, N = 16 | CI, model bench | model from the schematic |
+| bandwidth_high | ≤ 12 MHz | 8.48 MHz | tt, N = 16 | CI, model bench | model from the schematic |
+| peaking | ≤ 1.5 dB | 1.10 dB | ff, N = 16 | CI, model bench | model from the schematic |
+| relock (stretch 150 ns) | ≤ 300 ns | 100 ns | ff, 105 °C | CI, model bench | model from the schematic |
+| jitter | ≤ 5 ps rms | 4.65 ps | tt | CI, jitter bench | an estimate from the schematic's sensitivities and device noise, through the model |
+| power | ≤ 13 mW | 0.98 mW on the 16-fin cells | tt | sim, power bench, before the doubling | schematic, every block |
+| logic_bench / logic_cases / logic_reset | 0 / ≥ 6 / 0 | 0 / 28 / 0 | RTL | CI, logic bench, Icarus | RTL and model |
+| flow_routing, flow_setup, flow_hold | | not in signoff yet | | see signoff/pending | |
 
-The three planted faults were each caught in that run: 11 switch errors at every corner
-with the prescaler's retiming bypassed, bandwidth_low at 0.54 to 0.88 MHz with the icode
-bits reversed, and 26 failed logic cases with the lock counter ending at 15. The flow
-bench (`make flow`) is not yet run by signoff.
+The three planted faults were caught in the run of b6cd141 and did not run in the
+stopped run. The flow bench (`make flow`) is not yet run by signoff.
 
 The whole loop on transistors at tt (`make lock-transient`, 40 reference cycles from an
 88 ps phase error, in the first loop's landing) locked within 6 cycles and settled to
@@ -79,11 +89,16 @@ make check             # netlists, unit tests, then signoff run on signoff/orcdq
 ```
 
 `make time-segment` times 60 ns of the whole transistor loop at typical, and
-`signoff sim signoff/orcdqs.toml BENCH --corner tt` runs one bench at one corner (the
-loop bench about 22 minutes on an otherwise idle machine, the divider bench 13, the
-others 1 to 8). `bash .ci/run` is what CI runs; on eight cores the run above took 70
-minutes against a limit of 120 and a budget of 90, and `make lock-transient` took 105
-minutes in the first landing, before the transistor runs' step was relaxed. `make flow` runs the logic's flow bench (about 9 minutes on two threads).
+`signoff sim signoff/orcdqs.toml BENCH --corner tt` runs one bench at one corner. On the
+doubled ring with the tight charge tolerance the loop bench took 59 to 97 minutes a
+corner in the stopped CI run, with every core busy; the phases bench takes 5 to 9
+minutes a wire load, the jitter bench 7, the lock_window bench 6 to 9 and the power
+bench 12 to 16 (the last two measured before the ring bench's runs took the tight
+tolerance), the divider bench 13 alone. `bash .ci/run` is what CI runs: it took 70
+minutes for b6cd141 and would take well over its 120-minute limit for e45e4f8 (see the
+datasheet's Run time). `make lock-transient` took 105 minutes in the first landing,
+`make flow` runs the logic's flow bench (about 9 minutes on two threads), and `make area`
+prints the area estimate in a second.
 
 ## Layout
 
