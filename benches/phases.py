@@ -52,10 +52,7 @@ def ps(time):
 # CELL COPIES
 def cell_text(netlist, cell):
     """The .subckt block of cell in a netlist's text."""
-    found = re.findall(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends\s+{cell}\s*$", netlist)
-    if len(found) != 1:
-        raise spice.SimulationError(f"{len(found)} subcircuits {cell} in the netlist; one expected")
-    return found[0]
+    return spice.subcircuit(netlist, cell)
 
 
 def device_lines(text):

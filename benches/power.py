@@ -37,11 +37,7 @@ class PowerBenchError(RuntimeError):
 # BRANCHED TOP
 def subcircuit(path, name):
     """The lines of one subcircuit of a SPICE file, continuation lines joined."""
-    text = re.sub(r"\n\+", " ", path.read_text())
-    found = re.findall(rf"(?ims)^\.subckt {name}\s.*?^\.ends {name}\s*$", text)
-    if len(found) != 1:
-        raise PowerBenchError(f"{path} holds {len(found)} subcircuits {name}")
-    return found[0].splitlines()
+    return spice.subcircuit(path.read_text(), name).splitlines()
 
 
 def branched(lines, name, copy, branches, inner=None):

@@ -84,6 +84,14 @@ def header(process="tt", vdd=0.7, temp=25, res_scale=1.0, cap_scale=1.0, wire_sc
                       f".param wire_scale={wire_scale}", ""])
 
 
+def subcircuit(text, name):
+    """The one .subckt block called name in a netlist's text, continuation lines joined."""
+    found = re.findall(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\s+{name}\s*$", re.sub(r"\n\+", " ", text))
+    if len(found) != 1:
+        raise SimulationError(f"{len(found)} subcircuits {name} in the netlist; one expected")
+    return found[0]
+
+
 def values(log):
     """name = number lines of a log, the last of each name."""
     found = {}

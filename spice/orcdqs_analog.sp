@@ -23,7 +23,7 @@ xosc vctrl reg_en band0 band1 band2 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 divc
 xdiv divclk p0 p1 p2 s0 s1 div_rst div vdd vss divider
 
 * LOCK WINDOW
-* A replica of one ring stage on vreg and the band code: in_window holds whether up and dn rose within T/8.
+* A replica of one ring stage on vreg and the band code: in_window holds whether up and dn rose within its delay.
 xlock_window up dn band0 band1 band2 vreg in_window vdd vss lock_window
 
 * WIRE LOADS
