@@ -26,7 +26,10 @@ SAMPLE = 0.4e-9
 ERROR_TOLERANCE = 0.5e-12
 # The kit flops' extracted nets have no operating point, so the run starts from uic with vreg ramped. A step over
 # 2 ps lets those nets run away at the default charge tolerance, and the tight tolerance costs as much as it saves.
+# At ff the band 5 run at 4 GHz stopped at 0.84 ns at the input node of the up driver (a kit buffer) at the default
+# charge tolerance; at 1e-16 it runs, and a run that passed at the default takes 8% longer with the same in_window.
 MAX_STEP = "2p"
+CHARGE = "chgtol=1e-16"
 
 # SEARCH
 # Each point's threshold is resolved to RESOLUTION within LOWEST to HIGHEST for each sign. A kit flop's decision
@@ -80,7 +83,7 @@ def window_deck(corner, band, vreg, errors, stop, name):
     return f"""* lock window bench: band {band} at {vreg:.4f} V
 .include {corner['header']}
 .include {corner['netlist']}
-.options method=trap rshunt=1e12 klu
+.options method=trap rshunt=1e12 klu {CHARGE}
 
 * SUPPLIES AND BAND
 vvdd vdd 0 {{vdd}}

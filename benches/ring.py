@@ -81,6 +81,12 @@ OPTIONS = ["* A kit buffer whose output rests at 0 V makes Newton chatter on pic
            "* stopped at a kit buffer's node at 0.18 ns unless the charge tolerance was as tight as the",
            "* settling run's.",
            SHUNT_OPTION + " chgtol=1e-17"]
+# The ring bench's own decks drive en and the band bits from ideal sources: they are static logic levels, or a
+# band change between windows, and at ff and 0 C the probe stopped at 1.07 ns inside the en buffer (xen.n_m0_g) at
+# the default charge tolerance. Without those buffers the runs on a driven vreg still stop at a ring node at the
+# default (1e-14) and at 1e-15, and run at 1e-16 in 0.6 of the time at 1e-17. The start test, whose vctrl node
+# stopped at 1e-16, keeps 1e-17.
+SWEEP_OPTIONS = [SHUNT_OPTION + " chgtol=1e-16"]
 
 
 def ps(time):
@@ -108,8 +114,9 @@ def without_regulator(text):
     return "\n".join(lines) + "\n"
 
 
-def band_sources(bands):
-    """The band bits through kit buffers; bands is a list of (time, band code)."""
+def band_sources(bands, buffered=True):
+    """The band bits, through kit buffers or (buffered False) straight from ideal sources; bands is a list of
+    (time, band code)."""
     lines = []
     for bit in range(3):
         points = []
@@ -120,12 +127,15 @@ def band_sources(bands):
             elif points[-1][1] != level:
                 points += [(time, points[-1][1]), (time + EDGE, level)]
         text = " ".join(f"{ps(time)} {{{level}*vdd}}" for time, level in points)
-        lines += [f"vband{bit} band{bit}_in 0 pwl({text})", f"xband{bit} 0 logic band{bit}_in band{bit} BUFx4_ASAP7_75t_R"]
+        if buffered:
+            lines += [f"vband{bit} band{bit}_in 0 pwl({text})", f"xband{bit} 0 logic band{bit}_in band{bit} BUFx4_ASAP7_75t_R"]
+        else:
+            lines.append(f"vband{bit} band{bit} 0 pwl({text})")
     return lines
 
 
-def transient(name, stop, vectors, uic=False):
-    return (["", ".control", "set wr_singlescale", "set wr_vecnames"] + OPTIONS +
+def transient(name, stop, vectors, uic=False, options=OPTIONS):
+    return (["", ".control", "set wr_singlescale", "set wr_vecnames"] + options +
             [f"tran 1p {ps(stop)} 0 {ps(MAX_STEP)}{' uic' * uic}", spice.end_marker(), "rusage trantime traniter tranpoints",
              f"wrdata {name}.txt {' '.join(vectors)}", ".endc", ".end", ""])
 
@@ -141,9 +151,8 @@ def start_deck(corner, stop):
              "* vctrl comes through 1 kOhm, as from the loop filter",
              f"vvctrl vctrl_source 0 {VMID}",
              "rvctrl vctrl_source vctrl 1k",
-             f"ven en_in 0 pwl(0 0 {ps(ENABLE)} 0 {ps(ENABLE + EDGE)} {{vdd}})",
-             "xen 0 logic en_in en BUFx4_ASAP7_75t_R"]
-    lines += band_sources([(0.0, 0)])
+             f"ven en 0 pwl(0 0 {ps(ENABLE)} 0 {ps(ENABLE + EDGE)} {{vdd}})"]
+    lines += band_sources([(0.0, 0)], buffered=False)
     lines += ["", "* OSCILLATOR AND THE DIVIDER'S LOAD",
               "xosc vctrl en band0 band1 band2 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 divclk vreg vdd 0 oscillator",
               "cdivclk divclk 0 {5f*wire_scale}"]
@@ -173,15 +182,14 @@ def ring_deck(corner, name, vreg, bands, stop):
              "vvdd vdd 0 {vdd}",
              "vlogic logic 0 {vdd}",
              f"vvreg vreg 0 pwl({points})",
-             "ven en_in 0 {vdd}",
-             "xen 0 logic en_in en BUFx4_ASAP7_75t_R"]
-    lines += band_sources(bands)
+             "ven en 0 {vdd}"]
+    lines += band_sources(bands, buffered=False)
     lines += ["", "* RING, PHASE BUFFERS AND CLOCK LOADS",
               "xosc 0 en band0 band1 band2 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 divclk vreg vdd 0 ring_clocks",
               "cdivclk divclk 0 {5f*wire_scale}",
               ".ic " + " ".join(f"v(xosc.ph{phase})={0 if phase < 4 else vreg[0][1]:.6f}" for phase in range(PHASES))]
     vectors = [f"v(clk{phase})" for phase in range(PHASES)] + ["i(vvreg)", "i(vvdd)"]
-    return "\n".join(lines + transient(name, stop, vectors, uic=True))
+    return "\n".join(lines + transient(name, stop, vectors, uic=True, options=SWEEP_OPTIONS))
 
 
 def schedule(pairs, periods, stretch=1.0):

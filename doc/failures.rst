@@ -409,3 +409,20 @@ tolerance, had not finished one corner, and the divider had only just started. T
 tolerance is a cure for nodes inside the bench's own kit buffers at ff; a cheaper one,
 and the lock_window bench's sweeps at the phases bench's 1 ps step without it, are the
 next step.
+
+The ring bench's runs slowed by their own control buffers
+---------------------------------------------------------
+The tight charge tolerance (chgtol 1e-17) that cured the ring's runs at ff costs about
+twice the time of a looser one, and it was a cure for nodes that are not the ring's:
+run alone at ff and 0 C without it, the ring bench's probe stopped at 1.07 ns at the
+input node of the kit buffer that drives en (xen.n_m0_g), a buffer whose input is a
+constant. The ring bench's decks (probe, band sweeps, start test; the lock window's
+tuning uses the same decks) now drive en and the band bits from ideal sources, which
+is what a static logic level or a band change between windows is at the ring's pins.
+Without those buffers the runs on a driven vreg still stopped at ff and 0 C at the
+default tolerance (1e-14, a ring node at 0.12 ns) and at 1e-15 (a band sweep at a ring
+node, the start test at vctrl); at 1e-16 the probe ran in 27 s against 49 s at 1e-17
+with its periods within 0.08%, and a band sweep in 44 s against 72 s (single runs of
+the decks, machine partly loaded). The start test stopped at vctrl at 1e-16 too, so it
+keeps 1e-17 with the ideal en source. The phases and jitter benches, the loop's
+transistor run and the model's tuning runs keep their buffers and their tolerances as they were.
