@@ -521,9 +521,9 @@ in lock.
      - not read
      - signoff sim at ff (both wire loads), doubled ring, 2026-12-22 after commit 1317382 with the changes of the next commit
 
-None of the lock_window runs of the CI run had finished when it was stopped. The tt run
-at wire_scale 2 on the doubled ring is not run; at tt the doubled wire load read 36 ps on
-the 16-fin ring. At ff the band 5 run at 4 GHz first stopped inside the up driver, a kit
+None of the lock_window runs of the CI run had finished when it was stopped. At tt with
+wire loads doubled the doubled ring reads 39 ps (signoff sim after the next commit's
+changes, 324 s beside three ring benches). At ff the band 5 run at 4 GHz first stopped inside the up driver, a kit
 buffer, at the default charge tolerance; the window runs take 1e-16 since (see the
 failure notes), and the ff runs then took about 4 minutes each with both wire loads and
 three ring benches running beside them. The window is one replica stage delay less the kit flop's setup, so it sits 6 to 11 ps
@@ -994,10 +994,12 @@ without it.
 Since that run, the ring bench's own decks drive en and the band bits from ideal
 sources, and its runs on a driven vreg (the probe, the band sweeps and the lock window's
 tuning) take chgtol 1e-16; the start test keeps 1e-17. Run with signoff sim at ff 0 C,
-ss 105 C and tt 0 C, both wire loads each, six ring runs side by side with two
-lock_window runs: 146 to 189 s each, every ring row met (ff 0 C: range 1.570 / 9.497 GHz,
-start 1.535 ns; ss 105 C: 0.927 / 4.667 GHz, overlap 118.5%, start 2.216 ns; tt 0 C:
-1.040 / 6.951 GHz). The ring at ff 0 C alone before the change took 184 and 136 s. The loop
+ss 105 C and tt 0 C, then at ff 105 C, ss 0 C and tt 105 C, both wire loads each, six
+ring runs side by side with one or two lock_window runs: 146 to 244 s each, every ring
+row met at all twelve points. At the drawn wire load the worst are range low 2.084 GHz
+(ff 105 C), range high 4.667 GHz (ss 105 C), overlap 111.6% (ff 105 C) and start 2.77 ns
+(ss 0 C); with wires doubled 2.074 GHz, 4.578 GHz, 112.8% and 2.81 ns, as in the stopped
+CI run. The ring at ff 0 C alone before the change took 184 and 136 s. The loop
 bench's transistor runs, the model's tuning runs and the power bench are unchanged and
 still at the tight tolerance; no clean-clone CI run has been made of this change.
 
@@ -1008,8 +1010,7 @@ Open
   must come down before the next landing: the loop bench's transistor runs, the ring
   bench and the lock_window bench at the tight charge tolerance, and the phases and
   lock_window benches at six runs each.
-- Not run on the doubled cells to an end: the lock window at tt with wire loads doubled,
-  the power bench, the divider, pfd and cp benches (the divider's clock comes through a phase
+- Not run on the doubled cells to an end: the power bench, the divider, pfd and cp benches (the divider's clock comes through a phase
   buffer) and the planted faults. Their figures above are named by their run.
 - The logic's plant still gives in_window from T/8 of the ring, not from the leaf's
   narrower window. The logic bench drives div and in_window from the model, though

@@ -47,7 +47,7 @@ on the doubled cells.
 | phase_spacing (stretch 1.5 ps) | ≤ 3.0 ps | 2.626 ps | ff | CI, phases bench | schematic, 30 seeds |
 | duty_cycle | ≤ 2.5% | 1.217% | ff | CI, phases bench | schematic, 30 seeds |
 | phase_spacing_wire2x, duty_cycle_wire2x | ≤ 3.0 ps, ≤ 2.5% | 2.611 ps, 1.219% | ff | CI, phases bench | schematic, 30 seeds |
-| lock_window, lock_window_wire2x (project row) | ≤ 50 ps | 41 ps, 41 ps | ff, ff | sim at tt (drawn wires, 40 ps), ss (both, 33 ps) and ff (both, 41 ps) | schematic |
+| lock_window, lock_window_wire2x (project row) | ≤ 50 ps | 41 ps, 41 ps | ff, ff | sim at tt (40 ps; doubled wires 39 ps), ss (both, 33 ps) and ff (both, 41 ps) | schematic |
 | divider_ratio / divider_switch / divider_restart | 0 / 0 / 0 | 0 / 0 / 0 | every corner | b6cd141, divider bench | schematic |
 | divider_periods | ≥ 100 | 105 | every corner | b6cd141, divider bench | schematic |
 | pfd_overlap (project row) | ≤ 160 ps | 148.2 ps | ss | b6cd141, pfd bench | schematic |
