@@ -77,9 +77,9 @@ OPTIONS = ["* A kit buffer whose output rests at 0 V makes Newton chatter on pic
            "* which costs ten iterations a step, so currents converge to 100 pA. The band capacitors' plates",
            "* float while their switch is off, and a band change then stops the transient unless every node",
            "* has a shunt to ground. With the ring doubled for mismatch, at ff and 0 C the start test found no",
-           "* operating point of the gated ring at 1 TOhm and does at 1 GOhm (under 1 nA a node), and the probe",
-           "* stopped at a kit buffer's node at 0.18 ns unless the charge tolerance was as tight as the",
-           "* settling run's.",
+           "* operating point of the gated ring at 1 TOhm and does at 1 GOhm (under 1 nA a node), and a run",
+           "* behind kit buffers on en and the band bits (the probe, at 0.18 ns) stopped unless the charge",
+           "* tolerance was as tight as the settling run's.",
            SHUNT_OPTION + " chgtol=1e-17"]
 # The ring bench's own decks drive en and the band bits from ideal sources: they are static logic levels, or a
 # band change between windows, and at ff and 0 C the probe stopped at 1.07 ns inside the en buffer (xen.n_m0_g) at
@@ -147,7 +147,6 @@ def start_deck(corner, stop):
              f".include {spice.ROOT}/spice/ring.sp", f".include {spice.ROOT}/spice/oscillator.sp", "",
              "* SUPPLIES AND CONTROLS",
              "vvdd vdd 0 {vdd}",
-             "vlogic logic 0 {vdd}",
              "* vctrl comes through 1 kOhm, as from the loop filter",
              f"vvctrl vctrl_source 0 {VMID}",
              "rvctrl vctrl_source vctrl 1k",
@@ -180,7 +179,6 @@ def ring_deck(corner, name, vreg, bands, stop):
              f".include {spice.ROOT}/spice/ring.sp", "", without_regulator((spice.ROOT / "spice" / "oscillator.sp").read_text()),
              "* SUPPLIES AND CONTROLS",
              "vvdd vdd 0 {vdd}",
-             "vlogic logic 0 {vdd}",
              f"vvreg vreg 0 pwl({points})",
              "ven en 0 {vdd}"]
     lines += band_sources(bands, buffered=False)
