@@ -10,6 +10,7 @@ from cocotb_tools.runner import get_runner
 from benches import command
 from benches.command import BenchError
 from benches.logic_tb import cases
+from orcdqs import rtl
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
@@ -48,6 +49,28 @@ def run(runner, module, base, extra_env=None):
     return results(xml)
 
 
+def reset_mismatches(registers):
+    """Print every register field read after reset beside the register table's reset value; the fields that differ.
+    A register that was not read, or read unknown, differs in every field."""
+    if not isinstance(registers, dict) or set(registers) != set(rtl.ADDRESSES) or not all(
+            word is None or (isinstance(word, int) and 0 <= word < 1 << 32) for word in registers.values()):
+        raise BenchError(f"the reset test's register reads are garbled: {registers!r}")
+    mismatches = []
+    for field in rtl.FIELDS:
+        word = registers.get(field.register)
+        read = "unknown" if word is None else rtl.field_value(field, word)
+        same = read == field.reset
+        print(f"reset {field.register}.{field.name} reads {read}, table {field.reset}{'' if same else ' DIFFERS'}")
+        if not same:
+            mismatches.append(f"{field.register}.{field.name}")
+    for name, address in rtl.ADDRESSES.items():
+        word = registers.get(name)
+        if word is not None and word != rtl.reset_word(name):
+            print(f"reset {name} reads {word:#010x}, table {rtl.reset_word(name):#010x} DIFFERS")
+            mismatches.append(name)
+    return mismatches
+
+
 def main():
     if not SOURCES:
         raise BenchError("no RTL under rtl/")
@@ -73,11 +96,13 @@ def main():
         report.unlink()
     run(runner, "benches.logic_tb.reset", base, {"LOGIC_RESET_REPORT": str(report)})
     try:
-        unknown = json.loads(report.read_text())["unknown"]
-    except (OSError, ValueError, KeyError) as error:
+        written = json.loads(report.read_text())
+        unknown, registers = written["unknown"], written["registers"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
         raise BenchError(f"the reset test left no report: {error}") from None
     for name in unknown:
         print(f"unknown after reset: {name}")
+    failures += len(reset_mismatches(registers))
 
     print(f"failures = {failures}")
     print(f"cases = {len(outcomes)}")

@@ -24,6 +24,11 @@ set synchroniser [get_cells edges.gray_meta*]
 set_max_delay -ignore_clock_latency $div_period -from [get_clocks div] -to $synchroniser
 set_false_path -hold -from [get_clocks div] -to $synchroniser
 
+# in_window comes from the lock window's flops, clocked by up and dn, so it keeps no phase to the reference. It enters
+# through a two-flop synchroniser whose first flop alone takes it, so the path into that flop is cut.
+set window_synchroniser [get_cells window_meta*]
+set_false_path -from [get_ports in_window] -to $window_synchroniser
+
 # The reset is released while the divider is held and div is still, and its release reaches the divider's
 # registers within one divider period. Its removal check has no phase to hold, so it is cut too.
 set_max_delay -ignore_clock_latency $div_period -from [get_ports rst_n] -to [get_clocks div]

@@ -21,18 +21,6 @@ def _number(name, value, positive=False):
     return float(value)
 
 
-def _frequencies(name, values, count=None):
-    try:
-        values = np.asarray(values, float)
-    except (TypeError, ValueError):
-        raise ModelFigureError(f"{name} holds something that is not a number") from None
-    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)) or np.any(values <= 0):
-        raise ModelFigureError(f"{name} must be a list of positive finite frequencies")
-    if count is not None and values.size != count:
-        raise ModelFigureError(f"{name} holds {values.size} bands, {count} expected")
-    return values
-
-
 def _count(name, value, least=1):
     if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < least:
         raise ModelFigureError(f"{name} must be a whole number of {least} or more, not {value!r}")
@@ -40,35 +28,6 @@ def _count(name, value, least=1):
 
 
 # BAND SEARCH
-def search_band(f_mid, f_vlow, f_vhigh, target, order):
-    """The band that the logic's search picks, from each band's frequency at vmid (Hz, indexed by band code).
-
-    The search steps through order, band codes from the slowest band to the fastest, and stops at the first band
-    whose frequency reaches target. It keeps the nearer of that band and the one before it, the slower one on a tie.
-    An end band is counted again at a tap: the slowest band, when it already reaches target at vmid, at vlow, and the
-    fastest band, when even it falls short, at vhigh. If that count still misses, the target lies outside every band
-    and this raises."""
-    f_mid = _frequencies("f_mid", f_mid)
-    f_vlow = _frequencies("f_vlow", f_vlow, f_mid.size)
-    f_vhigh = _frequencies("f_vhigh", f_vhigh, f_mid.size)
-    target = _number("target", target, positive=True)
-    order = [_count("band", band, 0) for band in order]
-    if sorted(order) != list(range(f_mid.size)):
-        raise ModelFigureError(f"the search order {order} must name every band of {f_mid.size} once")
-
-    slowest, fastest = order[0], order[-1]
-    if f_mid[slowest] >= target:
-        if f_vlow[slowest] > target:
-            raise ModelFigureError(f"{target / 1e9:.4f} GHz lies below the slowest band at vlow")
-        return slowest
-    for previous, band in zip(order[:-1], order[1:]):
-        if f_mid[band] >= target:
-            return band if f_mid[band] - target < target - f_mid[previous] else previous
-    if f_vhigh[fastest] < target:
-        raise ModelFigureError(f"{target / 1e9:.4f} GHz lies above the fastest band at vhigh")
-    return fastest
-
-
 def candidate_bands(curves, target, chosen, window):
     """The chosen band and each neighbour whose lock vctrl lies within window (low, high), in V.
 
@@ -200,6 +159,7 @@ class Relock:
     release: float         # s, divider release to the first comparison
     settle: float          # s, first comparison to the first of the lock count's comparisons
     lock_count: float      # s
+    synchroniser: float    # s, in_window through the logic's reference flops to its lock counters
     vc1: float             # V at the first comparison
     vctrl: float           # V at the first comparison
     first_error: float     # s, at the first comparison
@@ -207,7 +167,7 @@ class Relock:
 
     @property
     def total(self):
-        return self.hold + self.start + self.release + self.settle + self.lock_count
+        return self.hold + self.start + self.release + self.settle + self.lock_count + self.synchroniser
 
 
 def relock(parameters, vlock, counts, droop_c1, droop_vctrl, restart, threshold, cycles=400):
@@ -215,17 +175,20 @@ def relock(parameters, vlock, counts, droop_c1, droop_vctrl, restart, threshold,
     C1 while the pump stays off through the logic's hold and start counts; the divider is released on a reference
     edge and the first comparison comes one reference period later, with the measured restart error moved by the
     drooped ring's frequency over the N cycles that the divider counts. Lock is the first run of LOCK_CYCLES
-    comparisons within threshold.
+    comparisons within threshold, declared WINDOW_SYNC_CYCLES later, when the last of them has come through the
+    logic's synchroniser.
 
-    counts holds HOLD_CLOSE_CYCLES, REG_START_CYCLES and LOCK_CYCLES. A run that never locks within cycles is
-    returned with locked False and the whole run as its settling time."""
+    counts holds HOLD_CLOSE_CYCLES, REG_START_CYCLES, LOCK_CYCLES and WINDOW_SYNC_CYCLES. A run that never locks
+    within cycles is returned with locked False and the whole run as its settling time."""
     if not isinstance(parameters, loop.Parameters):
         raise ModelFigureError("relock takes loop.Parameters")
     try:
-        hold, start, lock_cycles = (_count(name, counts[name]) for name in
-                                    ("HOLD_CLOSE_CYCLES", "REG_START_CYCLES", "LOCK_CYCLES"))
+        hold, start, lock_cycles, sync = (_count(name, counts[name]) for name in
+                                          ("HOLD_CLOSE_CYCLES", "REG_START_CYCLES", "LOCK_CYCLES",
+                                           "WINDOW_SYNC_CYCLES"))
     except (KeyError, TypeError):
-        raise ModelFigureError("counts must hold HOLD_CLOSE_CYCLES, REG_START_CYCLES and LOCK_CYCLES") from None
+        raise ModelFigureError("counts must hold HOLD_CLOSE_CYCLES, REG_START_CYCLES, LOCK_CYCLES and "
+                               "WINDOW_SYNC_CYCLES") from None
     vlock, restart = _number("vlock", vlock), _number("restart error", restart)
     cycles = _count("cycles", cycles, lock_cycles)
     period = 1 / parameters.fref
@@ -245,7 +208,8 @@ def relock(parameters, vlock, counts, droop_c1, droop_vctrl, restart, threshold,
     locked = begin is not None
     settle = (begin if locked else cycles) * period
     return Relock(hold=hold * period, start=start * period, release=period, settle=settle,
-                  lock_count=lock_cycles * period, vc1=vc1, vctrl=vctrl, first_error=first_error, locked=locked)
+                  lock_count=lock_cycles * period, synchroniser=sync * period, vc1=vc1, vctrl=vctrl,
+                  first_error=first_error, locked=locked)
 
 
 def droop_limit(parameters, vlock, counts, restart, threshold, limit, step=0.25e-3, largest=30e-3):

@@ -1,6 +1,7 @@
 """Per-reference-cycle plant around the control logic: bias taps, filter, regulator, ring, divider, PFD and lock window."""
 
 import bisect
+import collections
 import json
 import math
 import numbers
@@ -10,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from orcdqs import loop
+from orcdqs import loop, rtl
 
 BANDS = 8
 N_VALUES = range(12, 17)
@@ -22,6 +23,9 @@ NODES, WEIGHTS = [float(x) for x in NODES], [float(w) for w in WEIGHTS]
 BIAS_START = 50e-9
 AMPLIFIER_START = 200e-9
 RING_START = 20e-9
+
+# The logic takes in_window through two reference flops, so its lock counters act on a comparison that many cycles late
+WINDOW_SYNC_CYCLES = rtl.WINDOW_SYNC_CYCLES
 
 
 class PlantError(ValueError):
@@ -214,6 +218,8 @@ class Cycle:
     vc1: float
     vctrl: float
     violations: list
+    seen_in_window: bool = True  # in_window as the lock counters take it at the end of this cycle
+    seen_good: bool = False  # that cycle compared with the pump on, within the window
 
 
 class Plant:
@@ -239,6 +245,7 @@ class Plant:
         self.up_at = self.down_at = self.error = 0.0
         self.solo_from = None
         self.solo_flagged = False
+        self.synchroniser = collections.deque([(True, False)] * WINDOW_SYNC_CYCLES)
 
     def start_locked(self, controls, vctrl, vc1, phase_error):
         """The loop running from vctrl and vc1, its first divider edge phase_error after the reference edge, as
@@ -453,5 +460,11 @@ class Plant:
             result["in_window"] = False
             self.solo_flagged = True
         result["div"].sort()
+
+        # Lock window through the logic's synchroniser
+        good = result["compared"] and result["in_window"] and bool(controls.pump_on)
+        self.synchroniser.append((result["in_window"], good))
+        seen_in_window, seen_good = self.synchroniser.popleft()
         return Cycle(div=result["div"], in_window=result["in_window"], compared=result["compared"],
-                     phase_error=result["phase_error"], vc1=self.v1, vctrl=self.v2, violations=result["violations"])
+                     phase_error=result["phase_error"], vc1=self.v1, vctrl=self.v2, violations=result["violations"],
+                     seen_in_window=seen_in_window, seen_good=seen_good)

@@ -68,7 +68,7 @@ module orcdqs_logic #(
   localparam int WINDOW_BITS = 10;
   localparam int LONG_BITS = 20;
   localparam int UNIT_BITS = 4;
-  localparam int STANDBY_BITS = LONG_BITS + UNIT_BITS + 1;
+  localparam int HELD_BITS = LONG_BITS + UNIT_BITS + 1;
   localparam int HIT_BITS = $clog2(LOCK_CYCLES + 1);
   localparam int MISS_BITS = $clog2(LOST_CYCLES + 1);
 
@@ -91,6 +91,7 @@ module orcdqs_logic #(
   logic [ WINDOW_BITS-1:0] window;
   logic [   LONG_BITS-1:0] long_standby;
   logic                    n_refused;
+  logic                    window_refused;
   logic                    lost_lock;
   logic                    error;
   logic                    band_valid;
@@ -102,6 +103,7 @@ module orcdqs_logic #(
   logic                    address_ok;
   logic                    config_write;
   logic                    status_write;
+  logic                    search_write;
   logic [             4:0] new_n;
   logic                    n_legal;
   logic                    n_change;
@@ -113,6 +115,7 @@ module orcdqs_logic #(
                       paddr == SEARCH_ADDRESS;
   assign config_write = write && paddr == CONFIG_ADDRESS;
   assign status_write = write && paddr == STATUS_ADDRESS;
+  assign search_write = write && paddr == SEARCH_ADDRESS;
   assign new_n = pwdata[4:0];
   assign n_legal = new_n >= 5'd12 && new_n <= 5'd16;
   assign n_change = config_write && n_legal && new_n != n;
@@ -130,6 +133,7 @@ module orcdqs_logic #(
       window         <= WINDOW_BITS'(WINDOW_DEFAULT);
       long_standby   <= LONG_BITS'(LONG_STANDBY_DEFAULT >> UNIT_BITS);
       n_refused      <= 1'b0;
+      window_refused <= 1'b0;
       config_changed <= 1'b0;
       n_changed      <= 1'b0;
     end else begin
@@ -146,10 +150,12 @@ module orcdqs_logic #(
       end
       if (config_write && !n_legal) n_refused <= 1'b1;
       else if (status_write && pwdata[12]) n_refused <= 1'b0;
-      if (write && paddr == SEARCH_ADDRESS) begin
-        window       <= pwdata[WINDOW_BITS-1:0];
+      if (search_write) begin
+        if (pwdata[WINDOW_BITS-1:0] != '0) window <= pwdata[WINDOW_BITS-1:0];
         long_standby <= pwdata[31:32-LONG_BITS];
       end
+      if (search_write && pwdata[WINDOW_BITS-1:0] == '0) window_refused <= 1'b1;
+      else if (status_write && pwdata[13]) window_refused <= 1'b0;
     end
   end
 
@@ -166,10 +172,12 @@ module orcdqs_logic #(
   logic [  COUNT_BITS-1:0] start_count;
   logic [  COUNT_BITS-1:0] previous_count;
   logic [  COUNT_BITS-1:0] window_count;
+  logic [ WINDOW_BITS-1:0] search_window;
   logic [  COUNT_BITS-1:0] window_length;
-  logic [STANDBY_BITS-1:0] standby_count;
+  logic [   HELD_BITS-1:0] held_count;
+  logic                    held_long;
   logic                    wake_preset;
-  logic                    settle_cut;
+  logic                    presetting;
   logic                    search_needed;
   logic                    window_end;
   logic                    reached;
@@ -178,7 +186,6 @@ module orcdqs_logic #(
   logic                    go_recount;
   logic                    faster_nearer;
   logic [             2:0] pick;
-  logic                    waking;
 
   orcdqs_edge_count #(
       .WIDTH(COUNT_BITS)
@@ -190,7 +197,7 @@ module orcdqs_logic #(
   );
 
   assign search_needed = auto_band && !band_valid;
-  assign window_length = COUNT_BITS'(window);
+  assign window_length = COUNT_BITS'(search_window);
   assign window_count = edge_count - start_count;
   assign window_end = state == SEARCH && counting && timer == '0;
   assign reached = window_count >= window_length;
@@ -202,7 +209,9 @@ module orcdqs_logic #(
                       ((reached && search_band == SLOWEST_BAND) || (!reached && search_band == FASTEST_BAND));
   assign faster_nearer = window_count - window_length < window_length - previous_count;
   assign pick = recount || faster_nearer ? search_band : search_band + 3'd1;
-  assign waking = state == CLOSE || state == WAKE_PRESET || state == START;
+  assign held_long = held_count > HELD_BITS'({long_standby, UNIT_BITS'(0)});
+  assign presetting = (state == BIAS && search_needed) || state == SEARCH || state == SETTLE || state == WAKE_PRESET ||
+                      state == FAILED;
 
   always_comb begin
     next_state = state;
@@ -212,7 +221,7 @@ module orcdqs_logic #(
       BIAS:
       if (timer == '0) begin
         enter = 1'b1;
-        next_state = standby ? STANDBY : search_needed ? SEARCH : SETTLE;
+        next_state = standby ? STANDBY : search_needed ? SEARCH : CLOSE;
       end
       SEARCH:
       if (config_changed) {enter, next_state} = {1'b1, auto_band ? SEARCH : SETTLE};
@@ -227,7 +236,7 @@ module orcdqs_logic #(
       STANDBY: if (!standby) {enter, next_state} = {1'b1, CLOSE};
       CLOSE: if (timer == '0) {enter, next_state} = {1'b1, wake_preset ? WAKE_PRESET : START};
       WAKE_PRESET: if (timer == '0) {enter, next_state} = {1'b1, START};
-      START: if (timer == '0) {enter, next_state} = {1'b1, search_needed ? SEARCH : RUN};
+      START: if (timer == '0) {enter, next_state} = {1'b1, search_needed ? SEARCH : held_long ? SETTLE : RUN};
       FAILED: if (config_changed) {enter, next_state} = {1'b1, search_needed ? SEARCH : SETTLE};
       default: {enter, next_state} = {1'b1, OFF};
     endcase
@@ -245,21 +254,28 @@ module orcdqs_logic #(
       counting       <= 1'b0;
       start_count    <= '0;
       previous_count <= '0;
+      search_window  <= WINDOW_BITS'(WINDOW_DEFAULT);
       band_valid     <= 1'b0;
       error          <= 1'b0;
-      standby_count  <= '0;
+      held_count     <= '1;
       wake_preset    <= 1'b0;
-      settle_cut     <= 1'b0;
     end else begin
       if (timer != '0) timer <= timer - 1'b1;
-      if (state == STANDBY && standby_count != '1) standby_count <= standby_count + 1'b1;
+
+      // C1 held since its last settle
+      // The count saturates while a preset or a search moves C1, so that the next wake settles it again. It counts
+      // only within the off, bias and standby states, so that a wake reads the same count at close and at start.
+      if (state == RUN || ((state == SETTLE || state == WAKE_PRESET) && timer == '0)) held_count <= HELD_BITS'(1);
+      else if (presetting) held_count <= '1;
+      else if ((state == OFF || state == BIAS || state == STANDBY) && !enter && held_count != '1)
+        held_count <= held_count + 1'b1;
 
       // Window bookkeeping within the search
       if (!enter && state == SEARCH && timer == '0) begin
         if (!counting) begin
           counting    <= 1'b1;
           start_count <= edge_count;
-          timer       <= window == '0 ? '0 : TIMER_BITS'(window - 1'b1);
+          timer       <= TIMER_BITS'(search_window - 1'b1);
         end else begin
           counting <= 1'b0;
           timer    <= TIMER_BITS'(GAP_CYCLES - 1);
@@ -278,20 +294,17 @@ module orcdqs_logic #(
         case (next_state)
           BIAS: timer <= TIMER_BITS'(BIAS_SETTLE_CYCLES - 1);
           SEARCH: begin
-            search_band <= SLOWEST_BAND;
-            recount     <= 1'b0;
-            counting    <= 1'b0;
-            timer       <= TIMER_BITS'(GAP_CYCLES - 1);
-            error       <= 1'b0;
+            search_window <= window;
+            search_band   <= SLOWEST_BAND;
+            recount       <= 1'b0;
+            counting      <= 1'b0;
+            timer         <= TIMER_BITS'(GAP_CYCLES - 1);
+            error         <= 1'b0;
           end
           SETTLE: timer <= TIMER_BITS'(PRESET_SETTLE_CYCLES - 1);
-          STANDBY: begin
-            if (!waking) standby_count <= STANDBY_BITS'(1);
-            settle_cut <= state == SETTLE || state == WAKE_PRESET || (waking && settle_cut);
-          end
           CLOSE: begin
             timer       <= TIMER_BITS'(HOLD_CLOSE_CYCLES - 1);
-            wake_preset <= standby_count > STANDBY_BITS'({long_standby, UNIT_BITS'(0)}) || settle_cut;
+            wake_preset <= held_long && !search_needed;
           end
           WAKE_PRESET: timer <= TIMER_BITS'(PRESET_SETTLE_CYCLES - 1);
           START: timer <= TIMER_BITS'(REG_START_CYCLES - 1);
@@ -331,8 +344,7 @@ module orcdqs_logic #(
       hold    <= state == STANDBY || (state == SEARCH && recount);
       div_rst <= !(state == SEARCH || state == RUN);
       if (state == SEARCH && recount) preset <= search_band == SLOWEST_BAND ? TAP_LOW : TAP_HIGH;
-      else if (state == BIAS || state == SEARCH || state == SETTLE || state == WAKE_PRESET || state == FAILED)
-        preset <= TAP_MID;
+      else if (presetting) preset <= TAP_MID;
       else preset <= TAP_NONE;
       band  <= state == SEARCH ? search_band : auto_band ? chosen_band : config_band;
       icode <= n;
@@ -342,30 +354,45 @@ module orcdqs_logic #(
   end
 
   // LOCK DETECTION
-  logic                 compare_seen;
+  logic                 window_meta;
+  logic                 window_sync;
+  logic [          2:0] pumped;
   logic                 counting_lock;
   logic [ HIT_BITS-1:0] hit_count;
   logic [MISS_BITS-1:0] miss_count;
 
-  // The first cycle with pump_on high makes no comparison, and the window then reads high, so it is not counted.
-  // lost_lock is armed by lock itself, so a standby, a search or a loss disarms it until lock is declared again.
-  assign counting_lock = state == RUN && pump_on && compare_seen;
+  // in_window comes from flops clocked by up and dn, so it crosses into the reference domain through two flops
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      window_meta <= 1'b0;
+      window_sync <= 1'b0;
+    end else begin
+      window_meta <= in_window;
+      window_sync <= window_meta;
+    end
+  end
+
+  // The counters see a cycle's comparison two cycles late. They count it only if the pump was on in that cycle and
+  // the one before, since the first cycle with pump_on high makes no comparison and the window then reads high, and
+  // only if the pump has stayed on since. lost_lock is armed by lock itself, so a standby, a search or a loss
+  // disarms it until lock is declared again.
+  assign counting_lock = state == RUN && pump_on && &pumped;
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
-      compare_seen <= 1'b0;
-      lock         <= 1'b0;
-      hit_count    <= '0;
-      miss_count   <= '0;
-      lost_lock    <= 1'b0;
+      pumped     <= '0;
+      lock       <= 1'b0;
+      hit_count  <= '0;
+      miss_count <= '0;
+      lost_lock  <= 1'b0;
     end else begin
-      compare_seen <= state == RUN && pump_on;
+      pumped <= {pumped[1:0], state == RUN && pump_on};
       if (status_write && pwdata[1]) lost_lock <= 1'b0;
       if (!counting_lock) begin
         hit_count  <= '0;
         miss_count <= '0;
         if (state != RUN) lock <= 1'b0;
-      end else if (in_window) begin
+      end else if (window_sync) begin
         miss_count <= '0;
         if (!lock) begin
           if (hit_count == HIT_BITS'(LOCK_CYCLES - 1)) begin
@@ -393,7 +420,8 @@ module orcdqs_logic #(
       case (paddr)
         CTRL_ADDRESS: prdata = {30'b0, standby, enable};
         CONFIG_ADDRESS: prdata = {13'b0, config_band, 7'b0, auto_band, 3'b0, n};
-        STATUS_ADDRESS: prdata = {19'b0, n_refused, state, 1'b0, band, band_valid, error, lost_lock, lock};
+        STATUS_ADDRESS:
+        prdata = {18'b0, window_refused, n_refused, state, 1'b0, band, band_valid, error, lost_lock, lock};
         SEARCH_ADDRESS: prdata = {long_standby, 2'b0, window};
         default: prdata = '0;
       endcase

@@ -6,14 +6,7 @@ import pytest
 from orcdqs import loop, model_figures as mf
 
 VCTRL = np.linspace(0.30, 0.55, 5)
-ORDER = tuple(range(7, -1, -1))
-COUNTS = {"HOLD_CLOSE_CYCLES": 2, "REG_START_CYCLES": 6, "LOCK_CYCLES": 16}
-
-
-def bands(f_mid_ghz):
-    """Eight bands, band 0 the fastest, each spanning 0.6 to 1.4 times its frequency at vmid."""
-    f_mid = np.array(f_mid_ghz) * 1e9
-    return f_mid, 0.6 * f_mid, 1.4 * f_mid
+COUNTS = {"HOLD_CLOSE_CYCLES": 2, "REG_START_CYCLES": 6, "LOCK_CYCLES": 16, "WINDOW_SYNC_CYCLES": 2}
 
 
 LADDER = [4.6, 4.3, 4.0, 3.7, 3.45, 3.2, 3.0, 2.8]
@@ -27,50 +20,6 @@ def parameters(**changes):
 
 
 # BAND SEARCH
-@pytest.mark.parametrize("target, band", [(3.5e9, 4), (3.3e9, 5), (3.6e9, 3), (3.95e9, 2)])
-def test_search_keeps_the_nearer_of_two_bands(target, band):
-    assert mf.search_band(*bands(LADDER), target, ORDER) == band
-
-
-def test_search_tie_keeps_the_slower_band():
-    assert mf.search_band(*bands(LADDER), 3.1e9, ORDER) == 6
-
-
-def test_search_follows_the_given_order():
-    reversed_ladder = LADDER[::-1]
-    assert mf.search_band(*bands(reversed_ladder), 3.5e9, tuple(range(8))) == 3
-
-
-def test_search_end_bands():
-    f_mid, f_vlow, f_vhigh = bands(LADDER)
-    # the slowest band already reaches at vmid and not at vlow: it is kept
-    assert mf.search_band(f_mid, f_vlow, f_vhigh, 2.5e9, ORDER) == 7
-    # the fastest band falls short at vmid but reaches at vhigh
-    assert mf.search_band(f_mid, f_vlow, f_vhigh, 5.0e9, ORDER) == 0
-
-
-@pytest.mark.parametrize("target", [1.5e9, 7.0e9])
-def test_search_outside_every_band_fails(target):
-    with pytest.raises(mf.ModelFigureError):
-        mf.search_band(*bands(LADDER), target, ORDER)
-
-
-@pytest.mark.parametrize("change", [
-    lambda f: (f[0][:7], f[1], f[2]),
-    lambda f: (f[0], f[1], np.append(f[2][:7], np.nan)),
-    lambda f: (np.where(np.arange(8) == 3, -1.0, f[0]), f[1], f[2]),
-    lambda f: (["x"] * 8, f[1], f[2]),
-])
-def test_search_garbled_input_fails(change):
-    with pytest.raises(mf.ModelFigureError):
-        mf.search_band(*change(bands(LADDER)), 3.5e9, ORDER)
-
-
-def test_search_order_must_name_every_band():
-    with pytest.raises(mf.ModelFigureError):
-        mf.search_band(*bands(LADDER), 3.5e9, (7, 6, 5, 4, 3, 2, 1))
-
-
 def test_candidates_keep_neighbours_that_lock_in_the_window():
     curves = {band: loop.TuningCurve(VCTRL, f * (0.6 + 0.8 * (VCTRL - 0.30) / 0.25))
               for band, f in enumerate(np.array(LADDER) * 1e9)}
@@ -184,8 +133,9 @@ def test_lock_start():
 def test_relock_timeline_sum_without_error():
     result = mf.relock(parameters(), 0.42, COUNTS, 0.0, 0.0, 0.0, 35.7e-12, cycles=40)
     assert result.locked and result.settle == 0.0
-    assert (result.hold, result.start, result.release, result.lock_count) == pytest.approx((8e-9, 24e-9, 4e-9, 64e-9))
-    assert result.total == pytest.approx(100e-9, rel=1e-12)
+    assert (result.hold, result.start, result.release, result.lock_count, result.synchroniser) == pytest.approx(
+        (8e-9, 24e-9, 4e-9, 64e-9, 8e-9))
+    assert result.total == pytest.approx(108e-9, rel=1e-12)
 
 
 def test_relock_droop_moves_the_first_error():
@@ -216,7 +166,8 @@ def test_relock_that_never_locks():
 
 @pytest.mark.parametrize("counts", [{}, {"HOLD_CLOSE_CYCLES": 2, "REG_START_CYCLES": 6},
                                     {"HOLD_CLOSE_CYCLES": 2, "REG_START_CYCLES": 6, "LOCK_CYCLES": 0},
-                                    {"HOLD_CLOSE_CYCLES": 2.5, "REG_START_CYCLES": 6, "LOCK_CYCLES": 16}, None])
+                                    {"HOLD_CLOSE_CYCLES": 2.5, "REG_START_CYCLES": 6, "LOCK_CYCLES": 16},
+                                    {"HOLD_CLOSE_CYCLES": 2, "REG_START_CYCLES": 6, "LOCK_CYCLES": 16}, None])
 def test_relock_garbled_counts_fail(counts):
     with pytest.raises(mf.ModelFigureError):
         mf.relock(parameters(), 0.42, counts, 0.0, 0.0, 0.0, 35.7e-12)
@@ -226,7 +177,7 @@ def test_droop_limit_falls_with_the_restart_error():
     p = parameters()
     clean = mf.droop_limit(p, 0.42, COUNTS, 0.0, 35.7e-12, 300e-9, step=0.1e-3, largest=3e-3)
     late = mf.droop_limit(p, 0.42, COUNTS, 200e-12, 35.7e-12, 300e-9, step=0.1e-3, largest=3e-3)
-    assert clean == pytest.approx(0.5e-3) and late == pytest.approx(0.3e-3)
+    assert clean == pytest.approx(0.4e-3) and late == pytest.approx(0.2e-3)
     assert mf.droop_limit(p, 0.42, COUNTS, 0.0, 35.7e-12, 90e-9, step=0.1e-3, largest=3e-3) == 0.0
 
 

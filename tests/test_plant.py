@@ -99,6 +99,30 @@ def test_missing_divider_is_a_miss_every_cycle():
 
 
 # DIVIDER, RING AND FILTER
+def test_synchroniser_delays_what_the_counters_see_by_two_cycles():
+    p = parameters()
+    lock = loop.lock_vctrl(p.parameters(14, 2))
+    subject = plant.Plant(p)
+    subject.start_locked(running(), lock, lock, 10e-12)
+    good = [subject.step(running()) for _ in range(3)]
+    missed = [subject.step(running(div_rst=1)) for _ in range(4)]
+    assert plant.WINDOW_SYNC_CYCLES == 2
+    assert [c.in_window for c in good] == [True] * 3 and all(c.compared for c in good)
+    assert [c.seen_good for c in good] == [False, False, True]
+    assert [c.in_window for c in missed] == [False] * 4
+    assert [c.seen_in_window for c in missed] == [True, True, False, False]
+    assert [c.seen_good for c in missed] == [True, True, False, False]
+
+
+def test_synchroniser_takes_no_comparison_with_the_pump_off():
+    p = parameters()
+    lock = loop.lock_vctrl(p.parameters(14, 2))
+    subject = plant.Plant(p)
+    subject.start_locked(running(), lock, lock, 10e-12)
+    cycles = [subject.step(running(pump_on=0)) for _ in range(4)]
+    assert all(c.seen_in_window and not c.seen_good for c in cycles)
+
+
 def test_release_puts_the_first_edge_n_ring_periods_later():
     p = parameters(wake_s=10e-9)
     lock = loop.lock_vctrl(p.parameters(14, 2))

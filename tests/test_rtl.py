@@ -16,6 +16,11 @@ module orcdqs_logic #(
     input logic ref_clk
 );
   localparam int OTHER = 3;
+  always_ff @(posedge ref_clk) begin
+    window_meta <= in_window;
+    window_sync <= window_meta;
+  end
+  always_ff @(posedge ref_clk) if (window_sync) lock <= 1'b1;
 endmodule
 """
 
@@ -30,7 +35,7 @@ def test_known_answer(tmp_path):
     values = rtl.parameters(write(tmp_path, HEADER))
     assert values == {"LOCK_CYCLES": 16, "LOST_CYCLES": 4, "BIAS_SETTLE_CYCLES": 100, "HOLD_CLOSE_CYCLES": 2,
                       "REG_START_CYCLES": 6, "PRESET_SETTLE_CYCLES": 400, "WINDOW_DEFAULT": 64,
-                      "LONG_STANDBY_DEFAULT": 1048576}
+                      "LONG_STANDBY_DEFAULT": 1048576, "WINDOW_SYNC_CYCLES": 2}
 
 
 def test_project_source_has_every_name():
@@ -38,6 +43,51 @@ def test_project_source_has_every_name():
     assert set(rtl.NAMES) <= set(values)
     assert values["LOCK_CYCLES"] == 16 and values["LOST_CYCLES"] == 4
     assert values["LONG_STANDBY_DEFAULT"] != 2500
+    assert values["WINDOW_SYNC_CYCLES"] == 2
+
+
+@pytest.mark.parametrize("change", [("window_sync <= window_meta;", "window_sync <= in_window;"),
+                                    ("if (window_sync)", "if (in_window)"),
+                                    ("window_meta <= in_window;", "")])
+def test_window_without_its_synchroniser_fails(tmp_path, change):
+    with pytest.raises(rtl.RtlError, match="in_window"):
+        rtl.parameters(write(tmp_path, HEADER.replace(*change)))
+
+
+def test_register_table_known_answers():
+    assert {name: rtl.reset_word(name) for name in rtl.ADDRESSES} == {
+        "CTRL": 0x0, "CONFIG": 0x0000010E, "STATUS": 0x00000070, "SEARCH": 0x10000040}
+    assert rtl.ADDRESSES == {"CTRL": 0x00, "CONFIG": 0x04, "STATUS": 0x08, "SEARCH": 0x0C}
+    status = {field.name: field for field in rtl.fields("STATUS")}
+    assert rtl.field_value(status["band"], 0x00003A5D) == 5
+    assert rtl.field_value(status["state"], 0x00003A5D) == 10
+    assert rtl.field_value(status["window_refused"], 0x00003A5D) == 1
+    assert rtl.field_value(status["n_refused"], 0x00002A5D) == 0
+
+
+def test_register_fields_do_not_overlap():
+    for name in rtl.ADDRESSES:
+        taken = 0
+        for field in rtl.fields(name):
+            bits = ((1 << field.width) - 1) << field.low
+            assert not taken & bits and field.low + field.width <= 32 and 0 <= field.reset < 1 << field.width
+            taken |= bits
+
+
+def test_register_table_matches_the_defaults_of_the_source():
+    values = rtl.parameters()
+    search = {field.name: field.reset for field in rtl.fields("SEARCH")}
+    assert search["window"] == values["WINDOW_DEFAULT"]
+    assert search["long_standby"] * rtl.LONG_STANDBY_UNIT == values["LONG_STANDBY_DEFAULT"]
+
+
+def test_garbled_register_reads_fail():
+    field = rtl.fields("CTRL")[0]
+    for word in (None, -1, 1 << 32, 1.0, True):
+        with pytest.raises(rtl.RtlError):
+            rtl.field_value(field, word)
+    with pytest.raises(rtl.RtlError):
+        rtl.fields("NOKIT")
 
 
 def test_garbled_line_fails(tmp_path):

@@ -2,14 +2,16 @@
 
 import cocotb
 
-from benches.logic_tb.harness import (LOCK_CYCLES, OFF, CONFIG, CTRL, FAILED, PARAMETERS, SEARCH, SEARCHING, SETTLE, STANDBY, STATUS,
-                                      TAP_HIGH, TAP_MID, TAP_NONE, Bench, config_word, parameter_set)
+from benches.logic_tb.harness import (LOCK_CYCLES, OFF, CONFIG, CTRL, FAILED, PARAMETERS, SEARCH, SEARCHING, SETTLE,
+                                      SETTLED_V, STANDBY, STATUS, TAP_HIGH, TAP_MID, TAP_NONE, WAKE_PRESET,
+                                      WINDOW_SYNC_CYCLES, Bench, config_word, parameter_set)
 from orcdqs import rtl
 
 CORNERS = ("tt", "ss", "ff")
 N_RANGE = (12, 13, 14, 15, 16)
 RELOCK_LIMIT_NS = 300
 WAKE_LIMIT = 400
+GAP_CYCLES = 8  # cycles from a band change to the first count sample
 TEN_US = 2500
 NAMES = []
 
@@ -38,6 +40,32 @@ def check_search_order(bench, start=0):
     if bench.check(bands and bands[0] == 7, f"search began at band {bands[:1]}, not at 7"):
         bench.check(all(a - b == 1 for a, b in zip(bands, bands[1:])), f"search stepped through bands {bands}")
     return bands
+
+
+def band_dwells(bench, start=0, end=None):
+    """Cycles that each search from start to end spends on each band it counts, the first and last band of a search
+    left out, since the band output follows the state by a cycle."""
+    searches, dwell, band = [], [], None
+    for r in bench.history[start:end]:
+        if r.state != SEARCHING:
+            if dwell:
+                searches.append(dwell[1:-1])
+            dwell, band = [], None
+        elif r.band == band:
+            dwell[-1] += 1
+        else:
+            dwell.append(1)
+            band = r.band
+    if dwell:
+        searches.append(dwell[1:-1])
+    return searches
+
+
+def held_c1(bench, release, held):
+    """C1 when pump_on rises, against the value that was held for it."""
+    c1 = bench.history[release - 1].result.vc1
+    bench.check(abs(c1 - held) < SETTLED_V, f"pump on with C1 {1e3 * (c1 - held):.2f} mV from its held value")
+    return c1
 
 
 def check_wake(bench, wake_cycle, preset_expected):
@@ -211,7 +239,8 @@ async def standby_whole_register(dut):
 @case
 async def wake_within_window(dut):
     """A wake whose first comparison already lies in the window locks at exactly the 16th comparison, since the
-    release cycle compares nothing and the window reads high there."""
+    release cycle compares nothing and the window reads high there, once the last comparison has passed the
+    synchroniser."""
     parameters = parameter_set("tt")
     parameters.restart_error = 5e-12
     bench = Bench(dut, parameters)
@@ -225,9 +254,91 @@ async def wake_within_window(dut):
     relocked = await bench.until(lambda r: r.lock, WAKE_LIMIT)
     release = next((r.cycle for r in bench.since(wake) if r.pump_on), None)
     if bench.check(None not in (relocked, release), "no relock"):
-        bench.check(relocked - release == LOCK_CYCLES + 1,
-                    f"lock {relocked - release} cycles after the release, not {LOCK_CYCLES + 1}")
-        bench.check(all(r.good for r in bench.history[release + 1:relocked]), "a comparison after the wake missed")
+        expected = LOCK_CYCLES + 1 + WINDOW_SYNC_CYCLES
+        bench.check(relocked - release == expected,
+                    f"lock {relocked - release} cycles after the release, not {expected}")
+        bench.check(all(r.good for r in bench.history[release + 1:relocked - WINDOW_SYNC_CYCLES]),
+                    "a comparison after the wake missed")
+    bench.finish()
+
+
+# DISABLE
+@case
+async def disable_enable_standby_wake(dut):
+    """Locked, disabled, then enable and standby written together, then a wake: the band and C1 are kept through the
+    bias start and the standby, pump_on rises with C1 at its held value, and relock takes the relock time."""
+    bench = await locked_bench(dut, "tt", 14)
+    band, start = bench.now.band, bench.now.cycle
+    await bench.write(CTRL, 0)
+    held = bench.now.result.vc1
+    await bench.cycles(100)
+    bench.check(bench.now.state == OFF and bench.now.band_valid == 1, "disable did not stop or dropped the band")
+    await bench.write(CTRL, 3)
+    parked = await bench.until(lambda r: r.state == STANDBY, PARAMETERS["BIAS_SETTLE_CYCLES"] + 10)
+    bench.check(parked is not None, "enable with standby did not reach standby")
+    await bench.cycles(100)
+    await bench.write(CTRL, 1)
+    wake = bench.now.cycle
+    relocked = await bench.until(lambda r: r.lock, WAKE_LIMIT)
+    bench.check(relocked is not None, "no relock after the wake")
+    check_wake(bench, wake, preset_expected=False)
+    release = next((r.cycle for r in bench.since(wake) if r.pump_on), None)
+    if release is not None:
+        c1 = held_c1(bench, release, held)
+        dut._log.info("C1 %.2f mV from its held value when pump_on rises", 1e3 * (c1 - held))
+    relock = bench.relock_ns(wake - 1)
+    dut._log.info("relock after disable, enable with standby and wake: %.0f ns", relock)
+    bench.check(relock <= RELOCK_LIMIT_NS, f"relock took {relock:.0f} ns")
+    bench.check(not any(r.preset for r in bench.since(start)), "C1 preset after a disable shorter than the count")
+    bench.check(not bench.searched(start) and bench.now.band == band, "disable and enable searched or moved the band")
+    bench.check(not any(r.lost_lock or r.error for r in bench.since(start)), "lost_lock or error")
+    bench.finish()
+
+
+@case
+async def disable_enable(dut):
+    """Locked, disabled, enabled again: the bias starts with C1 and the band kept, and the loop relocks without a
+    search or a preset."""
+    bench = await locked_bench(dut, "tt", 14)
+    start = bench.now.cycle
+    await bench.write(CTRL, 0)
+    held = bench.now.result.vc1
+    await bench.cycles(100)
+    await bench.write(CTRL, 1)
+    enable = bench.now.cycle
+    relocked = await bench.until(lambda r: r.lock, PARAMETERS["BIAS_SETTLE_CYCLES"] + WAKE_LIMIT)
+    bench.check(relocked is not None, "no relock after the enable")
+    release = next((r.cycle for r in bench.since(enable) if r.pump_on), None)
+    if release is not None:
+        held_c1(bench, release, held)
+    relock = bench.relock_ns(enable - 1) - 4.0 * PARAMETERS["BIAS_SETTLE_CYCLES"]
+    bench.check(relock <= RELOCK_LIMIT_NS, f"relock took {relock:.0f} ns after the bias count")
+    bench.check(not any(r.preset for r in bench.since(start)), "C1 preset after a short disable")
+    bench.check(not bench.searched(start), "a disable and enable searched")
+    bench.finish()
+
+
+@case
+async def disable_long(dut):
+    """A disable longer than the long-standby count: the enable presets C1 to vmid for the settling count, keeping
+    the band, and pump_on rises with C1 at vmid."""
+    bench = await locked_bench(dut, "tt", 14)
+    await bench.write(SEARCH, (3 << 12) | PARAMETERS["WINDOW_DEFAULT"])
+    start = bench.now.cycle
+    await bench.write(CTRL, 0)
+    await bench.cycles(100)
+    await bench.write(CTRL, 1)
+    relocked = await bench.until(lambda r: r.lock, PARAMETERS["BIAS_SETTLE_CYCLES"] + PARAMETERS["PRESET_SETTLE_CYCLES"]
+                                 + WAKE_LIMIT)
+    bench.check(relocked is not None, "no relock after the enable")
+    presets = [r for r in bench.since(start) if r.preset != TAP_NONE]
+    bench.check(len(presets) >= PARAMETERS["PRESET_SETTLE_CYCLES"] and all(r.preset == TAP_MID for r in presets),
+                f"preset to vmid for {len(presets)} cycles")
+    bench.check(any(r.state == WAKE_PRESET for r in bench.since(start)), "no wake preset")
+    release = next((r.cycle for r in bench.since(start) if r.pump_on and not bench.history[r.cycle - 1].pump_on), None)
+    if release is not None:
+        held_c1(bench, release, bench.set.taps["vmid"])
+    bench.check(not bench.searched(start), "a long disable searched")
     bench.finish()
 
 
@@ -267,6 +378,72 @@ async def long_standby_at(dut):
 async def long_standby_above(dut):
     """One cycle over the long-standby count: preset to vmid, keeping the band."""
     await long_standby(dut, 49)
+
+
+# SEARCH WINDOW
+@case
+async def window_zero(dut):
+    """A window length of 0 is refused: the length is kept, window_refused sets until a one clears it, the
+    long-standby count is written, and the search counts the kept length."""
+    bench = Bench(dut, parameter_set("tt"))
+    await bench.start()
+    units = PARAMETERS["LONG_STANDBY_DEFAULT"] // rtl.LONG_STANDBY_UNIT - 1
+    await bench.write(SEARCH, units << 12)
+    search = await bench.read(SEARCH)
+    bench.check(search == (units << 12) | PARAMETERS["WINDOW_DEFAULT"], f"SEARCH reads {search:#x} after a window of 0")
+    status = await bench.read(STATUS)
+    bench.check(status >> 13 & 1, "window_refused clear after a window of 0")
+    locked = await bench.power_up(14)
+    bench.check(locked is not None and bench.now.lock and not bench.now.error, "no lock after a window of 0")
+    bench.check(bench.now.band in bench.expected_bands(14), f"band {bench.now.band} after a window of 0")
+    dwells = band_dwells(bench)
+    reference = PARAMETERS["WINDOW_DEFAULT"] + GAP_CYCLES
+    bench.check(len(dwells) == 1 and dwells[0] and all(d == reference for d in dwells[0]),
+                f"search dwells {dwells}, not {reference} cycles a band")
+    await bench.write(STATUS, 1 << 13)
+    status = await bench.read(STATUS)
+    bench.check(not status >> 13 & 1, "write-one did not clear window_refused")
+    bench.finish()
+
+
+@case
+async def window_write_mid_search(dut):
+    """SEARCH.window written from 64 to 128 in the middle of the window of the band that both lengths give at N = 15,
+    where that band's count falls short of 64 and the next one reaches it: the search counts 64 to its end and keeps
+    that band, and the next search counts 128."""
+    n, longer = 15, 2 * PARAMETERS["WINDOW_DEFAULT"]
+    bench = Bench(dut, parameter_set("tt"))
+    both = bench.expected_bands(n) | bench.expected_bands(n, longer)
+    bench.check(len(both) == 1 and None not in both, f"the lengths give bands {both} at N = {n}")
+    target = min(both, key=str)
+    await bench.start()
+    await bench.write(CONFIG, config_word(n))
+    await bench.write(CTRL, 1)
+    reached = await bench.until(lambda r: r.state == SEARCHING and r.band == target, 3000)
+    bench.check(reached is not None, f"search never reached band {target}")
+    await bench.cycles(GAP_CYCLES + PARAMETERS["WINDOW_DEFAULT"] // 2)
+    units = PARAMETERS["LONG_STANDBY_DEFAULT"] // rtl.LONG_STANDBY_UNIT
+    await bench.write(SEARCH, (units << 12) | longer)
+    locked = await bench.until(lambda r: r.lock or r.error, 8000)
+    bench.check(locked is not None and bench.now.lock and bench.now.band == target,
+                f"band {bench.now.band} after a window write mid-search, both lengths give {target}")
+    first = band_dwells(bench)
+    reference = PARAMETERS["WINDOW_DEFAULT"] + GAP_CYCLES
+    bench.check(len(first) == 1 and first[0] and all(d == reference for d in first[0]),
+                f"search dwells {first}, not {reference} cycles a band")
+
+    # The next search counts the new length
+    start = bench.now.cycle
+    await bench.write(CONFIG, config_word(16))
+    dropped = await bench.until(lambda r: not r.lock, 4)
+    bench.check(dropped is not None, "lock held after N changed")
+    locked = await bench.until(lambda r: r.lock or r.error, 12000)
+    bench.check(locked is not None and bench.now.lock, "no lock at N = 16 after the window write")
+    bench.check(bench.now.band in bench.expected_bands(16, longer), f"band {bench.now.band} at N = 16 over {longer}")
+    second = band_dwells(bench, start)
+    bench.check(len(second) == 1 and second[0] and all(d == longer + GAP_CYCLES for d in second[0]),
+                f"search dwells {second}, not {longer + GAP_CYCLES} cycles a band")
+    bench.finish()
 
 
 # CHANGES WHILE LOCKED
@@ -336,8 +513,7 @@ async def bus_errors(dut):
     """Reset values over the bus; an address that does not exist returns pslverr and changes nothing."""
     bench = Bench(dut, parameter_set("tt"))
     await bench.start()
-    long_units = PARAMETERS["LONG_STANDBY_DEFAULT"] // rtl.LONG_STANDBY_UNIT
-    expected = {CTRL: 0, CONFIG: config_word(14, 1, 0), SEARCH: (long_units << 12) | PARAMETERS["WINDOW_DEFAULT"]}
+    expected = {address: rtl.reset_word(name) for name, address in rtl.ADDRESSES.items()}
     for address, value in expected.items():
         read = await bench.read(address)
         bench.check(read == value, f"{address:#x} reads {read:#x} after reset, not {value:#x}")

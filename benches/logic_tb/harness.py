@@ -18,6 +18,7 @@ IN_WINDOW_PS = 3000
 # Required by the specification, so that a change of the RTL parameters cannot move the check with it
 LOCK_CYCLES = 16
 LOST_CYCLES = 4
+WINDOW_SYNC_CYCLES = 2
 SETTLED_V = 1e-3
 
 # Register map
@@ -26,7 +27,7 @@ OFF, BIAS, SEARCHING, SETTLE, RUN, STANDBY, CLOSE, WAKE_PRESET, START, FAILED = 
 TAP_NONE, TAP_LOW, TAP_MID, TAP_HIGH = range(4)
 
 OUTPUTS = ("en", "reg_en", "cp_en", "pump_on", "hold", "preset", "band", "icode", "p", "s", "div_rst", "lock")
-INTERNAL = ("lost_lock", "state", "error", "band_valid", "n_refused")
+INTERNAL = ("lost_lock", "state", "error", "band_valid", "n_refused", "window_refused")
 PARAMETERS = rtl.parameters()
 
 
@@ -55,12 +56,20 @@ class Record:
         """A real comparison with the pump on, within the window."""
         return self.result.compared and self.result.in_window and self.values["pump_on"] == 1
 
+    @property
+    def seen_good(self):
+        """The comparison that the lock counters take at the end of this cycle, through the synchroniser, was good."""
+        return self.result.seen_good
+
 
 class Bench:
     def __init__(self, dut, parameters):
         self.dut = dut
         self.set = parameters
         self.plant = plant.Plant(parameters)
+        if plant.WINDOW_SYNC_CYCLES != WINDOW_SYNC_CYCLES:
+            raise ValueError(f"the plant delays in_window {plant.WINDOW_SYNC_CYCLES} cycles, the logic "
+                             f"{WINDOW_SYNC_CYCLES}")
         self.history = []
         self.failures = []
 
@@ -131,23 +140,23 @@ class Bench:
         before = self.history[k - 1]
         self.check(not (record.error and record.lock), f"cycle {k}: error and lock together")
 
-        # Lock after exactly LOCK_CYCLES real comparisons within the window
+        # Lock after exactly LOCK_CYCLES real comparisons within the window, each seen through the synchroniser
         if record.lock and not before.lock:
             run = self.history[max(0, k - LOCK_CYCLES):k]
-            self.check(len(run) == LOCK_CYCLES and all(r.good for r in run),
+            self.check(len(run) == LOCK_CYCLES and all(r.seen_good for r in run),
                        f"cycle {k}: lock without {LOCK_CYCLES} comparisons in the window before it")
             if k > LOCK_CYCLES:
-                self.check(not self.history[k - LOCK_CYCLES - 1].good,
+                self.check(not self.history[k - LOCK_CYCLES - 1].seen_good,
                            f"cycle {k}: lock later than the {LOCK_CYCLES}th comparison in the window")
 
         # lost_lock after exactly LOST_CYCLES misses while locked
         if record.lost_lock and not before.lost_lock:
             run = self.history[max(0, k - LOST_CYCLES):k]
             self.check(before.lock == 1, f"cycle {k}: lost_lock set while not locked")
-            self.check(len(run) == LOST_CYCLES and not any(r.result.in_window for r in run),
+            self.check(len(run) == LOST_CYCLES and not any(r.result.seen_in_window for r in run),
                        f"cycle {k}: lost_lock without {LOST_CYCLES} misses before it")
             if k > LOST_CYCLES:
-                self.check(self.history[k - LOST_CYCLES - 1].result.in_window,
+                self.check(self.history[k - LOST_CYCLES - 1].result.seen_in_window,
                            f"cycle {k}: lost_lock later than the {LOST_CYCLES}th miss")
 
         # C1 settled and shared with C2 when the pump comes on

@@ -1,4 +1,5 @@
-"""Reset test of the logic: every output known while reset is held and after its release."""
+"""Reset test of the logic: every output known while reset is held and after its release, then every register read
+after the release for the bench to set beside the register table."""
 
 import json
 import os
@@ -8,6 +9,8 @@ from pathlib import Path
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, Timer
+
+from orcdqs import rtl
 
 SOURCE = Path(__file__).resolve().parents[2] / "rtl" / "orcdqs_logic.sv"
 INPUTS = ("psel", "penable", "pwrite", "paddr", "pwdata", "div", "in_window")
@@ -22,6 +25,19 @@ def outputs():
 
 def unknown(dut, names):
     return {name for name in names if not getattr(dut, name).value.is_resolvable}
+
+
+async def read(dut, address):
+    """One APB read on falling edges; None if the data is unknown."""
+    await FallingEdge(dut.ref_clk)
+    dut.psel.value, dut.penable.value, dut.pwrite.value, dut.paddr.value = 1, 0, 0, address
+    await FallingEdge(dut.ref_clk)
+    dut.penable.value = 1
+    await ReadOnly()
+    value = dut.prdata.value
+    await FallingEdge(dut.ref_clk)
+    dut.psel.value, dut.penable.value = 0, 0
+    return int(value) if value.is_resolvable else None
 
 
 @cocotb.test()
@@ -48,5 +64,11 @@ async def reset_outputs(dut):
     await ReadOnly()
     bad |= unknown(dut, names)
 
-    Path(os.environ["LOGIC_RESET_REPORT"]).write_text(json.dumps({"outputs": names, "unknown": sorted(bad)}))
+    # REGISTERS
+    registers = {}
+    for name, address in rtl.ADDRESSES.items():
+        registers[name] = await read(dut, address)
+
+    Path(os.environ["LOGIC_RESET_REPORT"]).write_text(json.dumps({"outputs": names, "unknown": sorted(bad),
+                                                                  "registers": registers}))
     assert not bad, f"unknown outputs after reset: {sorted(bad)}"
