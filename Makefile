@@ -58,8 +58,9 @@ plots: all
 	$(PYTHON) -m tools.plots settling build/signoff/orcdqs/spec/loop doc/settling.png
 	$(PYTHON) -m tools.plots noise build/signoff/orcdqs/spec/jitter/tt doc/phase_noise.png
 
-# area estimate of every block, for the datasheet
+# area estimate of every block, for the datasheet, after the gate currents that set each capacitor's kind
 area: all
+	$(PYTHON) -m tools.moscap_leakage
 	$(PYTHON) -m tools.area
 
 clean:

@@ -7,12 +7,35 @@ from pathlib import Path
 from orcdqs import area
 
 ROOT = Path(__file__).resolve().parent.parent
+LEAKAGE = ROOT / "build/moscap_leakage/leakage.json"
 LEF = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/asap7/lef/asap7sc7p5t_28_R_1x_220121a.lef"
 # The oscillator's own parts; the PHY's input buffers (xphy) that load each phase are the PHY's, not the IP's.
 OSCILLATOR_PARTS = {"regulator": ("xldo",), "ring": ("xring",), "phase buffers": tuple(f"xbuffer{k}" for k in range(8)),
                     "divider and dummy loads": ("xdivider",) + tuple(f"xdummy{k}" for k in range(1, 8))}
 NAMES = {"xrefbuf": "reference buffer", "xpfd": "PFD", "xcp": "pump", "xbias": "bias", "xfilter": "filter",
-         "xdiv": "divider", "xlock_window": "lock window"}
+         "xdiv": "divider", "xlock_window": "lock window", "xwindow_upb": "window complement loads",
+         "xwindow_dnb": "window complement loads"}
+
+
+def table(header, rows):
+    """Lines of a reStructuredText simple table, numbers right aligned."""
+    widths = [max(len(str(row[column])) for row in [header] + rows) for column in range(len(header))]
+    right = [all(number(row[column]) for row in rows) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+
+    def line(row):
+        return "  ".join(f"{str(cell):>{width}}" if flush else f"{str(cell):<{width}}"
+                         for cell, width, flush in zip(row, widths, right)).rstrip()
+
+    return [rule, line(header), rule] + [line(row) for row in rows] + [rule]
+
+
+def number(cell):
+    try:
+        float(cell)
+    except ValueError:
+        return False
+    return True
 
 
 def main():
@@ -22,8 +45,12 @@ def main():
     if not LEF.exists():
         raise area.AreaError(f"{LEF} is missing")
     kit = area.kit_sizes(LEF.read_text())
+    if not LEAKAGE.exists():
+        raise area.AreaError(f"{LEAKAGE.relative_to(ROOT)} is missing; tools/moscap_leakage.py writes it")
+    leakage = area.leakage(LEAKAGE.read_text())
+    capacitors = leakage.capacitors
 
-    rows = []
+    blocks = {}
     for instance, target in area.instances("orcdqs_analog", cells):
         if target == "oscillator":
             parts = dict(area.instances("oscillator", cells))
@@ -34,31 +61,37 @@ def main():
             for label, names in OSCILLATOR_PARTS.items():
                 total = area.Count()
                 for name in names:
-                    total.add(area.count(parts[name], cells, kit) if parts[name] in cells else
+                    total.add(area.count(parts[name], cells, kit, capacitors) if parts[name] in cells else
                               area.Count(kit_um2=kit[parts[name]]))
-                rows.append((label, total))
+                blocks.setdefault(label, area.Count()).add(total)
         elif instance.lower() in NAMES:
-            rows.append((NAMES[instance.lower()], area.count(target, cells, kit)))
+            blocks.setdefault(NAMES[instance.lower()], area.Count()).add(area.count(target, cells, kit, capacitors))
         else:
             raise area.AreaError(f"{instance} of the analog top has no block name")
 
     whole = area.Count()
-    lines = [f"{'Block':<26}{'Fins':>7}{'Caps (pF)':>11}{'Kit cells (um2)':>17}{'Area (um2)':>12}"]
-    for label, total in rows:
-        whole.add(total)
-        lines.append(f"{label:<26}{total.fins:>7}{(total.caps_large + total.caps_small) * 1e12:>11.2f}"
-                     f"{total.kit_um2:>17.2f}{total.total_um2():>12.1f}")
-    lines.append(f"{'total':<26}{whole.fins:>7}{(whole.caps_large + whole.caps_small) * 1e12:>11.2f}"
-                 f"{whole.kit_um2:>17.2f}{whole.total_um2():>12.1f}")
-    rule = "  ".join("=" * width for width in (24, 5, 9, 15, 10))
-    print(rule)
-    for index, line in enumerate(lines):
-        cells_text = [line[:26].strip(), line[26:33].strip(), line[33:44].strip(), line[44:61].strip(), line[61:].strip()]
-        print("  ".join(f"{cell:<{width}}" for cell, width in zip(cells_text, (24, 5, 9, 15, 10))).rstrip())
-        if index == 0:
-            print(rule)
-    print(rule)
+    rows = []
+    for label, total in list(blocks.items()) + [("total", None)]:
+        if total is None:
+            total = whole
+        else:
+            whole.add(total)
+        rows.append([label, total.fins, f"{total.caps_mos * 1e12:.2f}", f"{total.caps_metal * 1e12:.2f}",
+                     f"{total.kit_um2:.2f}", f"{total.total_um2():.1f}"])
+    print("\n".join(table(["Block", "Fins", "MOS caps (pF)", "Metal caps (pF)", "Kit cells (um2)", "Area (um2)"], rows)))
     print(f"devices {whole.devices_um2():.1f} um2, capacitors {whole.caps_um2():.1f} um2, kit cells {whole.kit_um2:.1f} um2")
+    print()
+
+    rows = []
+    for (cell, element), capacitor in sorted(capacitors.items()):
+        rows.append([f"{cell} {element} ({capacitor.node})", f"{capacitor.farads * 1e12:.2f}", capacitor.kind,
+                     capacitor.device, f"{capacitor.volts:.3f}", f"{abs(capacitor.gate_amps) * 1e9:.3f}",
+                     f"{abs(capacitor.gate_amps) / capacitor.farads * 1e-3:.3f}", f"{capacitor.budget_amps * 1e9:.3f}",
+                     capacitor.budget])
+    header = ["Capacitor", "pF", "Kind", "Least leaking device", "Node (V)", "Gate (nA)", "nA per pF", "Budget (nA)",
+              "Budget from"]
+    print("\n".join(table(header, rows)))
+    print(f"gate currents from {leakage.script} at {leakage.corner}, {leakage.vdd:g} V, {leakage.temp:g} C, standby")
 
 
 if __name__ == "__main__":
