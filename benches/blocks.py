@@ -27,6 +27,8 @@ TUNING_POINTS = np.array([0.30, 0.36, 0.42, 0.48, 0.55])
 VMID = 0.42
 BANDS = 8
 RING_FILES = ("ring.sp", "oscillator.sp")
+WINDOW_FILE = "window_load.sp"
+PFD_OUTPUTS = ("up", "upb", "dn", "dnb")
 
 
 @dataclasses.dataclass
@@ -173,6 +175,17 @@ def pump_currents(corner, n, band, vctrl, name):
 
 
 # DIVIDER AND PHASE DETECTOR
+def window_loads(nets=PFD_OUTPUTS, vreg="vreg", vss=0):
+    """The lock window's input on each of nets, on vreg and the band bits, as the analog top loads the PFD."""
+    return "".join(f"xwindow_{net} {net} band0 band1 band2 {vreg} vdd {vss} window_load\n" for net in nets)
+
+
+def window_inputs(nets=PFD_OUTPUTS, vreg="vreg", vss=0):
+    """The window's input inverters alone on each of nets, for a deck that starts from an operating point on a
+    standing vreg, where the ring stages of window_load find none."""
+    return "".join(f"xwindow_{net} {net} {vreg} {vss} window_input\n" for net in nets)
+
+
 def clock_source(name, node, period, delay, vdd, edge=20e-12):
     """A pulse source behind a kit BUFx4, so the block sees a real edge."""
     high = period / 2 - edge
@@ -206,17 +219,21 @@ def divider_delay(corner, n, frequency, name):
 
 def reset_overlap(corner, n, band, name):
     """The PFD's reset overlap, and the pump's charge in one comparison with its phase error at the PFD inputs, when
-    ref and div are sent together. The pump runs on the bias at this N into vctrl held at vmid; band is not used.
+    ref and div are sent together. The pump runs on the bias at this N into vctrl held at vmid, and each output
+    carries the lock window's input on vreg at vmid (the regulator copies vctrl) and on band.
 
     The overlap is the width of the shorter of up and dn; the charge is taken over the last period."""
     period = 1 / FREF
     stop = 3 * period
-    deck = head(corner, "phase detector overlap and switching charge", short_steps=True)
-    deck += f"Vdd vdd 0 {{vdd}}\nVen en 0 {{vdd}}\n" + logic(ICODE, n)
+    deck = head(corner, "phase detector overlap and switching charge", (WINDOW_FILE,), short_steps=True)
+    deck += f"Vdd vdd 0 {{vdd}}\nVen en 0 {{vdd}}\n" + logic(ICODE, n) + logic(BAND, band)
     deck += clock_source("ref", "ref_in", period, 0.5e-9, corner["vdd"]) + clock_source("div", "div", period, 0.5e-9, corner["vdd"])
     deck += "xrefbuf ref_in ref vdd 0 refbuf\nxpfd ref div en up upb dn dnb vdd 0 pfd\n"
     deck += "xbias en icode0 icode1 icode2 icode3 icode4 iref vlow vmid vhigh vdd 0 bias\n"
     deck += f"xcp up upb dn dnb en iref vctrl vdd 0 cp\nVvctrl vctrl 0 {VMID}\n"
+    # The window's ring stages find no operating point on a standing vreg, so vreg rises once the run has started.
+    deck += f"Vvreg vreg 0 pwl(0 0 0.2n {VMID})\n" + window_loads()
+    deck += "".join(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}\n" for net in ("ref", "div") + PFD_OUTPUTS)
     # Steps of 2 ps give the same charge as 1 ps within 0.03 aC and the overlap within 0.04 ps at tt in half the
     # time; 3 ps moves the charge by 1.1 aC.
     deck += tran_control("2p", stop, ["v(up)", "v(dn)", "v(ref)", "v(div)", "i(Vvctrl)"], name)
@@ -319,10 +336,15 @@ def search(corner, n, log=print, step="2p", workers=3):
     return band, runs, load, regulator_output(corner, TUNING_POINTS, load, "regulator_dc")
 
 
-def submit(pool, corner, n, band, load, vreg_at, step="2p"):
-    """The ring points first, then the pump, the regulator's pole, the divider and the phase detector, on pool."""
-    return {"ring": [pool.submit(ring_on_supply, corner, band, v, f"ring{index}", step=step)
-                     for index, v in enumerate(vreg_at)],
+def ring_points(pool, corner, band, vreg_at, step="2p"):
+    """The ring on a forced supply at vreg of each tuning point, on pool."""
+    return [pool.submit(ring_on_supply, corner, band, v, f"ring{index}", step=step) for index, v in enumerate(vreg_at)]
+
+
+def submit(pool, corner, n, band, load, vreg_at, step="2p", ring=None):
+    """The ring points first (unless given as futures), then the pump, the regulator's pole, the divider and the
+    phase detector, on pool."""
+    return {"ring": ring if ring is not None else ring_points(pool, corner, band, vreg_at, step),
             "pump": pool.submit(pump_currents, corner, n, band, VMID, "pump"),
             "pole": pool.submit(regulator_pole, corner, VMID, load, "regulator_ac"),
             "delay": pool.submit(divider_delay, corner, n, n * FREF, "divider"),

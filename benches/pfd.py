@@ -1,7 +1,8 @@
-"""PFD reset overlap and net pulse against phase error, loaded by the pump's switches."""
+"""PFD reset overlap, net pulse against phase error and output skew, loaded as in the analog top."""
 
 import numpy as np
 
+from benches import blocks
 from orcdqs import pump_figures, spice
 
 PERIOD = 4e-9
@@ -12,6 +13,9 @@ ERRORS = {"zero1": 0.0, "m20": -20e-12, "m5": -5e-12, "p5": 5e-12, "p20": 20e-12
           "m1": -1e-12, "p1": 1e-12, "zero2": 0.0}
 SKEW_TOLERANCE = 0.2e-12
 CALIBRATION = 3
+# The band's capacitors load the window's shaping stage, three nodes past its input, so a middle band stands for the
+# one that the search picks.
+BAND = 3
 
 # The kit cells' extracted nets give no operating point (NaN, or a first step that never converges), so the run
 # starts from uic with the flops held in reset. KLU runs those nets about five times faster than SPARSE. Against
@@ -28,6 +32,7 @@ def pulse_train(edges, vdd):
 
 
 def deck(corner, offsets, stop):
+    wires = "\n".join(f"cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("ref", "div") + blocks.PFD_OUTPUTS)
     reference = [FIRST + k * PERIOD for k in range(len(offsets))]
     divider = [edge + offset for edge, offset in zip(reference, offsets)]
     enable = FIRST + (DISABLED - 0.5) * PERIOD
@@ -36,6 +41,7 @@ def deck(corner, offsets, stop):
 .include {corner['header']}
 .include {corner['netlist']}
 .include {spice.ROOT / 'build/cp.spice'}
+.include {spice.ROOT / 'spice' / blocks.WINDOW_FILE}
 .options method=trap rshunt=1e12 klu
 
 * STIMULUS
@@ -52,7 +58,14 @@ xrefbuf ref_in ref vdd 0 refbuf
 xpfd ref div en up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb en iref vctrl vdd 0 cp
 ibias vdd iref dc 8u
-vctrl vctrl 0 dc 0.42
+vctrl vctrl 0 dc {blocks.VMID}
+
+* LOCK WINDOW'S INPUT ON EVERY OUTPUT
+* The window hangs on up and dn and the top matches it on upb and dnb. The regulator copies vctrl onto vreg.
+vvreg vreg 0 dc {blocks.VMID}
+{blocks.logic(blocks.BAND, BAND)}{blocks.window_loads()}
+* WIRE LOADS
+{wires}
 
 .control
 tran 0.2p {stop:.6e} 0 {MAX_STEP} uic
@@ -116,6 +129,22 @@ def main():
     print(f"overlap_max_ps = {worst_overlap * 1e12:.3f}")
     for name in ("m20", "m5", "m1", "p1", "p5", "p20"):
         print(f"net_{name}_ps = {pump_figures.net_pulse(*widths[name]) * 1e12:.3f}")
+
+    # OUTPUT SKEW
+    # up against upb and dn against dnb, each edge of the true output less the complement's opposite edge, positive
+    # when the true output lags; the mean over every comparison, and the worst of all of them
+    worst = []
+    for true, complement in (("up", "upb"), ("dn", "dnb")):
+        skews = []
+        for k in range(DISABLED, cycles):
+            start = FIRST + (k - 0.25) * PERIOD
+            skews.append(pump_figures.complement_skew(time, table[f"v({true})"], table[f"v({complement})"], level,
+                                                      start, start + PERIOD / 2))
+        skews = np.array(skews)
+        worst.append(pump_figures.worst_magnitude(skews))
+        for column, edge in enumerate(("rise", "fall")):
+            print(f"skew_{true}_{edge}_ps = {np.mean(skews[:, column]) * 1e12:.3f}")
+    print(f"skew_max_ps = {max(worst) * 1e12:.3f}")
 
 
 if __name__ == "__main__":

@@ -104,3 +104,27 @@ def worst_magnitude(values):
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise FigureError(f"the worst of {values} can't be taken")
     return float(np.max(np.abs(values)))
+
+
+def complement_skew(time, true, complement, level, start, stop, widest=50e-12):
+    """Skew of an output against its complement over one pulse, as (rising, falling) in s: the true output's rising
+    edge less the complement's falling edge, and its falling edge less the complement's rising edge. Positive when
+    the true output lags. The one pulse of the true output that rises between start and stop is taken, with the one
+    low pulse of the complement that falls there; both must end before stop. A skew over widest means the edges are
+    not of one transition."""
+    rise = single_edge(time, true, level, start, stop)
+    falls = waves.crossings(time, complement, level, rising=False)
+    falls = falls[(falls >= start) & (falls < stop)]
+    if falls.size != 1:
+        raise FigureError(f"{falls.size} falling edges of the complement between {start:g} and {stop:g} s, one expected")
+    ends = []
+    for edges, after in ((waves.crossings(time, true, level, rising=False), rise),
+                         (waves.crossings(time, complement, level, rising=True), falls[0])):
+        edges = edges[(edges > after) & (edges < stop)]
+        if edges.size != 1:
+            raise FigureError(f"{edges.size} ends of the pulse from {after:g} s before {stop:g} s, one expected")
+        ends.append(edges[0])
+    skews = (float(rise - falls[0]), float(ends[0] - ends[1]))
+    if max(abs(skew) for skew in skews) > widest:
+        raise FigureError(f"skews of {skews[0]:.3g} and {skews[1]:.3g} s are not of one transition")
+    return skews

@@ -26,6 +26,11 @@ xdiv divclk p0 p1 p2 s0 s1 div_rst div vdd vss divider
 * A replica of one ring stage on vreg and the band code: in_window holds whether up and dn rose within its delay.
 xlock_window up dn band0 band1 band2 vreg in_window vdd vss lock_window
 
+* COMPLEMENT LOADS
+* The window's input on upb and dnb, so that each of the PFD's pairs drives matched loads.
+xwindow_upb upb band0 band1 band2 vreg vdd vss window_load
+xwindow_dnb dnb band0 band1 band2 vreg vdd vss window_load
+
 * WIRE LOADS
 Cw_ref ref vss {0.15f*wire_scale}
 Cw_div div vss {0.15f*wire_scale}

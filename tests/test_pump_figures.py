@@ -142,3 +142,33 @@ def test_charge_at_zero_error_rejects_garbled_input():
         figures.charge_at_zero_error(1e-16, 10e-12, -7e-6, 7e-6)
     with pytest.raises(figures.FigureError):
         figures.charge(np.array([0.0, 1e-9]), np.array([1.0, 1.0]), 0.0, 2e-9)
+
+
+def complement(rise, fall, edge=10e-12, stop=4e-9, step=0.5e-12):
+    """The low pulse of a complement: 0.7 V but for a dip whose 50% points are at rise (its fall) and fall."""
+    time, value = pulse(rise, fall, edge, stop, step)
+    return time, 0.7 - value
+
+
+def test_complement_skew_known_answer_in_both_orders():
+    time, up = pulse(1.000e-9, 1.120e-9)
+    _, late = complement(1.003e-9, 1.118e-9)
+    _, early = complement(0.996e-9, 1.125e-9)
+    assert figures.complement_skew(time, up, late, 0.35, 0.5e-9, 2e-9) == pytest.approx((-3e-12, 2e-12), abs=0.01e-12)
+    assert figures.complement_skew(time, up, early, 0.35, 0.5e-9, 2e-9) == pytest.approx((4e-12, -5e-12), abs=0.01e-12)
+
+
+def test_complement_skew_rejects_missing_or_garbled_edges():
+    time, up = pulse(1.0e-9, 1.12e-9)
+    _, down = complement(1.0e-9, 1.12e-9)
+    with pytest.raises(figures.FigureError):
+        figures.complement_skew(time, up, np.full_like(time, 0.7), 0.35, 0.5e-9, 2e-9)
+    with pytest.raises(figures.FigureError):
+        figures.complement_skew(time, up, down, 0.35, 0.5e-9, 1.05e-9)
+    with pytest.raises(figures.FigureError):
+        figures.complement_skew(time, up, 0.7 - up, 0.35, 1.5e-9, 3e-9)
+    _, far = complement(1.2e-9, 1.3e-9)
+    with pytest.raises(figures.FigureError):
+        figures.complement_skew(time, up, far, 0.35, 0.5e-9, 2e-9)
+    with pytest.raises(ValueError):
+        figures.complement_skew(time, up, np.where(time > 1.1e-9, np.nan, down), 0.35, 0.5e-9, 2e-9)
