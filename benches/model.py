@@ -10,7 +10,7 @@ import numpy as np
 
 from benches import blocks, lock_window
 from benches.loop import filter_values
-from orcdqs import loop, model_figures, pump_figures, rtl, spice, waves
+from orcdqs import band_search, loop, model_figures, pump_figures, rtl, spice, waves
 
 FREF = blocks.FREF
 PERIOD = 1 / FREF
@@ -35,6 +35,13 @@ def note(text):
 
 def at_relock_point(corner):
     return model_figures.relock_point(corner["name"], corner["temp"])
+
+
+# BAND SEARCH
+def search_band(frequency, n):
+    """The band that the logic's search picks for N, frequency(band, tap) giving a band's frequency (Hz) with vctrl at
+    the bias tap "vlow", "vmid" or "vhigh". The phases bench chooses its band here too."""
+    return band_search.search_band(frequency, n * FREF, SEARCH_ORDER)
 
 
 # TUNING
@@ -279,12 +286,14 @@ def current_at(sweep, vctrl):
 def standby_currents(corner, n, vlock, name):
     """Currents (A) that leave the C1 node and the vctrl node with both held at vlock, hold open, the pump enabled and
     tri-stated by its phase detector held off, the regulator off and the bias on."""
-    deck = blocks.head(corner, "standby currents of the held control")
+    deck = blocks.head(corner, "standby currents of the held control", (blocks.WINDOW_FILE,))
     deck += f"Vdd vdd 0 {{vdd}}\nVen en 0 {{vdd}}\nVcpen cp_en 0 {{vdd}}\nVpumpon pump_on 0 0\nVregen reg_en 0 0\n"
     deck += "Vhold hold 0 {vdd}\nVref ref 0 0\nVdiv div 0 0\n" + blocks.logic(("preset0", "preset1"), 0) + blocks.logic(blocks.ICODE, n)
     deck += "xbias en icode0 icode1 icode2 icode3 icode4 iref vlow vmid vhigh vdd 0 bias\n"
     deck += "xpfd ref div pump_on up upb dn dnb vdd 0 pfd\nxcp up upb dn dnb cp_en iref vctrl vdd 0 cp\n"
     deck += "xfilter vctrl hold preset0 preset1 vlow vmid vhigh vdd 0 filter\nxldo vctrl reg_en vreg vdd 0 ldo\n"
+    # the lock window's inputs on the PFD's outputs, on the grounded vreg as in standby
+    deck += blocks.window_inputs()
     # C1 sits inside the filter, so its node is held through its hierarchical name
     deck += f"Vvctrl vctrl 0 {vlock:.6f}\nVc1 xfilter.vc1 0 {vlock:.6f}\n"
     deck += ".control\nop\nlet leak_vctrl = -i(Vvctrl)\nlet leak_c1 = -i(Vc1)\nprint leak_vctrl leak_c1\nprint v(up) v(dn)\n.endc\n.end\n"
@@ -337,7 +346,8 @@ def restart(corner, n, counts, clocks, frequency, name):
     period = 1 / frequency
     first = clocks[-1] + math.ceil((shift + 1e-9 - clocks[-1]) * frequency) * period - shift
     stop = RESTART_AT + PERIOD + 0.6e-9
-    deck = blocks.head(corner, "restart of the divider on a reference edge", ("divider.sp",), short_steps=True)
+    deck = blocks.head(corner, "restart of the divider on a reference edge", ("divider.sp", blocks.WINDOW_FILE),
+                       short_steps=True)
     # The TSPC divider has no operating point, so the run starts from zero with the supply ramped.
     deck += f"Vdd vdd 0 pwl(0 0 0.2n {vdd})\n"
     deck += blocks.clock_source("clk", "clk0", period, first - EDGE / 2 - DRIVER_DELAY, vdd)
@@ -349,6 +359,7 @@ def restart(corner, n, counts, clocks, frequency, name):
     deck += blocks.logic(("p0", "p1", "p2"), p) + blocks.logic(("s0", "s1"), s)
     deck += "xdiv divclk p0 p1 p2 s0 s1 div_rst div vdd 0 divider\n"
     deck += "Vpumpon pump_on 0 0\nxpfd ref div pump_on up upb dn dnb vdd 0 pfd\n"
+    deck += f"Vvreg vreg 0 pwl(0 0 0.2n {VMID})\n" + blocks.window_inputs()
     deck += "Cw_ref ref 0 {0.15f*wire_scale}\nCw_div div 0 {0.15f*wire_scale}\n"
     deck += blocks.tran_control("2p", stop, ["v(clk0)", "v(ref)", "v(div)"], name, uic=True)
     _, table = blocks.table_run(corner, deck, name, stop)
@@ -440,15 +451,14 @@ def main():
         levels, runs = start_tuning(corner, pool, period0, current0)
         if not relock_point:
             delay_run = pool.submit(divider_delay, corner, RELOCK_N, RELOCK_N * FREF, "divider")
+            # the band reaches the overlap only through the window copies' stage capacitors, so band 0 stands in
             overlap_run = pool.submit(blocks.reset_overlap, corner, RELOCK_N, 0, "overlap")
         outputs, frequencies, currents, curves = finish_tuning(corner, pool, levels, runs)
         up, down, taps = pumps.result()
 
         # BAND SEARCH
         f_mid = [float(curves[band].frequency(taps["vmid"])) for band in range(BANDS)]
-        f_vlow = [float(curves[band].frequency(taps["vlow"])) for band in range(BANDS)]
-        f_vhigh = [float(curves[band].frequency(taps["vhigh"])) for band in range(BANDS)]
-        chosen = {n: model_figures.search_band(f_mid, f_vlow, f_vhigh, n * FREF, SEARCH_ORDER) for n in ns}
+        chosen = {n: search_band(lambda band, tap: float(curves[band].frequency(taps[tap])), n) for n in ns}
         modelled = {n: model_figures.candidate_bands(curves, n * FREF, chosen[n], WINDOW)
                     for n in ((RELOCK_N,) if relock_point else ns)}
         locks = {(n, band): curves[band].vreg(n * FREF) for n in modelled for band in modelled[n]}
@@ -458,7 +468,7 @@ def main():
         if relock_point:
             wake_run = pool.submit(wake, corner, chosen[RELOCK_N], vlock, "wake")
             leak_run = pool.submit(standby_currents, corner, RELOCK_N, vlock, "standby")
-            overlap_run = pool.submit(blocks.reset_overlap, corner, RELOCK_N, 0, "overlap")
+            overlap_run = pool.submit(blocks.reset_overlap, corner, RELOCK_N, chosen[RELOCK_N], "overlap")
             window_run = pool.submit(window_threshold, corner, chosen[RELOCK_N],
                                      float(np.interp(vlock, VCTRL_POINTS, outputs[chosen[RELOCK_N]])))
         pole_run = pool.submit(blocks.regulator_pole, corner, vlock, vlock / ring_current, "regulator_ac")

@@ -4,17 +4,17 @@ and phase buffer device."""
 import argparse
 import concurrent.futures
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from benches import blocks, ring
-from orcdqs import phase_figures, spice, waves
+from benches import blocks, model, ring
+from orcdqs import band_search, phase_figures, spice, waves
 
 N = 16
 TARGET = N * blocks.FREF
 STAGES, PHASES = 4, 8
+BANDS = model.BANDS
 SEEDS = range(1, 31)
 
 # MISMATCH
@@ -24,6 +24,18 @@ SEEDS = range(1, 31)
 SIGMA_AT_ONE_FIN = 15e-3
 CELLS = ("ring_stage", "phase_buffer")
 COPIES = {"ring_stage": range(1, STAGES + 1), "phase_buffer": range(PHASES)}
+
+# BAND SEARCH
+# The band is the one that the logic's search picks for N, from each band's frequency with vctrl held at a bias
+# tap, through the regulator's DC output loaded by the ring. A probe of band 0 on the vmid tap gives the ring's
+# current for that load and the period guesses of the windows. The bands then run at the regulator's output for vmid
+# in two runs side by side, the slow half and the fast half, each band a window as in the ring bench, and an end band
+# runs at vlow or vhigh only if the search counts it there. The bands draw up to 4% more current than band 0, which
+# moves vreg by about 0.3 mV and a band's frequency by about 0.1%, the search's own count resolution at N = 16.
+PROBE_PERIOD = ring.PROBE_PERIOD[ring.VMID - ring.STEP]
+SEARCH_PARTS = (range(BANDS - 1, BANDS // 2 - 1, -1), range(BANDS // 2 - 1, -1, -1))
+# A band's period at an end tap over its period at vmid, bounds over the corners
+TAP_PERIOD = {"vlow": 2.8, "vhigh": 1.0}
 
 # VREG FOR 4 GHZ
 VREG_LIMITS = (0.25, 0.60)
@@ -247,11 +259,53 @@ class Bench:
         return errors(found)
 
 
-def secant(bench, band, f_search, pool):
-    """vreg within TOLERANCE of TARGET on the nominal ring, its frequency and the ring's state there."""
+# BAND SEARCH
+def regulator_outputs(corner, taps, current, vreg):
+    """The regulator's DC output at each bias tap, loaded by the ring that draws current at vreg."""
+    # the ring's current goes about as vreg over the few millivolts between the probe and the regulator's output
+    loads = [(taps[tap], ring.ring_load(current, vreg, 1.0)) for tap in band_search.TAPS]
+    outputs, _ = ring.regulator_dc(corner, loads, "regulator_taps")
+    return dict(zip(band_search.TAPS, outputs))
+
+
+def band_windows(corner, name, bands, tap, vreg, period_of):
+    """Frequency and ring current of each band on a driven vreg, one window a band in the order given, from the
+    period guess period_of(band)."""
+    pairs = [(band, tap) for band in bands]
+    windows_of = lambda stretch: ring.schedule(pairs, lambda band, _: period_of(band), stretch)
+    found = ring.run_part(corner, name, windows_of, {pair: vreg for pair in pairs})
+    return {band: found[band, tap][:2] for band in bands}
+
+
+def search(corner, pool):
+    """The band that the logic's search picks for N, the bias taps, the regulator's output at each tap and the
+    frequencies that the bench measured, {(band, tap): Hz}."""
+    _, _, taps = model.pump_and_taps(corner, (N,), "taps")
+    f_probe, current = band_windows(corner, "probe", [0], "vmid", taps["vmid"], lambda _: PROBE_PERIOD)[0]
+    vreg = regulator_outputs(corner, taps, current, taps["vmid"])
+    period_of = lambda band: ring.MARGIN * (1 + band / BANDS) / f_probe
+    futures = [pool.submit(band_windows, corner, f"search{index}", part, "vmid", vreg["vmid"], period_of)
+               for index, part in enumerate(SEARCH_PARTS)]
+    measured = {}
+    for future in futures:
+        measured |= {(band, "vmid"): found[0] for band, found in future.result().items()}
+
+    def frequency(band, tap):
+        if (band, tap) not in measured:
+            guess = TAP_PERIOD[tap] / measured[band, "vmid"]
+            measured[band, tap] = band_windows(corner, f"search_{tap}", [band], tap, vreg[tap], lambda _: guess)[band][0]
+        return measured[band, tap]
+
+    return model.search_band(frequency, N), taps, vreg, measured
+
+
+# VREG FOR 4 GHZ
+def secant(bench, band, vreg_search, f_search, pool):
+    """vreg within TOLERANCE of TARGET on the nominal ring, its frequency and the ring's state there, from the band's
+    frequency f_search at vreg_search."""
     period = 1 / TARGET
     # the first two runs start from the phases alone, so they settle over longer periods than the band's at vmid
-    guesses = [blocks.VMID, blocks.VMID + (VREG_STEP if f_search < TARGET else -VREG_STEP)]
+    guesses = [vreg_search, vreg_search + (VREG_STEP if f_search < TARGET else -VREG_STEP)]
     futures = [pool.submit(bench.nominal, f"vreg{index}", band, vreg, start_state(vreg), COLD_MARGIN / f_search)
                for index, vreg in enumerate(guesses)]
     points = [(vreg, *future.result()) for vreg, future in zip(guesses, futures)]
@@ -269,17 +323,30 @@ def secant(bench, band, f_search, pool):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--only", choices=CELLS, help="offsets on this cell's copies alone, the others nominal")
-    only = parser.parse_args().only
+    parser.add_argument("--band", type=int, choices=range(BANDS), help="this band in place of the search's, for a "
+                        "neighbour that the search's count may pick near a tie")
+    arguments = parser.parse_args()
     corner = spice.corner()
-    bench = Bench(corner, only)
+    bench = Bench(corner, arguments.only)
     print(f"sigma_mv_at_one_fin = {SIGMA_AT_ONE_FIN * 1e3:g}")
 
-    band, runs = blocks.choose_band(corner, TARGET, "2p", WORKERS)
-    print(f"bands at vmid (GHz): {' '.join(f'{b}: {runs[b][0] / 1e9:.3f}' for b in sorted(runs))}", file=sys.stderr)
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        vreg, frequency, state = secant(bench, band, runs[band][0], pool)
-        period = 1 / frequency
+        band, taps, vreg_at, measured = search(corner, pool)
+        for tap in band_search.TAPS:
+            print(f"{tap}_v = {taps[tap]:.4f}")
+            print(f"vreg_{tap}_v = {vreg_at[tap]:.4f}")
+        for (searched, tap), value in sorted(measured.items()):
+            print(f"f_{tap}_ghz_b{searched} = {value / 1e9:.4f}")
+        if arguments.band is not None:
+            print(f"band_searched = {band}")
+            band = arguments.band
         print(f"band = {band}")
+        vreg, frequency, state = secant(bench, band, vreg_at["vmid"], measured[band, "vmid"], pool)
+        # the loop reaches 4 GHz in this band only with vctrl between the end taps
+        if not vreg_at["vlow"] <= vreg <= vreg_at["vhigh"]:
+            raise phase_figures.FigureError(f"4 GHz needs vreg {vreg:.4f} V in band {band}, outside the regulator's "
+                                            f"{vreg_at['vlow']:.4f} to {vreg_at['vhigh']:.4f} V at vlow and vhigh")
+        period = 1 / frequency
         print(f"vreg_v = {vreg:.4f}")
         print(f"f_nominal_ghz = {frequency / 1e9:.4f}")
         futures = [pool.submit(bench.sample, seed, band, vreg, state, period) for seed in [None, *SEEDS]]

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from benches import phases
-from orcdqs import spice, waves
+from orcdqs import band_search, spice, waves
 
 STAGE = """.subckt ring_stage inp inn outp outn band0 band1 band2 start vreg vss
 NMNA outn inp vss vss nmos_slvt nfin=16 l=21n
@@ -148,3 +148,65 @@ def test_edges_fail_when_the_run_is_short_or_a_clock_is_still():
         phases.period_edges(time, values, VDD / 2, 20e-12, 1)
     with pytest.raises(waves.WaveError):
         phases.period_edges(time, values[:7], VDD / 2, 20e-12, 1)
+
+
+# BAND SEARCH
+TAPS = {"vlow": 0.30, "vmid": 0.42, "vhigh": 0.55}
+OUTPUTS = {"vlow": 0.302, "vmid": 0.423, "vhigh": 0.552}
+
+
+class Pool:
+    def submit(self, function, *arguments):
+        class Done:
+            def result(self, value=function(*arguments)):
+                return value
+        return Done()
+
+
+def stand_in(monkeypatch, f_vmid_ghz, runs):
+    """The bench's runs replaced by known answers: band b at tap t runs at f_vmid_ghz[b] times 0.6, 1 or 1.4."""
+    span = {"vlow": 0.6, "vmid": 1.0, "vhigh": 1.4}
+
+    def band_windows(corner, name, bands, tap, vreg, period_of):
+        runs.append((name, list(bands), tap, vreg))
+        return {band: (f_vmid_ghz[band] * 1e9 * span[tap], 1e-3) for band in bands}
+
+    def regulator_outputs(corner, taps, current, vreg):
+        assert taps == TAPS and current == 1e-3 and vreg == TAPS["vmid"]
+        return OUTPUTS
+
+    monkeypatch.setattr(phases.model, "pump_and_taps", lambda corner, ns, name: ({}, {}, TAPS))
+    monkeypatch.setattr(phases, "band_windows", band_windows)
+    monkeypatch.setattr(phases, "regulator_outputs", regulator_outputs)
+
+
+LADDER = [4.60, 4.09, 3.66, 3.32, 3.01, 2.78, 2.57, 2.39]
+
+
+@pytest.mark.parametrize("ladder, band", [(LADDER, 1), ([f * 1.06 for f in LADDER], 2), ([f * 0.97 for f in LADDER], 1)])
+def test_search_runs_every_band_at_the_regulators_output_for_vmid_and_keeps_the_nearer(monkeypatch, ladder, band):
+    runs = []
+    stand_in(monkeypatch, ladder, runs)
+    chosen, taps, vreg, measured = phases.search({}, Pool())
+    assert chosen == band and taps == TAPS and vreg == OUTPUTS
+    assert runs == [("probe", [0], "vmid", TAPS["vmid"]), ("search0", [7, 6, 5, 4], "vmid", OUTPUTS["vmid"]),
+                    ("search1", [3, 2, 1, 0], "vmid", OUTPUTS["vmid"])]
+    assert measured == {(b, "vmid"): pytest.approx(ladder[b] * 1e9) for b in range(8)}
+
+
+def test_search_runs_an_end_band_at_its_tap_only_when_the_search_counts_it(monkeypatch):
+    runs = []
+    stand_in(monkeypatch, [f * 1.7 for f in LADDER], runs)
+    assert phases.search({}, Pool())[0] == 7
+    assert runs[-1] == ("search_vlow", [7], "vlow", OUTPUTS["vlow"])
+    runs = []
+    stand_in(monkeypatch, [f * 0.8 for f in LADDER], runs)
+    assert phases.search({}, Pool())[0] == 0
+    assert runs[-1] == ("search_vhigh", [0], "vhigh", OUTPUTS["vhigh"])
+
+
+@pytest.mark.parametrize("scale", [0.5, 3.0])
+def test_search_fails_when_no_band_reaches_4_ghz_within_the_taps(monkeypatch, scale):
+    stand_in(monkeypatch, [f * scale for f in LADDER], [])
+    with pytest.raises(band_search.SearchError):
+        phases.search({}, Pool())
