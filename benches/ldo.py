@@ -1,0 +1,222 @@
+"""Regulator bench: loop gain and phase margin of the regulator, loaded by the ring's incremental conductance at lock."""
+
+import concurrent.futures
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from benches import ring
+from orcdqs import band_search, regulator_figures, spice
+
+FREF = 250e6
+BANDS = 8
+# Band 7 switches in every capacitor and is the slowest; the search steps from it toward band 0.
+SEARCH_ORDER = tuple(range(BANDS - 1, -1, -1))
+TARGETS = {16: 16 * FREF, 12: 12 * FREF}
+# vreg either side of the lock point, for dI/dV
+STEP = 0.01
+# A first guess of dlnF/dV, under the ring bench's 3.2 to 4.8 per volt, places the two points; a lock point that
+# falls outside them is run once more about it.
+GAIN_GUESS = 4.0
+RETRIES = 1
+# Each window settles twice the ring bench's periods, so that the supply current of a level is that of the ring in
+# its steady state there.
+STRETCH = 2.0
+MARGIN = 1.1
+WORKERS = 2
+
+# LOOP BREAK
+# The loop opens at the gate of the amplifier's feedback transistor. 1 MH carries vreg to it at DC and 1 F brings
+# the test signal to it above a millihertz, so the sweep sees the loop opened at a gate and loaded as it is.
+BREAK = {"inductor": "1e6", "capacitor": "1"}
+SWEEP = "ac dec 50 1e4 1e11"
+
+
+def note(text):
+    print(f"# {text}", file=sys.stderr)
+
+
+def deck_head(corner, title, options=""):
+    return "\n".join([f"* ldo bench: {title}", f".include {corner['header']}", f".include {corner['netlist']}",
+                      options, ""])
+
+
+def logic(names, value):
+    return "".join(f"v{name} {name} 0 {{{'vdd' if value >> index & 1 else 0}}}\n" for index, name in enumerate(names))
+
+
+# BIAS TAPS
+def taps(corner):
+    """vlow, vmid and vhigh of the bias, at which the search holds the filter."""
+    deck = deck_head(corner, "bias taps", ".option rshunt=1e12 klu")
+    deck += "vvdd vdd 0 {vdd}\nven en 0 {vdd}\n" + logic([f"icode{bit}" for bit in range(5)], 16)
+    # iref is the pump's input; the taps come from a resistor string that it does not reach
+    deck += "xbias en icode0 icode1 icode2 icode3 icode4 iref vlow vmid vhigh vdd 0 bias\nviref iref 0 0.3\n"
+    deck += ".control\nop\nprint v(vlow) v(vmid) v(vhigh)\n.endc\n.end\n"
+    log = spice.run(deck, corner["dir"], "taps")
+    found = {}
+    for tap in ("vlow", "vmid", "vhigh"):
+        values = re.findall(rf"(?m)^v\({tap}\)\s*=\s*(\S+)\s*$", log)
+        if len(values) != 1:
+            raise spice.SimulationError(f"taps: v({tap}) printed {len(values)} times")
+        found[tap] = float(values[0])
+    return found
+
+
+# RING ON A DRIVEN VREG
+def run_ring(corner, name, points, period0, vreg0, stretch=1.0):
+    """{(band, label): (frequency, ring current)} of the ring's runs at points {(band, label): vreg}, in order, each
+    window stretch times the ring bench's; period0 is band 0's period at vreg0, or a bound on it."""
+    pairs = list(points)
+    # the ring slows about as 1 + band/8, and its frequency goes about as the square of the supply over the window
+    periods = lambda band, label: MARGIN * period0 * (1 + band / BANDS) * (vreg0 / points[band, label]) ** 2
+    windows_of = lambda longer: ring.schedule(pairs, periods, stretch * longer)
+    found = ring.run_part(corner, name, windows_of, points)
+    return {key: value[:2] for key, value in found.items()}
+
+
+def search(corner, tap):
+    """The band that the logic's search picks for each N, from each band at the regulator's output for vmid and the
+    end bands at its outputs for vlow and vhigh, with those outputs and the frequencies."""
+    # band 0 at 0.41 V is at most 0.4 ns over the corners (the ring bench's probe bound)
+    probe = run_ring(corner, "probe", {(0, "vmid"): tap["vmid"]}, ring.PROBE_PERIOD[ring.VMID - ring.STEP],
+                     ring.VMID - ring.STEP)
+    f_probe, current = probe[0, "vmid"]
+    # the ring's current goes about as vreg over the few millivolts between the tap and the regulator's output
+    loads = [(tap[name], ring.ring_load(current, tap["vmid"], 1.0)) for name in band_search.TAPS]
+    outputs, _ = ring.regulator_dc(corner, loads, "regulator_taps")
+    vreg = dict(zip(band_search.TAPS, outputs))
+    points = {(SEARCH_ORDER[0], "vlow"): vreg["vlow"]}
+    points |= {(band, "vmid"): vreg["vmid"] for band in SEARCH_ORDER}
+    points[SEARCH_ORDER[-1], "vhigh"] = vreg["vhigh"]
+    found = run_ring(corner, "bands", points, 1 / f_probe, tap["vmid"])
+    frequency = lambda band, name: found[band, name][0]
+    chosen = {n: band_search.search_band(frequency, target, SEARCH_ORDER) for n, target in TARGETS.items()}
+    return chosen, vreg, found
+
+
+def load_at(corner, n, band, f_mid, vmid):
+    """vreg for N x fref in band, and the ring's current and dI/dV there, from two points either side of it."""
+    target = TARGETS[n]
+    centre = vmid + math.log(target / f_mid) / GAIN_GUESS
+    for attempt in range(RETRIES + 1):
+        low, high = centre - STEP, centre + STEP
+        found = run_ring(corner, f"load_n{n}" + (f"_{attempt}" if attempt else ""),
+                         {(band, "low"): low, (band, "high"): high},
+                         1 / f_mid / (1 + band / BANDS), vmid, STRETCH)
+        (f_low, i_low), (f_high, i_high) = found[band, "low"], found[band, "high"]
+        lock = regulator_figures.level_for(low, f_low, high, f_high, target)
+        if low <= lock <= high:
+            current = float(np.interp(lock, [low, high], [i_low, i_high]))
+            return lock, current, regulator_figures.conductance(low, i_low, high, i_high), (f_low, f_high)
+        note(f"N = {n}: lock at {lock:.4f} V lies outside {low:.4f} to {high:.4f} V; run again about it")
+        centre = lock
+    raise regulator_figures.RegulatorFigureError(f"N = {n}: the lock point left the two points after {RETRIES + 1} runs")
+
+
+# LOOP GAIN
+def loop_deck(corner, open_text, band, vlock, current, gain):
+    """The regulator opened at its feedback gate and, beside it, the regulator closed, each loaded by the ring as its
+    current at vlock with dI/dV = gain about it.
+
+    The lock window also hangs on vreg in the top, but its replica stages and flops at rest have no operating point
+    here (gmin and source stepping and the transient op fail, with or without a shunt on every node). At rest it
+    draws 12 uA from vreg and 10 uS about 0.45 V at ff and 105 C (a transient of the leaf on a driven vreg), under 1%
+    of the ring's conductance, so it is left out."""
+    exponent = gain * vlock / current
+    load = ring.ring_load(current, vlock, exponent)
+    deck = deck_head(corner, f"loop gain, band {band}, vreg {vlock:.4f} V", ".option reltol=1e-6 klu") + open_text
+    deck += "vvdd vdd 0 {vdd}\nven en 0 {vdd}\n"
+    deck += f"vvctrl vctrl 0 dc {vlock:.6f}\nvvctrl_closed vctrl_closed 0 dc {vlock:.6f} ac 1\n"
+    deck += "\n* OPENED AT THE FEEDBACK GATE\n"
+    deck += "xopen vctrl en vreg vdd 0 feedback ldo_open\n"
+    deck += f"lbreak vreg feedback {BREAK['inductor']}\ncinject feedback inject {BREAK['capacitor']}\n"
+    deck += "vinject inject 0 dc 0 ac 1\n"
+    deck += f"bring vreg 0 I = {load}\n"
+    deck += "\n* CLOSED\n"
+    deck += "xclosed vctrl_closed en vreg_closed vdd 0 ldo\n"
+    deck += f"bring_closed vreg_closed 0 I = {load.replace('v(vreg)', 'v(vreg_closed)')}\n"
+    deck += "\n* WIRE LOADS\n"
+    # the ring's and the oscillator's wire on vreg
+    for node in ("vreg", "vreg_closed"):
+        deck += f"cw_{node}_ring {node} 0 {{0.15f*wire_scale}}\ncw_{node}_oscillator {node} 0 {{0.15f*wire_scale}}\n"
+    return deck
+
+
+def loop_gain(corner, open_text, band, vlock, current, gain, name):
+    """Loop gain and closed-loop response over frequency, and vctrl and vreg at the operating point, with vctrl
+    moved so that both regulators hold vreg at vlock."""
+    deck = loop_deck(corner, open_text, band, vlock, current, gain)
+    deck += (".control\nset wr_singlescale\nset wr_vecnames\nop\n"
+             f"let offset = v(vreg) - {vlock:.6f}\nlet moved = {vlock:.6f} - offset\n"
+             "alter vvctrl dc = $&moved\nalter vvctrl_closed dc = $&moved\nop\n"
+             "let vreg_op = v(vreg)\nlet vreg_closed_op = v(vreg_closed)\nlet vctrl_op = v(vctrl)\n"
+             "print vreg_op vreg_closed_op vctrl_op\n"
+             f"{SWEEP}\n"
+             "let returned_re = real(v(vreg))\nlet returned_im = imag(v(vreg))\n"
+             "let injected_re = real(v(feedback))\nlet injected_im = imag(v(feedback))\n"
+             "let closed_re = real(v(vreg_closed))\nlet closed_im = imag(v(vreg_closed))\n"
+             f"wrdata {name}.txt returned_re returned_im injected_re injected_im closed_re closed_im\n.endc\n.end\n")
+    log = spice.run(deck, corner["dir"], name)
+    point = {key: float(value) for key, value in
+             re.findall(r"(?m)^(vreg_op|vreg_closed_op|vctrl_op)\s*=\s*(\S+)\s*$", log)}
+    if len(point) != 3:
+        raise spice.SimulationError(f"{name}: {len(point)} of 3 operating-point values printed")
+    for key in ("vreg_op", "vreg_closed_op"):
+        if abs(point[key] - vlock) > 1e-3:
+            raise regulator_figures.RegulatorFigureError(f"{name}: {key} is {point[key]:.4f} V, not within 1 mV of "
+                                                         f"{vlock:.4f} V")
+    table = spice.read_table(corner["dir"] / f"{name}.txt")
+    frequency = table["frequency"]
+    gain_sweep = regulator_figures.loop_gain(table["injected_re"] + 1j * table["injected_im"],
+                                             table["returned_re"] + 1j * table["returned_im"])
+    closed = table["closed_re"] + 1j * table["closed_im"]
+    margin, unity = regulator_figures.phase_margin(frequency, gain_sweep)
+    pole, peaking = regulator_figures.closed_loop(frequency, closed)
+    return {"margin": margin, "unity": unity, "pole": pole, "peaking": peaking, "vctrl": point["vctrl_op"],
+            "dc_gain": float(abs(gain_sweep[0]))}
+
+
+def main():
+    corner = spice.corner()
+    open_text = regulator_figures.opened(spice.subcircuit(Path(corner["netlist"]).read_text(), "ldo"), "ldo",
+                                         "feedback", "vreg", "ldo_open")
+    tap = taps(corner)
+    chosen, vreg, bands = search(corner, tap)
+    note("bands at vmid (GHz): " + " ".join(f"{band}: {bands[band, 'vmid'][0] / 1e9:.3f}" for band in range(BANDS)))
+
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        loads = {n: pool.submit(load_at, corner, n, chosen[n], bands[chosen[n], "vmid"][0], vreg["vmid"])
+                 for n in TARGETS}
+        loads = {n: future.result() for n, future in loads.items()}
+    results = {n: loop_gain(corner, open_text, chosen[n], *loads[n][:3], f"loop_n{n}") for n in TARGETS}
+
+    worst = regulator_figures.worst({n: (result["margin"], result["unity"]) for n, result in results.items()})
+    print(f"regulator_phase_margin_deg = {results[worst]['margin']:.2f}")
+    print(f"unity_gain_mhz = {results[worst]['unity'] / 1e6:.1f}")
+    print(f"load_ms = {loads[worst][2] * 1e3:.3f}")
+    print(f"worst_n = {worst}")
+    for n in TARGETS:
+        vlock, current, gain, _ = loads[n]
+        result = results[n]
+        print(f"band_n{n} = {chosen[n]}")
+        print(f"vreg_v_n{n} = {vlock:.4f}")
+        print(f"vctrl_v_n{n} = {result['vctrl']:.4f}")
+        print(f"ring_ma_n{n} = {current * 1e3:.4f}")
+        print(f"load_ms_n{n} = {gain * 1e3:.3f}")
+        print(f"load_over_iv_n{n} = {gain * vlock / current:.3f}")
+        print(f"phase_margin_deg_n{n} = {result['margin']:.2f}")
+        print(f"unity_gain_mhz_n{n} = {result['unity'] / 1e6:.1f}")
+        print(f"loop_dc_gain_db_n{n} = {20 * math.log10(result['dc_gain']):.2f}")
+        print(f"closed_pole_mhz_n{n} = {result['pole'] / 1e6:.1f}")
+        print(f"closed_peaking_db_n{n} = {result['peaking']:.3f}")
+    for name in band_search.TAPS:
+        print(f"{name}_v = {tap[name]:.4f}")
+        print(f"vreg_at_{name}_v = {vreg[name]:.4f}")
+
+
+if __name__ == "__main__":
+    main()
