@@ -1,4 +1,5 @@
-"""Jitter bench at N = 16: an estimate of random jitter from the ring's impulse sensitivity and device noise."""
+"""Jitter bench at N = 16: an estimate of random jitter from the ring's impulse sensitivity and device noise, and the
+interval between false lost_lock events that it sets against the lock window."""
 
 import concurrent.futures
 import dataclasses
@@ -8,10 +9,10 @@ import sys
 
 import numpy as np
 
-from benches import blocks, ring
+from benches import blocks, lock_window, ring
 from benches.loop import filter_values, model_parameters
 from benches.model import PERIOD_GUESS, divider_delay
-from orcdqs import jitter_figures, linear, loop, pump_figures, spice, waves
+from orcdqs import alarm_figures, jitter_figures, linear, loop, pump_figures, rtl, spice, waves
 
 N = 16
 FREF = blocks.FREF
@@ -302,7 +303,7 @@ def main():
     # One run goes on in the background while the bench runs another, two ngspice processes at most.
     with concurrent.futures.ThreadPoolExecutor(1) as background:
         # BAND AND TUNING
-        # the overlap does not depend on the band
+        # the band reaches the overlap only through the window copies' stage capacitors, so band 0 stands in
         divider = background.submit(divider_delay, corner, N, TARGET, "divider")
         overlap_run = background.submit(blocks.reset_overlap, corner, N, 0, "overlap")
         bands = band_sweep(corner)
@@ -315,11 +316,14 @@ def main():
         vreg_lock = float(by_vreg.vreg(TARGET))
         vlock = float(loop.TuningCurve(blocks.TUNING_POINTS, f_by_vreg).vreg(TARGET))
         note(f"lock at vctrl {vlock:.4f} V, vreg {vreg_lock:.4f} V")
+        guess = lock_window.first_guess(TARGET)
+        window = background.submit(lock_window.resolve, corner, band, vreg_lock, "window", guess)
 
-        # KICKS, WITH THE SHORT RUNS BESIDE THE UNKICKED ONE
+        # KICKS, WITH THE SHORT RUNS BESIDE THE WINDOW'S AND THE UNKICKED ONE
         kicks, stop = kick_times(1 / TARGET, KICKS + LINEAR_KICKS)
         charges = np.where(np.arange(kicks.size) < KICKS, KICK_CHARGE, 2 * KICK_CHARGE)
-        unkicked = background.submit(kick_run, corner, "unkicked", band, vreg_lock, kicks, 0.0 * charges, stop)
+        unkicked_run = (corner, "unkicked", band, vreg_lock, kicks, 0.0 * charges, stop)
+        unkicked = background.submit(kick_run, *unkicked_run)
         load = blocks.ring_load(vreg_at, i_by_vreg)
         current = float(np.interp(vreg_lock, vreg_at, i_by_vreg))
         pump_up, pump_down = blocks.pump_currents(corner, N, band, vlock, "pump")
@@ -331,9 +335,12 @@ def main():
         if gamma < 0.1:
             raise jitter_figures.JitterFigureError(f"the kit's model gives a drain noise of gamma = {gamma:.3g} only")
         run = kick_run(corner, "kicked", band, vreg_lock, kicks, charges, stop)
+        # The unkicked run waits behind the window's runs, whose count depends on how far the window lies from the
+        # guess; if it has not started by now it runs here instead.
+        reference = kick_run(*unkicked_run) if unkicked.cancel() else unkicked.result()
         overlap, cycle_charge, error = overlap_run.result()
         delay = divider.result()
-        reference = unkicked.result()
+        thresholds = window.result()
     phases, shifts, spread, period = sensitivity(reference, run, kicks, vreg_lock)
     frequencies, spectra = device_noise(corner, devices, bias_points(reference, kicks[:KICKS], vreg_lock, vdd, band))
 
@@ -391,6 +398,16 @@ def main():
     sources["bias"] = jitter_figures.pump_phase_noise(bias_both, model.icp, N, duty) * reference_path
     total = sum(sources.values())
 
+    # FALSE LOST_LOCK
+    # The window compares the div edge with a clean reference edge, so the phase error at the PFD is the divided
+    # output's timing, and its spectrum in s^2/Hz is total over (2 pi f0)^2. total already holds each source through
+    # its own transfer (ring and regulator through the error transfer 1/|1 + G|^2, pump and bias through H); the
+    # error transfer taken once more on it would count the loop's high-pass twice.
+    misses = rtl.parameters()["LOST_CYCLES"]
+    variance, correlations = alarm_figures.autocorrelation(offsets, total / (2 * np.pi * TARGET) ** 2, 1 / FREF,
+                                                           np.arange(1, misses + 1))
+    years = alarm_figures.false_alarm_years(thresholds, math.sqrt(variance), correlations, misses, FREF)
+
     # FIGURES
     at_1mhz = int(np.argmin(np.abs(offsets - 1e6)))
     figures = {f"rj_{name}_ps": jitter_figures.rms_jitter(offsets, curve, TARGET, *OFFSETS) * 1e12
@@ -413,6 +430,9 @@ def main():
                 "vreg_noise_nv_1mhz": float(regulator[1][at_1mhz]) * 1e9,
                 "pump_noise_pa_1mhz": math.sqrt(pump_both[at_1mhz]) * 1e12,
                 "bias_cancelled_pct_1mhz": 100 * (1 - bias_both[at_1mhz] / bias_alone[at_1mhz])}
+    figures |= {f"window_{sign}_ps": thresholds[sign] * 1e12 for sign in alarm_figures.SIGNS}
+    figures |= {f"error_correlation_{lag}": value for lag, value in enumerate(correlations, 1)}
+    figures["false_lost_lock_years"] = years
 
     curves = {"ring_free": ring_free, **sources, "total": total}
     (corner["dir"] / "phase_noise.txt").write_text(table_text(offsets, curves))
@@ -421,6 +441,9 @@ def main():
     print("# device noise is the kit's BSIM-CMG .noise; device_gamma is a ring NMOS's white drain noise over 4 k T gm")
     print("# the bias's noise reaches up and down alike, so in the reset overlap bias_cancelled_pct_1mhz of the power "
           "that up and down carry alone cancels")
+    print(f"# false_lost_lock_years: runs of {misses} comparisons outside the window on one side, of a zero-mean error "
+          "with the phase error's rms and correlations, against the window at this band and vreg; each threshold is "
+          "the widest error read inside, so errors up to the next step count as misses")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
