@@ -3,6 +3,7 @@ that still counts right."""
 
 import concurrent.futures
 import dataclasses
+import resource
 
 import numpy as np
 
@@ -30,7 +31,7 @@ PER_SEGMENT = 4
 OFFSETS = (-0.5, 0.0, 0.5, -5.0, -0.25, 0.25, -0.1, 0.1, 4.0, -1.0)
 FIRST_CHANGE = 3          # the reload that the first change of a segment aims at
 SPACING = 4               # reloads from one change to the next
-TAIL = 5                  # periods counted after the last change of a segment has taken effect
+TAIL = 4                  # periods counted after the last change of a segment, which brings the bench to 100
 
 # STIMULUS TIMING
 RAMP = 0.5e-9
@@ -50,7 +51,9 @@ SOURCE_OHM = "1k"         # source resistance of reset and the code bits
 # that stops is repeated with the next (step, method).
 MAX_STEPS = ((5e-12, "trap"), (3e-12, "trap"), (3e-12, "gear"), (1.5e-12, "trap"))
 FIRST_STEP_ABOVE = 2e9
-WORKERS = 6
+# signoff runs the three corners at once beside the other benches on eight cores, so each corner takes two cores,
+# the longest runs first.
+WORKERS = 2
 
 
 @dataclasses.dataclass
@@ -119,6 +122,7 @@ class Stimulus:
         self.levels = {bit: [(0.0, 0)] for bit in BITS}
         self.reset = [(0.0, 1)]
         self.segments = []
+        self.periods = 0          # output periods that the segments plan to count
         edge = RESET_CYCLES + 2
         for segment in run.segments:
             edge = self.add(segment, edge)
@@ -159,6 +163,7 @@ class Stimulus:
             self.set_bits(when, new)
             planned.append((when, new))
         end = divs[last + segment.tail - 1]
+        self.periods += last + segment.tail - 1
         self.segments.append((release_time, self.time(end + 2.25), segment.n, planned))
         self.reset.append((self.time(end + 2.25), 1))
         return end + RESET_CYCLES + 3
@@ -292,8 +297,10 @@ def chain_segment(part, frequency):
 
 
 def plan():
-    """A fast run for each segment of the chain and the slow ladder, each on its own worker."""
-    return [Run(f"fast_{part}", FAST, [chain_segment(part, FAST)]) for part in range(len(N_VALUES))] + [ladder(SLOW, "slow")]
+    """A fast run for each segment of the chain, the longest first, then the slow ladder, which costs about as much
+    as the shortest of them."""
+    fast = [Run(f"fast_{part}", FAST, [chain_segment(part, FAST)]) for part in range(len(N_VALUES))]
+    return sorted(fast, key=lambda run: Stimulus(run).stop, reverse=True) + [ladder(SLOW, "slow")]
 
 
 def main():
@@ -315,6 +322,8 @@ def main():
         print(f"restart_cycles_n{n} = {divider_figures.worst_restart(restarts, n)}")
     counted = all(result.ratio + result.switch == 0 for result in fast)
     print(f"fmax_ghz = {FAST / 1e9 if counted else 0.0:.1f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
 
 
 if __name__ == "__main__":

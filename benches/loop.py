@@ -36,13 +36,14 @@ def settling_deck(corner, measured, vlock, vreg_lock, cycles, theta0):
     tuning = blocks.expression(blocks.polynomial(measured.vreg_points, measured.f_by_vreg, 3), "v(vreg)")
     load = ring_load(measured)
     stop = (cycles + 1) / FREF
-    deck = blocks.head(corner, "loop settling run with a behavioural ring and divider")
+    deck = blocks.head(corner, "loop settling run with a behavioural ring and divider", (blocks.WINDOW_FILE,))
     deck += f"Vdd vdd 0 {{vdd}}\nVen en 0 {{vdd}}\nVcpen cp_en 0 {{vdd}}\nVhold hold 0 0\n"
     deck += blocks.logic(("preset0", "preset1"), 0) + blocks.logic(blocks.ICODE, N)
     deck += blocks.clock_source("ref", "ref_in", 1 / FREF, 1e-9, vdd)
     deck += "xrefbuf ref_in ref vdd 0 refbuf\n"
     deck += "xpfd ref div cp_en up upb dn dnb vdd 0 pfd\n"
     deck += "xcp up upb dn dnb cp_en iref vctrl vdd 0 cp\n"
+    deck += "* the lock window's input on up and dn, matched on upb and dnb as in the analog top\n" + blocks.window_inputs()
     deck += "xbias en icode0 icode1 icode2 icode3 icode4 iref vlow vmid vhigh vdd 0 bias\n"
     deck += "xfilter vctrl hold preset0 preset1 vlow vmid vhigh vdd 0 filter\n"
     deck += "xldo vctrl en vreg vdd 0 ldo\n"
@@ -96,7 +97,8 @@ def transistor_deck(corner, band, vctrl, vc1, state, ref_start, stop, name, rele
     p, s = blocks.divider_code(n)
     # With the ring doubled for mismatch and the lock window in the top, the run at ff stopped at 3.5 ns on a kit
     # buffer's node at the default charge tolerance, so it takes the settling run's.
-    deck = blocks.head(corner, "loop on transistors", ("ring.sp", "oscillator.sp", "divider.sp", "orcdqs_analog.sp"))
+    deck = blocks.head(corner, "loop on transistors", ("ring.sp", "oscillator.sp", "divider.sp", blocks.WINDOW_FILE,
+                                                           "orcdqs_analog.sp"))
     # The TSPC divider has no operating point, so the run starts from the initial conditions (uic): the filter, bias,
     # pump and regulator where they stand in lock, the ring, divider and PFD from zero but for two ring phases set
     # apart. en and reg_en rise at once, so the bias is never gated.
@@ -141,36 +143,36 @@ class Probe:
     ref_delay: float      # s, from the reference source's mid-edge to the PFD's ref input
 
 
-def probe_run(corner, band, vctrl, vc1, state, name, n=N, edit=None):
+def probe_run(corner, band, vctrl, vc1, state, name, n=N, edit=None, release=RELEASE):
     """The transistor deck with the reference idle but for one pulse before the release: the ring's frequency, the
     divider's restart in ring periods, and the delay of the reference path."""
     vdd = corner["vdd"]
-    stop = RELEASE + (n + PROBE_EXTRA) / (n * FREF)
-    deck = transistor_deck(corner, band, vctrl, vc1, state, None, stop, name, n=n)
+    stop = release + (n + PROBE_EXTRA) / (n * FREF)
+    deck = transistor_deck(corner, band, vctrl, vc1, state, None, stop, name, release=release, n=n)
     _, table = blocks.table_run(corner, edit(deck) if edit else deck, name, stop)
     clocks = waves.crossings(table["time"], table["v(clk0)"], vdd / 2)
     divided = waves.crossings(table["time"], table["v(div)"], vdd / 2)
-    divided = divided[divided > RELEASE]
+    divided = divided[divided > release]
     reference = waves.crossings(table["time"], table["v(xtop.ref)"], vdd / 2)
-    reference = reference[(reference > PROBE_REF) & (reference < RELEASE)]
+    reference = reference[(reference > PROBE_REF) & (reference < release)]
     if divided.size < 1 or reference.size != 1 or clocks.size < 2:
         raise spice.SimulationError(f"{name}: {divided.size} div edges after the release, {reference.size} reference "
                                     f"edges before it and {clocks.size} clk0 edges")
-    periods, first_clock, div_delay = lock_figures.restart(clocks, RELEASE, divided[0])
+    periods, first_clock, div_delay = lock_figures.restart(clocks, release, divided[0])
     frequency = (periods - 1) / (divided[0] - div_delay - first_clock)
     return Probe(frequency, float(clocks[0]), first_clock, periods, div_delay, float(reference[0] - PROBE_REF - EDGE / 2))
 
 
-def transistor_run(corner, measured, vctrl, vc1, kvco, offset, cycles, name, n=N, edit=None):
+def transistor_run(corner, measured, vctrl, vc1, kvco, offset, cycles, name, n=N, edit=None, release=RELEASE):
     """A probe finds the ring's frequency and the divider's restart in ring periods. The filter preset is then moved
     by the frequency error over Kvco, the release moves with the ring's edges, and the reference reaches the PFD
     offset ahead of the first div edge. measured needs the band and the ring's supply points and currents. edit, if
-    given, turns each deck's text into the one that runs."""
+    given, turns each deck's text into the one that runs; release is the probe's, which the run's follows."""
     band = measured.band
     state = blocks.operating_point(corner, n, band, vctrl, ring_load(measured, through_zero=True), f"{name}_op")
-    probe = probe_run(corner, band, vctrl, vc1, state, f"{name}_probe", n=n, edit=edit)
+    probe = probe_run(corner, band, vctrl, vc1, state, f"{name}_probe", n=n, edit=edit, release=release)
     shift = (n * FREF - probe.frequency) / kvco
-    release, first = lock_figures.placed_restart(probe.started, RELEASE, probe.first_clock, probe.periods,
+    release, first = lock_figures.placed_restart(probe.started, release, probe.first_clock, probe.periods,
                                                  probe.div_delay, probe.frequency, n * FREF)
     ref_start = first - offset - probe.ref_delay - EDGE / 2
     note(f"{name}: probe ran at {probe.frequency / 1e9:.4f} GHz, the divider restarted in {probe.periods} ring periods "
@@ -291,12 +293,22 @@ def settling(corner, measured, parameters, vlock, vreg_lock, cycles):
 
 
 def lock_start(corner, band, vreg_at, points, n=N):
-    """The lock preset from the ring's points alone (futures of blocks.submit), vreg there and Kvco, so that the
+    """The lock preset from the ring's points alone (futures of blocks.ring_points), vreg there and Kvco, so that the
     transistor run waits for no other block."""
     ring = blocks.tuning(band, vreg_at, points)
     vlock, vreg_lock = preset_vctrl(ring, n)
     vlock = lock_preset(corner, ring, vlock, vreg_lock)
     return vlock, vreg_lock, float(loop.TuningCurve(tuple(ring.vctrl_points), tuple(ring.f_by_vctrl)).gain(vlock))
+
+
+def lock_state(corner, n, pool, workers=WORKERS):
+    """The band search at N, then the ring's points on pool and the lock preset from them, from which the transistor
+    run starts: the band, the bands run, the ring's load, vreg at the tuning points, the points (futures) and the
+    preset (a future of lock_start)."""
+    band, runs, load, vreg_at = blocks.search(corner, n, log=note, workers=workers)
+    points = blocks.ring_points(pool, corner, band, vreg_at)
+    start = pool.submit(lock_start, corner, band, vreg_at, points, n)
+    return band, runs, load, vreg_at, points, start
 
 
 def started_run(corner, band, vreg_at, points, start):
@@ -310,14 +322,13 @@ def main():
     spice.NICENESS = 0
     corner = spice.corner()
     began = time.time()
-    band, runs, load, vreg_at = blocks.search(corner, N, log=note, workers=WORKERS)
 
     # Once the ring's points are in, the lock preset and the transistor run (the longest part) start while the other
     # blocks are measured; the settling run follows those measurements.
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        futures = blocks.submit(pool, corner, N, band, load, vreg_at)
-        start = pool.submit(lock_start, corner, band, vreg_at, futures["ring"])
-        transistors = pool.submit(started_run, corner, band, vreg_at, futures["ring"], start)
+        band, runs, load, vreg_at, points, start = lock_state(corner, N, pool)
+        futures = blocks.submit(pool, corner, N, band, load, vreg_at, ring=points)
+        transistors = pool.submit(started_run, corner, band, vreg_at, points, start)
         measured = blocks.collect(futures, band, runs, vreg_at, log=note)
         blocks.save(measured, corner["dir"] / "blocks.json")
         parameters = model_parameters(measured, corner)

@@ -2,6 +2,7 @@
 
 import concurrent.futures
 import re
+import resource
 import time
 
 from benches import blocks, loop
@@ -9,9 +10,19 @@ from orcdqs import lock_figures, power_figures, spice
 
 N = 16
 WORKERS = 2                    # ngspice processes at once
-# The regulator settles within 2 ns of the start and the first comparison comes at 7 ns; at tt the windows from
-# the first and the second comparison agreed within 0.1% in every branch, so the first cycle is measured.
+# At tt the supply and vreg settle within 1.75 ns of the start (8 ring periods at 4 GHz, the regulator on the ring
+# from its operating point), so the divider is released at 2 ns, not at the loop bench's 3 ns. The first
+# comparison follows N ring periods later. The supply of the first and the second measured cycle then agreed within
+# 0.02%, and means over 4 ns windows starting anywhere from 1.5 ns after the release on within 0.15%, so the first
+# cycle is measured and the bench checks that the two agree.
+RELEASE = 2e-9
 SKIP_CYCLES = 0
+# The loop's transistor decks take a charge tolerance of 1e-17, which cures stops on kit buffers' nodes at ff and
+# costs about 1.5 times the timepoints. The power row is rated at tt, where 1e-16 (the ring bench's tolerance on a
+# driven vreg) took 8041 timepoints against 12203 for the 15.4 ns run and gave the supply within 0.07%, the phase
+# errors within 0.6 ps and clk0 within 30 ppm. A run that stops with a timestep too small is repeated once at the
+# loop's tolerance.
+TOLERANCE = ".option chgtol=1e-16 klu\n"
 TOP = "orcdqs_analog"
 TOP_COPY = "orcdqs_analog_power"
 OSCILLATOR = "oscillator"
@@ -19,7 +30,8 @@ OSCILLATOR_COPY = "oscillator_power"
 
 # Branch of each instance on vdd
 TOP_BRANCHES = {"xrefbuf": "refbuf", "xpfd": "pfd", "xcp": "pump", "xbias": "bias", "xfilter": "filter",
-                "xdiv": "divider", "xlock_window": "lock_window"}
+                "xdiv": "divider", "xlock_window": "lock_window",
+                "xwindow_upb": "lock_window", "xwindow_dnb": "lock_window"}
 OSCILLATOR_BRANCHES = {"xldo": "regulator_ring", "xdivider": "divider",
                        **{f"xbuffer{k}": "phase_buffers" for k in range(8)},
                        **{f"xphy{k}": "phy_loads" for k in range(8)},
@@ -110,21 +122,20 @@ def power_deck(deck, vdd):
 # FIGURES
 def run_figures(table, columns, vdd):
     """Power by share over the measured cycles, the frequency and the lock there; a run out of lock fails."""
-    reference = power_figures.edges(table, "v(xtop.ref)", vdd / 2, loop.RELEASE)
-    divided = power_figures.edges(table, "v(div)", vdd / 2, loop.RELEASE)
-    clocks = power_figures.edges(table, "v(clk0)", vdd / 2, loop.RELEASE)
+    reference = power_figures.edges(table, "v(xtop.ref)", vdd / 2, RELEASE)
+    divided = power_figures.edges(table, "v(div)", vdd / 2, RELEASE)
+    clocks = power_figures.edges(table, "v(clk0)", vdd / 2, RELEASE)
     every = power_figures.phase_errors(reference, divided)
     loop.note("phase errors from the first comparison (ps): " + " ".join(f"{error * 1e12:.1f}" for error in every))
-    for first in range(reference.size - power_figures.MEASURED_CYCLES):
-        edges = power_figures.window(reference, first)
-        supply = -power_figures.shares(table, SUPPLY, edges, vdd)["supply"]
-        parts = power_figures.shares(table, columns, edges, vdd)
-        loop.note(f"cycles {first} to {first + power_figures.MEASURED_CYCLES}: supply {supply:.3f} mW, "
-                  + ", ".join(f"{branch} {value:.3f}" for branch, value in parts.items()))
     edges = power_figures.window(reference, SKIP_CYCLES)
     errors = power_figures.phase_errors(edges, divided)
     counts = power_figures.edge_counts(clocks, edges + errors)
     frequency = power_figures.frequency(clocks, edges[0], edges[-1])
+
+    # settling
+    cycles = [-value for value in power_figures.cycle_means(table, SUPPLY["supply"], edges, vdd)]
+    loop.note("supply by measured cycle (mW): " + " ".join(f"{value:.4f}" for value in cycles))
+    change = power_figures.settled(cycles)
 
     # shares
     parts = power_figures.shares(table, columns, edges, vdd)
@@ -140,6 +151,7 @@ def run_figures(table, columns, vdd):
     figures["frequency_error_ppm"] = (frequency / (N * blocks.FREF) - 1) * 1e6
     figures["count_errors"] = lock_figures.count_errors(counts, N)
     figures["phase_error_ps"] = power_figures.check_lock(errors) * 1e12
+    figures["cycle_change_pct"] = change * 100
     figures["skipped_cycles"] = SKIP_CYCLES
     figures["measured_cycles"] = edges.size - 1
     return figures
@@ -147,30 +159,46 @@ def run_figures(table, columns, vdd):
 
 # MAIN
 def main():
+    # The loop bench and this one set the length of the rows, so both run ngspice at the loop bench's niceness.
+    spice.NICENESS = 0
     corner = spice.corner()
     vdd = corner["vdd"]
     began = time.time()
-    band, _, _, vreg_at = blocks.search(corner, N, log=loop.note, workers=WORKERS)
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        points = [pool.submit(blocks.ring_on_supply, corner, band, v, f"ring{index}", step="2p")
-                  for index, v in enumerate(vreg_at)]
-        vlock, _, kvco = loop.lock_start(corner, band, vreg_at, points, n=N)
+        band, _, _, vreg_at, points, start = loop.lock_state(corner, N, pool, workers=WORKERS)
+        vlock, _, kvco = start.result()
         ring = blocks.tuning(band, vreg_at, points)
     loop.note(f"lock vctrl {vlock:.4f} V, Kvco {kvco / 1e9:.2f} GHz/V, {(time.time() - began) / 60:.1f} minutes in")
 
     columns = {}
 
-    def edit(deck):
-        text, made = power_deck(deck, vdd)
-        columns.update(made)
-        return text
+    def run(tolerance):
+        def edit(deck):
+            if deck.count(blocks.CHARGE_TOLERANCE) != 1:
+                raise PowerBenchError("the transistor deck does not hold the loop's charge tolerance once")
+            text, made = power_deck(deck.replace(blocks.CHARGE_TOLERANCE, tolerance), vdd)
+            columns.update(made)
+            return text
 
-    table, _ = loop.transistor_run(corner, ring, vlock, vlock, kvco, loop.OFFSET_ERROR,
-                                   SKIP_CYCLES + power_figures.MEASURED_CYCLES, "power", n=N, edit=edit)
+        return loop.transistor_run(corner, ring, vlock, vlock, kvco, loop.OFFSET_ERROR,
+                                   SKIP_CYCLES + power_figures.MEASURED_CYCLES, "power", n=N, edit=edit,
+                                   release=RELEASE)[0]
+
+    try:
+        table = run(TOLERANCE)
+    except spice.SimulationError:
+        logs = [corner["dir"] / f"{name}.log" for name in ("power_probe", "power")]
+        if not any(log.exists() and "Timestep too small" in log.read_text() for log in logs):
+            raise
+        loop.note("power: a transistor run stopped with a timestep too small, run again at the loop's tolerance")
+        table = run(blocks.CHARGE_TOLERANCE)
 
     figures = run_figures(table, columns, vdd)
-    loop.note(f"power bench: {(time.time() - began) / 60:.1f} minutes; total_mw leaves out "
-              f"{', '.join(OUTSIDE)}, the PHY's cells, and the logic, whose power comes from its flow")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_minutes"] = (used.ru_utime + used.ru_stime) / 60
+    loop.note(f"power bench: {(time.time() - began) / 60:.1f} minutes, {figures['cpu_minutes']:.1f} CPU minutes of "
+              f"ngspice; total_mw leaves out {', '.join(OUTSIDE)}, the PHY's cells, and the logic, whose power comes "
+              "from its flow")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -6,6 +6,7 @@ from orcdqs import waves
 
 MEASURED_CYCLES = 2
 LOCK_WINDOW = 50e-12
+SETTLED = 0.01                # the measured cycles' supply within this fraction of their mean
 
 
 class PowerFigureError(ValueError):
@@ -24,11 +25,11 @@ def window(edges, skip, cycles=MEASURED_CYCLES):
     return edges[skip:skip + cycles + 1]
 
 
-def mean_current(time, current, edges):
-    """Mean of current from the first to the last of edges, which bound two or more whole reference cycles."""
+def mean_current(time, current, edges, least=MEASURED_CYCLES):
+    """Mean of current from the first to the last of edges, which bound least or more whole reference cycles."""
     time, current, edges = (np.asarray(values, float) for values in (time, current, edges))
-    if edges.ndim != 1 or edges.size < MEASURED_CYCLES + 1:
-        raise PowerFigureError(f"{max(edges.size - 1, 0)} cycles given, the mean needs {MEASURED_CYCLES} or more")
+    if edges.ndim != 1 or edges.size < least + 1 or least < 1:
+        raise PowerFigureError(f"{max(edges.size - 1, 0)} cycles given, the mean needs {least} or more")
     if time.shape != current.shape or time.ndim != 1 or time.size < 2:
         raise PowerFigureError("a current needs two or more samples with one time each")
     if not (np.all(np.isfinite(current)) and np.all(np.isfinite(edges))) or np.any(np.diff(time) < 0):
@@ -44,20 +45,48 @@ def mean_current(time, current, edges):
     return float(np.trapezoid(i, t) / (end - start))
 
 
-def shares(table, branches, edges, vdd):
-    """mW of each share: vdd times the mean of the sum of its branch currents (columns of table, A into the block)."""
+def summed(table, share, columns):
+    """The sum of a share's branch currents, columns of table."""
     if "time" not in table:
         raise PowerFigureError("the table has no time column")
+    if not columns:
+        raise PowerFigureError(f"{share} has no branch")
+    missing = [column for column in columns if column not in table]
+    if missing:
+        raise PowerFigureError(f"{share}: the table has no column {', '.join(missing)}")
+    return np.sum([np.asarray(table[column], float) for column in columns], axis=0)
+
+
+def shares(table, branches, edges, vdd):
+    """mW of each share: vdd times the mean of the sum of its branch currents (columns of table, A into the block)."""
     found = {}
     for share, columns in branches.items():
-        if not columns:
-            raise PowerFigureError(f"{share} has no branch")
-        missing = [column for column in columns if column not in table]
-        if missing:
-            raise PowerFigureError(f"{share}: the table has no column {', '.join(missing)}")
-        current = np.sum([np.asarray(table[column], float) for column in columns], axis=0)
+        current = summed(table, share, columns)
         found[share] = vdd * mean_current(table["time"], current, edges) * 1e3
     return found
+
+
+def cycle_means(table, columns, edges, vdd):
+    """mW of the summed columns over each reference cycle between edges, in order."""
+    current = summed(table, "the supply", columns)
+    edges = window(edges, 0, np.asarray(edges).size - 1)
+    return [vdd * mean_current(table["time"], current, edges[k:k + 2], least=1) * 1e3 for k in range(edges.size - 1)]
+
+
+def settled(cycles, tolerance=SETTLED):
+    """The change of the last cycle's power from the first, over their mean; a start that has not settled to within
+    tolerance fails."""
+    cycles = np.asarray(cycles, float)
+    if cycles.ndim != 1 or cycles.size < MEASURED_CYCLES or not np.all(np.isfinite(cycles)):
+        raise PowerFigureError(f"{cycles.size} cycle powers given, {MEASURED_CYCLES} or more finite ones needed")
+    mean = float(np.mean(cycles))
+    if mean <= 0:
+        raise PowerFigureError(f"a mean power of {mean:g} mW")
+    change = float(cycles[-1] - cycles[0]) / mean
+    if abs(change) > tolerance:
+        raise PowerFigureError(f"the supply moved by {change * 100:.2f}% from the first measured cycle to the last, "
+                               f"beyond {tolerance * 100:.1f}%: the start has not settled")
+    return change
 
 
 def phase_errors(reference, divided):

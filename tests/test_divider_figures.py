@@ -147,3 +147,24 @@ def test_worst_restart_is_the_count_furthest_from_n():
     assert figures.worst_restart([(14, 14), (13, 6)], 14) == 14
     with pytest.raises(figures.FigureError):
         figures.worst_restart([(13, 13)], 14)
+
+
+# THE DIVIDER BENCH'S PLAN
+def test_plan_counts_every_n_and_changes_s_to_and_from_zero():
+    from benches import divider
+
+    runs = divider.plan()
+    assert sum(divider.Stimulus(run).periods for run in runs) >= 100
+    assert {segment.n for run in runs for segment in run.segments} == set(divider.N_VALUES)
+    fast = [segment for run in runs if run.frequency == divider.FAST for segment in run.segments]
+    pairs = set()
+    for segment in fast:
+        old = segment.n
+        for new, _, _ in segment.changes:
+            pairs.add((old, new))
+            old = new
+    assert {new for _, new in pairs} == set(divider.N_VALUES)
+    assert any(old % 4 == 0 and new % 4 for old, new in pairs)
+    assert any(old % 4 and new % 4 == 0 for old, new in pairs)
+    assert [divider.Stimulus(run).stop for run in runs[:-1]] == sorted(
+        (divider.Stimulus(run).stop for run in runs[:-1]), reverse=True)

@@ -104,3 +104,33 @@ def test_edge_counts_and_frequency():
         figures.edge_counts(clocks, [1.1e-9])
     with pytest.raises(figures.PowerFigureError):
         figures.frequency(clocks, 20e-9, 30e-9)
+
+
+# SETTLING
+def test_cycle_means_keep_each_cycle_in_order():
+    time = np.arange(0, 3 * PERIOD + 2e-12, 1e-12)
+    current = np.where(time < PERIOD, -2e-3, -1e-3)
+    table = {"time": time, "i(vdd)": current}
+    found = figures.cycle_means(table, ["i(vdd)"], [0, PERIOD, 2 * PERIOD, 3 * PERIOD], 0.7)
+    assert found == pytest.approx([-1.4, -0.7, -0.7], rel=1e-3)
+    with pytest.raises(figures.PowerFigureError):
+        figures.cycle_means(table, ["i(vss)"], [0, PERIOD, 2 * PERIOD], 0.7)
+    with pytest.raises(figures.PowerFigureError):
+        figures.cycle_means(table, ["i(vdd)"], [0, PERIOD], 0.7)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_settled_keeps_the_sign_and_fails_either_way(order):
+    cycles = [1.0, 1.0 + order * 0.004]
+    assert figures.settled(cycles) == pytest.approx(order * 0.004 / (1 + order * 0.002), rel=1e-9)
+    with pytest.raises(figures.PowerFigureError, match="not settled"):
+        figures.settled([1.0, 1.0 + order * 0.03])
+
+
+def test_settled_without_two_cycles_fails():
+    with pytest.raises(figures.PowerFigureError):
+        figures.settled([1.0])
+    with pytest.raises(figures.PowerFigureError):
+        figures.settled([1.0, np.nan])
+    with pytest.raises(figures.PowerFigureError):
+        figures.settled([-1.0, -1.0])
