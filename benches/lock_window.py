@@ -2,10 +2,11 @@
 
 import concurrent.futures
 import sys
+import threading
 
 import numpy as np
 
-from benches import ring
+from benches import blocks, ring
 from orcdqs import spice, waves, window_figures
 
 TARGETS = (3.0e9, 4.0e9)
@@ -16,35 +17,41 @@ SIGNS = {"up": 1, "dn": -1}
 
 
 # SWEEP
-# One comparison every SPACING: up and dn rise the error apart and fall together RESET after the later one, as the
-# PFD's reset does. in_window is read SAMPLE after the earlier edge, by when the flops and the NOR have settled.
+# The reference buffer and the PFD drive the window, as in the analog top, so up, dn and their reset overlap are the
+# corner's own. One comparison every SPACING: ref rises at the start and div the error later (div minus ref at the
+# PFD's inputs, positive with up leading), or earlier for a negative error. The div source leads by the skew that a
+# calibration run reads between the two inputs at coinciding sources, once a corner. in_window is read SAMPLE after the start, by when the later
+# input's delayed tap has clocked its flop and the NOR has settled (at ss in_window moves some 0.41 ns after the
+# start), and before the next comparison reaches it. The pump takes up and dn into a held vctrl, and the window's
+# input load hangs on upb and dnb.
 SPACING = 0.5e-9
 FIRST = 0.6e-9
-RESET = 150e-12
 EDGE = 20e-12
-SAMPLE = 0.4e-9
+SAMPLE = 0.65e-9
+PUMP_CURRENT = 8e-6
 ERROR_TOLERANCE = 0.5e-12
-# The kit flops' extracted nets have no operating point, so the run starts from uic with vreg ramped. A step over
-# 2 ps lets those nets run away at the default charge tolerance, and the tight tolerance costs as much as it saves.
-# At ff the band 5 run at 4 GHz stopped at 0.84 ns at the input node of the up driver (a kit buffer) at the default
-# charge tolerance; at 1e-16 it runs, and a run that passed at the default takes 8% longer with the same in_window.
+# The kit cells' extracted nets have no operating point, so the run starts from uic with vreg ramped and the PFD held
+# in reset until ENABLE. A step over 2 ps lets those nets run away at the default charge tolerance. At ff the band 5
+# run at 4 GHz stopped at 0.84 ns at the input node of a driving kit buffer at the default charge tolerance; at
+# 1e-16 it runs.
+ENABLE = 0.35e-9
 MAX_STEP = "2p"
 CHARGE = "chgtol=1e-16"
+CALIBRATION = 3
 
 # SEARCH
 # Each point's threshold is resolved to RESOLUTION within LOWEST to HIGHEST for each sign. A kit flop's decision
 # moves with the state that it holds, so every comparison finds its deciding flop set, as in lock: a comparison of
 # one sign always sets the flop that decides the other, the signs alternate, and a zero error goes first and between
-# two of one sign. The stage delay is T/8 in every band, so the bands of one frequency run in turn on one worker,
-# each starting from the thresholds of the band before, and the first from T/8 less SETUP_GUESS, the flop's setup
-# at tt. A round tests the guess and a step either side, widens by WIDEN steps toward the side that missed, and
-# fills in the bracket; it is one transient with both signs.
-# The window reaches down to 20 ps at ss and 4 GHz, so the search goes below the 20 to 60 ps of the plan to read it.
+# two of one sign. A round tests the guess and a step either side, widens by WIDEN steps toward the side that missed,
+# and fills in the bracket; it is one transient with both signs. The threshold moves by a step or less from one band
+# to the next, so the bands of one frequency run in turn in two runs of neighbouring bands, each band from the
+# thresholds of the band before, and the first of a run from first_guess, a fit of the window to T/8 at tt.
 LOWEST, HIGHEST = 10e-12, 60e-12
 RESOLUTION = 1e-12
-SETUP_GUESS = 8.5e-12
 WIDEN = 4
 ROUNDS = 6
+GUESS_SLOPE, GUESS_OFFSET = 1.34, -9.2e-12
 
 
 def ps(time):
@@ -65,74 +72,127 @@ def tuning(pool, corner):
 
 
 # LOCK WINDOW
-def pulses(rises, falls, vdd):
+def pulses(edges, vdd):
+    """A pulse a comparison, high for half the spacing from each edge."""
     points = [(0.0, 0.0)]
-    for rise, fall in zip(rises, falls):
-        points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
+    for edge in edges:
+        points += [(edge, 0.0), (edge + EDGE, vdd), (edge + SPACING / 2, vdd), (edge + SPACING / 2 + EDGE, 0.0)]
     return "pwl(" + " ".join(f"{ps(time)} {value:g}" for time, value in points) + ")"
 
 
-def window_deck(corner, band, vreg, errors, stop, name):
-    """lock_window on a driven vreg and band, with one comparison of up and dn for each error (dn minus up)."""
+def window_deck(corner, band, vreg, errors, skew, stop, name):
+    """lock_window behind the reference buffer and the PFD on a driven vreg and band, one comparison for each error
+    at the PFD's inputs (div minus ref); skew is div minus ref at the PFD's inputs for sources that coincide."""
     vdd = corner["vdd"]
     starts = FIRST + SPACING * np.arange(len(errors))
-    up = starts + np.maximum(0.0, -np.asarray(errors))
-    dn = starts + np.maximum(0.0, np.asarray(errors))
-    falls = np.maximum(up, dn) + RESET
+    errors = np.asarray(errors, float)
+    reference = starts + np.maximum(0.0, -errors)
+    divider = starts + np.maximum(0.0, errors) - skew
     bits = "".join(f"vband{bit} band{bit} 0 {{{'vdd' if band >> bit & 1 else 0}}}\n" for bit in range(3))
+    wires = "".join(f"cw_{net} {net} 0 {{0.15f*wire_scale}}\n" for net in ("ref", "div", "up", "upb", "dn", "dnb",
+                                                                            "in_window"))
     return f"""* lock window bench: band {band} at {vreg:.4f} V
 .include {corner['header']}
 .include {corner['netlist']}
+.include {spice.ROOT / 'spice' / blocks.WINDOW_FILE}
 .options method=trap rshunt=1e12 klu {CHARGE}
 
 * SUPPLIES AND BAND
 vvdd vdd 0 {{vdd}}
 vvreg vreg 0 pwl(0 0 0.2n {vreg:.6f})
 {bits}
-* UP AND DN AS THE PFD SENDS THEM
-vup up_source 0 {pulses(up, falls, vdd)}
-vdn dn_source 0 {pulses(dn, falls, vdd)}
-xup_driver 0 vdd up_source up BUFx4_ASAP7_75t_R
-xdn_driver 0 vdd dn_source dn BUFx4_ASAP7_75t_R
+* REFERENCE AND DIVIDER THROUGH KIT BUFFERS, THE PFD HELD IN RESET UNTIL ENABLE
+vref ref_source 0 {pulses(reference, vdd)}
+vdiv div_source 0 {pulses(divider, vdd)}
+ven pump_on_source 0 pwl(0 0 {ps(ENABLE)} 0 {ps(ENABLE + EDGE)} {vdd:g})
+xref_driver 0 vdd ref_source ref_in BUFx4_ASAP7_75t_R
+xdiv_driver 0 vdd div_source div BUFx4_ASAP7_75t_R
+xen_driver 0 vdd pump_on_source pump_on BUFx4_ASAP7_75t_R
+xrefbuf ref_in ref vdd 0 refbuf
+xpfd ref div pump_on up upb dn dnb vdd 0 pfd
 
-* DUT, LOADED BY A KIT GATE'S INPUT AS THE LOGIC'S
+* PFD LOADS AS IN THE TOP
+* the pump into a held vctrl, the window on up and dn, its input's copy on upb and dnb
+xcp up upb dn dnb vdd iref vctrl vdd 0 cp
+ibias vdd iref dc {PUMP_CURRENT:g}
+vvctrl vctrl 0 dc {ring.VMID}
 xwindow up dn band0 band1 band2 vreg in_window vdd 0 lock_window
+{blocks.window_loads(("upb", "dnb"))}
+* THE LOGIC'S INPUT ON IN_WINDOW, AND WIRE LOADS
 xsample 0 vdd in_window sampled BUFx4_ASAP7_75t_R
-
+{wires}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(up) v(dn) v(in_window)
+save v(ref) v(div) v(up) v(dn) v(in_window)
 tran 1p {stop:.6e} 0 {MAX_STEP} uic
 {spice.end_marker()}
-wrdata {name}.txt v(up) v(dn) v(in_window)
+wrdata {name}.txt v(ref) v(div) v(up) v(dn) v(in_window)
 .endc
 .end
 """
 
 
-def sweep(corner, band, vreg, errors, name):
-    """(error at the pins, in_window) of each comparison, errors being dn minus up at the sources."""
-    stop = FIRST + SPACING * len(errors)
-    deck = window_deck(corner, band, vreg, errors, stop, name)
-    spice.run(deck, corner["dir"], name, end=stop)
-    table = spice.read_table(corner["dir"] / f"{name}.txt")
-    time, vdd = table["time"], corner["vdd"]
-    results = []
-    for index, target in enumerate(errors):
-        start = FIRST + SPACING * index - EDGE
-        edges = []
-        for net in ("v(up)", "v(dn)"):
-            rises = waves.crossings(time, table[net], vdd / 2)
-            rises = rises[(rises >= start) & (rises < start + SAMPLE)]
+def pin_edges(table, level, count):
+    """(ref, div) rising edges at the PFD's inputs, one pair a comparison."""
+    time, edges = table["time"], []
+    for index in range(count):
+        start = FIRST + SPACING * (index - 0.25)
+        pair = []
+        for net in ("v(ref)", "v(div)"):
+            rises = waves.crossings(time, table[net], level)
+            rises = rises[(rises >= start) & (rises < start + SPACING / 2)]
             if rises.size != 1:
-                raise window_figures.FigureError(f"{name}: {rises.size} {net} edges in comparison {index}")
-            edges.append(rises[0])
-        error = edges[1] - edges[0]
+                raise window_figures.FigureError(f"{rises.size} {net} edges in comparison {index}")
+            pair.append(rises[0])
+        edges.append(pair)
+    return np.array(edges)
+
+
+def stop_time(count):
+    """The end of a run of count comparisons, just past the last one's sample."""
+    return FIRST + SPACING * (count - 1) + SAMPLE + EDGE
+
+
+def simulate(corner, band, vreg, errors, skew, name):
+    stop = stop_time(len(errors))
+    deck = window_deck(corner, band, vreg, errors, skew, stop, name)
+    spice.run(deck, corner["dir"], name, end=stop)
+    return spice.read_table(corner["dir"] / f"{name}.txt")
+
+
+SKEWS = {}
+SKEW_LOCK = threading.Lock()
+
+
+def input_skew(corner):
+    """div minus ref at the PFD's inputs for coinciding sources, from CALIBRATION comparisons; one run a corner."""
+    key = str(corner["dir"])
+    with SKEW_LOCK:
+        if key not in SKEWS:
+            table = simulate(corner, 0, ring.VMID, [0.0] * CALIBRATION, 0.0, "window_skew")
+            edges = pin_edges(table, corner["vdd"] / 2, CALIBRATION)
+            SKEWS[key] = float(np.mean(edges[:, 1] - edges[:, 0]))
+        return SKEWS[key]
+
+
+def sweep(corner, band, vreg, errors, name):
+    """(error at the PFD's inputs, in_window) of each comparison, errors being div minus ref there."""
+    table = simulate(corner, band, vreg, errors, input_skew(corner), name)
+    time, vdd = table["time"], corner["vdd"]
+    edges = pin_edges(table, vdd / 2, len(errors))
+    results = []
+    for index, ((reference, divider), target) in enumerate(zip(edges, errors)):
+        error = divider - reference
         if abs(error - target) > ERROR_TOLERANCE:
-            raise window_figures.FigureError(f"{name}: comparison {index} has {error * 1e12:.2f} ps at the pins, "
+            raise window_figures.FigureError(f"{name}: comparison {index} has {error * 1e12:.2f} ps at the PFD, "
                                              f"{target * 1e12:.2f} ps set")
-        level = float(np.interp(start + EDGE + SAMPLE, time, table["v(in_window)"]))
+        for net in ("v(up)", "v(dn)"):
+            start = FIRST + SPACING * (index - 0.25)
+            rises = waves.crossings(time, table[net], vdd / 2)
+            if np.count_nonzero((rises >= start) & (rises < start + SPACING)) != 1:
+                raise window_figures.FigureError(f"{name}: {net} does not rise once in comparison {index}")
+        level = float(np.interp(FIRST + SPACING * index + SAMPLE, time, table["v(in_window)"]))
         if 0.1 * vdd < level < 0.9 * vdd:
             raise window_figures.FigureError(f"{name}: in_window at {level:.3f} V after comparison {index}")
         results.append((error, int(level > vdd / 2)))
@@ -175,7 +235,8 @@ def order(errors_up, errors_dn):
 
 
 def first_guess(frequency):
-    return dict.fromkeys(SIGNS, 1 / (8 * frequency) - SETUP_GUESS)
+    """{sign: threshold} expected at frequency, from the window's fit to T/8 at tt."""
+    return dict.fromkeys(SIGNS, GUESS_SLOPE / (8 * frequency) + GUESS_OFFSET)
 
 
 def resolve(corner, band, vreg, name, guess):
@@ -185,8 +246,9 @@ def resolve(corner, band, vreg, name, guess):
         run = {sign: candidates(found[sign], guess[sign]) for sign in SIGNS}
         if not any(run.values()):
             return {sign: window_figures.threshold(*zip(*results)) for sign, results in found.items()}
-        results = sweep(corner, band, vreg, order(run["up"], run["dn"]), f"{name}_{round_index}")
-        for (error, flag), target in zip(results, order(run["up"], run["dn"])):
+        sequence = order(run["up"], run["dn"])
+        results = sweep(corner, band, vreg, sequence, f"{name}_{round_index}")
+        for (error, flag), target in zip(results, sequence):
             if target != 0.0:
                 found["up" if target > 0 else "dn"].append((abs(error), flag))
             elif not flag:
@@ -203,10 +265,22 @@ def walk(corner, points):
     return found
 
 
+def walks(points):
+    """The points cut into runs of neighbouring bands of one frequency, two to a frequency, longest first."""
+    runs = []
+    for target in TARGETS:
+        keys = sorted(key for key in points if key[1] == target)
+        half = (len(keys) + 1) // 2
+        runs += [[(key, points[key]) for key in part] for part in (keys[:half], keys[half:]) if part]
+    return sorted(runs, key=len, reverse=True)
+
+
 def main():
     corner = spice.corner()
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        skew = pool.submit(input_skew, corner)
         frequencies = tuning(pool, corner)
+        print(f"input_skew_ps = {skew.result() * 1e12:.2f}")
         points = {}
         for band in range(BANDS):
             text = " ".join(f"{level:g} V {frequency / 1e9:.3f}" for level, frequency in zip(LEVELS, frequencies[band]))
@@ -221,9 +295,8 @@ def main():
                 points[band, target] = vreg
         if not points:
             raise window_figures.FigureError("no band reaches 3.0 or 4.0 GHz")
-        walks = [pool.submit(walk, corner, [(key, points[key]) for key in sorted(points) if key[1] == target])
-                 for target in TARGETS if any(key[1] == target for key in points)]
-        found = {key: value for run in walks for key, value in run.result().items()}
+        runs = [pool.submit(walk, corner, run) for run in walks(points)]
+        found = {key: value for run in runs for key, value in run.result().items()}
 
     thresholds = {}
     for (band, target), by_sign in sorted(found.items()):

@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {lock window: a replica ring_stage on vreg with the ring's band and node load delays up and dn by T/8 at lock} -400 -900 0 0 0.3 0.3 {}
+T {lock window: a replica ring_stage on vreg with the ring's band and node load delays up and dn by a stage delay that tracks T} -400 -900 0 0 0.3 0.3 {}
 T {each delayed input clocks a kit flop that samples the other input undelayed; both set means both rose within the delay} -400 -860 0 0 0.2 0.2 {}
 T {the undelayed taps come one ring_stage earlier than the delayed ones, through the same stage, load and phase_buffer,} -400 -830 0 0 0.2 0.2 {}
-T {so the two taps of one input differ by the replica stage alone} -400 -800 0 0 0.2 0.2 {}
+T {so the two taps of one input differ by the replica stage and the taps' kit inverters alone} -400 -800 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -700 0 0 {name=p1 lab=up}
 C {ipin.sym} -400 -660 0 0 {name=p2 lab=dn}
 C {ipin.sym} -400 -620 0 0 {name=p3 lab=band0}
@@ -90,8 +90,8 @@ C {lab_pin.sym} 760 480 0 0 {name=l49 lab=dn_outside}
 C {lab_pin.sym} 760 500 0 0 {name=l50 lab=up_outside}
 C {lab_pin.sym} 760 520 0 0 {name=l51 lab=in_window}
 T {high when both flops are set} 760 550 0 0 0.15 0.15 {}
-T {in_window holds to T/8 less the flop's setup; a kit BUFx2 on each clock tap to cancel the setup put it over T/8 + 4 ps at tt,} 0 360 0 0 0.2 0.2 {}
-T {too near the 50 ps limit for 3 GHz at ss} 0 390 0 0 0.2 0.2 {}
+T {in_window holds to the stage delay less the flop's setup, plus the 2.3 ps (tt) that the late tap's inverters take over the early tap's;} 0 360 0 0 0.2 0.2 {}
+T {more fixed delay, or a fraction of the stage with a kit delay, takes 3 GHz past 50 ps at tt or ss} 0 390 0 0 0.2 0.2 {}
 C {cap.sym} 0 760 0 0 {name=Cup_early value="\{0.15f*wire_scale\}"}
 C {lab_pin.sym} 0 730 0 1 {name=l52 lab=up_early}
 C {lab_pin.sym} 0 790 0 1 {name=l53 lab=vss}
@@ -115,16 +115,24 @@ xup_shape up_t up_b up_ap up_an band0 band1 band2 vss vreg vss ring_stage
 xup_replica up_ap up_an up_bp up_bn band0 band1 band2 vss vreg vss ring_stage
 xup_next up_bp up_bn up_cp up_cn band0 band1 band2 vss vreg vss ring_stage
 * up: two phase_buffer on each stage output pair, one crossed, as a ring node drives
-xup_early up_ap up_an up_early vdd vss phase_buffer
+xup_early_buffer up_ap up_an up_early_tap vdd vss phase_buffer
 xup_early_dummy up_an up_ap up_early_unused vdd vss phase_buffer
-xup_late up_bp up_bn up_late vdd vss phase_buffer
+xup_late_buffer up_bp up_bn up_late_tap vdd vss phase_buffer
 xup_late_dummy up_bn up_bp up_late_unused vdd vss phase_buffer
-* dn: shaping stage, replica stage and the replica's next stage, all on the ring's band
+* up: two INVx2 on the early tap (11.5 ps at tt) and two INVx1 on the late tap (13.8 ps) add 2.3 ps at tt
+xup_early_first vss vdd up_early_tap up_early_mid INVx2_ASAP7_75t_R
+xup_early_second vss vdd up_early_mid up_early INVx2_ASAP7_75t_R
+xup_late_first vss vdd up_late_tap up_late_mid INVx1_ASAP7_75t_R
+xup_late_second vss vdd up_late_mid up_late INVx1_ASAP7_75t_R
+* dn: as up
 xdn_shape dn_t dn_b dn_ap dn_an band0 band1 band2 vss vreg vss ring_stage
 xdn_replica dn_ap dn_an dn_bp dn_bn band0 band1 band2 vss vreg vss ring_stage
 xdn_next dn_bp dn_bn dn_cp dn_cn band0 band1 band2 vss vreg vss ring_stage
-* dn: two phase_buffer on each stage output pair, one crossed, as a ring node drives
-xdn_early dn_ap dn_an dn_early vdd vss phase_buffer
+xdn_early_buffer dn_ap dn_an dn_early_tap vdd vss phase_buffer
 xdn_early_dummy dn_an dn_ap dn_early_unused vdd vss phase_buffer
-xdn_late dn_bp dn_bn dn_late vdd vss phase_buffer
-xdn_late_dummy dn_bn dn_bp dn_late_unused vdd vss phase_buffer"}
+xdn_late_buffer dn_bp dn_bn dn_late_tap vdd vss phase_buffer
+xdn_late_dummy dn_bn dn_bp dn_late_unused vdd vss phase_buffer
+xdn_early_first vss vdd dn_early_tap dn_early_mid INVx2_ASAP7_75t_R
+xdn_early_second vss vdd dn_early_mid dn_early INVx2_ASAP7_75t_R
+xdn_late_first vss vdd dn_late_tap dn_late_mid INVx1_ASAP7_75t_R
+xdn_late_second vss vdd dn_late_mid dn_late INVx1_ASAP7_75t_R"}

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from benches import lock_window
@@ -44,3 +45,96 @@ def test_order_alternates_signs_after_a_zero_error():
 def test_order_puts_a_zero_error_between_two_of_one_sign():
     assert in_ps(lock_window.order([], [40 * PS, 41 * PS])) == [0, -40, 0, -41]
     assert in_ps(lock_window.order([30 * PS, 31 * PS, 32 * PS], [40 * PS])) == [0, 30, -40, 31, 0, 32]
+
+
+# FIRST GUESS AND WALKS
+def test_first_guess_follows_the_stage_delay():
+    at_4g, at_3g = lock_window.first_guess(4e9), lock_window.first_guess(3e9)
+    assert set(at_4g) == {"up", "dn"}
+    assert at_4g["up"] == at_4g["dn"] == pytest.approx(32.7 * PS, abs=0.1 * PS)
+    assert at_3g["up"] == pytest.approx(46.6 * PS, abs=0.1 * PS)
+
+
+def test_walks_cut_each_frequency_in_two_neighbouring_runs_longest_first():
+    points = {(band, 3e9): 0.3 + 0.02 * band for band in range(8)}
+    points.update({(band, 4e9): 0.4 + 0.02 * band for band in range(3)})
+    runs = lock_window.walks(points)
+    assert [[key for key, _ in run] for run in runs] == [
+        [(0, 3e9), (1, 3e9), (2, 3e9), (3, 3e9)], [(4, 3e9), (5, 3e9), (6, 3e9), (7, 3e9)],
+        [(0, 4e9), (1, 4e9)], [(2, 4e9)]]
+    assert runs[0][1][1] == pytest.approx(0.32)
+
+
+# DECK AND SWEEP
+CORNER = {"vdd": 0.7, "header": "header.spice", "netlist": "cells.spice"}
+
+
+def test_deck_drives_the_window_from_the_reference_buffer_and_the_pfd_loaded_as_the_top():
+    deck = lock_window.window_deck(CORNER, 5, 0.45, [0.0, 30 * PS], -10 * PS, 2e-9, "run")
+    for line in ("xrefbuf ref_in ref vdd 0 refbuf", "xpfd ref div pump_on up upb dn dnb vdd 0 pfd",
+                 "xcp up upb dn dnb vdd iref vctrl vdd 0 cp",
+                 "xwindow up dn band0 band1 band2 vreg in_window vdd 0 lock_window",
+                 "xwindow_upb upb band0 band1 band2 vreg vdd 0 window_load",
+                 "xwindow_dnb dnb band0 band1 band2 vreg vdd 0 window_load",
+                 "vband0 band0 0 {vdd}", "vband1 band1 0 {0}", "vband2 band2 0 {vdd}"):
+        assert line in deck
+    assert "cw_up up 0 {0.15f*wire_scale}" in deck and "cw_dnb dnb 0 {0.15f*wire_scale}" in deck
+
+
+def source_edges(deck, name):
+    text = next(line for line in deck.splitlines() if line.startswith(name)).split("pwl(")[1].rstrip(")").split()
+    points = [(float(time.rstrip("p")) * PS, float(value)) for time, value in zip(text[::2], text[1::2])]
+    return [time for (time, value), (_, after) in zip(points, points[1:]) if value == 0 and after > 0]
+
+
+def test_deck_places_div_by_the_error_less_the_input_skew_in_either_sign():
+    deck = lock_window.window_deck(CORNER, 0, 0.4, [30 * PS, -20 * PS], -10 * PS, 2e-9, "run")
+    first, second = lock_window.FIRST, lock_window.FIRST + lock_window.SPACING
+    assert source_edges(deck, "vref") == pytest.approx([first, second + 20 * PS])
+    assert source_edges(deck, "vdiv") == pytest.approx([first + 40 * PS, second + 10 * PS])
+
+
+def table(errors, inside, vdd=0.7, missing=None, level=None):
+    """A sampled run: ref and div rising at the comparisons' edges, up and dn with them, in_window as given."""
+    time = np.arange(0.0, lock_window.stop_time(len(errors)), 0.5 * PS)
+    columns = {net: np.zeros_like(time) for net in ("v(ref)", "v(div)", "v(up)", "v(dn)", "v(in_window)")}
+    for index, (error, flag) in enumerate(zip(errors, inside)):
+        start = lock_window.FIRST + lock_window.SPACING * index
+        ref, div = start + max(0.0, -error), start + max(0.0, error)
+        for net, edge in (("v(ref)", ref), ("v(div)", div), ("v(up)", ref + 20 * PS), ("v(dn)", div + 20 * PS)):
+            if net == missing and index == 1:
+                continue
+            high = (time > edge) & (time < start + lock_window.SPACING / 2 + 60 * PS)
+            columns[net][high] = vdd
+        settled = time > start + 0.3e-9
+        columns["v(in_window)"][settled] = vdd * flag if level is None or index != 1 else level
+    return {"time": time, **columns}
+
+
+def fake_simulate(found):
+    return lambda corner, band, vreg, errors, skew, name: found
+
+
+def test_sweep_reads_each_comparison_with_its_sign(monkeypatch):
+    errors, inside = [0.0, 31 * PS, -25 * PS], [1, 0, 1]
+    monkeypatch.setattr(lock_window, "simulate", fake_simulate(table(errors, inside)))
+    monkeypatch.setattr(lock_window, "input_skew", lambda corner: 0.0)
+    results = lock_window.sweep(CORNER, 0, 0.4, errors, "run")
+    assert [flag for _, flag in results] == inside
+    assert [error / PS for error, _ in results] == pytest.approx([0.0, 31.0, -25.0], abs=0.6)
+
+
+@pytest.mark.parametrize("garble", [{"missing": "v(up)"}, {"missing": "v(div)"}, {"level": 0.35}])
+def test_sweep_refuses_a_missing_edge_or_an_unsettled_in_window(monkeypatch, garble):
+    errors, inside = [0.0, 31 * PS, -25 * PS], [1, 0, 1]
+    monkeypatch.setattr(lock_window, "simulate", fake_simulate(table(errors, inside, **garble)))
+    monkeypatch.setattr(lock_window, "input_skew", lambda corner: 0.0)
+    with pytest.raises(window_figures.FigureError):
+        lock_window.sweep(CORNER, 0, 0.4, errors, "run")
+
+
+def test_sweep_refuses_an_error_that_missed_its_setting(monkeypatch):
+    monkeypatch.setattr(lock_window, "simulate", fake_simulate(table([0.0, 33 * PS], [1, 0])))
+    monkeypatch.setattr(lock_window, "input_skew", lambda corner: 0.0)
+    with pytest.raises(window_figures.FigureError, match="set"):
+        lock_window.sweep(CORNER, 0, 0.4, [0.0, 31 * PS], "run")
