@@ -148,8 +148,12 @@ toward band 0 and stops at the first band whose count reaches the window, then k
 whichever of that band and the one before is nearer. An end band that misses is counted
 again at vlow (band 7) or vhigh (band 0), with hold open so that C1 stays at vmid, and
 error is raised only if it still misses. Every search ends with preset at vmid for 400
-cycles before pump_on rises. Lock is 16 consecutive cycles with in_window high, and the
-sticky lost_lock, armed by lock, sets after 4 consecutive misses.
+cycles before pump_on rises. A search takes its window length when it starts and keeps
+it to the end, so a write of SEARCH during a search applies to the next one. in_window
+comes from the lock window's flops, which are clocked by up and dn, so it enters the
+reference domain through two flops, and the counters see each comparison two cycles
+late. Lock is 16 consecutive cycles with in_window high, and the sticky lost_lock, armed
+by lock, sets after 4 consecutive misses.
 
 Standby holds the PFD through pump_on, opens hold, turns off the regulator and holds
 the divider in reset, while the bias, the pump's amplifier, the band and the registers
@@ -157,6 +161,12 @@ stay as they are. Wake closes hold for 2 cycles with the pump still off, presets
 to vmid first only if the standby outlasted the long-standby count, turns the regulator
 on for 6 cycles, and then releases the divider and raises pump_on on the same reference
 edge. A wake searches again only if band_valid is clear.
+
+A disable keeps the band and the held control voltage, so a later enable, alone or
+written together with standby, brings the bias up and then wakes as from standby. It
+relocks without a new search, and presets C1 to vmid for the settling count only if the
+PLL was off or in standby for longer than the long-standby count. Every path to pump_on
+therefore passes a settle of C1, at vmid or at its held value.
 
 .. list-table:: Ports of orcdqs_logic
    :header-rows: 1
@@ -283,9 +293,15 @@ edge. A wake searches again only if band_valid is clear.
      - read only
    * -
      -
-     - 3, 6:4
-     - band_valid, band
+     - 3
+     - band_valid
      - 0
+     - read only
+   * -
+     -
+     - 6:4
+     - band in use; after reset the slowest band, which the ring runs in
+     - 7
      - read only
    * -
      -
@@ -300,10 +316,17 @@ edge. A wake searches again only if band_valid is clear.
      - n_refused
      - 0
      - write one to clear
+   * -
+     -
+     - 13
+     - window_refused
+     - 0
+     - write one to clear
    * - 0x0C
      - SEARCH
      - 9:0
-     - window length in reference cycles (0 acts as 1)
+     - window length in reference cycles; 0 is refused, the length is kept and
+       window_refused sets; a search keeps the length it started with
      - 64
      - read and write
    * -
@@ -628,19 +651,27 @@ is six times smaller.
 
 Logic (logic bench, Icarus with cocotb around the per-cycle plant, parameter sets from
 the model bench's runs at tt, ss, ff and the relock point, written by
-``tools/model_cases.py`` into tests/cases): 28 cases, 0 failures, and 0 outputs unknown
-after reset. The cases are lock from power-up at every N at tt, ss and ff (the search
+``tools/model_cases.py`` into tests/cases): 33 cases, 0 failures, and 0 outputs unknown
+after reset, in ``signoff sim logic`` runs of the working tree. The reset test prints
+every register field after reset beside the register table's value, and a mismatch fails
+the bench; all 15 fields match. The cases are lock from power-up at every N at tt, ss and ff (the search
 counts and keeps the band that the rule gives), a target outside every band (a tt set
 with the ring 43% slow, which ends in error after a recount of band 0 at vhigh), a
 search that ends on a recount at vhigh, standby of 10 us and wake (no search, no early
-lock, lost_lock clear, 132 ns in the plant), standby in the middle of a search,
+lock, lost_lock clear, 140 ns in the plant), standby in the middle of a search,
 standby entered and left by whole-register writes with n unchanged, a wake that starts
-within the window (lock exactly 17 cycles after the release), standbys of the
+within the window (lock exactly 19 cycles after the release, two of them the in_window
+synchroniser's), a disable followed by enable written with standby and then wake (C1
+0.01 mV from its held value when pump_on rises, relock 140 ns), an enable after a short
+disable (no preset) and after one longer than the long-standby count (C1 preset to
+within 1 mV of vmid), a write of SEARCH.window = 0 (refused, window_refused set), a
+window write from 64 to 128 in the middle of a search (the search keeps 64 and ends in
+the band of either length), standbys of the
 long-standby count and one cycle either side, a change of n while locked, a forced band
 change while locked (lost_lock sets), writes of n = 11 and 17 while locked, and writes
-to addresses that do not exist. The plant still gives in_window from T/8 of the ring,
-not from the lock_window leaf's measured window, which is narrower (see the lock
-window's table).
+to addresses that do not exist. The plant gives in_window from T/8 of the ring, not
+from the lock_window leaf's measured window (see the lock window's table), and carries
+the synchroniser's two cycles.
 
 Divider (divider bench in the run of b6cd141, on the 16-fin phase buffer that drives its
 clock: every N counted at 1.5 GHz, all 20 ordered changes of P and S

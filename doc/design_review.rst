@@ -156,7 +156,8 @@ against what is built here.
      - False lock and false loss of lock
      - Standby and every search start clear lock and both counters and disarm
        lost_lock; counting starts at the first PFD comparison with the pump enabled.
-     - Logic cases wake_within_window (lock exactly 17 cycles after the release) and
+     - Logic cases wake_within_window (lock exactly 19 cycles after the release, two of
+       them the in_window synchroniser's) and
        standby_10us; every case checks that lock follows exactly 16 comparisons.
 
 Review of the first loop
@@ -261,3 +262,98 @@ the project's own sampled reader recomputed from the landed parameters.
      - Icp = icode x Iu with the unit current about 20% higher.
      - Model bench rows bandwidth_low, bandwidth_high and peaking at every corner and
        N.
+
+Review of the ring, the window and the logic
+--------------------------------------------
+
+The tree at 7728ec3 was read with a clean-clone CI run of it (every built row met at
+every corner), and the logic was driven through further scenarios on the project's own
+cocotb harness and plant. Ten findings came out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The lock window's input loaded up and dn alone, so each true output lagged its
+       complement by 3 to 8 ps, and the pfd, loop and model benches measured a PFD
+       without that load.
+     - Figures not of the top
+     - A copy of the window's input (window_load) on upb and dnb in the top, and the
+       window's load in every deck that holds the PFD.
+     - pfd bench at every corner (pfd_overlap, and the skew of up against upb and of
+       dn against dnb); loop bench (static_phase_error, model_agreement) and the
+       model's overlap run with the loads; tests/test_pump_figures.py for the skew.
+   * - T2
+     - The lock_window bench drove up and dn from kit buffers with a fixed 150 ps
+       reset pulse, twice the PFD's own at ff.
+     - The window rows measured a condition the top never has
+     - The bench drives the window from refbuf and the PFD, loaded as in the top,
+       with ref and div at the skews of the sweep.
+     - lock_window and lock_window_wire2x at every corner.
+   * - T3
+     - The narrowest in-lock window, 24 ps at tt and 20 ps at ss, let the loop's own
+       jitter set lost_lock about every 0.5 s.
+     - lost_lock false in service
+     - The window widened (see the lock window's failure notes); the jitter bench
+       measures the window at its own band and vreg and the interval between false
+       lost_lock events from its own phase-error spectrum.
+     - Project row false_lost_lock (at least 10 years at tt); tests/test_alarm_figures.py
+       (uncorrelated samples give p^4, fully correlated give p, an intermediate case
+       against direct integration); lock_window rows at every corner.
+   * - T4
+     - The phases bench ran band 5 at ff, where the search picks band 6 or 7.
+     - A row figure not of the loop
+     - One search rule (orcdqs/band_search.py) serves the phases and model benches.
+     - phase_spacing and duty_cycle and their wire2x rows at every corner;
+       tests/test_band_search.py and tests/test_phases.py.
+   * - T5
+     - Disable, then enable written with standby, then wake, started the pump with C1
+       22.5 mV from vmid and relocked in 1144 ns.
+     - Relock four times over its limit on a legal write sequence
+     - A disable keeps the band and the held control; one count of held cycles decides
+       the wake's preset, so every path to pump_on passes a settle of C1.
+     - Logic cases disable_enable_standby_wake (C1 within 1 mV of its target when
+       pump_on rises, relock within 300 ns), disable_enable and disable_long.
+   * - T6
+     - SEARCH.window = 0 ended in FAILED, and a window write during a search moved the
+       band.
+     - A legal write corrupts calibration
+     - A search holds the length it started with; 0 is refused and window_refused
+       sets.
+     - Logic cases window_zero and window_write_mid_search.
+   * - T7
+     - STATUS band read 7 after reset where the table gave 0.
+     - Register map wrong
+     - The table gives 7, the slowest band, which the ring runs in after reset; the
+       table's values live in orcdqs/rtl.py.
+     - The reset test prints every field after reset beside the table's value and
+       fails on a mismatch (row logic_bench).
+   * - T8
+     - in_window, clocked by up and dn, entered the reference domain with no
+       synchroniser.
+     - Metastability in lock and lost_lock
+     - Two reference flops, their two cycles counted in the plant and in the model's
+       relock; the SDC cuts the path into the first flop.
+     - Every logic case with its outcome unchanged; model bench relock at ff and
+       105 C; the flow's timing report (``make flow``) shows no path into the first
+       flop.
+   * - T9
+     - The area estimate took C1, C2 and the regulator's capacitor as thin-oxide MOS.
+     - Area understated
+     - Each capacitor's kind from the kit's gate leakage at ff and 105 C against its
+       node's budget; C1 and C2 are metal fingers.
+     - ``make area`` (tools/moscap_leakage.py, then tools/area.py); tests/test_area.py.
+   * - T10
+     - Nothing read the regulator's margin, and the ring's incremental conductance is
+       a heavier load than the resistor that stood in for it.
+     - Regulator margin unknown
+     - The ldo bench breaks the loop at the feedback gate and loads it with the ring's
+       dI/dV at the lock vreg for 3 and 4 GHz.
+     - Project row regulator_phase_margin (at least 45 degrees) at every corner, 0 and
+       105 C; tests/test_regulator_figures.py.

@@ -426,3 +426,111 @@ with its periods within 0.08%, and a band sweep in 44 s against 72 s (single run
 the decks, machine partly loaded). The start test stopped at vctrl at 1e-16 too, so it
 keeps 1e-17 with the ideal en source. The phases and jitter benches, the loop's
 transistor run and the model's tuning runs keep their buffers and their tolerances as they were.
+
+The lock window loaded the PFD's true outputs alone
+---------------------------------------------------
+The lock window's 8-fin input inverters, and the ring stages behind them, hung on up
+and dn in the analog top, while upb and dnb kept the pump's switches alone. Each true
+output then lagged its complement by 2.8 to 7.6 ps (pfd bench at tt, ss and ff, from a
+copy of the bench with the top's loads), and the pfd, loop and model benches had
+measured a PFD without that load. The top now hangs a copy of the window's input
+(``window_load``) on upb and dnb, and every deck that holds the PFD carries the same
+loads. Every pair then lies within 3.0 ps with the pass gate unchanged. The copy's ring
+stages find no operating point on a standing vreg, so the overlap run ramps vreg, and
+the settling run, which starts from an operating point, carries the input inverters
+alone.
+
+The phases bench ran a band the loop does not use
+-------------------------------------------------
+The phases bench chose the band nearest 4 GHz on a driven 0.42 V, but the search holds
+vctrl at the bias's own vmid tap (0.441 V at ff), and the regulator puts vreg a few
+millivolts above it. At ff the bench ran band 5 while the loop runs band 6 or 7. The
+bench now reads the taps and the regulator's output at each tap and applies the
+logic's search rule, through one function that it shares with the model bench.
+
+A false lost_lock in normal operation
+-------------------------------------
+The in-lock window was one replica stage delay less the flop's setup, 24 ps at tt in
+band 1 at 4 GHz. The loop's 4.65 ps rms of jitter at the PFD, with adjacent comparisons
+correlated at 0.95, gave four misses in a row about every 0.56 s (jitter bench at tt),
+so lost_lock would have set in service. At this jitter about 36.5 ps is needed on the
+narrower side for ten years between false events. Three widened windows were tried (see
+"Widening the lock window"), and the one kept reads 27 ps at that point, so the project
+row false_lost_lock stays open.
+
+A disable skipped the settle of C1
+----------------------------------
+A disable kept band_valid, but the bias state preset C1 toward vmid for only 100
+cycles before an enable written together with standby parked it. A wake then started
+the pump with C1 22.5 mV from vmid and relocked in 1144 ns (logic bench, plant at tt).
+The bias state now presets only ahead of a search, a kept band keeps C1 at its held
+value, and one count of held cycles, running while off, in bias and in standby, decides
+whether the wake presets to vmid.
+
+A window write during a search moved the band
+---------------------------------------------
+The search read SEARCH.window live, so a write from 64 to 128 in the middle of a window
+compared a 64-cycle count against 128 and ended one band low. Each search now takes
+its length when it starts, and a length of 0, which cannot calibrate, is refused with a
+status bit, as a write of n outside 12 to 16 is.
+
+The filter's capacitors leak too much to be MOS
+-----------------------------------------------
+The area estimate took every capacitor of 1 pF or more as a thin-oxide MOS capacitor.
+Every flavour of the kit's cards has the same 0.75 nm oxide, and the least leaking
+device (nmos_sram) leaks 1.13 nA per pF at vmid at ff and 105 C
+(``tools/moscap_leakage.py``), eleven times the 100 pA per pF of the held-control
+budget. C1 and C2 are therefore metal fingers, and the estimate went from 0.0123 to
+0.041 mm2. The area tool reads each capacitor's measured gate current against its
+node's budget.
+
+The lock window on vreg in the regulator's AC deck
+--------------------------------------------------
+The regulator's loop-gain deck first carried the lock window on vreg, as the top does.
+Its replica stages and kit flops at rest found no operating point (gmin and source
+stepping failed, and the transient operating point stopped on a too-small step, with or
+without a 1 GOhm shunt on every node). A transient of the window alone on a driven vreg
+at ff and 105 C draws 12 uA and about 10 uS near 0.45 V, under 1% of the ring's 3 to
+6 mS, so the deck leaves the window out and says so.
+
+The power and divider benches over their ten minutes
+----------------------------------------------------
+The power bench took 39 minutes at tt in the clean-clone run of 7728ec3, with a band
+search of its own and a 15 ns transistor run at the tight charge tolerance. It now
+takes its lock state from the loop bench's own code, releases the divider at 2 ns and
+runs at chgtol 1e-16 (the deck stopped at 0.10 ns on the en driver's input at the
+default tolerance, and a 3 ps step stopped at 2.9 ns; at 1e-16 it ran in 8041
+timepoints against 12203, with the supply within 0.07%). It took 12.6 minutes at tt
+with the machine loaded (13.8 CPU-minutes), still over the budget: its search, probe
+and 14.4 ns transistor run follow one another at about 0.45 CPU-minutes a nanosecond.
+The divider bench spends 87% of its time loading the matrix at 3.5 iterations a
+timepoint, and looser reltol and vntol left the iterations within 3%. On two workers
+with exactly 100 periods it took 11.0, 10.0 and 16.6 minutes at tt, ss and ff (21, 19
+and 30 CPU-minutes); at ff a 3 ps trapezoidal run stopped at 43 ns and its retry with
+gear took 8 minutes. A cheaper fallback at ff is still to be found.
+
+Widening the lock window
+------------------------
+The window must stay at most 50 ps at 3 GHz in every band and corner and reach about
+37 ps at 4 GHz in the band that the loop uses at tt. Driven from refbuf and the PFD
+rather than from kit buffers with a fixed 150 ps reset, the window reads about 2 ps more
+at tt and ff and 3 ps more at ss. Three designs were run with the lock_window bench.
+
+- A late tap interpolated between the shaping stage and the replica, plus a kit delay.
+  The interpolation gives about 0.7 of the replica's delay, so the kit delay must make
+  up the rest, and it grows 1.39 times at ss (HB2xp67: 28.5 ps at tt, 39.7 ps at ss).
+  With HB2xp67 the window read 54 to 56 ps at 3 GHz at ss, over the limit.
+- The replica as it was, with two INVxp33 on the late tap and two INVx2 on the early
+  tap. Two INVxp33 measured 20.1 ps alone, but on a flop's clock they widened the window
+  by about 14 ps at tt, since a weak clock edge adds setup as well as delay. At tt the
+  window read 37 to 40 ps at 4 GHz (41 and 40 ps at band 1, for about 29,000 years
+  between false lost_lock events in the jitter bench) and 53 ps at 3 GHz in band 0,
+  over the limit.
+- The replica with two INVx2 on the early tap and two INVx1 on the late one, 2.3 ps
+  wider at tt. It reads 41 / 25 ps (widest / narrowest) at tt, 36 / 23 ps at ss and
+  43 / 27 ps at ff, and 27 ps at the jitter bench's point. This is the cell kept.
+
+With one replica stage the window spreads about 14 ps between 3 and 4 GHz at tt, so
+with 1.5 ps of margin under 50 ps at 3 GHz no more than about 34.5 ps is reachable at
+4 GHz, short of 36.5 ps. Ten years between false events then needs the loop's jitter
+brought toward 3 ps rms, or a window whose delay does not scale with the ring period.
