@@ -58,9 +58,10 @@ Blocks
      - xschem
      - up dn band0..2 vreg in_window vdd vss
      - up and dn each through three ring_stage replicas on vreg and the band code;
-       two kit flops take each side's early tap on the other's tap one stage
-       later, so in_window holds whether up and dn rose within one stage delay
-       (T/8 at lock, less the flop's setup)
+       two kit flops take each side's early tap, through two INVx2, on the other's
+       tap one stage later, through two INVx1, so in_window holds whether up and dn
+       rose within one stage delay (T/8 at lock) and about 2 ps, less the flop's
+       setup
    * - prescaler
      - xschem
      - clk mc rst out vdd vss
@@ -69,6 +70,11 @@ Blocks
      - xschem
      - clk d load value q qb vdd vss
      - TSPC flop with synchronous load
+   * - window_load
+     - SPICE
+     - in band0..2 vreg vdd vss
+     - a copy of the lock window's input on one PFD output; the top hangs it on upb
+       and dnb, so each complement carries its true output's load
    * - ring, oscillator, divider
      - SPICE
      - see spice/
@@ -450,7 +456,9 @@ Phase spacing and duty cycle with mismatch (phases bench). Each of 30 fixed seed
 a threshold offset for every device of the four ring stages and eight phase buffers,
 sigma 15 mV over the root of the device's fins, into that sample's own netlist. The
 ring runs on a driven vreg at 4.0 GHz (within 0.2%) in the band that the search picks
-for N = 16, each sample starting from the nominal ring's node voltages, with a 1 ps
+for N = 16. The band comes from the logic's search rule (orcdqs/band_search.py, the
+model bench's own) on each band's frequency at the regulator's output for the bias's
+vmid tap. Each sample starts from the nominal ring's node voltages, with a 1 ps
 step, one period to settle and two measured. Each figure is the worst over the eight
 phases of |mean| + 3 sigma over the samples.
 
@@ -514,11 +522,16 @@ spacing row read 3.57 ps at tt and 3.69 ps at ff, so every device and capacitor 
 ring stage and phase buffer was doubled (see the failure notes); the stretch figure of
 1.5 ps is not met and would take about eight times the area.
 
-Lock window (lock_window bench): up and dn from kit buffers with a 150 ps reset overlap,
-one comparison every 0.5 ns, phase errors of either sign resolved to 1 ps in every band
-at vreg for 3.0 and 4.0 GHz where the band reaches them, the ring's vreg for each from
-a sweep of the ring on a driven vreg. The threshold is the widest error still counted
-in lock.
+Lock window (lock_window bench): ref through a kit buffer and refbuf, div and pump_on
+through kit buffers into the PFD, which is loaded as in the top (the pump, the window on
+up and dn, a copy of the window's input on upb and dnb, and the wire loads), so the
+reset pulse is the corner's own. A short run measures the skew of ref against div at
+the PFD's inputs, and div is placed so that each comparison's error at those inputs is
+within 0.5 ps of its setting. Phase errors of either sign are resolved to 1 ps in every
+band at vreg for 3.0 and 4.0 GHz where the band reaches them, the ring's vreg for each
+from a sweep of the ring on a driven vreg. The threshold is the widest error still
+counted in lock. The window is one replica stage delay, with two kit INVx2 on the early
+tap and two INVx1 on the late one, less the flop's setup.
 
 .. list-table::
    :header-rows: 1
@@ -822,8 +835,10 @@ The settling run and the model are plotted in doc/settling.png, made by ``make p
 from the loop folders of the run of b6cd141.
 
 Power at 4 GHz (power bench, tt, N = 16): every analog block on transistors, started in
-lock as the loop bench's transistor run starts, and the mean supply current of each
-branch over the first two reference cycles, each block's vdd sensed through 1 mOhm.
+lock by the loop bench's own code (its band search, ring points and lock preset), the
+divider released at 2 ns, and the mean supply current of each branch over two reference
+cycles once the start has settled, each block's vdd sensed through 1 mOhm. The bench
+fails if the two measured cycles differ by more than 1%.
 
 .. list-table::
    :header-rows: 1
@@ -923,30 +938,51 @@ regulator puts 8.4 nV/sqrt(Hz) on vreg at 1 MHz, and the 4.05 kOhm resistor
 
 Area estimate (``make area``). Every device is taken as its fins at the kit's 27 nm fin
 pitch by two 54 nm gate pitches (its gate and one shared contact), three times over for
-wells, spacing, guard rings and routing; capacitors of 1 pF or more as MOS capacitors at
-10 fF/um2 and smaller ones as metal fingers at 2 fF/um2; kit cells at their library
-size. The kit has no capacitor device and nothing here is drawn, so this is an estimate
-only.
+wells, spacing, guard rings and routing, and kit cells at their library size. A
+capacitor of 1 pF or more is a MOS capacitor at 10 fF/um2 only where the gate current
+of the least leaking kit device, at its node's standby voltage at ff and 105 C, fits its
+node's budget. A held node gets 100 pA per pF (the held-control budget), and a driven
+node 1% of its driver's current. Every other capacitor is metal fingers at 2 fF/um2.
+Every flavour of the kit's cards has the same 0.75 nm oxide, and even nmos_sram leaks
+1.13 nA per pF at vmid, so C1 and C2 are metal. The gate currents come from
+``tools/moscap_leakage.py`` (three ngspice operating points on the kit's ff cards at
+0.735 V and 105 C, run by ``make area``). The kit has no capacitor device and nothing
+here is drawn, so this is an estimate only.
 
-========================  =====  =========  ===============  ==========
-Block                     Fins   Caps (pF)  Kit cells (um2)  Area (um2)
-========================  =====  =========  ===============  ==========
-reference buffer          12     0.00       0.00             0.1
-PFD                       36     0.00       0.98             1.3
-pump                      297    3.00       0.00             302.6
-bias                      418    0.52       0.00             263.7
-filter                    716    71.59      0.00             7165.3
-regulator                 671    40.00      0.00             4005.9
-ring                      1120   0.42       0.00             218.6
-phase buffers             1632   0.00       0.00             14.3
-divider and dummy loads   0      0.00       0.82             0.8
-divider                   777    0.00       0.00             6.8
-lock window               3376   0.63       0.85             343.6
-total                     9055   116.15     2.64             12322.9
-========================  =====  =========  ===============  ==========
+=======================  =====  =============  ===============  ===============  ==========
+Block                     Fins  MOS caps (pF)  Metal caps (pF)  Kit cells (um2)  Area (um2)
+=======================  =====  =============  ===============  ===============  ==========
+reference buffer            12           0.00             0.00             0.00         0.1
+PFD                         36           0.00             0.00             0.98         1.3
+pump                       297           3.00             0.00             0.00       302.6
+bias                       418           0.00             0.52             0.00       263.7
+filter                     716           0.00            71.59             0.00     35801.3
+regulator                  671          40.00             0.00             0.00      4005.9
+ring                      1120           0.00             0.42             0.00       218.6
+phase buffers             1632           0.00             0.00             0.00        14.3
+divider and dummy loads      0           0.00             0.00             0.82         0.8
+divider                    777           0.00             0.00             0.00         6.8
+lock window               3376           0.00             0.63             1.25       344.0
+window complement loads   2000           0.00             0.42             0.00       226.3
+total                    11055          43.00            73.57             3.05     41185.6
+=======================  =====  =============  ===============  ===============  ==========
 
-Of the 0.0123 mm2 in all, the filter's and regulator's capacitors take 0.0112 mm2; the
-devices take 79.2 um2.
+=================  =====  =====  ====================  ========  =========  =========  ===========  ==================================
+Capacitor             pF  Kind   Least leaking device  Node (V)  Gate (nA)  nA per pF  Budget (nA)  Budget from
+=================  =====  =====  ====================  ========  =========  =========  ===========  ==================================
+cp C1 (vbp)         2.00  MOS    pmos_slvt                0.628     11.608      5.804       30.908  driven, 1% of its driver's 3.09 uA
+cp C2 (vdum)        1.00  MOS    nmos_sram                0.449      1.247      1.247      190.377  driven, 1% of its driver's 19 uA
+filter C1 (vc1)    69.80  metal  nmos_sram                0.442     79.153      1.134        6.980  held in standby, 100 pA per pF
+filter C2 (vctrl)   1.79  metal  nmos_sram                0.442      2.030      1.134        0.179  held in standby, 100 pA per pF
+ldo CO (vreg)      40.00  MOS    nmos_sram                0.463     60.068      1.502     2896.920  driven, 1% of its driver's 290 uA
+=================  =====  =====  ====================  ========  =========  =========  ===========  ==================================
+
+Of the 0.0412 mm2 in all, the filter's metal capacitors take 0.0358 mm2 and the
+regulator's MOS capacitor 0.0040 mm2; the devices take 96.7 um2. The gate currents are
+from ``tools/moscap_leakage.py`` at ff, 0.735 V and 105 C, in standby. The regulator's
+capacitor is grounded in standby, and while it runs its 60 nA of gate current is supply
+current, 0.02% of the pass device's least current; the pump's two capacitors are held by
+its amplifier and dummy buffer.
 
 Planted faults (each a patch applied to a copy by ``signoff run``, in the run of
 b6cd141; the CI run was stopped before its faults):
