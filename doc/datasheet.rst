@@ -371,9 +371,9 @@ operating point of the blocks in standby (hold open, pump tri-stated, regulator 
 bias on) for the currents that leave C1 and the vctrl node. Relock after 10 us of
 standby then adds the logic's counts (read from the RTL), the droop of both nodes and
 C2's charge shared with C1 when hold closes, and the sampled loop model from the
-measured restart error to 16 consecutive cycles within the lock threshold. The lock
-window leaf is not built yet, so the threshold is T/8 of the ring, and the bench prints
-it. The bench also prints the largest droop that still relocks within 300 ns and the
+measured restart error to 16 consecutive cycles within the lock threshold, and the
+in_window synchroniser's two cycles. The threshold is the lock_window leaf's, measured
+by the lock_window bench's own search at the relock point's band and vreg. The bench also prints the largest droop that still relocks within 300 ns and the
 standby after which the droop exceeds the preset's own error, which sets the
 long-standby count.
 
@@ -381,11 +381,10 @@ Figures
 -------
 
 Every figure below is on the schematics: each block as its transistor netlist, nothing
-extracted. "The CI run" is the clean-clone ``bash .ci/run`` of commit e45e4f8 (the doubled
-ring stage and phase buffer, with the lock window in the top), started 2026-12-22 at
-04:20 UTC and stopped before it finished (see Run time). Figures from the last finished
-clean-clone run, of b6cd141 (2026-12-21, the 16-fin cells), and from ``signoff sim`` runs
-are named as such.
+extracted. "The CI run" is the clean-clone ``bash .ci/run`` of commit 11e1fdd, with the
+lock window widened and driven by the PFD, the window's input copied onto upb and dnb,
+the regulator's margin bench and the repaired logic (see Run time). Figures from
+``signoff sim`` runs are named as such.
 
 Ring with its phase buffers and clock loads (ring bench), each band at vlow (0.30 V) and
 vhigh (0.55 V) through the regulator's DC transfer:
@@ -398,53 +397,50 @@ vhigh (0.55 V) through the regulator's DC transfer:
      - Highest (GHz), limit 4.0
      - Least band overlap (%), limit 3
      - Start (ns), limit 40
-     - Kvco/f at vmid (1/V)
+     - Kvco/f at vmid (1/V), band 0 and band 7
    * - tt, 0 C
-     - 1.040
-     - 6.953
-     - 204.5
-     - 1.87
-     - 4.46 to 4.64
+     - 1.04
+     - 6.951
+     - 204.4
+     - 1.847
+     - 4.467, 4.634
    * - tt, 105 C
      - 1.393
-     - 6.469
-     - 114.3
-     - 1.89
-     - 3.32 to 3.47
+     - 6.463
+     - 114.2
+     - 1.868
+     - 3.317, 3.465
    * - ss, 0 C
-     - 0.686
-     - 5.036
-     - 214.0
-     - 2.80
-     - 4.64 to 4.80
+     - 0.6862
+     - 5.035
+     - 214
+     - 2.773
+     - 4.629, 4.789
    * - ss, 105 C
-     - 0.927
+     - 0.9266
      - 4.667
      - 118.5
-     - 2.25
-     - 3.46 to 3.62
+     - 2.216
+     - 3.445, 3.586
    * - ff, 0 C
-     - 1.570
-     - 9.499
-     - 198.5
-     - 1.55
-     - 4.36 to 4.53
+     - 1.57
+     - 9.498
+     - 198.2
+     - 1.535
+     - 4.324, 4.523
    * - ff, 105 C
      - 2.084
-     - 8.842
-     - 111.7
-     - 1.57
-     - 3.23 to 3.38
+     - 8.833
+     - 111.6
+     - 1.552
+     - 3.229, 3.383
 
-These are from the CI run of e45e4f8 (see Run time), on the doubled ring stage and phase
-buffer. The ring
-with its buffers draws 1.74 mA from vdd at tt and 0 C near 3.9 GHz, with the regulator.
+These are from the CI run. The ring with its buffers draws 1.741 mA
+from vdd at tt and 0 C near 3.894 GHz, with the regulator.
 
-With wire loads doubled the worst figures on the doubled cells are 2.074 GHz lowest (ff,
-105 C), 4.580 GHz highest (ss, 105 C), 112.9% overlap (ff, 105 C) and a start of 2.84 ns
-(ss, 0 C), from the CI run, whose doubled-wire run at ff and 0 C had not finished when
-it was stopped; a ``signoff sim`` run of the ring bench there on the same code gave
-1.562 GHz, 9.295 GHz, 200.2% and 1.42 ns. The start is
+With wire loads doubled the worst figures are 2.074 GHz lowest (ff, 105 C), 4.578 GHz
+highest (ss, 105 C), 112.8% overlap (ff, 105 C) and a start of 2.81 ns (ss, 0 C), from
+the CI run. The start is
 measured at both wire loads, on the whole oscillator from a gated supply with no
 initial conditions, to ten periods within 2% of the start run's own last ten. The runs
 with wire loads doubled sweep every band at vlow and vhigh alone, which is what their
@@ -470,52 +466,48 @@ phases of |mean| + 3 sigma over the samples.
      - Spacing (ps), limit 3.0, stretch 1.5
      - Duty (%), limit 2.5
      - Largest random spacing sigma (ps)
-     - Systematic duty error (%)
      - Run
    * - tt, 1
      - 1, 0.4175
-     - 2.563
-     - 1.211
+     - 2.544
+     - 1.207
      - 0.79
-     - -0.01 to +0.01
-     - CI run
-   * - ss, 1
-     - 0, 0.4799
-     - 1.870
-     - 1.070
-     - 0.57
-     - -0.01 to +0.01
-     - CI run
-   * - ff, 1
-     - 5, 0.4195
-     - 2.626
-     - 1.217
-     - 0.81
-     - -0.03 to -0.01
      - CI run
    * - tt, 2
      - 1, 0.4209
-     - 2.527
+     - 2.533
      - 1.205
      - 0.78
-     - 0.00 to +0.01
+     - CI run
+   * - ss, 1
+     - 0, 0.4798
+     - 1.873
+     - 1.072
+     - 0.57
      - CI run
    * - ss, 2
      - 0, 0.4869
-     - 1.871
-     - 1.077
+     - 1.866
+     - 1.08
      - 0.57
-     - -0.02 to 0.00
+     - CI run
+   * - ff, 1
+     - 6, 0.4357
+     - 2.452
+     - 1.17
+     - 0.76
      - CI run
    * - ff, 2
-     - 5, 0.4214
-     - 2.611
-     - 1.219
-     - 0.81
-     - -0.03 to -0.01
+     - 6, 0.4375
+     - 2.453
+     - 1.173
+     - 0.76
      - CI run
 
-Every row is from the CI run. The systematic spacing error of the nominal ring is within 0.03 ps, and
+Every row is from the CI run. At ff bands 6 and 7 lie 0.128 and 0.130 GHz from 4 GHz at
+vmid, closer than the search's count resolution, so the loop may lock in either; the
+bench runs band 6, and a run of band 7 by hand (``--band 7``, ff) read 2.272 ps and
+1.131%. The systematic spacing error of the nominal ring is within 0.03 ps, and
 the doubled buffer brought the systematic duty error from +0.18 to +0.30% down to within
 0.03%. At 16 fins the
 spacing row read 3.57 ps at tt and 3.69 ps at ff, so every device and capacitor of the
@@ -539,32 +531,44 @@ tap and two INVx1 on the late one, less the flop's setup.
    * - Corner, wire load
      - Widest threshold (ps), limit 50
      - Narrowest threshold (ps)
-     - Threshold over T/8
+     - Skew of div against ref at the PFD's inputs (ps)
      - Run
    * - tt, 1
-     - 40
-     - 24
-     - 0.77 to 0.96
-     - signoff sim at tt, doubled ring
-   * - ss, 1 and 2
-     - 33
-     - 20
-     - 0.64 to 0.79
-     - signoff sim at ss, doubled ring
-   * - ff, 1 and 2
      - 41
+     - 25
+     - -9.78
+     - CI run
+   * - tt, 2
+     - 43
      - 26
-     - not read
-     - signoff sim at ff (both wire loads), doubled ring, 2026-12-22 after commit 1317382 with the changes of the next commit
+     - -11.27
+     - CI run
+   * - ss, 1
+     - 36
+     - 23
+     - -13.13
+     - CI run
+   * - ss, 2
+     - 38
+     - 25
+     - -15.36
+     - CI run
+   * - ff, 1
+     - 43
+     - 27
+     - -7.62
+     - CI run
+   * - ff, 2
+     - 44
+     - 28
+     - -8.75
+     - CI run
 
-None of the lock_window runs of the CI run had finished when it was stopped. At tt with
-wire loads doubled the doubled ring reads 39 ps (signoff sim after the next commit's
-changes, 324 s beside three ring benches). At ff the band 5 run at 4 GHz first stopped inside the up driver, a kit
-buffer, at the default charge tolerance; the window runs take 1e-16 since (see the
-failure notes), and the ff runs then took about 4 minutes each with both wire loads and
-three ring benches running beside them. The window is one replica stage delay less the kit flop's setup, so it sits 6 to 11 ps
-inside T/8. A kit buffer on each late tap to cancel the setup moved the window past T/8
-+ 4 ps at tt, too close to the limit at ss, and was left out.
+The narrowest threshold is at 4 GHz and the widest at 3 GHz in every corner. The jitter
+bench reads the window at its own point (tt, band 1, 4 GHz) as 27 ps, where about 36.5 ps
+is needed for ten years between false lost_lock events; three designs are recorded in
+the failure notes. Driven by the PFD rather than by kit buffers with a fixed reset, the
+window reads 2 to 3 ps wider.
 
 Loop model over N (model bench). Bands are chosen by the logic's search rule on the
 measured curves; the bandwidth and peaking columns take every band that the search may
@@ -616,8 +620,7 @@ the ring doubled the regulator carries twice the ring's current, and its pole mo
 658 to 874 MHz at tt and from 206 to 390 MHz at ss; at ss the least bandwidth fell from
 4.67 to 4.31 MHz (band 1 at N = 16).
 
-Relock after 10 us of standby (model bench at ff and 105 C, N = 14, band 7), from the
-CI run:
+Relock after 10 us of standby (model bench at ff and 105 C, N = 14), from the CI run:
 
 .. list-table::
    :header-rows: 1
@@ -627,26 +630,28 @@ CI run:
    * - Hold closes, pump off (2 cycles of the logic)
      - 8 ns
    * - Regulator and ring start (6 cycles of the logic)
-     - 24 ns; the measured wake takes 1.91 ns
+     - 24 ns; the measured wake takes 1.909 ns
    * - Release to the first comparison
      - 4 ns
-   * - Settling into the lock threshold (30.0 ps, measured on the lock_window leaf,
-       0.84 of T/8)
-     - 0 ns: the first comparison is 0.75 ps from lock
+   * - Settling into the lock threshold (31 ps, measured on the
+       lock_window leaf, 0.8681 of T/8)
+     - 0 ns: the first comparison is 0.7531 ps from lock
    * - Lock count (16 cycles)
      - 64 ns
+   * - in_window synchroniser (2 cycles of the logic)
+     - 8 ns
    * - Relock, limit 300 ns (stretch 150 ns)
-     - 100 ns
+     - 108 ns
    * - Standby currents out of C1 / out of the vctrl node
-     - 190 pA / 263 pA
+     - 189.9 pA / 262.3 pA
    * - Droop over 10 us of C1 / of the vctrl node / after C2 shares with C1
-     - 0.034 mV / 1.83 mV / 0.079 mV
+     - 0.03401 mV / 1.832 mV / 0.07896 mV
    * - Divider restart error at the first comparison
-     - -0.39 ps
+     - -0.3875 ps
    * - Largest droop that still relocks in 300 ns
      - 0.5 mV
-   * - Standby after which the droop exceeds the preset's own error (32 mV)
-     - 1.0 million cycles (4.1 ms), a straight-line estimate
+   * - Standby after which the droop exceeds the preset's own error (32.22 mV)
+     - 1.02e+06 cycles, a straight-line estimate
 
 The restart error depends on the ring's phase when the divider is released, which a
 transistor run sets once. The same model with the restart error moved over the whole
@@ -725,8 +730,10 @@ and are run again at 3 ps with gear integration (see the failure notes).
      - 12 to 16
      - 12 to 16
 
-Phase detector and pump (pfd and cp benches in the run of b6cd141; neither holds the
-ring or the phase buffer):
+Phase detector and pump (pfd and cp benches in the CI run). The PFD's four outputs
+carry the pump's switches and the lock window's input, as in the top. A skew is the
+true output's edge less its complement's opposite edge, positive when the true output
+lags.
 
 .. list-table::
    :header-rows: 1
@@ -736,28 +743,32 @@ ring or the phase buffer):
      - ss
      - ff
    * - PFD reset overlap, worst (ps), limit 160
-     - 105.5
-     - 148.2
-     - 79.0
+     - 105
+     - 146.5
+     - 79.12
    * - Input skew, ref against div (ps)
-     - -9.5
-     - -12.8
-     - -7.4
+     - -9.776
+     - -13.13
+     - -7.625
+   * - Skew of up against upb, rise / fall (ps)
+     - 0.884 / 1.828
+     - 1.628 / 2.027
+     - 0.525 / 1.41
+   * - Skew of dn against dnb, rise / fall (ps)
+     - 0.479 / 2.42
+     - 1.152 / 2.88
+     - 0.091 / 1.865
    * - Pump mismatch, worst of 0.30, 0.42, 0.55 V (%), limit 1.5
-     - 0.017
-     - 0.042
-     - 0.020
-   * - Pump current at N = 14, pump bench (uA)
-     - 6.685
-     - 7.087
-     - 8.452
-   * - Pump leakage with en low (nA)
-     - 0.090
-     - 1.084
-     - 0.061
+     - 0.0165
+     - 0.0423
+     - 0.0203
 
-Closed loop at N = 14 (loop bench, two-run form), from the CI run, on the doubled ring
-with the lock window in the top:
+Before the complements carried the window's input, up lagged upb by 3.2 to 6.3 ps and
+dn lagged dnb by 2.8 to 7.6 ps (pfd bench on a copy with the old loads, at tt, ss and
+ff).
+
+Closed loop at N = 14 (loop bench, two-run form), from the CI run, with the lock
+window's input on all four PFD outputs:
 
 .. list-table::
    :header-rows: 1
@@ -783,41 +794,41 @@ with the lock window in the top:
      - 11.67
      - 16.31
    * - Regulator pole (MHz)
-     - 886
-     - 370
+     - 886.4
+     - 369.5
      - 1351
    * - Divider delay (ps)
-     - 73.8
-     - 97.3
-     - 59.5
+     - 73.78
+     - 97.29
+     - 59.46
    * - Reset overlap (ps)
      - 100.3
-     - 140.4
-     - 75.2
+     - 139.7
+     - 75.54
    * - Switching charge of one comparison at zero error (aC)
-     - -17.6
-     - -7.2
-     - -29.1
+     - -10.74
+     - -11.08
+     - -15.51
    * - Settling run length (reference cycles)
-     - 200
-     - 251
+     - 201
+     - 250
      - 154
    * - locked, settling run (limit 1)
      - 1
      - 1
      - 1
    * - Static phase error, settling run (ps), limit 10
-     - -0.64
-     - -1.14
-     - +0.15
+     - -0.6404
+     - -1.258
+     - -0.2301
    * - Model against the settling run (%), limit 20
-     - 3.58
-     - 3.97
-     - 2.91
+     - 2.596
+     - 3.156
+     - 2.186
    * - Transistor run: distance from lock at the first comparison (ps), limit 60
-     - 30.3
-     - 30.7
-     - 30.1
+     - 30.34
+     - 30.71
+     - 30.09
    * - Transistor run: ring periods from the release to the first div edge
      - 14
      - 14
@@ -827,12 +838,16 @@ with the lock window in the top:
      - 0
      - 0
    * - Transistor run: vctrl kick of the first comparison (mV), correction_ok
-     - +0.098, 1
-     - +0.106, 1
-     - +0.141, 1
+     - 0.09688, 1
+     - 0.1025, 1
+     - 0.1394, 1
+
+The settling run carries only the window's two input inverters on each PFD output,
+since the copy's ring stages give that deck no operating point; the transistor run
+carries the whole window and its copies, as the top does.
 
 The settling run and the model are plotted in doc/settling.png, made by ``make plots``
-from the loop folders of the run of b6cd141.
+from the loop folders of the CI run.
 
 Power at 4 GHz (power bench, tt, N = 16): every analog block on transistors, started in
 lock by the loop bench's own code (its band search, ring points and lock preset), the
@@ -847,44 +862,47 @@ fails if the two measured cycles differ by more than 1%.
      - Power (mW)
      - Budget (mW)
    * - regulator and ring
-     - 0.501
+     - 0.7617
      - 3
    * - phase buffers, into the PHY's inputs too
-     - 0.162
+     - 0.2874
      - 3
    * - divider with its clock buffer
-     - 0.024
+     - 0.02384
      - 1
    * - bias
-     - 0.139
+     - 0.1386
      - 1 with the PFD, pump and logic
    * - pump
-     - 0.028
+     - 0.02818
      - 
    * - PFD
-     - 0.003
+     - 0.003417
      - 
    * - reference buffer
-     - 0.0002
+     - 0.0001788
      - 
    * - filter
-     - 0.0000004
+     - 4.692e-07
+     - 
+   * - lock window and its copies on upb and dnb
+     - 0.02876
      - 
    * - dummy clock loads
-     - 0.122
+     - 0.1218
      - 
    * - total_mw, limit 13
-     - 0.978
+     - 1.394
      - 13 (margin 5)
    * - PHY's input buffers, not counted
-     - 0.139
+     - 0.1391
      - 
 
-These figures are from a ``signoff sim`` run of the power bench on the 16-fin ring
-stage and phase buffer, before the lock window joined the top (0 count errors, phase
-errors of 30.9 to 28.4 ps over the measured cycles, 4.001 GHz). The CI run's power
-bench had not finished when the run was stopped, so the doubled cells have no power
-figure yet; they draw about twice the ring's and buffers' current.
+The bench locked at 3.996 GHz with no count error, a phase error of
+39.75 ps at the last comparison, and the two measured cycles
+0.02733% apart (CI run). The ring and buffers were doubled for
+mismatch, which is why the ring's and buffers' shares are about twice those of the
+16-fin cells (0.501 and 0.162 mW).
 
 total_mw counts the IP's own cells, the dummy loads included. The PHY's input buffers on
 clk0 to clk7 are the PHY's cells and are left out; the phase buffers' current into
@@ -935,6 +953,83 @@ doc/phase_noise.png plots each source's phase noise and their sum. The regulator
 the filter resistor are each about twice the 1.5 ps that the budget gave them: the
 regulator puts 8.4 nV/sqrt(Hz) on vreg at 1 MHz, and the 4.05 kOhm resistor
 8.2 nV/sqrt(Hz) onto vctrl, both at the ring's 17 GHz/V above the loop's bandwidth.
+
+False lost_lock in service (jitter bench, tt, the same run). lost_lock sets after four
+comparisons in a row outside the window. The bench measures the lock window's
+threshold of each sign at its own band and vreg with the lock_window bench's own
+search, and takes the phase error at the PFD from its own spectrum. The reference is
+clean, so that error is the divided output's timing, with each source already through
+its own transfer. From the spectrum it takes the correlation of the phase error from one
+comparison to the next three, and from a four-variable normal distribution the rate at
+which a run of misses reaches four on either side (orcdqs/alarm_figures.py, sampled
+one variable at a time with a fixed seed). The figure is an estimate and assumes a zero
+mean error. It covers tt, one band and one vreg, and leaves out the spectrum above
+100 MHz and any jitter of the reference and the divider.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Window at the loop's band, up / dn leading (ps)
+     - 28 / 27.01
+   * - Correlation of the phase error at 1, 2 and 3 comparisons
+     - 0.9489, 0.8524, 0.7573
+   * - Mean interval between false lost_lock events (years), project row, at least 10
+     - 1.805e-06
+
+About 36.5 ps on the narrower side is needed at 4.65 ps rms for ten years. The window
+of the third design reads 27 ps there, so the row is open (see the failure notes,
+"Widening the lock window"). The second design read 41 and 40 ps at this point in a
+``signoff sim`` run of the jitter bench, for about 29,000 years, but 53 ps at 3 GHz in
+band 0 at tt, over the lock_window limit.
+
+Regulator loop (ldo bench at every corner, 0 and 105 C). The regulator is loaded by the
+ring's incremental conductance at the lock vreg for 3.0 and 4.0 GHz in the band that
+the search picks, from the ring with its phase buffers and clock loads at vreg 10 mV
+either side, and its output capacitor at the corner's value. The loop is broken at the
+feedback transistor's gate by 1 MH, with 1 F to the AC source. A closed copy beside it
+gives the closed-loop pole and its peaking. The lock window's 12 uA on vreg is left out,
+since its replica stages at rest give the AC deck no operating point (see the failure
+notes); it is under 1% of the ring's conductance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, temperature
+     - Phase margin (degrees), project row, at least 45
+     - Unity gain (MHz)
+     - Ring load dI/dV (mS)
+   * - tt, 0 C
+     - 49.27
+     - 598.9
+     - 4.403
+   * - tt, 105 C
+     - 72.64
+     - 349
+     - 3.983
+   * - ss, 0 C
+     - 51.52
+     - 422.6
+     - 3.198
+   * - ss, 105 C
+     - 73.52
+     - 268.1
+     - 3.489
+   * - ff, 0 C
+     - 46.09
+     - 856.4
+     - 5.833
+   * - ff, 105 C
+     - 66.18
+     - 569.7
+     - 5.563
+
+The ring's dI/dV is 2.4 to 3.3 times its I/V, and the margins come within a degree of
+those read earlier with a resistor for the ring. The least margin is at ff and 0 C,
+with about 2.4 dB of closed-loop peaking near 1.4 GHz (``signoff sim ldo`` at ff); in an
+AC deck at ff and 0 C alone, an output capacitor of 56 pF gave 52.2 degrees and 64 pF
+54.7 degrees, which would cost area and move the ring's wake and range.
 
 Area estimate (``make area``). Every device is taken as its fins at the kit's 27 nm fin
 pitch by two 54 nm gate pitches (its gate and one shared contact), three times over for
@@ -1006,87 +1101,93 @@ b6cd141; the CI run was stopped before its faults):
 Run time
 --------
 
-The last clean-clone CI run that finished, of b6cd141 (2026-12-21), took 70 minutes:
-48 for the rows and 22 for the planted faults, with the loop bench at 23 to 27 minutes
-a corner, the divider bench at 20 to 21 (7 to 14 in the faults), the model bench at 14
-to 18 beside the loop benches, the ring bench at 3.7 to 9.8 (15 for the first run), the
-pfd bench at 7 and the cp and logic benches at 1 to 1.5.
-
-The clean-clone CI run of e45e4f8 (the CI run above) started at 04:20 UTC on 2026-12-22
-and was stopped at 06:04 UTC, after 104 minutes, before its planted faults and before
-the last of its rows, since it could not end within CI's 120 minutes. With the doubled ring every run
-that holds the ring takes the tight charge tolerance (see the failure notes), and the
-load stood at 11 to 17 on the eight cores throughout. What it showed:
+The CI run, a clean-clone ``bash .ci/run`` of 11e1fdd on this kind of machine (8 cores,
+empty HOME), started at 20:56 UTC on 2026-12-22 and had not finished when this was
+written, 85 minutes in: every row but the loop bench at ff had given its figure, and the
+ff loop's ten-cycle transistor run, started 10 minutes in, was still running after 75
+minutes against 30 and 25 minutes at tt and ss. Its planted faults had not started. The
+whole run is therefore over the 90-minute budget, and its wall and CPU time
+(``/usr/bin/time`` around the run) are not recorded here. A machine of this kind may
+come with two cores, where the same work takes about four times as long, so CPU time is
+the figure that must fall toward the specification's 30-minute aim. The benches that
+print it give their ngspice CPU minutes: the divider 35 at ff and the power bench 15. Each bench's minutes below are from its run folder
+(the command's start to its last printed figure), with every core busy:
 
 .. list-table::
    :header-rows: 1
 
    * - Bench, one run
      - Budget (minutes)
-     - CI run of e45e4f8 (minutes)
+     - CI run (minutes)
    * - loop bench
      - 50
-     - 67 (tt), 59 (ss) and 97 (ff); the ten-cycle transistor runs 52, 46 and 75
+     - 32 (ss) and 39 (tt); ff not finished after 85, its transistor run alone 75
    * - model bench
      - 10
-     - 15 to 19 (30 at tt, the first), beside the loop benches
-   * - jitter bench
-     - 10
-     - 19
-   * - phases bench at the drawn wire load
-     - 10
-     - 15 to 17
-   * - lock_window bench
-     - 10
-     - not one corner finished after 103
+     - 6 to 15 (4 runs)
    * - power bench
      - 10
-     - not finished after 103, its band search alone 31
+     - 13 (1 run)
+   * - lock_window bench
+     - 10
+     - 16 to 32 (6 runs)
+   * - jitter bench
+     - 10
+     - 12 (1 run)
+   * - phases bench
+     - 10
+     - 5 to 7 (6 runs)
    * - ring bench
      - 10
-     - 13 to 19 for the six at the drawn wire load, started 51 to 60 minutes in
+     - 3 to 5 (12 runs)
    * - divider bench
      - 10
-     - started 96 minutes in, not finished
+     - 22 to 28 (3 runs)
+   * - pfd bench
+     - 10
+     - 4 (3 runs)
+   * - cp bench
+     - 10
+     - 0 (3 runs)
+   * - ldo bench
+     - 10
+     - 1 to 6 (6 runs)
+   * - logic bench
+     - 10
+     - 1 (1 run)
 
-The rows alone would have passed the whole run's 120 minutes. The cost comes from three
-things added at once: the tight charge tolerance in the transistor runs (about 1.5
-times), six phases runs and six lock_window runs of 6 to 9 minutes each alone, and the
-ring bench's sweeps at the tight tolerance. The next step is a cheaper cure for the
-kit cells' nodes at ff than the tight tolerance (three of the five failures were at
-nodes inside the bench's own kit buffers that drive en and the band bits, which now see
-twice the band switches' gate load), and lock_window tuning runs at the phases bench's 1 ps step
-without it.
-
-Since that run, the ring bench's own decks drive en and the band bits from ideal
-sources, and its runs on a driven vreg (the probe, the band sweeps and the lock window's
-tuning) take chgtol 1e-16; the start test keeps 1e-17. Run with signoff sim at ff 0 C,
-ss 105 C and tt 0 C, then at ff 105 C, ss 0 C and tt 105 C, both wire loads each, six
-ring runs side by side with one or two lock_window runs: 146 to 244 s each, every ring
-row met at all twelve points. At the drawn wire load the worst are range low 2.084 GHz
-(ff 105 C), range high 4.667 GHz (ss 105 C), overlap 111.6% (ff 105 C) and start 2.77 ns
-(ss 0 C); with wires doubled 2.074 GHz, 4.578 GHz, 112.8% and 2.81 ns, as in the stopped
-CI run. The ring at ff 0 C alone before the change took 184 and 136 s. The loop
-bench's transistor runs, the model's tuning runs and the power bench are unchanged and
-still at the tight tolerance; no clean-clone CI run has been made of this change.
+Signoff runs eight benches at once, in the order of the rows, so the three loop benches,
+the model, power and the three lock_window runs took the first slots, and every bench
+outside the loop runs at lower priority. The lock_window runs on the PFD-driven window
+took over 20 minutes each in a loaded run (a first CI run of this tree stopped them at
+the bench's own 20-minute guard, which is now 60), because each comparison's run now
+holds the reference buffer, the PFD and the pump besides the window.
 
 Open
 ----
 
-- No clean-clone CI run of the doubled ring has finished (see Run time). The run time
-  must come down before the next landing: the loop bench's transistor runs, the ring
-  bench and the lock_window bench at the tight charge tolerance, and the phases and
-  lock_window benches at six runs each.
-- Not run on the doubled cells to an end: the power bench, the divider, pfd and cp benches (the divider's clock comes through a phase
-  buffer) and the planted faults. Their figures above are named by their run.
-- The logic's plant still gives in_window from T/8 of the ring, not from the leaf's
-  narrower window. The logic bench drives div and in_window from the model, though
-  orcdqs_analog now brings both out.
+- false_lost_lock (project row): the window reads 27 ps at the jitter bench's point
+  against about 36.5 ps needed for ten years at 4.65 ps rms. With one replica stage the
+  window cannot be widened enough at 4 GHz without passing 50 ps at 3 GHz, so the
+  jitter must come down toward 3 ps rms, or the window's delay must stop scaling with
+  the ring period. It is on the pending list with its figure.
+- The power bench (12.6 to 14 minutes at tt), the divider bench (10 to 17 minutes a
+  corner) and the lock_window bench are over the ten minutes a bench that the run-time
+  budget allows (see Run time).
+- The droop of the held control while the PLL is disabled (hold closed, pump off) is not
+  measured. The long-standby count, set from the standby droop, also decides the preset
+  after a disable, where the droop is about 2.3 times faster by estimate.
+- The regulator's margin at ff and 0 C is 1.1 degrees over its 45-degree row, with about
+  2.4 dB of closed-loop peaking; its AC deck leaves out the lock window on vreg, and the
+  margin is not run with wire loads doubled.
+- At ff the search sits on a near-tie between bands 6 and 7; the phases bench runs
+  band 6, the worse of the two, and does not run both.
+- Each true PFD output still lags its complement by up to 3.0 ps, on the falling edge
+  of dn at ss. A 2-fin pass gate over-corrects by 4.7 ps.
 - The jitter estimate leaves out the phase buffers' own noise. The regulator (3.0 ps) and
-  the filter resistor (3.1 ps) are each twice their 1.5 ps share of the budget, and the
-  row is met by 0.35 ps.
-- The random spacing sigma is 0.79 to 0.81 ps at tt and ff against the 0.7 ps of the
-  budget, and the stretch figure of 1.5 ps is not met (2.63 ps).
+  the filter resistor (3.1 ps) are each twice their 1.5 ps share of the budget.
+- The random spacing sigma is 0.76 to 0.79 ps at tt and ff against the 0.7 ps of the
+  budget, and the stretch figure of 1.5 ps is not met.
 - The bias taps follow the corner: vlow is 0.286 V at ss and vhigh 0.578 V at ff, just
   outside the 0.30 to 0.55 V control window.
 
@@ -1095,8 +1196,10 @@ Not built yet
 
 The logic's flow bench (``make flow``, ``benches/flow.py`` on ``flow/config.mk``) takes
 the RTL through the stock OpenROAD flow on asap7, with the SS and FF Liberty in one run
-and a 5% derate. One run in the working tree, on two threads with the machine lightly
-loaded, took 8.75 minutes and gave 0 routing violations, 1.50 ns of setup slack (slow
-corner) and 0.021 ns of hold slack (fast corner, repaired to 20 ps). signoff does not
+and a 5% derate. One run of the repaired RTL (with the in_window synchroniser, whose
+input the SDC cuts) in the working tree, on two threads, took about 9 minutes and gave 0
+routing violations, 1.636 ns of setup slack (slow corner) and 0.0215 ns of hold slack
+(fast corner, repaired to 20 ps); the timing report has no path from in_window into the
+synchroniser's first flop, and 3.87 ns of slack from it to the second. signoff does not
 run it yet, so the flow rows stay pending, and its planted fault (a router short of
 tracks) is not built. The crossings are not run.

@@ -24,58 +24,71 @@ without a new search.
 
 ## Results
 
-The last clean-clone `bash .ci/run` that finished was of commit b6cd141 (2026-12-21, 70
-minutes, `SIGNOFF OPEN` with every built row met). Since then the ring stage and the
-phase buffer were doubled for phase-spacing mismatch, the lock window joined the analog
-top, and the phases, lock_window, power and jitter benches came in (commit e45e4f8). A
-clean-clone run of e45e4f8 was started on 2026-12-22 at 04:20 UTC and stopped at 06:04
-UTC, after 104 minutes, before it finished, because it could not end within CI's 120 minutes (see the
-datasheet's Run time). So no run of this design has reached a verdict, and nothing below
-is signed off. Each figure is the worst over the corners tt, ss (105 °C) and ff (0 °C)
-(the ring over 0 and 105 °C at each, relock at ff and 105 °C), on the schematics; nothing
-is drawn, so no figure comes from an extracted layout. "CI" is that stopped run;
-"sim" is a `signoff sim` run of the same cells; b6cd141 marks a figure not yet measured
-on the doubled cells.
+The figures below come from a clean-clone `bash .ci/run` of commit 11e1fdd (2026-12-22),
+which had not finished when this was written: every row had given its figure except the
+loop bench at ff, whose ten-cycle transistor run was still running after 75 minutes
+(30 and 25 at tt and ss), and the planted faults had not started. The loop rows below
+are therefore the worst of tt and ss only. Nothing below is signed off:
+only `SIGNOFF PASS` from `signoff run` is, and the rows and parts in `signoff/pending`
+keep the verdict open. Each figure is the worst over the corners tt, ss (105 °C) and ff
+(0 °C), with the ring and the regulator also at 0 and 105 °C at each and relock at ff
+and 105 °C, on the schematics. Nothing is drawn, so no figure comes from an extracted
+layout. "Project" marks a row of the project's own beside the specification's.
 
-| Row | Limit | Worst figure | Where | Run | From |
+| Row | Limit | Worst figure | Where | Bench | From |
 | --- | --- | --- | --- | --- | --- |
-| range_low | ≤ 3.0 GHz | 2.084 GHz | ff, 105 °C | CI, ring bench | schematic |
-| range_high | ≥ 4.0 GHz | 4.667 GHz | ss, 105 °C | CI, ring bench | schematic |
-| band_overlap | ≥ 3% | 111.7% | ff, 105 °C | CI, ring bench | schematic |
-| the same, wire loads doubled | as above | 2.074 GHz / 4.580 GHz / 112.9% | ff 105 °C / ss 105 °C / ff 105 °C | CI (ff 0 °C: sim) | schematic |
-| ring_start, ring_start_wire2x (project rows) | ≤ 40 ns | 2.80 ns / 2.84 ns | ss, 0 °C | CI (wire2x at ff: sim) | schematic |
-| phase_spacing (stretch 1.5 ps) | ≤ 3.0 ps | 2.626 ps | ff | CI, phases bench | schematic, 30 seeds |
-| duty_cycle | ≤ 2.5% | 1.217% | ff | CI, phases bench | schematic, 30 seeds |
-| phase_spacing_wire2x, duty_cycle_wire2x | ≤ 3.0 ps, ≤ 2.5% | 2.611 ps, 1.219% | ff | CI, phases bench | schematic, 30 seeds |
-| lock_window, lock_window_wire2x (project row) | ≤ 50 ps | 41 ps, 41 ps | ff, ff | sim at tt (40 ps; doubled wires 39 ps), ss (both, 33 ps) and ff (both, 41 ps) | schematic |
-| divider_ratio / divider_switch / divider_restart | 0 / 0 / 0 | 0 / 0 / 0 | every corner | b6cd141, divider bench | schematic |
-| divider_periods | ≥ 100 | 105 | every corner | b6cd141, divider bench | schematic |
-| pfd_overlap (project row) | ≤ 160 ps | 148.2 ps | ss | b6cd141, pfd bench | schematic |
-| cp_mismatch (project row) | ≤ 1.5% | 0.042% | ss | b6cd141, cp bench | schematic |
-| lock_typical, lock | locked | 1 | every corner | CI, loop bench, settling run | schematic; ring and divider behavioural |
-| static_phase_error | ≤ 10 ps | -1.14 ps | ss | CI, loop bench, settling run | schematic; ring and divider behavioural |
-| model_agreement | ≤ 20% | 3.97% | ss | CI, loop bench | schematic and model |
-| lock_count / lock_correction | 0 / 1 | 0 / 1 | every corner | CI, loop bench, transistor run | schematic, every block |
-| loop_start (project row) | ≤ 60 ps | 30.7 ps | ss | CI, loop bench, transistor run | schematic, every block |
-| bandwidth_low | ≥ 4 MHz | 4.31 MHz | ss, N = 16 | CI, model bench | model from the schematic |
-| bandwidth_high | ≤ 12 MHz | 8.48 MHz | tt, N = 16 | CI, model bench | model from the schematic |
-| peaking | ≤ 1.5 dB | 1.10 dB | ff, N = 16 | CI, model bench | model from the schematic |
-| relock (stretch 150 ns) | ≤ 300 ns | 100 ns | ff, 105 °C | CI, model bench | model from the schematic |
-| jitter | ≤ 5 ps rms | 4.65 ps | tt | CI, jitter bench | an estimate from the schematic's sensitivities and device noise, through the model |
-| power | ≤ 13 mW | 0.98 mW on the 16-fin cells | tt | sim, power bench, before the doubling | schematic, every block |
-| logic_bench / logic_cases / logic_reset | 0 / ≥ 6 / 0 | 0 / 28 / 0 | RTL | CI, logic bench, Icarus | RTL and model |
-| flow_routing, flow_setup, flow_hold | | not in signoff yet | | see signoff/pending | |
+| lock_typical | ≥ 1 | 1 | tt | loop | schematic, settling run (ring and divider behavioural) |
+| lock | ≥ 1 | 1 | ff | loop | schematic, settling run (ring and divider behavioural) |
+| static_phase_error | ≤ 10 ps | -1.258 | ss | loop | schematic, settling run (ring and divider behavioural) |
+| model_agreement | ≤ 20 % | 3.156 | ss | loop | schematic, settling run (ring and divider behavioural) |
+| lock_count | ≤ 0 | 0 | tt | loop | schematic, transistor run (every block) |
+| lock_correction | ≥ 1 | 1 | ff | loop | schematic, transistor run (every block) |
+| power | ≤ 13 mW | 1.394 | tt | power | schematic |
+| lock_window | ≤ 50 ps | 43 | ff | lock_window | schematic |
+| flow_routing | ≤ 0 | NOT MEASURED | | flow | |
+| flow_setup | ≥ 0 ns | NOT MEASURED | | flow | |
+| flow_hold | ≥ 0 ns | NOT MEASURED | | flow | |
+| logic_bench | ≤ 0 | 0 | tt | logic | RTL and model |
+| logic_cases | ≥ 6 | 33 | tt | logic | RTL and model |
+| logic_reset | ≤ 0 | 0 | tt | logic | RTL and model |
+| bandwidth_low | ≥ 4 MHz | 4.31 | ss | model | model from the schematic |
+| bandwidth_high | ≤ 12 MHz | 8.476 | tt | model | model from the schematic |
+| peaking | ≤ 1.5 dB | 1.103 | ff | model | model from the schematic |
+| relock | ≤ 300 ns | 108 | ff 105 °C | model | model from the schematic |
+| relock_stretch (stretch) | ≤ 150 ns | 108 | ff 105 °C | model | model from the schematic |
+| jitter | ≤ 5 ps | 4.649 | tt | jitter | estimate from the schematic through the model |
+| phase_spacing | ≤ 3 ps | 2.544 | tt | phases | schematic |
+| phase_spacing_stretch (stretch) | ≤ 1.5 ps | 2.544 | tt | phases | schematic |
+| duty_cycle | ≤ 2.5 % | 1.207 | tt | phases | schematic |
+| range_low | ≤ 3 GHz | 2.084 | ff 105 °C | ring | schematic |
+| range_high | ≥ 4 GHz | 4.667 | ss 105 °C | ring | schematic |
+| band_overlap | ≥ 3 % | 111.6 | ff 105 °C | ring | schematic |
+| phase_spacing_wire2x | ≤ 3 ps | 2.533 | tt, wires doubled | phases | schematic |
+| duty_cycle_wire2x | ≤ 2.5 % | 1.205 | tt, wires doubled | phases | schematic |
+| range_low_wire2x | ≤ 3 GHz | 2.074 | ff 105 °C, wires doubled | ring | schematic |
+| range_high_wire2x | ≥ 4 GHz | 4.578 | ss 105 °C, wires doubled | ring | schematic |
+| band_overlap_wire2x | ≥ 3 % | 112.8 | ff 105 °C, wires doubled | ring | schematic |
+| divider_ratio | ≤ 0 | 0 | tt | divider | schematic |
+| divider_switch | ≤ 0 | 0 | tt | divider | schematic |
+| divider_periods | ≥ 100 | 100 | ff | divider | schematic |
+| pfd_overlap (project) | ≤ 160 ps | 146.5 | ss | pfd | schematic |
+| ring_start (project) | ≤ 40 ns | 2.773 | ss 0 °C | ring | schematic |
+| ring_start_wire2x (project) | ≤ 40 ns | 2.809 | ss 0 °C, wires doubled | ring | schematic |
+| cp_mismatch (project) | ≤ 1.5 % | 0.0423 | ss | cp | schematic |
+| divider_restart (project) | ≤ 0 | 0 | tt | divider | schematic |
+| loop_start (project) | ≤ 60 ps | 30.71 | ss | loop | schematic, transistor run (every block) |
+| lock_window_wire2x (project) | ≤ 50 ps | 44 | ff, wires doubled | lock_window | schematic |
+| regulator_phase_margin (project) | ≥ 45 deg | 46.09 | ff 0 °C | ldo | schematic |
+| false_lost_lock (project) | ≥ 10 years | 1.805e-06 (pending) | tt | jitter | estimate from the schematic through the model |
 
-The three planted faults were caught in the run of b6cd141 and did not run in the
-stopped run. The flow bench (`make flow`) is not yet run by signoff.
+The three planted faults (prescaler retiming, icode order, lock counter) were caught in
+the last finished clean-clone run (of 7728ec3) and had not run in this one. The
+flow rows, the flow's planted fault and the crossings are not yet in signoff and stay on
+the pending list.
 
 The whole loop on transistors at tt (`make lock-transient`, 40 reference cycles from an
 88 ps phase error, in the first loop's landing) locked within 6 cycles and settled to
 +0.65 ps with no count error; doc/lock_transient.png shows it.
-
-Only `SIGNOFF PASS` from `signoff run` is signed off. The rows and parts in
-`signoff/pending` are not built yet, so a run with every built row met ends in
-`SIGNOFF OPEN`.
 
 ## Using it
 
@@ -89,16 +102,13 @@ make check             # netlists, unit tests, then signoff run on signoff/orcdq
 ```
 
 `make time-segment` times 60 ns of the whole transistor loop at typical, and
-`signoff sim signoff/orcdqs.toml BENCH --corner tt` runs one bench at one corner. On the
-doubled ring with the tight charge tolerance the loop bench took 59 to 97 minutes a
-corner in the stopped CI run, with every core busy; the phases bench takes 5 to 9
-minutes a wire load, the jitter bench 7, the lock_window bench 6 to 9 and the power
-bench 12 to 16 (the last two measured before the ring bench's runs took the tight
-tolerance), the divider bench 13 alone. `bash .ci/run` is what CI runs: it took 70
-minutes for b6cd141 and would take well over its 120-minute limit for e45e4f8 (see the
-datasheet's Run time). `make lock-transient` took 105 minutes in the first landing,
-`make flow` runs the logic's flow bench (about 9 minutes on two threads), and `make area`
-prints the area estimate in a second.
+`signoff sim signoff/orcdqs.toml BENCH --corner tt` runs one bench at one corner. Times
+on eight cores: `bash .ci/run`, which is what CI runs, took 75 minutes for 7728ec3 and more than 85 for
+11e1fdd with every core busy (see the datasheet's Run time for each bench); `make check` is
+nearly all of that; `make lock-transient` took 105 minutes in the first landing;
+`make flow` runs the logic's flow bench in about 9 minutes on two threads; `make area`
+runs three ngspice operating points for the capacitors' gate leakage and prints the
+area estimate in a few seconds.
 
 ## Layout
 
@@ -107,12 +117,12 @@ prints the area estimate in a second.
 | cells | leaf xschem schematics (refbuf, pfd, cp, bias, filter, ldo, ring_stage, phase_buffer, prescaler, load_flop, lock_window) |
 | rtl | the control logic in SystemVerilog (orcdqs_logic and its Gray-coded divider edge counter) |
 | flow | the logic's configuration and constraints for the stock OpenROAD flow on asap7 |
-| spice | hand-written SPICE levels: ring, oscillator, divider, orcdqs_analog |
-| benches | command benches run by signoff (ring, phases, lock_window, divider, pfd, cp, bias, loop, power, model, jitter, logic, lock_long), the flow bench; the logic's cocotb cases in benches/logic_tb |
+| spice | hand-written SPICE levels: ring, oscillator, divider, window_load (the lock window's input as a load), orcdqs_analog |
+| benches | command benches run by signoff (ring, phases, lock_window, divider, pfd, cp, bias, ldo, loop, power, model, jitter, logic, lock_long), the flow bench; the logic's cocotb cases in benches/logic_tb |
 | orcdqs | the loop model, its linear reader, the per-cycle plant of the logic's bench, the filter design, the bench measurements and the area estimate |
 | tests | unit tests, planted faults (tests/faults) and the logic bench's parameter sets (tests/cases, written by tools/model_cases.py) |
 | xschem | symbols for the kit's devices and cells, and the xschemrc |
-| tools | netlist post-processing, kit symbol generator, plots, area table |
+| tools | netlist post-processing, kit symbol generator, plots, the capacitors' gate leakage and the area table |
 | doc | datasheet, design review, failure notes, plots (made by `make plots` and `make lock-transient` from tools/plots.py: tuning curves, settling, phase noise by source, lock transient) |
 | signoff | configuration, the locked limits and the pending list |
 
