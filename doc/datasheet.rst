@@ -691,13 +691,14 @@ to addresses that do not exist. The plant gives in_window from T/8 of the ring, 
 from the lock_window leaf's measured window (see the lock window's table), and carries
 the synchroniser's two cycles.
 
-Divider (divider bench in the run of b6cd141, on the 16-fin phase buffer that drives its
+Divider (divider bench in the CI run, on the doubled phase buffer that drives its
 clock: every N counted at 1.5 GHz, all 20 ordered changes of P and S
 in five segments at 4.8 GHz, each segment starting from a restart at a different N).
 The loop sees 3.0 to 4.0 GHz in lock and at most one band step above 4 GHz in the
 search, the recount at vhigh happens only at ss (about 4.7 GHz) and the recount at vlow
 only at ff (about 1.6 GHz), so 4.8 GHz is the fastest input run.
-Each segment and the slow ladder is a run of its own, six at once. The clock comes
+Each segment and the slow ladder is a run of its own, two at once and the longest first,
+and the runs check exactly 100 periods. The clock comes
 through kit buffers and the code bits through 1 kOhm. The 4.8 GHz runs take a 3 ps step
 with trapezoidal integration at tt and ss; at ff those stop at the clock buffer's input
 and are run again at 3 ps with gear integration (see the failure notes).
@@ -718,9 +719,9 @@ and are run again at 3 ps with gear integration (see the failure notes).
      - 0
      - 0
    * - periods_checked (at least 100)
-     - 105
-     - 105
-     - 105
+     - 100
+     - 100
+     - 100
    * - restart_errors (limit 0)
      - 0
      - 0
@@ -1079,8 +1080,7 @@ capacitor is grounded in standby, and while it runs its 60 nA of gate current is
 current, 0.02% of the pass device's least current; the pump's two capacitors are held by
 its amplifier and dummy buffer.
 
-Planted faults (each a patch applied to a copy by ``signoff run``, in the run of
-b6cd141; the CI run was stopped before its faults):
+Planted faults (each a patch applied to a copy by ``signoff run``, in the CI run):
 
 .. list-table::
    :header-rows: 1
@@ -1090,23 +1090,26 @@ b6cd141; the CI run was stopped before its faults):
      - Figure with the fault
    * - the prescaler's modulus retiming bypassed
      - divider_switch at every corner
-     - caught at tt, ss and ff (11 switch errors at each)
+     - caught at tt and ss (11 switch errors, 2 ratio errors at each); the ff rerun was
+       still running when this was written
    * - the bias's icode bits in reverse order
      - bandwidth_low at every corner
-     - 0.72 / 0.54 / 0.88 MHz least bandwidth at tt / ss / ff (N = 16 gets one unit)
+     - 0.72 / 0.52 / 0.88 MHz least bandwidth at tt / ss / ff (N = 16 gets one unit)
    * - the lock counter ending at 15
      - logic_bench
-     - 26 failed cases of 28
+     - 31 failed cases of 33
 
 Run time
 --------
 
 The CI run, a clean-clone ``bash .ci/run`` of 11e1fdd on this kind of machine (8 cores,
-empty HOME), started at 20:56 UTC on 2026-12-22 and had not finished when this was
-written, 85 minutes in: every row but the loop bench at ff had given its figure, and the
-ff loop's ten-cycle transistor run, started 10 minutes in, was still running after 75
-minutes against 30 and 25 minutes at tt and ss. Its planted faults had not started. The
-whole run is therefore over the 90-minute budget, and its wall and CPU time
+empty HOME), started at 20:56 UTC on 2026-12-22. Its spec check ended in OPEN after
+4713 s (79 minutes), 37 of 41 items met and the four others (the three flow rows and
+false_lost_lock) on the pending list. The ff loop's ten-cycle transistor run took 68
+minutes against 30 and 25 at tt and ss, which is not understood yet. The planted faults
+followed: the icode and lock-counter faults were caught, and the prescaler fault was
+caught at tt and ss, its ff rerun still running 111 minutes into the run, when this was
+written. The whole run is over the 90-minute budget, and its wall and CPU time
 (``/usr/bin/time`` around the run) are not recorded here. A machine of this kind may
 come with two cores, where the same work takes about four times as long, so CPU time is
 the figure that must fall toward the specification's 30-minute aim. The benches that
@@ -1121,7 +1124,7 @@ print it give their ngspice CPU minutes: the divider 35 at ff and the power benc
      - CI run (minutes)
    * - loop bench
      - 50
-     - 32 (ss) and 39 (tt); ff not finished after 85, its transistor run alone 75
+     - 32 (ss), 39 (tt) and 79 (ff), its transistor run alone 68
    * - model bench
      - 10
      - 6 to 15 (4 runs)

@@ -24,11 +24,11 @@ without a new search.
 
 ## Results
 
-The figures below come from a clean-clone `bash .ci/run` of commit 11e1fdd (2026-12-22),
-which had not finished when this was written: every row had given its figure except the
-loop bench at ff, whose ten-cycle transistor run was still running after 75 minutes
-(30 and 25 at tt and ss), and the planted faults had not started. The loop rows below
-are therefore the worst of tt and ss only. Nothing below is signed off:
+The figures below come from a clean-clone `bash .ci/run` of commit 11e1fdd (2026-12-22):
+its spec check ended in `OPEN` after 79 minutes, 37 of 41 items met and the other four
+(the flow rows and false_lost_lock) on the pending list. Its planted faults were still
+running 111 minutes in, when this was written, so the run is over its 90-minute budget.
+Nothing below is signed off:
 only `SIGNOFF PASS` from `signoff run` is, and the rows and parts in `signoff/pending`
 keep the verdict open. Each figure is the worst over the corners tt, ss (105 °C) and ff
 (0 °C), with the ring and the regulator also at 0 and 105 °C at each and relock at ff
@@ -81,8 +81,8 @@ layout. "Project" marks a row of the project's own beside the specification's.
 | regulator_phase_margin (project) | ≥ 45 deg | 46.09 | ff 0 °C | ldo | schematic |
 | false_lost_lock (project) | ≥ 10 years | 1.805e-06 (pending) | tt | jitter | estimate from the schematic through the model |
 
-The three planted faults (prescaler retiming, icode order, lock counter) were caught in
-the last finished clean-clone run (of 7728ec3) and had not run in this one. The
+In that run the icode and lock-counter faults were caught, and the prescaler fault at tt
+and ss; its ff rerun had not finished when this was written. The
 flow rows, the flow's planted fault and the crossings are not yet in signoff and stay on
 the pending list.
 
@@ -103,7 +103,7 @@ make check             # netlists, unit tests, then signoff run on signoff/orcdq
 
 `make time-segment` times 60 ns of the whole transistor loop at typical, and
 `signoff sim signoff/orcdqs.toml BENCH --corner tt` runs one bench at one corner. Times
-on eight cores: `bash .ci/run`, which is what CI runs, took 75 minutes for 7728ec3 and more than 85 for
+on eight cores: `bash .ci/run`, which is what CI runs, took 75 minutes for 7728ec3 and more than 111 for
 11e1fdd with every core busy (see the datasheet's Run time for each bench); `make check` is
 nearly all of that; `make lock-transient` took 105 minutes in the first landing;
 `make flow` runs the logic's flow bench in about 9 minutes on two threads; `make area`
