@@ -534,3 +534,14 @@ With one replica stage the window spreads about 14 ps between 3 and 4 GHz at tt,
 with 1.5 ps of margin under 50 ps at 3 GHz no more than about 34.5 ps is reachable at
 4 GHz, short of 36.5 ps. Ten years between false events then needs the loop's jitter
 brought toward 3 ps rms, or a window whose delay does not scale with the ring period.
+
+CI over its budget with the repaired window and loads
+-----------------------------------------------------
+The clean-clone run of 11e1fdd passed its spec check in 79 minutes, but its planted
+faults were still running 111 minutes in. The ff loop's ten-cycle transistor run took
+68 minutes against 30 and 25 at tt and ss (38 at ff in the run of 7728ec3), for a cause
+not yet found; the copies of the window's input on upb and dnb add ring stages to that
+deck at every corner. The lock_window runs took 16 to 32 minutes each, since every
+comparison now runs the reference buffer, the PFD and the pump, and a first run of this
+tree stopped them at the bench's own 20-minute guard, now 60. The divider fault's rerun
+at ff, started after every row, sets the end of the run.
