@@ -1090,8 +1090,7 @@ Planted faults (each a patch applied to a copy by ``signoff run``, in the CI run
      - Figure with the fault
    * - the prescaler's modulus retiming bypassed
      - divider_switch at every corner
-     - caught at tt and ss (11 switch errors, 2 ratio errors at each); the ff rerun was
-       still running when this was written
+     - caught at tt, ss and ff (11 switch errors at each)
    * - the bias's icode bits in reverse order
      - bandwidth_low at every corner
      - 0.72 / 0.52 / 0.88 MHz least bandwidth at tt / ss / ff (N = 16 gets one unit)
@@ -1106,11 +1105,11 @@ The CI run, a clean-clone ``bash .ci/run`` of 11e1fdd on this kind of machine (8
 empty HOME), started at 20:56 UTC on 2026-12-22. Its spec check ended in OPEN after
 4713 s (79 minutes), 37 of 41 items met and the four others (the three flow rows and
 false_lost_lock) on the pending list. The ff loop's ten-cycle transistor run took 68
-minutes against 30 and 25 at tt and ss, which is not understood yet. The planted faults
-followed: the icode and lock-counter faults were caught, and the prescaler fault was
-caught at tt and ss, its ff rerun still running 111 minutes into the run, when this was
-written. The whole run is over the 90-minute budget, and its wall and CPU time
-(``/usr/bin/time`` around the run) are not recorded here. A machine of this kind may
+minutes against 30 and 25 at tt and ss, which is not understood yet. The three planted
+faults followed and were all caught, in 1901 s (32 minutes). The whole run exited 0 with
+SIGNOFF OPEN after 111 minutes of wall time and 645 CPU-minutes (``/usr/bin/time``
+around the run, user and system time), over the 90-minute budget and 9 minutes inside
+CI's 120. A machine of this kind may
 come with two cores, where the same work takes about four times as long, so CPU time is
 the figure that must fall toward the specification's 30-minute aim. The benches that
 print it give their ngspice CPU minutes: the divider 35 at ff and the power bench 15. Each bench's minutes below are from its run folder

@@ -26,8 +26,9 @@ without a new search.
 
 The figures below come from a clean-clone `bash .ci/run` of commit 11e1fdd (2026-12-22):
 its spec check ended in `OPEN` after 79 minutes, 37 of 41 items met and the other four
-(the flow rows and false_lost_lock) on the pending list. Its planted faults were still
-running 111 minutes in, when this was written, so the run is over its 90-minute budget.
+(the flow rows and false_lost_lock) on the pending list. The three planted faults were
+caught. The run ended in `SIGNOFF OPEN` after 111 minutes of wall time and 645
+CPU-minutes, over its 90-minute budget.
 Nothing below is signed off:
 only `SIGNOFF PASS` from `signoff run` is, and the rows and parts in `signoff/pending`
 keep the verdict open. Each figure is the worst over the corners tt, ss (105 °C) and ff
@@ -81,8 +82,7 @@ layout. "Project" marks a row of the project's own beside the specification's.
 | regulator_phase_margin (project) | ≥ 45 deg | 46.09 | ff 0 °C | ldo | schematic |
 | false_lost_lock (project) | ≥ 10 years | 1.805e-06 (pending) | tt | jitter | estimate from the schematic through the model |
 
-In that run the icode and lock-counter faults were caught, and the prescaler fault at tt
-and ss; its ff rerun had not finished when this was written. The
+The
 flow rows, the flow's planted fault and the crossings are not yet in signoff and stay on
 the pending list.
 
@@ -103,7 +103,7 @@ make check             # netlists, unit tests, then signoff run on signoff/orcdq
 
 `make time-segment` times 60 ns of the whole transistor loop at typical, and
 `signoff sim signoff/orcdqs.toml BENCH --corner tt` runs one bench at one corner. Times
-on eight cores: `bash .ci/run`, which is what CI runs, took 75 minutes for 7728ec3 and more than 111 for
+on eight cores: `bash .ci/run`, which is what CI runs, took 75 minutes for 7728ec3 and 111 for
 11e1fdd with every core busy (see the datasheet's Run time for each bench); `make check` is
 nearly all of that; `make lock-transient` took 105 minutes in the first landing;
 `make flow` runs the logic's flow bench in about 9 minutes on two threads; `make area`
