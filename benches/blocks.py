@@ -148,6 +148,22 @@ def regulator_pole(corner, vctrl, load_ohm, name):
     return float(np.interp(low / np.sqrt(2), gain[first - 1:first + 1][::-1], frequency[first - 1:first + 1][::-1]))
 
 
+# BIAS TAPS
+TAPS = ("vlow", "vmid", "vhigh")
+TAPS_PRINT = "op\nprint v(vlow) v(vmid) v(vhigh)\n"
+
+
+def printed_taps(log, name):
+    """vlow, vmid and vhigh (V) of the bias from a log of a deck whose control block holds TAPS_PRINT once."""
+    taps = {}
+    for tap in TAPS:
+        found = re.findall(rf"(?m)^v\({tap}\)\s*=\s*(\S+)\s*$", log)
+        if len(found) != 1:
+            raise spice.SimulationError(f"{name}: the tap {tap} was printed {len(found)} times")
+        taps[tap] = float(found[0])
+    return taps
+
+
 # PUMP
 def pump_currents(corner, n, band, vctrl, name):
     """Up and down currents at vctrl, from the bias's current for N. The band no longer enters the bias; the argument
@@ -184,6 +200,19 @@ def window_inputs(nets=PFD_OUTPUTS, vreg="vreg", vss=0):
     """The window's input inverters alone on each of nets, for a deck that starts from an operating point on a
     standing vreg, where the ring stages of window_load find none."""
     return "".join(f"xwindow_{net} {net} {vreg} {vss} window_input\n" for net in nets)
+
+
+def driven_pfd(enable, pump_enable):
+    """ref_source, div_source and {enable}_source through kit buffers, ref through refbuf into the PFD, and the pump
+    that the analog top hangs on the PFD's outputs, at 8 uA into vctrl held at vmid. The window's loads are the deck's."""
+    return ("xref_driver 0 vdd ref_source ref_in BUFx4_ASAP7_75t_R\n"
+            "xdiv_driver 0 vdd div_source div BUFx4_ASAP7_75t_R\n"
+            f"xen_driver 0 vdd {enable}_source {enable} BUFx4_ASAP7_75t_R\n"
+            "xrefbuf ref_in ref vdd 0 refbuf\n"
+            f"xpfd ref div {enable} up upb dn dnb vdd 0 pfd\n"
+            f"xcp up upb dn dnb {pump_enable} iref vctrl vdd 0 cp\n"
+            "ibias vdd iref dc 8u\n"
+            f"vctrl vctrl 0 dc {VMID}\n")
 
 
 def clock_source(name, node, period, delay, vdd, edge=20e-12):

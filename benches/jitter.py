@@ -5,6 +5,7 @@ import concurrent.futures
 import dataclasses
 import math
 import re
+import resource
 import sys
 
 import numpy as np
@@ -22,11 +23,15 @@ PHASES = 8
 # KICKS
 # Each kick is a trapezoid of current into ph0, 1 ps up, 1 ps flat, 1 ps down, so its charge is the flat current
 # times 2 ps. Kicks come KICK_PERIODS periods apart plus 1/KICKS of a period, so that they walk once through the
-# cycle; the shift of each is read over the last period before the next, by which the ring's swing has recovered.
+# cycle. The shift of each is read over READ_WINDOW of a period that ends a tenth of a period before the next kick,
+# by which the ring's swing has recovered: the edges settle to within 3 fs of their shift 0.6 periods after a kick.
+# Against kicks 2 periods apart, each read over the whole period before the next, the ring's share of the jitter
+# moved by 0.6%, the sensitivity's peak by 0.9% and the false lost_lock interval by 2.4%, in half the run time.
 # LINEAR_KICKS more of twice the charge follow at the phases of the first ones, as the check of linearity.
 # The kicked runs share every breakpoint with the unkicked one, so their time steps differ only after a kick.
 KICKS = 24
-KICK_PERIODS = 2
+KICK_PERIODS = 1
+READ_WINDOW = 0.4
 KICK_CHARGE = 0.1e-15
 LINEAR_KICKS = 4
 KICK_START = 1.0e-9
@@ -40,6 +45,11 @@ STAGE_FILE = "ring.sp"
 OFFSETS = (1e4, 1e8)
 OFFSET_POINTS = 10
 WHITE_AT = 1e10
+
+# WINDOW
+# The search starts from the thresholds that it found at this band and vreg at tt, so that it ends in one round; a
+# window that has moved costs more rounds, not a wrong figure.
+WINDOW_GUESS = {"up": 28e-12, "dn": 27e-12}
 
 
 def note(text):
@@ -78,11 +88,11 @@ def kick_deck(corner, name, band, vreg, kicks, charges, stop):
 
 
 def kick_times(period, count):
-    """count kick centres that walk through the cycle in KICKS steps, and the run's stop a settled span after the
-    last."""
+    """count kick centres that walk through the cycle in KICKS steps, and the run's stop a quarter period past the
+    place of the next one, so that the last kick is read as the others."""
     spacing = (KICK_PERIODS + 1 / KICKS) * period
     kicks = KICK_START + spacing * np.arange(count)
-    return kicks, float(kicks[-1] + spacing)
+    return kicks, float(kicks[-1] + spacing + period / 4)
 
 
 def kick_run(corner, name, band, vreg, kicks, charges, stop):
@@ -236,14 +246,32 @@ def split_bias(instances):
 
 
 # BLOCKS AT N = 16
+BANDS_A_RUN = 4
+
+
 def band_sweep(corner):
-    """Every band's frequency on vreg driven at vmid, in one run: {band: (frequency, ring current)}."""
-    pairs = [(band, blocks.VMID) for band in range(blocks.BANDS)]
+    """The bands' frequency on vreg driven at vmid, BANDS_A_RUN bands a run from band 0 until a band runs below the
+    target: {band: (frequency, ring current)}. The ring slows as the code rises, so the band nearest the target is
+    among them."""
     # Periods are guessed from the target, which band 0 at vmid exceeds at tt and ss; a short window reruns longer.
     periods = lambda band, level: ring.MARGIN * (1 + band / blocks.BANDS) / TARGET
-    found = ring.run_part(corner, "bands", lambda stretch: ring.schedule(pairs, periods, stretch),
-                          {pair: blocks.VMID for pair in pairs})
-    return {band: found[band, level][:2] for band, level in pairs}
+    found = {}
+    for first in range(0, blocks.BANDS, BANDS_A_RUN):
+        pairs = [(band, blocks.VMID) for band in range(first, min(first + BANDS_A_RUN, blocks.BANDS))]
+        windows = lambda stretch, pairs=pairs: ring.schedule(pairs, periods, stretch)
+        run = ring.run_part(corner, f"bands{first}", windows, {pair: blocks.VMID for pair in pairs})
+        found |= {band: run[band, level][:2] for band, level in pairs}
+        if min(frequency for frequency, _ in found.values()) < TARGET:
+            break
+    return found
+
+
+def chosen_band(bands):
+    """The band nearest the target of band_sweep's, noted with each band's frequency."""
+    band = min(bands, key=lambda code: abs(bands[code][0] - TARGET))
+    note("bands at vmid (GHz): " + " ".join(f"{code}: {bands[code][0] / 1e9:.3f}" for code in sorted(bands)) +
+         f"; band {band} chosen")
+    return band
 
 
 def tuning_points(corner, band, frequency, vreg_at):
@@ -277,7 +305,8 @@ def sensitivity(reference, kicked, kicks, vreg):
     """Phases (0 to 1 from ph0's rising edge), sensitivities (s/C) and settling spreads (s) of the kicks."""
     rising = waves.crossings(reference["time"], reference["v(xosc.ph0)"], vreg / 2)
     period = float(np.median(np.diff(rising[rising > KICK_START])))
-    shifts, spread = jitter_figures.kick_shifts(ring_edges(reference, vreg), ring_edges(kicked, vreg), kicks, period)
+    shifts, spread = jitter_figures.kick_shifts(ring_edges(reference, vreg), ring_edges(kicked, vreg), kicks, period,
+                                                READ_WINDOW)
     return jitter_figures.cycle_phase(kicks, rising), shifts, spread, period
 
 
@@ -297,6 +326,21 @@ def table_text(offsets, curves):
 
 
 # MAIN
+def queue(pool, queued, name, function, *args):
+    queued[name] = (pool.submit(function, *args), function, args)
+
+
+def collect(queued):
+    """The results of the runs queued on the background; a run that has not started by now runs here, the last
+    queued first, while the background finishes the one it holds."""
+    found = {}
+    for name in reversed(list(queued)):
+        future, function, args = queued[name]
+        if future.cancel():
+            found[name] = function(*args)
+    return found | {name: future.result() for name, (future, _, _) in queued.items() if name not in found}
+
+
 def main():
     corner = spice.corner()
     vdd = corner["vdd"]
@@ -304,26 +348,23 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(1) as background:
         # BAND AND TUNING
         # the band reaches the overlap only through the window copies' stage capacitors, so band 0 stands in
-        divider = background.submit(divider_delay, corner, N, TARGET, "divider")
-        overlap_run = background.submit(blocks.reset_overlap, corner, N, 0, "overlap")
+        queued = {}
+        queue(background, queued, "overlap", blocks.reset_overlap, corner, N, 0, "overlap")
+        queue(background, queued, "divider", divider_delay, corner, N, TARGET, "divider")
         bands = band_sweep(corner)
-        band = min(bands, key=lambda code: abs(bands[code][0] - TARGET))
-        note("bands at vmid (GHz): " + " ".join(f"{code}: {bands[code][0] / 1e9:.3f}" for code in sorted(bands)) +
-             f"; band {band} chosen")
+        band = chosen_band(bands)
         vreg_at = blocks.regulator_output(corner, blocks.TUNING_POINTS, blocks.VMID / bands[band][1], "regulator_dc")
         f_by_vreg, i_by_vreg = tuning_points(corner, band, bands[band][0], vreg_at)
         by_vreg = loop.TuningCurve(vreg_at, f_by_vreg)
         vreg_lock = float(by_vreg.vreg(TARGET))
         vlock = float(loop.TuningCurve(blocks.TUNING_POINTS, f_by_vreg).vreg(TARGET))
         note(f"lock at vctrl {vlock:.4f} V, vreg {vreg_lock:.4f} V")
-        guess = lock_window.first_guess(TARGET)
-        window = background.submit(lock_window.resolve, corner, band, vreg_lock, "window", guess)
 
-        # KICKS, WITH THE SHORT RUNS BESIDE THE WINDOW'S AND THE UNKICKED ONE
+        # KICKS, WITH THE SHORT RUNS BESIDE THE UNKICKED ONE AND THE WINDOW'S
         kicks, stop = kick_times(1 / TARGET, KICKS + LINEAR_KICKS)
         charges = np.where(np.arange(kicks.size) < KICKS, KICK_CHARGE, 2 * KICK_CHARGE)
-        unkicked_run = (corner, "unkicked", band, vreg_lock, kicks, 0.0 * charges, stop)
-        unkicked = background.submit(kick_run, *unkicked_run)
+        queue(background, queued, "unkicked", kick_run, corner, "unkicked", band, vreg_lock, kicks, 0.0 * charges, stop)
+        queue(background, queued, "window", lock_window.resolve, corner, band, vreg_lock, "window", WINDOW_GUESS)
         load = blocks.ring_load(vreg_at, i_by_vreg)
         current = float(np.interp(vreg_lock, vreg_at, i_by_vreg))
         pump_up, pump_down = blocks.pump_currents(corner, N, band, vlock, "pump")
@@ -335,12 +376,9 @@ def main():
         if gamma < 0.1:
             raise jitter_figures.JitterFigureError(f"the kit's model gives a drain noise of gamma = {gamma:.3g} only")
         run = kick_run(corner, "kicked", band, vreg_lock, kicks, charges, stop)
-        # The unkicked run waits behind the window's runs, whose count depends on how far the window lies from the
-        # guess; if it has not started by now it runs here instead.
-        reference = kick_run(*unkicked_run) if unkicked.cancel() else unkicked.result()
-        overlap, cycle_charge, error = overlap_run.result()
-        delay = divider.result()
-        thresholds = window.result()
+        found = collect(queued)
+    reference, delay, thresholds = found["unkicked"], found["divider"], found["window"]
+    overlap, cycle_charge, error = found["overlap"]
     phases, shifts, spread, period = sensitivity(reference, run, kicks, vreg_lock)
     frequencies, spectra = device_noise(corner, devices, bias_points(reference, kicks[:KICKS], vreg_lock, vdd, band))
 
@@ -433,6 +471,8 @@ def main():
     figures |= {f"window_{sign}_ps": thresholds[sign] * 1e12 for sign in alarm_figures.SIGNS}
     figures |= {f"error_correlation_{lag}": value for lag, value in enumerate(correlations, 1)}
     figures["false_lost_lock_years"] = years
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_minutes"] = (used.ru_utime + used.ru_stime) / 60
 
     curves = {"ring_free": ring_free, **sources, "total": total}
     (corner["dir"] / "phase_noise.txt").write_text(table_text(offsets, curves))

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import ring
+from benches import blocks, ring
 from orcdqs import band_search, regulator_figures, spice
 
 FREF = 250e6
@@ -55,15 +55,8 @@ def taps(corner):
     deck += "vvdd vdd 0 {vdd}\nven en 0 {vdd}\n" + logic([f"icode{bit}" for bit in range(5)], 16)
     # iref is the pump's input; the taps come from a resistor string that it does not reach
     deck += "xbias en icode0 icode1 icode2 icode3 icode4 iref vlow vmid vhigh vdd 0 bias\nviref iref 0 0.3\n"
-    deck += ".control\nop\nprint v(vlow) v(vmid) v(vhigh)\n.endc\n.end\n"
-    log = spice.run(deck, corner["dir"], "taps")
-    found = {}
-    for tap in ("vlow", "vmid", "vhigh"):
-        values = re.findall(rf"(?m)^v\({tap}\)\s*=\s*(\S+)\s*$", log)
-        if len(values) != 1:
-            raise spice.SimulationError(f"taps: v({tap}) printed {len(values)} times")
-        found[tap] = float(values[0])
-    return found
+    deck += ".control\n" + blocks.TAPS_PRINT + ".endc\n.end\n"
+    return blocks.printed_taps(spice.run(deck, corner["dir"], "taps"), "taps")
 
 
 # RING ON A DRIVEN VREG

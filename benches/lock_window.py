@@ -1,6 +1,8 @@
 """Lock window bench: the widest phase error that the lock_window leaf counts in lock, every band, at 3 and 4 GHz."""
 
 import concurrent.futures
+import math
+import resource
 import sys
 import threading
 
@@ -10,7 +12,7 @@ from benches import blocks, ring
 from orcdqs import spice, waves, window_figures
 
 TARGETS = (3.0e9, 4.0e9)
-LEVELS = (ring.VLOW, ring.VMID, ring.VHIGH)
+LEVELS = (ring.VLOW, ring.VHIGH)
 BANDS = ring.BANDS
 WORKERS = 2
 SIGNS = {"up": 1, "dn": -1}
@@ -20,21 +22,23 @@ SIGNS = {"up": 1, "dn": -1}
 # The reference buffer and the PFD drive the window, as in the analog top, so up, dn and their reset overlap are the
 # corner's own. One comparison every SPACING: ref rises at the start and div the error later (div minus ref at the
 # PFD's inputs, positive with up leading), or earlier for a negative error. The div source leads by the skew that a
-# calibration run reads between the two inputs at coinciding sources, once a corner. in_window is read SAMPLE after the start, by when the later
-# input's delayed tap has clocked its flop and the NOR has settled (at ss in_window moves some 0.41 ns after the
-# start), and before the next comparison reaches it. The pump takes up and dn into a held vctrl, and the window's
-# input load hangs on upb and dnb.
+# calibration run reads between the two inputs at coinciding sources, once a corner. in_window is read SAMPLE after
+# the start, by when the later input's delayed tap has clocked its flop and the NOR has settled (at ss in_window moves
+# some 0.41 ns after the start), and before the next comparison reaches it. The pump takes up and dn into a held
+# vctrl, and the window's input load hangs on upb and dnb.
+# At ss a SPACING of 0.4 ns moved the window's edge by 0.4 ps against 0.5 ns, since the replica stages had not come
+# to rest from the comparison before.
 SPACING = 0.5e-9
-FIRST = 0.6e-9
+FIRST = 0.4e-9
 EDGE = 20e-12
-SAMPLE = 0.65e-9
-PUMP_CURRENT = 8e-6
+SAMPLE = 0.5e-9
 ERROR_TOLERANCE = 0.5e-12
 # The kit cells' extracted nets have no operating point, so the run starts from uic with vreg ramped and the PFD held
 # in reset until ENABLE. A step over 2 ps lets those nets run away at the default charge tolerance. At ff the band 5
 # run at 4 GHz stopped at 0.84 ns at the input node of a driving kit buffer at the default charge tolerance; at
-# 1e-16 it runs.
-ENABLE = 0.35e-9
+# 1e-16 it runs. At 1e-16 a 3 ps step moved the window's edge by 0.3 ps either way at tt, and a 4 ps step stopped at
+# 1.9 ns in a driving kit buffer.
+ENABLE = 0.25e-9
 MAX_STEP = "2p"
 CHARGE = "chgtol=1e-16"
 CALIBRATION = 3
@@ -43,15 +47,15 @@ CALIBRATION = 3
 # Each point's threshold is resolved to RESOLUTION within LOWEST to HIGHEST for each sign. A kit flop's decision
 # moves with the state that it holds, so every comparison finds its deciding flop set, as in lock: a comparison of
 # one sign always sets the flop that decides the other, the signs alternate, and a zero error goes first and between
-# two of one sign. A round tests the guess and a step either side, widens by WIDEN steps toward the side that missed,
-# and fills in the bracket; it is one transient with both signs. The threshold moves by a step or less from one band
-# to the next, so the bands of one frequency run in turn in two runs of neighbouring bands, each band from the
-# thresholds of the band before, and the first of a run from first_guess, a fit of the window to T/8 at tt.
+# two of one sign. A round is one transient with both signs. It tests the guess and a step either side, widens by
+# WIDEN steps toward the side that missed, and fills in the bracket. The threshold moves by a step or less from one
+# band to the next, so the bands of one frequency run in turn, each from the thresholds of the band before, and the
+# first from first_guess, a fit of the window to T/8 at tt. A guess within 4 ps takes two rounds at most.
 LOWEST, HIGHEST = 10e-12, 60e-12
 RESOLUTION = 1e-12
 WIDEN = 4
 ROUNDS = 6
-GUESS_SLOPE, GUESS_OFFSET = 1.34, -9.2e-12
+GUESS_SLOPE, GUESS_OFFSET = 1.008, -3.5e-12
 
 
 def ps(time):
@@ -59,16 +63,41 @@ def ps(time):
 
 
 # RING TUNING
+# The ring bench's probe gives band 0 at four levels, and band b is taken as 1 + b/8 times slower, as the ring bench's
+# windows take it, for a first guess of vreg at each target. Each band then runs once at each guess, or at the end of
+# the control window when the guess lies past it, and window_figures.band_vreg carries the band's points along band
+# 0's curve to the target. A quadratic through three levels for every band put band 0 at 2.81 GHz for 3 GHz at tt;
+# from the band's own points every band checked ran within 0.1% of its target at tt and ff.
+def guesses(levels, curve):
+    """{(band, target): vreg} of the first guess, from band 0's frequencies curve at levels, held within LEVELS."""
+    found = {}
+    for band in range(BANDS):
+        for target in TARGETS:
+            slower = target * (1 + band / BANDS)
+            vreg = window_figures.band_vreg(levels, curve, [], slower, LEVELS[0], LEVELS[-1])
+            found[band, target] = vreg if vreg is not None else LEVELS[0] if slower < curve[0] else LEVELS[-1]
+    return found
+
+
 def tuning(pool, corner):
-    """Frequency of every band at each of LEVELS, the ring on a driven vreg: {band: [Hz at each level]}. The windows
-    are those of the ring bench, from its probe of band 0."""
+    """vreg of every band at each of TARGETS ({(band, target): vreg}, None where the band does not reach the target
+    within LEVELS), and the ring's points {band: [(vreg, Hz)]}. The ring runs on a driven vreg."""
     band0 = ring.probe(corner)
-    band0[ring.VMID] = (np.sqrt(band0[ring.VMID - ring.STEP][0] * band0[ring.VMID + ring.STEP][0]),)
-    periods = lambda band, level: ring.MARGIN * (1 + band / BANDS) / band0[level][0]
+    levels = sorted(band0)
+    curve = [band0[level][0] for level in levels]
+    guessed = guesses(levels, curve)
+    pairs = sorted({(band, round(vreg, 4)) for (band, target), vreg in guessed.items() if target == TARGETS[0]})
+    pairs += sorted({(band, round(vreg, 4)) for (band, target), vreg in guessed.items() if target != TARGETS[0]} -
+                    set(pairs), reverse=True)
+    band0_at = lambda vreg: math.exp(np.interp(vreg, levels, np.log(curve)))
+    periods = lambda band, vreg: ring.MARGIN * (1 + band / BANDS) / band0_at(vreg)
     parts = {f"tuning{index}": ((lambda stretch, part=part: ring.schedule(part, periods, stretch)), None)
-             for index, part in enumerate(ring.split(ring.sweep_pairs(LEVELS), periods, 0.0))}
-    found = ring.run_parts(pool, corner, parts, {(band, level): level for band in range(BANDS) for level in LEVELS})
-    return {band: [found[band, level][0] for level in LEVELS] for band in range(BANDS)}
+             for index, part in enumerate(ring.split(pairs, periods, 0.0))}
+    found = ring.run_parts(pool, corner, parts, {pair: pair[1] for pair in pairs})
+    points = {band: sorted((vreg, found[band, vreg][0]) for key, vreg in pairs if key == band) for band in range(BANDS)}
+    vregs = {(band, target): window_figures.band_vreg(levels, curve, points[band], target, LEVELS[0], LEVELS[-1])
+             for band in range(BANDS) for target in TARGETS}
+    return vregs, points
 
 
 # LOCK WINDOW
@@ -105,18 +134,10 @@ vvreg vreg 0 pwl(0 0 0.2n {vreg:.6f})
 vref ref_source 0 {pulses(reference, vdd)}
 vdiv div_source 0 {pulses(divider, vdd)}
 ven pump_on_source 0 pwl(0 0 {ps(ENABLE)} 0 {ps(ENABLE + EDGE)} {vdd:g})
-xref_driver 0 vdd ref_source ref_in BUFx4_ASAP7_75t_R
-xdiv_driver 0 vdd div_source div BUFx4_ASAP7_75t_R
-xen_driver 0 vdd pump_on_source pump_on BUFx4_ASAP7_75t_R
-xrefbuf ref_in ref vdd 0 refbuf
-xpfd ref div pump_on up upb dn dnb vdd 0 pfd
 
 * PFD LOADS AS IN THE TOP
 * the pump into a held vctrl, the window on up and dn, its input's copy on upb and dnb
-xcp up upb dn dnb vdd iref vctrl vdd 0 cp
-ibias vdd iref dc {PUMP_CURRENT:g}
-vvctrl vctrl 0 dc {ring.VMID}
-xwindow up dn band0 band1 band2 vreg in_window vdd 0 lock_window
+{blocks.driven_pfd("pump_on", "vdd")}xwindow up dn band0 band1 band2 vreg in_window vdd 0 lock_window
 {blocks.window_loads(("upb", "dnb"))}
 * THE LOGIC'S INPUT ON IN_WINDOW, AND WIRE LOADS
 xsample 0 vdd in_window sampled BUFx4_ASAP7_75t_R
@@ -266,33 +287,27 @@ def walk(corner, points):
 
 
 def walks(points):
-    """The points cut into runs of neighbouring bands of one frequency, two to a frequency, longest first."""
-    runs = []
-    for target in TARGETS:
-        keys = sorted(key for key in points if key[1] == target)
-        half = (len(keys) + 1) // 2
-        runs += [[(key, points[key]) for key in part] for part in (keys[:half], keys[half:]) if part]
-    return sorted(runs, key=len, reverse=True)
+    """The points cut into runs of one frequency, bands in turn, longest first."""
+    runs = [[(key, points[key]) for key in sorted(key for key in points if key[1] == target)] for target in TARGETS]
+    return sorted([run for run in runs if run], key=len, reverse=True)
 
 
 def main():
     corner = spice.corner()
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         skew = pool.submit(input_skew, corner)
-        frequencies = tuning(pool, corner)
+        vregs, tuned = tuning(pool, corner)
         print(f"input_skew_ps = {skew.result() * 1e12:.2f}")
         points = {}
         for band in range(BANDS):
-            text = " ".join(f"{level:g} V {frequency / 1e9:.3f}" for level, frequency in zip(LEVELS, frequencies[band]))
+            text = ", ".join(f"{vreg:.4f} V {frequency / 1e9:.3f}" for vreg, frequency in tuned[band])
             print(f"# band {band}: {text} GHz", file=sys.stderr)
             for target in TARGETS:
-                vreg = window_figures.vreg_at(LEVELS, frequencies[band], target)
-                if vreg is None:
-                    print(f"# band {band} skipped at {target / 1e9:g} GHz: its range over vreg {LEVELS[0]:g} to "
-                          f"{LEVELS[-1]:g} V is {frequencies[band][0] / 1e9:.3f} to {frequencies[band][-1] / 1e9:.3f} GHz",
-                          file=sys.stderr)
+                if vregs[band, target] is None:
+                    print(f"# band {band} skipped at {target / 1e9:g} GHz: out of reach within vreg {LEVELS[0]:g} to "
+                          f"{LEVELS[-1]:g} V", file=sys.stderr)
                     continue
-                points[band, target] = vreg
+                points[band, target] = vregs[band, target]
         if not points:
             raise window_figures.FigureError("no band reaches 3.0 or 4.0 GHz")
         runs = [pool.submit(walk, corner, run) for run in walks(points)]
@@ -311,6 +326,8 @@ def main():
     print(f"# widest: band {band} at {target / 1e9:g} GHz, {sign} leading", file=sys.stderr)
     print(f"threshold_max_ps = {widest * 1e12:.1f}")
     print(f"threshold_min_ps = {min(thresholds.values()) * 1e12:.1f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
 
 
 if __name__ == "__main__":

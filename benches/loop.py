@@ -18,6 +18,9 @@ STOP_MARGIN = 0.4e-9           # past the last reference edge, for its div edge
 WORKERS = 3                    # ngspice processes at once
 NO_OPERATING_POINT = "The operating point could not be simulated"
 SPARSE = ".option chgtol=1e-17\n"
+# The transistor runs take 1e-16 first and fall back to the settling run's 1e-17 if the step collapses (see
+# transistor_table).
+TRANSISTOR_TOLERANCE = ".option chgtol=1e-16 klu\n"
 FILTER_C1 = ("xfilter.vr", "xfilter.vc1")   # both sides of the hold switch
 
 
@@ -102,7 +105,11 @@ def transistor_deck(corner, band, vctrl, vc1, state, ref_start, stop, name, rele
     # The TSPC divider has no operating point, so the run starts from the initial conditions (uic): the filter, bias,
     # pump and regulator where they stand in lock, the ring, divider and PFD from zero but for two ring phases set
     # apart. en and reg_en rise at once, so the bias is never gated.
-    deck += f"Vdd vdd 0 {{vdd}}\nVhold hold 0 0\nVcpen cp_en 0 {{vdd}}\n" + blocks.enable(vdd, at=ENABLE_AT)
+    # en is a static level in this run, like the code bits. Through a kit buffer it stopped the run at ff with a
+    # timestep too small at the buffer's input gate, at 0.6 to 14 ns, at charge tolerances of 1e-14 to 1e-16, and
+    # at 1e-17 the run crawled for 40 minutes near 4.8 ns; from a source it ran at 1e-16.
+    deck += f"Vdd vdd 0 {{vdd}}\nVhold hold 0 0\nVcpen cp_en 0 {{vdd}}\n"
+    deck += f"Ven en 0 pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + EDGE} {vdd})\n"
     deck += blocks.logic(("preset0", "preset1"), 0) + blocks.logic(blocks.BAND, band) + blocks.logic(blocks.ICODE, n)
     deck += blocks.logic(("p0", "p1", "p2"), p) + blocks.logic(("s0", "s1"), s)
     # As on a wake, pump_on holds the PFD's flops in reset from power-up and rises with the divider's release, while
@@ -149,7 +156,7 @@ def probe_run(corner, band, vctrl, vc1, state, name, n=N, edit=None, release=REL
     vdd = corner["vdd"]
     stop = release + (n + PROBE_EXTRA) / (n * FREF)
     deck = transistor_deck(corner, band, vctrl, vc1, state, None, stop, name, release=release, n=n)
-    _, table = blocks.table_run(corner, edit(deck) if edit else deck, name, stop)
+    table = transistor_table(corner, edit(deck) if edit else deck, name, stop)
     clocks = waves.crossings(table["time"], table["v(clk0)"], vdd / 2)
     divided = waves.crossings(table["time"], table["v(div)"], vdd / 2)
     divided = divided[divided > release]
@@ -182,9 +189,23 @@ def transistor_run(corner, measured, vctrl, vc1, kvco, offset, cycles, name, n=N
     deck = transistor_deck(corner, band, vctrl + shift, vc1 + shift, state, ref_start, stop, name, release=release, n=n)
     deck = edit(deck) if edit else deck
     began = time.time()
-    _, table = blocks.table_run(corner, deck, name, stop)
+    table = transistor_table(corner, deck, name, stop)
     note(f"{name}: {stop * 1e9:.1f} ns of every block on transistors in {(time.time() - began) / 60:.1f} minutes")
     return table, probe
+
+
+def transistor_table(corner, deck, name, stop):
+    """A transistor deck at TRANSISTOR_TOLERANCE, and at the deck's own if the step collapses. A deck whose
+    tolerance a caller has already replaced runs once as it is."""
+    if deck.count(blocks.CHARGE_TOLERANCE) != 1:
+        return blocks.table_run(corner, deck, name, stop)[1]
+    try:
+        return blocks.table_run(corner, deck.replace(blocks.CHARGE_TOLERANCE, TRANSISTOR_TOLERANCE), name, stop)[1]
+    except spice.SimulationError:
+        if "Timestep too small" not in (corner["dir"] / f"{name}.log").read_text():
+            raise
+    note(f"{name}: the step collapsed at chgtol 1e-16, run again at 1e-17")
+    return blocks.table_run(corner, deck, name, stop)[1]
 
 
 def transistor_figures(table, vdd):

@@ -4,11 +4,12 @@ import concurrent.futures
 import json
 import math
 import re
+import resource
 import sys
 
 import numpy as np
 
-from benches import blocks, lock_window
+from benches import blocks, lock_window, ring
 from benches.loop import filter_values
 from orcdqs import band_search, loop, model_figures, pump_figures, rtl, spice, waves
 
@@ -26,11 +27,16 @@ STANDBY = 10e-6
 RELOCK_LIMIT = 300e-9
 # wake ends once every later period of the ring is within 0.5% of its final one
 WAKE_TOLERANCE = 0.005
+EDGE = 20e-12
 WORKERS = 2
 
 
 def note(text):
     print(f"# {text}", file=sys.stderr)
+
+
+def ps(time):
+    return f"{time * 1e12:.3f}p"
 
 
 def at_relock_point(corner):
@@ -45,132 +51,44 @@ def search_band(frequency, n):
 
 
 # TUNING
-# One transient per group of bands drives vreg in steps through the regulator's DC outputs at the control points.
-# Each window waits SETTLE guessed periods after a band or vreg step, by which the period is within 0.1% of its final
-# value, and then holds MEASURE more, so that one whole period of clk0 or clk2, rising or falling, falls inside. The
-# guess scales the period of band 0 at vmid, measured first, by a low estimate of the ring's frequency at each control
-# point and a band factor above the capacitor ratio. A group whose windows come up short is run once more with every
-# window LONGER.
-EDGE = 20e-12
-START = 0.2e-9
-FIRST_SETTLE = 0.7e-9
-SETTLE = 0.5
-MEASURE = 1.3
-LONGER = 1.6
+# The ring runs on a driven vreg in the ring bench's decks: the oscillator level less its regulator, so the phase
+# buffers, clock loads and wire loads are the top's, started from a snapshot of its phases with the band bits from
+# ideal sources. One run takes band 0 at vmid, then one run per group of bands steps vreg through the regulator's DC
+# outputs at the control points, from the highest down. The bands run down at one point and up at the next, so that
+# only the band changes between windows at a point. Each window's period is guessed from band 0 at vmid by a low
+# estimate of the ring's frequency at each control point, a band factor above the capacitor ratio and the ring
+# bench's margin.
 PERIOD_GUESS = {0.30: 2.3, 0.36: 1.4, 0.42: 1.05, 0.48: 0.85, 0.55: 0.72}
-TUNING_STEP = "2p"
-TUNING_CLOCKS = ("v(clk0)", "v(clk2)")
+BAND_FACTOR = 6.5
 
 
-def ps(time):
-    return f"{time * 1e12:.3f}p"
-
-
-def band_bits(points, vdd):
-    """PWL sources of the three band bits through kit buffers, from (time, band) changes."""
-    text = ""
-    for bit in range(3):
-        pairs, level = [], None
-        for time, band in points:
-            new = band >> bit & 1
-            if level is None:
-                pairs.append((0.0, new))
-            elif new != level:
-                pairs += [(time, level), (time + EDGE, new)]
-            level = new
-        values = " ".join(f"{ps(time)} {vdd * value:.4f}" for time, value in pairs)
-        text += f"Vband{bit} band{bit}_src 0 pwl({values})\nxband{bit} 0 vdd band{bit}_src band{bit} BUFx4_ASAP7_75t_R\n"
-    return text
-
-
-def tuning_deck(corner, windows, name):
-    """Ring, phase buffers and clock loads on a driven vreg; windows are (band, vreg, measure_from, stop)."""
-    vdd = corner["vdd"]
-    deck = blocks.head(corner, f"tuning of bands {sorted({window[0] for window in windows})}", blocks.RING_FILES)
-    vreg, begin = [(0.0, 0.0), (0.1e-9, windows[0][1])], 0.0
-    bands = []
-    for band, level, _, stop in windows:
-        if level != vreg[-1][1]:
-            vreg += [(begin, vreg[-1][1]), (begin + EDGE, level)]
-        bands.append((begin, band))
-        begin = stop
-    deck += f"Vdd vdd 0 {{vdd}}\nVreg vreg 0 pwl({' '.join(f'{ps(t)} {v:.5f}' for t, v in vreg)})\n"
-    deck += f"Vstart start 0 pwl(0 0 {ps(START)} 0 {ps(START + EDGE)} {{vdd}})\n" + band_bits(bands, vdd)
-    deck += f"xring band0 band1 band2 start vreg {' '.join(f'ph{k}' for k in range(8))} 0 ring\n"
-    deck += "".join(f"xbuf{k} ph{k} ph{(k + 4) % 8} clk{k} vdd 0 phase_buffer\n" for k in range(8))
-    deck += "".join(f"xload{k} 0 vdd clk{k} phy{k} BUFx4_ASAP7_75t_R\nCphy{k} phy{k} 0 {{5f*wire_scale}}\n" for k in range(8))
-    deck += "".join(f"xpair{k} 0 vdd clk{k} pair{k} BUFx4_ASAP7_75t_R\nCpair{k} pair{k} 0 {{5f*wire_scale}}\n" for k in range(8))
-    # The band capacitors' plates float while their switch is off, so every node gets 1 TOhm to ground, or a band
-    # change stops the transient. Currents converge to 100 pA, which spares Newton the picoamps of the kit buffers.
-    stop = round(windows[-1][3], 15)
-    vectors = " ".join(TUNING_CLOCKS) + " i(Vreg)"
-    deck += (f".control\nset wr_singlescale\nset wr_vecnames\noption method=trap abstol=1e-10 rshunt=1e12\n"
-             f"save {vectors}\ntran {TUNING_STEP} {ps(stop)} 0 {TUNING_STEP}\n{spice.end_marker()}\n"
-             f"wrdata {name}.txt {vectors}\n.endc\n.end\n")
-    return deck, stop
-
-
-def schedule(bands, levels, period0, stretch=1.0):
-    """Windows (band, vreg, measure_from, stop): levels downward for the first band, upward for the next, and so on."""
-    windows, time = [], 0.0
-    for index, band in enumerate(bands):
-        order = list(enumerate(levels))
-        if index % 2 == 0:
-            order.reverse()
-        for point, level in order:
-            guess = stretch * period0 * PERIOD_GUESS[round(float(VCTRL_POINTS[point]), 2)] * (1 + band / 6.5)
-            settle = SETTLE * guess + (START + FIRST_SETTLE if not windows else 0.0)
-            stop = time + settle + MEASURE * guess
-            windows.append((band, float(level), time + settle, stop))
-            time = stop
-    return windows
-
-
-def window_figures(table, vdd, start, stop):
-    """Frequency (Hz) and mean supply current (A) of one window, over the longest run of whole periods between like
-    edges of one clock."""
-    inside = (table["time"] >= start) & (table["time"] <= stop)
-    time = table["time"][inside]
-    spans = []
-    for clock in TUNING_CLOCKS:
-        value = table[clock][inside]
-        if time.size < 2 or value.min() > 0.1 * vdd or value.max() < 0.9 * vdd:
-            raise model_figures.ModelFigureError(f"{clock} does not swing between {start:.4g} s and {stop:.4g} s")
-        for rising in (True, False):
-            edges = waves.crossings(time, value, vdd / 2, rising=rising)
-            if edges.size >= 2:
-                spans.append((edges.size - 1, edges[0], edges[-1]))
-    if not spans:
-        raise model_figures.ModelFigureError(f"no whole period between {start:.4g} s and {stop:.4g} s")
-    periods, first, last = max(spans, key=lambda span: span[2] - span[1])
-    covered = (table["time"] >= first) & (table["time"] <= last)
-    current = -np.trapezoid(table["i(vreg)"][covered], table["time"][covered]) / (last - first)
-    return periods / (last - first), float(current)
+def tuning_pairs(bands, points):
+    """(band, point) in run order: the points from the highest, where the periods are shortest, down; the bands
+    down at the first point, up at the next, and so on."""
+    pairs = []
+    for index, point in enumerate(range(points - 1, -1, -1)):
+        order = reversed(bands) if index % 2 == 0 else bands
+        pairs += [(band, point) for band in order]
+    return pairs
 
 
 def tuning_run(corner, bands, levels, period0, name):
-    """{band: (frequencies, currents)} at the driven levels; retried once with longer windows."""
-    for stretch in (1.0, LONGER):
-        windows = schedule(bands, levels, period0, stretch)
-        deck, stop = tuning_deck(corner, windows, name)
-        _, table = blocks.table_run(corner, deck, name, stop)
-        try:
-            found = {(band, level): window_figures(table, corner["vdd"], start, end) for band, level, start, end in windows}
-            break
-        except model_figures.ModelFigureError as short:
-            if stretch == LONGER:
-                raise
-            note(f"{name}: {short}; run again with longer windows")
-    return {band: (np.array([found[band, float(level)][0] for level in levels]),
-                   np.array([found[band, float(level)][1] for level in levels])) for band in bands}
+    """{band: (frequencies, ring currents)} with vreg at each of levels, from ring.run_part."""
+    pairs = tuning_pairs(list(bands), len(levels))
+    guess = lambda band, point: (ring.MARGIN * period0 * PERIOD_GUESS[round(float(VCTRL_POINTS[point]), 2)]
+                                 * (1 + band / BAND_FACTOR))
+    vreg = {(band, point): float(levels[point]) for band, point in pairs}
+    found = ring.run_part(corner, name, lambda stretch: ring.schedule(pairs, guess, stretch), vreg)
+    return {band: (np.array([found[band, point][0] for point in range(len(levels))]),
+                   np.array([found[band, point][1] for point in range(len(levels))])) for band in bands}
 
 
 def first_period(corner):
-    """Period and supply current of band 0 at the regulator's output for vmid, as the tuning windows' scale."""
-    windows = [(0, VMID, START + FIRST_SETTLE, START + FIRST_SETTLE + 0.7e-9)]
-    deck, stop = tuning_deck(corner, windows, "estimate")
-    _, table = blocks.table_run(corner, deck, "estimate", stop)
-    frequency, current = window_figures(table, corner["vdd"], windows[0][2], windows[0][3])
+    """Period and ring current of band 0 with vreg at vmid, as the tuning windows' scale. The ring bench's probe
+    bound for band 0 at vmid less 10 mV sets the window."""
+    bound = ring.PROBE_PERIOD[ring.VMID - ring.STEP]
+    windows_of = lambda stretch: ring.schedule([(0, VMID)], lambda band, level: bound, stretch)
+    frequency, current, _ = ring.run_part(corner, "estimate", windows_of, {(0, VMID): VMID})[0, VMID]
     return 1 / frequency, current
 
 
@@ -244,7 +162,7 @@ def pump_and_taps(corner, ns, name):
     deck += "xbias en icode0 icode1 icode2 icode3 icode4 iref vlow vmid vhigh vdd 0 bias\n"
     deck += "xcp up upb dn dnb cp_en iref vctrl vdd 0 cp\n"
     deck += f"Vvctrl vctrl 0 {VMID}\nVup up 0 0\nVupb upb 0 {vdd}\nVdn dn 0 0\nVdnb dnb 0 {vdd}\n"
-    deck += ".control\nset wr_singlescale\nset wr_vecnames\nop\nprint v(vlow) v(vmid) v(vhigh)\n"
+    deck += ".control\nset wr_singlescale\nset wr_vecnames\n" + blocks.TAPS_PRINT
     sides = {"up": (vdd, 0, 0, vdd), "dn": (0, vdd, vdd, 0)}
     for n in ns:
         deck += "".join(f"alter Vicode{bit} dc={vdd * (n >> bit & 1)}\n" for bit in range(5))
@@ -252,13 +170,7 @@ def pump_and_taps(corner, ns, name):
             deck += f"alter Vup dc={up}\nalter Vupb dc={upb}\nalter Vdn dc={dn}\nalter Vdnb dc={dnb}\n"
             deck += f"dc Vvctrl {' '.join(str(value) for value in PUMP_SWEEP)}\nwrdata {name}_{side}_{n}.txt i(Vvctrl)\n"
     deck += ".endc\n.end\n"
-    log = spice.run(deck, corner["dir"], name)
-    taps = {}
-    for tap in ("vlow", "vmid", "vhigh"):
-        found = re.findall(rf"(?m)^v\({tap}\)\s*=\s*(\S+)", log)
-        if len(found) != 1:
-            raise spice.SimulationError(f"{name}: the tap {tap} was printed {len(found)} times")
-        taps[tap] = float(found[0])
+    taps = blocks.printed_taps(spice.run(deck, corner["dir"], name), name)
     points = round((PUMP_SWEEP[1] - PUMP_SWEEP[0]) / PUMP_SWEEP[2]) + 1
     currents = {}
     for n in ns:
@@ -308,7 +220,9 @@ def standby_currents(corner, n, vlock, name):
 
 
 WAKE_ENABLE = 0.2e-9
-WAKE_RUN = 7e-9
+# At ff and 105 C the ring is within 0.5% of its final period 1.9 ns after reg_en, and the wake time and final
+# frequency read from 4.8 ns agree with those of a 7 ns run within 1 fs and 0.002%.
+WAKE_RUN = 4.8e-9
 RESTART_AT = 2.5e-9
 DRIVER_DELAY = 15e-12
 
@@ -408,9 +322,15 @@ def divider_delay(corner, n, frequency, name):
 
 
 # LOCK WINDOW
+# The search starts from the thresholds that it resolved at the relock point before (32 ps with up leading, 31 ps
+# with dn leading), where one round of the guess and a step either side resolves both signs. A threshold that has
+# moved costs more rounds, not resolution.
+THRESHOLD_GUESS = 32e-12
+
+
 def window_threshold(corner, band, vreg):
     """The lock window leaf's threshold in this band and at this vreg, the narrower of its two signs."""
-    found = lock_window.resolve(corner, band, vreg, "lock_window", lock_window.first_guess(RELOCK_N * FREF))
+    found = lock_window.resolve(corner, band, vreg, "lock_window", dict.fromkeys(lock_window.SIGNS, THRESHOLD_GUESS))
     return min(found.values())
 
 
@@ -556,6 +476,8 @@ def main():
     write_model(corner, corner["dir"] / "model.json", **model)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
 
 
 if __name__ == "__main__":

@@ -49,17 +49,9 @@ vsupply vdd 0 {{vdd}}
 vref ref_source 0 {pulse_train(reference, vdd)}
 vdiv div_source 0 {pulse_train(divider, vdd)}
 ven en_source 0 pwl(0 0 {enable:.6e} 0 {enable + EDGE:.6e} {vdd:g})
-xref_driver 0 vdd ref_source ref_in BUFx4_ASAP7_75t_R
-xdiv_driver 0 vdd div_source div BUFx4_ASAP7_75t_R
-xen_driver 0 vdd en_source en BUFx4_ASAP7_75t_R
-xrefbuf ref_in ref vdd 0 refbuf
 
-* DUT, LOADED BY THE PUMP AT 8 UA AND MID WINDOW
-xpfd ref div en up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb en iref vctrl vdd 0 cp
-ibias vdd iref dc 8u
-vctrl vctrl 0 dc {blocks.VMID}
-
+* DUT BEHIND REFBUF, LOADED BY THE PUMP AT 8 UA AND MID WINDOW
+{blocks.driven_pfd("en", "en")}
 * LOCK WINDOW'S INPUT ON EVERY OUTPUT
 * The window hangs on up and dn and the top matches it on upb and dnb. The regulator copies vctrl onto vreg.
 vvreg vreg 0 dc {blocks.VMID}

@@ -4,6 +4,8 @@ and phase buffer device."""
 import argparse
 import concurrent.futures
 import re
+import resource
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -34,12 +36,19 @@ COPIES = {"ring_stage": range(1, STAGES + 1), "phase_buffer": range(PHASES)}
 # moves vreg by about 0.3 mV and a band's frequency by about 0.1%, the search's own count resolution at N = 16.
 PROBE_PERIOD = ring.PROBE_PERIOD[ring.VMID - ring.STEP]
 SEARCH_PARTS = (range(BANDS - 1, BANDS // 2 - 1, -1), range(BANDS // 2 - 1, -1, -1))
+# The fast half runs beside the slow half unless the probe shows that band 4 reaches N x fref, so that the search
+# stops in the slow half. Band 4 runs at 0.63 to 0.66 of band 0's frequency over the corners in the ring bench. A
+# band that the search asks for and no run has measured runs then.
+FAST_HALF_RATIO = 0.6
 # A band's period at an end tap over its period at vmid, bounds over the corners
 TAP_PERIOD = {"vlow": 2.8, "vhigh": 1.0}
 
 # VREG FOR 4 GHZ
+# The search's own window of the band on the regulator's output for vmid is the secant's first point, and the
+# first run goes to the vreg that a typical tuning gain gives from there. dlnF/dvreg near 4 GHz is 3.2 to 4.8 per
+# volt over the corners at 0 and 105 C in the ring bench.
 VREG_LIMITS = (0.25, 0.60)
-VREG_STEP = 0.02
+GAIN_GUESS = 4.0
 TOLERANCE = 2e-3
 SECANT_RUNS = 6
 PROBE_SETTLE, PROBE_MEASURE = 3, 3
@@ -52,9 +61,16 @@ COLD_MARGIN = 1.2
 # from the first one on, so one period settles and two are measured.
 MAX_STEP = 1e-12
 SETTLE_PERIODS, MEASURE_PERIODS = 1, 2
+# The samples start from the nominal ring's state at the time point from which its clk0 next rises ALIGN periods
+# after the settle period, so that a run ends TAIL periods after the last phase's last falling edge, (7/8 + 1/2)
+# of a period after the last clk0 edge. Mismatch moves that clk0 edge by a few percent of a period. A sample whose
+# edges still come up short is run once more for STOP_MARGIN periods past the settle and measured ones, which
+# holds them from any phase of the start.
+ALIGN, TAIL = 0.05, 0.1
+LAST_FALL = 7 / 8 + 1 / 2
 STOP_MARGIN = 1.6
-# Three ngspice processes at once, since CI runs six of these benches beside other benches on eight cores
-WORKERS = 3
+# Two ngspice processes at once, since CI runs six of these benches beside other benches on eight cores
+WORKERS = 2
 
 
 def ps(time):
@@ -166,18 +182,30 @@ def start_state(vreg):
     return {f"xosc.ph{phase}": 0.0 if phase < 4 else vreg for phase in range(PHASES)}
 
 
-def final_state(table):
-    """Every node voltage at the last time point of a run that wrote all vectors, less the driven nodes.
+def state_at(table, row):
+    """Every node voltage at one time point of a run that wrote all vectors, less the driven nodes.
 
     The devices' internal nodes (names with #) are left out and start at 0 V, and the settle period covers the kick
     that gives."""
     state = {}
     for name, values in table.items():
         if name != "time" and re.fullmatch(r"[\w.]+", name) and name not in SOURCES:
-            state[name] = float(values[-1])
+            state[name] = float(values[row])
     if not {f"xosc.ph{phase}" for phase in range(PHASES)} <= set(state):
         raise spice.SimulationError(f"the state lacks ring phases: {sorted(state)[:10]} ...")
     return state
+
+
+def aligned_state(table, level, period, earliest):
+    """The state at the time point, at earliest or later, from which clk0 next rises SETTLE_PERIODS + ALIGN periods
+    on, taken before the run's last rising edge of clk0."""
+    time = table["time"]
+    edges = waves.crossings(time, table["clk0"], level)
+    when = edges[-1] - (SETTLE_PERIODS + ALIGN) * period if edges.size else -np.inf
+    if when < earliest:
+        raise waves.WaveError(f"no clk0 edge {SETTLE_PERIODS + ALIGN:g} periods after {earliest:g} s to align the "
+                              f"samples on")
+    return state_at(table, int(np.argmin(np.abs(time - when))))
 
 
 # EDGES
@@ -242,21 +270,30 @@ class Bench:
         return spice.read_table(self.corner["dir"] / f"{name}.txt")
 
     def nominal(self, name, band, vreg, state, period):
-        """Frequency of the nominal ring at vreg over PROBE_MEASURE periods after PROBE_SETTLE, and its final state."""
+        """Frequency of the nominal ring at vreg over PROBE_MEASURE periods after PROBE_SETTLE, and its state aligned
+        for the samples."""
         stop = (PROBE_SETTLE + PROBE_MEASURE + 0.5) * period
         table = self.run(name, None, band, vreg, stop, state, ["all"])
-        frequency = waves.frequency(table["time"], table["clk0"], self.corner["vdd"] / 2, PROBE_SETTLE * period,
-                                    PROBE_MEASURE - 1)
-        return frequency, final_state(table)
+        level = self.corner["vdd"] / 2
+        frequency = waves.frequency(table["time"], table["clk0"], level, PROBE_SETTLE * period, PROBE_MEASURE - 1)
+        return frequency, aligned_state(table, level, 1 / frequency, PROBE_SETTLE * period)
 
     def sample(self, seed, band, vreg, state, period):
-        """Spacing and duty errors of one sample, started from state."""
+        """Spacing and duty errors of one sample, started from an aligned state."""
         name = "nominal_errors" if seed is None else f"sample{seed}"
-        stop = (SETTLE_PERIODS + MEASURE_PERIODS + STOP_MARGIN) * period
-        table = self.run(name, seed, band, vreg, stop, state, CLOCKS)
-        clocks = [table[vector] for vector in CLOCKS]
-        found = period_edges(table["time"], clocks, self.corner["vdd"] / 2, SETTLE_PERIODS * period, MEASURE_PERIODS)
-        return errors(found)
+        stops = [(SETTLE_PERIODS + ALIGN + MEASURE_PERIODS - 1 + LAST_FALL + TAIL) * period,
+                 (SETTLE_PERIODS + MEASURE_PERIODS + STOP_MARGIN) * period]
+        for stop in stops:
+            table = self.run(name, seed, band, vreg, stop, state, CLOCKS)
+            clocks = [table[vector] for vector in CLOCKS]
+            try:
+                found = period_edges(table["time"], clocks, self.corner["vdd"] / 2, SETTLE_PERIODS * period,
+                                     MEASURE_PERIODS)
+                return errors(found)
+            except waves.WaveError as short:
+                if stop == stops[-1]:
+                    raise
+                print(f"{name} rerun for {stops[-1] / period:g} periods: {short}", file=sys.stderr)
 
 
 # BAND SEARCH
@@ -277,46 +314,53 @@ def band_windows(corner, name, bands, tap, vreg, period_of):
     return {band: found[band, tap][:2] for band in bands}
 
 
-def search(corner, pool):
+def search(corner, pool, also=None):
     """The band that the logic's search picks for N, the bias taps, the regulator's output at each tap and the
-    frequencies that the bench measured, {(band, tap): Hz}."""
+    frequencies that the bench measured, {(band, tap): Hz}, band also at vmid among them."""
     _, _, taps = model.pump_and_taps(corner, (N,), "taps")
     f_probe, current = band_windows(corner, "probe", [0], "vmid", taps["vmid"], lambda _: PROBE_PERIOD)[0]
     vreg = regulator_outputs(corner, taps, current, taps["vmid"])
     period_of = lambda band: ring.MARGIN * (1 + band / BANDS) / f_probe
+    parts = SEARCH_PARTS[:1] if FAST_HALF_RATIO * f_probe >= TARGET else SEARCH_PARTS
     futures = [pool.submit(band_windows, corner, f"search{index}", part, "vmid", vreg["vmid"], period_of)
-               for index, part in enumerate(SEARCH_PARTS)]
+               for index, part in enumerate(parts)]
     measured = {}
     for future in futures:
         measured |= {(band, "vmid"): found[0] for band, found in future.result().items()}
 
     def frequency(band, tap):
+        if (band, "vmid") not in measured:
+            found = band_windows(corner, "search1", SEARCH_PARTS[1], "vmid", vreg["vmid"], period_of)
+            measured.update({(searched, "vmid"): value[0] for searched, value in found.items()})
         if (band, tap) not in measured:
             guess = TAP_PERIOD[tap] / measured[band, "vmid"]
             measured[band, tap] = band_windows(corner, f"search_{tap}", [band], tap, vreg[tap], lambda _: guess)[band][0]
         return measured[band, tap]
 
-    return model.search_band(frequency, N), taps, vreg, measured
+    band = model.search_band(frequency, N)
+    if also is not None:
+        frequency(also, "vmid")
+    return band, taps, vreg, measured
 
 
 # VREG FOR 4 GHZ
-def secant(bench, band, vreg_search, f_search, pool):
-    """vreg within TOLERANCE of TARGET on the nominal ring, its frequency and the ring's state there, from the band's
-    frequency f_search at vreg_search."""
-    period = 1 / TARGET
-    # the first two runs start from the phases alone, so they settle over longer periods than the band's at vmid
-    guesses = [vreg_search, vreg_search + (VREG_STEP if f_search < TARGET else -VREG_STEP)]
-    futures = [pool.submit(bench.nominal, f"vreg{index}", band, vreg, start_state(vreg), COLD_MARGIN / f_search)
-               for index, vreg in enumerate(guesses)]
-    points = [(vreg, *future.result()) for vreg, future in zip(guesses, futures)]
-    for _ in range(SECANT_RUNS):
-        (v0, f0, _), (v1, f1, state) = points[-2:]
-        if abs(f1 / TARGET - 1) < TOLERANCE:
-            return v1, f1, state
-        vreg = v1 + (TARGET - f1) * (v1 - v0) / (f1 - f0)
+def secant(bench, band, vreg_search, f_search):
+    """vreg within TOLERANCE of TARGET on the nominal ring, its frequency and the ring's aligned state there, from the
+    band's frequency f_search at vreg_search."""
+    points = [(vreg_search, f_search)]
+    vreg = vreg_search + np.log(TARGET / f_search) / GAIN_GUESS
+    # the first run starts from the phases alone, so it settles over longer periods than the band's at vmid
+    state, period = start_state(vreg), COLD_MARGIN / f_search
+    for run in range(1, SECANT_RUNS + 1):
         if not VREG_LIMITS[0] <= vreg <= VREG_LIMITS[1]:
             raise phase_figures.FigureError(f"4 GHz needs vreg {vreg:.3f} V in band {band}, outside {VREG_LIMITS} V")
-        points.append((vreg, *bench.nominal(f"vreg{len(points)}", band, vreg, state, period)))
+        frequency, state = bench.nominal(f"vreg{run}", band, vreg, state, period)
+        if abs(frequency / TARGET - 1) < TOLERANCE:
+            return vreg, frequency, state
+        (v0, f0), (v1, f1) = points[-1], (vreg, frequency)
+        points.append((v1, f1))
+        vreg = v1 + (TARGET - f1) * (v1 - v0) / (f1 - f0)
+        period = 1 / TARGET
     raise phase_figures.FigureError(f"vreg not within {100 * TOLERANCE:g}% of 4 GHz after {SECANT_RUNS} secant runs")
 
 
@@ -331,7 +375,7 @@ def main():
     print(f"sigma_mv_at_one_fin = {SIGMA_AT_ONE_FIN * 1e3:g}")
 
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        band, taps, vreg_at, measured = search(corner, pool)
+        band, taps, vreg_at, measured = search(corner, pool, arguments.band)
         for tap in band_search.TAPS:
             print(f"{tap}_v = {taps[tap]:.4f}")
             print(f"vreg_{tap}_v = {vreg_at[tap]:.4f}")
@@ -341,7 +385,7 @@ def main():
             print(f"band_searched = {band}")
             band = arguments.band
         print(f"band = {band}")
-        vreg, frequency, state = secant(bench, band, vreg_at["vmid"], measured[band, "vmid"], pool)
+        vreg, frequency, state = secant(bench, band, vreg_at["vmid"], measured[band, "vmid"])
         # the loop reaches 4 GHz in this band only with vctrl between the end taps
         if not vreg_at["vlow"] <= vreg <= vreg_at["vhigh"]:
             raise phase_figures.FigureError(f"4 GHz needs vreg {vreg:.4f} V in band {band}, outside the regulator's "
@@ -365,6 +409,8 @@ def main():
     print(f"duty_3sigma_pct = {duty_figure:.3f}")
     print(f"duty_worst_phase = {duty_phase}")
     print(f"duty_worst_mean_pct = {duty_mean:.3f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
     for phase in range(PHASES):
         print(f"spacing_nominal_ps_{phase} = {nominal_spacing[phase] * 1e12:.3f}")
         print(f"duty_nominal_pct_{phase} = {nominal_duty[phase]:.3f}")

@@ -5,23 +5,25 @@ import re
 import resource
 import time
 
-from benches import blocks, loop
+from benches import blocks, jitter, loop
 from orcdqs import lock_figures, power_figures, spice
 
 N = 16
-WORKERS = 2                    # ngspice processes at once
 # At tt the supply and vreg settle within 1.75 ns of the start (8 ring periods at 4 GHz, the regulator on the ring
-# from its operating point), so the divider is released at 2 ns, not at the loop bench's 3 ns. The first
-# comparison follows N ring periods later. The supply of the first and the second measured cycle then agreed within
-# 0.02%, and means over 4 ns windows starting anywhere from 1.5 ns after the release on within 0.15%, so the first
-# cycle is measured and the bench checks that the two agree.
-RELEASE = 2e-9
+# from its operating point). The first comparison follows the divider's release by N ring periods, so the release
+# comes at 1.25 ns, after the edge of the probe's reference pulse at 1 ns, not at the loop bench's 3 ns. The
+# probe's frequency then takes in the last half nanosecond of the start. Against a release at 2 ns the total moved by 0.001%, each branch
+# by 0.2% or less but the filter's half nanowatt of leakage, by 6%, and the lock's frequency by 140 ppm. The supply
+# of the first and the second measured cycle agreed within 0.04%, so the first cycle is measured and the bench
+# checks that the two agree.
+RELEASE = 1.25e-9
 SKIP_CYCLES = 0
 # The loop's transistor decks take a charge tolerance of 1e-17, which cures stops on kit buffers' nodes at ff and
 # costs about 1.5 times the timepoints. The power row is rated at tt, where 1e-16 (the ring bench's tolerance on a
 # driven vreg) took 8041 timepoints against 12203 for the 15.4 ns run and gave the supply within 0.07%, the phase
 # errors within 0.6 ps and clk0 within 30 ppm. A run that stops with a timestep too small is repeated once at the
-# loop's tolerance.
+# loop's tolerance. With the step allowed to grow past 2 ps (to 3 or 5 ps) the run stopped with a timestep too small
+# on the node of the kit buffer that drives en.
 TOLERANCE = ".option chgtol=1e-16 klu\n"
 TOP = "orcdqs_analog"
 TOP_COPY = "orcdqs_analog_power"
@@ -157,6 +159,27 @@ def run_figures(table, columns, vdd):
     return figures
 
 
+# LOCK PRESET
+def done(value):
+    """value as a finished future, as the loop bench's lock_start takes the ring's points."""
+    future = concurrent.futures.Future()
+    future.set_result(value)
+    return future
+
+
+def lock_start(corner):
+    """The ring's part of the block measurements, and the lock preset and Kvco of the loop bench's lock_start. The band
+    and the ring's points come from the jitter bench's runs of the oscillator's ring and loads on a driven vreg, a
+    window for each band or point in one run, where the loop bench starts the ring afresh in a run of its own for
+    each."""
+    bands = jitter.band_sweep(corner)
+    band = jitter.chosen_band(bands)
+    vreg_at = blocks.regulator_output(corner, blocks.TUNING_POINTS, blocks.VMID / bands[band][1], "regulator_dc")
+    points = [done(point) for point in zip(*jitter.tuning_points(corner, band, bands[band][0], vreg_at))]
+    vlock, _, kvco = loop.lock_start(corner, band, vreg_at, points, N)
+    return blocks.tuning(band, vreg_at, points), vlock, kvco
+
+
 # MAIN
 def main():
     # The loop bench and this one set the length of the rows, so both run ngspice at the loop bench's niceness.
@@ -164,10 +187,7 @@ def main():
     corner = spice.corner()
     vdd = corner["vdd"]
     began = time.time()
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        band, _, _, vreg_at, points, start = loop.lock_state(corner, N, pool, workers=WORKERS)
-        vlock, _, kvco = start.result()
-        ring = blocks.tuning(band, vreg_at, points)
+    ring, vlock, kvco = lock_start(corner)
     loop.note(f"lock vctrl {vlock:.4f} V, Kvco {kvco / 1e9:.2f} GHz/V, {(time.time() - began) / 60:.1f} minutes in")
 
     columns = {}

@@ -2,6 +2,7 @@
 
 import concurrent.futures
 import re
+import resource
 import sys
 
 import numpy as np
@@ -17,7 +18,10 @@ ENABLE = 0.2e-9
 EDGE = 20e-12
 # A 2 ps step moves the period by 0.02% against 1 ps and halves the run time.
 MAX_STEP = 2e-12
-START_WINDOW = 7e-9
+# The start takes 9 to 10 periods of band 0 at vmid at every corner and wire load, the row's ten periods follow,
+# and the run's last ten periods give the final one. The start run ends START_PERIODS periods of band 0 at vmid less
+# 10 mV, from the probe, after en: 7 ns at ss and 0 C, where the start is slowest, and 3.6 ns at ff.
+START_PERIODS = 22
 # Two ngspice processes at once, since CI runs twelve of these benches side by side on eight cores
 WORKERS = 2
 # Every wire load runs the start test. At the drawn load the bench also sweeps the two levels across vmid, for Kvco,
@@ -34,10 +38,12 @@ DRAWN_WIRE_SCALE = 1.0
 # measures at each level, with b/8 more for band b and a margin of 10%. A run whose windows still come up
 # short is run once more with every window longer.
 # The bands run up at one level and down at the next, so that the code changes by one band at a level change.
-# The sweep is cut in two runs that end together, one after the probe and one after the start test.
+# The sweep is cut in two runs that end together, one beside the start test and one after it, both after the probe.
 # Levels in sweep order: the window's edges alone, or those and the two levels across vmid.
 EDGE_LEVELS = (VLOW, VHIGH)
 ALL_LEVELS = (VLOW, VHIGH, VMID - STEP, VMID + STEP)
+# The probe's levels: the swept ones and vmid less 10 mV, the start run's scale.
+START_LEVEL = VMID - STEP
 
 
 def sweep_pairs(levels):
@@ -57,16 +63,23 @@ LONGER = 1.6
 RAMP = 50e-12
 
 # The probe knows no frequency yet, so its periods are bounds on band 0 over the corners and wire loads. It
-# starts at vmid, where the ring settles sooner than at vlow.
+# starts at vmid, where the ring settles sooner than at vlow, and runs only the levels that the sweep or the start
+# test needs.
 PROBE_PERIOD = {VLOW: 0.9e-9, VMID - STEP: 0.4e-9, VMID + STEP: 0.38e-9, VHIGH: 0.27e-9}
 PROBE = [(0, VMID - STEP), (0, VMID + STEP), (0, VHIGH), (0, VLOW)]
+
+
+def probe_pairs(levels):
+    return [pair for pair in PROBE if pair[1] in levels or pair[1] == START_LEVEL]
+
 
 # REGULATOR POINTS
 # vreg of every window is the regulator's DC output with the ring's current as its load. The probe's band 0
 # current sets it before the sweep, and the sweep's own currents check it after. The bands draw up to 4% more
 # current than band 0 as their code rises, which moves the regulator's output by up to 0.3 mV at vhigh, so each
-# frequency is carried to the checked vreg along the band's own tuning slope to the nearest level. A level whose
-# step would move a frequency by more than 0.1% is run once more at the checked vreg instead.
+# frequency is carried to the checked vreg along the band's own tuning slope to the nearest level. A window whose
+# step would move its frequency by more than 0.1% is run once more at the checked vreg instead, with the other
+# such windows of its level.
 SHIFT_TOLERANCE = 1e-3
 POLE_STEP_AT = 1e-9
 STEP_EDGE = 0.1e-9
@@ -158,15 +171,15 @@ def start_deck(corner, stop):
     return "\n".join(lines + transient("start", stop, ["v(clk0)", "v(vreg)"]))
 
 
-def start_test(corner):
-    """clk0 rising edges after en rises from the gated state, vctrl at vmid and band 0."""
-    stop = ENABLE + START_WINDOW
+def start_test(corner, window):
+    """clk0 rising edges in window seconds after en rises from the gated state, vctrl at vmid and band 0."""
+    stop = ENABLE + window
     spice.run(start_deck(corner, stop), corner["dir"], "start", end=stop)
     table = spice.read_table(corner["dir"] / "start.txt")
     edges = waves.crossings(table["time"], table["v(clk0)"], corner["vdd"] / 2)
     edges = edges[edges > ENABLE]
     if edges.size < 5:
-        raise ring_figures.FigureError(f"the ring did not start: {edges.size} clk0 edges in {START_WINDOW * 1e9:g} ns after en")
+        raise ring_figures.FigureError(f"the ring did not start: {edges.size} clk0 edges in {window * 1e9:.3g} ns after en")
     return edges
 
 
@@ -251,11 +264,12 @@ def run_part(corner, name, windows_of, vreg):
         return run_windows(corner, name, windows_of(LONGER), vreg)
 
 
-def probe(corner):
-    """Band 0 at each level with vreg at the level: {level: (frequency, ring current)}."""
-    windows_of = lambda stretch: schedule(PROBE, lambda band, level: PROBE_PERIOD[level], stretch)
-    found = run_part(corner, "probe", windows_of, {(0, level): level for level in LEVELS})
-    return {level: found[0, level][:2] for level in LEVELS}
+def probe(corner, levels=LEVELS):
+    """Band 0 at each of levels, and at START_LEVEL, with vreg at the level: {level: (frequency, ring current)}."""
+    pairs = probe_pairs(levels)
+    windows_of = lambda stretch: schedule(pairs, lambda band, level: PROBE_PERIOD[level], stretch)
+    found = run_part(corner, "probe", windows_of, {pair: pair[1] for pair in pairs})
+    return {level: found[0, level][:2] for _, level in pairs}
 
 
 # REGULATOR
@@ -323,16 +337,21 @@ def run_parts(pool, corner, parts, vreg):
     return found
 
 
-def sweep(pool, corner, band0, levels):
+def rerun_parts(off, periods):
+    """Parts that run the windows off, (band, level) pairs, once more: one run for each level, the bands in order."""
+    return {f"level{LEVELS.index(level)}": (lambda stretch, level=level: schedule(
+        sorted(key for key in off if key[1] == level), periods, stretch), {level}) for level in sorted({key[1] for key in off})}
+
+
+def sweep(pool, corner, band0, levels, lead):
     """Frequency, ring current and vdd current of every band at each of levels, the vreg that each ran at, and the
     regulator's DC output and vdd current at those currents; the frequencies are carried to that output. The start
-    test holds the second worker past the probe."""
+    test holds the second worker for lead seconds of simulated time."""
     periods = lambda band, level: MARGIN * (1 + band / BANDS) / band0[level][0]
-    lead = ENABLE + START_WINDOW - schedule(PROBE, lambda band, level: PROBE_PERIOD[level])[-1][4]
     parts = {f"sweep{index}": ((lambda stretch, pairs=pairs: schedule(pairs, periods, stretch)), {level for _, level in pairs})
              for index, pairs in enumerate(split(sweep_pairs(levels), periods, lead))}
-    # the ring's current goes about as a power of vreg, with the exponent of the probe's four points
-    exponent = np.polyfit(np.log(LEVELS), np.log([band0[level][1] for level in LEVELS]), 1)[0]
+    # the ring's current goes about as a power of vreg, with the exponent of the probe's points
+    exponent = np.polyfit(np.log(list(band0)), np.log([current for _, current in band0.values()]), 1)[0]
     loads = {(band, level): ring_load(band0[level][1], level, exponent) for band in range(BANDS) for level in levels}
     vreg, _ = regulator_points(corner, loads, "regulator_guess")
     found = run_parts(pool, corner, parts, vreg)
@@ -340,19 +359,17 @@ def sweep(pool, corner, band0, levels):
         loads = {key: ring_load(found[key][1], vreg[key], exponent) for key in found}
         settled, supply = regulator_points(corner, loads, f"regulator_check{attempt}")
         shift = {key: ring_figures.tuning_shift(found, vreg, key, settled[key]) for key in found}
-        off = sorted({key[1] for key in found if abs(shift[key]) > SHIFT_TOLERANCE})
+        off = sorted(key for key in found if abs(shift[key]) > SHIFT_TOLERANCE)
         if not off:
             found = {key: (value[0] * np.exp(shift[key]),) + value[1:] for key, value in found.items()}
             return found, vreg, settled, supply
         worst = max(abs(value) for value in shift.values())
         if attempt == 1:
             raise ring_figures.FigureError(f"vreg is still {100 * worst:.3f}% of frequency off the regulator's DC output")
-        print(f"levels {', '.join(f'{level:g}' for level in off)} rerun at the regulator's DC output, "
+        print(f"bands {', '.join(f'{band} at {level:g}' for band, level in off)} rerun at the regulator's DC output, "
               f"{100 * worst:.3f}% of frequency off", file=sys.stderr)
-        vreg = {key: settled[key] if key[1] in off else value for key, value in vreg.items()}
-        again = {f"level{LEVELS.index(level)}": (lambda stretch, level=level: schedule(
-            [(band, level) for band in range(BANDS)], periods, stretch), {level}) for level in off}
-        found.update(run_parts(pool, corner, again, vreg))
+        vreg = {key: settled[key] if key in off else value for key, value in vreg.items()}
+        found.update(run_parts(pool, corner, rerun_parts(off, periods), vreg))
 
 
 def main():
@@ -360,9 +377,10 @@ def main():
     drawn = corner["wire_scale"] == DRAWN_WIRE_SCALE
     levels = ALL_LEVELS if drawn else EDGE_LEVELS
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        start = pool.submit(start_test, corner)
-        band0 = pool.submit(probe, corner).result()
-        found, vreg, settled, regulator_supply = sweep(pool, corner, band0, levels)
+        band0 = pool.submit(probe, corner, levels).result()
+        window = START_PERIODS / band0[START_LEVEL][0]
+        start = pool.submit(start_test, corner, window)
+        found, vreg, settled, regulator_supply = sweep(pool, corner, band0, levels, ENABLE + window)
         start_edges = start.result()
 
     frequency = {key: value[0] for key, value in found.items()}
@@ -380,9 +398,14 @@ def main():
     print(f"regulator_error_max_mv = {1e3 * error:.2f}")
     # the start is judged against the start run's own last ten periods
     print(f"start_ns = {ring_figures.start_time(start_edges, ENABLE, ring_figures.final_period(start_edges)) * 1e9:.3f}")
-    if not drawn:
-        return
+    if drawn:
+        drawn_figures(corner, frequency, found, vreg, regulator_supply)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
 
+
+def drawn_figures(corner, frequency, found, vreg, regulator_supply):
+    """Kvco, band ratios, the regulator's pole and the supply current, at the drawn wire load."""
     f_minus = np.array([frequency[band, VMID - STEP] for band in range(BANDS)])
     f_plus = np.array([frequency[band, VMID + STEP] for band in range(BANDS)])
     gain = ring_figures.kvco_over_f(f_minus, f_plus, VMID - STEP, VMID + STEP)

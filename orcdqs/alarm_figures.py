@@ -1,9 +1,12 @@
 """False loss-of-lock alarms from the sampled phase error's spectrum and the lock window's thresholds."""
 
+import functools
 import math
 
 import numpy as np
 from scipy.special import log_ndtr, ndtri_exp
+
+from orcdqs import jitter_figures
 
 SECONDS_A_YEAR = 365.25 * 86400
 SIGNS = ("up", "dn")
@@ -23,18 +26,7 @@ class AlarmFigureError(ValueError):
     pass
 
 
-def _array(name, values, positive=False):
-    if values is None:
-        raise AlarmFigureError(f"{name} is missing")
-    try:
-        array = np.asarray(values, float)
-    except (TypeError, ValueError):
-        raise AlarmFigureError(f"{name} must be numbers") from None
-    if array.size == 0 or not np.all(np.isfinite(array)):
-        raise AlarmFigureError(f"{name} must be finite and not empty")
-    if positive and np.any(array <= 0):
-        raise AlarmFigureError(f"{name} must be above zero")
-    return array
+_array = functools.partial(jitter_figures.checked_array, error=AlarmFigureError)
 
 
 # CORRELATION

@@ -14,51 +14,56 @@ class JitterFigureError(ValueError):
     pass
 
 
-def _array(name, values, positive=False):
+def checked_array(name, values, positive=False, error=JitterFigureError):
+    """values as an array of floats; missing, empty, garbled or infinite values raise error, and so do values of zero
+    or less with positive."""
     try:
         array = np.asarray(values, float)
     except (TypeError, ValueError):
-        raise JitterFigureError(f"{name} must be numbers") from None
+        raise error(f"{name} must be numbers") from None
     if array.size == 0 or not np.all(np.isfinite(array)):
-        raise JitterFigureError(f"{name} must be finite and not empty")
+        raise error(f"{name} must be finite and not empty")
     if positive and np.any(array <= 0):
-        raise JitterFigureError(f"{name} must be above zero")
+        raise error(f"{name} must be above zero")
     return array
 
 
 # SENSITIVITY
-def kick_shifts(reference, kicked, kicks, period):
+def kick_shifts(reference, kicked, kicks, period, window=1.0):
     """Timing shift (s) that each kick adds, from the edge times of an unkicked and a kicked run.
 
     reference and kicked are lists of edge-time arrays, one per node and direction. The shift before a kick is the
-    mean difference of the kicked edges from their nearest unkicked edges over the period that ends a tenth of a
-    period before it, and after the last kick over the period that ends at the run's last edge. Returns the shifts
-    and, for each, the spread of the differences within its windows, which stays small once the swing has
-    recovered."""
-    kicks = _array("kicks", kicks)
-    period = float(_array("period", period, positive=True))
+    mean difference of the kicked edges from their nearest unkicked edges over window (a part of a period) that
+    ends a tenth of a period before it, and after the last kick over the window that ends an eighth of a period
+    before the runs' last edge, which must come half a period and the window after it. Returns the shifts and, for
+    each, the spread of the differences within its windows, which stays small once the swing has recovered."""
+    kicks = checked_array("kicks", kicks)
+    period = float(checked_array("period", period, positive=True))
+    if not 0 < window <= 1:
+        raise JitterFigureError(f"a window of {window} periods is not a part of one")
     if len(reference) != len(kicked) or not reference:
         raise JitterFigureError("the runs need the same edge lists, one or more")
     if np.any(np.diff(kicks) <= period):
         raise JitterFigureError("kicks must come in order, more than a period apart")
     ends = list(kicks - 0.1 * period)
-    last = max(float(np.max(edges)) for edges in kicked)
-    if last < kicks[-1] + 1.9 * period:
-        raise JitterFigureError("the kicked run ends less than 1.9 periods after its last kick")
-    ends.append(last + 1e-15)
+    # an eighth of a period before the last edge of the shorter run, so that every edge read has its unkicked one
+    last = min(max(float(np.max(edges)) for edges in run) for run in (reference, kicked)) - period / 8
+    if last < kicks[-1] + (0.5 + window) * period:
+        raise JitterFigureError("the kicked run ends before the window after its last kick has settled")
+    ends.append(last)
     levels, spreads = [], []
     for end in ends:
         differences = []
         for before, after in zip(reference, kicked):
-            before, after = _array("edges", before), _array("edges", after)
-            inside = after[(after > end - period) & (after <= end)]
+            before, after = checked_array("edges", before), checked_array("edges", after)
+            inside = after[(after > end - window * period) & (after <= end)]
             for edge in inside:
                 nearest = before[np.argmin(np.abs(before - edge))]
                 if abs(nearest - edge) > period / 4:
                     raise JitterFigureError(f"an edge at {edge:.6g} s has no unkicked edge within a quarter period")
                 differences.append(edge - nearest)
         if not differences:
-            raise JitterFigureError(f"no edges in the period before {end:.6g} s")
+            raise JitterFigureError(f"no edges in the window before {end:.6g} s")
         levels.append(np.mean(differences))
         spreads.append(np.ptp(differences))
     levels = np.array(levels)
@@ -67,7 +72,7 @@ def kick_shifts(reference, kicked, kicks, period):
 
 def cycle_phase(kicks, rising_edges):
     """Where each kick falls in the cycle, 0 to 1 from the node's rising edge before it."""
-    kicks, edges = _array("kicks", kicks), _array("rising edges", rising_edges)
+    kicks, edges = checked_array("kicks", kicks), checked_array("rising edges", rising_edges)
     phases = []
     for kick in kicks:
         before = edges[edges <= kick]
@@ -80,7 +85,7 @@ def cycle_phase(kicks, rising_edges):
 
 def cycle_mean(phases, values):
     """Mean over one cycle of a periodic function sampled at phases (0 to 1, any order), trapezoids with the wrap."""
-    phases, values = _array("phases", phases), _array("values", values)
+    phases, values = checked_array("phases", phases), checked_array("values", values)
     if phases.shape != values.shape or phases.size < 2:
         raise JitterFigureError("a cycle mean needs two or more phases, one value each")
     if np.any((phases < 0) | (phases >= 1)):
@@ -103,10 +108,10 @@ def ring_phase_noise(offsets, frequency, phases, sensitivity, white, flicker):
 
     Timing diffuses at c = <h^2 S_white> / 2 (s^2/s), which gives S_phi = 2 c f0^2 / f^2 = f0^2 <h^2 S_white> / f^2.
     Slow noise moves the timing at the rate <h sqrt(S_flicker)>, whose square over f^2 gives its S_phi."""
-    offsets = _array("offsets", offsets, positive=True)
-    frequency = float(_array("frequency", frequency, positive=True))
-    phases, sensitivity = _array("phases", phases), _array("sensitivity", sensitivity)
-    white, flicker = _array("white noise", white), _array("flicker noise", flicker)
+    offsets = checked_array("offsets", offsets, positive=True)
+    frequency = float(checked_array("frequency", frequency, positive=True))
+    phases, sensitivity = checked_array("phases", phases), checked_array("sensitivity", sensitivity)
+    white, flicker = checked_array("white noise", white), checked_array("flicker noise", flicker)
     if white.ndim != 2 or white.shape[1] != phases.size or sensitivity.shape != phases.shape:
         raise JitterFigureError("white noise needs one row per device and one value per phase")
     if flicker.shape != white.shape + offsets.shape:
@@ -122,7 +127,8 @@ def ring_phase_noise(offsets, frequency, phases, sensitivity, white, flicker):
 
 def diffusion(phases, sensitivity, white):
     """Timing diffusion c (s^2/s) of one white source of density white (A^2/Hz, per phase) through sensitivity."""
-    phases, sensitivity, white = _array("phases", phases), _array("sensitivity", sensitivity), _array("white", white)
+    phases, sensitivity = checked_array("phases", phases), checked_array("sensitivity", sensitivity)
+    white = checked_array("white", white)
     return cycle_mean(phases, sensitivity ** 2 * white) / 2
 
 
@@ -145,8 +151,8 @@ def reference_shaping(loop_gain):
 
 def supply_phase_noise(offsets, vreg_noise, gain):
     """Free-running S_phi of noise on vreg (V^2/Hz) through the ring's gain (Hz/V): (K / f)^2 S_v."""
-    offsets, vreg_noise = _array("offsets", offsets, positive=True), _array("vreg noise", vreg_noise)
-    gain = float(_array("gain", gain, positive=True))
+    offsets, vreg_noise = checked_array("offsets", offsets, positive=True), checked_array("vreg noise", vreg_noise)
+    gain = float(checked_array("gain", gain, positive=True))
     if vreg_noise.shape != offsets.shape or np.any(vreg_noise < 0):
         raise JitterFigureError("vreg noise needs one density of zero or more per offset")
     return (gain / offsets) ** 2 * vreg_noise
@@ -155,15 +161,15 @@ def supply_phase_noise(offsets, vreg_noise, gain):
 def resistor_to_vctrl(offsets, r, c1, c2):
     """|vctrl / v_R|^2 of a voltage in series with R in the R-C1 branch, with C2 across vctrl and the pump open:
     C1 / ((C1 + C2)(1 + s R C1 C2 / (C1 + C2)))."""
-    offsets = _array("offsets", offsets, positive=True)
-    r, c1, c2 = (float(_array(name, value, positive=True)) for name, value in (("R", r), ("C1", c1), ("C2", c2)))
+    offsets = checked_array("offsets", offsets, positive=True)
+    r, c1, c2 = (float(checked_array(name, value, positive=True)) for name, value in (("R", r), ("C1", c1), ("C2", c2)))
     s = 2j * np.pi * offsets
     return np.abs(c1 / ((c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))) ** 2
 
 
 def resistor_noise(r, temperature):
     """4 k T R (V^2/Hz) at temperature in C."""
-    r = float(_array("R", r, positive=True))
+    r = float(checked_array("R", r, positive=True))
     kelvin = float(temperature) + 273.15
     if not math.isfinite(kelvin) or kelvin <= 0:
         raise JitterFigureError("the temperature must be above absolute zero")
@@ -173,8 +179,9 @@ def resistor_noise(r, temperature):
 def pump_phase_noise(current_noise, icp, n, duty):
     """S_phi at the output of pump current noise (A^2/Hz) that reaches the filter for duty of each cycle, before
     the loop's H: (2 pi N / Icp)^2 duty S_i."""
-    current_noise = _array("current noise", current_noise)
-    icp, n, duty = (float(_array(name, value, positive=True)) for name, value in (("Icp", icp), ("N", n), ("duty", duty)))
+    current_noise = checked_array("current noise", current_noise)
+    icp, n, duty = (float(checked_array(name, value, positive=True))
+                    for name, value in (("Icp", icp), ("N", n), ("duty", duty)))
     if duty > 1 or np.any(current_noise < 0):
         raise JitterFigureError("the duty lies in (0, 1] and noise densities cannot be negative")
     return (2 * np.pi * n / icp) ** 2 * duty * current_noise
@@ -183,8 +190,8 @@ def pump_phase_noise(current_noise, icp, n, duty):
 # INTEGRATION
 def rms_jitter(offsets, phase_noise, frequency, low, high):
     """rms timing jitter (s) of S_phi integrated from low to high (Hz), log-linear between the points."""
-    offsets, phase_noise = _array("offsets", offsets, positive=True), _array("phase noise", phase_noise)
-    frequency = float(_array("frequency", frequency, positive=True))
+    offsets, phase_noise = checked_array("offsets", offsets, positive=True), checked_array("phase noise", phase_noise)
+    frequency = float(checked_array("frequency", frequency, positive=True))
     if offsets.shape != phase_noise.shape or offsets.size < 2 or np.any(np.diff(offsets) <= 0):
         raise JitterFigureError("phase noise needs two or more rising offsets, one density each")
     if np.any(phase_noise < 0):
@@ -200,7 +207,7 @@ def rms_jitter(offsets, phase_noise, frequency, low, high):
 
 def dbc(phase_noise):
     """L in dBc/Hz of S_phi."""
-    phase_noise = _array("phase noise", phase_noise, positive=True)
+    phase_noise = checked_array("phase noise", phase_noise, positive=True)
     return 10 * np.log10(phase_noise / 2)
 
 

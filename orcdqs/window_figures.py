@@ -1,4 +1,4 @@
-"""Lock window threshold from swept phase errors, and the ring's vreg at a target frequency."""
+"""Lock window threshold from swept phase errors, and a band's vreg at a target frequency."""
 
 import math
 
@@ -45,22 +45,26 @@ def widest(thresholds):
     return thresholds[key], key
 
 
-def vreg_at(levels, frequencies, target):
-    """vreg at which a band runs at target, from its frequencies at three or more vreg levels: the quadratic in
-    log frequency through them. None when target lies outside the band's range at those levels."""
+def band_vreg(levels, frequencies, points, target, low, high):
+    """vreg within low to high at which a band runs at target: band 0's log frequency at three or more levels, as the
+    polynomial through them (cubic at most), moved by the line through the band's own (vreg, frequency) points, or by
+    a constant with one, or not at all with none. None when the band does not reach target within low to high."""
     levels, frequencies = np.asarray(levels, float), np.asarray(frequencies, float)
-    if levels.size < 3 or levels.shape != frequencies.shape:
-        raise FigureError(f"{levels.size} levels and {frequencies.size} frequencies; three or more pairs needed")
-    if not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
-        raise FigureError(f"frequencies must be positive and finite: {frequencies}")
-    order = np.argsort(levels)
-    levels, frequencies = levels[order], frequencies[order]
-    if np.any(np.diff(frequencies) <= 0):
-        raise FigureError(f"the frequency does not rise with vreg: {frequencies}")
-    if not frequencies[0] <= target <= frequencies[-1]:
+    if levels.size < 3 or levels.shape != frequencies.shape or np.unique(levels).size != levels.size:
+        raise FigureError(f"{levels.size} levels and {frequencies.size} frequencies; three or more distinct pairs needed")
+    values = np.array([frequency for _, frequency in points] + list(frequencies), float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0) or not np.all(np.isfinite(levels)):
+        raise FigureError(f"frequencies must be positive and finite: {frequencies}, {points}")
+    curve = np.polyfit(levels, np.log(frequencies), min(3, levels.size - 1))
+    vregs = np.array(sorted({vreg for vreg, _ in points}), float)
+    if vregs.size:
+        offsets = [np.mean([math.log(frequency) for vreg, frequency in points if vreg == value]) - np.polyval(curve, value)
+                   for value in vregs]
+        curve = np.polyadd(curve, np.polyfit(vregs, offsets, min(1, vregs.size - 1)))
+    grid = np.linspace(low, high, 2501)
+    logs = np.polyval(curve, grid)
+    if np.any(np.diff(logs) <= 0):
+        raise FigureError(f"the band's frequency does not rise with vreg over {low:g} to {high:g} V")
+    if not logs[0] <= math.log(target) <= logs[-1]:
         return None
-    fit = np.polyfit(np.log(frequencies), levels, 2)
-    vreg = float(np.polyval(fit, math.log(target)))
-    if not levels[0] <= vreg <= levels[-1]:
-        raise FigureError(f"the fit puts {target:.4g} Hz at {vreg:.4f} V, outside {levels[0]:g} to {levels[-1]:g} V")
-    return vreg
+    return float(np.interp(math.log(target), logs, grid))

@@ -63,3 +63,17 @@ def test_head_drops_the_tight_charge_tolerance_only_for_short_steps():
     other = blocks.head(corner, "operating point")
     assert "chgtol" not in short and ".option klu" in short and "ring.sp" in short
     assert "chgtol=1e-17" in other and "klu" in other
+
+
+LOG = "Doing analysis at TEMP = 25\nv(vlow) = 3.0033e-01\nv(vmid) = 4.2023e-01\nv(vhigh) = 5.5013e-01\n"
+
+
+def test_printed_taps_reads_each_tap():
+    assert blocks.printed_taps(LOG, "taps") == {"vlow": 0.30033, "vmid": 0.42023, "vhigh": 0.55013}
+
+
+@pytest.mark.parametrize("log", [LOG.replace("v(vmid) = 4.2023e-01\n", ""), LOG + "v(vhigh) = 5.5e-01\n",
+                                 LOG.replace("4.2023e-01", "4.2023e-01 V"), ""])
+def test_printed_taps_refuses_a_missing_doubled_or_garbled_tap(log):
+    with pytest.raises(blocks.spice.SimulationError):
+        blocks.printed_taps(log, "taps")

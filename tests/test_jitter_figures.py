@@ -25,6 +25,24 @@ def test_kick_shifts_reads_each_step():
     assert np.all(spread < 1e-18)
 
 
+def test_kick_shifts_reads_a_part_of_a_period():
+    # four nodes a quarter period apart, so each window of 0.4 periods holds an edge
+    kicks = (5.2 + np.arange(3) * (1 + 1 / 24)) * PERIOD
+    steps = np.array([-0.3e-12, 0.5e-12, 0.2e-12])
+    shifted = lambda time: float(np.sum(steps[kicks < time]))
+    delays = np.arange(4) * PERIOD / 4
+    nodes = lambda shifts_at: [edges(lambda time: shifts_at(time + delay)) + delay for delay in delays]
+    reference = nodes(lambda time: 0.0)
+    found, spread = jf.kick_shifts(reference, nodes(shifted), kicks, PERIOD, window=0.4)
+    assert found == pytest.approx(steps, abs=1e-18)
+    assert np.all(spread < 1e-18)
+    with pytest.raises(jf.JitterFigureError):
+        jf.kick_shifts(reference, nodes(shifted), kicks, PERIOD, window=1.5)
+    late = kicks + 34 * PERIOD
+    with pytest.raises(jf.JitterFigureError):
+        jf.kick_shifts(reference, nodes(lambda time: float(np.sum(steps[late < time]))), late, PERIOD, window=0.4)
+
+
 def test_kick_shifts_fails_on_a_short_or_garbled_run():
     kicks = np.array([5.3, 12.6]) * PERIOD
     reference = [edges(lambda time: 0.0)]

@@ -5,6 +5,7 @@ from benches import lock_window
 from orcdqs import window_figures
 
 PS = 1e-12
+CORNER = {"vdd": 0.7, "header": "header.spice", "netlist": "cells.spice"}
 
 
 def in_ps(errors):
@@ -51,22 +52,69 @@ def test_order_puts_a_zero_error_between_two_of_one_sign():
 def test_first_guess_follows_the_stage_delay():
     at_4g, at_3g = lock_window.first_guess(4e9), lock_window.first_guess(3e9)
     assert set(at_4g) == {"up", "dn"}
-    assert at_4g["up"] == at_4g["dn"] == pytest.approx(32.7 * PS, abs=0.1 * PS)
-    assert at_3g["up"] == pytest.approx(46.6 * PS, abs=0.1 * PS)
+    assert at_4g["up"] == at_4g["dn"] == pytest.approx(28.0 * PS, abs=0.1 * PS)
+    assert at_3g["up"] == pytest.approx(38.5 * PS, abs=0.1 * PS)
 
 
-def test_walks_cut_each_frequency_in_two_neighbouring_runs_longest_first():
+def test_walks_run_each_frequency_band_after_band_longest_first():
     points = {(band, 3e9): 0.3 + 0.02 * band for band in range(8)}
     points.update({(band, 4e9): 0.4 + 0.02 * band for band in range(3)})
     runs = lock_window.walks(points)
-    assert [[key for key, _ in run] for run in runs] == [
-        [(0, 3e9), (1, 3e9), (2, 3e9), (3, 3e9)], [(4, 3e9), (5, 3e9), (6, 3e9), (7, 3e9)],
-        [(0, 4e9), (1, 4e9)], [(2, 4e9)]]
+    assert [[key for key, _ in run] for run in runs] == [[(band, 3e9) for band in range(8)],
+                                                         [(band, 4e9) for band in range(3)]]
     assert runs[0][1][1] == pytest.approx(0.32)
+    assert lock_window.walks({(2, 4e9): 0.5}) == [[((2, 4e9), 0.5)]]
+
+
+def test_walk_starts_from_the_fit_then_guesses_from_the_band_before(monkeypatch):
+    calls = []
+
+    def fake_resolve(corner, band, vreg, name, guess):
+        calls.append((band, guess["up"] / PS))
+        return {"up": (40 - band) * PS, "dn": (39 - band) * PS}
+
+    monkeypatch.setattr(lock_window, "resolve", fake_resolve)
+    found = lock_window.walk(CORNER, [((0, 3e9), 0.33), ((1, 3e9), 0.35), ((2, 3e9), 0.37)])
+    assert calls == [(0, pytest.approx(38.5, abs=0.1)), (1, pytest.approx(40)), (2, pytest.approx(39))]
+    assert found[2, 3e9]["dn"] == pytest.approx(37 * PS)
+
+
+# RING TUNING
+def ring_frequency(band, vreg):
+    """A band's frequency: band 0's curve, 1.13 times slower a band step, a little flatter with the band."""
+    return 2.1e9 * np.exp(6.3 * (vreg - 0.30) - 6.0 * (vreg - 0.30) ** 2) / (1 + 0.13 * band) * (1 - 0.05 * band * (vreg - 0.3))
+
+
+def test_tuning_runs_each_band_near_each_target_and_inverts_its_curve(monkeypatch):
+    levels = [0.30, 0.41, 0.43, 0.55]
+    monkeypatch.setattr(lock_window.ring, "probe", lambda corner: {level: (ring_frequency(0, level), 1e-3)
+                                                                   for level in levels})
+    runs = []
+
+    def fake_run_parts(pool, corner, parts, vreg):
+        windows = [window for windows_of, _ in parts.values() for window in windows_of(1.0)]
+        runs.append(windows)
+        assert all(vreg[band, level] == level for band, level, *_ in windows)
+        return {(band, level): (ring_frequency(band, level), 1e-3, 1e-3) for band, level, *_ in windows}
+
+    monkeypatch.setattr(lock_window.ring, "run_parts", fake_run_parts)
+    vregs, points = lock_window.tuning(None, CORNER)
+    grid = np.linspace(0.30, 0.55, 25001)
+    for band in range(8):
+        for target in lock_window.TARGETS:
+            curve = ring_frequency(band, grid)
+            if curve[-1] < target:
+                assert vregs[band, target] is None
+            else:
+                assert vregs[band, target] == pytest.approx(np.interp(target, curve, grid), abs=3e-4)
+                assert min(abs(vreg - vregs[band, target]) for vreg, _ in points[band]) < 0.03
+    assert vregs[7, 4e9] is None and vregs[0, 4e9] is not None
+    # a target out of reach runs at the end of the window
+    assert [vreg for vreg, _ in points[7]] == [pytest.approx(0.4912, abs=0.02), 0.55]
+    assert len(runs) == 1 and len(runs[0]) == sum(len(found) for found in points.values())
 
 
 # DECK AND SWEEP
-CORNER = {"vdd": 0.7, "header": "header.spice", "netlist": "cells.spice"}
 
 
 def test_deck_drives_the_window_from_the_reference_buffer_and_the_pfd_loaded_as_the_top():

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from benches import phases
-from orcdqs import band_search, spice, waves
+from orcdqs import band_search, phase_figures, spice, waves
 
 STAGE = """.subckt ring_stage inp inn outp outn band0 band1 band2 start vreg vss
 NMNA outn inp vss vss nmos_slvt nfin=16 l=21n
@@ -194,6 +194,23 @@ def test_search_runs_every_band_at_the_regulators_output_for_vmid_and_keeps_the_
     assert measured == {(b, "vmid"): pytest.approx(ladder[b] * 1e9) for b in range(8)}
 
 
+def test_search_runs_the_slow_half_alone_when_the_probe_shows_band_4_reaching_4_ghz(monkeypatch):
+    runs = []
+    stand_in(monkeypatch, [f * 1.5 for f in LADDER], runs)
+    chosen, _, _, measured = phases.search({}, Pool())
+    assert chosen == 6
+    assert runs == [("probe", [0], "vmid", TAPS["vmid"]), ("search0", [7, 6, 5, 4], "vmid", OUTPUTS["vmid"])]
+    assert sorted(measured) == [(b, "vmid") for b in range(4, 8)]
+
+
+def test_search_runs_the_fast_half_when_the_slow_half_falls_short_against_the_probe(monkeypatch):
+    runs = []
+    stand_in(monkeypatch, [7.0, 6.0, 5.0, 4.2, 3.9, 3.5, 3.2, 3.0], runs)
+    assert phases.search({}, Pool())[0] == 4
+    assert [name for name, *_ in runs] == ["probe", "search0", "search1"]
+    assert runs[-1] == ("search1", [3, 2, 1, 0], "vmid", OUTPUTS["vmid"])
+
+
 def test_search_runs_an_end_band_at_its_tap_only_when_the_search_counts_it(monkeypatch):
     runs = []
     stand_in(monkeypatch, [f * 1.7 for f in LADDER], runs)
@@ -210,3 +227,118 @@ def test_search_fails_when_no_band_reaches_4_ghz_within_the_taps(monkeypatch, sc
     stand_in(monkeypatch, [f * scale for f in LADDER], [])
     with pytest.raises(band_search.SearchError):
         phases.search({}, Pool())
+
+
+# ALIGNED STATE
+def nominal_table(first_rise, periods=6, step=0.5e-12):
+    """A table as a run that wrote all vectors gives: clk0 rising at first_rise + j T, a ring phase and a source."""
+    time, values = clocks([first_rise], [PERIOD / 2], periods, step)
+    return {"time": time, "clk0": values[0], "vreg": np.full_like(time, 0.42),
+            **{f"xosc.ph{phase}": time * 1e9 + phase for phase in range(8)}}
+
+
+def test_the_state_is_taken_so_that_clk0_rises_settle_and_align_periods_later():
+    table = nominal_table(30e-12)
+    state = phases.aligned_state(table, VDD / 2, PERIOD, 2 * PERIOD)
+    last = 30e-12 + 5 * PERIOD
+    when = last - (phases.SETTLE_PERIODS + phases.ALIGN) * PERIOD
+    assert state["xosc.ph0"] == pytest.approx(when * 1e9, abs=0.5e-12 * 1e9)
+    assert state["xosc.ph3"] == pytest.approx(when * 1e9 + 3, abs=0.5e-12 * 1e9)
+    assert "vreg" not in state and "time" not in state
+
+
+def test_a_state_before_the_settled_part_of_the_run_fails():
+    with pytest.raises(waves.WaveError):
+        phases.aligned_state(nominal_table(30e-12, periods=3), VDD / 2, PERIOD, 2 * PERIOD)
+    table = nominal_table(30e-12)
+    table["clk0"] = np.zeros_like(table["time"])
+    with pytest.raises(waves.WaveError):
+        phases.aligned_state(table, VDD / 2, PERIOD, 0.0)
+
+
+def test_a_state_without_ring_phases_fails():
+    table = nominal_table(30e-12)
+    del table["xosc.ph5"]
+    with pytest.raises(spice.SimulationError):
+        phases.aligned_state(table, VDD / 2, PERIOD, 2 * PERIOD)
+
+
+# SAMPLE RUN LENGTH
+class Runs(phases.Bench):
+    """Sample runs replaced by known clocks whose clk0 first rises `first` seconds into the run."""
+
+    def __init__(self, first):
+        self.corner, self.first, self.stops = {"vdd": VDD}, first, []
+
+    def run(self, name, seed, band, vreg, stop, state, vectors):
+        self.stops.append(stop)
+        rise = self.first + np.arange(8) * PERIOD / 8
+        time, values = clocks(rise, np.full(8, PERIOD / 2), periods=8)
+        keep = time <= stop
+        return {"time": time[keep], **{f"v(clk{k})": value[keep] for k, value in enumerate(values)}}
+
+
+def test_an_aligned_sample_runs_past_its_last_falling_edge_and_no_longer():
+    runs = Runs((1 + phases.ALIGN) * PERIOD + 2e-12)
+    spacing, duty = runs.sample(3, 1, 0.42, {}, PERIOD)
+    assert np.allclose(spacing, 0, atol=1e-14) and np.allclose(duty, 0, atol=1e-6)
+    assert runs.stops == [pytest.approx(3.525 * PERIOD)]
+
+
+def test_a_sample_whose_clk0_comes_early_runs_again_for_the_full_length():
+    runs = Runs(0.95 * PERIOD)
+    runs.sample(3, 1, 0.42, {}, PERIOD)
+    assert runs.stops == [pytest.approx(3.525 * PERIOD), pytest.approx(4.6 * PERIOD)]
+
+
+def test_a_sample_short_at_the_full_length_fails():
+    runs = Runs(0.95 * PERIOD)
+    runs.run = lambda *arguments, run=runs.run: {key: value[:300] for key, value in run(*arguments).items()}
+    with pytest.raises(waves.WaveError):
+        runs.sample(3, 1, 0.42, {}, PERIOD)
+
+
+# SECANT
+class Nominal:
+    """The nominal ring at f(vreg) = 4 GHz exp(gain (vreg - v4)); records the runs."""
+
+    def __init__(self, gain, v4):
+        self.gain, self.v4, self.runs = gain, v4, []
+
+    def nominal(self, name, band, vreg, state, period):
+        self.runs.append((name, vreg, period))
+        return 4e9 * np.exp(self.gain * (vreg - self.v4)), {"run": name}
+
+
+@pytest.mark.parametrize("gain", [3.2, 4.0, 4.8])
+def test_the_secant_starts_from_the_search_and_reaches_4_ghz(gain):
+    ring = Nominal(gain, 0.43)
+    f_search = 4e9 * np.exp(gain * (0.42 - 0.43))
+    vreg, frequency, state = phases.secant(ring, 1, 0.42, f_search)
+    assert abs(frequency / 4e9 - 1) < phases.TOLERANCE and vreg == pytest.approx(0.43, abs=5e-4)
+    assert state == {"run": ring.runs[-1][0]} and len(ring.runs) <= 3
+    first_vreg = 0.42 + np.log(4e9 / f_search) / phases.GAIN_GUESS
+    assert ring.runs[0] == ("vreg1", pytest.approx(first_vreg), pytest.approx(phases.COLD_MARGIN / f_search))
+    assert all(period == pytest.approx(0.25e-9) for _, _, period in ring.runs[1:])
+
+
+def test_the_secant_fails_outside_the_vreg_limits_or_after_its_runs():
+    with pytest.raises(phase_figures.FigureError):
+        phases.secant(Nominal(0.5, 0.9), 1, 0.42, 4e9 * np.exp(0.5 * (0.42 - 0.9)))
+
+    class Stuck(Nominal):
+        def nominal(self, name, band, vreg, state, period):
+            self.runs.append(name)
+            return 4e9 * (1 + 0.01 * (-1) ** len(self.runs)), {}
+    stuck = Stuck(4.0, 0.43)
+    with pytest.raises(phase_figures.FigureError):
+        phases.secant(stuck, 1, 0.42, 3.8e9)
+    assert len(stuck.runs) == phases.SECANT_RUNS
+
+
+def test_search_measures_a_band_given_in_place_of_its_own(monkeypatch):
+    runs = []
+    stand_in(monkeypatch, [f * 1.5 for f in LADDER], runs)
+    chosen, _, _, measured = phases.search({}, Pool(), also=2)
+    assert chosen == 6 and measured[2, "vmid"] == pytest.approx(LADDER[2] * 1.5e9)
+    assert [name for name, *_ in runs] == ["probe", "search0", "search1"]

@@ -56,23 +56,40 @@ def test_widest_refuses_missing_or_garbled_thresholds(thresholds):
 
 
 # VREG AT A FREQUENCY
-def test_vreg_at_inverts_a_known_tuning_curve():
-    levels = np.array([0.30, 0.42, 0.55])
-    curve = lambda vreg: 2e9 * np.exp(4.0 * (vreg - 0.30) - 2.0 * (vreg - 0.30) ** 2)
-    target = float(curve(0.47))
-    assert window_figures.vreg_at(levels, curve(levels), target) == pytest.approx(0.47, abs=2e-3)
-    assert window_figures.vreg_at(levels[::-1], curve(levels)[::-1], target) == pytest.approx(0.47, abs=2e-3)
+LEVELS = [0.30, 0.41, 0.43, 0.55]
 
 
-def test_vreg_at_is_none_outside_the_band():
-    levels, frequencies = [0.30, 0.42, 0.55], [2.5e9, 3.2e9, 3.9e9]
-    assert window_figures.vreg_at(levels, frequencies, 4.0e9) is None
-    assert window_figures.vreg_at(levels, frequencies, 2.4e9) is None
+def band0(vreg):
+    return 2e9 * np.exp(4.0 * (np.asarray(vreg) - 0.30) - 2.0 * (np.asarray(vreg) - 0.30) ** 2)
 
 
-@pytest.mark.parametrize("levels, frequencies", [([0.30, 0.55], [2e9, 4e9]), ([0.30, 0.42, 0.55], [2e9, 3e9]),
-                                                 ([0.30, 0.42, 0.55], [4e9, 3e9, 2e9]),
-                                                 ([0.30, 0.42, 0.55], [2e9, math.nan, 4e9])])
-def test_vreg_at_refuses_missing_or_garbled_tuning(levels, frequencies):
+def band5(vreg):
+    return band0(vreg) / 1.6 * np.exp(0.3 * (np.asarray(vreg) - 0.40))
+
+
+def test_band_vreg_carries_the_band_points_along_band_0():
+    points = [(0.40, float(band5(0.40))), (0.48, float(band5(0.48)))]
+    target = float(band5(0.452))
+    assert window_figures.band_vreg(LEVELS, band0(LEVELS), points, target, 0.30, 0.55) == pytest.approx(0.452, abs=2e-4)
+    assert window_figures.band_vreg(LEVELS[::-1], band0(LEVELS)[::-1], points[::-1], target, 0.30, 0.55) == \
+        pytest.approx(0.452, abs=2e-4)
+    # one point moves band 0's curve by a constant, no point leaves it as it is
+    one = window_figures.band_vreg(LEVELS, band0(LEVELS), points[1:], target, 0.30, 0.55)
+    assert one == pytest.approx(0.452, abs=3e-3) and abs(one - 0.452) > 2e-4
+    assert window_figures.band_vreg(LEVELS, band0(LEVELS), [], float(band0(0.35)), 0.30, 0.55) == \
+        pytest.approx(0.35, abs=2e-4)
+
+
+def test_band_vreg_is_none_outside_the_band():
+    points = [(0.40, float(band5(0.40))), (0.55, float(band5(0.55)))]
+    assert window_figures.band_vreg(LEVELS, band0(LEVELS), points, float(band5(0.56)), 0.30, 0.55) is None
+    assert window_figures.band_vreg(LEVELS, band0(LEVELS), points, float(band5(0.29)), 0.30, 0.55) is None
+
+
+@pytest.mark.parametrize("levels, frequencies, points", [
+    ([0.30, 0.55], [2e9, 4e9], []), ([0.30, 0.42, 0.55], [2e9, 3e9], []), ([0.30, 0.30, 0.55], [2e9, 3e9, 4e9], []),
+    ([0.30, 0.42, 0.55], [4e9, 3e9, 2e9], []), ([0.30, 0.42, 0.55], [2e9, math.nan, 4e9], []),
+    ([0.30, 0.42, 0.55], [2e9, 3e9, 4e9], [(0.4, -1e9)])])
+def test_band_vreg_refuses_missing_or_garbled_tuning(levels, frequencies, points):
     with pytest.raises(window_figures.FigureError):
-        window_figures.vreg_at(levels, frequencies, 3e9)
+        window_figures.band_vreg(levels, frequencies, points, 3e9, 0.30, 0.55)
