@@ -44,12 +44,14 @@ LOOK = 150e-12            # a bit reaches its pin within this time of its source
 SOURCE_OHM = "1k"         # source resistance of reset and the code bits
 
 # STEPS
-# Steps of more than 3 ps stop trapezoidal integration with timestep too small near a clock edge at 4.8 GHz: 4 ps
-# did in three of four trial runs and 5 to 10 ps in all, whatever the integration method, solver or tolerances.
-# At ff, 3 ps stops too, at the gate behind the clock buffer's extracted input, where the cards' gate tunnelling
-# current sits on a node of almost no charge; gear integration runs there at 3 ps. Slow clocks start at 5 ps. A run
-# that stops is repeated with the next (step, method).
-MAX_STEPS = ((5e-12, "trap"), (3e-12, "trap"), (3e-12, "gear"), (1.5e-12, "trap"))
+# Steps of more than 3 ps stop the 4.8 GHz runs with timestep too small, at every method, solver and tolerance
+# tried. ngspice names the first node in its own order that failed to converge, the clock driver's input, not the
+# node at fault. The drivers and phase buffer alone stop at 6 ps at the first clock edge, as the whole deck does,
+# and run without the buffer's cross-coupled pull-ups, whose middle node floats while both are off and is held
+# by the cards' gate tunnelling and GIDL currents alone. Once a step fails, every shorter step from it fails too.
+# At ff 3 ps stops in some runs. Gear at 3 ps takes twice the iterations a step there and stops as well, so the
+# next try is 2 ps. Slow clocks start at 5 ps. A run that stops is repeated at the next step.
+MAX_STEPS = (5e-12, 3e-12, 2e-12, 1.5e-12)
 FIRST_STEP_ABOVE = 2e9
 # signoff runs the three corners at once beside the other benches on eight cores, so each corner takes two cores,
 # the longest runs first.
@@ -184,11 +186,11 @@ class Stimulus:
         return f"pulse({low} {high} {self.start:.6e} {EDGE:.1e} {EDGE:.1e} {self.period / 2 - EDGE:.6e} {self.period:.6e})"
 
 
-def deck(corner, stimulus, name, step, method):
+def deck(corner, stimulus, name, step):
     lines = [f"* divider bench, {stimulus.run.name}",
              f".include {corner['header']}", f".include {corner['netlist']}", f".include {spice.ROOT / 'spice/divider.sp'}",
              # The kit cells' extracted nets give no operating point, so the run starts from zero with the supply.
-             f".option abstol=1e-10 klu method={method}", "",
+             f".option abstol=1e-10 klu method=trap", "",
              "* SUPPLY AND SOURCES", "vsupply vdd 0 pwl(0 0 " + f"{RAMP:.3e}" + " {vdd})", "vground vss 0 0",
              f"vin in_source 0 {stimulus.clock(False)}", f"vinb inb_source 0 {stimulus.clock(True)}",
              f"vrst rst_source 0 {stimulus.pwl(stimulus.reset)}"]
@@ -216,12 +218,12 @@ def simulate(corner, run):
     stimulus = Stimulus(run)
     name = f"divider_{run.name}"
     steps = MAX_STEPS if run.frequency < FIRST_STEP_ABOVE else MAX_STEPS[1:]
-    for step, method in steps:
+    for step in steps:
         try:
-            spice.run(deck(corner, stimulus, name, step, method), corner["dir"], name, end=stimulus.stop)
+            spice.run(deck(corner, stimulus, name, step), corner["dir"], name, end=stimulus.stop)
             break
         except spice.SimulationError:
-            if (step, method) == steps[-1] or "Timestep too small" not in (corner["dir"] / f"{name}.log").read_text():
+            if step == steps[-1] or "Timestep too small" not in (corner["dir"] / f"{name}.log").read_text():
                 raise
     return stimulus, spice.read_table(corner["dir"] / f"{name}.txt")
 

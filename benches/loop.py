@@ -18,9 +18,13 @@ STOP_MARGIN = 0.4e-9           # past the last reference edge, for its div edge
 WORKERS = 3                    # ngspice processes at once
 NO_OPERATING_POINT = "The operating point could not be simulated"
 SPARSE = ".option chgtol=1e-17\n"
-# The transistor runs take 1e-16 first and fall back to the settling run's 1e-17 if the step collapses (see
-# transistor_table).
+# The transistor runs take chgtol 1e-16, about half the time of the settling run's 1e-17. At 1e-16 the step collapses
+# now and then on a kit buffer's node that holds still, at a time that moves with the step sequence (the ff run
+# stopped at 1.9 ns on the reference driver, and ran through with the probe's edges 0.4 ps apart), so a run that
+# stops is tried once more at a 1.8 ps step, and then at 1e-17 (see transistor_table).
 TRANSISTOR_TOLERANCE = ".option chgtol=1e-16 klu\n"
+TRANSISTOR_TRIES = ((TRANSISTOR_TOLERANCE, "tran 2p "), (TRANSISTOR_TOLERANCE, "tran 1.8p "),
+                    (blocks.CHARGE_TOLERANCE, "tran 2p "))
 FILTER_C1 = ("xfilter.vr", "xfilter.vc1")   # both sides of the hold switch
 
 
@@ -195,17 +199,18 @@ def transistor_run(corner, measured, vctrl, vc1, kvco, offset, cycles, name, n=N
 
 
 def transistor_table(corner, deck, name, stop):
-    """A transistor deck at TRANSISTOR_TOLERANCE, and at the deck's own if the step collapses. A deck whose
-    tolerance a caller has already replaced runs once as it is."""
-    if deck.count(blocks.CHARGE_TOLERANCE) != 1:
+    """A transistor deck at each of TRANSISTOR_TRIES in turn while its step collapses. A deck whose tolerance a
+    caller has already replaced runs once as it is."""
+    if deck.count(blocks.CHARGE_TOLERANCE) != 1 or deck.count("tran 2p ") != 1:
         return blocks.table_run(corner, deck, name, stop)[1]
-    try:
-        return blocks.table_run(corner, deck.replace(blocks.CHARGE_TOLERANCE, TRANSISTOR_TOLERANCE), name, stop)[1]
-    except spice.SimulationError:
-        if "Timestep too small" not in (corner["dir"] / f"{name}.log").read_text():
-            raise
-    note(f"{name}: the step collapsed at chgtol 1e-16, run again at 1e-17")
-    return blocks.table_run(corner, deck, name, stop)[1]
+    for index, (tolerance, step) in enumerate(TRANSISTOR_TRIES):
+        text = deck.replace(blocks.CHARGE_TOLERANCE, tolerance).replace("tran 2p ", step)
+        try:
+            return blocks.table_run(corner, text, name, stop)[1]
+        except spice.SimulationError:
+            if index == len(TRANSISTOR_TRIES) - 1 or "Timestep too small" not in (corner["dir"] / f"{name}.log").read_text():
+                raise
+        note(f"{name}: the step collapsed at {tolerance.split()[1]}, {step.split()[1]}; run again")
 
 
 def transistor_figures(table, vdd):
