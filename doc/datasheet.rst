@@ -140,6 +140,11 @@ the specification's two-run form at every corner:
   reference cycles. It gives count_errors, correction_ok (the mean of vctrl over 0.4 to
   1.3 ns after the first reference edge against 1 to 0.1 ns before it) and
   start_error_ps, the distance from lock at the first comparison (row loop_start).
+  en is a static level in this run and comes from a source, like the code bits; the run
+  takes a 2 ps step at chgtol 1e-16, and a run whose step collapses (now and then on a
+  kit driver's node while its input holds still) is run again at a 1.8 ps step and then
+  at the settling run's 1e-17 (see the failure notes). Run alone, 1e-16 put clk0 within
+  0.43 ps and div within 0.62 ps of 1e-17 over the whole run.
 
 Logic
 -----
@@ -355,8 +360,9 @@ The model bench (``benches/model.py``) judges bandwidth and peaking at tt, ss an
 and relock at ff and 105 C, each from block measurements made at that point in the same
 run. At the bandwidth points it measures the pump's up and down currents at every N
 from the transistor bias and pump (the band no longer enters the pump current), the
-tuning curve of all eight bands in one transient per group of bands with vreg stepped
-through the regulator's DC transfer at five control points, the regulator's pole, the
+tuning curve of all eight bands on the ring bench's decks (the oscillator level less
+its regulator, with its wire loads, on a driven vreg) at vreg from the regulator's DC
+transfer at five control points, the regulator's pole, the
 divider delay and the PFD's reset overlap. The search rule of the logic is applied to
 the measured curves for each N, and every band it may choose (the chosen band and each
 neighbour whose lock vctrl lies in the control window) is carried into the sampled
@@ -381,9 +387,10 @@ Figures
 -------
 
 Every figure below is on the schematics: each block as its transistor netlist, nothing
-extracted. "The CI run" is the clean-clone ``bash .ci/run`` of commit 11e1fdd, with the
+extracted. "The CI run" is the clean-clone ``bash .ci/run`` of commit 779611f, with the
 lock window widened and driven by the PFD, the window's input copied onto upb and dnb,
-the regulator's margin bench and the repaired logic (see Run time). Figures from
+the regulator's margin bench, the repaired logic and the shortened benches (see Run
+time). Figures from
 ``signoff sim`` runs are named as such.
 
 Ring with its phase buffers and clock loads (ring bench), each band at vlow (0.30 V) and
@@ -400,7 +407,7 @@ vhigh (0.55 V) through the regulator's DC transfer:
      - Kvco/f at vmid (1/V), band 0 and band 7
    * - tt, 0 C
      - 1.04
-     - 6.951
+     - 6.95
      - 204.4
      - 1.847
      - 4.467, 4.634
@@ -418,8 +425,8 @@ vhigh (0.55 V) through the regulator's DC transfer:
      - 4.629, 4.789
    * - ss, 105 C
      - 0.9266
-     - 4.667
-     - 118.5
+     - 4.666
+     - 118.6
      - 2.216
      - 3.445, 3.586
    * - ff, 0 C
@@ -438,7 +445,7 @@ vhigh (0.55 V) through the regulator's DC transfer:
 These are from the CI run. The ring with its buffers draws 1.741 mA
 from vdd at tt and 0 C near 3.894 GHz, with the regulator.
 
-With wire loads doubled the worst figures are 2.074 GHz lowest (ff, 105 C), 4.578 GHz
+With wire loads doubled the worst figures are 2.074 GHz lowest (ff, 105 C), 4.577 GHz
 highest (ss, 105 C), 112.8% overlap (ff, 105 C) and a start of 2.81 ns (ss, 0 C), from
 the CI run. The start is
 measured at both wire loads, on the whole oscillator from a gated supply with no
@@ -454,8 +461,8 @@ sigma 15 mV over the root of the device's fins, into that sample's own netlist. 
 ring runs on a driven vreg at 4.0 GHz (within 0.2%) in the band that the search picks
 for N = 16. The band comes from the logic's search rule (orcdqs/band_search.py, the
 model bench's own) on each band's frequency at the regulator's output for the bias's
-vmid tap. Each sample starts from the nominal ring's node voltages, with a 1 ps
-step, one period to settle and two measured. Each figure is the worst over the eight
+vmid tap. Each sample starts from the nominal ring's node voltages, taken so that clk0
+rises 1.05 periods in, with a 1 ps step, one period to settle and two measured. Each figure is the worst over the eight
 phases of |mean| + 3 sigma over the samples.
 
 .. list-table::
@@ -468,38 +475,38 @@ phases of |mean| + 3 sigma over the samples.
      - Largest random spacing sigma (ps)
      - Run
    * - tt, 1
-     - 1, 0.4175
-     - 2.544
-     - 1.207
+     - 1, 0.4171
+     - 2.564
+     - 1.221
      - 0.79
      - CI run
    * - tt, 2
      - 1, 0.4209
-     - 2.533
-     - 1.205
+     - 2.537
+     - 1.214
      - 0.78
      - CI run
    * - ss, 1
-     - 0, 0.4798
-     - 1.873
+     - 0, 0.4799
+     - 1.877
      - 1.072
      - 0.57
      - CI run
    * - ss, 2
-     - 0, 0.4869
+     - 0, 0.4870
      - 1.866
      - 1.08
      - 0.57
      - CI run
    * - ff, 1
-     - 6, 0.4357
-     - 2.452
-     - 1.17
+     - 6, 0.4354
+     - 2.457
+     - 1.172
      - 0.76
      - CI run
    * - ff, 2
-     - 6, 0.4375
-     - 2.453
+     - 6, 0.4374
+     - 2.435
      - 1.173
      - 0.76
      - CI run
@@ -521,7 +528,10 @@ reset pulse is the corner's own. A short run measures the skew of ref against di
 the PFD's inputs, and div is placed so that each comparison's error at those inputs is
 within 0.5 ps of its setting. Phase errors of either sign are resolved to 1 ps in every
 band at vreg for 3.0 and 4.0 GHz where the band reaches them, the ring's vreg for each
-from a sweep of the ring on a driven vreg. The threshold is the widest error still
+from runs of the ring on a driven vreg near each target, guessed from a probe of band 0
+and interpolated (each band checked within 0.1% of its target at tt and ff). Each
+band's search starts from the threshold of the band before, so most points resolve in
+one round of seven comparisons 0.5 ns apart. The threshold is the widest error still
 counted in lock. The window is one replica stage delay, with two kit INVx2 on the early
 tap and two INVx1 on the late one, less the flop's setup.
 
@@ -534,13 +544,13 @@ tap and two INVx1 on the late one, less the flop's setup.
      - Skew of div against ref at the PFD's inputs (ps)
      - Run
    * - tt, 1
-     - 41
-     - 25
+     - 38
+     - 26
      - -9.78
      - CI run
    * - tt, 2
-     - 43
-     - 26
+     - 40
+     - 27
      - -11.27
      - CI run
    * - ss, 1
@@ -554,12 +564,12 @@ tap and two INVx1 on the late one, less the flop's setup.
      - -15.36
      - CI run
    * - ff, 1
-     - 43
+     - 40
      - 27
      - -7.62
      - CI run
    * - ff, 2
-     - 44
+     - 41
      - 28
      - -8.75
      - CI run
@@ -568,7 +578,9 @@ The narrowest threshold is at 4 GHz and the widest at 3 GHz in every corner. The
 bench reads the window at its own point (tt, band 1, 4 GHz) as 27 ps, where about 36.5 ps
 is needed for ten years between false lost_lock events; three designs are recorded in
 the failure notes. Driven by the PFD rather than by kit buffers with a fixed reset, the
-window reads 2 to 3 ps wider.
+window reads 2 to 3 ps wider. Read at vreg set from a fit that ran the bands below
+3 GHz, the CI run of 11e1fdd gave 41, 43 and 44 ps at tt, ff and ff with wires doubled
+(see the failure notes).
 
 Loop model over N (model bench). Bands are chosen by the logic's search rule on the
 measured curves; the bandwidth and peaking columns take every band that the search may
@@ -584,27 +596,27 @@ choose for that N.
    * - Bands chosen, N = 12 to 16
      - 4, 3, 2, 2, 1
      - 0, 0, 0, 0, 0
-     - 7, 7, 7, 7, 7
+     - 7, 7, 7, 7, 6
    * - Pump current up, N = 12 to 16 (uA)
      - 5.75 to 7.61
      - 6.10 to 8.06
      - 7.24 to 9.64
    * - Least closed-loop bandwidth (MHz), limit 4
-     - 4.87 (N = 12, band 5)
-     - 4.31 (N = 16, band 1)
-     - 6.44 (N = 16, band 7)
+     - 4.85 (N = 12, band 5)
+     - 4.27 (N = 16, band 1)
+     - 6.42 (N = 16, band 7)
    * - Greatest closed-loop bandwidth (MHz), limit 12
-     - 8.48 (N = 16, band 0)
-     - 6.65 (N = 12, band 0)
-     - 7.30 (N = 12, band 6)
+     - 8.42 (N = 16, band 0)
+     - 6.62 (N = 12, band 0)
+     - 7.62 (N = 16, band 5)
    * - Greatest peaking (dB), limit 1.5
      - 0.97 (N = 12, band 5)
      - 0.82 (N = 16, band 1)
-     - 1.10 (N = 16, band 7)
+     - 1.11 (N = 16, band 7)
    * - Regulator pole (MHz)
-     - 874
-     - 390
-     - 1351
+     - 875
+     - 393
+     - 1353
    * - Divider delay (ps)
      - 73.8
      - 97.3
@@ -614,7 +626,7 @@ choose for that N.
      - 0.286 / 0.400 / 0.523
      - 0.315 / 0.441 / 0.578
 
-The least bandwidth at tt, 4.87 MHz, is the band at the slow end of what the search may
+The least bandwidth at tt, 4.85 MHz, is the band at the slow end of what the search may
 choose for N = 12 (band 5); the band the search keeps there is band 4 at 5.40 MHz. With
 the ring doubled the regulator carries twice the ring's current, and its pole moved from
 658 to 874 MHz at tt and from 206 to 390 MHz at ss; at ss the least bandwidth fell from
@@ -630,31 +642,33 @@ Relock after 10 us of standby (model bench at ff and 105 C, N = 14), from the CI
    * - Hold closes, pump off (2 cycles of the logic)
      - 8 ns
    * - Regulator and ring start (6 cycles of the logic)
-     - 24 ns; the measured wake takes 1.909 ns
+     - 24 ns; the measured wake takes 1.906 ns
    * - Release to the first comparison
      - 4 ns
    * - Settling into the lock threshold (31 ps, measured on the
        lock_window leaf, 0.8681 of T/8)
-     - 0 ns: the first comparison is 0.7531 ps from lock
+     - 20 ns: the first comparison is 73.1 ps from lock
    * - Lock count (16 cycles)
      - 64 ns
    * - in_window synchroniser (2 cycles of the logic)
      - 8 ns
    * - Relock, limit 300 ns (stretch 150 ns)
-     - 108 ns
+     - 128 ns
    * - Standby currents out of C1 / out of the vctrl node
-     - 189.9 pA / 262.3 pA
+     - 191.3 pA / 265.4 pA
    * - Droop over 10 us of C1 / of the vctrl node / after C2 shares with C1
-     - 0.03401 mV / 1.832 mV / 0.07896 mV
+     - 0.03426 mV / 1.854 mV / 0.07975 mV
    * - Divider restart error at the first comparison
-     - -0.3875 ps
+     - -74.23 ps
    * - Largest droop that still relocks in 300 ns
      - 0.5 mV
-   * - Standby after which the droop exceeds the preset's own error (32.22 mV)
-     - 1.02e+06 cycles, a straight-line estimate
+   * - Standby after which the droop exceeds the preset's own error (31.45 mV)
+     - 9.86e+05 cycles, a straight-line estimate
 
 The restart error depends on the ring's phase when the divider is released, which a
-transistor run sets once. The same model with the restart error moved over the whole
+transistor run sets once; in this run the first comparison came 73 ps from lock and took
+20 ns to settle (against 0.75 ps and none in the CI run of 11e1fdd, before the model's
+tuning deck carried the top's wire loads). The same model with the restart error moved over the whole
 range that a ring period and the divider delay allow (an offline use of the model
 functions on the relock point's model.json from the model bench's run in the CI run of
 b15ea0c, pump charge
@@ -700,8 +714,8 @@ only at ff (about 1.6 GHz), so 4.8 GHz is the fastest input run.
 Each segment and the slow ladder is a run of its own, two at once and the longest first,
 and the runs check exactly 100 periods. The clock comes
 through kit buffers and the code bits through 1 kOhm. The 4.8 GHz runs take a 3 ps step
-with trapezoidal integration at tt and ss; at ff those stop at the clock buffer's input
-and are run again at 3 ps with gear integration (see the failure notes).
+with trapezoidal integration; a run that stops there (at ff, inside the phase buffer) is
+run again at 2 ps (see the failure notes).
 
 .. list-table::
    :header-rows: 1
@@ -827,9 +841,9 @@ window's input on all four PFD outputs:
      - 3.156
      - 2.186
    * - Transistor run: distance from lock at the first comparison (ps), limit 60
-     - 30.34
-     - 30.71
-     - 30.09
+     - 30.26
+     - 30.75
+     - 29.75
    * - Transistor run: ring periods from the release to the first div edge
      - 14
      - 14
@@ -839,9 +853,9 @@ window's input on all four PFD outputs:
      - 0
      - 0
    * - Transistor run: vctrl kick of the first comparison (mV), correction_ok
-     - 0.09688, 1
-     - 0.1025, 1
-     - 0.1394, 1
+     - 0.09565, 1
+     - 0.1013, 1
+     - 0.1386, 1
 
 The settling run carries only the window's two input inverters on each PFD output,
 since the copy's ring stages give that deck no operating point; the transistor run
@@ -851,8 +865,9 @@ The settling run and the model are plotted in doc/settling.png, made by ``make p
 from the loop folders of the CI run.
 
 Power at 4 GHz (power bench, tt, N = 16): every analog block on transistors, started in
-lock by the loop bench's own code (its band search, ring points and lock preset), the
-divider released at 2 ns, and the mean supply current of each branch over two reference
+lock by the loop bench's own lock preset and transistor run, from the ring's band and
+points measured on a driven vreg as in the jitter bench, the divider released at
+1.25 ns, and the mean supply current of each branch over two reference
 cycles once the start has settled, each block's vdd sensed through 1 mOhm. The bench
 fails if the two measured cycles differ by more than 1%.
 
@@ -863,19 +878,19 @@ fails if the two measured cycles differ by more than 1%.
      - Power (mW)
      - Budget (mW)
    * - regulator and ring
-     - 0.7617
+     - 0.7619
      - 3
    * - phase buffers, into the PHY's inputs too
-     - 0.2874
+     - 0.2873
      - 3
    * - divider with its clock buffer
-     - 0.02384
+     - 0.02386
      - 1
    * - bias
      - 0.1386
      - 1 with the PFD, pump and logic
    * - pump
-     - 0.02818
+     - 0.02804
      - 
    * - PFD
      - 0.003417
@@ -884,10 +899,10 @@ fails if the two measured cycles differ by more than 1%.
      - 0.0001788
      - 
    * - filter
-     - 4.692e-07
+     - 4.981e-07
      - 
    * - lock window and its copies on upb and dnb
-     - 0.02876
+     - 0.02879
      - 
    * - dummy clock loads
      - 0.1218
@@ -896,12 +911,12 @@ fails if the two measured cycles differ by more than 1%.
      - 1.394
      - 13 (margin 5)
    * - PHY's input buffers, not counted
-     - 0.1391
+     - 0.1392
      - 
 
 The bench locked at 3.996 GHz with no count error, a phase error of
-39.75 ps at the last comparison, and the two measured cycles
-0.02733% apart (CI run). The ring and buffers were doubled for
+37.75 ps at the last comparison, and the two measured cycles
+0.0393% apart (CI run). The ring and buffers were doubled for
 mismatch, which is why the ring's and buffers' shares are about twice those of the
 16-fin cells (0.501 and 0.162 mW).
 
@@ -914,7 +929,8 @@ through the regulator's pass device.
 Random jitter (jitter bench, tt, N = 16, 4.0 GHz). This is an estimate: ngspice has no
 periodic noise analysis and its devices are silent in a transient, so the ring's
 impulse sensitivity comes from 24 charge kicks of 0.1 fC into one ring node over one
-cycle in one transient, each against an unkicked run, and each ring device's drain
+cycle in one transient, 1 1/24 periods apart, each read over 0.4 of a period against an
+unkicked run, and each ring device's drain
 noise (white and flicker) from .noise with the device held at its terminal voltages at
 each kick point. The regulator's output noise (its amplifier and pass device) from
 .noise at its lock point, the filter resistor's 4kTR, the pump's output noise (on for
@@ -930,7 +946,7 @@ estimate. Each source is integrated from 10 kHz to 100 MHz.
    * - Source
      - rms jitter (ps)
    * - ring devices (white and flicker), shaped by 1 - H
-     - 1.55
+     - 1.54
    * - regulator, shaped by 1 - H
      - 3.02
    * - filter resistor (4.05 kOhm)
@@ -942,10 +958,10 @@ estimate. Each source is integrated from 10 kHz to 100 MHz.
    * - all, root sum of squares, limit 5
      - 4.65
 
-The free-running ring reads -86.2 dBc/Hz at 1 MHz (-87.2 from its white noise alone),
+The free-running ring reads -86.3 dBc/Hz at 1 MHz (-87.3 from its white noise alone),
 and the loop's sampled closed-loop bandwidth at this point is 7.42 MHz with 17.6 GHz/V
 and 7.61 uA (band 1, vctrl 0.416 V). The kicks moved each node by 0.54% of its swing, a
-kick of twice the charge landed within 2.1% of the sensitivity's peak, and the
+kick of twice the charge landed within 3.7% of the sensitivity's peak, and the
 sensitivity peaks at 1400 fs/fC. At 16 fins the ring's share was 2.16 ps and the whole
 4.87 ps (``signoff sim`` at tt); doubling the ring took the ring's share down and left
 the others where they were. The figures are from the CI run.
@@ -977,7 +993,7 @@ mean error. It covers tt, one band and one vreg, and leaves out the spectrum abo
    * - Correlation of the phase error at 1, 2 and 3 comparisons
      - 0.9489, 0.8524, 0.7573
    * - Mean interval between false lost_lock events (years), project row, at least 10
-     - 1.805e-06
+     - 1.849e-06
 
 About 36.5 ps on the narrower side is needed at 4.65 ps rms for ten years. The window
 of the third design reads 27 ps there, so the row is open (see the failure notes,
@@ -1101,19 +1117,21 @@ Planted faults (each a patch applied to a copy by ``signoff run``, in the CI run
 Run time
 --------
 
-The CI run, a clean-clone ``bash .ci/run`` of 11e1fdd on this kind of machine (8 cores,
-empty HOME), started at 20:56 UTC on 2026-12-22. Its spec check ended in OPEN after
-4713 s (79 minutes), 37 of 41 items met and the four others (the three flow rows and
-false_lost_lock) on the pending list. The ff loop's ten-cycle transistor run took 68
-minutes against 30 and 25 at tt and ss, which is not understood yet. The three planted
-faults followed and were all caught, in 1901 s (32 minutes). The whole run exited 0 with
-SIGNOFF OPEN after 111 minutes of wall time and 645 CPU-minutes (``/usr/bin/time``
-around the run, user and system time), over the 90-minute budget and 9 minutes inside
-CI's 120. A machine of this kind may
-come with two cores, where the same work takes about four times as long, so CPU time is
-the figure that must fall toward the specification's 30-minute aim. The benches that
-print it give their ngspice CPU minutes: the divider 35 at ff and the power bench 15. Each bench's minutes below are from its run folder
-(the command's start to its last printed figure), with every core busy:
+The CI run, a clean-clone ``bash .ci/run`` of 779611f on this kind of machine (8 cores,
+empty HOME), started at 02:47 UTC on 2026-12-23. Its spec check ended in OPEN after
+3267 s (54 minutes), 37 of 41 items met and the four others (the three flow rows and
+false_lost_lock) on the pending list. The three planted faults followed and were all
+caught, in 1838 s (31 minutes, against a budget of 15): the prescaler fault reruns the
+divider bench at every corner, 12, 12 and 18 minutes (24, 25 and 35 CPU-minutes), and
+signoff started the ff rerun only after the other two had ended. The whole run exited 0
+with SIGNOFF OPEN after 86 minutes of wall time (1:25:50) and 498 CPU-minutes
+(``/usr/bin/time`` around the run: 29820 s user, 76 s system), inside the 90-minute
+budget. The CI run of 11e1fdd took 111 minutes and 645 CPU-minutes. A machine of this
+kind may come with two cores, where the same work takes about four times as long, so
+CPU time is the figure that must fall toward the specification's 30-minute aim. Each
+bench's minutes below are from its run folder (the command's start to its last printed
+figure), with every core busy, and the CPU minutes are the bench's own print of its
+ngspice children:
 
 .. list-table::
    :header-rows: 1
@@ -1121,69 +1139,89 @@ print it give their ngspice CPU minutes: the divider 35 at ff and the power benc
    * - Bench, one run
      - Budget (minutes)
      - CI run (minutes)
+     - ngspice CPU (minutes)
    * - loop bench
      - 50
-     - 32 (ss), 39 (tt) and 79 (ff), its transistor run alone 68
+     - 24 (ss), 26 (tt) and 30 (ff)
+     - not printed
    * - model bench
      - 10
-     - 6 to 15 (4 runs)
+     - 5 to 12 (4 runs)
+     - 5.1 to 6.8
    * - power bench
      - 10
-     - 13 (1 run)
+     - 10 (1 run)
+     - 9.3
    * - lock_window bench
      - 10
-     - 16 to 32 (6 runs)
+     - 6 to 24 (6 runs)
+     - 6.4 to 18.0
    * - jitter bench
      - 10
-     - 12 (1 run)
+     - 7 (1 run)
+     - 7.8
    * - phases bench
      - 10
-     - 5 to 7 (6 runs)
+     - 6 to 7 (6 runs)
+     - 6.2 to 7.8
    * - ring bench
      - 10
-     - 3 to 5 (12 runs)
+     - 2 to 4 (12 runs)
+     - 2.6 to 4.3
    * - divider bench
      - 10
-     - 22 to 28 (3 runs)
+     - 16 to 21 (3 runs)
+     - 22 to 27 (24 to 35 in the fault's reruns)
    * - pfd bench
      - 10
-     - 4 (3 runs)
+     - 4 to 5 (3 runs)
+     - not printed
    * - cp bench
      - 10
-     - 0 (3 runs)
+     - under 1 (3 runs)
+     - not printed
    * - ldo bench
      - 10
-     - 1 to 6 (6 runs)
+     - 1 to 4 (6 runs)
+     - not printed
    * - logic bench
      - 10
-     - 1 (1 run)
+     - under 1 (1 run)
+     - not printed
 
-Signoff runs eight benches at once, in the order of the rows, so the three loop benches,
-the model, power and the three lock_window runs took the first slots, and every bench
-outside the loop runs at lower priority. The lock_window runs on the PFD-driven window
-took over 20 minutes each in a loaded run (a first CI run of this tree stopped them at
-the bench's own 20-minute guard, which is now 60), because each comparison's run now
-holds the reference buffer, the PFD and the pump besides the window.
+The loop's ten-cycle transistor runs took 19, 20 and 24 minutes at tt, ss and ff, against
+30, 25 and 68 in the run of 11e1fdd: en now comes from a source and the runs take
+chgtol 1e-16 (see the failure notes). At ff the first try stopped at 1.9 ns and the run
+went through at a 1.8 ps step. Signoff runs eight benches at once in the order of the
+rows, so the three loop benches, the power bench and the three lock_window runs took the
+first slots; every bench outside the loop and power runs at lower priority, which is
+why the lock_window runs at the three corners took 18 to 24 minutes against 6 to 10 with
+wires doubled later in the run. The loop bench does not print its CPU.
 
 Open
 ----
 
 - false_lost_lock (project row): the window reads 27 ps at the jitter bench's point
-  against about 36.5 ps needed for ten years at 4.65 ps rms. With one replica stage the
-  window cannot be widened enough at 4 GHz without passing 50 ps at 3 GHz, so the
-  jitter must come down toward 3 ps rms, or the window's delay must stop scaling with
-  the ring period. It is on the pending list with its figure.
-- The power bench (12.6 to 14 minutes at tt), the divider bench (10 to 17 minutes a
-  corner) and the lock_window bench are over the ten minutes a bench that the run-time
-  budget allows (see Run time).
+  against about 36.5 ps needed for ten years at 4.65 ps rms. Read at the right
+  frequency, the cell kept reaches at most 41 ps at 3 GHz (ff, wires doubled), so a
+  fourth design about 9 ps wider would meet it with under 1 ps to spare at that corner;
+  it has not been run. Lower jitter (toward 3 ps rms) or a window whose delay does not
+  scale with the ring period would leave more room. It is on the pending list with its
+  figure.
+- Run time: the planted faults took 31 minutes against 15, since the divider bench
+  (16 to 21 minutes a corner in the rows, 22 to 27 CPU-minutes) reruns at every corner
+  for the prescaler fault; its 100 periods at 4.8 GHz are about 290 ns of simulation at
+  a 3 ps step, which the phase buffer's floating pull-up node limits (see the failure
+  notes). The lock_window bench at the three corners (18 to 24 minutes, at low priority
+  beside the loop benches) is also over its ten minutes.
 - The droop of the held control while the PLL is disabled (hold closed, pump off) is not
   measured. The long-standby count, set from the standby droop, also decides the preset
   after a disable, where the droop is about 2.3 times faster by estimate.
 - The regulator's margin at ff and 0 C is 1.1 degrees over its 45-degree row, with about
   2.4 dB of closed-loop peaking; its AC deck leaves out the lock window on vreg, and the
   margin is not run with wire loads doubled.
-- At ff the search sits on a near-tie between bands 6 and 7; the phases bench runs
-  band 6, the worse of the two, and does not run both.
+- At ff the search sits on a near-tie between bands 6 and 7 (the model bench now picks
+  band 6 for N = 16); the phases bench runs band 6 and does not run both.
 - Each true PFD output still lags its complement by up to 3.0 ps, on the falling edge
   of dn at ss. A 2-fin pass gate over-corrects by 4.7 ps.
 - The jitter estimate leaves out the phase buffers' own noise. The regulator (3.0 ps) and

@@ -534,6 +534,11 @@ With one replica stage the window spreads about 14 ps between 3 and 4 GHz at tt,
 with 1.5 ps of margin under 50 ps at 3 GHz no more than about 34.5 ps is reachable at
 4 GHz, short of 36.5 ps. Ten years between false events then needs the loop's jitter
 brought toward 3 ps rms, or a window whose delay does not scale with the ring period.
+Those 3 GHz figures were read at a vreg set from a fit that ran the bands below 3 GHz
+(see "The lock window read at the wrong frequency"). Read at 3 GHz, the cell kept
+spreads about 10 ps at tt and reads at most 41 ps (ff, wires doubled), so a fourth
+design widened by about 9 ps would meet 36.5 ps at the jitter bench's point with under
+1 ps to spare at that corner; it has not been run.
 
 CI over its budget with the repaired window and loads
 -----------------------------------------------------
@@ -545,3 +550,63 @@ deck at every corner. The lock_window runs took 16 to 32 minutes each, since eve
 comparison now runs the reference buffer, the PFD and the pump, and a first run of this
 tree stopped them at the bench's own 20-minute guard, now 60. The divider fault's rerun
 at ff, started after every row, sets the end of the run.
+
+The loop's transistor run crawled at ff
+---------------------------------------
+The ff loop's ten-cycle transistor run took 68 minutes in the clean-clone run of
+11e1fdd against 30 and 25 at tt and ss. Rerun alone, it advanced about 10 ps in three
+minutes near 4.8 ns. At looser charge tolerances (1e-14 to 1e-16) the same deck stopped
+with a timestep too small at 0.6 to 14 ns, each time at a node inside the kit buffer
+that drove en, whose input held still at vdd from the first picosecond. en is a static
+level in that run, like the code bits, so it now comes from a source. The run then goes
+through at chgtol 1e-16 in about half the time of 1e-17 (18 and 20 CPU-minutes at tt and
+ff run alone, clk0 edges within 0.43 ps and div edges within 0.62 ps of the 1e-17 runs
+of the CI run over the 47 ns). A stop at 1e-16 still comes now and then on the reference
+driver while its input holds still (at 1.9 ns at ff in one bench run), so a stopped run
+is tried again at a 1.8 ps step and then at 1e-17. That ff bench run fell back to 1e-17
+and took 41 minutes with every loop row met.
+
+The model's tuning deck left out the top's wire loads
+-----------------------------------------------------
+The model bench built its own ring, phase buffers and clock loads, without the
+oscillator level's 0.15 fF wire loads on the phase and clock nets, and with a second
+BUFx4 on each clock in place of the divider's buffer and the dummies. Its bands ran
+0.2 to 0.5% fast, and at the relock point the wake run on the whole oscillator came out
+0.25% slow of N fref. The tuning now runs on the ring bench's decks (the oscillator
+level less its regulator, on a driven vreg), and the wake lands within 0.03%.
+
+The lock window read at the wrong frequency
+-------------------------------------------
+The lock_window bench set each band's vreg for 3.0 and 4.0 GHz from a quadratic
+through the ring at 0.30, 0.42 and 0.55 V. The ring is steep near 0.30 V, so the fit
+put band 0 at 2.81 GHz and band 1 at 2.86 GHz for 3 GHz at tt, and band 2 at 2.77 GHz
+for 3 GHz and band 0 at 3.68 GHz for 4 GHz at ff. The window scales with the ring's
+period, so it read up to 4 ps wide. The bench now runs each band near each target,
+guessed from the probe of band 0, and interpolates from those points; the bands
+checked ran within 0.1% of the target at tt and ff. The widest threshold fell from 41
+to 38 ps at tt, from 43 to 40 ps at ff and from 44 to 41 ps at ff with wires doubled
+(signoff sim lock_window at each).
+
+The jitter bench's kicks walked unevenly
+----------------------------------------
+Shortening the jitter bench, a run whose kicks came 1.71 periods apart stepped each
+kick 17/24 of a cycle round the period. The ring runs about 0.1% off the target
+period, so phase error built up between kicks that are neighbours in phase but far
+apart in time, and the sensitivity was sampled unevenly (ring share 1.43 ps, linearity
+12%). Consecutive kicks now walk by 1/24 of a cycle, 1 1/24 periods apart.
+
+The divider's step limit is the phase buffer
+--------------------------------------------
+ngspice names the first node in its own order that failed to converge, so the divider
+bench's stops read as the clock driver's input (see "Gate tunnelling stops the step").
+With the driver lines moved after the phase buffer the same stop is named inside the
+buffer. The two kit drivers alone run 12 ns at a 6 ps step; with the phase buffer they
+stop at the first clock edge, and they run again without its cross-coupled pull-ups,
+whose middle node floats while both are off and is held by the cards' gate tunnelling
+and GIDL currents alone (a copy of the cards without those currents, for that test
+only, ran at 6 ps; the whole deck still stopped with it, at a node not yet found). Once
+a step fails no shorter step recovers, and gear took twice the iterations a step at ff
+and stopped as well, so the retry after 3 ps is now 2 ps trapezoidal: ff fell from 29.6
+to 25.3 CPU-minutes with every figure unchanged. The 100 periods at 4.8 GHz are about
+290 ns of simulation, some 16 CPU-minutes at tt at 3 ps, so the bench stays over its
+ten minutes.

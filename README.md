@@ -24,11 +24,11 @@ without a new search.
 
 ## Results
 
-The figures below come from a clean-clone `bash .ci/run` of commit 11e1fdd (2026-12-22):
-its spec check ended in `OPEN` after 79 minutes, 37 of 41 items met and the other four
+The figures below come from a clean-clone `bash .ci/run` of commit 779611f (2026-12-23):
+its spec check ended in `OPEN` after 54 minutes, 37 of 41 items met and the other four
 (the flow rows and false_lost_lock) on the pending list. The three planted faults were
-caught. The run ended in `SIGNOFF OPEN` after 111 minutes of wall time and 645
-CPU-minutes, over its 90-minute budget.
+caught, in 31 minutes against a budget of 15. The run ended in `SIGNOFF OPEN` after 86
+minutes of wall time and 498 CPU-minutes.
 Nothing below is signed off:
 only `SIGNOFF PASS` from `signoff run` is, and the rows and parts in `signoff/pending`
 keep the verdict open. Each figure is the worst over the corners tt, ss (105 °C) and ff
@@ -45,29 +45,29 @@ layout. "Project" marks a row of the project's own beside the specification's.
 | lock_count | ≤ 0 | 0 | tt | loop | schematic, transistor run (every block) |
 | lock_correction | ≥ 1 | 1 | ff | loop | schematic, transistor run (every block) |
 | power | ≤ 13 mW | 1.394 | tt | power | schematic |
-| lock_window | ≤ 50 ps | 43 | ff | lock_window | schematic |
+| lock_window | ≤ 50 ps | 40 | ff | lock_window | schematic |
 | flow_routing | ≤ 0 | NOT MEASURED | | flow | |
 | flow_setup | ≥ 0 ns | NOT MEASURED | | flow | |
 | flow_hold | ≥ 0 ns | NOT MEASURED | | flow | |
 | logic_bench | ≤ 0 | 0 | tt | logic | RTL and model |
 | logic_cases | ≥ 6 | 33 | tt | logic | RTL and model |
 | logic_reset | ≤ 0 | 0 | tt | logic | RTL and model |
-| bandwidth_low | ≥ 4 MHz | 4.31 | ss | model | model from the schematic |
-| bandwidth_high | ≤ 12 MHz | 8.476 | tt | model | model from the schematic |
-| peaking | ≤ 1.5 dB | 1.103 | ff | model | model from the schematic |
-| relock | ≤ 300 ns | 108 | ff 105 °C | model | model from the schematic |
-| relock_stretch (stretch) | ≤ 150 ns | 108 | ff 105 °C | model | model from the schematic |
-| jitter | ≤ 5 ps | 4.649 | tt | jitter | estimate from the schematic through the model |
-| phase_spacing | ≤ 3 ps | 2.544 | tt | phases | schematic |
-| phase_spacing_stretch (stretch) | ≤ 1.5 ps | 2.544 | tt | phases | schematic |
-| duty_cycle | ≤ 2.5 % | 1.207 | tt | phases | schematic |
+| bandwidth_low | ≥ 4 MHz | 4.27 | ss | model | model from the schematic |
+| bandwidth_high | ≤ 12 MHz | 8.424 | tt | model | model from the schematic |
+| peaking | ≤ 1.5 dB | 1.106 | ff | model | model from the schematic |
+| relock | ≤ 300 ns | 128 | ff 105 °C | model | model from the schematic |
+| relock_stretch (stretch) | ≤ 150 ns | 128 | ff 105 °C | model | model from the schematic |
+| jitter | ≤ 5 ps | 4.646 | tt | jitter | estimate from the schematic through the model |
+| phase_spacing | ≤ 3 ps | 2.564 | tt | phases | schematic |
+| phase_spacing_stretch (stretch) | ≤ 1.5 ps | 2.564 | tt | phases | schematic |
+| duty_cycle | ≤ 2.5 % | 1.221 | tt | phases | schematic |
 | range_low | ≤ 3 GHz | 2.084 | ff 105 °C | ring | schematic |
-| range_high | ≥ 4 GHz | 4.667 | ss 105 °C | ring | schematic |
+| range_high | ≥ 4 GHz | 4.666 | ss 105 °C | ring | schematic |
 | band_overlap | ≥ 3 % | 111.6 | ff 105 °C | ring | schematic |
-| phase_spacing_wire2x | ≤ 3 ps | 2.533 | tt, wires doubled | phases | schematic |
-| duty_cycle_wire2x | ≤ 2.5 % | 1.205 | tt, wires doubled | phases | schematic |
+| phase_spacing_wire2x | ≤ 3 ps | 2.537 | tt, wires doubled | phases | schematic |
+| duty_cycle_wire2x | ≤ 2.5 % | 1.214 | tt, wires doubled | phases | schematic |
 | range_low_wire2x | ≤ 3 GHz | 2.074 | ff 105 °C, wires doubled | ring | schematic |
-| range_high_wire2x | ≥ 4 GHz | 4.578 | ss 105 °C, wires doubled | ring | schematic |
+| range_high_wire2x | ≥ 4 GHz | 4.577 | ss 105 °C, wires doubled | ring | schematic |
 | band_overlap_wire2x | ≥ 3 % | 112.8 | ff 105 °C, wires doubled | ring | schematic |
 | divider_ratio | ≤ 0 | 0 | tt | divider | schematic |
 | divider_switch | ≤ 0 | 0 | tt | divider | schematic |
@@ -77,10 +77,10 @@ layout. "Project" marks a row of the project's own beside the specification's.
 | ring_start_wire2x (project) | ≤ 40 ns | 2.809 | ss 0 °C, wires doubled | ring | schematic |
 | cp_mismatch (project) | ≤ 1.5 % | 0.0423 | ss | cp | schematic |
 | divider_restart (project) | ≤ 0 | 0 | tt | divider | schematic |
-| loop_start (project) | ≤ 60 ps | 30.71 | ss | loop | schematic, transistor run (every block) |
-| lock_window_wire2x (project) | ≤ 50 ps | 44 | ff, wires doubled | lock_window | schematic |
+| loop_start (project) | ≤ 60 ps | 30.75 | ss | loop | schematic, transistor run (every block) |
+| lock_window_wire2x (project) | ≤ 50 ps | 41 | ff, wires doubled | lock_window | schematic |
 | regulator_phase_margin (project) | ≥ 45 deg | 46.09 | ff 0 °C | ldo | schematic |
-| false_lost_lock (project) | ≥ 10 years | 1.805e-06 (pending) | tt | jitter | estimate from the schematic through the model |
+| false_lost_lock (project) | ≥ 10 years | 1.849e-06 (pending) | tt | jitter | estimate from the schematic through the model |
 
 The
 flow rows, the flow's planted fault and the crossings are not yet in signoff and stay on
@@ -103,8 +103,8 @@ make check             # netlists, unit tests, then signoff run on signoff/orcdq
 
 `make time-segment` times 60 ns of the whole transistor loop at typical, and
 `signoff sim signoff/orcdqs.toml BENCH --corner tt` runs one bench at one corner. Times
-on eight cores: `bash .ci/run`, which is what CI runs, took 75 minutes for 7728ec3 and 111 for
-11e1fdd with every core busy (see the datasheet's Run time for each bench); `make check` is
+on eight cores: `bash .ci/run`, which is what CI runs, took 111 minutes for 11e1fdd and 86
+(498 CPU-minutes) for 779611f with every core busy (see the datasheet's Run time for each bench); `make check` is
 nearly all of that; `make lock-transient` took 105 minutes in the first landing;
 `make flow` runs the logic's flow bench in about 9 minutes on two threads; `make area`
 runs three ngspice operating points for the capacitors' gate leakage and prints the
