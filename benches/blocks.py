@@ -91,24 +91,6 @@ def tran_control(step, stop, vectors, name, extra="", uic=False):
 
 
 # RING AND REGULATOR
-def enable(vdd, at=0.2e-9):
-    """en rising through a kit buffer, so the operating point is found with the ring gated."""
-    return f"Ven en_src 0 pwl(0 0 {at} 0 {at + 20e-12} {vdd})\nxen_drive 0 vdd en_src en BUFx4_ASAP7_75t_R\n"
-
-
-def oscillator_frequency(corner, band, vctrl, name, stop=3e-9, step="1p"):
-    """Frequency at clk0 and the mean vreg, with the regulator fed vctrl."""
-    deck = head(corner, f"oscillator band {band} at {vctrl} V", RING_FILES)
-    deck += f"Vdd vdd 0 {{vdd}}\nVvctrl vctrl 0 {vctrl}\n" + enable(corner["vdd"]) + logic(BAND, band)
-    deck += f"xosc vctrl en band0 band1 band2 {CLOCKS} divclk vreg vdd 0 oscillator\n"
-    deck += tran_control(step, stop, ["v(clk0)", "v(vreg)"], name)
-    _, table = table_run(corner, deck, name, stop)
-    start = stop / 2
-    frequency = waves.frequency(table["time"], table["v(clk0)"], corner["vdd"] / 2, start=start)
-    late = table["time"] >= start
-    return frequency, float(np.mean(table["v(vreg)"][late]))
-
-
 def ring_on_supply(corner, band, vreg, name, stop=4e-9, step="1p"):
     """Frequency and current of the ring and its phase buffers on a forced vreg, the regulator's load."""
     deck = head(corner, f"ring band {band} on {vreg} V", RING_FILES)

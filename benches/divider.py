@@ -3,7 +3,6 @@ that still counts right."""
 
 import concurrent.futures
 import dataclasses
-import resource
 
 import numpy as np
 
@@ -324,8 +323,7 @@ def main():
         print(f"restart_cycles_n{n} = {divider_figures.worst_restart(restarts, n)}")
     counted = all(result.ratio + result.switch == 0 for result in fast)
     print(f"fmax_ghz = {FAST / 1e9 if counted else 0.0:.1f}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
+    print(f"cpu_minutes = {spice.cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

@@ -5,7 +5,6 @@ import concurrent.futures
 import dataclasses
 import math
 import re
-import resource
 import sys
 
 import numpy as np
@@ -471,8 +470,7 @@ def main():
     figures |= {f"window_{sign}_ps": thresholds[sign] * 1e12 for sign in alarm_figures.SIGNS}
     figures |= {f"error_correlation_{lag}": value for lag, value in enumerate(correlations, 1)}
     figures["false_lost_lock_years"] = years
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_minutes"] = (used.ru_utime + used.ru_stime) / 60
+    figures["cpu_minutes"] = spice.cpu_minutes()
 
     curves = {"ring_free": ring_free, **sources, "total": total}
     (corner["dir"] / "phase_noise.txt").write_text(table_text(offsets, curves))

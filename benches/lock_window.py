@@ -2,7 +2,6 @@
 
 import concurrent.futures
 import math
-import resource
 import sys
 import threading
 
@@ -326,8 +325,7 @@ def main():
     print(f"# widest: band {band} at {target / 1e9:g} GHz, {sign} leading", file=sys.stderr)
     print(f"threshold_max_ps = {widest * 1e12:.1f}")
     print(f"threshold_min_ps = {min(thresholds.values()) * 1e12:.1f}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
+    print(f"cpu_minutes = {spice.cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

@@ -4,7 +4,6 @@ import concurrent.futures
 import json
 import math
 import re
-import resource
 import sys
 
 import numpy as np
@@ -476,8 +475,7 @@ def main():
     write_model(corner, corner["dir"] / "model.json", **model)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
+    print(f"cpu_minutes = {spice.cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

@@ -4,7 +4,6 @@ and phase buffer device."""
 import argparse
 import concurrent.futures
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -409,8 +408,7 @@ def main():
     print(f"duty_3sigma_pct = {duty_figure:.3f}")
     print(f"duty_worst_phase = {duty_phase}")
     print(f"duty_worst_mean_pct = {duty_mean:.3f}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
+    print(f"cpu_minutes = {spice.cpu_minutes():.2f}")
     for phase in range(PHASES):
         print(f"spacing_nominal_ps_{phase} = {nominal_spacing[phase] * 1e12:.3f}")
         print(f"duty_nominal_pct_{phase} = {nominal_duty[phase]:.3f}")

@@ -2,7 +2,6 @@
 
 import concurrent.futures
 import re
-import resource
 import time
 
 from benches import blocks, jitter, loop
@@ -18,13 +17,10 @@ N = 16
 # checks that the two agree.
 RELEASE = 1.25e-9
 SKIP_CYCLES = 0
-# The loop's transistor decks take a charge tolerance of 1e-17, which cures stops on kit buffers' nodes at ff and
-# costs about 1.5 times the timepoints. The power row is rated at tt, where 1e-16 (the ring bench's tolerance on a
-# driven vreg) took 8041 timepoints against 12203 for the 15.4 ns run and gave the supply within 0.07%, the phase
-# errors within 0.6 ps and clk0 within 30 ppm. A run that stops with a timestep too small is repeated once at the
-# loop's tolerance. With the step allowed to grow past 2 ps (to 3 or 5 ps) the run stopped with a timestep too small
-# on the node of the kit buffer that drives en.
-TOLERANCE = ".option chgtol=1e-16 klu\n"
+# The transistor runs take the loop bench's tries (loop.TRANSISTOR_TRIES), chgtol 1e-16 first. At tt 1e-16 took 8041
+# timepoints against 12203 at 1e-17 for the 15.4 ns run and gave the supply within 0.07%, the phase errors within
+# 0.6 ps and clk0 within 30 ppm. With the step allowed to grow past 2 ps (to 3 or 5 ps) the run stopped with a
+# timestep too small on the node of the kit buffer that then drove en.
 TOP = "orcdqs_analog"
 TOP_COPY = "orcdqs_analog_power"
 OSCILLATOR = "oscillator"
@@ -192,30 +188,17 @@ def main():
 
     columns = {}
 
-    def run(tolerance):
-        def edit(deck):
-            if deck.count(blocks.CHARGE_TOLERANCE) != 1:
-                raise PowerBenchError("the transistor deck does not hold the loop's charge tolerance once")
-            text, made = power_deck(deck.replace(blocks.CHARGE_TOLERANCE, tolerance), vdd)
-            columns.update(made)
-            return text
+    def edit(deck):
+        text, made = power_deck(deck, vdd)
+        columns.update(made)
+        return text
 
-        return loop.transistor_run(corner, ring, vlock, vlock, kvco, loop.OFFSET_ERROR,
-                                   SKIP_CYCLES + power_figures.MEASURED_CYCLES, "power", n=N, edit=edit,
-                                   release=RELEASE)[0]
-
-    try:
-        table = run(TOLERANCE)
-    except spice.SimulationError:
-        logs = [corner["dir"] / f"{name}.log" for name in ("power_probe", "power")]
-        if not any(log.exists() and "Timestep too small" in log.read_text() for log in logs):
-            raise
-        loop.note("power: a transistor run stopped with a timestep too small, run again at the loop's tolerance")
-        table = run(blocks.CHARGE_TOLERANCE)
+    table = loop.transistor_run(corner, ring, vlock, vlock, kvco, loop.OFFSET_ERROR,
+                                SKIP_CYCLES + power_figures.MEASURED_CYCLES, "power", n=N, edit=edit,
+                                release=RELEASE)[0]
 
     figures = run_figures(table, columns, vdd)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_minutes"] = (used.ru_utime + used.ru_stime) / 60
+    figures["cpu_minutes"] = spice.cpu_minutes()
     loop.note(f"power bench: {(time.time() - began) / 60:.1f} minutes, {figures['cpu_minutes']:.1f} CPU minutes of "
               f"ngspice; total_mw leaves out {', '.join(OUTSIDE)}, the PHY's cells, and the logic, whose power comes "
               "from its flow")

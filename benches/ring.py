@@ -2,7 +2,6 @@
 
 import concurrent.futures
 import re
-import resource
 import sys
 
 import numpy as np
@@ -400,8 +399,7 @@ def main():
     print(f"start_ns = {ring_figures.start_time(start_edges, ENABLE, ring_figures.final_period(start_edges)) * 1e9:.3f}")
     if drawn:
         drawn_figures(corner, frequency, found, vreg, regulator_supply)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
+    print(f"cpu_minutes = {spice.cpu_minutes():.2f}")
 
 
 def drawn_figures(corner, frequency, found, vreg, regulator_supply):
