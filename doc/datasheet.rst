@@ -1214,6 +1214,10 @@ Open
   a 3 ps step, which the phase buffer's floating pull-up node limits (see the failure
   notes). The lock_window bench at the three corners (18 to 24 minutes, at low priority
   beside the loop benches) is also over its ten minutes.
+- The divider-delay runs (the loop's block measurements and the model bench's restart
+  deck) hang the PFD on div as its load but leave the PFD's outputs without the pump,
+  the window and its copies, so the divider delay is not yet a figure of the top as
+  built.
 - The droop of the held control while the PLL is disabled (hold closed, pump off) is not
   measured. The long-standby count, set from the standby droop, also decides the preset
   after a disable, where the droop is about 2.3 times faster by estimate.
