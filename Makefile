@@ -8,7 +8,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_subckt 1; s
 
 .SECONDARY:
 
-.PHONY: all netlists venv test signoff check lock-transient time-segment flow plots area clean
+.PHONY: all netlists venv test signoff check lock-transient time-segment standby flow plots area crossings clean
 
 all: netlists venv
 
@@ -48,9 +48,19 @@ lock-transient: all
 time-segment: all
 	signoff sim signoff/orcdqs.toml segment --corner tt
 
-# the logic through the stock OpenROAD flow, slow and fast corners
+# the standby figures at tt and at the relock point, each in its own folder, since a run empties its folder first
+standby: all
+	signoff sim signoff/orcdqs.toml standby --corner tt --out build/signoff/orcdqs.sim.standby_tt
+	signoff sim signoff/orcdqs.toml standby --corner ff --at temp=105 --out build/signoff/orcdqs.sim.standby_ff
+
+# the logic through the stock OpenROAD flow, slow and fast corners, and a picture of its routed layout
+FLOW_RUN = build/flow/orfs
+FLOW_RESULTS = results/asap7/orcdqs_logic/base
 flow: venv
 	$(PYTHON) -m benches.flow
+	cd $(FLOW_RUN) && TMPDIR=/tmp $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk FLOW_VARIANT=base \
+		$(FLOW_RESULTS)/6_final.gds
+	$(PYTHON_EXE) tools/layout_png.py $(FLOW_RUN)/$(FLOW_RESULTS)/6_final.gds doc/logic_layout.png
 
 # the datasheet's plots from the last whole signoff run
 plots: all
@@ -62,6 +72,10 @@ plots: all
 area: all
 	$(PYTHON) -m tools.moscap_leakage
 	$(PYTHON) -m tools.area
+
+# each block's shortest bench at the crossings of the specification's ranges, doc/crossings.rst from the runs
+crossings: all
+	$(PYTHON) -m tools.crossings
 
 clean:
 	rm -rf build

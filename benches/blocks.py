@@ -4,6 +4,7 @@ import concurrent.futures
 import dataclasses
 import json
 import re
+import sys
 import types
 
 import numpy as np
@@ -82,6 +83,35 @@ def control(values, name):
 def table_run(corner, deck, name, end):
     log = spice.run(deck, corner["dir"], name, end=end)
     return log, spice.read_table(corner["dir"] / f"{name}.txt")
+
+
+# SOLVER FALLBACK
+# KLU finds no operating point for some decks at some corners and crossings where the sparse solver does, so a failed
+# operating point is tried once more with the sparse solver.
+NO_OPERATING_POINT = ("DC solution failed", "The operating point could not be simulated")
+SPARSE_FORMS = {CHARGE_TOLERANCE: ".option chgtol=1e-17\n", SOLVER: ""}
+
+
+def run_any_solver(corner, deck, name, end=None):
+    """spice.run, then once more with the sparse solver if KLU found no operating point; the log and the name of the run
+    that went through, whose table (wrdata NAME.txt) carries that name too."""
+    try:
+        return spice.run(deck, corner["dir"], name, end=end), name
+    except spice.SimulationError:
+        log = corner["dir"] / f"{name}.log"
+        if not log.exists() or not any(text in log.read_text() for text in NO_OPERATING_POINT):
+            raise
+    option = next((option for option in SPARSE_FORMS if option in deck), None)
+    if option is None:
+        raise spice.SimulationError(f"{name}: the deck has no solver option to replace")
+    sparse = deck.replace(option, SPARSE_FORMS[option], 1).replace(f"wrdata {name}.txt", f"wrdata {name}_sparse.txt")
+    print(f"# {name}: no operating point with KLU, run again with the sparse solver", file=sys.stderr)
+    return spice.run(sparse, corner["dir"], f"{name}_sparse", end=end), f"{name}_sparse"
+
+
+def table_run_any_solver(corner, deck, name, end):
+    log, ran = run_any_solver(corner, deck, name, end)
+    return log, spice.read_table(corner["dir"] / f"{ran}.txt")
 
 
 def tran_control(step, stop, vectors, name, extra="", uic=False):
@@ -184,6 +214,18 @@ def window_inputs(nets=PFD_OUTPUTS, vreg="vreg", vss=0):
     return "".join(f"xwindow_{net} {net} {vreg} {vss} window_input\n" for net in nets)
 
 
+def pfd_loads(n, band, enable="en"):
+    """What the analog top hangs on the PFD's outputs: the pump on the bias at this N, on {enable}, into vctrl held at
+    vmid, and the lock window's input on each output on vreg at vmid (the regulator copies vctrl) and on band; with
+    the wire loads of the PFD's inputs and outputs and of iref. The deck gives the supply and {enable}."""
+    deck = logic(ICODE, n) + logic(BAND, band)
+    deck += f"xbias {enable} icode0 icode1 icode2 icode3 icode4 iref vlow vmid vhigh vdd 0 bias\n"
+    deck += f"xcp up upb dn dnb {enable} iref vctrl vdd 0 cp\nVvctrl vctrl 0 {VMID}\n"
+    # The window's ring stages find no operating point on a standing vreg, so vreg rises once the run has started.
+    deck += f"Vvreg vreg 0 pwl(0 0 0.2n {VMID})\n" + window_loads()
+    return deck + "".join(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}\n" for net in ("ref", "div") + PFD_OUTPUTS + ("iref",))
+
+
 def driven_pfd(enable, pump_enable):
     """ref_source, div_source and {enable}_source through kit buffers, ref through refbuf into the PFD, and the pump
     that the analog top hangs on the PFD's outputs, at 8 uA into vctrl held at vmid. The window's loads are the deck's."""
@@ -204,18 +246,19 @@ def clock_source(name, node, period, delay, vdd, edge=20e-12):
             f"x{name}_drive 0 vdd {name}_src {node} BUFx4_ASAP7_75t_R\n")
 
 
-def divider_delay(corner, n, frequency, name):
-    """Time from a clk0 edge to the div edge that it makes, through the ninth buffer and the divider."""
+def divider_delay(corner, n, band, frequency, name):
+    """Time from a clk0 edge to the div edge that it makes, through the ninth buffer and the divider, with the PFD and
+    its loads on div as in the analog top."""
     p, s = divider_code(n)
     period = 1 / frequency
     stop = 1e-9 + 3.2 * n * period
-    deck = head(corner, f"divider delay at N = {n}", ("divider.sp",), short_steps=True)
+    deck = head(corner, f"divider delay at N = {n}", ("divider.sp", WINDOW_FILE), short_steps=True)
     # The TSPC divider has no operating point, so the run starts from zero with the supply ramped.
     deck += f"Vdd vdd 0 pwl(0 0 0.2n {corner['vdd']})\n" + clock_source("clk", "clk0", period, 0.3e-9, corner["vdd"])
     deck += "xninth 0 vdd clk0 divclk BUFx4_ASAP7_75t_R\n"
     deck += f"Vrst rst 0 pwl(0 {corner['vdd']} 0.8n {corner['vdd']} 0.82n 0)\n" + logic(("p0", "p1", "p2"), p) + logic(("s0", "s1"), s)
     deck += "xdiv divclk p0 p1 p2 s0 s1 rst div vdd 0 divider\n"
-    deck += "xload ref div en up upb dn dnb vdd 0 pfd\nVref ref 0 0\nVen en 0 {vdd}\n"
+    deck += "xpfd ref div en up upb dn dnb vdd 0 pfd\nVref ref 0 0\nVen en 0 {vdd}\n" + pfd_loads(n, band)
     deck += tran_control("2p", stop, ["v(clk0)", "v(div)"], name, uic=True)
     _, table = table_run(corner, deck, name, stop)
     level = corner["vdd"] / 2
@@ -237,18 +280,13 @@ def reset_overlap(corner, n, band, name):
     period = 1 / FREF
     stop = 3 * period
     deck = head(corner, "phase detector overlap and switching charge", (WINDOW_FILE,), short_steps=True)
-    deck += f"Vdd vdd 0 {{vdd}}\nVen en 0 {{vdd}}\n" + logic(ICODE, n) + logic(BAND, band)
+    deck += f"Vdd vdd 0 {{vdd}}\nVen en 0 {{vdd}}\n"
     deck += clock_source("ref", "ref_in", period, 0.5e-9, corner["vdd"]) + clock_source("div", "div", period, 0.5e-9, corner["vdd"])
-    deck += "xrefbuf ref_in ref vdd 0 refbuf\nxpfd ref div en up upb dn dnb vdd 0 pfd\n"
-    deck += "xbias en icode0 icode1 icode2 icode3 icode4 iref vlow vmid vhigh vdd 0 bias\n"
-    deck += f"xcp up upb dn dnb en iref vctrl vdd 0 cp\nVvctrl vctrl 0 {VMID}\n"
-    # The window's ring stages find no operating point on a standing vreg, so vreg rises once the run has started.
-    deck += f"Vvreg vreg 0 pwl(0 0 0.2n {VMID})\n" + window_loads()
-    deck += "".join(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}\n" for net in ("ref", "div") + PFD_OUTPUTS)
+    deck += "xrefbuf ref_in ref vdd 0 refbuf\nxpfd ref div en up upb dn dnb vdd 0 pfd\n" + pfd_loads(n, band)
     # Steps of 2 ps give the same charge as 1 ps within 0.03 aC and the overlap within 0.04 ps at tt in half the
     # time; 3 ps moves the charge by 1.1 aC.
     deck += tran_control("2p", stop, ["v(up)", "v(dn)", "v(ref)", "v(div)", "i(Vvctrl)"], name)
-    _, table = table_run(corner, deck, name, stop)
+    _, table = table_run_any_solver(corner, deck, name, stop)
     level = corner["vdd"] / 2
     widths = []
     for signal in ("v(up)", "v(dn)"):
@@ -358,7 +396,7 @@ def submit(pool, corner, n, band, load, vreg_at, step="2p", ring=None):
     return {"ring": ring if ring is not None else ring_points(pool, corner, band, vreg_at, step),
             "pump": pool.submit(pump_currents, corner, n, band, VMID, "pump"),
             "pole": pool.submit(regulator_pole, corner, VMID, load, "regulator_ac"),
-            "delay": pool.submit(divider_delay, corner, n, n * FREF, "divider"),
+            "delay": pool.submit(divider_delay, corner, n, band, n * FREF, "divider"),
             "overlap": pool.submit(reset_overlap, corner, n, band, "overlap")}
 
 

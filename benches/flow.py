@@ -8,7 +8,7 @@ from pathlib import Path
 
 from benches import command
 from benches.command import BenchError
-from orcdqs.flow_figures import FlowFiguresError, figures, metrics
+from orcdqs.flow_figures import FlowFiguresError, congestion_violations, figures, metrics, power_report
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
@@ -16,6 +16,7 @@ PLATFORM = "asap7"
 DESIGN = "orcdqs_logic"
 VARIANT = "base"
 LOG_TAIL = 25
+CONGESTION_STOP = "GRT-0116"
 
 
 def folder():
@@ -28,7 +29,9 @@ def folder():
     return work
 
 
-def read(path):
+def read(path, missing_ok=False):
+    if missing_ok and not path.exists():
+        return ""
     try:
         return path.read_text()
     except OSError as error:
@@ -61,15 +64,25 @@ def main():
     with log.open("w") as output:
         result = subprocess.run(command, cwd=work, env=environment, stdout=output, stderr=subprocess.STDOUT,
                                 check=False)
+    reports = work / "reports" / PLATFORM / DESIGN / VARIANT
     if result.returncode != 0:
-        raise BenchError(f"the flow stopped with exit code {result.returncode} (log {log}):\n{tail(log)}")
+        stopped = f"the flow stopped with exit code {result.returncode} (log {log}):\n{tail(log)}"
+        # The global router stops the flow where it finds more wire than tracks; its congestion report is then the
+        # routing figure, and the run still fails.
+        if CONGESTION_STOP in read(work / stage / "5_1_grt.log", missing_ok=True):
+            try:
+                violations = congestion_violations(read(reports / "congestion.rpt"))
+            except FlowFiguresError as error:
+                raise BenchError(f"{error}; {stopped}") from None
+            print(f"route_violations = {violations}")
+        raise BenchError(stopped)
 
     # FIGURES
-    reports = work / "reports" / PLATFORM / DESIGN / VARIANT
     try:
         found = figures(metrics(read(work / stage / "5_2_route.json"), "5_2_route.json"),
                         metrics(read(work / stage / "6_report.json"), "6_report.json"),
                         read(reports / "6_corner_slack.rpt"))
+        powers = power_report(read(reports / "6_finish.rpt"), "6_finish.rpt")
     except FlowFiguresError as error:
         raise BenchError(str(error)) from None
 
@@ -77,6 +90,9 @@ def main():
     print(f"route_violations = {found['route_violations']}")
     print(f"setup_slack_ns = {found['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {found['hold_slack_ns']:.4f}")
+    # The flow's power takes its default switching activity, with div at the SDC's 400 MHz.
+    print(", ".join(f"power at {corner} {watts * 1e6:.1f} uW" for corner, watts in powers.items()), file=sys.stderr)
+    print(f"logic_power_uw = {max(powers.values()) * 1e6:.2f}")
 
 
 if __name__ == "__main__":

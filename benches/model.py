@@ -169,7 +169,7 @@ def pump_and_taps(corner, ns, name):
             deck += f"alter Vup dc={up}\nalter Vupb dc={upb}\nalter Vdn dc={dn}\nalter Vdnb dc={dnb}\n"
             deck += f"dc Vvctrl {' '.join(str(value) for value in PUMP_SWEEP)}\nwrdata {name}_{side}_{n}.txt i(Vvctrl)\n"
     deck += ".endc\n.end\n"
-    taps = blocks.printed_taps(spice.run(deck, corner["dir"], name), name)
+    taps = blocks.printed_taps(blocks.run_any_solver(corner, deck, name)[0], name)
     points = round((PUMP_SWEEP[1] - PUMP_SWEEP[0]) / PUMP_SWEEP[2]) + 1
     currents = {}
     for n in ns:
@@ -245,9 +245,10 @@ def wake(corner, band, vlock, name):
     return started, frequency, clocks[clocks > WAKE_ENABLE]
 
 
-def restart(corner, n, counts, clocks, frequency, name):
+def restart(corner, n, band, counts, clocks, frequency, name):
     """The divider's restart error (s) and its delay from clk0 (s) at the first div edge, released on the reference
-    edge REG_START_CYCLES after reg_en rose in the wake run.
+    edge REG_START_CYCLES after reg_en rose in the wake run, with the PFD held by pump_on and loaded as in the analog
+    top.
 
     The ring runs at its final frequency long before the release, so its clk0 edges are the wake run's last edge plus
     whole periods. This run starts RESTART_AT before the release and drives clk0 from a source behind a kit buffer on
@@ -271,9 +272,8 @@ def restart(corner, n, counts, clocks, frequency, name):
     deck += blocks.clock_source("ref", "ref_in", PERIOD, RESTART_AT, vdd) + "xrefbuf ref_in ref vdd 0 refbuf\n"
     deck += blocks.logic(("p0", "p1", "p2"), p) + blocks.logic(("s0", "s1"), s)
     deck += "xdiv divclk p0 p1 p2 s0 s1 div_rst div vdd 0 divider\n"
-    deck += "Vpumpon pump_on 0 0\nxpfd ref div pump_on up upb dn dnb vdd 0 pfd\n"
-    deck += f"Vvreg vreg 0 pwl(0 0 0.2n {VMID})\n" + blocks.window_inputs()
-    deck += "Cw_ref ref 0 {0.15f*wire_scale}\nCw_div div 0 {0.15f*wire_scale}\n"
+    deck += "Vpumpon pump_on 0 0\nVen en 0 {vdd}\nxpfd ref div pump_on up upb dn dnb vdd 0 pfd\n"
+    deck += blocks.pfd_loads(n, band)
     deck += blocks.tran_control("2p", stop, ["v(clk0)", "v(ref)", "v(div)"], name, uic=True)
     _, table = blocks.table_run(corner, deck, name, stop)
     level = vdd / 2
@@ -293,14 +293,14 @@ def restart(corner, n, counts, clocks, frequency, name):
 
 
 # DIVIDER
-def divider_delay(corner, n, frequency, name):
+def divider_delay(corner, n, frequency, name, band=0):
     """Time from a clk0 edge to the div edge that it makes, through the ninth buffer and the divider, at the first div
-    edge after the divider's release."""
+    edge after the divider's release, with the PFD held by pump_on and loaded as in the analog top."""
     p, s = blocks.divider_code(n)
     period = 1 / frequency
     release = 0.8e-9
     stop = release + (n + 2) * period + 0.3e-9
-    deck = blocks.head(corner, f"divider delay at N = {n}", ("divider.sp",), short_steps=True)
+    deck = blocks.head(corner, f"divider delay at N = {n}", ("divider.sp", blocks.WINDOW_FILE), short_steps=True)
     # The TSPC divider has no operating point, so the run starts from zero with the supply ramped.
     deck += f"Vdd vdd 0 pwl(0 0 0.2n {corner['vdd']})\n" + blocks.clock_source("clk", "clk0", period, 0.3e-9, corner["vdd"])
     deck += "xninth 0 vdd clk0 divclk BUFx4_ASAP7_75t_R\n"
@@ -308,7 +308,8 @@ def divider_delay(corner, n, frequency, name):
     deck += "xrst 0 vdd rst_src rst BUFx4_ASAP7_75t_R\n"
     deck += blocks.logic(("p0", "p1", "p2"), p) + blocks.logic(("s0", "s1"), s)
     deck += "xdiv divclk p0 p1 p2 s0 s1 rst div vdd 0 divider\n"
-    deck += "xload ref div en up upb dn dnb vdd 0 pfd\nVref ref 0 0\nVen en 0 0\n"
+    deck += "xpfd ref div pump_on up upb dn dnb vdd 0 pfd\nVref ref 0 0\nVpumpon pump_on 0 0\nVen en 0 {vdd}\n"
+    deck += blocks.pfd_loads(n, band)
     deck += blocks.tran_control("2p", stop, ["v(clk0)", "v(div)"], name, uic=True)
     _, table = blocks.table_run(corner, deck, name, stop)
     level = corner["vdd"] / 2
@@ -369,8 +370,9 @@ def main():
         note(f"band 0 at vmid: {1 / period0 / 1e9:.3f} GHz, {current0 * 1e3:.3f} mA")
         levels, runs = start_tuning(corner, pool, period0, current0)
         if not relock_point:
+            # The band reaches the overlap and the divider's load only through the window copies' stage capacitors,
+            # so band 0 stands in.
             delay_run = pool.submit(divider_delay, corner, RELOCK_N, RELOCK_N * FREF, "divider")
-            # the band reaches the overlap only through the window copies' stage capacitors, so band 0 stands in
             overlap_run = pool.submit(blocks.reset_overlap, corner, RELOCK_N, 0, "overlap")
         outputs, frequencies, currents, curves = finish_tuning(corner, pool, levels, runs)
         up, down, taps = pumps.result()
@@ -393,8 +395,8 @@ def main():
         pole_run = pool.submit(blocks.regulator_pole, corner, vlock, vlock / ring_current, "regulator_ac")
         if relock_point:
             wake_time, wake_frequency, wake_clocks = wake_run.result()
-            restart_error, delay, restart_offset = pool.submit(restart, corner, RELOCK_N, counts, wake_clocks,
-                                                               wake_frequency, "restart").result()
+            restart_error, delay, restart_offset = pool.submit(restart, corner, RELOCK_N, chosen[RELOCK_N], counts,
+                                                               wake_clocks, wake_frequency, "restart").result()
             leak_c1, leak_vctrl = leak_run.result()
             threshold = window_run.result()
         else:

@@ -4,8 +4,10 @@ orcdqs datasheet
 orcdqs is a type-II charge-pump PLL with a supply-regulated ring. A 250 MHz reference
 is multiplied by N = 12 to 16 to give 3.0 to 4.0 GHz on eight phases. Every figure
 below names the run that made it and says whether it came from the schematic
-(transistors, ASAP7 BSIM-CMG through OSDI in ngspice 45) or from the model. Nothing is
-drawn, so no figure comes from an extracted layout. The kit's model cards carry no
+(transistors, ASAP7 BSIM-CMG through OSDI in ngspice 45), from the model or from the
+flow's layout. The analog blocks are not drawn, so no analog figure comes from an
+extracted layout; the logic's routing, timing and power come from its routed layout in
+the stock OpenROAD flow (Logic layout, below). The kit's model cards carry no
 junction or fringe capacitance, so junction areas have nothing to set; the 0.15 fF wire
 load on every local net is the only drain load beyond the devices' own overlap.
 
@@ -175,9 +177,14 @@ edge. A wake searches again only if band_valid is clear.
 
 A disable keeps the band and the held control voltage, so a later enable, alone or
 written together with standby, brings the bias up and then wakes as from standby. It
-relocks without a new search, and presets C1 to vmid for the settling count only if the
-PLL was off or in standby for longer than the long-standby count. Every path to pump_on
-therefore passes a settle of C1, at vmid or at its held value.
+relocks without a new search. While the PLL is off the bias's taps float up to vdd and
+C1 rises about 42 times faster than it droops in standby (0.33 mV/us at ff and 105 C,
+signoff sim standby, schematic), so each cycle off counts 64 cycles toward the
+long-standby count, and the count stops at its top. At the default count an enable
+after more than 16383 cycles (65.5 us) off, or a wake after a standby longer than the
+count, presets C1 to vmid for the settling count; shorter ones keep C1 at its held
+value, which rises at most 21.6 mV while off (logic bench, plant at ff with that rise).
+Every path to pump_on therefore passes a settle of C1, at vmid or at its held value.
 
 .. list-table:: Ports of orcdqs_logic
    :header-rows: 1
@@ -683,8 +690,8 @@ is six times smaller.
 
 Logic (logic bench, Icarus with cocotb around the per-cycle plant, parameter sets from
 the model bench's runs at tt, ss, ff and the relock point, written by
-``tools/model_cases.py`` into tests/cases): 33 cases, 0 failures, and 0 outputs unknown
-after reset, in ``signoff sim logic`` runs of the working tree. The reset test prints
+``tools/model_cases.py`` into tests/cases): LOGIC_CASES cases, 0 failures, and 0 outputs unknown
+after reset, in the CI run. The reset test prints
 every register field after reset beside the register table's value, and a mismatch fails
 the bench; all 15 fields match. The cases are lock from power-up at every N at tt, ss and ff (the search
 counts and keeps the band that the rule gives), a target outside every band (a tt set
@@ -696,7 +703,9 @@ within the window (lock exactly 19 cycles after the release, two of them the in_
 synchroniser's), a disable followed by enable written with standby and then wake (C1
 0.01 mV from its held value when pump_on rises, relock 140 ns), an enable after a short
 disable (no preset) and after one longer than the long-standby count (C1 preset to
-within 1 mV of vmid), a write of SEARCH.window = 0 (refused, window_refused set), a
+within 1 mV of vmid), a disable of 16383 cycles and one of 16384 at ff with C1 rising
+0.33 mV/us while off (no preset, C1 21.6 mV up and relock 784 ns; preset to vmid and relock
+808 ns), the held count stepping 64 a cycle off and stopping at its top, a write of SEARCH.window = 0 (refused, window_refused set), a
 window write from 64 to 128 in the middle of a search (the search keeps 64 and ends in
 the band of either length), standbys of the
 long-standby count and one cycle either side, a change of n while locked, a forced band
@@ -1114,6 +1123,103 @@ Planted faults (each a patch applied to a copy by ``signoff run``, in the CI run
      - logic_bench
      - 31 failed cases of 33
 
+Logic layout
+------------
+
+The flow bench (``benches/flow.py`` on ``flow/config.mk``, ``make flow``) takes the RTL
+through the kit's stock OpenROAD flow for asap7: synthesis at the slow corner, slow and
+fast Liberty (CORNERS = slow fast) in every later repair, a 5% derate, hold repaired to
+a 20 ps margin, and the reference clock at 250 MHz with div at 400 MHz in the project's
+SDC (``flow/constraint.sdc``). The ports' budgets count from the mean arrival of ref_clk
+at the registers, so the flow's own repair after the clock tree is skipped and a hook
+(``flow/post_cts.tcl``) reads the SDC again with the tree built and repairs against it.
+The timing report cuts the crossings that the logic synchronises (the Gray count into
+the reference domain, in_window into its first flop, and the reset's removal), each
+with a maximum delay where it applies. The bench reads the routing violations (the
+detailed router's and the antenna checker's) and each corner's worst setup and hold
+slack from the flow's own reports, and fails if a report or a line of one is missing.
+The flow's ``make lvs`` fails as installed, so the bench does not call it, and the
+logic's layout has no LVS.
+
+FLOW_FIGURES
+
+.. image:: logic_layout.png
+   :width: 60%
+
+``doc/logic_layout.png`` is the routed block, M1 to M7, drawn by KLayout from the
+flow's GDS (``make flow``, ``tools/layout_png.py``).
+
+Standby
+-------
+
+The standby bench (``benches/standby.py``, ``make standby``) holds every block as
+orcdqs_analog holds it in standby (bias and the pump's amplifier on, the PFD held
+through pump_on, hold open, regulator and ring off, divider held) and while disabled
+(bias off, cp_en low), at the lock point that the model bench's tuning and search give
+(band 2 at tt, band 7 at ff, vctrl 0.4105 V at both). The droop is a 10 us transient of
+the blocks on the held control from C1 and vctrl let go at that point, checked against
+the currents that leave the held nodes at their operating point (within 2.6%). The
+supply current is the mean over the last two of 30 reference cycles of the whole top
+from initial conditions, since the top has no operating point in standby (see the
+failure notes), with the PHY's clock buffers left out as in the power bench. The wake
+is the model bench's run of the regulator and ring from their standby state. All from
+the schematic, ``signoff sim standby`` at each point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 25 C
+     - ff, 105 C
+   * - Supply in standby (uA)
+     - 235.4 (bias 196.7, pump 35.8)
+     - 393.6 (bias 273.5, pump 67.7, regulator 18.0, divider 13.7, lock window 11.6),
+       still falling 1.7% at the end of the run
+   * - Supply while disabled (uA)
+     - 3.02
+     - 54.4, still falling 12.4% at the end of the run
+   * - C1 / vctrl over 10 us of standby, falling (mV)
+     - 0.0175 / 1.119
+     - 0.0343 / 1.820
+   * - Held control once hold closes and C2 shares with C1, falling (mV)
+     - 0.045
+     - 0.079
+   * - C1 / vctrl over 10 us disabled, rising (mV)
+     - 0.0116 / 0.0113
+     - 3.309 / 3.302
+   * - Currents out of C1 / vctrl in standby (pA)
+     - 122.1 / 202.3
+     - 191.3 / 265.4
+   * - Current into the joined C1 and vctrl while disabled
+     - 83 pA
+     - 19.0 nA
+   * - Wake of the regulator and ring, reg_en to every period within 0.5% (ns)
+     - 2.209
+     - 1.906
+
+In standby the held control meets its budget of 1 mV in 10 us at ff and 105 C with
+0.079 mV (8 pA per pF), and the model's relock from it is 128 ns (Relock, above). While
+disabled the taps float up to vdd and the off preset switches leak into C1, so the
+control rises 3.3 mV in 10 us at ff and 105 C; the logic counts each cycle off as 64
+(Logic, above), so that a disable longer than 65.5 us presets C1 to vmid on the next
+enable. The divider's share of the supply at ff and 105 C was still moving when the run
+ended, so those two supply figures are not settled values (pending list).
+
+Crossings
+---------
+
+Each block's shortest bench ran once, outside CI, at the four crossings that the
+specification's ranges allow (``make crossings``, ``tools/crossings.py``): ss at 0 C,
+ff at 105 C and 0.665 V, ss with resistors and capacitors at 0.8, and ff with them at
+1.2, each at single wire loads (doubled wires stand in for layout, not for a range of
+the specification). The benches are divider, lock_window, ring, ldo, bias, pfd, cp and
+the model bench for the loop's bandwidth, peaking and relock. Every figure of every run
+is judged against the limit of each row that names it, whatever the row's own corners;
+the generated Crossings page (``doc/crossings.rst``) lists them all. From the
+schematic, worst value at ss 0 C / ff 105 C 0.665 V / ss R and C 0.8 / ff R and C 1.2:
+
+CROSSINGS_TABLE
+
 Run time
 --------
 
@@ -1202,11 +1308,13 @@ Open
 ----
 
 - false_lost_lock (project row): the window reads 27 ps at the jitter bench's point
-  against about 36.5 ps needed for ten years at 4.65 ps rms. Read at the right
-  frequency, the cell kept reaches at most 41 ps at 3 GHz (ff, wires doubled), so a
-  fourth design about 9 ps wider would meet it with under 1 ps to spare at that corner;
-  it has not been run. Lower jitter (toward 3 ps rms) or a window whose delay does not
-  scale with the ring period would leave more room. It is on the pending list with its
+  against about 36.3 ps needed for ten years at 4.65 ps rms. Four widened windows are in
+  the failure notes. The fourth, a late tap 12.3 ps behind the early one at tt, read 37
+  ps there and 33.8 years in the jitter bench, but 50 ps at ss and 53 ps at ss with
+  wires doubled, over the 50 ps lock_window limit, so it was not kept. An inverter's
+  delay grows 1.4 times from tt to ss while the threshold needed is set at tt, so no
+  fixed late-tap delay meets both; the row needs a window delay that grows less at ss,
+  or the loop's jitter brought toward 3.5 ps rms. It is on the pending list with its
   figure.
 - Run time: the planted faults took 31 minutes against 15, since the divider bench
   (16 to 21 minutes a corner in the rows, 22 to 27 CPU-minutes) reruns at every corner
@@ -1214,13 +1322,10 @@ Open
   a 3 ps step, which the phase buffer's floating pull-up node limits (see the failure
   notes). The lock_window bench at the three corners (18 to 24 minutes, at low priority
   beside the loop benches) is also over its ten minutes.
-- The divider-delay runs (the loop's block measurements and the model bench's restart
-  deck) hang the PFD on div as its load but leave the PFD's outputs without the pump,
-  the window and its copies, so the divider delay is not yet a figure of the top as
-  built.
-- The droop of the held control while the PLL is disabled (hold closed, pump off) is not
-  measured. The long-standby count, set from the standby droop, also decides the preset
-  after a disable, where the droop is about 2.3 times faster by estimate.
+- The standby and disabled supply at ff and 105 C are not settled values: the divider's
+  share was still moving at the end of the standby bench's 121 ns run.
+- The logic's layout has no LVS, since the flow's ``make lvs`` fails as installed.
+CROSSING_OPEN
 - The regulator's margin at ff and 0 C is 1.1 degrees over its 45-degree row, with about
   2.4 dB of closed-loop peaking; its AC deck leaves out the lock window on vreg, and the
   margin is not run with wire loads doubled.
@@ -1235,15 +1340,3 @@ Open
 - The bias taps follow the corner: vlow is 0.286 V at ss and vhigh 0.578 V at ff, just
   outside the 0.30 to 0.55 V control window.
 
-Not built yet
--------------
-
-The logic's flow bench (``make flow``, ``benches/flow.py`` on ``flow/config.mk``) takes
-the RTL through the stock OpenROAD flow on asap7, with the SS and FF Liberty in one run
-and a 5% derate. One run of the repaired RTL (with the in_window synchroniser, whose
-input the SDC cuts) in the working tree, on two threads, took about 9 minutes and gave 0
-routing violations, 1.636 ns of setup slack (slow corner) and 0.0215 ns of hold slack
-(fast corner, repaired to 20 ps); the timing report has no path from in_window into the
-synchroniser's first flop, and 3.87 ns of slack from it to the second. signoff does not
-run it yet, so the flow rows stay pending, and its planted fault (a router short of
-tracks) is not built. The crossings are not run.

@@ -454,7 +454,7 @@ The in-lock window was one replica stage delay less the flop's setup, 24 ps at t
 band 1 at 4 GHz. The loop's 4.65 ps rms of jitter at the PFD, with adjacent comparisons
 correlated at 0.95, gave four misses in a row about every 0.56 s (jitter bench at tt),
 so lost_lock would have set in service. At this jitter about 36.5 ps is needed on the
-narrower side for ten years between false events. Three widened windows were tried (see
+narrower side for ten years between false events. Four widened windows were tried (see
 "Widening the lock window"), and the one kept reads 27 ps at that point, so the project
 row false_lost_lock stays open.
 
@@ -514,7 +514,7 @@ Widening the lock window
 The window must stay at most 50 ps at 3 GHz in every band and corner and reach about
 37 ps at 4 GHz in the band that the loop uses at tt. Driven from refbuf and the PFD
 rather than from kit buffers with a fixed 150 ps reset, the window reads about 2 ps more
-at tt and ff and 3 ps more at ss. Three designs were run with the lock_window bench.
+at tt and ff and 3 ps more at ss. Four designs were run with the lock_window bench.
 
 - A late tap interpolated between the shaping stage and the replica, plus a kit delay.
   The interpolation gives about 0.7 of the replica's delay, so the kit delay must make
@@ -538,7 +538,22 @@ Those 3 GHz figures were read at a vreg set from a fit that ran the bands below 
 (see "The lock window read at the wrong frequency"). Read at 3 GHz, the cell kept
 spreads about 10 ps at tt and reads at most 41 ps (ff, wires doubled), so a fourth
 design widened by about 9 ps would meet 36.5 ps at the jitter bench's point with under
-1 ps to spare at that corner; it has not been run.
+1 ps to spare at that corner.
+
+That fourth design put three INVx2 and an INVx1 on each late tap, 12.3 ps behind the
+early tap at tt and 17.4 ps at ss, with the INVx1 last so that the flop's clock edge
+stays as sharp as before. It read 38 / 37 ps at the jitter bench's point, and the jitter
+bench at tt gave 33.8 years between false lost_lock events. The widest threshold read 49
+ps at tt, 50 at tt with wires doubled, 47 at ff, 49 at ff with wires doubled and 50 at
+ss (signoff sim lock_window at each, in a copy of the project). At ss with wires doubled
+the bench's band 0 run at 3 GHz stopped on its reference driver, and the same deck at a
+1.8 ps step read 53 ps up and 52 ps dn, over the limit. The rate of false events falls
+about e-fold for each 0.6 ps of threshold, so ten years needs about 36.3 ps at the
+jitter bench's point, 0.7 ps less than this design, and a late tap that much shorter
+still reads about 52 ps at ss with wires doubled. An inverter delay grows 1.4 times from
+tt to ss while the threshold needed is set at tt, so no fixed delay on the late tap
+fits both. The cell was not changed. The row needs a window whose added delay grows less
+at ss than the ring period does, or the loop's jitter brought toward 3.5 ps rms.
 
 CI over its budget with the repaired window and loads
 -----------------------------------------------------
@@ -610,3 +625,35 @@ and stopped as well, so the retry after 3 ps is now 2 ps trapezoidal: ff fell fr
 to 25.3 CPU-minutes with every figure unchanged. The 100 periods at 4.8 GHz are about
 290 ns of simulation, some 16 CPU-minutes at tt at 3 ps, so the bench stays over its
 ten minutes.
+
+The divider delay missed the wire on div
+----------------------------------------
+The model bench's divider-delay deck, which the jitter bench also uses, and the loop's
+block measurement hung the PFD on div but left its outputs without the loads that the
+top hangs there, and the model bench's deck also lacked div's wire. With the pump on
+the bias, the lock window's input on all four outputs and the top's wires, the delay
+rose by 0.92 ps at tt, 1.32 ps at ss and 0.64 ps at ff (signoff sim model at each).
+Without the div wire the new deck gives the old figure within 0.1 fs, so the outputs'
+loads do not reach the delay. All three decks now take the top's PFD loads from one
+helper.
+
+A disable let C1 float up unnoticed
+-----------------------------------
+The held-cycle count ran at one per reference cycle while off, as in standby. Off, the
+bias's tap ladder floats up to vdd and the preset switches leak about 19 nA into C1 and
+vctrl, 0.33 mV per us at ff and 105 C (signoff sim standby, 3.3 mV in 10 us), 42 times
+the standby's droop. A disable of 0.1 to 4 ms then woke without a preset, with C1 far
+from its held value, and a few ms left C1 near vdd. The count now advances 64 a cycle
+while off and stops at its top rather than wrapping, so at the default count a disable
+longer than 65.5 us presets to vmid.
+
+The analog top has no operating point in standby
+------------------------------------------------
+ngspice found no operating point for the whole top in standby (gmin and source
+stepping, a 1 TOhm shunt, either solver), so the standby bench's supply run starts from
+the held deck's operating point with everything else from zero, at a 10 ps step; a 25 ps
+or 1 ns maximum step stopped the run. At tt, KLU finds no operating point for the
+standby run or the disabled deck, so they fall back to the sparse solver. With hold
+closed and both nodes held neither solver converged, so only vctrl is held there. At ff
+and 105 C the divider's supply is still moving at the end of the 121 ns run.
+

@@ -3,6 +3,8 @@ export DESIGN_NAME = orcdqs_logic
 
 export VERILOG_FILES = $(DESIGN_DIR)/../rtl/orcdqs_edge_count.sv $(DESIGN_DIR)/../rtl/orcdqs_logic.sv
 export SDC_FILE      = $(DESIGN_DIR)/constraint.sdc
+# The flow unsets SDC_FILE before its hooks run, so the post-tree hook reads the SDC under this name.
+export ORCDQS_SDC    = $(DESIGN_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # CORNERS
@@ -14,6 +16,10 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
 # Repair hold to 20 ps (the kit counts in ps), so that routed parasitics keep it met.
 export HOLD_SLACK_MARGIN = 20
+
+# TIMING REPAIR AFTER THE TREE
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(DESIGN_DIR)/post_cts.tcl
 
 # FLOORPLAN AND PLACEMENT
 export CORE_UTILIZATION = 30

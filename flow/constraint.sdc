@@ -12,8 +12,13 @@ create_clock -name div -period $div_period [get_ports div]
 # PORTS
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs -no_clocks]
 set_load 2 [all_outputs]
-set_input_delay [expr {$ref_period * $io_fraction}] -clock ref_clk [all_inputs -no_clocks]
-set_output_delay [expr {$ref_period * $io_fraction}] -clock ref_clk [all_outputs]
+
+# Port budgets count from the mean arrival of ref_clk at the registers: '-clock ref_clk' before the tree, and a
+# reference pin at that arrival once the flow reads this file again after the tree.
+source /opt/signoff/sdc.tcl
+set outside [at_mean_arrival ref_clk]
+set_input_delay [expr {$ref_period * $io_fraction}] {*}$outside [all_inputs -no_clocks]
+set_output_delay [expr {$ref_period * $io_fraction}] {*}$outside [all_outputs]
 
 # CROSSINGS
 # The Gray count enters the reference synchroniser within one divider period, so that its bits never differ

@@ -13,6 +13,10 @@ AGREEMENT_NS = 0.001
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 UNIT_LINE = re.compile(rf"time_unit_ns\s+({NUMBER})")
 SLACK_LINE = re.compile(rf"(\w+)\s+(\w+)\s+({NUMBER})")
+POWER_HEADING = "report_power"
+CORNER_LINE = re.compile(r"Corner:\s+(\w+)")
+CONGESTION_LINE = re.compile(r"comment: capacity:(\d+) usage:(\d+) overflow:(\d+)")
+TOTAL_LINE = re.compile(rf"Total\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+({NUMBER})\s+{NUMBER}%")
 
 
 class FlowFiguresError(ValueError):
@@ -47,6 +51,22 @@ def number(found, key, source="metrics"):
 def route_violations(route_metrics, source="route metrics"):
     """The detailed router's violations plus the nets that break the antenna rule after it."""
     return sum(count(route_metrics, key, source) for key in ROUTE_KEYS)
+
+
+def congestion_violations(text, source="congestion report"):
+    """The global router's congested places, each with more wires than tracks, from its congestion report."""
+    entries = [line.strip() for line in text.splitlines() if line.strip().startswith("violation type:")]
+    comments = [CONGESTION_LINE.fullmatch(line.strip()) for line in text.splitlines()
+                if line.strip().startswith("comment:")]
+    if not entries:
+        raise FlowFiguresError(f"{source} lists no congested place")
+    if len(comments) != len(entries) or None in comments:
+        raise FlowFiguresError(f"{source}: {len(entries)} violations against {len(comments)} readable comments")
+    for match in comments:
+        capacity, usage, overflow = (int(value) for value in match.groups())
+        if overflow <= 0 or usage - capacity != overflow:
+            raise FlowFiguresError(f"{source}: a place with capacity {capacity}, usage {usage}, overflow {overflow}")
+    return len(entries)
 
 
 def corner_report(text, source="corner slack report"):
@@ -105,3 +125,32 @@ def figures(route_metrics, finish_metrics, report_text):
         found[f"{check}_slack_ns"] = slack
         found[f"{check}_corner"] = corner
     return found
+
+
+def power_report(text, source="final report"):
+    """{corner: total power in W} from the report_power section of the flow's final report, every corner once."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.strip().endswith(POWER_HEADING)]
+    if len(starts) != 1:
+        raise FlowFiguresError(f"{source} holds {len(starts)} report_power sections, not one")
+    powers = {}
+    corner = None
+    for line in lines[starts[0] + 1:]:
+        line = line.strip()
+        corner_match = CORNER_LINE.fullmatch(line)
+        total_match = TOTAL_LINE.fullmatch(line)
+        if corner_match is not None:
+            corner = corner_match.group(1)
+        elif total_match is not None:
+            if corner not in CORNERS or corner in powers:
+                raise FlowFiguresError(f"{source}: a power total under corner {corner!r}")
+            powers[corner] = float(total_match.group(1))
+            if not math.isfinite(powers[corner]) or powers[corner] <= 0:
+                raise FlowFiguresError(f"{source}: a total power of {powers[corner]} W at {corner}")
+            corner = None
+        elif line.startswith("finish ") or line.startswith("=="):
+            break
+    missing = [corner for corner in CORNERS if corner not in powers]
+    if missing:
+        raise FlowFiguresError(f"{source} gives no total power at {', '.join(missing)}")
+    return powers

@@ -75,6 +75,9 @@ module orcdqs_logic #(
   // A band or tap change waits this long before the first count sample, past the synchroniser's two cycles.
   localparam int GAP_CYCLES = 8;
 
+  // Held cycles counted per cycle while off, where C1 rises 42 times faster than it droops in standby.
+  localparam int OFF_RATE = 64;
+
   // SEARCH[31:12] counts the long standby in units of 16 cycles, so the default must be a whole number of units.
   localparam bit LONG_DEFAULT_OK = LONG_STANDBY_DEFAULT % (1 << UNIT_BITS) == 0 &&
                                     LONG_STANDBY_DEFAULT < 1 << (LONG_BITS + UNIT_BITS);
@@ -175,6 +178,7 @@ module orcdqs_logic #(
   logic [ WINDOW_BITS-1:0] search_window;
   logic [  COUNT_BITS-1:0] window_length;
   logic [   HELD_BITS-1:0] held_count;
+  logic [     HELD_BITS:0] held_next;
   logic                    held_long;
   logic                    wake_preset;
   logic                    presetting;
@@ -209,6 +213,7 @@ module orcdqs_logic #(
                       ((reached && search_band == SLOWEST_BAND) || (!reached && search_band == FASTEST_BAND));
   assign faster_nearer = window_count - window_length < window_length - previous_count;
   assign pick = recount || faster_nearer ? search_band : search_band + 3'd1;
+  assign held_next = {1'b0, held_count} + (HELD_BITS + 1)'(state == OFF ? OFF_RATE : 1);
   assign held_long = held_count > HELD_BITS'({long_standby, UNIT_BITS'(0)});
   assign presetting = (state == BIAS && search_needed) || state == SEARCH || state == SETTLE || state == WAKE_PRESET ||
                       state == FAILED;
@@ -264,11 +269,13 @@ module orcdqs_logic #(
 
       // C1 held since its last settle
       // The count saturates while a preset or a search moves C1, so that the next wake settles it again. It counts
-      // only within the off, bias and standby states, so that a wake reads the same count at close and at start.
+      // only within the off, bias and standby states, so that a wake reads the same count at close and at start. Off,
+      // the bias's taps float up to vdd and the preset switches leak into C1, so each cycle there counts OFF_RATE
+      // cycles of standby, and the count stops at its top rather than wrap.
       if (state == RUN || ((state == SETTLE || state == WAKE_PRESET) && timer == '0)) held_count <= HELD_BITS'(1);
       else if (presetting) held_count <= '1;
-      else if ((state == OFF || state == BIAS || state == STANDBY) && !enter && held_count != '1)
-        held_count <= held_count + 1'b1;
+      else if ((state == OFF || state == BIAS || state == STANDBY) && !enter)
+        held_count <= held_next[HELD_BITS] ? '1 : held_next[HELD_BITS-1:0];
 
       // Window bookkeeping within the search
       if (!enter && state == SEARCH && timer == '0) begin

@@ -1,6 +1,8 @@
+import numpy as np
 import pytest
 
 from benches import blocks
+from orcdqs import spice
 
 GHZ = 1e9
 BANDS = [4.0, 3.6, 3.2, 2.9, 2.6, 2.4, 2.2, 2.1]   # falling with the band code, as the ring's band capacitors add
@@ -77,3 +79,99 @@ def test_printed_taps_reads_each_tap():
 def test_printed_taps_refuses_a_missing_doubled_or_garbled_tap(log):
     with pytest.raises(blocks.spice.SimulationError):
         blocks.printed_taps(log, "taps")
+
+
+def lines_of(deck):
+    return [line.split() for line in deck.splitlines() if line and not line.startswith("*")]
+
+
+def test_pfd_loads_hang_the_tops_loads_on_every_output():
+    lines = lines_of(blocks.pfd_loads(14, 5, enable="cp_en"))
+    by_name = {line[0].lower(): line for line in lines}
+    assert by_name["xcp"] == ["xcp", "up", "upb", "dn", "dnb", "cp_en", "iref", "vctrl", "vdd", "0", "cp"]
+    assert by_name["xbias"][1] == "cp_en" and by_name["xbias"][7] == "iref" and by_name["xbias"][-1] == "bias"
+    assert by_name["vvctrl"][-1] == str(blocks.VMID)
+    for net in ("up", "upb", "dn", "dnb"):
+        assert by_name[f"xwindow_{net}"][1] == net and by_name[f"xwindow_{net}"][-1] == "window_load"
+    for net in ("ref", "div", "up", "upb", "dn", "dnb", "iref"):
+        assert by_name[f"cw_{net}"][1:3] == [net, "0"] and "wire_scale" in by_name[f"cw_{net}"][3]
+    # N = 14 is 01110 and band 5 is 101
+    assert [by_name[f"vicode{bit}"][-1] for bit in range(5)] == ["{0}", "{vdd}", "{vdd}", "{vdd}", "{0}"]
+    assert [by_name[f"vband{bit}"][-1] for bit in range(3)] == ["{vdd}", "{0}", "{vdd}"]
+    assert len(by_name) == len(lines)
+
+
+CORNER = {"header": "h.spice", "netlist": "n.spice", "vdd": 0.7, "dir": "."}
+
+
+def divided_clock(stop, period, delay, every, first=0.3e-9, step=1e-12):
+    """clk0 and a div that rises delay after every `every`-th clk0 edge, with its falls halfway between."""
+    time = np.arange(0.0, stop + step / 2, step)
+    phase = (time - first) / period
+    clock = np.where((time >= first) & (phase % 1 < 0.5), 0.7, 0.0)
+    divided_phase = (time - first - delay) / (every * period)
+    divided = np.where((time >= first + delay) & (divided_phase % 1 < 0.5), 0.7, 0.0)
+    return {"time": time, "v(clk0)": clock, "v(div)": divided}
+
+
+def test_divider_delay_is_the_mean_from_clk0_and_its_deck_carries_the_pfd_loads(monkeypatch):
+    seen = {}
+
+    def run(corner, deck, name, end):
+        seen["deck"], seen["end"] = deck, end
+        return "", divided_clock(end, 1 / 3.5e9, 70e-12, 14)
+
+    monkeypatch.setattr(blocks, "table_run", run)
+    assert blocks.divider_delay(CORNER, 14, 2, 3.5e9, "divider") == pytest.approx(70e-12, abs=1.5e-12)
+    assert blocks.WINDOW_FILE in seen["deck"] and blocks.pfd_loads(14, 2) in seen["deck"]
+    assert "xpfd ref div en up upb dn dnb vdd 0 pfd" in seen["deck"]
+
+
+def test_divider_delay_without_div_edges_fails(monkeypatch):
+    def run(corner, deck, name, end):
+        table = divided_clock(end, 1 / 3.5e9, 70e-12, 14)
+        return "", table | {"v(div)": np.zeros_like(table["time"])}
+
+    monkeypatch.setattr(blocks, "table_run", run)
+    with pytest.raises(blocks.spice.SimulationError):
+        blocks.divider_delay(CORNER, 14, 2, 3.5e9, "divider")
+
+
+# SOLVER FALLBACK
+def solver_runs(monkeypatch, tmp_path, failures, message="DC solution failed -", option=blocks.CHARGE_TOLERANCE):
+    """run_any_solver over a deck whose first `failures` runs stop with message in their log; the decks and names run."""
+    ran = []
+
+    def run(deck, folder, name, end=None):
+        ran.append((deck, name))
+        if len(ran) <= failures:
+            (tmp_path / f"{name}.log").write_text(message)
+            raise spice.SimulationError("stopped")
+        return f"log of {name}"
+
+    monkeypatch.setattr(spice, "run", run)
+    deck = "* held\n" + option + "tran 10n 1e-05\nwrdata run_disabled.txt v(vctrl)\n"
+    return blocks.run_any_solver({"dir": tmp_path}, deck, "run_disabled", 1e-5), ran
+
+
+def test_klu_first(monkeypatch, tmp_path):
+    (log, name), ran = solver_runs(monkeypatch, tmp_path, 0)
+    assert name == "run_disabled" and len(ran) == 1 and "klu" in ran[0][0]
+
+
+@pytest.mark.parametrize("option", [blocks.CHARGE_TOLERANCE, blocks.SOLVER])
+def test_no_operating_point_runs_again_with_the_sparse_solver(monkeypatch, tmp_path, option):
+    (log, name), ran = solver_runs(monkeypatch, tmp_path, 1, option=option)
+    assert name == "run_disabled_sparse" and log == "log of run_disabled_sparse"
+    assert "klu" not in ran[1][0] and ("chgtol=1e-17" in ran[1][0]) == (option == blocks.CHARGE_TOLERANCE)
+    assert "wrdata run_disabled_sparse.txt" in ran[1][0]
+
+
+def test_other_failures_a_second_failure_and_a_deck_without_klu_raise(monkeypatch, tmp_path):
+    with pytest.raises(spice.SimulationError):
+        solver_runs(monkeypatch, tmp_path, 1, message="Timestep too small")
+    with pytest.raises(spice.SimulationError):
+        solver_runs(monkeypatch, tmp_path, 2)
+    with pytest.raises(spice.SimulationError):
+        solver_runs(monkeypatch, tmp_path, 1, option=".option reltol=1e-4\n")
+

@@ -2,7 +2,8 @@ import json
 
 import pytest
 
-from orcdqs.flow_figures import FlowFiguresError, corner_report, figures, metrics, route_violations, worst
+from orcdqs.flow_figures import (FlowFiguresError, congestion_violations, corner_report, figures, metrics, power_report,
+                                 route_violations, worst)
 
 ROUTE = {"detailedroute__route__drc_errors": 3, "detailedroute__route__drc_errors__iter:0": 215,
          "detailedroute__antenna__violating__nets": 2, "detailedroute__route__wirelength": 3605}
@@ -126,3 +127,70 @@ def test_figures_refuse_a_worst_corner_that_the_final_report_does_not_share():
         figures(ROUTE, {**FINISH, "finish__timing__hold__ws": 50.646}, REPORT)
     with pytest.raises(FlowFiguresError):
         figures(ROUTE, {**FINISH, "finish__timing__setup__ws": 1598.5}, REPORT)
+
+
+# POWER
+POWER = """finish report_power
+--------------------------------------------------------------------------
+Corner: slow
+Group                  Internal  Switching    Leakage      Total
+                          Power      Power      Power      Power (Watts)
+----------------------------------------------------------------
+Sequential             4.17e-05   3.19e-06   4.70e-07   4.54e-05  34.3%
+Total                  8.73e-05   4.24e-05   2.51e-06   1.32e-04 100.0%
+                          66.0%      32.1%       1.9%
+Corner: fast
+Group                  Internal  Switching    Leakage      Total
+Total                  1.45e-04   6.47e-05   1.22e-07   2.10e-04 100.0%
+                          69.1%      30.8%       0.1%
+
+==========================================================================
+finish report_design_area
+"""
+
+
+def test_power_report_reads_each_corner_total():
+    powers = power_report("earlier lines\n" + POWER)
+    assert powers == {"slow": pytest.approx(1.32e-4), "fast": pytest.approx(2.10e-4)}
+
+
+def test_power_report_refuses_a_missing_corner():
+    with pytest.raises(FlowFiguresError):
+        power_report(POWER.replace("Corner: fast", "Corner: typical"))
+    with pytest.raises(FlowFiguresError):
+        power_report(POWER.split("Corner: fast")[0])
+
+
+def test_power_report_refuses_a_missing_or_repeated_section():
+    with pytest.raises(FlowFiguresError):
+        power_report(POWER.replace("report_power", "report_area"))
+    with pytest.raises(FlowFiguresError):
+        power_report(POWER + POWER)
+    with pytest.raises(FlowFiguresError):
+        power_report("")
+
+
+# CONGESTION
+CONGESTION = """violation type: Horizontal congestion
+\tsrcs: net:_0483_ net:_0506_ net:net22
+\tcomment: capacity:9 usage:10 overflow:1
+\tbbox = (5.4000, 0.0000) - (5.9400, 0.5400) on Layer -
+violation type: Vertical congestion
+\tsrcs: net:_0155_ net:n\\[0\\]
+\tcomment: capacity:11 usage:13 overflow:2
+\tbbox = (1.6200, 9.7200) - (2.1600, 10.2600) on Layer -
+"""
+
+
+def test_congestion_violations_count_each_place():
+    assert congestion_violations(CONGESTION) == 2
+    assert congestion_violations(CONGESTION.split("violation type: Vertical")[0]) == 1
+
+
+def test_congestion_violations_refuse_an_empty_or_garbled_report():
+    with pytest.raises(FlowFiguresError):
+        congestion_violations("")
+    with pytest.raises(FlowFiguresError):
+        congestion_violations(CONGESTION.replace("usage:13", "usage:12"))
+    with pytest.raises(FlowFiguresError):
+        congestion_violations(CONGESTION.replace("\tcomment: capacity:9 usage:10 overflow:1\n", ""))

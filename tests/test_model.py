@@ -45,3 +45,44 @@ def test_window_threshold_is_the_narrower_sign_from_the_relock_guess(monkeypatch
     assert model.window_threshold({}, 7, 0.41) == pytest.approx(31e-12)
     assert asked["guess"] == {"up": model.THRESHOLD_GUESS, "dn": model.THRESHOLD_GUESS}
     assert (asked["band"], asked["vreg"]) == (7, 0.41)
+
+
+CORNER = {"header": "h.spice", "netlist": "n.spice", "vdd": 0.7, "dir": "."}
+
+
+def clock_table(stop, period, delay=None, every=14, first=0.3e-9, step=1e-12):
+    """clk0 from first, ref low, and div rising delay after every `every`-th clk0 edge (none if delay is None)."""
+    time = np.arange(0.0, stop + step / 2, step)
+    clock = np.where((time >= first) & (((time - first) / period) % 1 < 0.5), 0.7, 0.0)
+    divided = np.zeros_like(time)
+    if delay is not None:
+        divided = np.where((time >= first + delay) & (((time - first - delay) / (every * period)) % 1 < 0.5), 0.7, 0.0)
+    return {"time": time, "v(clk0)": clock, "v(div)": divided, "v(ref)": np.zeros_like(time)}
+
+
+@pytest.mark.parametrize("delay", [60e-12, 95e-12])
+def test_divider_delay_at_the_first_edge_after_the_release_with_the_pfd_loads(monkeypatch, delay):
+    seen = {}
+
+    def run(corner, deck, name, end):
+        seen["deck"] = deck
+        return "", clock_table(end, 1 / 3.5e9, delay)
+
+    monkeypatch.setattr(model.blocks, "table_run", run)
+    assert model.divider_delay(CORNER, 14, 3.5e9, "divider") == pytest.approx(delay, abs=1.5e-12)
+    assert model.blocks.WINDOW_FILE in seen["deck"] and model.blocks.pfd_loads(14, 0) in seen["deck"]
+    assert "xpfd ref div pump_on up upb dn dnb vdd 0 pfd" in seen["deck"] and "Vpumpon pump_on 0 0" in seen["deck"]
+
+
+def test_restart_deck_carries_the_pfd_loads_and_fails_without_a_div_edge(monkeypatch):
+    seen = {}
+
+    def run(corner, deck, name, end):
+        seen["deck"] = deck
+        return "", clock_table(end, 1 / 3.5e9, first=0.0)
+
+    monkeypatch.setattr(model.blocks, "table_run", run)
+    with pytest.raises(model.spice.SimulationError, match="no edge after its release"):
+        model.restart(CORNER, 14, 6, {"REG_START_CYCLES": 6}, np.array([2.0e-9, 2.2857e-9]), 3.5e9, "restart")
+    assert model.blocks.pfd_loads(14, 6) in seen["deck"]
+    assert "xpfd ref div pump_on up upb dn dnb vdd 0 pfd" in seen["deck"]

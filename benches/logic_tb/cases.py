@@ -1,9 +1,10 @@
 """Cases of the logic's bench, each a cocotb test that closes the loops around the plant and checks what it sees."""
 
 import cocotb
+from cocotb.triggers import FallingEdge
 
-from benches.logic_tb.harness import (LOCK_CYCLES, OFF, CONFIG, CTRL, FAILED, PARAMETERS, SEARCH, SEARCHING, SETTLE,
-                                      SETTLED_V, STANDBY, STATUS, TAP_HIGH, TAP_MID, TAP_NONE, WAKE_PRESET,
+from benches.logic_tb.harness import (LOCK_CYCLES, OFF, CONFIG, CTRL, FAILED, PARAMETERS, PERIOD_PS, SEARCH, SEARCHING,
+                                      SETTLE, SETTLED_V, STANDBY, STATUS, TAP_HIGH, TAP_MID, TAP_NONE, WAKE_PRESET,
                                       WINDOW_SYNC_CYCLES, Bench, config_word, parameter_set)
 from orcdqs import rtl
 
@@ -14,6 +15,12 @@ WAKE_LIMIT = 400
 GAP_CYCLES = 8  # cycles from a band change to the first count sample
 TEN_US = 2500
 NAMES = []
+
+# Held cycles that one cycle off counts, fixed here so that a change of the RTL cannot move the check with it
+OFF_RATE = 64
+
+# C1 and vctrl rise while disabled (signoff sim standby at ff, 105 C)
+OFF_RISE_FF = 0.33e-3 / 1e-6
 
 
 def case(function):
@@ -339,6 +346,95 @@ async def disable_long(dut):
     if release is not None:
         held_c1(bench, release, bench.set.taps["vmid"])
     bench.check(not bench.searched(start), "a long disable searched")
+    bench.finish()
+
+
+def off_limit(long_count):
+    """Most cycles off after which an enable does not preset: the wake reads OFF_RATE for each off cycle but the one
+    that sees the enable, and one for each bias cycle but the last."""
+    return (long_count - PARAMETERS["BIAS_SETTLE_CYCLES"]) // OFF_RATE + 1
+
+
+async def disable_at_limit(dut, off_cycles):
+    """Locked at ff, disabled for off_cycles with C1 rising as measured while off, then enabled against the default
+    long-standby count: a preset to vmid only beyond the off limit, and relock without a search."""
+    bench = Bench(dut, parameter_set("ff"), OFF_RISE_FF)
+    await bench.start()
+    locked = await bench.power_up(14)
+    bench.check(locked is not None and bench.now.lock, "no lock at N = 14 from power-up")
+    start = bench.now.cycle
+    await bench.write(CTRL, 0)
+    held = bench.now.result.vc1
+    await bench.cycles(off_cycles - 2)
+    await bench.write(CTRL, 1)
+    enable = bench.now.cycle
+    relocked = await bench.until(lambda r: r.lock, PARAMETERS["BIAS_SETTLE_CYCLES"] +
+                                 PARAMETERS["PRESET_SETTLE_CYCLES"] + WAKE_LIMIT)
+    bench.check(relocked is not None, "no relock after the enable")
+    off = sum(r.state == OFF for r in bench.since(start))
+    bench.check(off == off_cycles, f"disabled for {off} cycles, not {off_cycles}")
+    limit = off_limit(PARAMETERS["LONG_STANDBY_DEFAULT"])
+    presets = [r for r in bench.since(start) if r.preset != TAP_NONE]
+    release = next((r.cycle for r in bench.since(enable) if r.pump_on), None)
+    rise = OFF_RISE_FF * sum(1 for r in bench.since(start) if not r.en) * PERIOD_PS * 1e-12
+    if off > limit:
+        bench.check(len(presets) >= PARAMETERS["PRESET_SETTLE_CYCLES"] and all(r.preset == TAP_MID for r in presets),
+                    f"preset to vmid for {len(presets)} cycles after {off} cycles off, beyond the limit of {limit}")
+        bench.check(any(r.state == WAKE_PRESET for r in bench.since(start)), "no wake preset")
+        if release is not None:
+            held_c1(bench, release, bench.set.taps["vmid"])
+    else:
+        bench.check(not presets, f"preset for {len(presets)} cycles after {off} cycles off, within the limit of {limit}")
+        if release is not None:
+            held_c1(bench, release, held + rise)
+    if release is not None:
+        dut._log.info("%d cycles off, limit %d: C1 rose %.2f mV off, pump on with C1 %.2f mV from vmid, relock %.0f "
+                      "ns after the release", off, limit, 1e3 * rise,
+                      1e3 * (bench.history[release - 1].result.vc1 - bench.set.taps["vmid"]),
+                      bench.relock_ns(release - 1))
+    bench.check(not bench.searched(start), "a disable searched")
+    bench.check(not any(r.lost_lock or r.error for r in bench.since(start)), "lost_lock or error")
+    bench.finish()
+
+
+@case
+async def disable_below_limit(dut):
+    """Disabled for the longest time that keeps C1 at its held value at the default count: no preset."""
+    await disable_at_limit(dut, off_limit(PARAMETERS["LONG_STANDBY_DEFAULT"]))
+
+
+@case
+async def disable_above_limit(dut):
+    """Disabled for one cycle more: preset to vmid, keeping the band."""
+    await disable_at_limit(dut, off_limit(PARAMETERS["LONG_STANDBY_DEFAULT"]) + 1)
+
+
+@case
+async def held_count_saturates(dut):
+    """The held count, set near its top while off, steps OFF_RATE a cycle and stops at the top rather than wrap, so
+    an enable against the largest long-standby count still presets."""
+    bench = await locked_bench(dut, "tt", 14)
+    units = (1 << 20) - 1
+    await bench.write(SEARCH, (units << 12) | PARAMETERS["WINDOW_DEFAULT"])
+    start = bench.now.cycle
+    await bench.write(CTRL, 0)
+    await bench.cycles(4)
+    top = (1 << len(dut.held_count)) - 1
+    near = top - 3 * OFF_RATE - 5
+    await FallingEdge(dut.ref_clk)
+    dut.held_count.value = near
+    await bench.cycles(1)
+    stepped = int(dut.held_count.value)
+    bench.check(stepped == near + OFF_RATE, f"held count stepped {stepped - near} in a cycle off, not {OFF_RATE}")
+    await bench.cycles(10)
+    bench.check(int(dut.held_count.value) == top, f"held count {int(dut.held_count.value):#x} off, not its top")
+    await bench.write(CTRL, 1)
+    relocked = await bench.until(lambda r: r.lock, PARAMETERS["BIAS_SETTLE_CYCLES"] +
+                                 PARAMETERS["PRESET_SETTLE_CYCLES"] + WAKE_LIMIT)
+    bench.check(relocked is not None, "no relock after the enable")
+    bench.check(any(r.state == WAKE_PRESET for r in bench.since(start)),
+                f"no wake preset from a saturated count against {units * rtl.LONG_STANDBY_UNIT} cycles")
+    bench.check(not bench.searched(start), "a disable searched")
     bench.finish()
 
 

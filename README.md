@@ -97,18 +97,22 @@ line is the verdict), ngspice 45 with the ASAP7 OSDI model, xschem, GNU make and
 Python 3.11. Python packages are installed into `build/venv` by the Makefile.
 
 ```
+make check             # netlists, unit tests, then signoff run on signoff/orcdqs.toml (what CI runs)
+make flow              # the logic through the stock OpenROAD flow, and doc/logic_layout.png
+make standby           # the standby figures on transistors at tt and at ff, 105 C
+make crossings         # each block's shortest bench at the crossings, doc/crossings.rst
 make lock-transient    # the whole transistor loop at typical, from preset codes, with doc/lock_transient.png
-make check             # netlists, unit tests, then signoff run on signoff/orcdqs.toml
 ```
 
-`make time-segment` times 60 ns of the whole transistor loop at typical, and
-`signoff sim signoff/orcdqs.toml BENCH --corner tt` runs one bench at one corner. Times
-on eight cores: `bash .ci/run`, which is what CI runs, took 111 minutes for 11e1fdd and 86
-(498 CPU-minutes) for 779611f with every core busy (see the datasheet's Run time for each bench); `make check` is
-nearly all of that; `make lock-transient` took 105 minutes in the first landing;
-`make flow` runs the logic's flow bench in about 9 minutes on two threads; `make area`
-runs three ngspice operating points for the capacitors' gate leakage and prints the
-area estimate in a few seconds.
+Times on eight cores: CHECK_TIMES `make flow` took FLOW_TIME. `make standby` took
+STANDBY_TIME. `make crossings` took CROSSINGS_TIME. `make lock-transient` took 105
+minutes in the first loop's landing. `make time-segment` times 60 ns of the whole
+transistor loop at typical; it has not been timed at this commit (the loop bench's
+40 ns transistor runs took 19 to 24 minutes in CI). `make plots` redraws the datasheet's
+plots from the last signoff run in seconds, and `make area` runs three ngspice operating
+points for the capacitors' gate leakage and prints the area estimate in a few seconds.
+`signoff sim signoff/orcdqs.toml BENCH --corner tt` runs one bench at one corner (the
+datasheet's Run time gives each bench's minutes).
 
 ## Layout
 
@@ -116,14 +120,14 @@ area estimate in a few seconds.
 | --- | --- |
 | cells | leaf xschem schematics (refbuf, pfd, cp, bias, filter, ldo, ring_stage, phase_buffer, prescaler, load_flop, lock_window) |
 | rtl | the control logic in SystemVerilog (orcdqs_logic and its Gray-coded divider edge counter) |
-| flow | the logic's configuration and constraints for the stock OpenROAD flow on asap7 |
+| flow | the logic's configuration, constraints and post-tree repair hook for the stock OpenROAD flow on asap7 |
 | spice | hand-written SPICE levels: ring, oscillator, divider, window_load (the lock window's input as a load), orcdqs_analog |
-| benches | command benches run by signoff (ring, phases, lock_window, divider, pfd, cp, bias, ldo, loop, power, model, jitter, logic, lock_long), the flow bench; the logic's cocotb cases in benches/logic_tb |
+| benches | command benches run by signoff (ring, phases, lock_window, divider, pfd, cp, bias, ldo, loop, power, model, jitter, logic, flow, standby, lock_long); the logic's cocotb cases in benches/logic_tb |
 | orcdqs | the loop model, its linear reader, the per-cycle plant of the logic's bench, the filter design, the bench measurements and the area estimate |
 | tests | unit tests, planted faults (tests/faults) and the logic bench's parameter sets (tests/cases, written by tools/model_cases.py) |
 | xschem | symbols for the kit's devices and cells, and the xschemrc |
-| tools | netlist post-processing, kit symbol generator, plots, the capacitors' gate leakage and the area table |
-| doc | datasheet, design review, failure notes, plots (made by `make plots` and `make lock-transient` from tools/plots.py: tuning curves, settling, phase noise by source, lock transient) |
+| tools | netlist post-processing, kit symbol generator, plots, the logic's layout picture, the crossings runner, the capacitors' gate leakage and the area table |
+| doc | datasheet, design review, failure notes, the crossings table (written by `make crossings`), plots (made by `make plots` and `make lock-transient` from tools/plots.py: tuning curves, settling, phase noise by source, lock transient; the logic's layout by `make flow`) |
 | signoff | configuration, the locked limits and the pending list |
 
 The leaf netlists in `build/` are made from the schematics by `tools/leafnet.py`, which
