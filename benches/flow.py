@@ -8,7 +8,8 @@ from pathlib import Path
 
 from benches import command
 from benches.command import BenchError
-from orcdqs.flow_figures import FlowFiguresError, congestion_violations, figures, metrics, power_report
+from orcdqs.flow_figures import (UNROUTED_CODE, FlowFiguresError, congestion_violations, figures, metrics, power_report,
+                                 unrouted_nets)
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
@@ -67,15 +68,22 @@ def main():
     reports = work / "reports" / PLATFORM / DESIGN / VARIANT
     if result.returncode != 0:
         stopped = f"the flow stopped with exit code {result.returncode} (log {log}):\n{tail(log)}"
-        # The global router stops the flow where it finds more wire than tracks; its congestion report is then the
-        # routing figure, and the run still fails.
-        if CONGESTION_STOP in read(work / stage / "5_1_grt.log", missing_ok=True):
-            try:
+        # Where the routers run out of room the flow stops in routing: the global router on congestion, with its
+        # congestion report, or the detailed router on nets it finds no path for, named in its log. Those places
+        # are the routing figure; the layout is not finished, so no slack or power is printed and their rows fail.
+        try:
+            if CONGESTION_STOP in read(work / stage / "5_1_grt.log", missing_ok=True):
                 violations = congestion_violations(read(reports / "congestion.rpt"))
-            except FlowFiguresError as error:
-                raise BenchError(f"{error}; {stopped}") from None
-            print(f"route_violations = {violations}")
-        raise BenchError(stopped)
+            elif UNROUTED_CODE in read(work / stage / "5_2_route.log", missing_ok=True):
+                violations = unrouted_nets(read(work / stage / "5_2_route.log"), "5_2_route.log")
+            else:
+                raise BenchError(stopped)
+        except FlowFiguresError as error:
+            raise BenchError(f"{error}; {stopped}") from None
+        print(f"the flow stopped in routing with exit code {result.returncode} (log {log}), so no slack or power "
+              f"is read", file=sys.stderr)
+        print(f"route_violations = {violations}")
+        return
 
     # FIGURES
     try:

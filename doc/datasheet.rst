@@ -931,8 +931,13 @@ mismatch, which is why the ring's and buffers' shares are about twice those of t
 
 total_mw counts the IP's own cells, the dummy loads included. The PHY's input buffers on
 clk0 to clk7 are the PHY's cells and are left out; the phase buffers' current into
-them is in the phase buffers' share. The logic's power is not in the figure; it will
-come from its own flow. The regulator and ring are one branch, since the ring draws
+them is in the phase buffers' share. The logic's power is not in the figure: the flow's
+power report on the routed logic (Logic layout, below) gives 0.221 mW at the fast
+Liberty and 0.140 mW at the slow, at its default switching activity with the reference
+at 250 MHz and div at 400 MHz. With it the IP draws 1.394 + 0.221 = 1.615 mW against the
+13 mW of the power row, and the bias, pump, PFD and logic 0.391 mW against their 1 mW
+budget. The logic's figure is from the flow's layout and the rest from the schematic;
+they were not run together. The regulator and ring are one branch, since the ring draws
 through the regulator's pass device.
 
 Random jitter (jitter bench, tt, N = 16, 4.0 GHz). This is an estimate: ngspice has no
@@ -1141,7 +1146,37 @@ slack from the flow's own reports, and fails if a report or a line of one is mis
 The flow's ``make lvs`` fails as installed, so the bench does not call it, and the
 logic's layout has no LVS.
 
-FLOW_FIGURES
+From the flow's layout, in the flow bench's run in the clean-clone CI run of CI_COMMIT
+(FLOW_MINUTES minutes with the other benches beside it):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row and limit
+     - Slow Liberty
+     - Fast Liberty
+   * - Routing violations (detailed router and antenna)
+     - flow_routing, at most 0
+     - 0 (one routed layout)
+     -
+   * - Worst setup slack (ns)
+     - flow_setup, at least 0
+     - 1.3948
+     - 1.5389
+   * - Worst hold slack (ns)
+     - flow_hold, at least 0
+     - 0.0485
+     - 0.0207
+   * - Power, the flow's default activity with div at 400 MHz (uW)
+     - logic's share of power
+     - 140.0
+     - 221.0
+
+The block has 1937 cells in 220.3 um2 on a core of 637.3 um2 (34.6% utilisation, die
+867.1 um2), and the detailed router cleared its 279 first-pass violations in three
+iterations. The logic's 0.221 mW at the fast Liberty is its share of the power row,
+beside the analog's figure from the power bench.
 
 .. image:: logic_layout.png
    :width: 60%
@@ -1218,7 +1253,102 @@ is judged against the limit of each row that names it, whatever the row's own co
 the generated Crossings page (``doc/crossings.rst``) lists them all. From the
 schematic, worst value at ss 0 C / ff 105 C 0.665 V / ss R and C 0.8 / ff R and C 1.2:
 
-CROSSINGS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - ss, 0 C, 0.665 V
+     - ff, 105 C, 0.665 V
+     - ss, 105 C, 0.665 V, R and C 0.8
+     - ff, 0 C, 0.735 V, R and C 1.2
+   * - divider_ratio, divider_switch, divider_restart (0 errors)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - divider_periods (at least 100)
+     - 100
+     - 100
+     - 100
+     - 100
+   * - lock_window (at most 50 ps)
+     - 37.1
+     - 38
+     - 37
+     - 39
+   * - range_low (at most 3 GHz)
+     - 0.686
+     - 2.08
+     - 1.291
+     - 1.509
+   * - range_high (at least 4 GHz)
+     - 5.035
+     - 8.783
+     - 6.014
+     - 7.005
+   * - band_overlap (at least 3%)
+     - 213.96
+     - 110.88
+     - 121.33
+     - 110.91
+   * - ring_start (at most 40 ns)
+     - 2.773
+     - 1.498
+     - 2.066
+     - 2.052
+   * - regulator_phase_margin (at least 45 degrees)
+     - 51.52
+     - 66.41
+     - 47.85
+     - 46.94
+   * - pfd_overlap (at most 160 ps)
+     - 138.6
+     - 99.08
+     - 146.5
+     - 79.12
+   * - cp_mismatch (at most 1.5%)
+     - 0.0127
+     - 0.0701
+     - 0.0973
+     - 0.0359
+   * - bandwidth_low (at least 4 MHz)
+     - **3.987, missed**
+     - not read (relock point only)
+     - 6.626
+     - not read (no operating point)
+   * - bandwidth_high (at most 12 MHz)
+     - 5.514
+     - not read
+     - 10.43
+     - not read
+   * - peaking (at most 1.5 dB)
+     - 0.858
+     - not read
+     - 1.089
+     - not read
+   * - relock (at most 300 ns)
+     - not run there
+     - 108
+     - not run there
+     - not read
+   * - bias, no row: unit current Iu (uA), start-up
+     - 0.332, starts
+     - 0.808, starts
+     - 0.937, starts
+     - 0.305, starts
+
+The bias at ss, 105 C and R x 0.8, which ran short of headroom in the first landing
+(I0 of 0.79 uA), now gives a unit current of 0.937 uA, starts, and holds its code error
+to 0.62%. Every block row is met at every crossing. The one figure missed is the
+model's least bandwidth at ss and 0 C, 3.987 MHz against 4 MHz (at N = 16 in band 1,
+which the search can keep there; it picks band 0 at every N, 4.95 MHz at N = 16). The
+model bench at ff and 105 C with 0.665 V reads relock alone (108 ns): ff and 105 C is
+the ff corner's relock point, where the bench models N = 14 alone, so the least and
+greatest bandwidth over N are not read there; at N = 14 its candidate bands give 7.07
+to 8.35 MHz with at most 1.03 dB. At ff with R
+and C at 1.2, its 0 C point found no operating point in the PFD overlap deck with KLU,
+and the sparse-solver retry did not finish in over 10 CPU-minutes, so the loop's
+figures there are not read. The three cases are on the pending list.
 
 Run time
 --------
@@ -1325,7 +1455,10 @@ Open
 - The standby and disabled supply at ff and 105 C are not settled values: the divider's
   share was still moving at the end of the standby bench's 121 ns run.
 - The logic's layout has no LVS, since the flow's ``make lvs`` fails as installed.
-CROSSING_OPEN
+- Crossings (make crossings, outside CI): the model's least bandwidth at ss and 0 C is
+  3.987 MHz against 4 MHz; at ff, 105 C and 0.665 V the model bench reads relock alone;
+  at ff with R and C at 1.2 its 0 C point has no operating point in the PFD overlap deck,
+  so the loop's figures there are not read. All three are on the pending list.
 - The regulator's margin at ff and 0 C is 1.1 degrees over its 45-degree row, with about
   2.4 dB of closed-loop peaking; its AC deck leaves out the lock window on vreg, and the
   margin is not run with wire loads doubled.

@@ -278,7 +278,23 @@ The planted flow fault was to raise the placement density until the router ran s
 of tracks. On this block the flow routed with no violation at 80% utilisation and 0.99
 density, using 10 to 15% of the global routing tracks, and above about 83% global
 placement refused the design (GPL-0301). A patch that fails placement tests another
-path of the bench, so it was not kept; capping the routing layers is the next attempt.
+path of the bench, so it was not kept. The planted fault now also holds signal and clock
+routing to M2 and M3 at 80% utilisation and 0.95 density. In an earlier run of the
+patched copy (signoff sim flow), the global router stopped on congestion (GRT-0116) and
+the bench read 7 routing violations from its report.
+
+The router's stop was not a figure
+----------------------------------
+In the clean-clone CI run of 03a1660, the global router fitted the wires and the detailed
+router stopped on two nets it found no path for (DRT-0255; div, whose pin sits on M5
+above the M3 cap), so the flow bench exited with an error and gave no routing figure,
+and signoff counted the planted fault as not caught (clean-clone CI run of 03a1660). A
+stop in routing is the routing figure: the bench now prints the global router's
+congested places or the nets that the detailed router names in its log as
+route_violations, and prints no slack or power, so those rows fail as unmeasured. Routing
+held to M2 and M3 with the pins moved to M2 and M3 routed on with 40 violations after 8
+minutes of detailed routing, too slow for a fault, so the pins stay where the kit puts
+them.
 
 CI still over its budget
 ------------------------

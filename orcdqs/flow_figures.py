@@ -16,6 +16,8 @@ SLACK_LINE = re.compile(rf"(\w+)\s+(\w+)\s+({NUMBER})")
 POWER_HEADING = "report_power"
 CORNER_LINE = re.compile(r"Corner:\s+(\w+)")
 CONGESTION_LINE = re.compile(r"comment: capacity:(\d+) usage:(\d+) overflow:(\d+)")
+UNROUTED_CODE = "[ERROR DRT-0255]"
+UNROUTED_LINE = re.compile(r"\[ERROR DRT-0255\] Maze Route cannot find path of net (\S+) in worker of routeBox .*")
 TOTAL_LINE = re.compile(rf"Total\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+({NUMBER})\s+{NUMBER}%")
 
 
@@ -67,6 +69,21 @@ def congestion_violations(text, source="congestion report"):
         if overflow <= 0 or usage - capacity != overflow:
             raise FlowFiguresError(f"{source}: a place with capacity {capacity}, usage {usage}, overflow {overflow}")
     return len(entries)
+
+
+def unrouted_nets(text, source="detailed route log"):
+    """The nets for which the detailed router found no path, each counted once, from its log."""
+    nets = set()
+    for line in text.splitlines():
+        if UNROUTED_CODE not in line:
+            continue
+        match = UNROUTED_LINE.fullmatch(line.strip())
+        if match is None:
+            raise FlowFiguresError(f"unreadable line in {source}: {line.strip()!r}")
+        nets.add(match.group(1))
+    if not nets:
+        raise FlowFiguresError(f"{source} names no net without a path")
+    return len(nets)
 
 
 def corner_report(text, source="corner slack report"):

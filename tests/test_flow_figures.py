@@ -3,7 +3,7 @@ import json
 import pytest
 
 from orcdqs.flow_figures import (FlowFiguresError, congestion_violations, corner_report, figures, metrics, power_report,
-                                 route_violations, worst)
+                                 route_violations, unrouted_nets, worst)
 
 ROUTE = {"detailedroute__route__drc_errors": 3, "detailedroute__route__drc_errors__iter:0": 215,
          "detailedroute__antenna__violating__nets": 2, "detailedroute__route__wirelength": 3605}
@@ -194,3 +194,26 @@ def test_congestion_violations_refuse_an_empty_or_garbled_report():
         congestion_violations(CONGESTION.replace("usage:13", "usage:12"))
     with pytest.raises(FlowFiguresError):
         congestion_violations(CONGESTION.replace("\tcomment: capacity:9 usage:10 overflow:1\n", ""))
+
+
+UNROUTED = """[INFO DRT-0195] Start 0th optimization iteration.
+Failed to find a path between pin div and source aps:
+[ERROR DRT-0255] Maze Route cannot find path of net div in worker of routeBox ( 0 0 ) ( 3780 3780 ).
+[ERROR DRT-0255] Maze Route cannot find path of net s[0] in worker of routeBox ( 7560 0 ) ( 11340 3780 ).
+[ERROR DRT-0255] Maze Route cannot find path of net div in worker of routeBox ( 3780 0 ) ( 7560 3780 ).
+Error: detail_route.tcl, 54 DRT-0255
+"""
+
+
+def test_unrouted_nets_count_each_net_once():
+    assert unrouted_nets(UNROUTED) == 2
+    assert unrouted_nets(UNROUTED.replace("net s[0]", "net div")) == 1
+
+
+def test_unrouted_nets_refuse_a_log_without_them_or_a_garbled_line():
+    with pytest.raises(FlowFiguresError):
+        unrouted_nets("[INFO DRT-0195] Start 0th optimization iteration.\n")
+    with pytest.raises(FlowFiguresError):
+        unrouted_nets("")
+    with pytest.raises(FlowFiguresError):
+        unrouted_nets(UNROUTED.replace("cannot find path of net div in worker", "cannot find path", 1))
