@@ -8,7 +8,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_subckt 1; s
 
 .SECONDARY:
 
-.PHONY: all netlists venv test signoff check lock-transient time-segment standby flow plots area crossings clean
+.PHONY: all netlists venv test signoff check lock-transient time-segment standby flow plots area crossings rows clean
 
 all: netlists venv
 
@@ -67,6 +67,11 @@ plots: all
 	$(PYTHON) -m tools.plots tuning build/signoff/orcdqs/spec/ring doc/tuning_curves.png
 	$(PYTHON) -m tools.plots settling build/signoff/orcdqs/spec/loop doc/settling.png
 	$(PYTHON) -m tools.plots noise build/signoff/orcdqs/spec/jitter/tt doc/phase_noise.png
+
+# the datasheet's table of every row (doc/rows.rst) from the last whole signoff run; RUN names that run
+RUN ?= the last signoff run
+rows: venv
+	$(PYTHON) -m tools.rows_table "$(RUN)"
 
 # area estimate of every block, for the datasheet, after the gate currents that set each capacitor's kind
 area: all

@@ -390,15 +390,25 @@ by the lock_window bench's own search at the relock point's band and vreg. The b
 standby after which the droop exceeds the preset's own error, which sets the
 long-standby count.
 
+Rows
+----
+
+Every row of the specification and the project's own, with its limit, the worst figure
+that signoff judged over the row's corners, the margin to the limit (positive where it
+is met), the corner of that figure, its bench and whether it comes from the schematic,
+the model or the flow's layout. The table is written by ``tools/rows_table.py`` from the
+report of the clean-clone CI run named in its first line. A stretch row gates nothing;
+false_lost_lock is missed and on the pending list (Open, below).
+
+.. include:: rows.rst
+
 Figures
 -------
 
 Every figure below is on the schematics: each block as its transistor netlist, nothing
-extracted. "The CI run" is the clean-clone ``bash .ci/run`` of commit 779611f, with the
-lock window widened and driven by the PFD, the window's input copied onto upb and dnb,
-the regulator's margin bench, the repaired logic and the shortened benches (see Run
-time). Figures from
-``signoff sim`` runs are named as such.
+extracted. "The CI run" is the clean-clone ``bash .ci/run`` of commit f6c833c (see Run
+time); the figures of its bench runs were compared, by value, with those quoted here.
+Figures from ``signoff sim`` runs are named as such.
 
 Ring with its phase buffers and clock loads (ring bench), each band at vlow (0.30 V) and
 vhigh (0.55 V) through the regulator's DC transfer:
@@ -439,7 +449,7 @@ vhigh (0.55 V) through the regulator's DC transfer:
    * - ff, 0 C
      - 1.57
      - 9.498
-     - 198.2
+     - 198.3
      - 1.535
      - 4.324, 4.523
    * - ff, 105 C
@@ -690,7 +700,7 @@ is six times smaller.
 
 Logic (logic bench, Icarus with cocotb around the per-cycle plant, parameter sets from
 the model bench's runs at tt, ss, ff and the relock point, written by
-``tools/model_cases.py`` into tests/cases): LOGIC_CASES cases, 0 failures, and 0 outputs unknown
+``tools/model_cases.py`` into tests/cases): 36 cases, 0 failures, and 0 outputs unknown
 after reset, in the CI run. The reset test prints
 every register field after reset beside the register table's value, and a mismatch fails
 the bench; all 15 fields match. The cases are lock from power-up at every N at tt, ss and ff (the search
@@ -822,17 +832,17 @@ window's input on all four PFD outputs:
      - 369.5
      - 1351
    * - Divider delay (ps)
-     - 73.78
-     - 97.29
-     - 59.46
+     - 74.70
+     - 98.60
+     - 60.10
    * - Reset overlap (ps)
      - 100.3
      - 139.7
      - 75.54
    * - Switching charge of one comparison at zero error (aC)
-     - -10.74
-     - -11.08
-     - -15.51
+     - -10.73
+     - -11.07
+     - -15.50
    * - Settling run length (reference cycles)
      - 201
      - 250
@@ -842,13 +852,13 @@ window's input on all four PFD outputs:
      - 1
      - 1
    * - Static phase error, settling run (ps), limit 10
-     - -0.6404
-     - -1.258
-     - -0.2301
+     - -0.6919
+     - -1.179
+     - -0.2238
    * - Model against the settling run (%), limit 20
-     - 2.596
-     - 3.156
-     - 2.186
+     - 2.603
+     - 3.178
+     - 2.253
    * - Transistor run: distance from lock at the first comparison (ps), limit 60
      - 30.26
      - 30.75
@@ -1126,7 +1136,10 @@ Planted faults (each a patch applied to a copy by ``signoff run``, in the CI run
      - 0.72 / 0.52 / 0.88 MHz least bandwidth at tt / ss / ff (N = 16 gets one unit)
    * - the lock counter ending at 15
      - logic_bench
-     - 31 failed cases of 33
+     - 34 failed cases of 36
+   * - placement at 80% and density 0.95 with routing held to M2 and M3
+     - flow_routing
+     - 2 nets without a path in detailed routing (route_violations 2)
 
 Logic layout
 ------------
@@ -1146,8 +1159,8 @@ slack from the flow's own reports, and fails if a report or a line of one is mis
 The flow's ``make lvs`` fails as installed, so the bench does not call it, and the
 logic's layout has no LVS.
 
-From the flow's layout, in the flow bench's run in the clean-clone CI run of CI_COMMIT
-(FLOW_MINUTES minutes with the other benches beside it):
+From the flow's layout, in the flow bench's run in the clean-clone CI run of f6c833c
+(5.7 minutes with the other benches beside it):
 
 .. list-table::
    :header-rows: 1
@@ -1353,21 +1366,20 @@ figures there are not read. The three cases are on the pending list.
 Run time
 --------
 
-The CI run, a clean-clone ``bash .ci/run`` of 779611f on this kind of machine (8 cores,
-empty HOME), started at 02:47 UTC on 2026-12-23. Its spec check ended in OPEN after
-3267 s (54 minutes), 37 of 41 items met and the four others (the three flow rows and
-false_lost_lock) on the pending list. The three planted faults followed and were all
-caught, in 1838 s (31 minutes, against a budget of 15): the prescaler fault reruns the
-divider bench at every corner, 12, 12 and 18 minutes (24, 25 and 35 CPU-minutes), and
-signoff started the ff rerun only after the other two had ended. The whole run exited 0
-with SIGNOFF OPEN after 86 minutes of wall time (1:25:50) and 498 CPU-minutes
-(``/usr/bin/time`` around the run: 29820 s user, 76 s system), inside the 90-minute
-budget. The CI run of 11e1fdd took 111 minutes and 645 CPU-minutes. A machine of this
-kind may come with two cores, where the same work takes about four times as long, so
-CPU time is the figure that must fall toward the specification's 30-minute aim. Each
-bench's minutes below are from its run folder (the command's start to its last printed
-figure), with every core busy, and the CPU minutes are the bench's own print of its
-ngspice children:
+The CI run, a clean-clone ``bash .ci/run`` of f6c833c on this kind of machine (8 cores,
+empty HOME, nothing beside the clone but the shared folder), started at 09:29 UTC on
+2026-12-23. Its spec check ended in OPEN after 3214 s (54 minutes), 40 of 41 items met
+and false_lost_lock on the pending list. The four planted faults followed and were all
+caught, in 1320 s (22 minutes, against a budget of 15): the prescaler fault reruns the
+divider bench at every corner, 9.8, 9.6 and 12.4 minutes at tt, ss and ff (18.5, 17.3
+and 24.5 CPU-minutes), and signoff started the ff rerun only once the tt and ss reruns
+had ended; the bias fault's model runs took 1.8 to 2.7 minutes, the flow fault 2.3 and
+the lock counter fault 0.4. The whole run exited 0 with SIGNOFF OPEN after 4573 s (76
+minutes) of wall time, inside the 90-minute budget; its CPU time was not measured. The
+CI run of 779611f took 86 minutes and 498 CPU-minutes, and that of 11e1fdd 111 minutes
+and 645 CPU-minutes. Each bench's minutes below are from its run folder (the command's
+start to its last printed figure), with every core busy, and the CPU minutes are the
+bench's own print of its ngspice children:
 
 .. list-table::
    :header-rows: 1
@@ -1378,61 +1390,66 @@ ngspice children:
      - ngspice CPU (minutes)
    * - loop bench
      - 50
-     - 24 (ss), 26 (tt) and 30 (ff)
+     - 24.0 (tt), 22.0 (ss) and 28.5 (ff)
      - not printed
    * - model bench
      - 10
-     - 5 to 12 (4 runs)
-     - 5.1 to 6.8
+     - 4.7 to 8.6 (4 runs)
+     - 4.9 to 6.3
    * - power bench
      - 10
-     - 10 (1 run)
-     - 9.3
+     - 9.1 (1 run)
+     - 7.7
    * - lock_window bench
      - 10
-     - 6 to 24 (6 runs)
-     - 6.4 to 18.0
+     - 21.2, 18.1 and 23.2 at tt, ss and ff; 8.9 to 13.5 with wires doubled
+     - 8.4 to 15.8
    * - jitter bench
      - 10
-     - 7 (1 run)
-     - 7.8
+     - 5.4 (1 run)
+     - 5.9
    * - phases bench
      - 10
-     - 6 to 7 (6 runs)
-     - 6.2 to 7.8
+     - 4.7 to 6.4 (6 runs)
+     - 4.7 to 6.6
    * - ring bench
      - 10
-     - 2 to 4 (12 runs)
-     - 2.6 to 4.3
+     - 2.5 to 4.4 (12 runs)
+     - 2.3 to 3.9
    * - divider bench
      - 10
-     - 16 to 21 (3 runs)
-     - 22 to 27 (24 to 35 in the fault's reruns)
+     - 18.9, 18.5 and 21.9 at tt, ss and ff
+     - 25.3, 23.9 and 28.2
    * - pfd bench
      - 10
-     - 4 to 5 (3 runs)
+     - 5.0 to 5.1 (3 runs)
      - not printed
    * - cp bench
      - 10
-     - under 1 (3 runs)
+     - 0.4 to 0.5 (3 runs)
      - not printed
    * - ldo bench
      - 10
-     - 1 to 4 (6 runs)
+     - 1.4 to 5.4 (6 runs)
      - not printed
    * - logic bench
      - 10
-     - under 1 (1 run)
+     - 0.4 (1 run)
+     - not printed
+   * - flow bench
+     - 10
+     - 5.7 (1 run, two OpenROAD threads)
      - not printed
 
-The loop's ten-cycle transistor runs took 19, 20 and 24 minutes at tt, ss and ff, against
-30, 25 and 68 in the run of 11e1fdd: en now comes from a source and the runs take
-chgtol 1e-16 (see the failure notes). At ff the first try stopped at 1.9 ns and the run
-went through at a 1.8 ps step. Signoff runs eight benches at once in the order of the
-rows, so the three loop benches, the power bench and the three lock_window runs took the
-first slots; every bench outside the loop and power runs at lower priority, which is
-why the lock_window runs at the three corners took 18 to 24 minutes against 6 to 10 with
-wires doubled later in the run. The loop bench does not print its CPU.
+The loop's ten-cycle transistor runs took 18.0, 16.9 and 22.0 minutes at tt, ss and ff;
+at ff the first try's step collapsed and the run went again at a 2 ps step. Signoff runs
+eight benches at once in the order of the rows, so the three loop benches, the power
+bench and the three lock_window runs took the first slots; every bench outside the loop
+and power runs at lower priority, which is why the lock_window runs at the three
+corners took 18 to 23 minutes against 9 to 14 with wires doubled later in the run. The
+divider bench (19 to 22 minutes) and the lock_window bench at the three corners are
+over their ten minutes (pending list). The standby bench (``make standby``) is not in
+CI; its runs took 9.4 minutes at tt and 8.7 at ff and 105 C, each by ``signoff sim``.
 
 Open
 ----
@@ -1446,11 +1463,11 @@ Open
   fixed late-tap delay meets both; the row needs a window delay that grows less at ss,
   or the loop's jitter brought toward 3.5 ps rms. It is on the pending list with its
   figure.
-- Run time: the planted faults took 31 minutes against 15, since the divider bench
-  (16 to 21 minutes a corner in the rows, 22 to 27 CPU-minutes) reruns at every corner
+- Run time: the planted faults took 22 minutes against 15, since the divider bench
+  (19 to 22 minutes a corner in the rows, 24 to 28 CPU-minutes) reruns at every corner
   for the prescaler fault; its 100 periods at 4.8 GHz are about 290 ns of simulation at
   a 3 ps step, which the phase buffer's floating pull-up node limits (see the failure
-  notes). The lock_window bench at the three corners (18 to 24 minutes, at low priority
+  notes). The lock_window bench at the three corners (18 to 23 minutes, at low priority
   beside the loop benches) is also over its ten minutes.
 - The standby and disabled supply at ff and 105 C are not settled values: the divider's
   share was still moving at the end of the standby bench's 121 ns run.

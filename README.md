@@ -24,33 +24,34 @@ without a new search.
 
 ## Results
 
-The figures below come from a clean-clone `bash .ci/run` of commit 779611f (2026-12-23):
-its spec check ended in `OPEN` after 54 minutes, 37 of 41 items met and the other four
-(the flow rows and false_lost_lock) on the pending list. The three planted faults were
-caught, in 31 minutes against a budget of 15. The run ended in `SIGNOFF OPEN` after 86
-minutes of wall time and 498 CPU-minutes.
-Nothing below is signed off:
-only `SIGNOFF PASS` from `signoff run` is, and the rows and parts in `signoff/pending`
-keep the verdict open. Each figure is the worst over the corners tt, ss (105 °C) and ff
-(0 °C), with the ring and the regulator also at 0 and 105 °C at each and relock at ff
-and 105 °C, on the schematics. Nothing is drawn, so no figure comes from an extracted
-layout. "Project" marks a row of the project's own beside the specification's.
+The figures below come from a clean-clone `bash .ci/run` of commit f6c833c (2026-12-23):
+its spec check ended in `OPEN` after 54 minutes, 40 of 41 items met and the other,
+false_lost_lock, on the pending list as missed after four recorded attempts. The four
+planted faults were caught, in 22 minutes against a budget of 15. The run ended in
+`SIGNOFF OPEN` after 76 minutes of wall time (its CPU time was not measured). Nothing below is
+signed off: only `SIGNOFF PASS` from `signoff run` is, and the rows and parts in
+`signoff/pending` keep the verdict open. Each analog figure is the worst over the corners
+tt, ss (105 °C) and ff (0 °C), with the ring and the regulator also at 0 and 105 °C at
+each and relock at ff and 105 °C, on the schematics; the analog blocks are not drawn, so
+no analog figure comes from an extracted layout. The flow rows come from the logic's
+layout, routed by the stock OpenROAD flow and timed on its OpenRCX extraction at the slow
+and fast Liberty corners. "Project" marks a row of the project's own beside the specification's.
 
 | Row | Limit | Worst figure | Where | Bench | From |
 | --- | --- | --- | --- | --- | --- |
 | lock_typical | ≥ 1 | 1 | tt | loop | schematic, settling run (ring and divider behavioural) |
-| lock | ≥ 1 | 1 | ff | loop | schematic, settling run (ring and divider behavioural) |
-| static_phase_error | ≤ 10 ps | -1.258 | ss | loop | schematic, settling run (ring and divider behavioural) |
-| model_agreement | ≤ 20 % | 3.156 | ss | loop | schematic, settling run (ring and divider behavioural) |
+| lock | ≥ 1 | 1 | tt | loop | schematic, settling run (ring and divider behavioural) |
+| static_phase_error | ≤ 10 ps | -0.2238 | ff | loop | schematic, settling run (ring and divider behavioural) |
+| model_agreement | ≤ 20 % | 3.178 | ss | loop | schematic, settling run (ring and divider behavioural) |
 | lock_count | ≤ 0 | 0 | tt | loop | schematic, transistor run (every block) |
-| lock_correction | ≥ 1 | 1 | ff | loop | schematic, transistor run (every block) |
+| lock_correction | ≥ 1 | 1 | tt | loop | schematic, transistor run (every block) |
 | power | ≤ 13 mW | 1.394 | tt | power | schematic |
 | lock_window | ≤ 50 ps | 40 | ff | lock_window | schematic |
-| flow_routing | ≤ 0 | NOT MEASURED | | flow | |
-| flow_setup | ≥ 0 ns | NOT MEASURED | | flow | |
-| flow_hold | ≥ 0 ns | NOT MEASURED | | flow | |
+| flow_routing | ≤ 0 | 0 | slow and fast Liberty | flow | the logic's routed layout, OpenRCX extraction |
+| flow_setup | ≥ 0 ns | 1.3948 | slow Liberty | flow | the logic's routed layout, OpenRCX extraction |
+| flow_hold | ≥ 0 ns | 0.0207 | fast Liberty | flow | the logic's routed layout, OpenRCX extraction |
 | logic_bench | ≤ 0 | 0 | tt | logic | RTL and model |
-| logic_cases | ≥ 6 | 33 | tt | logic | RTL and model |
+| logic_cases | ≥ 6 | 36 | tt | logic | RTL and model |
 | logic_reset | ≤ 0 | 0 | tt | logic | RTL and model |
 | bandwidth_low | ≥ 4 MHz | 4.27 | ss | model | model from the schematic |
 | bandwidth_high | ≤ 12 MHz | 8.424 | tt | model | model from the schematic |
@@ -68,10 +69,10 @@ layout. "Project" marks a row of the project's own beside the specification's.
 | duty_cycle_wire2x | ≤ 2.5 % | 1.214 | tt, wires doubled | phases | schematic |
 | range_low_wire2x | ≤ 3 GHz | 2.074 | ff 105 °C, wires doubled | ring | schematic |
 | range_high_wire2x | ≥ 4 GHz | 4.577 | ss 105 °C, wires doubled | ring | schematic |
-| band_overlap_wire2x | ≥ 3 % | 112.8 | ff 105 °C, wires doubled | ring | schematic |
+| band_overlap_wire2x | ≥ 3 % | 112.9 | ff 105 °C, wires doubled | ring | schematic |
 | divider_ratio | ≤ 0 | 0 | tt | divider | schematic |
 | divider_switch | ≤ 0 | 0 | tt | divider | schematic |
-| divider_periods | ≥ 100 | 100 | ff | divider | schematic |
+| divider_periods | ≥ 100 | 100 | tt | divider | schematic |
 | pfd_overlap (project) | ≤ 160 ps | 146.5 | ss | pfd | schematic |
 | ring_start (project) | ≤ 40 ns | 2.773 | ss 0 °C | ring | schematic |
 | ring_start_wire2x (project) | ≤ 40 ns | 2.809 | ss 0 °C, wires doubled | ring | schematic |
@@ -82,8 +83,11 @@ layout. "Project" marks a row of the project's own beside the specification's.
 | regulator_phase_margin (project) | ≥ 45 deg | 46.09 | ff 0 °C | ldo | schematic |
 | false_lost_lock (project) | ≥ 10 years | 1.849e-06 (pending) | tt | jitter | estimate from the schematic through the model |
 
-The
-flow rows, the flow's planted fault and the crossings are not yet in signoff and stay on
+Outside CI, each block's shortest bench ran at the crossings of the specification's
+ranges (`make crossings`; doc/crossings.rst and the datasheet's Crossings): every block
+row is met there; the model's least bandwidth at ss and 0 °C is 3.987 MHz against 4 MHz,
+and the loop's bandwidth is not read at ff, 105 °C and 0.665 V (relock point only) or at
+ff with R and C at 1.2 (no operating point in the PFD overlap deck). These three are on
 the pending list.
 
 The whole loop on transistors at tt (`make lock-transient`, 40 reference cycles from an
@@ -104,12 +108,16 @@ make crossings         # each block's shortest bench at the crossings, doc/cross
 make lock-transient    # the whole transistor loop at typical, from preset codes, with doc/lock_transient.png
 ```
 
-Times on eight cores: CHECK_TIMES `make flow` took FLOW_TIME. `make standby` took
-STANDBY_TIME. `make crossings` took CROSSINGS_TIME. `make lock-transient` took 105
+Times on eight cores: `make check` took 76 minutes in the clean-clone CI run above
+(54 for the rows, 22 for the planted faults). `make flow` took 5 minutes (4 min
+49 s alone, 2 OpenROAD threads). `make standby` took 18 minutes (9.4 at tt and 8.7 at ff
+and 105 C, in turn). `make crossings` took about 68 minutes, holding four ngspice
+processes at once. `make lock-transient` took 105
 minutes in the first loop's landing. `make time-segment` times 60 ns of the whole
 transistor loop at typical; it has not been timed at this commit (the loop bench's
-40 ns transistor runs took 19 to 24 minutes in CI). `make plots` redraws the datasheet's
-plots from the last signoff run in seconds, and `make area` runs three ngspice operating
+40 ns transistor runs took 17 to 22 minutes in CI). `make plots` redraws the datasheet's
+plots and `make rows RUN="..."` its table of every row (doc/rows.rst) from the last
+signoff run in seconds, and `make area` runs three ngspice operating
 points for the capacitors' gate leakage and prints the area estimate in a few seconds.
 `signoff sim signoff/orcdqs.toml BENCH --corner tt` runs one bench at one corner (the
 datasheet's Run time gives each bench's minutes).
@@ -126,8 +134,8 @@ datasheet's Run time gives each bench's minutes).
 | orcdqs | the loop model, its linear reader, the per-cycle plant of the logic's bench, the filter design, the bench measurements and the area estimate |
 | tests | unit tests, planted faults (tests/faults) and the logic bench's parameter sets (tests/cases, written by tools/model_cases.py) |
 | xschem | symbols for the kit's devices and cells, and the xschemrc |
-| tools | netlist post-processing, kit symbol generator, plots, the logic's layout picture, the crossings runner, the capacitors' gate leakage and the area table |
-| doc | datasheet, design review, failure notes, the crossings table (written by `make crossings`), plots (made by `make plots` and `make lock-transient` from tools/plots.py: tuning curves, settling, phase noise by source, lock transient; the logic's layout by `make flow`) |
+| tools | netlist post-processing, kit symbol generator, plots, the logic's layout picture, the crossings runner, the rows table, the capacitors' gate leakage and the area table |
+| doc | datasheet, design review, failure notes, the crossings table (written by `make crossings`), the table of every row (written by `make rows` from a signoff report), plots (made by `make plots` and `make lock-transient` from tools/plots.py: tuning curves, settling, phase noise by source, lock transient; the logic's layout by `make flow`) |
 | signoff | configuration, the locked limits and the pending list |
 
 The leaf netlists in `build/` are made from the schematics by `tools/leafnet.py`, which
