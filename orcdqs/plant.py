@@ -223,10 +223,12 @@ class Cycle:
 
 
 class Plant:
-    """Steps once a reference cycle from the logic's outputs at the reference edge."""
+    """Steps once a reference cycle from the logic's outputs at the reference edge. C1 and vctrl rise at off_rise (V/s)
+    while the PLL is disabled, as the bias's taps float up to vdd and the off preset switches leak into both nodes."""
 
-    def __init__(self, parameters):
+    def __init__(self, parameters, off_rise=0.0):
         self.set = parameters
+        self.off_rise = off_rise
         self.period = 1 / parameters.fref
         self.w_reg = 2 * math.pi * parameters.reg_pole
         self.frequency = {band: _curve_evaluator(curve) for band, curve in parameters.curves.items()}
@@ -301,6 +303,9 @@ class Plant:
         else:
             v1, v2, vreg = network(p.r, p.c1, p.c2, self.w_reg, v1, v2, vreg, self._pump_current() - p.leak_vctrl,
                                    p.leak_c1, duration)
+        if not controls.en:
+            v1 += self.off_rise * duration
+            v2 += self.off_rise * duration
         if not controls.reg_en:
             vreg = 0.0
         return v1, v2, vreg

@@ -2,7 +2,6 @@ from pathlib import Path
 
 import pytest
 
-from benches.logic_tb import harness
 from orcdqs import plant
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -15,7 +14,7 @@ def disabled(en):
 
 
 def stepped(en, rise, cycles=10):
-    bench_plant = harness.Plant(plant.load(CASES / "model_tt.json"), rise)
+    bench_plant = plant.Plant(plant.load(CASES / "model_tt.json"), rise)
     bench_plant.v1 = bench_plant.v2 = 0.4
     for _ in range(cycles):
         result = bench_plant.step(disabled(en))

@@ -31,22 +31,6 @@ INTERNAL = ("lost_lock", "state", "error", "band_valid", "n_refused", "window_re
 PARAMETERS = rtl.parameters()
 
 
-class Plant(plant.Plant):
-    """The per-cycle plant, with C1 and vctrl rising at off_rise (V/s) while the PLL is disabled, as the bias's taps
-    float up to vdd and the off preset switches leak into both nodes."""
-
-    def __init__(self, parameters, off_rise=0.0):
-        super().__init__(parameters)
-        self.off_rise = off_rise
-
-    def _analog(self, state, time, duration):
-        v1, v2, vreg = super()._analog(state, time, duration)
-        if not self.controls.en:
-            v1 += self.off_rise * duration
-            v2 += self.off_rise * duration
-        return v1, v2, vreg
-
-
 def config_word(n, auto_band=1, band=0):
     return (n & 0x1F) | (auto_band << 8) | (band << 16)
 
@@ -82,7 +66,7 @@ class Bench:
     def __init__(self, dut, parameters, off_rise=0.0):
         self.dut = dut
         self.set = parameters
-        self.plant = Plant(parameters, off_rise)
+        self.plant = plant.Plant(parameters, off_rise)
         if plant.WINDOW_SYNC_CYCLES != WINDOW_SYNC_CYCLES:
             raise ValueError(f"the plant delays in_window {plant.WINDOW_SYNC_CYCLES} cycles, the logic "
                              f"{WINDOW_SYNC_CYCLES}")
