@@ -1375,7 +1375,7 @@ divider bench at every corner, 9.8, 9.6 and 12.4 minutes at tt, ss and ff (18.5,
 and 24.5 CPU-minutes), and signoff started the ff rerun only once the tt and ss reruns
 had ended; the bias fault's model runs took 1.8 to 2.7 minutes, the flow fault 2.3 and
 the lock counter fault 0.4. The whole run exited 0 with SIGNOFF OPEN after 4573 s (76
-minutes) of wall time, inside the 90-minute budget; its CPU time was not measured. The
+minutes) of wall time, inside the 90-minute budget; its CPU time was not measured. A second clean-clone CI run, of 909d1ea (documents only on top of f6c833c), ended in SIGNOFF OPEN with the same 40 of 41 items and the four faults caught, after 3902 s (65 minutes) of wall time and 380 CPU-minutes (``/usr/bin/time`` around the run: 22712 s user, 85 s system); spec check 2531 s, faults 1332 s. The
 CI run of 779611f took 86 minutes and 498 CPU-minutes, and that of 11e1fdd 111 minutes
 and 645 CPU-minutes. Each bench's minutes below are from its run folder (the command's
 start to its last printed figure), with every core busy, and the CPU minutes are the
