@@ -8,7 +8,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_subckt 1; s
 
 .SECONDARY:
 
-.PHONY: all netlists venv test signoff check lock-transient time-segment standby flow plots area crossings rows clean
+.PHONY: all netlists venv test signoff check lock lock-transient time-segment standby flow plots area crossings rows clean
 
 all: netlists venv
 
@@ -39,6 +39,12 @@ signoff: all
 	signoff run signoff/orcdqs.toml
 
 check: test signoff
+
+# LOCK FROM A PHASE ERROR
+# the loop bench's settling run at typical, without its transistor run, and doc/lock_transient.png from it
+lock: all
+	signoff sim signoff/orcdqs.toml lock_short --corner tt
+	$(PYTHON) -m tools.plots lock_settling build/signoff/orcdqs.sim.lock_short/spec/lock_short/tt doc/lock_transient.png
 
 # LONG RUNS (recorded in the datasheet, not part of CI)
 lock-transient: all

@@ -223,7 +223,7 @@ def preset_run(corner):
 
 def main():
     corner = spice.corner()
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(spice.workers(2)) as pool:
         code_job = pool.submit(code_run, corner)
         preset_job = pool.submit(preset_run, corner)
         exponent_job = pool.submit(exponent_run, corner)

@@ -1,5 +1,5 @@
-"""Divider ratio at every N, P and S changed together mid-run, the first edge after reset, and the fastest input
-that still counts right."""
+"""Divider ratio at every N, at the fastest and the slowest input, and the first edge after reset. The stimulus,
+deck and counts here also serve the bench of P and S changed mid-run (benches.divider_switch)."""
 
 import concurrent.futures
 import dataclasses
@@ -16,21 +16,15 @@ BITS = ("p0", "p1", "p2", "s0", "s1")
 # stops at the first that reaches the target, at most one band step above 4 GHz. It recounts the fastest band at
 # vhigh only when that band misses the target at vmid, which happens at ss alone, where the band gives 4.7 GHz at
 # vhigh; and it recounts the slowest band at vlow only when that band already reaches the target at vmid, at ff,
-# where it gives 1.6 GHz. The slowest band at vmid at ss is about 1.7 GHz. So every check runs at 4.8 GHz, and
-# every N is counted again at 1.5 GHz, where the dynamic nodes hold longest.
+# where it gives 1.6 GHz. The slowest band at vmid at ss is about 1.7 GHz. So every N is counted at 4.8 GHz, and
+# again at 1.5 GHz, where the dynamic nodes hold longest.
 FAST, SLOW = 4.8e9, 1.5e9
 
-# CHANGES OF P AND S
-# The chain holds every ordered pair of N once, in segments of four changes that each start from a restart at
-# another N. Offsets are in input cycles from the counter edge at which the divider takes P and S for the reload
-# that a change aims at: half, a quarter and a tenth of a cycle either side of it, on it, one and five cycles early,
-# and four cycles late, where the counters load.
-CHAIN = (12, 13, 12, 14, 13, 14, 12, 15, 14, 15, 12, 16, 15, 13, 16, 14, 16, 13, 15, 16, 12)
-PER_SEGMENT = 4
-OFFSETS = (-0.5, 0.0, 0.5, -5.0, -0.25, 0.25, -0.1, 0.1, 4.0, -1.0)
+# PERIODS
+# A restart at each N, then PERIODS_EACH periods at that N, at 4.8 GHz. With the slow ladder's seven this brings
+# the bench to just over 100.
+PERIODS_EACH = 19
 FIRST_CHANGE = 3          # the reload that the first change of a segment aims at
-SPACING = 4               # reloads from one change to the next
-TAIL = 4                  # periods counted after the last change of a segment, which brings the bench to 100
 
 # STIMULUS TIMING
 RAMP = 0.5e-9
@@ -49,11 +43,9 @@ SOURCE_OHM = "1k"         # source resistance of reset and the code bits
 # and run without the buffer's cross-coupled pull-ups, whose middle node floats while both are off and is held
 # by the cards' gate tunnelling and GIDL currents alone. Once a step fails, every shorter step from it fails too.
 # At ff 3 ps stops in some runs. Gear at 3 ps takes twice the iterations a step there and stops as well, so the
-# next try is 2 ps. Slow clocks start at 5 ps. A run that stops is repeated at the next step.
-MAX_STEPS = (5e-12, 3e-12, 2e-12, 1.5e-12)
-FIRST_STEP_ABOVE = 2e9
-# signoff runs the three corners at once beside the other benches on eight cores, so each corner takes two cores,
-# the longest runs first.
+# next try is 2 ps. A run that stops is repeated at the next step.
+FAST_STEPS = (3e-12, 2e-12, 1.5e-12)
+SLOW_STEPS = (5e-12, 3e-12, 2e-12, 1.5e-12)
 WORKERS = 2
 
 
@@ -216,7 +208,7 @@ def deck(corner, stimulus, name, step):
 def simulate(corner, run):
     stimulus = Stimulus(run)
     name = f"divider_{run.name}"
-    steps = MAX_STEPS if run.frequency < FIRST_STEP_ABOVE else MAX_STEPS[1:]
+    steps = SLOW_STEPS if run.frequency < FAST else FAST_STEPS
     for step in steps:
         try:
             spice.run(deck(corner, stimulus, name, step), corner["dir"], name, end=stimulus.stop)
@@ -286,42 +278,33 @@ def ladder(frequency, name, steps=(*N_VALUES[1:], N_VALUES[0])):
     return Run(name, frequency, [Segment(N_VALUES[0], changes)])
 
 
-def chain_segment(part, frequency):
-    """Part of the chain of every ordered pair of N, each change at its own offset from a reload.
-
-    Changes come every SPACING reloads, so the N between two changes has periods that no change touches."""
-    first = part * PER_SEGMENT
-    news = CHAIN[first + 1:first + PER_SEGMENT + 1]
-    changes = tuple((new, FIRST_CHANGE + k * SPACING, OFFSETS[(first + k) % len(OFFSETS)] / frequency)
-                    for k, new in enumerate(news))
-    return Segment(CHAIN[first], changes, tail=TAIL)
-
-
 def plan():
-    """A fast run for each segment of the chain, the longest first, then the slow ladder, which costs about as much
-    as the shortest of them."""
-    fast = [Run(f"fast_{part}", FAST, [chain_segment(part, FAST)]) for part in range(len(N_VALUES))]
-    return sorted(fast, key=lambda run: Stimulus(run).stop, reverse=True) + [ladder(SLOW, "slow")]
+    """The slow ladder, which takes the most steps, then a fast run at each N, the longest first."""
+    fast = [Run(f"fast_n{n}", FAST, [Segment(n, tail=PERIODS_EACH)]) for n in reversed(N_VALUES)]
+    return [ladder(SLOW, "slow")] + fast
+
+
+def run_all(runs):
+    """Result of each run by name, the runs shared among the bench's workers."""
+    corner = spice.corner()
+    level = corner["vdd"] / 2
+    with concurrent.futures.ThreadPoolExecutor(spice.workers(WORKERS)) as pool:
+        outcomes = pool.map(lambda run: evaluate(*simulate(corner, run), level), runs)
+        return dict(zip([run.name for run in runs], outcomes))
 
 
 def main():
-    corner = spice.corner()
-    level = corner["vdd"] / 2
-    runs = plan()
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        outcomes = pool.map(lambda run: evaluate(*simulate(corner, run), level), runs)
-        results = dict(zip([run.name for run in runs], outcomes))
-    fast = [results[run.name] for run in runs if run.frequency == FAST]
-    slow = results["slow"]
-    # The slow ladder's changes land five cycles clear of their reloads, so a miscount there is a ratio error.
-    print(f"ratio_errors = {sum(result.ratio for result in fast) + slow.ratio + slow.switch}")
-    print(f"switch_errors = {sum(result.switch for result in fast)}")
+    results = run_all(plan())
+
+    # The slow ladder's changes land five cycles clear of their reloads, so a miscount there is a ratio error too.
+    errors = {name: result.ratio + result.switch for name, result in results.items()}
+    print(f"ratio_errors = {sum(errors.values())}")
     print(f"periods_checked = {sum(result.periods for result in results.values())}")
     restarts = [restart for result in results.values() for restart in result.restarts]
     print(f"restart_errors = {len(divider_figures.restart_errors(restarts, N_VALUES))}")
     for n in N_VALUES:
         print(f"restart_cycles_n{n} = {divider_figures.worst_restart(restarts, n)}")
-    counted = all(result.ratio + result.switch == 0 for result in fast)
+    counted = all(errors[name] == 0 for name in results if name.startswith("fast"))
     print(f"fmax_ghz = {FAST / 1e9 if counted else 0.0:.1f}")
     print(f"cpu_minutes = {spice.cpu_minutes():.2f}")
 

@@ -27,12 +27,14 @@ PHASES = 8
 # Against kicks 2 periods apart, each read over the whole period before the next, the ring's share of the jitter
 # moved by 0.6%, the sensitivity's peak by 0.9% and the false lost_lock interval by 2.4%, in half the run time.
 # LINEAR_KICKS more of twice the charge follow at the phases of the first ones, as the check of linearity.
+# Sixteen kicks and two of twice the charge, against 24 and 4, moved the ring's share of the jitter by 0.1% and the
+# sensitivity's peak by 0.3%, and shortened the kicked runs by 30%.
 # The kicked runs share every breakpoint with the unkicked one, so their time steps differ only after a kick.
-KICKS = 24
+KICKS = 16
 KICK_PERIODS = 1
 READ_WINDOW = 0.4
 KICK_CHARGE = 0.1e-15
-LINEAR_KICKS = 4
+LINEAR_KICKS = 2
 KICK_START = 1.0e-9
 KICK_EDGE = 1e-12
 # 200 steps a period at 4 GHz, as the kit's notes ask for jitter
@@ -401,9 +403,11 @@ def main():
     h = shifts[:KICKS] / KICK_CHARGE
     order = np.argsort(phases[:KICKS])
     # The kicks of twice the charge land a little off the phases of the first ones, where the sensitivity is
-    # interpolated; its slope is steep there, so the difference is taken in parts of the peak.
+    # interpolated; its slope is steep there, so the difference is taken in parts of the peak. A periodic cubic
+    # follows the curvature between kicks, where straight lines read 3.7% of the peak against the cubic's 1.3% in
+    # the run with 24 kicks.
     doubled = shifts[KICKS:] / (2 * KICK_CHARGE)
-    interpolated = np.interp(phases[KICKS:], phases[:KICKS][order], h[order], period=1)
+    interpolated = jitter_figures.cycle_interpolate(phases[:KICKS], h, phases[KICKS:])
     linear_error = float(np.max(np.abs(doubled - interpolated)) / np.max(np.abs(h)))
     if np.max(spread) > 0.1 * np.max(np.abs(shifts)):
         raise jitter_figures.JitterFigureError("the ring's edges had not settled between kicks")

@@ -26,7 +26,7 @@ RETRIES = 1
 # its steady state there.
 STRETCH = 2.0
 MARGIN = 1.1
-WORKERS = 2
+WORKERS = spice.workers(len(TARGETS))
 
 # LOOP BREAK
 # The loop opens at the gate of the amplifier's feedback transistor. 1 MH carries vreg to it at DC and 1 F brings
@@ -82,11 +82,17 @@ def search(corner, tap):
     loads = [(tap[name], ring.ring_load(current, tap["vmid"], 1.0)) for name in band_search.TAPS]
     outputs, _ = ring.regulator_dc(corner, loads, "regulator_taps")
     vreg = dict(zip(band_search.TAPS, outputs))
-    points = {(SEARCH_ORDER[0], "vlow"): vreg["vlow"]}
-    points |= {(band, "vmid"): vreg["vmid"] for band in SEARCH_ORDER}
+    # The slowest band at vlow is the longest window of the sweep, about a third of the run, and the search counts
+    # it only when that band already reaches a target at vmid, so it runs on its own when the search asks for it.
+    points = {(band, "vmid"): vreg["vmid"] for band in SEARCH_ORDER}
     points[SEARCH_ORDER[-1], "vhigh"] = vreg["vhigh"]
     found = run_ring(corner, "bands", points, 1 / f_probe, tap["vmid"])
-    frequency = lambda band, name: found[band, name][0]
+
+    def frequency(band, name):
+        if (band, name) not in found:
+            found.update(run_ring(corner, f"band{band}_{name}", {(band, name): vreg[name]}, 1 / f_probe, tap["vmid"]))
+        return found[band, name][0]
+
     chosen = {n: band_search.search_band(frequency, target, SEARCH_ORDER) for n, target in TARGETS.items()}
     return chosen, vreg, found
 

@@ -22,15 +22,17 @@ SIGNS = {"up": 1, "dn": -1}
 # corner's own. One comparison every SPACING: ref rises at the start and div the error later (div minus ref at the
 # PFD's inputs, positive with up leading), or earlier for a negative error. The div source leads by the skew that a
 # calibration run reads between the two inputs at coinciding sources, once a corner. in_window is read SAMPLE after
-# the start, by when the later input's delayed tap has clocked its flop and the NOR has settled (at ss in_window moves
-# some 0.41 ns after the start), and before the next comparison reaches it. The pump takes up and dn into a held
-# vctrl, and the window's input load hangs on upb and dnb.
+# the start, by when the later input's delayed tap has clocked its flop and the NOR has settled, and before the next
+# comparison reaches it. in_window moves 0.29 to 0.36 ns after the start at tt and 0.38 to 0.42 ns at ss, but 0.49 ns
+# at ss where the error sat on the flop's setup and the flop resolved late, which a read at 0.5 ns caught at 0.085 V.
+# The next comparison moves it 0.26 ns after its own start at ff. The pump takes up and dn into a held vctrl, and the
+# window's input load hangs on upb and dnb.
 # At ss a SPACING of 0.4 ns moved the window's edge by 0.4 ps against 0.5 ns, since the replica stages had not come
 # to rest from the comparison before.
 SPACING = 0.5e-9
 FIRST = 0.4e-9
 EDGE = 20e-12
-SAMPLE = 0.5e-9
+SAMPLE = 0.6e-9
 ERROR_TOLERANCE = 0.5e-12
 # The kit cells' extracted nets have no operating point, so the run starts from uic with vreg ramped and the PFD held
 # in reset until ENABLE. A step over 2 ps lets those nets run away at the default charge tolerance. At ff the band 5
@@ -48,8 +50,10 @@ CALIBRATION = 3
 # one sign always sets the flop that decides the other, the signs alternate, and a zero error goes first and between
 # two of one sign. A round is one transient with both signs. It tests the guess and a step either side, widens by
 # WIDEN steps toward the side that missed, and fills in the bracket. The threshold moves by a step or less from one
-# band to the next, so the bands of one frequency run in turn, each from the thresholds of the band before, and the
-# first from first_guess, a fit of the window to T/8 at tt. A guess within 4 ps takes two rounds at most.
+# band to the next, so the bands of one frequency run in turn, each from the thresholds of the band before. The
+# longest walk starts from first_guess, a fit of the window to T/8 at tt, and the other waits for that walk's first
+# result, moved to its own frequency along the fit's slope: at ss the fit missed the first band of both walks by
+# 2 ps or more, and a miss costs a round. A guess within 4 ps takes two rounds at most.
 LOWEST, HIGHEST = 10e-12, 60e-12
 RESOLUTION = 1e-12
 WIDEN = 4
@@ -276,12 +280,28 @@ def resolve(corner, band, vreg, name, guess):
     raise window_figures.FigureError(f"{name}: the threshold is not resolved in {ROUNDS} rounds")
 
 
-def walk(corner, points):
-    """{(band, frequency): {sign: threshold}} of points [((band, frequency), vreg)] of one frequency, in turn."""
+def moved_guess(lead, target):
+    """{sign: threshold} expected at target from lead, (frequency, {sign: threshold}) found there, along the fit's
+    slope."""
+    frequency, found = lead
+    shift = GUESS_SLOPE * (1 / (8 * target) - 1 / (8 * frequency))
+    return {sign: value + shift for sign, value in found.items()}
+
+
+def walk(corner, points, start=first_guess, lead=None):
+    """{(band, frequency): {sign: threshold}} of points [((band, frequency), vreg)] of one frequency, in turn, the first
+    from start(frequency). lead, a Future, is given (frequency, {sign: threshold}) of the first point, or the error."""
     found, guess = {}, None
-    for (band, frequency), vreg in points:
-        guess = resolve(corner, band, vreg, f"b{band}_{frequency / 1e9:.0f}g", guess or first_guess(frequency))
-        found[band, frequency] = guess
+    try:
+        for (band, frequency), vreg in points:
+            guess = resolve(corner, band, vreg, f"b{band}_{frequency / 1e9:.0f}g", guess or start(frequency))
+            found[band, frequency] = guess
+            if lead is not None and not lead.done():
+                lead.set_result((frequency, guess))
+    except BaseException as error:
+        if lead is not None and not lead.done():
+            lead.set_exception(error)
+        raise
     return found
 
 
@@ -293,7 +313,7 @@ def walks(points):
 
 def main():
     corner = spice.corner()
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(spice.workers(WORKERS)) as pool:
         skew = pool.submit(input_skew, corner)
         vregs, tuned = tuning(pool, corner)
         print(f"input_skew_ps = {skew.result() * 1e12:.2f}")
@@ -309,7 +329,10 @@ def main():
                 points[band, target] = vregs[band, target]
         if not points:
             raise window_figures.FigureError("no band reaches 3.0 or 4.0 GHz")
-        runs = [pool.submit(walk, corner, run) for run in walks(points)]
+        leader, *others = walks(points)
+        lead = concurrent.futures.Future()
+        runs = [pool.submit(walk, corner, leader, lead=lead)]
+        runs += [pool.submit(walk, corner, run, lambda target: moved_guess(lead.result(), target)) for run in others]
         found = {key: value for run in runs for key, value in run.result().items()}
 
     thresholds = {}

@@ -1,5 +1,6 @@
 """Loop bench at N = 14: block measurements, the fitted model, the settling run and the transistor run."""
 
+import argparse
 import concurrent.futures
 import dataclasses
 import sys
@@ -15,7 +16,7 @@ FREF = blocks.FREF
 START_ERROR = 100e-12          # div lags ref at the first edge
 OFFSET_ERROR = 30e-12          # transistor run, started in lock: half the loop_start limit, for a miss either way
 STOP_MARGIN = 0.4e-9           # past the last reference edge, for its div edge
-WORKERS = 3                    # ngspice processes at once
+WORKERS = spice.workers(3)     # ngspice processes at once
 NO_OPERATING_POINT = "The operating point could not be simulated"
 SPARSE = ".option chgtol=1e-17\n"
 # The transistor runs take chgtol 1e-16, about half the time of the settling run's 1e-17. At 1e-16 the step collapses
@@ -26,6 +27,10 @@ TRANSISTOR_TOLERANCE = ".option chgtol=1e-16 klu\n"
 TRANSISTOR_TRIES = ((TRANSISTOR_TOLERANCE, "tran 2p "), (TRANSISTOR_TOLERANCE, "tran 1.8p "),
                     (blocks.CHARGE_TOLERANCE, "tran 2p "))
 FILTER_C1 = ("xfilter.vr", "xfilter.vc1")   # both sides of the hold switch
+# 50 steps a reference period, the settling run's fastest clock. The edges set most of its steps: against 20 ps at
+# tt it took 40% fewer timepoints and moved no cycle's phase error by more than 0.3 ps. A 200 ps step let the
+# behavioural divider's edge fall inside one step; 80 ps ran through at tt and ff.
+SETTLING_STEP = "80p"
 
 
 def note(text):
@@ -65,14 +70,19 @@ def settling_deck(corner, measured, vlock, vreg_lock, cycles, theta0):
     for net in ("ref", "div", "up", "upb", "dn", "dnb", "iref", "vctrl", "vreg", "vlow", "vmid", "vhigh"):
         deck += f"Cw_{net} {net} 0 {{0.15f*wire_scale}}\n"
     deck += f".ic v(vctrl)={vlock} {' '.join(f'v({node})={vlock}' for node in FILTER_C1)} v(vreg)={vreg_lock} v(phase)={theta0}\n"
-    deck += blocks.tran_control("20p", stop, ["v(ref)", "v(div)", "v(vctrl)", "v(vreg)", f"v({FILTER_C1[1]})"], "settle")
+    deck += blocks.tran_control(SETTLING_STEP, stop, ["v(ref)", "v(div)", "v(vctrl)", "v(vreg)", f"v({FILTER_C1[1]})"], "settle")
     return deck, stop
 
 
-def cycle_errors(table, vdd):
+def cycle_errors(table, vdd, column):
+    """The phase error of each compared reference edge, and column at that edge."""
     ref = waves.crossings(table["time"], table["v(ref)"], vdd / 2)
     div = waves.crossings(table["time"], table["v(div)"], vdd / 2)
-    return ref, waves.phase_errors(ref, div)
+    errors = waves.phase_errors(ref, div)
+    compared = [edge for edge in ref if np.min(np.abs(div - edge)) < np.median(np.diff(ref)) / 2]
+    if len(compared) != errors.size:
+        raise spice.SimulationError(f"{errors.size} phase errors for {len(compared)} compared reference edges")
+    return errors, np.interp(compared, table["time"], table[column])
 
 
 # TRANSISTOR RUN (every block as transistors)
@@ -83,6 +93,8 @@ PROBE_EXTRA = 2                # the probe runs N and this many ring periods at 
 EDGE = 20e-12                  # of the reference source; its mid-point comes half of it after the start of the edge
 KICK_BEFORE = (-1.0e-9, -0.1e-9)   # vctrl averaged over this window about the first reference edge
 KICK_AFTER = (0.4e-9, 1.3e-9)      # and over this one, past the pump pulse and the reset overlap
+# the specification's count; the phase buffer's pull-up node holds their step to 2 ps
+TRANSISTOR_CYCLES = 10
 
 
 # Nodes of the operating point by their name inside the analog top
@@ -312,10 +324,10 @@ def settling(corner, measured, parameters, vlock, vreg_lock, cycles):
             raise
         _, table = blocks.table_run(corner, sparse, "settle_sparse", stop)
     note(f"settling run: {stop * 1e9:.0f} ns in {(time.time() - began) / 60:.1f} minutes")
-    _, errors = cycle_errors(table, corner["vdd"])
-    errors = errors[:cycles]
+    errors, vctrl = cycle_errors(table, corner["vdd"], "v(vctrl)")
+    errors, vctrl = errors[:cycles], vctrl[:cycles]
     state = loop.State(vctrl=vlock, vc1=vlock, phase_error=float(errors[0]), frequency_error=0.0)
-    return errors, loop.simulate(parameters, state, errors.size)
+    return errors, loop.simulate(parameters, state, errors.size), vctrl
 
 
 def lock_start(corner, band, vreg_at, points, n=N):
@@ -338,13 +350,16 @@ def lock_state(corner, n, pool, workers=WORKERS):
 
 
 def started_run(corner, band, vreg_at, points, start):
-    """The ten-cycle transistor run from the lock preset of lock_start (a future)."""
+    """The short transistor run from the lock preset of lock_start (a future)."""
     vlock, _, kvco = start.result()
-    return transistor_run(corner, blocks.tuning(band, vreg_at, points), vlock, vlock, kvco, OFFSET_ERROR, 10,
-                          "transistors")
+    return transistor_run(corner, blocks.tuning(band, vreg_at, points), vlock, vlock, kvco, OFFSET_ERROR,
+                          TRANSISTOR_CYCLES, "transistors")
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--settling", action="store_true", help="the block measurements and the settling run alone")
+    args = parser.parse_args()
     spice.NICENESS = 0
     corner = spice.corner()
     began = time.time()
@@ -354,15 +369,17 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         band, runs, load, vreg_at, points, start = lock_state(corner, N, pool)
         futures = blocks.submit(pool, corner, N, band, load, vreg_at, ring=points)
-        transistors = pool.submit(started_run, corner, band, vreg_at, points, start)
+        if not args.settling:
+            transistors = pool.submit(started_run, corner, band, vreg_at, points, start)
         measured = blocks.collect(futures, band, runs, vreg_at, log=note)
         blocks.save(measured, corner["dir"] / "blocks.json")
         parameters = model_parameters(measured, corner)
         vlock, vreg_lock, kvco = start.result()
         cycles = settling_cycles(parameters, vlock)
         note(f"lock vctrl {vlock:.4f} V, settling run of {cycles} cycles, {(time.time() - began) / 60:.1f} minutes in")
-        errors, model = pool.submit(settling, corner, measured, parameters, vlock, vreg_lock, cycles).result()
-        run, probe = transistors.result()
+        errors, model, vctrl = pool.submit(settling, corner, measured, parameters, vlock, vreg_lock, cycles).result()
+        if not args.settling:
+            run, probe = transistors.result()
     note(f"loop bench: {(time.time() - began) / 60:.1f} minutes")
 
     figures = {
@@ -380,9 +397,22 @@ def main():
         "overlap_ps": measured.overlap * 1e12,
         "settle_cycles": errors.size,
     }
-    run_errors, counts, vctrl_at_ref, kick = transistor_figures(run, corner["vdd"])
+    np.savetxt(corner["dir"] / "settle_errors.txt", np.column_stack([errors, model.phase_error[:errors.size]]),
+               header="transistor_s model_s")
+    np.savetxt(corner["dir"] / "settle_transient.txt", np.column_stack([errors, vctrl]), header="phase_error_s vctrl_v")
+    if not args.settling:
+        figures |= transistor_summary(run, probe, corner["vdd"])
+    figures["cpu_minutes"] = spice.cpu_minutes()
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def transistor_summary(run, probe, vdd):
+    """The figures of the short transistor run."""
+    figures = {}
+    run_errors, counts, vctrl_at_ref, kick = transistor_figures(run, vdd)
     figures["count_errors"] = lock_figures.count_errors(counts, N)
-    # the pump's kick on vctrl across the first comparison; the integral path moves microvolts in ten cycles
+    # the pump's kick on vctrl across the first comparison; the integral path moves microvolts in a few cycles
     figures["correction_ok"] = lock_figures.correction_ok(kick, run_errors[0], cycles=1)
     figures["correction_kick_mv"] = (kick[1] - kick[0]) * 1e3
     figures["start_error_ps"] = lock_figures.start_error_ps(run_errors)
@@ -390,10 +420,7 @@ def main():
     figures["transistor_restart_periods"] = probe.periods
     figures["transistor_probe_ghz"] = probe.frequency / 1e9
     figures["transistor_cycles"] = len(counts)
-    np.savetxt(corner["dir"] / "settle_errors.txt", np.column_stack([errors, model.phase_error[:errors.size]]),
-               header="transistor_s model_s")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    return figures
 
 
 if __name__ == "__main__":

@@ -362,7 +362,7 @@ def main():
     filter_rc = filter_values(corner)
     figures = {}
 
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(spice.workers(WORKERS)) as pool:
         # BLOCKS
         first = pool.submit(first_period, corner)
         pumps = pool.submit(pump_and_taps, corner, ns, "pump")

@@ -18,10 +18,13 @@ CALIBRATION = 3
 BAND = 3
 
 # The kit cells' extracted nets give no operating point (NaN, or a first step that never converges), so the run
-# starts from uic with the flops held in reset. KLU runs those nets about five times faster than SPARSE. Against
-# 1 ps, a 2 ps step moves the overlap by 0.08 ps at most and a net pulse by 0.1 ps over the three corners; 5 ps
-# moves the edges at the PFD inputs by more than the 0.2 ps that the phase errors are set to.
-MAX_STEP = "2p"
+# starts from uic with the flops held in reset. KLU runs those nets about five times faster than SPARSE.
+# ngspice's default chgtol of 1e-14 C is above the charge on the kit buffers' internal nodes, so any step over
+# 2 ps runs through their first edge and then fails (timestep too small). At 1e-18 C the step control follows
+# those edges and takes long steps between them. At tt, a 20 ps bound moves every figure by 0.06 ps at most
+# against 2 ps with the same chgtol, and the tighter chgtol moves the net pulses by up to 0.16 ps.
+MAX_STEP = "20p"
+OPTIONS = ".options method=trap rshunt=1e12 klu chgtol=1e-18"
 
 
 def pulse_train(edges, vdd):
@@ -42,7 +45,7 @@ def deck(corner, offsets, stop):
 .include {corner['netlist']}
 .include {spice.ROOT / 'build/cp.spice'}
 .include {spice.ROOT / 'spice' / blocks.WINDOW_FILE}
-.options method=trap rshunt=1e12 klu
+{OPTIONS}
 
 * STIMULUS
 vsupply vdd 0 {{vdd}}

@@ -54,12 +54,13 @@ PROBE_SETTLE, PROBE_MEASURE = 3, 3
 COLD_MARGIN = 1.2
 
 # RUN LENGTH
-# The step is held to 1 ps. At 2 ps the nominal ring's spacings wobbled by 0.1 ps from one period to the next and a
-# sample's figures moved by up to 0.15 ps and 0.05% against 1 ps, for 1.35 times less run time. At 1 ps a sample
-# started from the nominal state keeps its spacings within 0.03 ps and its duty within 0.01% over eleven periods
-# from the first one on, so one period settles and two are measured.
-MAX_STEP = 1e-12
-SETTLE_PERIODS, MEASURE_PERIODS = 1, 2
+# The samples measure edge times, so every run takes 200 steps a period at 4 GHz (1.25 ps). At 2 ps the nominal
+# ring's spacings wobbled by 0.1 ps from one period to the next and a sample's figures moved by up to 0.15 ps and
+# 0.05% against 1 ps. At 1 ps a sample started from the nominal state keeps its spacings within 0.03 ps and its duty
+# within 0.01% over eleven periods from the first one on, so one period settles and one is measured. At 1.25 ps a
+# sample's first period is within 0.06 ps and 0.03% of its mean over two, and the 3-sigma figures within 0.01 ps.
+MAX_STEP = 1 / (200 * TARGET)
+SETTLE_PERIODS, MEASURE_PERIODS = 1, 1
 # The samples start from the nominal ring's state at the time point from which its clk0 next rises ALIGN periods
 # after the settle period, so that a run ends TAIL periods after the last phase's last falling edge, (7/8 + 1/2)
 # of a period after the last clk0 edge. Mismatch moves that clk0 edge by a few percent of a period. A sample whose
@@ -68,8 +69,8 @@ SETTLE_PERIODS, MEASURE_PERIODS = 1, 2
 ALIGN, TAIL = 0.05, 0.1
 LAST_FALL = 7 / 8 + 1 / 2
 STOP_MARGIN = 1.6
-# Two ngspice processes at once, since CI runs six of these benches beside other benches on eight cores
-WORKERS = 2
+# Two ngspice processes at once on eight cores, one on fewer, since CI runs six of these benches beside others
+WORKERS = spice.workers(2)
 
 
 def ps(time):
@@ -165,7 +166,7 @@ def deck(corner, name, cells_file, band, vreg, stop, state, vectors):
               "xosc 0 en band0 band1 band2 clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 divclk vreg vdd 0 ring_clocks",
               "cdivclk divclk 0 {5f*wire_scale}", ""]
     lines += [f".ic v({node})={value:.6f}" for node, value in state.items()]
-    # at a 1 ps step the kit cells' nodes need no tighter charge tolerance than the default
+    # at a 1.25 ps step the kit cells' nodes need no tighter charge tolerance than the default
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", ring.SHUNT_OPTION]
     lines += [f"tran 1p {ps(stop)} 0 {ps(MAX_STEP)} uic", spice.end_marker(),
               f"wrdata {name}.txt {' '.join(vectors)}", ".endc", ".end", ""]

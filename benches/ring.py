@@ -21,8 +21,8 @@ MAX_STEP = 2e-12
 # and the run's last ten periods give the final one. The start run ends START_PERIODS periods of band 0 at vmid less
 # 10 mV, from the probe, after en: 7 ns at ss and 0 C, where the start is slowest, and 3.6 ns at ff.
 START_PERIODS = 22
-# Two ngspice processes at once, since CI runs twelve of these benches side by side on eight cores
-WORKERS = 2
+# Two ngspice processes at once on eight cores, one on fewer, since CI runs twelve of these benches side by side
+WORKERS = spice.workers(2)
 # Every wire load runs the start test. At the drawn load the bench also sweeps the two levels across vmid, for Kvco,
 # the regulator's pole and the supply current, which the datasheet gives; the runs at other wire loads serve the
 # range and start rows alone, so they sweep vlow and vhigh and print no Kvco or supply.

@@ -92,23 +92,15 @@ C {lab_pin.sym} 760 520 0 0 {name=l51 lab=in_window}
 T {high when both flops are set} 760 550 0 0 0.15 0.15 {}
 T {in_window holds to the stage delay less the flop's setup, plus the 2.3 ps (tt) that the late tap's inverters take over the early tap's;} 0 360 0 0 0.2 0.2 {}
 T {more fixed delay, or a fraction of the stage with a kit delay, takes 3 GHz past 50 ps at tt or ss} 0 390 0 0 0.2 0.2 {}
-C {cap.sym} 0 760 0 0 {name=Cup_early value="\{0.15f*wire_scale\}"}
+C {noconn.sym} 0 730 0 0 {name=n1}
 C {lab_pin.sym} 0 730 0 1 {name=l52 lab=up_early}
-C {lab_pin.sym} 0 790 0 1 {name=l53 lab=vss}
-T {0.15 fF: wire to the flop} 60 715 0 0 0.2 0.2 {}
-C {cap.sym} 360 760 0 0 {name=Cup_late value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 360 730 0 1 {name=l54 lab=up_late}
-C {lab_pin.sym} 360 790 0 1 {name=l55 lab=vss}
-T {0.15 fF: wire to the flop} 420 715 0 0 0.2 0.2 {}
-C {cap.sym} 720 760 0 0 {name=Cdn_early value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 720 730 0 1 {name=l56 lab=dn_early}
-C {lab_pin.sym} 720 790 0 1 {name=l57 lab=vss}
-T {0.15 fF: wire to the flop} 780 715 0 0 0.2 0.2 {}
-C {cap.sym} 1080 760 0 0 {name=Cdn_late value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 1080 730 0 1 {name=l58 lab=dn_late}
-C {lab_pin.sym} 1080 790 0 1 {name=l59 lab=vss}
-T {0.15 fF: wire to the flop} 1140 715 0 0 0.2 0.2 {}
-T {xschem takes a net that reaches the flops from the code block alone as undriven, so each carries its wire as a drawn capacitor} 0 670 0 0 0.2 0.2 {}
+C {noconn.sym} 360 730 0 0 {name=n2}
+C {lab_pin.sym} 360 730 0 1 {name=l53 lab=up_late}
+C {noconn.sym} 720 730 0 0 {name=n3}
+C {lab_pin.sym} 720 730 0 1 {name=l54 lab=dn_early}
+C {noconn.sym} 1080 730 0 0 {name=n4}
+C {lab_pin.sym} 1080 730 0 1 {name=l55 lab=dn_late}
+T {xschem fails a net into the flops that only the code block drives, so each carries a noconn mark; the mark adds no device} 0 670 0 0 0.2 0.2 {}
 T {ring_stage and phase_buffer have no symbols; they are called here as in the ring's SPICE level} 0 1010 0 0 0.2 0.2 {}
 C {code_shown.sym} 0 1060 0 0 {name=s1 only_toplevel=false value="* up: shaping stage, replica stage and the replica's next stage, all on the ring's band
 xup_shape up_t up_b up_ap up_an band0 band1 band2 vss vreg vss ring_stage

@@ -166,7 +166,10 @@ it to the end, so a write of SEARCH during a search applies to the next one. in_
 comes from the lock window's flops, which are clocked by up and dn, so it enters the
 reference domain through two flops, and the counters see each comparison two cycles
 late. Lock is 16 consecutive cycles with in_window high, and the sticky lost_lock, armed
-by lock, sets after 4 consecutive misses.
+by lock, sets after 16 consecutive misses. A real loss of lock is flagged 18 reference
+cycles (72 ns) after the first comparison outside the window: the 16 misses and the two
+synchroniser cycles (logic bench, case reference_step_lost, a reference 10% fast while
+locked at N = 14, model).
 
 Standby holds the PFD through pump_on, opens hold, turns off the regulator and holds
 the divider in reset, while the bias, the pump's amplifier, the band and the registers
@@ -178,13 +181,13 @@ edge. A wake searches again only if band_valid is clear.
 A disable keeps the band and the held control voltage, so a later enable, alone or
 written together with standby, brings the bias up and then wakes as from standby. It
 relocks without a new search. While the PLL is off the bias's taps float up to vdd and
-C1 rises about 42 times faster than it droops in standby (0.33 mV/us at ff and 105 C,
-signoff sim standby, schematic), so each cycle off counts 64 cycles toward the
+C1 rises 0.331 mV/us at ff and 105 C (standby bench, ``signoff sim standby``,
+schematic), 41.5 times the held droop in standby that sets the long-standby count
+(31.45 mV in 985,902 cycles). Each cycle off therefore counts 42 cycles toward the
 long-standby count, and the count stops at its top. At the default count an enable
-after more than 16383 cycles (65.5 us) off, or a wake after a standby longer than the
-count, presets C1 to vmid for the settling count; shorter ones keep C1 at its held
-value, which rises at most 21.6 mV while off (logic bench, plant at ff with that rise).
-Every path to pump_on therefore passes a settle of C1, at vmid or at its held value.
+after more than 23,472 cycles (93.9 us) off, or a wake after a standby longer than
+the count, presets C1 to vmid for the settling count. Shorter ones keep C1 at its
+held value, which rises at most 30.4 mV while off (logic bench, relock set). Every path to pump_on therefore passes a settle of C1, at vmid or at its held value.
 
 .. list-table:: Ports of orcdqs_logic
    :header-rows: 1
@@ -351,7 +354,7 @@ Every path to pump_on therefore passes a settle of C1, at vmid or at its held va
      -
      - 31:12
      - long-standby count in units of 16 reference cycles (up to 67 ms)
-     - 65536 (1048576 cycles, 4.19 ms)
+     - 61618 (985888 cycles, 3.94 ms)
      - read and write
 
 A CONFIG field counts as written only when its value changes. A change of n, band or
@@ -713,16 +716,117 @@ within the window (lock exactly 19 cycles after the release, two of them the in_
 synchroniser's), a disable followed by enable written with standby and then wake (C1
 0.01 mV from its held value when pump_on rises, relock 140 ns), an enable after a short
 disable (no preset) and after one longer than the long-standby count (C1 preset to
-within 1 mV of vmid), a disable of 16383 cycles and one of 16384 at ff with C1 rising
-0.33 mV/us while off (no preset, C1 21.6 mV up and relock 784 ns; preset to vmid and relock
-808 ns), the held count stepping 64 a cycle off and stopping at its top, a write of SEARCH.window = 0 (refused, window_refused set), a
+within 1 mV of vmid), relock at ff and 105 C after standbys of 10 us to one cycle past
+the long-standby count and after disables of 1 us to 100 us, each against its figure in
+the relock table below, a disable of 23,472 cycles and one of 23,473 at ff and 105 C with
+C1 rising 0.331 mV/us while off (no preset, C1 30.4 mV up and relock 812 ns after the
+release; preset to vmid and relock 840 ns), the held count stepping 42 a cycle off and
+stopping at its top, a reference 10% fast while locked (lost_lock 18 cycles after the
+first miss), a write of SEARCH.window = 0 (refused, window_refused set), a
 window write from 64 to 128 in the middle of a search (the search keeps 64 and ends in
 the band of either length), standbys of the
 long-standby count and one cycle either side, a change of n while locked, a forced band
 change while locked (lost_lock sets), writes of n = 11 and 17 while locked, and writes
-to addresses that do not exist. The plant gives in_window from T/8 of the ring, not
-from the lock_window leaf's measured window (see the lock window's table), and carries
-the synchroniser's two cycles.
+to addresses that do not exist. The plant counts a comparison in the window against the
+lock window leaf's threshold for the side that leads, by band and frequency as a
+fraction of T/8 between 3 and 4 GHz. At tt and at ss these are the lock_window bench's
+figures by band with the leaf's four extra caps removed (``signoff sim`` runs of the
+bench), at ff and 0 C its widest (3 GHz) and narrowest (4 GHz) figures from the CI run of
+f6c833c, before those caps were removed, and at ff and 105 C the model bench's 31.0 ps at
+N = 14 on the same leaf. It carries the synchroniser's two cycles.
+
+Relock after a disable and after a standby longer than 10 us. The specification's relock
+row covers 10 us of standby. A longer standby lets the held control droop, and a disable
+lets it rise (0.331 mV/us at ff and 105 C), so the loop starts further from lock and
+relock takes longer. Past the long-standby count the wake presets C1 to vmid, which adds
+the 1.6 us settling count before the release. The table gives relock at ff and 105 C,
+N = 14, against the time off, from the logic bench's relock set with the model bench's
+standby currents, the standby bench's rise while disabled and the lock window's 31 ps at
+that point (model, not schematic; ``signoff sim logic``). Relock is counted from the
+write that ends the time off, so an enable after a disable includes the bias's 400 ns
+start. The logic case relock_ff and the two off-limit cases assert each row against
+these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time off
+     - Preset to vmid
+     - C1 at the release, from lock (mV)
+     - Write to lock (ns)
+     - Release to lock (ns)
+   * - Standby 10 us (2,500 cycles), row relock
+     - no
+     - -0.08
+     - 140
+     - 100
+   * - Standby 40 us
+     - no
+     - -0.30
+     - 164
+     - 124
+   * - Standby 100 us
+     - no
+     - -0.75
+     - 288
+     - 248
+   * - Standby 1 ms
+     - no
+     - -7.53
+     - 648
+     - 608
+   * - Standby 985,889 cycles (one past the long-standby count)
+     - yes
+     - +36.25
+     - 2480
+     - 840
+   * - Disable 1 us, then enable
+     - no
+     - +0.32
+     - 528
+     - 88
+   * - Disable 4 us, then enable
+     - no
+     - +1.29
+     - 796
+     - 356
+   * - Disable 16 us, then enable
+     - no
+     - +5.17
+     - 992
+     - 552
+   * - Disable 64 us (16,000 cycles), then enable
+     - no
+     - +20.69
+     - 1196
+     - 756
+   * - Disable 23,472 cycles (93.9 us), then enable
+     - no
+     - +30.36
+     - 1252
+     - 812
+   * - Disable 23,473 cycles, then enable
+     - yes
+     - +36.26
+     - 2880
+     - 840
+   * - Disable 100 us, then enable
+     - yes
+     - +36.26
+     - 2880
+     - 840
+   * - Disable 16,000 cycles, enable with standby, 2,500 cycles, wake
+     - no
+     - +20.62
+     - 796 (from the wake)
+     - 756
+
+Relock stays within 300 ns after a standby of up to 100 us (288 ns). After a disable of
+1 us the loop locks 88 ns after the release, but the enable first waits out the bias's
+400 ns start. A preset costs its 1.6 us settling count, so past the long-standby count
+relock is about 2.5 us from the wake and 2.9 us from an enable. In the relock set vmid
+lies 36.3 mV above the lock vctrl, where the model bench's later run gives 31.45 mV,
+because the set predates that run.
 
 Divider (divider bench in the CI run, on the doubled phase buffer that drives its
 clock: every N counted at 1.5 GHz, all 20 ordered changes of P and S
@@ -995,17 +1099,17 @@ the filter resistor are each about twice the 1.5 ps that the budget gave them: t
 regulator puts 8.4 nV/sqrt(Hz) on vreg at 1 MHz, and the 4.05 kOhm resistor
 8.2 nV/sqrt(Hz) onto vctrl, both at the ring's 17 GHz/V above the loop's bandwidth.
 
-False lost_lock in service (jitter bench, tt, the same run). lost_lock sets after four
-comparisons in a row outside the window. The bench measures the lock window's
-threshold of each sign at its own band and vreg with the lock_window bench's own
-search, and takes the phase error at the PFD from its own spectrum. The reference is
-clean, so that error is the divided output's timing, with each source already through
-its own transfer. From the spectrum it takes the correlation of the phase error from one
-comparison to the next three, and from a four-variable normal distribution the rate at
-which a run of misses reaches four on either side (orcdqs/alarm_figures.py, sampled
-one variable at a time with a fixed seed). The figure is an estimate and assumes a zero
-mean error. It covers tt, one band and one vreg, and leaves out the spectrum above
-100 MHz and any jitter of the reference and the divider.
+False lost_lock in service (jitter bench, tt, the same run). lost_lock sets after 16
+comparisons in a row outside the window. The bench measures the lock window's threshold
+of each sign at its own band and vreg with the lock_window bench's own search, and takes
+the phase error at the PFD from its own spectrum. The reference is clean, so that error
+is the divided output's timing, with each source already through its own transfer. From
+the spectrum it takes the correlation of the phase error at 1 to 16 comparisons, and
+from a 17-variable normal distribution the rate at which a run of misses reaches 16 on
+either side (orcdqs/alarm_figures.py, sequential sampling with minimax exponential
+tilting and a fixed seed, standard error under 0.5%). The figure is an estimate and
+assumes a zero mean error. It covers tt, one band and one vreg, and leaves out the
+spectrum above 100 MHz and any jitter of the reference and the divider.
 
 .. list-table::
    :header-rows: 1
@@ -1013,17 +1117,17 @@ mean error. It covers tt, one band and one vreg, and leaves out the spectrum abo
    * - Figure
      - Value
    * - Window at the loop's band, up / dn leading (ps)
-     - 28 / 27.01
-   * - Correlation of the phase error at 1, 2 and 3 comparisons
-     - 0.9489, 0.8524, 0.7573
+     - @WINDOW@
+   * - Correlation of the phase error at 1, 4 and 16 comparisons
+     - @CORR@
    * - Mean interval between false lost_lock events (years), project row, at least 10
-     - 1.849e-06
+     - @YEARS@
 
-About 36.5 ps on the narrower side is needed at 4.65 ps rms for ten years. The window
-of the third design reads 27 ps there, so the row is open (see the failure notes,
-"Widening the lock window"). The second design read 41 and 40 ps at this point in a
-``signoff sim`` run of the jitter bench, for about 29,000 years, but 53 ps at 3 GHz in
-band 0 at tt, over the lock_window limit.
+The count of 16 keeps the interval above ten years with the window 1 ps narrower
+(64 years) or the jitter 5% higher (30 years), in ``signoff sim`` runs of the jitter
+bench before the change. At 14, the least count that reads ten years, those cases give
+2.3 and 1.1 years (see the failure notes, "A false lost_lock from one excursion of the
+phase error").
 
 Regulator loop (ldo bench at every corner, 0 and 105 C). The regulator is loaded by the
 ring's incremental conductance at the lock vreg for 3.0 and 4.0 GHz in the band that
@@ -1248,8 +1352,8 @@ the schematic, ``signoff sim standby`` at each point:
 In standby the held control meets its budget of 1 mV in 10 us at ff and 105 C with
 0.079 mV (8 pA per pF), and the model's relock from it is 128 ns (Relock, above). While
 disabled the taps float up to vdd and the off preset switches leak into C1, so the
-control rises 3.3 mV in 10 us at ff and 105 C; the logic counts each cycle off as 64
-(Logic, above), so that a disable longer than 65.5 us presets C1 to vmid on the next
+control rises 3.3 mV in 10 us at ff and 105 C; the logic counts each cycle off as 42
+(Logic, above), so that a disable longer than 93.9 us presets C1 to vmid on the next
 enable. The divider's share of the supply at ff and 105 C was still moving when the run
 ended, so those two supply figures are not settled values (pending list).
 

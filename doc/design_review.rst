@@ -82,7 +82,7 @@ First review
      - Standby clears lock and freezes the counters; lost_lock is armed only after
        lock is declared.
      - Logic cases standby_10us (lost_lock stays clear) and forced_band_locked
-       (lost_lock sets after 4 misses).
+       (lost_lock sets after LOST_CYCLES misses, 16 since U2).
    * - R9
      - The leakage rule was 50 times looser than the droop it claimed, and wake
        released the divider before C2 had settled.
@@ -244,7 +244,7 @@ the project's own sampled reader recomputed from the landed parameters.
        to 13 mV from lock and relock took about 1.5 us.
      - Relock hangs on an off-by-one
      - The long-standby count is a SEARCH field in units of 16 cycles, whose default
-       (4.19 ms) sits below the model bench's figure at ff and 105 C (4.8 ms).
+       (3.94 ms) is the model bench's figure at ff and 105 C (see U5).
      - Logic cases long_standby_below, _at and _above. The model bench prints the
        largest droop that relocks and the count.
    * - L9
@@ -318,8 +318,10 @@ cocotb harness and plant. Ten findings came out.
      - Relock four times over its limit on a legal write sequence
      - A disable keeps the band and the held control; one count of held cycles decides
        the wake's preset, so every path to pump_on passes a settle of C1.
-     - Logic cases disable_enable_standby_wake (C1 within 1 mV of its target when
-       pump_on rises, relock within 300 ns), disable_enable and disable_long.
+     - Logic cases disable_enable_standby_wake at tt (C1 within 1 mV of its held value
+       when pump_on rises, relock within 300 ns), disable_enable and disable_long at
+       tt. At ff and 105 C the same sequence after a disable of 16,000 cycles relocks
+       in 796 ns from the wake, a datasheet figure that relock_ff asserts (see U1).
    * - T6
      - SEARCH.window = 0 ended in FAILED, and a window write during a search moved the
        band.
@@ -357,3 +359,111 @@ cocotb harness and plant. Ten findings came out.
        dI/dV at the lock vreg for 3 and 4 GHz.
      - Project row regulator_phase_margin (at least 45 degrees) at every corner, 0 and
        105 C; tests/test_regulator_figures.py.
+
+
+Review of the DQS line, the noise budget and the CPU budget
+-----------------------------------------------------------
+
+The plan's run-time budget was read against the CPU time of the clean-clone CI run of
+bd15d90 (603 core-minutes). Of that review's findings, the CPU budget is worked here;
+the DQS line (D1) is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D2
+     - The benches as listed needed far more than 180 core-minutes (loop about 75,
+       ring, phases, model, power and jitter about 164 together at measured CPU), so CI
+       would take three to five hours on a two-core machine.
+     - CI cannot land on two cores
+     - A share in core-minutes for every bench (architecture, Run time), the prescaler
+       fault on a divider_switch bench of its own, pools bounded by the cores that
+       signoff leaves a bench (orcdqs.spice.workers), and per-bench levers: the step
+       each job needs, fewer kicks and measured periods, fewer bisection points. The
+       phase buffer still holds every deck that carries it to about 2 ps (see the
+       failure note on its middle node), so the ring, divider, lock_window and loop
+       benches stay over their shares.
+     - The CPU time that .ci/run prints (``/usr/bin/time`` around ``make check``), the
+       datasheet's Run time with each bench's core-minutes from the final CI run, and
+       bench_time on the pending list while any bench is over its share.
+
+Review of the repairs, the flow and the crossings
+-------------------------------------------------
+
+The tree at bd15d90 was read against the repairs T1 to T10 with a clean-clone CI run
+beside it. Of its five findings, U1, U2 and U5 are worked here; U3 (the regulator's
+output capacitor) and U4 (the least bandwidth at ss and 0 C, on the pending list as
+crossing_ss_cold) are not yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - At ff and 105 C C1 rises about 0.33 mV/us while the PLL is disabled. Lock,
+       disable for 16,000 cycles, enable with standby, wait 2,500 cycles and wake
+       started the pump with C1 21 mV high and relocked in 784 ns. The T5 case ran at
+       tt with no rise while off, and the ff case only logged relock.
+     - Relock over 300 ns on a legal sequence; review table claimed more than its
+       tests
+     - Relock after a disable and after standbys longer than 10 us is stated in the
+       datasheet at ff and 105 C. Each cycle off counts 42 cycles of standby, the
+       measured ratio of the rise while off to the held droop, in place of 64, so the
+       wake presets only once the rise passes the preset's own error.
+     - Logic case relock_ff (relock set at ff and 105 C, the plant's rise while
+       disabled checked within 2% against the standby bench's 0.33 mV/us). For
+       standbys of 10 us, 40 us, 100 us, 1 ms and one cycle past the long-standby
+       count, for disables of 1, 4, 16, 64 and 100 us followed by an enable, and for a
+       16,000-cycle disable followed by enable with standby and a wake after 2,500
+       cycles, it asserts the preset or its absence, C1 at the release within 0.5 mV
+       of the stated figure, and relock from the write and from the release no longer
+       than the stated figures. The 10 us standby also asserts 300 ns, and the standby
+       rows the wake's order (hold closed with the pump off, regulator, release, a
+       preset only where stated). disable_below_limit and disable_above_limit assert
+       no preset and C1 within 1 mV of its held value plus the rise at 23,472 cycles
+       off, a preset to vmid at 23,473, and their stated relock. At tt, standby_10us,
+       disable_enable (after the bias count) and disable_enable_standby_wake assert
+       relock within 300 ns.
+   * - U2
+     - The jitter bench read 1.85e-6 years (about a minute) between false lost_lock
+       events. The phase error's correlation falls about 0.1 a comparison (0.949,
+       0.852, 0.757, 0.656), so four misses in a row are one excursion.
+     - lost_lock false in service
+     - LOST_CYCLES = 16, sized from the jitter bench's spectrum (correlation 0.034 at
+       16 comparisons; 14 is the least count over ten years). The alarm estimator
+       takes minimax exponential tilting so that runs of 16 resolve. A real loss is
+       flagged 18 reference cycles after the first miss.
+     - Project row false_lost_lock at tt; tests/test_alarm_figures.py (independent
+       samples give p^16, correlation 1 gives p, runs of 16 against quadrature); logic
+       case reference_step_lost (a reference 10% fast while locked sets lost_lock
+       within 18 cycles of the first miss); tests/test_plant.py (a slipping loop reads
+       a miss every cycle, as the window's flops hold it).
+   * - U5
+     - The lock window leaf carried four caps beside the generated wire caps on the
+       same nets. LONG_STANDBY_DEFAULT (1,048,576 cycles) was older than the model
+       bench's 986,000 cycles at 31.45 mV. The plant counted lock against T/8 (31 ps
+       at N = 16) where the leaf measures 27 to 28 ps, under a comment that the leaf
+       was not built.
+     - Figures slightly off, stale values
+     - The four caps removed. LONG_STANDBY_DEFAULT is 985,888 cycles (3.94 ms), the
+       model bench's 985,902 cycles at ff and 105 C with the caps removed, rounded
+       down to a whole unit of 16. The plant takes the lock_window bench's thresholds
+       by band, frequency and leading side, and the model bench's threshold at the
+       relock point.
+     - lock_window rows at every corner. tests/test_rtl.py holds the default within
+       one unit of the model bench's figure and the register table's reset value to
+       it. tests/test_logic_harness.py checks the plant's window against known answers
+       and the project sets against the bench's figures. Every logic case counts lock
+       against the measured window, and the long-standby cases (long_standby_below,
+       _at and _above, and relock_ff's row past the count) against the new default.

@@ -19,7 +19,12 @@ Behavioural divider edges outrun the step
 With a 200 ps maximum step the behavioural divider's output, a tanh of the
 accumulated phase, jumped rail to rail inside one step and the PFD's flops failed to
 converge. A time-dependent source gives ngspice no breakpoints, so the settling run
-holds its step to 20 ps, which resolves the 30 ps edge.
+held its step to 20 ps, which resolves the 30 ps edge. The settling run now takes 80 ps,
+50 steps a reference period: its step control follows the edges, and against 20 ps at
+tt (``signoff sim loop``, schematic) no cycle's phase error moved by more than 0.27 ps,
+the mean of the last ten cycles went from -0.692 to -0.650 ps, and the run took 40%
+fewer time points. The settling run alone (``signoff sim lock_short``) locked at 80 ps at
+ss (-1.25 ps) and ff (-0.20 ps) as well.
 
 The TSPC divider has no operating point
 ---------------------------------------
@@ -390,11 +395,29 @@ and wake runs and the transistor run) now takes the tight tolerance, at about 1.
 the time. The start test's operating point needed the
 shunt at 1 GOhm, under 1 nA a node.
 
-The lock window's undriven nets
--------------------------------
-xschem stopped with "undriven node" on nets of lock_window that reach the kit flops
-only from its code block. Each such net now carries its 0.15 fF wire as a drawn
-capacitor, as the netlister would have added.
+The lock window's flop nets carried their wire twice
+----------------------------------------------------
+xschem stops with "undriven node" on a net that reaches a drawn kit flop from the code
+block alone, so up_early, up_late, dn_early and dn_late each carried their 0.15 fF wire
+as a drawn capacitor. The leaf netlister adds its own 0.15 fF wire load to every
+internal net, those four included, so each net carried 0.30 fF (0.60 fF with wires
+doubled). The drawn capacitors are gone, and each net carries a noconn mark, which
+satisfies xschem's check and puts only a comment in the netlist. Both taps lost the same
+capacitance, but the late tap's INVx1 pair gains more from it than the early tap's INVx2
+pair, so the window narrows by 0 to 1.1 ps (lock_window bench, ``signoff sim``,
+schematic, wire load 1): widest and narrowest 38 and 26 ps before, 38 and 25 ps after at
+tt, 36 and 23 ps before, 35 and 23 ps after at ss, 40 and 27 ps at ff after as in the CI
+run of 909d1ea. At the relock point the window reads 31.0 ps and relock stays at 128 ns.
+
+A late flop decision read mid-swing
+-----------------------------------
+With the capacitors gone, the lock_window bench stopped at ss on band 1 at 3 GHz: a
+comparison at 35 ps left in_window at 0.085 V when it was read, 0.5 ns after the
+comparison's start. The error sat on the flop's setup edge, and the flop resolved late,
+so in_window fell 0.49 ns after the start against 0.38 to 0.42 ns elsewhere at ss. The
+next comparison moves in_window no sooner than 0.26 ns after its own start (ff at
+105 C), so the bench now reads in_window 0.6 ns after each comparison's start, and the
+ss run resolves every point.
 
 The lock window is the stage delay less the flop's setup
 --------------------------------------------------------
@@ -659,9 +682,9 @@ The held-cycle count ran at one per reference cycle while off, as in standby. Of
 bias's tap ladder floats up to vdd and the preset switches leak about 19 nA into C1 and
 vctrl, 0.33 mV per us at ff and 105 C (signoff sim standby, 3.3 mV in 10 us), 42 times
 the standby's droop. A disable of 0.1 to 4 ms then woke without a preset, with C1 far
-from its held value, and a few ms left C1 near vdd. The count now advances 64 a cycle
-while off and stops at its top rather than wrapping, so at the default count a disable
-longer than 65.5 us presets to vmid.
+from its held value, and a few ms left C1 near vdd. The count now advances while off and
+stops at its top rather than wrapping (see "Relock after a disable at ff and 105 C" for
+the rate).
 
 The analog top has no operating point in standby
 ------------------------------------------------
@@ -673,3 +696,153 @@ standby run or the disabled deck, so they fall back to the sparse solver. With h
 closed and both nodes held neither solver converged, so only vctrl is held there. At ff
 and 105 C the divider's supply is still moving at the end of the 121 ns run.
 
+Relock after a disable at ff and 105 C
+--------------------------------------
+Only 10 us of standby had a relock row, so nothing stated or checked relock after a
+disable, where C1 rises 0.331 mV/us at ff and 105 C. Lock, disable for 16,000 cycles,
+enable with standby, 2,500 cycles and wake relocked 784 ns after the release with C1
+21.6 mV high (logic bench at bd15d90, ff set with that rise, lock window at T/8). With
+the long-standby count at the model bench's 986,000 cycles and 64 held cycles a cycle
+off, the same sequence would preset to vmid and relock 2480 ns after the wake (logic
+bench, relock set, on a copy with a cycle off counted as 64), because a preset costs
+its 1.6 us settling count and vmid is further from lock than the risen C1. A cycle off
+now counts 42, the measured ratio of the rise while off to the held droop in standby
+(41.5), so the wake presets only once the rise passes the preset's own error. The
+sequence then relocks 796 ns after the wake with C1 20.6 mV high (logic bench, relock
+set at ff and 105 C with its standby currents and the leaf's 31 ps window). The figures
+after a disable and after standbys longer than 10 us are in the datasheet's relock
+table, and a logic case asserts each.
+
+A false lost_lock from one excursion of the phase error
+-------------------------------------------------------
+lost_lock set after four comparisons in a row outside the window, and the jitter bench
+read 1.85e-6 years (about a minute) between false lost_lock events at tt. The phase
+error at the PFD carries 4.65 ps rms and its correlation falls only about 0.1 a
+comparison (0.949, 0.852, 0.757 and 0.656 at lags 1 to 4), so four misses in a row are
+one excursion beyond the 27 ps window, at about the rate of a single miss. A wider
+window cannot be had at ss (see "Widening the lock window").
+
+The miss count is now sized from the bench's own spectrum (jitter bench at tt,
+schematic, before the change). The interval between false alarms rises about five
+times a count as the correlation falls:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Misses that set lost_lock
+     - Correlation at that lag
+     - Years between false alarms
+   * - 4
+     - 0.656
+     - 1.85e-6
+   * - 12
+     - 0.136
+     - 0.79
+   * - 13
+     - 0.104
+     - 4.5
+   * - 14
+     - 0.076
+     - 26
+   * - 15
+     - 0.053
+     - 150
+   * - 16
+     - 0.034
+     - 892
+
+The least count that reads ten years is 14, but it falls to 2.3 years with the window
+1 ps narrower on each side and to 1.1 years at 5% more jitter. LOST_CYCLES is 16, which
+keeps 64 years and 30 years in those two cases. A real loss of lock is then flagged 18
+reference cycles after the first miss (the 16 misses and the synchroniser's two).
+
+The estimator had to change with the count. Sequential conditional sampling drew each
+miss from its normal given the ones before, and its weights spread over many decades
+once a run outlasted the correlation: its standard error passed the 5% limit at seven
+misses and read 11 to 97% from eight on. Each draw is now shifted by the minimax
+exponential tilting of Botev (Journal of the Royal Statistical Society B 79, 2017).
+At 16 misses the spread between seeds is 0.2 to 0.3%, and against a first-order
+autoregression, whose probability follows from quadrature, the estimate is within 0.04%
+for runs of 12 and 16.
+
+Cycle slips read as comparisons in the window
+---------------------------------------------
+With 16 misses the logic case forced_band_locked no longer set lost_lock within its 100
+cycles. The per-cycle plant read in_window high in the cycle in which a slipping
+comparison ended, and also in a cycle whose reference edge fell during the PFD's reset,
+which makes no comparison of its own, so every slip (one in six to ten cycles there)
+restarted the count. The lock window's flops hold their last result until the next edge
+of up or dn samples them again, so those cycles read the miss before them. The plant now
+holds a miss until a new comparison starts or the pump is turned off, and
+tests/test_plant.py checks that a slipping loop reads a miss every cycle.
+
+The phase buffer's middle node holds its decks to 2 ps
+------------------------------------------------------
+Every deck that holds the phase buffer stops with "timestep too small" once its step
+bound goes much above 2 ps. In the ring bench's own deck (band 0 at vlow, tt, 6 ns,
+``chgtol=1e-16``) a 3 ps bound stops at 2.5 ns and a 4 ps bound at 0.26 ns, each on a
+ring phase, the buffer's input. At 2 ps the deck runs in 3182 time points, and with the
+buffer's four pull-up devices taken out it runs at 5 ps. The cause is the middle node of
+each series pull-up (mx between MXK and MXS, mb between MBK and MBS): while the output is
+low both devices of the stack are off, and the node is held only by gate tunnelling and
+GIDL with its 0.15 fF of wire.
+
+Swapping each stack, the input device at vdd and the cross-coupled one at the output,
+drives the middle node whenever the input device conducts. That deck ran at 4 ps (2411
+points) but still stopped at 5 ps, and the swap moves MXS's gate-drain overlap from x,
+which swings rail to rail, to the middle node, which stays near vdd. Each ring phase then
+sees less Miller charge and the ring runs faster. The ring bench at tt (schematic, as
+drawn against swapped, 0 C): f_vlow_ghz_b0 2.0443 against 2.1000 GHz, kvco_over_f_b0
+4.477 against 4.378, overlap_min_pct 204.37 against 197.66, start_ns 1.847 against 1.835;
+at 105 C f_vlow_ghz_b0 2.7073 against 2.7806 and overlap_min_pct 114.20 against 109.80.
+With doubled wires f_vlow_ghz_b0 moved +2.6% and overlap_min_pct -3.3% and -3.7%. The
+bench's noise is about 0.02%, so a cure that moves the ring's load by 1% to 3% was not
+kept, and the stacks stay as drawn.
+
+Simulator aids in the same deck did not help: ``rshunt`` of 1e6 or 1e5 ohm stopped at
+0.08 and 0.15 ns at 5 ps, ``xmu=0.4`` stopped at 5 and 9 ps, ``method=gear`` held its step
+to 1.4 ps (4383 points) and stopped with ``trtol=30``, and ``chgtol=1e-17`` ran at 3 and
+4 ps in 3813 and 3710 points, more than 2 ps takes. KLU took the same points. Every deck
+that holds the buffer is therefore held near 2 ps, which keeps the ring, divider,
+lock_window and loop benches over their CPU shares (bench_time on the pending list).
+
+The PFD bench's step held at 2 ps
+---------------------------------
+The pfd bench held its step to 2 ps for the whole 48 ns, and any larger bound stopped at
+once (timestep too small at the internal nodes of the kit buffer that drives ref: at
+3 ps after 10 ns, at 4 or 5 ps after 29 ps). ngspice's default chgtol of 1e-14 C is
+larger than the charge on those nodes, so the step control ran through their edges. At
+chgtol = 1e-18 C, as the bias bench already uses, the step follows the edges and
+lengthens between them, and the bench runs at a 20 ps bound. At tt (schematic)
+overlap_max reads 104.977 ps at 2 ps with the default tolerance, 104.887 at 2 ps with
+1e-18 and 104.878 at 20 ps with 1e-18, and the bench's CPU fell from 169 s to 78 s. The
+row's figure moved 0.1 ps at tt, 0.03 ps at ff and not at ss, from the tolerance.
+
+The transistor runs keep a 2 ps step
+------------------------------------
+The loop bench's transistor run took 19.5 of the bench's 36.0 CPU-minutes at tt (24,941
+time points for 47.2 ns, every step at the 2 ps bound). At ``tran 5p``, 50 steps a cycle
+of clk0 at 3.5 GHz, it stopped at 2.2 ns with a timestep too small on a node of the kit
+buffer that drives the reference, and at ``chgtol=1e-17`` or with ``method=gear`` it had
+already used 13.8 and 8.1 CPU-minutes when it was stopped, with no sign of ending ahead
+of the 2 ps run. The phase buffer holds every deck that carries the ring near 2 ps (see
+"The phase buffer's middle node holds its decks to 2 ps"), so the transistor runs keep
+their step and their ten reference cycles, and the loop and power benches stay over
+their CPU shares.
+
+The divider bench's cost is its periods
+---------------------------------------
+The divider bench held every check of the divider, so the planted prescaler fault,
+which only switch errors catch, reran the whole bench at every corner for 25 to 28
+core-minutes each. The bench is now two: divider counts every N after its own restart
+at 4.8 GHz and on the 1.5 GHz ladder, 102 periods in all, and divider_switch holds only
+six changes of P and S two reloads apart in one 47 ns run. With the prescaler fault
+applied, divider_switch reads 4 switch errors at tt, ss and ff (the four changes that
+move S between zero and nonzero) and 0 without it, at 2 to 4 core-minutes a corner
+(``signoff sim``, schematic, on a copy with the patch). The divider bench itself did not
+get cheaper in work (149,177 time points against 147,251 at tt): the divider_periods row
+needs at least 100 periods, and one period at 4.8 GHz and N = 14 is about 1,100 time
+points at the 3 ps step that the phase buffer allows, so 100 periods cost 12 to 18
+core-minutes whatever their order. On the buffer with its stacks swapped the divider
+decks did not step longer either (the divider_switch deck at 4 ps stopped at 0.77 ns at
+ff and 16.6 ns at tt).

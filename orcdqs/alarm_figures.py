@@ -4,7 +4,8 @@ import functools
 import math
 
 import numpy as np
-from scipy.special import log_ndtr, ndtri_exp
+from scipy import optimize
+from scipy.special import log_ndtr, ndtr, ndtri_exp
 
 from orcdqs import jitter_figures
 
@@ -13,7 +14,10 @@ SIGNS = ("up", "dn")
 
 # Rare events are estimated by sequential conditional sampling: each variable in turn is drawn from its normal
 # given the ones before, cut to its side of the bound, and the sample weighs the product of the masses it kept.
-# A region of 1e-20 costs no more samples than one of 1e-2, and a fixed seed makes the figure repeat.
+# Plain conditional sampling loses its precision once a run is longer than the error's correlation, because the
+# weights then spread over many decades, so every draw is shifted by the minimax exponential tilting of Botev (J. R.
+# Stat. Soc. B 79, 2017), which keeps the relative error bounded however rare the region. A fixed seed makes the
+# figure repeat.
 SAMPLES = 2 ** 17
 SEED = 1
 # an estimate whose standard error is above this part of it is refused
@@ -81,10 +85,60 @@ def _cholesky(covariance):
     return factor
 
 
+def _log_mass(low, high):
+    """log(Phi(high) - Phi(low)) elementwise, without cancellation in either tail."""
+    low, high = np.broadcast_arrays(np.asarray(low, float), np.asarray(high, float))
+    found = np.empty(low.shape)
+    upper, lower = low > 0, high < 0
+    middle = ~(upper | lower)
+    near, far = log_ndtr(-low[upper]), log_ndtr(-high[upper])
+    found[upper] = near + np.log1p(-np.exp(far - near))
+    near, far = log_ndtr(high[lower]), log_ndtr(low[lower])
+    found[lower] = near + np.log1p(-np.exp(far - near))
+    found[middle] = np.log1p(-ndtr(low[middle]) - ndtr(-high[middle]))
+    return found
+
+
+def _tilt_equations(point, lower_factor, low, high):
+    """Gradient and Jacobian of Botev's psi in (x, mu), the last x and mu left out, for a unit lower factor less its
+    diagonal and bounds low, high in whitened units."""
+    size = low.size
+    x, mu = np.zeros(size), np.zeros(size)
+    x[:-1], mu[:-1] = point[:size - 1], point[size - 1:]
+    shifted = lower_factor @ x + mu
+    low_cut, high_cut = low - shifted, high - shifted
+    log_mass = _log_mass(low_cut, high_cut)
+    with np.errstate(invalid="ignore"):
+        at_low = np.exp(-0.5 * low_cut ** 2 - log_mass) / math.sqrt(2 * math.pi)
+        at_high = np.exp(-0.5 * high_cut ** 2 - log_mass) / math.sqrt(2 * math.pi)
+    slope = at_low - at_high
+    gradient = np.concatenate([(-mu + lower_factor.T @ slope)[:-1], (mu - x + slope)[:-1]])
+    curvature = -slope ** 2 + np.where(np.isinf(low_cut), 0, low_cut) * at_low \
+        - np.where(np.isinf(high_cut), 0, high_cut) * at_high
+    scaled = curvature[:, None] * lower_factor
+    cross = (-np.eye(size) + scaled)[:-1, :-1]
+    own = (lower_factor.T @ scaled)[:-1, :-1]
+    jacobian = np.block([[own, cross.T], [cross, np.diag(1 + curvature[:-1])]])
+    return gradient, jacobian
+
+
+def _tilt(lower_factor, low, high):
+    """Botev's minimax shifts mu of the whitened draws, the last one zero."""
+    size = low.size
+    if size == 1:
+        return np.zeros(1)
+    solved = optimize.root(_tilt_equations, np.zeros(2 * (size - 1)), args=(lower_factor, low, high), jac=True,
+                           method="hybr")
+    if not solved.success or not np.all(np.isfinite(solved.x)):
+        raise AlarmFigureError(f"the tilting equations did not converge: {solved.message}")
+    return np.append(solved.x[size - 1:], 0.0)
+
+
 def box_probability(covariance, bounds, above, samples=SAMPLES, seed=SEED):
     """P(X_i > bounds_i where above_i, X_i < bounds_i elsewhere) for X normal with mean 0 and covariance.
 
-    The variables are taken in the order given, so the rarest conditions go first."""
+    The variables are taken in the order given, so the rarest conditions go first. A variable that follows from
+    those before it (a zero pivot) is a hard condition on the sample, and takes no part in the tilting."""
     covariance, bounds = _array("covariance", covariance), _array("bounds", bounds)
     above = np.asarray(above, bool)
     size = bounds.size
@@ -93,20 +147,31 @@ def box_probability(covariance, bounds, above, samples=SAMPLES, seed=SEED):
     if np.any(np.diag(covariance) <= 0):
         raise AlarmFigureError("every variable needs a variance above zero")
     factor = _cholesky(covariance)
+    pivots = np.diag(factor)
+    free = np.flatnonzero(pivots > 0)
+
+    # whitened bounds and shifts of the free variables
+    unit = factor[np.ix_(free, free)] / pivots[free, None]
+    low = np.where(above[free], bounds[free] / pivots[free], -np.inf)
+    high = np.where(above[free], np.inf, bounds[free] / pivots[free])
+    shifts = _tilt(unit - np.eye(free.size), low, high)
+
     uniform = 1 - np.random.default_rng(seed).random((samples, size))
     normals = np.zeros((samples, size))
     log_weight = np.zeros(samples)
     for index in range(size):
         mean = normals[:, :index] @ factor[index, :index]
-        if factor[index, index] == 0:
+        if pivots[index] == 0:
             kept = mean > bounds[index] if above[index] else mean < bounds[index]
             log_weight = np.where(kept, log_weight, -np.inf)
             continue
-        cut = (bounds[index] - mean) / factor[index, index]
+        shift = shifts[np.searchsorted(free, index)]
+        cut = (bounds[index] - mean) / pivots[index] - shift
         log_mass = log_ndtr(-cut) if above[index] else log_ndtr(cut)
-        log_weight += log_mass
         drawn = ndtri_exp(np.log(uniform[:, index]) + log_mass)
-        normals[:, index] = -drawn if above[index] else drawn
+        drawn = shift + (-drawn if above[index] else drawn)
+        log_weight += log_mass + shift ** 2 / 2 - shift * drawn
+        normals[:, index] = drawn
     top = float(np.max(log_weight))
     if top == -np.inf:
         return 0.0

@@ -4,6 +4,7 @@ import math
 import re
 
 import numpy as np
+from scipy import interpolate
 
 # Densities are one-sided: S_phi in rad^2/Hz, current noise in A^2/Hz, voltage noise in V^2/Hz, and L = S_phi / 2.
 # A sensitivity is the timing shift of the ring's edges per coulomb into a node, positive when they come later.
@@ -97,6 +98,21 @@ def cycle_mean(phases, values):
     x = np.append(x, x[0] + 1)
     y = np.append(y, y[0])
     return float(np.sum((y[1:] + y[:-1]) / 2 * np.diff(x)))
+
+
+def cycle_interpolate(phases, values, at):
+    """A periodic function sampled at phases (0 to 1, any order), at the phases at, by a periodic cubic spline."""
+    phases, values, at = checked_array("phases", phases), checked_array("values", values), checked_array("at", at)
+    if phases.shape != values.shape or phases.ndim != 1 or phases.size < 3:
+        raise JitterFigureError("a periodic interpolation needs three or more phases, one value each")
+    if np.any((phases < 0) | (phases >= 1)) or np.any((at < 0) | (at >= 1)):
+        raise JitterFigureError("phases must lie in [0, 1)")
+    order = np.argsort(phases)
+    x, y = phases[order], values[order]
+    if np.any(np.diff(x) <= 0):
+        raise JitterFigureError("phases must differ")
+    spline = interpolate.CubicSpline(np.append(x, x[0] + 1), np.append(y, y[0]), bc_type="periodic")
+    return spline(np.where(at < x[0], at + 1, at))
 
 
 def ring_phase_noise(offsets, frequency, phases, sensitivity, white, flicker):

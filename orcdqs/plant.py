@@ -62,6 +62,8 @@ class ParameterSet:
     restart_error: float | None = None
     lock_threshold: float | None = None
     bands_chosen: dict = field(default_factory=dict)
+    corner: str | None = None
+    temp: float | None = None
 
     def __post_init__(self):
         self.curves = {band: loop.TuningCurve(self.vctrl, self.frequency[band]) for band in range(BANDS)}
@@ -95,6 +97,10 @@ def parameter_set(data, name="set"):
         div_delay = _number(data["div_delay_s"], "div_delay_s", -1e-9)
         overlap = _number(data["overlap_s"], "overlap_s", -1e-9)
         chosen = {int(n): band for n, band in data.get("bands_chosen", {}).items()}
+        corner = data.get("corner")
+        if corner is not None and not isinstance(corner, str):
+            raise PlantError(f"corner must be a name, not {corner!r}")
+        temp = _number(data["temp"], "temp") if "temp" in data else None
     except (KeyError, TypeError, ValueError) as error:
         if isinstance(error, PlantError):
             raise
@@ -109,7 +115,7 @@ def parameter_set(data, name="set"):
     try:
         return ParameterSet(name=name, fref=fref, taps=taps, vctrl=vctrl, frequency=frequency, icp_up=icp_up,
                             icp_down=icp_down, r=r, c1=c1, c2=c2, reg_pole=reg_pole, div_delay=div_delay,
-                            overlap=overlap, bands_chosen=chosen, **optional)
+                            overlap=overlap, bands_chosen=chosen, corner=corner, temp=temp, **optional)
     except loop.ModelError as error:
         raise PlantError(f"{name}: {error}") from None
 
@@ -146,6 +152,73 @@ def search_rule(parameters, n, window=64, scale=1.0):
             return band if counted - window < window - previous else band + 1
         previous = counted
     return fastest if count(fastest, "vhigh") >= window else None
+
+
+# MEASURED POINTS
+RATED_TEMPS = {"tt": 25.0, "ss": 105.0, "ff": 0.0}
+
+# Lock window thresholds in s as (up leading, dn leading), by band (None for every band) and ring frequency, all at
+# single wire loads. tt and ss are the lock_window bench by band with the leaf's flop-net caps removed, listing the
+# frequencies that each band reaches. ff is that bench in the CI run of f6c833c, before the caps came out (0 to 1 ps
+# wider at tt), as its widest threshold at 3 GHz and narrowest at 4 GHz over every band. The relock point is the model
+# bench's search of the same leaf at its band and vreg with the caps removed (0.868 of T/8 at N = 14, narrower sign).
+WINDOWS = {
+    ("tt", 25.0): {0: {3.0e9: (38.0e-12, 37.0e-12), 4.0e9: (27.1e-12, 27.0e-12)},
+                   1: {3.0e9: (38.0e-12, 37.0e-12), 4.0e9: (27.1e-12, 27.0e-12)},
+                   2: {3.0e9: (37.0e-12, 37.0e-12), 4.0e9: (27.1e-12, 26.0e-12)},
+                   3: {3.0e9: (37.0e-12, 37.0e-12), 4.0e9: (27.1e-12, 26.0e-12)},
+                   4: {3.0e9: (37.0e-12, 36.0e-12), 4.0e9: (26.1e-12, 26.0e-12)},
+                   5: {3.0e9: (37.0e-12, 36.0e-12), 4.0e9: (26.1e-12, 25.0e-12)},
+                   6: {3.0e9: (37.0e-12, 36.0e-12)},
+                   7: {3.0e9: (36.0e-12, 36.0e-12)}},
+    ("ss", 105.0): {0: {3.0e9: (35.0e-12, 35.0e-12), 4.0e9: (23.9e-12, 24.0e-12)},
+                    1: {3.0e9: (34.0e-12, 34.0e-12), 4.0e9: (23.0e-12, 23.0e-12)},
+                    2: {3.0e9: (34.0e-12, 33.0e-12)},
+                    3: {3.0e9: (33.0e-12, 33.0e-12)},
+                    4: {3.0e9: (33.0e-12, 32.0e-12)}},
+    ("ff", 0.0): {None: {3.0e9: (40e-12, 40e-12), 4.0e9: (27e-12, 27e-12)}},
+    ("ff", 105.0): {7: {3.5e9: (31.0e-12, 31.0e-12)}},
+}
+
+# Rise of C1 and vctrl while disabled (V/s), the standby bench's 10 us run of the disabled blocks from the lock point
+# (signoff sim standby, schematic): 0.0116 mV at tt and 3.309 mV at ff and 105 C.
+OFF_RISES = {("tt", 25.0): 0.0116e-3 / 10e-6, ("ff", 105.0): 3.309e-3 / 10e-6}
+
+
+def measured_point(parameters):
+    """(corner, temperature) of a parameter set, the corner's rated temperature where the set gives none."""
+    temp = parameters.temp if parameters.temp is not None else RATED_TEMPS.get(parameters.corner)
+    return parameters.corner, temp
+
+
+def window_points(parameters):
+    """The lock window's measured points for a parameter set, else its own threshold, which the model bench measures
+    at N = 14, for every band."""
+    points = WINDOWS.get(measured_point(parameters))
+    if points is not None:
+        return points
+    if parameters.lock_threshold is not None:
+        return {None: {14 * parameters.fref: (parameters.lock_threshold, parameters.lock_threshold)}}
+    raise PlantError(f"{parameters.name}: no lock window measured at {measured_point(parameters)}")
+
+
+def window_threshold(points, band, frequency, leading):
+    """Threshold (s) with up or dn leading, at a ring frequency in a band. Between measured frequencies it follows
+    the measured fraction of T/8 and holds the nearest one beyond them; a band with no points takes every band's,
+    else the nearest band's."""
+    if leading not in ("up", "dn"):
+        raise PlantError(f"leading must be up or dn, not {leading!r}")
+    if band in points:
+        measured = points[band]
+    elif None in points:
+        measured = points[None]
+    else:
+        measured = points[min((b for b in points if b is not None), key=lambda b: (abs(b - band), b))]
+    side = 0 if leading == "up" else 1
+    frequencies = sorted(measured)
+    ratios = [measured[f][side] * 8 * f for f in frequencies]
+    ratio = float(np.interp(frequency, frequencies, ratios))
+    return ratio / (8 * frequency)
 
 
 # FAST FORMS
@@ -224,11 +297,14 @@ class Cycle:
 
 class Plant:
     """Steps once a reference cycle from the logic's outputs at the reference edge. C1 and vctrl rise at off_rise (V/s)
-    while the PLL is disabled, as the bias's taps float up to vdd and the off preset switches leak into both nodes."""
+    while the PLL is disabled, as the bias's taps float up to vdd and the off preset switches leak into both nodes; by
+    default that is the standby bench's figure at the set's corner and temperature."""
 
-    def __init__(self, parameters, off_rise=0.0):
+    def __init__(self, parameters, off_rise=None):
         self.set = parameters
-        self.off_rise = off_rise
+        self.off_rise = OFF_RISES.get(measured_point(parameters)) if off_rise is None else off_rise
+        self.window = window_points(parameters)
+        self.thresholds = {}
         self.period = 1 / parameters.fref
         self.w_reg = 2 * math.pi * parameters.reg_pole
         self.frequency = {band: _curve_evaluator(curve) for band, curve in parameters.curves.items()}
@@ -246,7 +322,9 @@ class Plant:
         self.enabled = False
         self.up_at = self.down_at = self.error = 0.0
         self.solo_from = None
+        self.solo_leading = "up"
         self.solo_flagged = False
+        self.miss_held = False
         self.synchroniser = collections.deque([(True, False)] * WINDOW_SYNC_CYCLES)
 
     def start_locked(self, controls, vctrl, vc1, phase_error):
@@ -267,6 +345,7 @@ class Plant:
         self.phase = self.set.div_delay * self.frequency[controls.band](vctrl)
         self.time = phase_error
         self.down, self.down_at, self.solo_from = self.enabled, phase_error, phase_error if self.enabled else None
+        self.solo_leading = "dn"
         self.phase += self._ring_cycles(self.time, -phase_error)
         self._advance(-phase_error)
         self.time = 0.0
@@ -303,7 +382,7 @@ class Plant:
         else:
             v1, v2, vreg = network(p.r, p.c1, p.c2, self.w_reg, v1, v2, vreg, self._pump_current() - p.leak_vctrl,
                                    p.leak_c1, duration)
-        if not controls.en:
+        if not controls.en and self.off_rise is not None:
             v1 += self.off_rise * duration
             v2 += self.off_rise * duration
         if not controls.reg_en:
@@ -327,19 +406,27 @@ class Plant:
 
     # PFD AND LOCK WINDOW
     def _threshold(self):
-        # The lock_window leaf is not built yet, so the window is T/8 of the ring at N fref unless the set measured it.
-        if self.set.lock_threshold is not None:
-            return self.set.lock_threshold
-        return 1 / (8 * self.n * self.set.fref)
+        """The lock window leaf's threshold at N fref in the band, for whichever of up and dn is high alone."""
+        key = (self.controls.band, self.n, self.solo_leading)
+        if key not in self.thresholds:
+            self.thresholds[key] = window_threshold(self.window, key[0], key[1] * self.set.fref, key[2])
+        return self.thresholds[key]
 
     def _solo(self, result):
-        """Track the time that one of up and dn is high alone; a stretch beyond the threshold is a miss."""
+        """Track the time that one of up and dn is high alone; a stretch beyond the threshold is a miss.
+
+        The window's flops hold a miss until the next comparison samples them again, so a cycle that a slip or a
+        reset across the reference edge leaves without a comparison of its own reads the miss before it. Otherwise
+        every cycle slip would show a comparison in the window and restart the count of misses that sets lost_lock."""
         alone = self.up != self.down
         if alone and self.solo_from is None:
             self.solo_from, self.solo_flagged = self.time, False
+            self.miss_held = False
+            self.solo_leading = "up" if self.up else "dn"
         elif not alone and self.solo_from is not None:
             if not self.solo_flagged and self.time - self.solo_from > self._threshold():
                 result["in_window"] = False
+                self.miss_held = True
             self.solo_from = None
 
     def _edge(self, which, result):
@@ -373,6 +460,8 @@ class Plant:
             self.en_at = now
         if not controls.en:
             self.en_at = math.inf
+            if old.en and self.off_rise is None:
+                violations.append("disabled at a point whose rise while off was never measured")
         if controls.cp_en and not old.cp_en:
             self.cp_en_at = now
         if not controls.cp_en:
@@ -406,6 +495,7 @@ class Plant:
             self.up = self.down = False
             self.reset_at = math.inf
             self._solo(result)
+            self.miss_held = False
         if controls.pump_on:
             for fault, text in ((controls.preset, "preset"), (controls.hold, "hold open"),
                                 (not controls.reg_en, "regulator off"), (controls.div_rst, "divider in reset"),
@@ -462,8 +552,9 @@ class Plant:
                 self._edge("down", result)
 
         if self.solo_from is not None and end - self.solo_from > self._threshold():
+            self.solo_flagged = self.miss_held = True
+        if self.miss_held:
             result["in_window"] = False
-            self.solo_flagged = True
         result["div"].sort()
 
         # Lock window through the logic's synchroniser

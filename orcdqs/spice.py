@@ -101,6 +101,14 @@ def values(log):
     return found
 
 
+def workers(wanted):
+    """ngspice processes a bench may hold at once: signoff already runs one bench a core, so a bench's own pool
+    takes at most a quarter of the cores it may use (two of eight, one of two)."""
+    if wanted < 1:
+        raise ValueError(f"a pool of {wanted} workers")
+    return max(1, min(wanted, len(os.sched_getaffinity(0)) // 4))
+
+
 def cpu_minutes():
     """CPU minutes, user and system, of the ngspice runs that this process has waited for."""
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

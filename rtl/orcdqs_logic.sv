@@ -1,13 +1,13 @@
 // Control logic of the orcdqs PLL: registers, start-up, band search, lock detection and standby.
 module orcdqs_logic #(
     parameter int LOCK_CYCLES = 16,               // consecutive in-window comparisons that declare lock
-    parameter int LOST_CYCLES = 4,                // consecutive misses after lock that set lost_lock
+    parameter int LOST_CYCLES = 16,               // misses after lock that set lost_lock; error correlation 0.03 at 16
     parameter int BIAS_SETTLE_CYCLES = 100,       // 400 ns, twice the pump amplifier's 200 ns start; bias takes 50 ns
     parameter int HOLD_CLOSE_CYCLES = 2,          // 8 ns, C2 shares its charge with C1 in about 5 ns
     parameter int REG_START_CYCLES = 6,           // 24 ns, regulator and ring start in about 20 ns
     parameter int PRESET_SETTLE_CYCLES = 400,     // 1.6 us, 4 R C1 at the slowest corner (0.41 us) take 13 mV to 0.25 mV
     parameter int WINDOW_DEFAULT = 64,            // 256 ns, one count is 1.6% of frequency
-    parameter int LONG_STANDBY_DEFAULT = 1048576  // 4.19 ms, the held droop reaches the preset's 36 mV error at 4.8 ms
+    parameter int LONG_STANDBY_DEFAULT = 985888   // 3.94 ms, the held droop reaches the preset's own 31.45 mV error
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,
@@ -75,8 +75,9 @@ module orcdqs_logic #(
   // A band or tap change waits this long before the first count sample, past the synchroniser's two cycles.
   localparam int GAP_CYCLES = 8;
 
-  // Held cycles counted per cycle while off, where C1 rises 42 times faster than it droops in standby.
-  localparam int OFF_RATE = 64;
+  // Held cycles counted per cycle while off. At ff and 105 C C1 rises 0.331 mV/us off against a held droop of
+  // 0.00797 mV/us in standby, 41.5 times, so an enable presets once the rise passes the preset's own error.
+  localparam int OFF_RATE = 42;
 
   // SEARCH[31:12] counts the long standby in units of 16 cycles, so the default must be a whole number of units.
   localparam bit LONG_DEFAULT_OK = LONG_STANDBY_DEFAULT % (1 << UNIT_BITS) == 0 &&

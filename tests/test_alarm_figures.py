@@ -2,7 +2,8 @@ import math
 
 import numpy as np
 import pytest
-from scipy.special import ndtr, ndtri
+from scipy.special import log_ndtr, ndtr, ndtri
+from scipy.stats import multivariate_normal
 
 from orcdqs import alarm_figures as af
 from orcdqs import jitter_figures
@@ -73,27 +74,47 @@ def test_autocorrelation_refuses_lags_that_are_not_whole_periods(lags):
 
 
 # RUNS OF MISSES
-@pytest.mark.parametrize("threshold", [3.0, 5.0])
-def test_uncorrelated_samples_give_p_to_the_fourth(threshold):
+@pytest.mark.parametrize("threshold, count", [(3.0, 4), (5.0, 4), (5.8, 16)])
+def test_uncorrelated_samples_give_p_to_the_count(threshold, count):
     p = ndtr(-threshold)
-    found = af.miss_run_probability(threshold * 2e-12, 2e-12, [0.0, 0.0, 0.0], 4)
-    assert found == pytest.approx(p ** 4, rel=1e-9)
-    start = af.run_start_probability(threshold * 2e-12, 2e-12, [0.0] * 4, 4)
-    assert start == pytest.approx(p ** 4 * (1 - p), rel=1e-9)
+    found = af.miss_run_probability(threshold * 2e-12, 2e-12, [0.0] * (count - 1), count)
+    assert found == pytest.approx(p ** count, rel=1e-9)
+    start = af.run_start_probability(threshold * 2e-12, 2e-12, [0.0] * count, count)
+    assert start == pytest.approx(p ** count * (1 - p), rel=1e-9)
 
 
-def test_fully_correlated_samples_give_p():
+@pytest.mark.parametrize("count", [4, 16])
+def test_fully_correlated_samples_give_p(count):
     p = ndtr(-4.0)
-    assert af.miss_run_probability(8e-12, 2e-12, [1.0, 1.0, 1.0], 4) == pytest.approx(p, rel=1e-9)
+    assert af.miss_run_probability(8e-12, 2e-12, [1.0] * (count - 1), count) == pytest.approx(p, rel=1e-9)
     # an error that never moves never starts a run
-    assert af.run_start_probability(8e-12, 2e-12, [1.0] * 4, 4) == 0.0
+    assert af.run_start_probability(8e-12, 2e-12, [1.0] * count, count) == 0.0
 
 
-@pytest.mark.parametrize("threshold, r", [(5.0, 0.9), (8.0, 0.9), (9.5, 0.95)])
-def test_correlated_runs_against_quadrature(threshold, r):
-    # a first-order autoregression, correlation r^k at lag k: 6.6e-9, 3.7e-19 and 4.6e-24
-    found = af.miss_run_probability(threshold, 1.0, r ** np.arange(1, 4), 4)
-    assert found == pytest.approx(markov_run(threshold, r, 4), rel=0.03)
+@pytest.mark.parametrize("threshold, r, count", [(5.0, 0.9, 4), (8.0, 0.9, 4), (9.5, 0.95, 4), (5.8, 0.95, 16),
+                                                 (8.0, 0.9, 16), (5.8, 0.6, 16)])
+def test_correlated_runs_against_quadrature(threshold, r, count):
+    # a first-order autoregression, correlation r^k at lag k: from 6.6e-9 (5.0, 0.9, 4) to 2.1e-45 (5.8, 0.6, 16);
+    # untilted conditional sampling misses the limit on its spread at a run of 16
+    found = af.miss_run_probability(threshold, 1.0, r ** np.arange(1, count), count)
+    assert found == pytest.approx(markov_run(threshold, r, count), rel=0.01)
+
+
+@pytest.mark.parametrize("above", [[True, False, True], [False, True, True]])
+def test_box_against_the_normal_distribution(above):
+    covariance = np.array([[1.0, 0.6, -0.3], [0.6, 1.0, 0.2], [-0.3, 0.2, 1.0]])
+    bounds = np.array([0.5, -0.2, 1.0])
+    signs = np.where(above, -1.0, 1.0)
+    flipped = covariance * np.outer(signs, signs)
+    expected = multivariate_normal(np.zeros(3), flipped).cdf(signs * bounds)
+    found = af.box_probability(covariance, bounds, above)
+    assert found == pytest.approx(expected, rel=0.01)
+
+
+def test_log_mass_known_answers():
+    found = af._log_mass([-np.inf, 10.0, -np.inf, -1.0], [0.0, np.inf, -12.0, 1.0])
+    expected = [math.log(0.5), float(log_ndtr(-10.0)), float(log_ndtr(-12.0)), math.log(ndtr(1.0) - ndtr(-1.0))]
+    assert found == pytest.approx(expected, rel=1e-12)
 
 
 def test_run_start_is_four_misses_less_five():
@@ -101,6 +122,20 @@ def test_run_start_is_four_misses_less_five():
     four = af.miss_run_probability(5.0, 1.0, correlations[:3], 4)
     five = af.miss_run_probability(5.0, 1.0, correlations, 5)
     assert af.run_start_probability(5.0, 1.0, correlations, 4) == pytest.approx(four - five, rel=0.03)
+
+
+def test_run_start_of_sixteen_against_runs_of_sixteen_and_seventeen():
+    # a second-order low-pass spectrum at 8 MHz, whose correlation falls slowly at first as the loop's error does
+    offsets = np.geomspace(1e4, 1e9, 101)
+    _, correlations = af.autocorrelation(offsets, 1e-30 / (1 + (offsets / 8e6) ** 4), PERIOD, np.arange(1, 18))
+    assert 0.9 < correlations[0] < 0.99 and abs(correlations[15]) < 0.2
+    threshold = 27.0 / 4.65
+    sixteen = af.miss_run_probability(threshold, 1.0, correlations[:15], 16)
+    seventeen = af.miss_run_probability(threshold, 1.0, correlations, 17)
+    start = af.run_start_probability(threshold, 1.0, correlations[:16], 16)
+    assert start == pytest.approx(sixteen - seventeen, rel=0.03)
+    # far rarer than the four misses that made one excursion
+    assert start < 1e-6 * af.run_start_probability(threshold, 1.0, correlations[:4], 4)
 
 
 @pytest.mark.parametrize("correlations", [[0.9, 0.8], [1.2, 0.9, 0.8], [0.99, -0.9, 0.5], None, ["x", 0.1, 0.1]])

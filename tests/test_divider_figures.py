@@ -149,22 +149,53 @@ def test_worst_restart_is_the_count_furthest_from_n():
         figures.worst_restart([(13, 13)], 14)
 
 
-# THE DIVIDER BENCH'S PLAN
-def test_plan_counts_every_n_and_changes_s_to_and_from_zero():
+# THE DIVIDER BENCHES' PLANS
+def test_divider_plan_counts_every_n_at_both_frequencies():
     from benches import divider
 
     runs = divider.plan()
     assert sum(divider.Stimulus(run).periods for run in runs) >= 100
-    assert {segment.n for run in runs for segment in run.segments} == set(divider.N_VALUES)
-    fast = [segment for run in runs if run.frequency == divider.FAST for segment in run.segments]
-    pairs = set()
-    for segment in fast:
+    fast = [run for run in runs if run.frequency == divider.FAST]
+    assert sorted(segment.n for run in fast for segment in run.segments) == sorted(divider.N_VALUES)
+    assert all(not segment.changes for run in fast for segment in run.segments)
+    slow = [run for run in runs if run.frequency == divider.SLOW]
+    visited = {n for run in slow for segment in run.segments for n in (segment.n, *(c[0] for c in segment.changes))}
+    assert visited == set(divider.N_VALUES)
+    stops = [divider.Stimulus(run).stop for run in fast]
+    assert stops == sorted(stops, reverse=True)
+
+
+def test_switch_plan_moves_s_to_and_from_zero_with_and_without_p():
+    from benches import divider, divider_switch
+
+    runs = divider_switch.plan()
+    assert all(run.frequency == divider.FAST for run in runs)
+    pairs = []
+    for segment in (segment for run in runs for segment in run.segments):
         old = segment.n
         for new, _, _ in segment.changes:
-            pairs.add((old, new))
+            pairs.append((old, new))
             old = new
     assert {new for _, new in pairs} == set(divider.N_VALUES)
-    assert any(old % 4 == 0 and new % 4 for old, new in pairs)
-    assert any(old % 4 and new % 4 == 0 for old, new in pairs)
-    assert [divider.Stimulus(run).stop for run in runs[:-1]] == sorted(
-        (divider.Stimulus(run).stop for run in runs[:-1]), reverse=True)
+    to_zero = [(old, new) for old, new in pairs if old % 4 and new % 4 == 0]
+    from_zero = [(old, new) for old, new in pairs if old % 4 == 0 and new % 4]
+    for moves in (to_zero, from_zero):
+        assert any(old // 4 == new // 4 for old, new in moves)
+        assert any(old // 4 != new // 4 for old, new in moves)
+    assert (15, 16) in pairs and (16, 15) in pairs
+
+
+def test_switch_changes_reach_separate_periods_on_both_sides_of_the_reload():
+    from benches import divider, divider_switch
+
+    for run in divider_switch.plan():
+        stimulus = divider.Stimulus(run)
+        for segment in run.segments:
+            reloads = [reload for _, reload, _ in segment.changes]
+            assert min(reloads) >= 3 and min(b - a for a, b in zip(reloads, reloads[1:])) >= 2
+            cycles = [offset * run.frequency for _, _, offset in segment.changes]
+            window = divider.WINDOW * run.frequency
+            assert any(0 < cycle <= window for cycle in cycles) and any(-window <= cycle < 0 for cycle in cycles)
+            assert any(cycle > window for cycle in cycles) and any(cycle < -window for cycle in cycles)
+        times = [when for *_, planned in stimulus.segments for when, _ in planned]
+        assert times == sorted(times)

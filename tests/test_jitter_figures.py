@@ -73,6 +73,21 @@ def test_cycle_phase_and_mean():
         jf.cycle_mean([0.1, 0.2], [1.0, float("nan")])
 
 
+def test_cycle_interpolate_follows_a_cycle_across_the_wrap():
+    phases = (np.arange(16) / 16 + 0.03) % 1
+    values = np.sin(2 * np.pi * phases) + 0.5 * np.cos(4 * np.pi * phases)
+    at = np.array([0.0, 0.01, 0.33, 0.99])
+    expected = np.sin(2 * np.pi * at) + 0.5 * np.cos(4 * np.pi * at)
+    # a straight line between the points misses by about 4e-2 here
+    assert jf.cycle_interpolate(phases[::-1], values[::-1], at) == pytest.approx(expected, abs=2e-3)
+    assert jf.cycle_interpolate(phases, values, phases) == pytest.approx(values, abs=1e-12)
+    for bad in (([0.1, 0.2], [1.0, 2.0], [0.1]), ([0.1, 0.2, 0.2], [1.0, 2.0, 3.0], [0.1]),
+                ([0.1, 0.2, 0.3], [1.0, 2.0, 3.0], [1.2]), ([0.1, 0.2, 0.3], [1.0, float("nan"), 3.0], [0.1]),
+                (None, [1.0], [0.1])):
+        with pytest.raises(jf.JitterFigureError):
+            jf.cycle_interpolate(*bad)
+
+
 def test_white_noise_into_a_constant_sensitivity():
     # h = 1e4 s/C, S = 1e-22 A^2/Hz: c = h^2 S / 2 = 5e-15 s, and S_phi = f0^2 h^2 S / f^2, so L = f0^2 c / f^2
     phases = np.linspace(0, 1, 16, endpoint=False)

@@ -1,3 +1,5 @@
+import concurrent.futures
+
 import numpy as np
 import pytest
 
@@ -77,6 +79,41 @@ def test_walk_starts_from_the_fit_then_guesses_from_the_band_before(monkeypatch)
     found = lock_window.walk(CORNER, [((0, 3e9), 0.33), ((1, 3e9), 0.35), ((2, 3e9), 0.37)])
     assert calls == [(0, pytest.approx(38.5, abs=0.1)), (1, pytest.approx(40)), (2, pytest.approx(39))]
     assert found[2, 3e9]["dn"] == pytest.approx(37 * PS)
+
+
+def test_moved_guess_follows_the_fit_slope_in_either_direction():
+    at_4g = lock_window.moved_guess((3e9, {"up": 38 * PS, "dn": 37 * PS}), 4e9)
+    assert at_4g["up"] == pytest.approx(27.5 * PS, abs=0.01 * PS)
+    assert at_4g["dn"] == pytest.approx(26.5 * PS, abs=0.01 * PS)
+    at_3g = lock_window.moved_guess((4e9, {"up": 27 * PS, "dn": 26 * PS}), 3e9)
+    assert at_3g["up"] == pytest.approx(37.5 * PS, abs=0.01 * PS)
+
+
+def test_walk_hands_its_first_result_to_a_lead_and_starts_from_its_start(monkeypatch):
+    calls = []
+
+    def fake_resolve(corner, band, vreg, name, guess):
+        calls.append((band, guess["up"] / PS))
+        return {"up": (30 - band) * PS, "dn": (29 - band) * PS}
+
+    monkeypatch.setattr(lock_window, "resolve", fake_resolve)
+    lead = concurrent.futures.Future()
+    lock_window.walk(CORNER, [((0, 4e9), 0.4), ((1, 4e9), 0.42)], lambda target: {"up": 33 * PS, "dn": 32 * PS}, lead)
+    assert calls == [(0, pytest.approx(33)), (1, pytest.approx(30))]
+    frequency, found = lead.result(timeout=0)
+    assert frequency == 4e9 and found["dn"] == pytest.approx(29 * PS)
+
+
+def test_walk_passes_its_error_to_the_lead(monkeypatch):
+    def failing_resolve(corner, band, vreg, name, guess):
+        raise window_figures.FigureError("no threshold")
+
+    monkeypatch.setattr(lock_window, "resolve", failing_resolve)
+    lead = concurrent.futures.Future()
+    with pytest.raises(window_figures.FigureError):
+        lock_window.walk(CORNER, [((0, 3e9), 0.33)], lead=lead)
+    with pytest.raises(window_figures.FigureError):
+        lead.result(timeout=0)
 
 
 # RING TUNING

@@ -1,8 +1,9 @@
+import numpy as np
 import pytest
 
 from benches import blocks
 from benches import loop as bench
-from orcdqs import spice
+from orcdqs import spice, waves
 
 DECK = "* deck\n" + blocks.CHARGE_TOLERANCE + "tran 2p 4.7e-08 uic\n"
 
@@ -55,3 +56,30 @@ def test_a_deck_edited_by_its_caller_runs_once(monkeypatch, tmp_path):
     edited = DECK.replace(blocks.CHARGE_TOLERANCE, ".option chgtol=1e-16 klu\n")
     bench.transistor_table({"dir": tmp_path}, edited, "power", 1e-8)
     assert ran == [edited]
+
+
+def clock_table(ref_edges, div_edges, stop=20e-9, step=1e-12):
+    """Square waves of 0.7 V that rise at the given edges and fall 1 ns later, with vctrl equal to time in ns."""
+    time = np.arange(0, stop, step)
+
+    def wave(edges):
+        return np.where(np.any([(time >= edge) & (time < edge + 1e-9) for edge in edges], axis=0), 0.7, 0.0)
+
+    return {"time": time, "v(ref)": wave(ref_edges), "v(div)": wave(div_edges), "v(vctrl)": time * 1e9}
+
+
+def test_cycle_errors_sample_the_compared_reference_edges():
+    # the first reference edge has no div edge near it, so it is neither compared nor sampled
+    errors, vctrl = bench.cycle_errors(clock_table([1e-9, 5e-9, 9e-9, 13e-9], [5.1e-9, 8.95e-9, 13.2e-9]), 0.7, "v(vctrl)")
+    assert errors * 1e12 == pytest.approx([100, -50, 200], abs=1.5)
+    assert vctrl == pytest.approx([5, 9, 13], abs=2e-3)
+
+
+def test_cycle_errors_without_div_edges_fail():
+    with pytest.raises(waves.WaveError):
+        bench.cycle_errors(clock_table([1e-9, 5e-9, 9e-9], []), 0.7, "v(vctrl)")
+
+
+def test_cycle_errors_of_a_missing_column_fail():
+    with pytest.raises(KeyError):
+        bench.cycle_errors(clock_table([1e-9, 5e-9, 9e-9], [5.1e-9, 9.1e-9]), 0.7, "v(vreg)")

@@ -282,13 +282,13 @@ def test_an_aligned_sample_runs_past_its_last_falling_edge_and_no_longer():
     runs = Runs((1 + phases.ALIGN) * PERIOD + 2e-12)
     spacing, duty = runs.sample(3, 1, 0.42, {}, PERIOD)
     assert np.allclose(spacing, 0, atol=1e-14) and np.allclose(duty, 0, atol=1e-6)
-    assert runs.stops == [pytest.approx(3.525 * PERIOD)]
+    assert runs.stops == [pytest.approx(2.525 * PERIOD)]
 
 
 def test_a_sample_whose_clk0_comes_early_runs_again_for_the_full_length():
     runs = Runs(0.95 * PERIOD)
     runs.sample(3, 1, 0.42, {}, PERIOD)
-    assert runs.stops == [pytest.approx(3.525 * PERIOD), pytest.approx(4.6 * PERIOD)]
+    assert runs.stops == [pytest.approx(2.525 * PERIOD), pytest.approx(3.6 * PERIOD)]
 
 
 def test_a_sample_short_at_the_full_length_fails():
@@ -296,6 +296,12 @@ def test_a_sample_short_at_the_full_length_fails():
     runs.run = lambda *arguments, run=runs.run: {key: value[:300] for key, value in run(*arguments).items()}
     with pytest.raises(waves.WaveError):
         runs.sample(3, 1, 0.42, {}, PERIOD)
+
+
+def test_every_run_takes_200_steps_a_period_at_4_ghz():
+    corner = {"header": "h.sp", "netlist": "n.sp"}
+    text = phases.deck(corner, "sample3", "cells.sp", 1, 0.42, 0.6e-9, {"xosc.ph0": 0.0}, phases.CLOCKS)
+    assert "tran 1p 600.000p 0 1.250p uic" in text
 
 
 # SECANT

@@ -98,6 +98,20 @@ def test_missing_divider_is_a_miss_every_cycle():
     assert [c.in_window for c in results[1:]] == [False, False]
 
 
+def test_cycle_slips_read_a_miss_every_cycle():
+    p = parameters()
+    lock = loop.lock_vctrl(p.parameters(14, 2))
+    subject = plant.Plant(p)
+    subject.start_locked(running(), lock, lock, 5e-12)
+    subject.step(running())
+
+    # a reference 50% faster than the loop can follow at once slips cycles, and the window's flops hold their last miss
+    subject.period /= 1.5
+    cycles = [subject.step(running()) for _ in range(40)][1:]
+    assert sum(not c.compared for c in cycles) >= 5
+    assert not any(c.in_window for c in cycles)
+
+
 # DIVIDER, RING AND FILTER
 def test_synchroniser_delays_what_the_counters_see_by_two_cycles():
     p = parameters()

@@ -50,22 +50,31 @@ def tuning(folder, target):
     figure.savefig(target)
 
 
-def lock(folder, target):
-    path = Path(folder) / "lock_errors.txt"
+def lock(folder, target, name="lock_errors.txt", title="Whole loop on transistors, tt, from preset codes"):
+    """Phase error and vctrl at each reference edge."""
+    path = Path(folder) / name
     if not path.exists():
         raise SystemExit(f"plots: {path} is missing")
     data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != 2:
+        raise SystemExit(f"plots: {path} holds {data.shape} values, not two columns of cycles")
     cycles = np.arange(data.shape[0])
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=110, sharex=True)
-    top.plot(cycles, data[:, 0] * 1e12, ".-")
+    style = ".-" if data.shape[0] <= 60 else "-"
+    top.plot(cycles, data[:, 0] * 1e12, style)
     top.axhspan(-50, 50, color="0.9", zorder=0)
     top.set_ylabel("phase error (ps)")
-    top.set_title("Whole loop on transistors, tt, from preset codes")
-    bottom.plot(cycles, data[:, 1], ".-")
+    top.set_title(title, fontsize=9)
+    bottom.plot(cycles, data[:, 1], style)
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("reference cycle")
     figure.tight_layout()
     figure.savefig(target)
+
+
+def lock_settling(folder, target):
+    """The loop bench's settling run alone (make lock)."""
+    lock(folder, target, "settle_transient.txt", "Settling run at tt, ring and divider behavioural")
 
 
 def settling(folder, target):
@@ -116,4 +125,4 @@ def noise(folder, target):
 
 
 if __name__ == "__main__":
-    {"tuning": tuning, "lock": lock, "settling": settling, "noise": noise}[sys.argv[1]](*sys.argv[2:4])
+    {"tuning": tuning, "lock": lock, "lock_settling": lock_settling, "settling": settling, "noise": noise}[sys.argv[1]](*sys.argv[2:4])

@@ -17,10 +17,33 @@ TEN_US = 2500
 NAMES = []
 
 # Held cycles that one cycle off counts, fixed here so that a change of the RTL cannot move the check with it
-OFF_RATE = 64
+OFF_RATE = 42
 
-# C1 and vctrl rise while disabled (signoff sim standby at ff, 105 C)
+# C1 and vctrl rise while disabled at ff and 105 C, 3.309 mV in 10 us (standby bench, signoff sim standby, schematic)
 OFF_RISE_FF = 0.33e-3 / 1e-6
+
+# Relock at ff and 105 C, N = 14, from the relock set with its standby currents and the plant's rise while disabled.
+# A row is cycles disabled, cycles in standby, then its stated figures: preset to vmid, C1 at the release less its
+# value at lock (mV), relock from the write that ends the time off and from the release (ns). The figures are this
+# bench's own (signoff sim logic) with the plant's lock window and rise while disabled at that point.
+RELOCK_N = 14
+SETTLED_CYCLES = 200
+C1_TOLERANCE_MV = 0.5
+RELOCK_ROWS = {
+    "standby_10us": (0, TEN_US, False, -0.08, 140, 100),
+    "standby_40us": (0, 4 * TEN_US, False, -0.30, 164, 124),
+    "standby_100us": (0, 10 * TEN_US, False, -0.75, 288, 248),
+    "standby_1ms": (0, 100 * TEN_US, False, -7.53, 648, 608),
+    "standby_beyond_count": (0, PARAMETERS["LONG_STANDBY_DEFAULT"] + 1, True, 36.25, 2480, 840),
+    "disable_1us": (TEN_US // 10, 0, False, 0.32, 528, 88),
+    "disable_4us": (4 * TEN_US // 10, 0, False, 1.29, 796, 356),
+    "disable_16us": (16 * TEN_US // 10, 0, False, 5.17, 992, 552),
+    "disable_64us": (64 * TEN_US // 10, 0, False, 20.69, 1196, 756),
+    "disable_100us": (10 * TEN_US, 0, True, 36.26, 2880, 840),
+    "disable_then_standby": (64 * TEN_US // 10, TEN_US, False, 20.62, 796, 756),
+}
+RELOCK_BELOW_LIMIT = (False, 30.36, 1252, 812)
+RELOCK_ABOVE_LIMIT = (True, 36.26, 2880, 840)
 
 
 def case(function):
@@ -355,58 +378,107 @@ def off_limit(long_count):
     return (long_count - PARAMETERS["BIAS_SETTLE_CYCLES"]) // OFF_RATE + 1
 
 
-async def disable_at_limit(dut, off_cycles):
-    """Locked at ff, disabled for off_cycles with C1 rising as measured while off, then enabled against the default
-    long-standby count: a preset to vmid only beyond the off limit, and relock without a search."""
-    bench = Bench(dut, parameter_set("ff"), OFF_RISE_FF)
+# RELOCK AGAINST TIME OFF AT FF AND 105 C
+async def time_off(dut, disabled=0, standby=0):
+    """Locked at the relock point, disabled for `disabled` cycles, then in standby for `standby` cycles (enable and
+    standby written together after a disable), then woken. Checks the plant's rise while disabled and a wake without
+    a search; returns the bench and the wake's figures."""
+    bench = Bench(dut, parameter_set("relock"))
+    rise = bench.plant.off_rise
+    bench.check(rise is not None and abs(rise / OFF_RISE_FF - 1) < 0.02,
+                f"the plant's rise while disabled is {rise} V/s, not the measured {OFF_RISE_FF:g}")
     await bench.start()
-    locked = await bench.power_up(14)
-    bench.check(locked is not None and bench.now.lock, "no lock at N = 14 from power-up")
-    start = bench.now.cycle
-    await bench.write(CTRL, 0)
-    held = bench.now.result.vc1
-    await bench.cycles(off_cycles - 2)
+    locked = await bench.power_up(RELOCK_N)
+    bench.check(locked is not None and bench.now.lock, f"no lock at N = {RELOCK_N} from power-up")
+    await bench.cycles(SETTLED_CYCLES)
+    start, held = bench.now.cycle, bench.now.result.vc1
+    if disabled:
+        await bench.write(CTRL, 0)
+        await bench.cycles(disabled - 2)
+    if standby:
+        await bench.write(CTRL, 3)
+        await bench.cycles(standby - 2)
     await bench.write(CTRL, 1)
-    enable = bench.now.cycle
+    wake = bench.now.cycle
     relocked = await bench.until(lambda r: r.lock, PARAMETERS["BIAS_SETTLE_CYCLES"] +
                                  PARAMETERS["PRESET_SETTLE_CYCLES"] + WAKE_LIMIT)
-    bench.check(relocked is not None, "no relock after the enable")
-    off = sum(r.state == OFF for r in bench.since(start))
-    bench.check(off == off_cycles, f"disabled for {off} cycles, not {off_cycles}")
-    limit = off_limit(PARAMETERS["LONG_STANDBY_DEFAULT"])
-    presets = [r for r in bench.since(start) if r.preset != TAP_NONE]
-    release = next((r.cycle for r in bench.since(enable) if r.pump_on), None)
-    rise = OFF_RISE_FF * sum(1 for r in bench.since(start) if not r.en) * PERIOD_PS * 1e-12
-    if off > limit:
-        bench.check(len(presets) >= PARAMETERS["PRESET_SETTLE_CYCLES"] and all(r.preset == TAP_MID for r in presets),
-                    f"preset to vmid for {len(presets)} cycles after {off} cycles off, beyond the limit of {limit}")
-        bench.check(any(r.state == WAKE_PRESET for r in bench.since(start)), "no wake preset")
-        if release is not None:
-            held_c1(bench, release, bench.set.taps["vmid"])
-    else:
-        bench.check(not presets, f"preset for {len(presets)} cycles after {off} cycles off, within the limit of {limit}")
-        if release is not None:
-            held_c1(bench, release, held + rise)
-    if release is not None:
-        dut._log.info("%d cycles off, limit %d: C1 rose %.2f mV off, pump on with C1 %.2f mV from vmid, relock %.0f "
-                      "ns after the release", off, limit, 1e3 * rise,
-                      1e3 * (bench.history[release - 1].result.vc1 - bench.set.taps["vmid"]),
-                      bench.relock_ns(release - 1))
-    bench.check(not bench.searched(start), "a disable searched")
+    bench.check(relocked is not None, "no relock after the time off")
+    release = next((r.cycle for r in bench.since(wake) if r.pump_on), None)
+    c1 = bench.history[release - 1].result.vc1 if release is not None else float("nan")
+    figures = {"wake": wake, "off": sum(r.state == OFF for r in bench.since(start)),
+               "held": sum(r.hold for r in bench.since(start)),
+               "disabled": sum(not r.en for r in bench.since(start)),
+               "preset": any(r.state == WAKE_PRESET for r in bench.since(start)),
+               "held_c1": held, "c1_mv": 1e3 * (c1 - held), "vmid_mv": 1e3 * (c1 - bench.set.taps["vmid"]),
+               "relock_ns": bench.relock_ns(wake - 1),
+               "loop_ns": bench.relock_ns(release - 1) if release is not None else float("inf")}
+    dut._log.info("%d cycles off and %d held: %s, C1 %.2f mV from lock at the release, relock %.0f ns from the "
+                  "write, %.0f ns from the release", figures["off"], figures["held"],
+                  "preset" if figures["preset"] else "no preset", figures["c1_mv"], figures["relock_ns"],
+                  figures["loop_ns"])
+    bench.check(not bench.searched(start), "the wake searched")
     bench.check(not any(r.lost_lock or r.error for r in bench.since(start)), "lost_lock or error")
+    return bench, figures
+
+
+def check_stated(bench, figures, stated):
+    """The wake against its stated figures: the preset, C1 at the release, and relock from the write and from the
+    release no longer than stated."""
+    if not bench.check(len(stated) == 4 and None not in stated, f"no stated figures for this wake: {stated}"):
+        return
+    preset, c1_mv, relock_ns, loop_ns = stated
+    bench.check(figures["preset"] == preset, f"{'no ' if preset else ''}preset to vmid, the figure says otherwise")
+    bench.check(abs(figures["c1_mv"] - c1_mv) <= C1_TOLERANCE_MV,
+                f"C1 {figures['c1_mv']:.2f} mV from lock at the release, stated {c1_mv} mV")
+    bench.check(figures["relock_ns"] <= relock_ns, f"relock {figures['relock_ns']:.0f} ns, stated {relock_ns} ns")
+    bench.check(figures["loop_ns"] <= loop_ns, f"lock {figures['loop_ns']:.0f} ns after the release, stated {loop_ns}")
+
+
+@cocotb.parametrize(row=[cocotb.Param(value=name, name=name) for name in RELOCK_ROWS])
+async def relock_ff(dut, row):
+    """Relock at ff and 105 C after a disable, a standby, or a disable then enable with standby, against the stated
+    figure of that time off."""
+    disabled, standby, *stated = RELOCK_ROWS[row]
+    bench, figures = await time_off(dut, disabled, standby)
+    bench.check(figures["off"] == disabled, f"disabled for {figures['off']} cycles, not {disabled}")
+    if not disabled:
+        bench.check(figures["held"] == standby, f"standby lasted {figures['held']} cycles, not {standby}")
+        check_wake(bench, figures["wake"], preset_expected=stated[0])
+    check_stated(bench, figures, stated)
+    if (disabled, standby) == (0, TEN_US):
+        bench.check(figures["relock_ns"] <= RELOCK_LIMIT_NS, f"relock took {figures['relock_ns']:.0f} ns")
+    bench.finish()
+
+
+async def disable_at_limit(dut, off_cycles, stated):
+    """Disabled at the relock point for off_cycles with C1 rising as measured while off, then enabled against the
+    default long-standby count: a preset to vmid only beyond the off limit, C1 at its held value risen by the time
+    off otherwise, and relock against its stated figure."""
+    bench, figures = await time_off(dut, off_cycles)
+    bench.check(figures["off"] == off_cycles, f"disabled for {figures['off']} cycles, not {off_cycles}")
+    limit = off_limit(PARAMETERS["LONG_STANDBY_DEFAULT"])
+    rise = 1e3 * bench.plant.off_rise * figures["disabled"] * PERIOD_PS * 1e-12
+    if figures["off"] > limit:
+        bench.check(figures["preset"], f"no preset after {figures['off']} cycles off, beyond the limit of {limit}")
+        bench.check(abs(figures["vmid_mv"]) < 1e3 * SETTLED_V, f"pump on with C1 {figures['vmid_mv']:.2f} mV from vmid")
+    else:
+        bench.check(not figures["preset"], f"preset after {figures['off']} cycles off, within the limit of {limit}")
+        bench.check(abs(figures["c1_mv"] - rise) < 1e3 * SETTLED_V,
+                    f"pump on with C1 {figures['c1_mv']:.2f} mV from lock, the rise while off is {rise:.2f} mV")
+    check_stated(bench, figures, stated)
     bench.finish()
 
 
 @case
 async def disable_below_limit(dut):
     """Disabled for the longest time that keeps C1 at its held value at the default count: no preset."""
-    await disable_at_limit(dut, off_limit(PARAMETERS["LONG_STANDBY_DEFAULT"]))
+    await disable_at_limit(dut, off_limit(PARAMETERS["LONG_STANDBY_DEFAULT"]), RELOCK_BELOW_LIMIT)
 
 
 @case
 async def disable_above_limit(dut):
     """Disabled for one cycle more: preset to vmid, keeping the band."""
-    await disable_at_limit(dut, off_limit(PARAMETERS["LONG_STANDBY_DEFAULT"]) + 1)
+    await disable_at_limit(dut, off_limit(PARAMETERS["LONG_STANDBY_DEFAULT"]) + 1, RELOCK_ABOVE_LIMIT)
 
 
 @case
@@ -625,5 +697,35 @@ async def bus_errors(dut):
     bench.finish()
 
 
-CASE_COUNT = len(NAMES) + len(CORNERS) * len(N_RANGE)
+# REAL LOSS OF LOCK
+# Reference cycles from the first comparison outside the window to lost_lock: the misses that the counter takes, after
+# the synchroniser's delay
+LOST_LATENCY = PARAMETERS["LOST_CYCLES"] + WINDOW_SYNC_CYCLES
+REFERENCE_STEP = 1.1
+
+
+@case
+async def reference_step_lost(dut):
+    """A 10% step up of the reference frequency while locked at N = 14 throws the error out of the window: lost_lock
+    rises within LOST_LATENCY cycles of the first miss, lock falls with it, and lost_lock stays until cleared."""
+    bench = await locked_bench(dut, "tt", 14)
+    await bench.cycles(50)
+    step = bench.now.cycle
+    bench.check(bench.now.lock and not bench.now.lost_lock, "not locked before the reference step")
+
+    # The logic counts edges, whatever their spacing, so the plant alone sees the shorter reference period.
+    bench.plant.period /= REFERENCE_STEP
+    lost = await bench.until(lambda r: r.lost_lock, 4 * LOST_LATENCY)
+    first = next((r.cycle for r in bench.since(step + 1) if not r.result.in_window), None)
+    if bench.check(None not in (lost, first), "no miss or no lost_lock after the reference step"):
+        dut._log.info("first miss %d cycles after the step, lost_lock %d cycles after the first miss", first - step,
+                      lost - first)
+        bench.check(lost - first <= LOST_LATENCY, f"lost_lock {lost - first} cycles after the first miss, not within "
+                    f"{LOST_LATENCY}")
+        bench.check(not bench.now.lock, "lock held with lost_lock set")
+    await bench.cycles(200)
+    bench.check(bench.now.lost_lock == 1, "lost_lock not sticky after the reference step")
+    bench.finish()
+
+CASE_COUNT = len(NAMES) + len(CORNERS) * len(N_RANGE) + len(RELOCK_ROWS)
 

@@ -92,7 +92,8 @@ the pending list.
 
 The whole loop on transistors at tt (`make lock-transient`, 40 reference cycles from an
 88 ps phase error, in the first loop's landing) locked within 6 cycles and settled to
-+0.65 ps with no count error; doc/lock_transient.png shows it.
++0.65 ps with no count error; `make lock-transient` draws it in doc/lock_transient.png,
+which `make lock` redraws from its shorter settling run.
 
 ## Using it
 
@@ -100,8 +101,27 @@ The project needs `signoff` (the sign-off command installed on the machine; its 
 line is the verdict), ngspice 45 with the ASAP7 OSDI model, xschem, GNU make and
 Python 3.11. Python packages are installed into `build/venv` by the Makefile.
 
+The two main commands are `make lock` and `make check`:
+
 ```
+make lock              # the loop's settling run at typical from a phase error, with doc/lock_transient.png
 make check             # netlists, unit tests, then signoff run on signoff/orcdqs.toml (what CI runs)
+```
+
+`make lock` runs the loop bench at tt without its transistor run: the block
+measurements, the fitted model and the settling run, in which the ring and divider
+are behavioural and every other block is on transistors, started off lock. It prints
+the loop bench's figures (locked, the static phase error, the model's agreement, the
+band, the lock preset, the measured block values and the settling run's length in
+cycles) and redraws doc/lock_transient.png with the phase error and vctrl at each
+reference edge. The run folder is build/signoff/orcdqs.sim.lock_short. In a
+`signoff sim` run of it at tt the loop started 116 ps from lock at the first
+comparison, came inside the lock window after 7 cycles and settled to -0.65 ps, in
+6.7 minutes of wall time and 8.2 CPU-minutes on a lightly loaded machine.
+
+Longer runs:
+
+```
 make flow              # the logic through the stock OpenROAD flow, and doc/logic_layout.png
 make standby           # the standby figures on transistors at tt and at ff, 105 C
 make crossings         # each block's shortest bench at the crossings, doc/crossings.rst
@@ -135,7 +155,7 @@ datasheet's Run time gives each bench's minutes).
 | tests | unit tests, planted faults (tests/faults) and the logic bench's parameter sets (tests/cases, written by tools/model_cases.py) |
 | xschem | symbols for the kit's devices and cells, and the xschemrc |
 | tools | netlist post-processing, kit symbol generator, plots, the logic's layout picture, the crossings runner, the rows table, the capacitors' gate leakage and the area table |
-| doc | datasheet, design review, failure notes, the crossings table (written by `make crossings`), the table of every row (written by `make rows` from a signoff report), plots (made by `make plots` and `make lock-transient` from tools/plots.py: tuning curves, settling, phase noise by source, lock transient; the logic's layout by `make flow`) |
+| doc | datasheet, design review, failure notes, the crossings table (written by `make crossings`), the table of every row (written by `make rows` from a signoff report), plots (made by `make plots`, `make lock` and `make lock-transient` from tools/plots.py: tuning curves, settling, phase noise by source, lock transient; the logic's layout by `make flow`) |
 | signoff | configuration, the locked limits and the pending list |
 
 The leaf netlists in `build/` are made from the schematics by `tools/leafnet.py`, which
