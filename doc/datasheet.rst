@@ -110,8 +110,8 @@ current carried a band factor (1 + band/8), which multiplied the process spread 
 a fast corner picks a higher band for the same frequency. The factor is gone: the pump
 current is icode x Iu, and the bias's output mirror was raised from 16 to 19 fins so
 that Iu is 0.471 uA at tt (bias bench, ``signoff sim ... bias --corner tt``), 17% above
-the old unit. At tt and N = 14 the pump gives 6.685 uA with the ring at 15.9 GHz/V in
-band 2 (loop bench), 5% under the design point of the filter.
+the old unit. At tt and N = 14 the pump gives 6.685 uA with the ring at 16.1 GHz/V in
+band 2 (loop bench), so their product is 6% above the design point of the filter.
 
 The blocks were then swapped in as transistors. The loop bench (``benches/loop.py``) uses
 the specification's two-run form at every corner:
@@ -400,8 +400,7 @@ Every row of the specification and the project's own, with its limit, the worst 
 that signoff judged over the row's corners, the margin to the limit (positive where it
 is met), the corner of that figure, its bench and whether it comes from the schematic,
 the model or the flow's layout. The table is written by ``tools/rows_table.py`` from the
-report of the clean-clone CI run named in its first line. A stretch row gates nothing;
-false_lost_lock is missed and on the pending list (Open, below).
+report of the clean-clone CI run named in its first line. A stretch row gates nothing.
 
 .. include:: rows.rst
 
@@ -409,9 +408,9 @@ Figures
 -------
 
 Every figure below is on the schematics: each block as its transistor netlist, nothing
-extracted. "The CI run" is the clean-clone ``bash .ci/run`` of commit f6c833c (see Run
-time); the figures of its bench runs were compared, by value, with those quoted here.
-Figures from ``signoff sim`` runs are named as such.
+extracted. "The CI run" is the clean-clone ``bash .ci/run`` of commit 417f96b (see Run
+time), and its figures below were read from that run's folder and report. Figures from
+``signoff sim`` runs and other runs are named as such.
 
 Ring with its phase buffers and clock loads (ring bench), each band at vlow (0.30 V) and
 vhigh (0.55 V) through the regulator's DC transfer:
@@ -430,37 +429,37 @@ vhigh (0.55 V) through the regulator's DC transfer:
      - 6.95
      - 204.4
      - 1.847
-     - 4.467, 4.634
+     - 4.477, 4.636
    * - tt, 105 C
      - 1.393
      - 6.463
      - 114.2
      - 1.868
-     - 3.317, 3.465
+     - 3.326, 3.463
    * - ss, 0 C
      - 0.6862
      - 5.035
      - 214
      - 2.773
-     - 4.629, 4.789
+     - 4.633, 4.790
    * - ss, 105 C
      - 0.9266
      - 4.666
      - 118.6
      - 2.216
-     - 3.445, 3.586
+     - 3.447, 3.586
    * - ff, 0 C
      - 1.57
      - 9.498
      - 198.3
      - 1.535
-     - 4.324, 4.523
+     - 4.333, 4.516
    * - ff, 105 C
      - 2.084
      - 8.833
      - 111.6
      - 1.552
-     - 3.229, 3.383
+     - 3.220, 3.387
 
 These are from the CI run. The ring with its buffers draws 1.741 mA
 from vdd at tt and 0 C near 3.894 GHz, with the regulator.
@@ -482,8 +481,9 @@ ring runs on a driven vreg at 4.0 GHz (within 0.2%) in the band that the search 
 for N = 16. The band comes from the logic's search rule (orcdqs/band_search.py, the
 model bench's own) on each band's frequency at the regulator's output for the bias's
 vmid tap. Each sample starts from the nominal ring's node voltages, taken so that clk0
-rises 1.05 periods in, with a 1 ps step, one period to settle and two measured. Each figure is the worst over the eight
-phases of |mean| + 3 sigma over the samples.
+rises 1.05 periods in, with a 1.25 ps step, one period to settle and one measured.
+Each figure is the worst over the eight phases of the magnitude of the mean plus 3 sigma
+over the samples.
 
 .. list-table::
    :header-rows: 1
@@ -496,39 +496,39 @@ phases of |mean| + 3 sigma over the samples.
      - Run
    * - tt, 1
      - 1, 0.4171
-     - 2.564
-     - 1.221
+     - 2.571
+     - 1.244
      - 0.79
      - CI run
    * - tt, 2
      - 1, 0.4209
-     - 2.537
-     - 1.214
+     - 2.523
+     - 1.224
      - 0.78
      - CI run
    * - ss, 1
-     - 0, 0.4799
+     - 0, 0.4800
      - 1.877
-     - 1.072
+     - 1.065
      - 0.57
      - CI run
    * - ss, 2
      - 0, 0.4870
-     - 1.866
-     - 1.08
+     - 1.877
+     - 1.073
      - 0.57
      - CI run
    * - ff, 1
      - 6, 0.4354
-     - 2.457
-     - 1.172
-     - 0.76
+     - 2.483
+     - 1.186
+     - 0.77
      - CI run
    * - ff, 2
      - 6, 0.4374
-     - 2.435
-     - 1.173
-     - 0.76
+     - 2.414
+     - 1.182
+     - 0.75
      - CI run
 
 Every row is from the CI run. At ff bands 6 and 7 lie 0.128 and 0.130 GHz from 4 GHz at
@@ -536,7 +536,7 @@ vmid, closer than the search's count resolution, so the loop may lock in either;
 bench runs band 6, and a run of band 7 by hand (``--band 7``, ff) read 2.272 ps and
 1.131%. The systematic spacing error of the nominal ring is within 0.03 ps, and
 the doubled buffer brought the systematic duty error from +0.18 to +0.30% down to within
-0.03%. At 16 fins the
+0.07%. At 16 fins the
 spacing row read 3.57 ps at tt and 3.69 ps at ff, so every device and capacitor of the
 ring stage and phase buffer was doubled (see the failure notes); the stretch figure of
 1.5 ps is not met and would take about eight times the area.
@@ -551,8 +551,10 @@ band at vreg for 3.0 and 4.0 GHz where the band reaches them, the ring's vreg fo
 from runs of the ring on a driven vreg near each target, guessed from a probe of band 0
 and interpolated (each band checked within 0.1% of its target at tt and ff). Each
 band's search starts from the threshold of the band before, so most points resolve in
-one round of seven comparisons 0.5 ns apart. The threshold is the widest error still
-counted in lock. The window is one replica stage delay, with two kit INVx2 on the early
+one round of seven comparisons, and the 4 GHz walk starts from the first 3 GHz result
+moved along the fit's slope. in_window is read 0.6 ns after each comparison's start, past
+a flop that resolves late on its setup edge (see the failure notes). The threshold is the
+widest error still counted in lock. The window is one replica stage delay, with two kit INVx2 on the early
 tap and two INVx1 on the late one, less the flop's setup.
 
 .. list-table::
@@ -565,22 +567,22 @@ tap and two INVx1 on the late one, less the flop's setup.
      - Run
    * - tt, 1
      - 38
-     - 26
+     - 25
      - -9.78
      - CI run
    * - tt, 2
-     - 40
-     - 27
+     - 39
+     - 26
      - -11.27
      - CI run
    * - ss, 1
-     - 36
+     - 35
      - 23
      - -13.13
      - CI run
    * - ss, 2
-     - 38
-     - 25
+     - 37
+     - 24
      - -15.36
      - CI run
    * - ff, 1
@@ -589,17 +591,17 @@ tap and two INVx1 on the late one, less the flop's setup.
      - -7.62
      - CI run
    * - ff, 2
-     - 41
+     - 40
      - 28
      - -8.75
      - CI run
 
 The narrowest threshold is at 4 GHz and the widest at 3 GHz in every corner. The jitter
-bench reads the window at its own point (tt, band 1, 4 GHz) as 27 ps, where about 36.5 ps
-is needed for ten years between false lost_lock events; three designs are recorded in
-the failure notes. Driven by the PFD rather than by kit buffers with a fixed reset, the
-window reads 2 to 3 ps wider. Read at vreg set from a fit that ran the bands below
-3 GHz, the CI run of 11e1fdd gave 41, 43 and 44 ps at tt, ff and ff with wires doubled
+bench reads the window at its own point (tt, band 1, 4 GHz) as 27 ps, and with lost_lock
+after 16 misses that gives 507 years between false lost_lock events, against 10 years
+needed. Three designs are recorded in the failure notes. Driven by the PFD rather than
+by kit buffers with a fixed reset, the window reads 2 to 3 ps wider. Read at vreg set
+from a fit that ran the bands below 3 GHz, the CI run of 11e1fdd gave 41, 43 and 44 ps at tt, ff and ff with wires doubled
 (see the failure notes).
 
 Loop model over N (model bench). Bands are chosen by the logic's search rule on the
@@ -620,7 +622,7 @@ choose for that N.
    * - Pump current up, N = 12 to 16 (uA)
      - 5.75 to 7.61
      - 6.10 to 8.06
-     - 7.24 to 9.64
+     - 7.24 to 9.63
    * - Least closed-loop bandwidth (MHz), limit 4
      - 4.85 (N = 12, band 5)
      - 4.27 (N = 16, band 1)
@@ -638,16 +640,16 @@ choose for that N.
      - 393
      - 1353
    * - Divider delay (ps)
-     - 73.8
-     - 97.3
-     - 59.5
+     - 74.7
+     - 98.6
+     - 60.1
    * - Bias taps vlow / vmid / vhigh (V)
      - 0.300 / 0.420 / 0.550
      - 0.286 / 0.400 / 0.523
      - 0.315 / 0.441 / 0.578
 
 The least bandwidth at tt, 4.85 MHz, is the band at the slow end of what the search may
-choose for N = 12 (band 5); the band the search keeps there is band 4 at 5.40 MHz. With
+choose for N = 12 (band 5); the band the search keeps there is band 4 at 5.38 MHz. With
 the ring doubled the regulator carries twice the ring's current, and its pole moved from
 658 to 874 MHz at tt and from 206 to 390 MHz at ss; at ss the least bandwidth fell from
 4.67 to 4.31 MHz (band 1 at N = 16).
@@ -666,7 +668,7 @@ Relock after 10 us of standby (model bench at ff and 105 C, N = 14), from the CI
    * - Release to the first comparison
      - 4 ns
    * - Settling into the lock threshold (31 ps, measured on the
-       lock_window leaf, 0.8681 of T/8)
+       lock_window leaf, 0.8680 of T/8)
      - 20 ns: the first comparison is 73.1 ps from lock
    * - Lock count (16 cycles)
      - 64 ns
@@ -703,18 +705,18 @@ is six times smaller.
 
 Logic (logic bench, Icarus with cocotb around the per-cycle plant, parameter sets from
 the model bench's runs at tt, ss, ff and the relock point, written by
-``tools/model_cases.py`` into tests/cases): 36 cases, 0 failures, and 0 outputs unknown
+``tools/model_cases.py`` into tests/cases): 48 cases, 0 failures, and 0 outputs unknown
 after reset, in the CI run. The reset test prints
 every register field after reset beside the register table's value, and a mismatch fails
 the bench; all 15 fields match. The cases are lock from power-up at every N at tt, ss and ff (the search
 counts and keeps the band that the rule gives), a target outside every band (a tt set
 with the ring 43% slow, which ends in error after a recount of band 0 at vhigh), a
 search that ends on a recount at vhigh, standby of 10 us and wake (no search, no early
-lock, lost_lock clear, 140 ns in the plant), standby in the middle of a search,
+lock, lost_lock clear, 144 ns in the plant), standby in the middle of a search,
 standby entered and left by whole-register writes with n unchanged, a wake that starts
 within the window (lock exactly 19 cycles after the release, two of them the in_window
 synchroniser's), a disable followed by enable written with standby and then wake (C1
-0.01 mV from its held value when pump_on rises, relock 140 ns), an enable after a short
+0.01 mV from its held value when pump_on rises, relock 144 ns), an enable after a short
 disable (no preset) and after one longer than the long-standby count (C1 preset to
 within 1 mV of vmid), relock at ff and 105 C after standbys of 10 us to one cycle past
 the long-standby count and after disables of 1 us to 100 us, each against its figure in
@@ -828,17 +830,27 @@ relock is about 2.5 us from the wake and 2.9 us from an enable. In the relock se
 lies 36.3 mV above the lock vctrl, where the model bench's later run gives 31.45 mV,
 because the set predates that run.
 
-Divider (divider bench in the CI run, on the doubled phase buffer that drives its
-clock: every N counted at 1.5 GHz, all 20 ordered changes of P and S
-in five segments at 4.8 GHz, each segment starting from a restart at a different N).
-The loop sees 3.0 to 4.0 GHz in lock and at most one band step above 4 GHz in the
-search, the recount at vhigh happens only at ss (about 4.7 GHz) and the recount at vlow
-only at ff (about 1.6 GHz), so 4.8 GHz is the fastest input run.
-Each segment and the slow ladder is a run of its own, two at once and the longest first,
-and the runs check exactly 100 periods. The clock comes
-through kit buffers and the code bits through 1 kOhm. The 4.8 GHz runs take a 3 ps step
-with trapezoidal integration; a run that stops there (at ff, inside the phase buffer) is
-run again at 2 ps (see the failure notes).
+Divider (divider and divider_switch benches in the CI run, on the doubled phase buffer
+that drives its clock, with the PFD's div flop as its load). The divider bench restarts
+the divider at every N at 4.8 GHz and counts 19 periods after each restart, then runs a
+ladder through every N at 1.5 GHz, where the dynamic nodes hold longest, with each change
+five input cycles clear of its reload. The loop sees 3.0 to 4.0 GHz in lock and at most
+one band step above 4 GHz in the search, the recount at vhigh happens only at ss (about
+4.7 GHz) and the recount at vlow only at ff (about 1.6 GHz), so 4.8 GHz is the fastest
+input run. The clock comes through kit buffers and the code bits through 1 kOhm. The
+4.8 GHz runs take a 3 ps step with trapezoidal integration, and a run that stops there
+is run again at 2 ps (see the failure notes).
+
+The divider_switch bench holds one run at 4.8 GHz: a restart at N = 12, then six changes
+of P and S two reloads apart (12 to 14, 14 to 13, 13 to 12, 12 to 16, 16 to 15, 15 to
+16). They reach every N, move S between zero and nonzero both ways with P held and with
+P moving, and move every bit at once (15 and 16 both ways). Each change comes at its own
+offset from the counter edge at which the divider takes P and S: half a cycle either
+side, on it, a tenth of a cycle either side, and four cycles late. A change within 55 ps
+of that edge may be taken at either reload, so the number of periods in the run differs
+by corner (14 at tt and ff, 13 at ss, in the CI run as in ``signoff sim`` runs, where
+the change on the edge was taken one reload earlier). Every period of the run lies within reach of a
+change, so any period that is not N input cycles counts as a switch error.
 
 .. list-table::
    :header-rows: 1
@@ -851,22 +863,23 @@ run again at 2 ps (see the failure notes).
      - 0
      - 0
      - 0
-   * - switch_errors (limit 0)
-     - 0
-     - 0
-     - 0
    * - periods_checked (at least 100)
-     - 100
-     - 100
-     - 100
+     - 102
+     - 102
+     - 102
    * - restart_errors (limit 0)
      - 0
      - 0
      - 0
-   * - input cycles from reset to the first div edge, N = 12 to 16
-     - 12 to 16
-     - 12 to 16
-     - 12 to 16
+   * - switch_errors (limit 0)
+     - 0 (14 periods)
+     - 0 (13 periods)
+     - 0 (14 periods)
+
+With the planted prescaler fault (the modulus retiming bypassed) divider_switch reads
+4 switch errors at tt, ss and ff, in the CI run's fault check as in ``signoff sim`` runs
+on a patched copy, the four
+changes that move S between zero and nonzero.
 
 Phase detector and pump (pfd and cp benches in the CI run). The PFD's four outputs
 carry the pump's switches and the lock window's input, as in the top. A skew is the
@@ -881,21 +894,21 @@ lags.
      - ss
      - ff
    * - PFD reset overlap, worst (ps), limit 160
-     - 105
+     - 104.9
      - 146.5
-     - 79.12
+     - 79.09
    * - Input skew, ref against div (ps)
-     - -9.776
-     - -13.13
-     - -7.625
+     - -9.624
+     - -13.08
+     - -7.507
    * - Skew of up against upb, rise / fall (ps)
-     - 0.884 / 1.828
-     - 1.628 / 2.027
-     - 0.525 / 1.41
+     - 0.91 / 1.948
+     - 1.67 / 2.082
+     - 0.532 / 1.569
    * - Skew of dn against dnb, rise / fall (ps)
-     - 0.479 / 2.42
-     - 1.152 / 2.88
-     - 0.091 / 1.865
+     - 0.491 / 2.549
+     - 1.201 / 2.927
+     - 0.113 / 2.053
    * - Pump mismatch, worst of 0.30, 0.42, 0.55 V (%), limit 1.5
      - 0.0165
      - 0.0423
@@ -956,17 +969,17 @@ window's input on all four PFD outputs:
      - 1
      - 1
    * - Static phase error, settling run (ps), limit 10
-     - -0.6919
-     - -1.179
-     - -0.2238
+     - -0.6504
+     - -1.250
+     - -0.2023
    * - Model against the settling run (%), limit 20
-     - 2.603
-     - 3.178
-     - 2.253
+     - 2.690
+     - 3.340
+     - 2.273
    * - Transistor run: distance from lock at the first comparison (ps), limit 60
-     - 30.26
+     - 30.35
      - 30.75
-     - 29.75
+     - 29.67
    * - Transistor run: ring periods from the release to the first div edge
      - 14
      - 14
@@ -976,9 +989,9 @@ window's input on all four PFD outputs:
      - 0
      - 0
    * - Transistor run: vctrl kick of the first comparison (mV), correction_ok
-     - 0.09565, 1
+     - 0.09602, 1
      - 0.1013, 1
-     - 0.1386, 1
+     - 0.1383, 1
 
 The settling run carries only the window's two input inverters on each PFD output,
 since the copy's ring stages give that deck no operating point; the transistor run
@@ -1019,13 +1032,13 @@ fails if the two measured cycles differ by more than 1%.
      - 0.003417
      - 
    * - reference buffer
-     - 0.0001788
+     - 0.0001789
      - 
    * - filter
      - 4.981e-07
      - 
    * - lock window and its copies on upb and dnb
-     - 0.02879
+     - 0.02870
      - 
    * - dummy clock loads
      - 0.1218
@@ -1038,26 +1051,26 @@ fails if the two measured cycles differ by more than 1%.
      - 
 
 The bench locked at 3.996 GHz with no count error, a phase error of
-37.75 ps at the last comparison, and the two measured cycles
-0.0393% apart (CI run). The ring and buffers were doubled for
+37.72 ps at the last comparison, and the two measured cycles
+0.0350% apart (CI run). The ring and buffers were doubled for
 mismatch, which is why the ring's and buffers' shares are about twice those of the
 16-fin cells (0.501 and 0.162 mW).
 
 total_mw counts the IP's own cells, the dummy loads included. The PHY's input buffers on
 clk0 to clk7 are the PHY's cells and are left out; the phase buffers' current into
 them is in the phase buffers' share. The logic's power is not in the figure: the flow's
-power report on the routed logic (Logic layout, below) gives 0.221 mW at the fast
-Liberty and 0.140 mW at the slow, at its default switching activity with the reference
-at 250 MHz and div at 400 MHz. With it the IP draws 1.394 + 0.221 = 1.615 mW against the
-13 mW of the power row, and the bias, pump, PFD and logic 0.391 mW against their 1 mW
+power report on the routed logic (Logic layout, below) gives 0.255 mW at the fast
+Liberty and 0.161 mW at the slow, at its default switching activity with the reference
+at 250 MHz and div at 400 MHz. With it the IP draws 1.394 + 0.255 = 1.649 mW against the
+13 mW of the power row, and the bias, pump, PFD and logic 0.425 mW against their 1 mW
 budget. The logic's figure is from the flow's layout and the rest from the schematic;
 they were not run together. The regulator and ring are one branch, since the ring draws
 through the regulator's pass device.
 
 Random jitter (jitter bench, tt, N = 16, 4.0 GHz). This is an estimate: ngspice has no
 periodic noise analysis and its devices are silent in a transient, so the ring's
-impulse sensitivity comes from 24 charge kicks of 0.1 fC into one ring node over one
-cycle in one transient, 1 1/24 periods apart, each read over 0.4 of a period against an
+impulse sensitivity comes from 16 charge kicks of 0.1 fC into one ring node over one
+cycle in one transient, 1 1/16 periods apart, each read over 0.4 of a period against an
 unkicked run, and each ring device's drain
 noise (white and flicker) from .noise with the device held at its terminal voltages at
 each kick point. The regulator's output noise (its amplifier and pass device) from
@@ -1087,9 +1100,9 @@ estimate. Each source is integrated from 10 kHz to 100 MHz.
      - 4.65
 
 The free-running ring reads -86.3 dBc/Hz at 1 MHz (-87.3 from its white noise alone),
-and the loop's sampled closed-loop bandwidth at this point is 7.42 MHz with 17.6 GHz/V
-and 7.61 uA (band 1, vctrl 0.416 V). The kicks moved each node by 0.54% of its swing, a
-kick of twice the charge landed within 3.7% of the sensitivity's peak, and the
+and the loop's sampled closed-loop bandwidth at this point is 7.43 MHz with 17.6 GHz/V
+and 7.61 uA (band 1, vctrl 0.416 V). The kicks moved each node by 0.54% of its swing, the two
+kicks of twice the charge landed within 2.5% of the sensitivity's peak, and the
 sensitivity peaks at 1400 fs/fC. At 16 fins the ring's share was 2.16 ps and the whole
 4.87 ps (``signoff sim`` at tt); doubling the ring took the ring's share down and left
 the others where they were. The figures are from the CI run.
@@ -1117,11 +1130,11 @@ spectrum above 100 MHz and any jitter of the reference and the divider.
    * - Figure
      - Value
    * - Window at the loop's band, up / dn leading (ps)
-     - @WINDOW@
+     - 27.06 / 27.01
    * - Correlation of the phase error at 1, 4 and 16 comparisons
-     - @CORR@
+     - 0.949, 0.656 and 0.034
    * - Mean interval between false lost_lock events (years), project row, at least 10
-     - @YEARS@
+     - 507
 
 The count of 16 keeps the interval above ten years with the window 1 ps narrower
 (64 years) or the jitter 5% higher (30 years), in ``signoff sim`` runs of the jitter
@@ -1152,22 +1165,22 @@ notes); it is under 1% of the ring's conductance.
    * - tt, 105 C
      - 72.64
      - 349
-     - 3.983
+     - 3.984
    * - ss, 0 C
      - 51.52
      - 422.6
-     - 3.198
+     - 3.197
    * - ss, 105 C
      - 73.52
      - 268.1
-     - 3.489
+     - 3.490
    * - ff, 0 C
      - 46.09
      - 856.4
      - 5.833
    * - ff, 105 C
      - 66.18
-     - 569.7
+     - 569.8
      - 5.563
 
 The ring's dI/dV is 2.4 to 3.3 times its I/V, and the margins come within a degree of
@@ -1234,16 +1247,16 @@ Planted faults (each a patch applied to a copy by ``signoff run``, in the CI run
      - Figure with the fault
    * - the prescaler's modulus retiming bypassed
      - divider_switch at every corner
-     - caught at tt, ss and ff (11 switch errors at each)
+     - caught at tt, ss and ff (4 switch errors at each)
    * - the bias's icode bits in reverse order
      - bandwidth_low at every corner
      - 0.72 / 0.52 / 0.88 MHz least bandwidth at tt / ss / ff (N = 16 gets one unit)
    * - the lock counter ending at 15
      - logic_bench
-     - 34 failed cases of 36
+     - 46 failed cases of 48
    * - placement at 80% and density 0.95 with routing held to M2 and M3
      - flow_routing
-     - 2 nets without a path in detailed routing (route_violations 2)
+     - 1 net without a path in detailed routing (route_violations 1)
 
 Logic layout
 ------------
@@ -1263,8 +1276,8 @@ slack from the flow's own reports, and fails if a report or a line of one is mis
 The flow's ``make lvs`` fails as installed, so the bench does not call it, and the
 logic's layout has no LVS.
 
-From the flow's layout, in the flow bench's run in the clean-clone CI run of f6c833c
-(5.7 minutes with the other benches beside it):
+From the flow's layout, in the flow bench's run in the clean-clone CI run of 417f96b
+(5.4 minutes with the other benches beside it):
 
 .. list-table::
    :header-rows: 1
@@ -1279,20 +1292,20 @@ From the flow's layout, in the flow bench's run in the clean-clone CI run of f6c
      -
    * - Worst setup slack (ns)
      - flow_setup, at least 0
-     - 1.3948
-     - 1.5389
+     - 1.4056
+     - 1.5544
    * - Worst hold slack (ns)
      - flow_hold, at least 0
-     - 0.0485
-     - 0.0207
+     - 0.0486
+     - 0.0210
    * - Power, the flow's default activity with div at 400 MHz (uW)
      - logic's share of power
-     - 140.0
-     - 221.0
+     - 161.0
+     - 255.0
 
-The block has 1937 cells in 220.3 um2 on a core of 637.3 um2 (34.6% utilisation, die
-867.1 um2), and the detailed router cleared its 279 first-pass violations in three
-iterations. The logic's 0.221 mW at the fast Liberty is its share of the power row,
+The block has 1916 cells in 218.3 um2 on a core of 625.1 um2 (34.9% utilisation, die
+853.8 um2), and the detailed router cleared its 297 first-pass violations in three
+iterations. The logic's 0.255 mW at the fast Liberty is its share of the power row,
 beside the analog's figure from the power bench.
 
 .. image:: logic_layout.png
@@ -1470,109 +1483,162 @@ figures there are not read. The three cases are on the pending list.
 Run time
 --------
 
-The CI run, a clean-clone ``bash .ci/run`` of f6c833c on this kind of machine (8 cores,
-empty HOME, nothing beside the clone but the shared folder), started at 09:29 UTC on
-2026-12-23. Its spec check ended in OPEN after 3214 s (54 minutes), 40 of 41 items met
-and false_lost_lock on the pending list. The four planted faults followed and were all
-caught, in 1320 s (22 minutes, against a budget of 15): the prescaler fault reruns the
-divider bench at every corner, 9.8, 9.6 and 12.4 minutes at tt, ss and ff (18.5, 17.3
-and 24.5 CPU-minutes), and signoff started the ff rerun only once the tt and ss reruns
-had ended; the bias fault's model runs took 1.8 to 2.7 minutes, the flow fault 2.3 and
-the lock counter fault 0.4. The whole run exited 0 with SIGNOFF OPEN after 4573 s (76
-minutes) of wall time, inside the 90-minute budget; its CPU time was not measured. A second clean-clone CI run, of 909d1ea (documents only on top of f6c833c), ended in SIGNOFF OPEN with the same 40 of 41 items and the four faults caught, after 3902 s (65 minutes) of wall time and 380 CPU-minutes (``/usr/bin/time`` around the run: 22712 s user, 85 s system); spec check 2531 s, faults 1332 s. The
-CI run of 779611f took 86 minutes and 498 CPU-minutes, and that of 11e1fdd 111 minutes
-and 645 CPU-minutes. Each bench's minutes below are from its run folder (the command's
-start to its last printed figure), with every core busy, and the CPU minutes are the
-bench's own print of its ngspice children:
+The CI run, a clean-clone ``bash .ci/run`` of 417f96b on this kind of machine (8 cores,
+empty HOME, nothing beside the clone but the shared folder), started at 21:20 UTC on
+2026-12-23. Its spec check passed all 41 rows in 3029 s (50.5 minutes), and the four
+planted faults were caught in 439 s (7.3 minutes). The run exited 0 with SIGNOFF PASS
+after 58.5 minutes of wall time and 425.6 core-minutes of CPU (``/usr/bin/time`` around
+``make check``, as .ci/run prints it: 25,431 s user and 107 s system). The clean-clone
+run of bd15d90 had taken 98.5 minutes and 603 core-minutes, with 31 minutes of faults.
+
+The run was made on all eight cores rather than under ``taskset -c 0,1``, because the
+benches' measured shares add up to more than 210 core-minutes. On two cores the same
+work would take about 213 minutes, over CI's 120, so CI does not yet land on a
+two-core machine, and bench_time stays on the pending list.
+
+Each bench's core-minutes below are the user and system time of the bench and every
+process under it (ngspice, Yosys, OpenROAD), read from /proc every 2 s during the run
+for each process that carried the run folder's SIGNOFF_DIR, so each figure may be low by
+up to 2 s a process. With every core busy a run costs more CPU than the same run on a
+lightly loaded machine (the divider bench took 15.5 to 18 core-minutes a corner in
+``signoff sim`` runs and 24 to 27 here).
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench, one run
-     - Budget (minutes)
-     - CI run (minutes)
-     - ngspice CPU (minutes)
-   * - loop bench
-     - 50
-     - 24.0 (tt), 22.0 (ss) and 28.5 (ff)
-     - not printed
-   * - model bench
-     - 10
-     - 4.7 to 8.6 (4 runs)
-     - 4.9 to 6.3
-   * - power bench
-     - 10
-     - 9.1 (1 run)
-     - 7.7
-   * - lock_window bench
-     - 10
-     - 21.2, 18.1 and 23.2 at tt, ss and ff; 8.9 to 13.5 with wires doubled
-     - 8.4 to 15.8
-   * - jitter bench
-     - 10
-     - 5.4 (1 run)
-     - 5.9
-   * - phases bench
-     - 10
-     - 4.7 to 6.4 (6 runs)
-     - 4.7 to 6.6
-   * - ring bench
-     - 10
-     - 2.5 to 4.4 (12 runs)
-     - 2.3 to 3.9
-   * - divider bench
-     - 10
-     - 18.9, 18.5 and 21.9 at tt, ss and ff
-     - 25.3, 23.9 and 28.2
-   * - pfd bench
-     - 10
-     - 5.0 to 5.1 (3 runs)
-     - not printed
-   * - cp bench
-     - 10
-     - 0.4 to 0.5 (3 runs)
-     - not printed
-   * - ldo bench
-     - 10
-     - 1.4 to 5.4 (6 runs)
-     - not printed
-   * - logic bench
-     - 10
-     - 0.4 (1 run)
-     - not printed
-   * - flow bench
-     - 10
-     - 5.7 (1 run, two OpenROAD threads)
-     - not printed
+   * - Bench
+     - Runs
+     - Core-minutes a run
+     - In all
+     - Target a run
+     - Target in all
+   * - loop
+     - 3
+     - 33.9 (tt), 30.9 (ss), 39.1 (ff)
+     - 103.9
+     - 18
+     - 54
+   * - divider
+     - 3
+     - 25.6 (tt), 24.4 (ss), 27.4 (ff)
+     - 77.4
+     - 3
+     - 9
+   * - lock_window
+     - 6
+     - 12.1, 7.5 and 15.2 at tt, ss and ff; 12.7, 7.5 and 15.2 with wires doubled
+     - 70.2
+     - 2.5
+     - 15
+   * - ring
+     - 12
+     - 2.1 to 4.3
+     - 37.5
+     - 1.2
+     - 15
+   * - phases
+     - 6
+     - 3.2 to 4.3
+     - 22.1
+     - 2.5
+     - 15
+   * - model
+     - 4
+     - 4.6 to 6.2
+     - 21.2
+     - 3.5
+     - 14
+   * - divider_switch
+     - 3
+     - 3.4 (tt), 3.2 (ss), 6.4 (ff)
+     - 13.0
+     - 2.5
+     - 7.5
+   * - power
+     - 1
+     - 8.9
+     - 8.9
+     - 5
+     - 5
+   * - jitter
+     - 1
+     - 5.5
+     - 5.5
+     - 5
+     - 5
+   * - ldo
+     - 6
+     - 1.1 to 1.9
+     - 8.7
+     -
+     -
+   * - flow
+     - 1
+     - 6.5
+     - 6.5
+     -
+     -
+   * - logic
+     - 1
+     - 4.2
+     - 4.2
+     -
+     -
+   * - pfd
+     - 3
+     - 1.0 to 1.5
+     - 3.7
+     -
+     -
+   * - cp
+     - 3
+     - 0.3
+     - 0.8
+     -
+     -
+   * - pfd, cp, ldo, logic and flow together
+     - 14
+     -
+     - 23.9
+     -
+     - 15
+   * - planted faults (prescaler on divider_switch at three corners, bias code order on
+       model at three, lock counter on logic, layout density on flow)
+     - 8
+     - 3.2 to 3.8, 4.1 to 5.6, 4.1 and 3.4
+     - 32.5
+     -
+     - 15
+   * - install, netlists, unit tests and signoff itself (the rest of the run)
+     -
+     -
+     - 9.6
+     -
+     - 4
+   * - the whole run
+     -
+     -
+     - 425.6
+     -
+     - 180
 
-The loop's ten-cycle transistor runs took 18.0, 16.9 and 22.0 minutes at tt, ss and ff;
-at ff the first try's step collapsed and the run went again at a 2 ps step. Signoff runs
-eight benches at once in the order of the rows, so the three loop benches, the power
-bench and the three lock_window runs took the first slots; every bench outside the loop
-and power runs at lower priority, which is why the lock_window runs at the three
-corners took 18 to 23 minutes against 9 to 14 with wires doubled later in the run. The
-divider bench (19 to 22 minutes) and the lock_window bench at the three corners are
-over their ten minutes (pending list). The standby bench (``make standby``) is not in
-CI; its runs took 9.4 minutes at tt and 8.7 at ff and 105 C, each by ``signoff sim``.
+The loop bench holds a quarter of the run, most of it the ten transistor cycles that
+the specification asks for, and the divider bench its 102 periods at 4.8 GHz, which the
+phase buffer's floating pull-up node holds near a 2 ps step (see the failure notes).
+Signoff starts
+the runs eight at a time in the order of the rows, so the three loop runs and the power
+run started first and the divider runs were the last rows to finish. The standby bench
+(``make standby``) is not in CI.
 
 Open
 ----
 
-- false_lost_lock (project row): the window reads 27 ps at the jitter bench's point
-  against about 36.3 ps needed for ten years at 4.65 ps rms. Four widened windows are in
-  the failure notes. The fourth, a late tap 12.3 ps behind the early one at tt, read 37
-  ps there and 33.8 years in the jitter bench, but 50 ps at ss and 53 ps at ss with
-  wires doubled, over the 50 ps lock_window limit, so it was not kept. An inverter's
-  delay grows 1.4 times from tt to ss while the threshold needed is set at tt, so no
-  fixed late-tap delay meets both; the row needs a window delay that grows less at ss,
-  or the loop's jitter brought toward 3.5 ps rms. It is on the pending list with its
-  figure.
-- Run time: the planted faults took 22 minutes against 15, since the divider bench
-  (19 to 22 minutes a corner in the rows, 24 to 28 CPU-minutes) reruns at every corner
-  for the prescaler fault; its 100 periods at 4.8 GHz are about 290 ns of simulation at
-  a 3 ps step, which the phase buffer's floating pull-up node limits (see the failure
-  notes). The lock_window bench at the three corners (18 to 23 minutes, at low priority
-  beside the loop benches) is also over its ten minutes.
+- Run time: the CI run took 425.6 core-minutes against the 180 of its budget, so on a
+  two-core machine it would take about 213 minutes, over CI's 120. The loop bench
+  (31 to 39 core-minutes a corner), the divider bench (24 to 27) and the lock_window
+  bench (7.5 to 15) are the largest. Every deck that carries the ring is held near a 2 ps
+  step by the phase buffer's floating pull-up node, and three attempts at a cure are in
+  the failure notes. bench_time is on the pending list with each bench's figure.
 - The standby and disabled supply at ff and 105 C are not settled values: the divider's
   share was still moving at the end of the standby bench's 121 ns run.
 - The logic's layout has no LVS, since the flow's ``make lvs`` fails as installed.
@@ -1585,11 +1651,11 @@ Open
   margin is not run with wire loads doubled.
 - At ff the search sits on a near-tie between bands 6 and 7 (the model bench now picks
   band 6 for N = 16); the phases bench runs band 6 and does not run both.
-- Each true PFD output still lags its complement by up to 3.0 ps, on the falling edge
+- Each true PFD output still lags its complement by up to 2.9 ps, on the falling edge
   of dn at ss. A 2-fin pass gate over-corrects by 4.7 ps.
 - The jitter estimate leaves out the phase buffers' own noise. The regulator (3.0 ps) and
   the filter resistor (3.1 ps) are each twice their 1.5 ps share of the budget.
-- The random spacing sigma is 0.76 to 0.79 ps at tt and ff against the 0.7 ps of the
+- The random spacing sigma is 0.75 to 0.79 ps at tt and ff against the 0.7 ps of the
   budget, and the stretch figure of 1.5 ps is not met.
 - The bias taps follow the corner: vlow is 0.286 V at ss and vhigh 0.578 V at ff, just
   outside the 0.30 to 0.55 V control window.

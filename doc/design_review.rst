@@ -391,7 +391,10 @@ the DQS line (D1) is not built yet.
        benches stay over their shares.
      - The CPU time that .ci/run prints (``/usr/bin/time`` around ``make check``), the
        datasheet's Run time with each bench's core-minutes from the final CI run, and
-       bench_time on the pending list while any bench is over its share.
+       bench_time on the pending list while any bench is over its share. The
+       clean-clone CI run of 417f96b took 425.6 core-minutes on eight cores (603 in
+       the run of bd15d90), of which the planted faults took 32.5 (about 100 before),
+       so it would still take about 213 minutes on two cores.
 
 Review of the repairs, the flow and the crossings
 -------------------------------------------------

@@ -24,13 +24,14 @@ without a new search.
 
 ## Results
 
-The figures below come from a clean-clone `bash .ci/run` of commit f6c833c (2026-12-23):
-its spec check ended in `OPEN` after 54 minutes, 40 of 41 items met and the other,
-false_lost_lock, on the pending list as missed after four recorded attempts. The four
-planted faults were caught, in 22 minutes against a budget of 15. The run ended in
-`SIGNOFF OPEN` after 76 minutes of wall time (its CPU time was not measured). Nothing below is
-signed off: only `SIGNOFF PASS` from `signoff run` is, and the rows and parts in
-`signoff/pending` keep the verdict open. Each analog figure is the worst over the corners
+The figures below come from a clean-clone `bash .ci/run` of commit 417f96b (2026-12-23,
+on all eight cores): its spec check met all 41 rows in 50 minutes, the four planted
+faults were caught in 7 minutes, and the run ended in `SIGNOFF PASS` after 58.5 minutes
+of wall time and 426 core-minutes of CPU. Only `SIGNOFF PASS` from `signoff run` is
+signed off. The project's own items in `signoff/pending` stay open beside it: the CI
+run's CPU time is over its 180 core-minutes, so it would take about 213 minutes on two
+cores; the crossings of the specification's ranges are not all read or met; and the
+standby supply at ff and 105 °C does not settle in its run. Each analog figure is the worst over the corners
 tt, ss (105 °C) and ff (0 °C), with the ring and the regulator also at 0 and 105 °C at
 each and relock at ff and 105 °C, on the schematics; the analog blocks are not drawn, so
 no analog figure comes from an extracted layout. The flow rows come from the logic's
@@ -41,47 +42,47 @@ and fast Liberty corners. "Project" marks a row of the project's own beside the 
 | --- | --- | --- | --- | --- | --- |
 | lock_typical | ≥ 1 | 1 | tt | loop | schematic, settling run (ring and divider behavioural) |
 | lock | ≥ 1 | 1 | tt | loop | schematic, settling run (ring and divider behavioural) |
-| static_phase_error | ≤ 10 ps | -0.2238 | ff | loop | schematic, settling run (ring and divider behavioural) |
-| model_agreement | ≤ 20 % | 3.178 | ss | loop | schematic, settling run (ring and divider behavioural) |
+| static_phase_error | ≤ 10 ps | -0.2023 | ff | loop | schematic, settling run (ring and divider behavioural) |
+| model_agreement | ≤ 20 % | 3.34 | ss | loop | schematic, settling run (ring and divider behavioural) |
 | lock_count | ≤ 0 | 0 | tt | loop | schematic, transistor run (every block) |
 | lock_correction | ≥ 1 | 1 | tt | loop | schematic, transistor run (every block) |
 | power | ≤ 13 mW | 1.394 | tt | power | schematic |
 | lock_window | ≤ 50 ps | 40 | ff | lock_window | schematic |
 | flow_routing | ≤ 0 | 0 | slow and fast Liberty | flow | the logic's routed layout, OpenRCX extraction |
-| flow_setup | ≥ 0 ns | 1.3948 | slow Liberty | flow | the logic's routed layout, OpenRCX extraction |
-| flow_hold | ≥ 0 ns | 0.0207 | fast Liberty | flow | the logic's routed layout, OpenRCX extraction |
+| flow_setup | ≥ 0 ns | 1.406 | slow Liberty | flow | the logic's routed layout, OpenRCX extraction |
+| flow_hold | ≥ 0 ns | 0.021 | fast Liberty | flow | the logic's routed layout, OpenRCX extraction |
 | logic_bench | ≤ 0 | 0 | tt | logic | RTL and model |
-| logic_cases | ≥ 6 | 36 | tt | logic | RTL and model |
+| logic_cases | ≥ 6 | 48 | tt | logic | RTL and model |
 | logic_reset | ≤ 0 | 0 | tt | logic | RTL and model |
 | bandwidth_low | ≥ 4 MHz | 4.27 | ss | model | model from the schematic |
 | bandwidth_high | ≤ 12 MHz | 8.424 | tt | model | model from the schematic |
 | peaking | ≤ 1.5 dB | 1.106 | ff | model | model from the schematic |
 | relock | ≤ 300 ns | 128 | ff 105 °C | model | model from the schematic |
 | relock_stretch (stretch) | ≤ 150 ns | 128 | ff 105 °C | model | model from the schematic |
-| jitter | ≤ 5 ps | 4.646 | tt | jitter | estimate from the schematic through the model |
-| phase_spacing | ≤ 3 ps | 2.564 | tt | phases | schematic |
-| phase_spacing_stretch (stretch) | ≤ 1.5 ps | 2.564 | tt | phases | schematic |
-| duty_cycle | ≤ 2.5 % | 1.221 | tt | phases | schematic |
+| jitter | ≤ 5 ps | 4.647 | tt | jitter | estimate from the schematic through the model |
+| phase_spacing | ≤ 3 ps | 2.571 | tt | phases | schematic |
+| phase_spacing_stretch (stretch) | ≤ 1.5 ps | 2.571 | tt | phases | schematic |
+| duty_cycle | ≤ 2.5 % | 1.244 | tt | phases | schematic |
 | range_low | ≤ 3 GHz | 2.084 | ff 105 °C | ring | schematic |
 | range_high | ≥ 4 GHz | 4.666 | ss 105 °C | ring | schematic |
 | band_overlap | ≥ 3 % | 111.6 | ff 105 °C | ring | schematic |
-| phase_spacing_wire2x | ≤ 3 ps | 2.537 | tt, wires doubled | phases | schematic |
-| duty_cycle_wire2x | ≤ 2.5 % | 1.214 | tt, wires doubled | phases | schematic |
+| phase_spacing_wire2x | ≤ 3 ps | 2.523 | tt, wires doubled | phases | schematic |
+| duty_cycle_wire2x | ≤ 2.5 % | 1.224 | tt, wires doubled | phases | schematic |
 | range_low_wire2x | ≤ 3 GHz | 2.074 | ff 105 °C, wires doubled | ring | schematic |
 | range_high_wire2x | ≥ 4 GHz | 4.577 | ss 105 °C, wires doubled | ring | schematic |
-| band_overlap_wire2x | ≥ 3 % | 112.9 | ff 105 °C, wires doubled | ring | schematic |
+| band_overlap_wire2x | ≥ 3 % | 112.8 | ff 105 °C, wires doubled | ring | schematic |
 | divider_ratio | ≤ 0 | 0 | tt | divider | schematic |
-| divider_switch | ≤ 0 | 0 | tt | divider | schematic |
-| divider_periods | ≥ 100 | 100 | tt | divider | schematic |
+| divider_switch | ≤ 0 | 0 | tt | divider_switch | schematic |
+| divider_periods | ≥ 100 | 102 | tt | divider | schematic |
 | pfd_overlap (project) | ≤ 160 ps | 146.5 | ss | pfd | schematic |
 | ring_start (project) | ≤ 40 ns | 2.773 | ss 0 °C | ring | schematic |
 | ring_start_wire2x (project) | ≤ 40 ns | 2.809 | ss 0 °C, wires doubled | ring | schematic |
 | cp_mismatch (project) | ≤ 1.5 % | 0.0423 | ss | cp | schematic |
 | divider_restart (project) | ≤ 0 | 0 | tt | divider | schematic |
 | loop_start (project) | ≤ 60 ps | 30.75 | ss | loop | schematic, transistor run (every block) |
-| lock_window_wire2x (project) | ≤ 50 ps | 41 | ff, wires doubled | lock_window | schematic |
+| lock_window_wire2x (project) | ≤ 50 ps | 40 | ff, wires doubled | lock_window | schematic |
 | regulator_phase_margin (project) | ≥ 45 deg | 46.09 | ff 0 °C | ldo | schematic |
-| false_lost_lock (project) | ≥ 10 years | 1.849e-06 (pending) | tt | jitter | estimate from the schematic through the model |
+| false_lost_lock (project) | ≥ 10 years | 507.1 | tt | jitter | estimate from the schematic through the model |
 
 Outside CI, each block's shortest bench ran at the crossings of the specification's
 ranges (`make crossings`; doc/crossings.rst and the datasheet's Crossings): every block
@@ -128,19 +129,21 @@ make crossings         # each block's shortest bench at the crossings, doc/cross
 make lock-transient    # the whole transistor loop at typical, from preset codes, with doc/lock_transient.png
 ```
 
-Times on eight cores: `make check` took 76 minutes in the clean-clone CI run above
-(54 for the rows, 22 for the planted faults). `make flow` took 5 minutes (4 min
+Times on eight cores: `make check` took 58.5 minutes and 426 core-minutes in the
+clean-clone CI run above (50 minutes for the rows, 7 for the planted faults); the
+datasheet's Run time gives each bench's core-minutes. `make flow` took 5 minutes (4 min
 49 s alone, 2 OpenROAD threads). `make standby` took 18 minutes (9.4 at tt and 8.7 at ff
 and 105 C, in turn). `make crossings` took about 68 minutes, holding four ngspice
 processes at once. `make lock-transient` took 105
 minutes in the first loop's landing. `make time-segment` times 60 ns of the whole
-transistor loop at typical; it has not been timed at this commit (the loop bench's
-40 ns transistor runs took 17 to 22 minutes in CI). `make plots` redraws the datasheet's
+transistor loop at typical; it has not been timed at this commit (the loop bench, whose
+ten-cycle transistor run is most of its work, took 31 to 39 core-minutes a corner in
+the CI run above). `make plots` redraws the datasheet's
 plots and `make rows RUN="..."` its table of every row (doc/rows.rst) from the last
 signoff run in seconds, and `make area` runs three ngspice operating
 points for the capacitors' gate leakage and prints the area estimate in a few seconds.
 `signoff sim signoff/orcdqs.toml BENCH --corner tt` runs one bench at one corner (the
-datasheet's Run time gives each bench's minutes).
+datasheet's Run time gives each bench's core-minutes in CI).
 
 ## Layout
 
@@ -150,7 +153,7 @@ datasheet's Run time gives each bench's minutes).
 | rtl | the control logic in SystemVerilog (orcdqs_logic and its Gray-coded divider edge counter) |
 | flow | the logic's configuration, constraints and post-tree repair hook for the stock OpenROAD flow on asap7 |
 | spice | hand-written SPICE levels: ring, oscillator, divider, window_load (the lock window's input as a load), orcdqs_analog |
-| benches | command benches run by signoff (ring, phases, lock_window, divider, pfd, cp, bias, ldo, loop, power, model, jitter, logic, flow, standby, lock_long); the logic's cocotb cases in benches/logic_tb |
+| benches | command benches run by signoff (ring, phases, lock_window, divider, divider_switch, pfd, cp, bias, ldo, loop, power, model, jitter, logic, flow, standby, lock_long); the logic's cocotb cases in benches/logic_tb |
 | orcdqs | the loop model, its linear reader, the per-cycle plant of the logic's bench, the filter design, the bench measurements and the area estimate |
 | tests | unit tests, planted faults (tests/faults) and the logic bench's parameter sets (tests/cases, written by tools/model_cases.py) |
 | xschem | symbols for the kit's devices and cells, and the xschemrc |
