@@ -191,7 +191,8 @@ def pump_currents(corner, n, band, vctrl, name):
     vdd = corner["vdd"]
     deck += (f".control\nop\nprint i(Vvctrl)\nalter Vup dc=0\nalter Vupb dc={vdd}\nalter Vdn dc={vdd}\nalter Vdnb dc=0\n"
              "op\nprint i(Vvctrl)\n.endc\n.end\n")
-    log = spice.run(deck, corner["dir"], name)
+    # With the 11:6 pump mirror KLU finds no operating point at ff even with the shunts (the bias's vbn)
+    log, _ = run_any_solver(corner, deck, name)
     currents = [float(value) for value in re.findall(r"(?m)^i\(vvctrl\)\s*=\s*(\S+)", log)]
     if len(currents) != 2:
         raise spice.SimulationError(f"{name}: expected two pump currents in the log, found {len(currents)}")
@@ -279,10 +280,16 @@ def reset_overlap(corner, n, band, name):
     The overlap is the width of the shorter of up and dn; the charge is taken over the last period."""
     period = 1 / FREF
     stop = 3 * period
+    vdd = corner["vdd"]
     deck = head(corner, "phase detector overlap and switching charge", (WINDOW_FILE,), short_steps=True)
     deck += f"Vdd vdd 0 {{vdd}}\nVen en 0 {{vdd}}\n"
-    deck += clock_source("ref", "ref_in", period, 0.5e-9, corner["vdd"]) + clock_source("div", "div", period, 0.5e-9, corner["vdd"])
-    deck += "xrefbuf ref_in ref vdd 0 refbuf\nxpfd ref div en up upb dn dnb vdd 0 pfd\n" + pfd_loads(n, band)
+    deck += clock_source("ref", "ref_in", period, 0.5e-9, vdd) + clock_source("div", "div", period, 0.5e-9, vdd)
+    # The run starts as at power-up, with pump_on low and the PFD's flops held in reset, and pump_on rises before the
+    # first edges; the nodeset starts the solver on the outputs of that state. KLU found no operating point (timestep
+    # too small after gmin stepping) with pump_on high from the start at ff and 0 C with the resistors at 1.2, and with
+    # pump_on low but no nodeset at ss and at ff at 0 C.
+    deck += f"Vpumpon pump_on 0 pwl(0 0 0.3n 0 0.32n {vdd})\n.nodeset v(up)=0 v(upb)={vdd} v(dn)=0 v(dnb)={vdd}\n"
+    deck += "xrefbuf ref_in ref vdd 0 refbuf\nxpfd ref div pump_on up upb dn dnb vdd 0 pfd\n" + pfd_loads(n, band)
     # Steps of 2 ps give the same charge as 1 ps within 0.03 aC and the overlap within 0.04 ps at tt in half the
     # time; 3 ps moves the charge by 1.1 aC.
     deck += tran_control("2p", stop, ["v(up)", "v(dn)", "v(ref)", "v(div)", "i(Vvctrl)"], name)

@@ -63,7 +63,8 @@ def deck(corner):
     text = f"""* cp bench
 .include {corner['header']}
 .include {corner['netlist']}
-.options method=trap rshunt=1e12
+* Trapezoidal steps ring on the bias's vbn in the supply ramp at ff with the 11:6 pump mirror and stop the run
+.options method=gear rshunt=1e12
 
 * SUPPLY AND BIAS
 vsupply vdd 0 pwl(0 0 {RAMP:.6e} {{vdd}})

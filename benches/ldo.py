@@ -1,4 +1,5 @@
-"""Regulator bench: loop gain and phase margin of the regulator, loaded by the ring's incremental conductance at lock."""
+"""Regulator bench: loop gain and phase margin of the regulator, loaded by the ring's incremental conductance at lock,
+and its random offset there."""
 
 import concurrent.futures
 import math
@@ -8,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import blocks, ring
+from benches import blocks, phases, ring
 from orcdqs import band_search, regulator_figures, spice
 
 FREF = 250e6
@@ -33,6 +34,11 @@ WORKERS = spice.workers(len(TARGETS))
 # the test signal to it above a millihertz, so the sweep sees the loop opened at a gate and loaded as it is.
 BREAK = {"inductor": "1e6", "capacitor": "1"}
 SWEEP = "ac dec 50 1e4 1e11"
+
+# RANDOM OFFSET
+# Every transistor of the regulator takes a delvtrand of the phases bench's sigma over the root of its fins, each
+# sample from its own seed as there, and all samples run as operating points in one ngspice session.
+SEEDS = phases.SEEDS
 
 
 def note(text):
@@ -117,16 +123,24 @@ def load_at(corner, n, band, f_mid, vmid):
 
 
 # LOOP GAIN
+def ring_expression(vlock, current, gain):
+    """The ring's current as an expression in v(vreg), current at vlock with dI/dV = gain about it."""
+    return ring.ring_load(current, vlock, gain * vlock / current)
+
+
 def loop_deck(corner, open_text, band, vlock, current, gain):
     """The regulator opened at its feedback gate and, beside it, the regulator closed, each loaded by the ring as its
     current at vlock with dI/dV = gain about it.
 
-    The lock window also hangs on vreg in the top, but its replica stages and flops at rest have no operating point
-    here (gmin and source stepping and the transient op fail, with or without a shunt on every node). At rest it
-    draws 12 uA from vreg and 10 uS about 0.45 V at ff and 105 C (a transient of the leaf on a driven vreg), under 1%
-    of the ring's conductance, so it is left out."""
-    exponent = gain * vlock / current
-    load = ring.ring_load(current, vlock, exponent)
+    The lock window and the two copies of its input also hang on vreg in the top, but the kit flops and phase
+    buffers past their replica stages have no operating point here: gmin and source stepping and the transient op
+    fail with or without a shunt on every node, and so does a nodeset of every node from a settled transient (a
+    singular matrix at their devices' internal nodes). At rest the window draws 12 uA from vreg and 10 uS about
+    0.45 V at ff and 105 C (a transient of the leaf on a driven vreg), under 1% of the ring's conductance. At ff and
+    0 C the three cells read 0.50 pF with 260 uS at the loop's 1.19 GHz crossover and 29 uS at a third of it
+    (transients of them on a driven vreg at lock), as 505 fF behind 18 ohm would. Carried so beside the ring, they
+    raised the margin by 0.2 degrees, so leaving them out errs low."""
+    load = ring_expression(vlock, current, gain)
     deck = deck_head(corner, f"loop gain, band {band}, vreg {vlock:.4f} V", ".option reltol=1e-6 klu") + open_text
     deck += "vvdd vdd 0 {vdd}\nven en 0 {vdd}\n"
     deck += f"vvctrl vctrl 0 dc {vlock:.6f}\nvvctrl_closed vctrl_closed 0 dc {vlock:.6f} ac 1\n"
@@ -179,10 +193,83 @@ def loop_gain(corner, open_text, band, vlock, current, gain, name):
             "dc_gain": float(abs(gain_sweep[0]))}
 
 
+# RANDOM OFFSET
+def devices(text):
+    """(name, nfin) of every transistor of a subcircuit's text; none fails."""
+    lines = text.splitlines()
+    return [(lines[index].split()[0], fins) for index, fins in phases.device_lines(text)]
+
+
+def instance(device, path):
+    """ngspice's name for a device of the subcircuit instance path."""
+    return f"{device[0]}.{path}.{device}".lower()
+
+
+def draw(fins):
+    """[threshold offsets (V) of the devices] for each seed, in device order."""
+    sigma = phases.SIGMA_AT_ONE_FIN / np.sqrt(np.asarray(fins, float))
+    return [sigma * np.random.default_rng(seed).standard_normal(sigma.size) for seed in SEEDS]
+
+
+def offset_deck(corner, text, samples, points):
+    """The regulator of text at each of points {n: (vctrl, load)}, one operating point nominal and then one for each
+    sample, every transistor's delvtrand set to the sample's offset by alter before it. A copy with the first
+    sample's offsets written into its lines stands at the first point beside them."""
+    names = [name for name, _ in devices(text)]
+    first = next(iter(points))
+    deck = deck_head(corner, "random offset", ".option reltol=1e-6 klu") + "vvdd vdd 0 {vdd}\nven en 0 {vdd}\n"
+    for n, (vctrl, load) in points.items():
+        deck += f"\n* N = {n}\nvvctrl_n{n} vctrl_n{n} 0 dc {vctrl:.6f}\nxreg_n{n} vctrl_n{n} en vreg_n{n} vdd 0 ldo\n"
+        deck += f"bring_n{n} vreg_n{n} 0 I = {load.replace('v(vreg)', f'v(vreg_n{n})')}\n"
+        deck += (f"cw_vreg_n{n}_ring vreg_n{n} 0 {{0.15f*wire_scale}}\n"
+                 f"cw_vreg_n{n}_oscillator vreg_n{n} 0 {{0.15f*wire_scale}}\n")
+    # An alter that reached no device would read a sigma of zero, so the copy checks it.
+    deck += "\n* FIRST SAMPLE WRITTEN INTO A COPY\n" + phases.copy_cell(text, "ldo", "ldo_check", samples[0])
+    deck += f"xcheck vctrl_n{first} en vreg_check vdd 0 ldo_check\n"
+    deck += f"bring_check vreg_check 0 I = {points[first][1].replace('v(vreg)', 'v(vreg_check)')}\n"
+    deck += ("cw_vreg_check_ring vreg_check 0 {0.15f*wire_scale}\n"
+             "cw_vreg_check_oscillator vreg_check 0 {0.15f*wire_scale}\n")
+    deck += "\n.control\n"
+    # Each sample's plot is destroyed once printed, so that a sample whose operating point fails finds no vector
+    # of an earlier one to print.
+    for index, offsets in enumerate([np.zeros(len(names)), *samples]):
+        for n in points:
+            deck += "".join(f"alter @{instance(name, f'xreg_n{n}')}[delvtrand] = {value:.6e}\n"
+                            for name, value in zip(names, offsets))
+        deck += "op\n" + "".join(f"let vreg_n{n}_{index} = v(vreg_n{n})\nprint vreg_n{n}_{index}\n" for n in points)
+        if index == 1:
+            deck += "let vreg_check_0 = v(vreg_check)\nprint vreg_check_0\n"
+        deck += "destroy all\n"
+    return deck + ".endc\n.end\n"
+
+
+# The copy and the altered first sample agree to the eleven digits printed; a microvolt is over twice reltol at vreg.
+CHECK_TOLERANCE = 1e-6
+
+
+def random_offset(corner, text, points):
+    """{n: (sigma, mean)} of vreg less its nominal value over the samples, at each of points {n: (vctrl, load)},
+    and the number of transistors seeded."""
+    fins = [nfin for _, nfin in devices(text)]
+    samples = draw(fins)
+    log = spice.run(offset_deck(corner, text, samples, points), corner["dir"], "offset")
+    found, first = {}, {}
+    for n in points:
+        nominal, *values = regulator_figures.printed_samples(log, f"vreg_n{n}", len(SEEDS) + 1)
+        found[n] = regulator_figures.offset(nominal, values)
+        first[n] = values[0]
+    check = regulator_figures.printed_samples(log, "vreg_check", 1)[0]
+    altered = first[next(iter(points))]
+    if abs(check - altered) > CHECK_TOLERANCE:
+        raise regulator_figures.RegulatorFigureError(f"the first sample reads {altered:.7f} V by alter and {check:.7f} V "
+                                                     "written into a copy: the offsets did not reach the devices")
+    return found, len(fins)
+
+
 def main():
     corner = spice.corner()
-    open_text = regulator_figures.opened(spice.subcircuit(Path(corner["netlist"]).read_text(), "ldo"), "ldo",
-                                         "feedback", "vreg", "ldo_open")
+    ldo_text = spice.subcircuit(Path(corner["netlist"]).read_text(), "ldo")
+    open_text = regulator_figures.opened(ldo_text, "ldo", "feedback", "vreg", "ldo_open")
     tap = taps(corner)
     chosen, vreg, bands = search(corner, tap)
     note("bands at vmid (GHz): " + " ".join(f"{band}: {bands[band, 'vmid'][0] / 1e9:.3f}" for band in range(BANDS)))
@@ -215,6 +302,20 @@ def main():
     for name in band_search.TAPS:
         print(f"{name}_v = {tap[name]:.4f}")
         print(f"vreg_at_{name}_v = {vreg[name]:.4f}")
+
+    points = {n: (results[n]["vctrl"], ring_expression(*loads[n][:3])) for n in TARGETS}
+    offsets, count = random_offset(corner, ldo_text, points)
+    widest = regulator_figures.worst_offset(offsets)
+    print(f"regulator_offset_mv = {offsets[widest][0] * 1e3:.3f}")
+    print(f"regulator_offset_mean_mv = {offsets[widest][1] * 1e3:.3f}")
+    print(f"offset_worst_n = {widest}")
+    print(f"offset_samples = {len(SEEDS)}")
+    print(f"offset_devices = {count}")
+    print(f"sigma_mv_at_one_fin = {phases.SIGMA_AT_ONE_FIN * 1e3:g}")
+    for n in TARGETS:
+        print(f"regulator_offset_mv_n{n} = {offsets[n][0] * 1e3:.3f}")
+        print(f"regulator_offset_mean_mv_n{n} = {offsets[n][1] * 1e3:.3f}")
+    print(f"cpu_minutes = {spice.cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

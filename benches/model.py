@@ -1,4 +1,5 @@
-"""Model bench: block measurements at one point, then bandwidth and peaking over N and bands, or relock after standby."""
+"""Model bench: block measurements at one point, then bandwidth and peaking over N and bands, and at the relock point
+relock after standby."""
 
 import concurrent.futures
 import json
@@ -356,7 +357,6 @@ def write_model(corner, path, **values):
 def main():
     corner = spice.corner()
     relock_point = at_relock_point(corner)
-    # The relock point models N = 14 alone, but measures the pump at every N for the logic's parameter sets
     ns = N_VALUES
     counts = rtl.parameters() if relock_point else None
     filter_rc = filter_values(corner)
@@ -380,8 +380,7 @@ def main():
         # BAND SEARCH
         f_mid = [float(curves[band].frequency(taps["vmid"])) for band in range(BANDS)]
         chosen = {n: search_band(lambda band, tap: float(curves[band].frequency(taps[tap])), n) for n in ns}
-        modelled = {n: model_figures.candidate_bands(curves, n * FREF, chosen[n], WINDOW)
-                    for n in ((RELOCK_N,) if relock_point else ns)}
+        modelled = {n: model_figures.candidate_bands(curves, n * FREF, chosen[n], WINDOW) for n in ns}
         locks = {(n, band): curves[band].vreg(n * FREF) for n in modelled for band in modelled[n]}
         vlock = locks[RELOCK_N, chosen[RELOCK_N]]
         ring_current = float(np.interp(vlock, VCTRL_POINTS, currents[chosen[RELOCK_N]]))
@@ -394,6 +393,8 @@ def main():
                                      float(np.interp(vlock, VCTRL_POINTS, outputs[chosen[RELOCK_N]])))
         pole_run = pool.submit(blocks.regulator_pole, corner, vlock, vlock / ring_current, "regulator_ac")
         if relock_point:
+            # The restart run's clk0 to div time is the divider delay that divider_delay measures, on the same first
+            # div edge after a release, so the relock point runs no divider deck of its own.
             wake_time, wake_frequency, wake_clocks = wake_run.result()
             restart_error, delay, restart_offset = pool.submit(restart, corner, RELOCK_N, chosen[RELOCK_N], counts,
                                                                wake_clocks, wake_frequency, "restart").result()
@@ -422,10 +423,9 @@ def main():
         figures[f"icp_ua_n{n}"] = chosen_up[n] * 1e6
         figures[f"icp_dn_ua_n{n}"] = chosen_down[n] * 1e6
     (least, least_at), (most, most_at), (peak, peak_at) = model_figures.extremes(results)
-    if not relock_point:
-        figures["bandwidth_min_mhz"] = least / 1e6
-        figures["bandwidth_max_mhz"] = most / 1e6
-        figures["peaking_max_db"] = peak
+    figures["bandwidth_min_mhz"] = least / 1e6
+    figures["bandwidth_max_mhz"] = most / 1e6
+    figures["peaking_max_db"] = peak
     note(f"least bandwidth at N = {least_at[0]}, band {least_at[1]}; greatest at N = {most_at[0]}, band {most_at[1]}; "
          f"greatest peaking at N = {peak_at[0]}, band {peak_at[1]}")
     figures |= {"vlow_v": taps["vlow"], "vmid_v": taps["vmid"], "vhigh_v": taps["vhigh"], "reg_pole_mhz": pole / 1e6,

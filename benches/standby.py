@@ -46,8 +46,9 @@ def sources(state, names):
 # The analog top's wire loads on the nets of the held deck, and the oscillator level's own on vctrl
 HELD_WIRES = ("ref", "div", "up", "upb", "dn", "dnb", "iref", "vctrl", "vlow", "vmid", "vhigh")
 # A voltage tolerance far below the droop of C1, a few microvolts at ff, which ngspice's default of 1 uV would swamp.
-# A reltol of 1e-5 as well left the deck without an operating point.
-HELD_TOLERANCE = ".option vntol=1e-9\n"
+# A reltol of 1e-5 as well left the deck without an operating point. At 1e-9 and 1e-8 the first step at tt stops on
+# the bias's vbn with the redesigned pump and filter; 1e-7 ends within 0.02 uV of the default's 10 us droop.
+HELD_TOLERANCE = ".option vntol=1e-7\n"
 HELD_STEP = "10n"
 C1_NODE = "xfilter.vc1"
 
@@ -213,6 +214,14 @@ def settled_mean(cycles, measured=MEASURED):
     return last, (last - before) / last
 
 
+def largest_change(changes):
+    """The largest magnitude (%) among the states' supply changes over the last cycles (fractions, by state)."""
+    values = np.asarray(list(changes.values()), float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise StandbyError(f"supply changes {changes} hold no value or a garbled one")
+    return float(np.max(np.abs(values))) * 100
+
+
 def top_run(corner, n, band, state, nodes, name):
     """The IP's supply current (A) in state, its change over the last cycles, each block's share (A) over the last
     cycles and the ones before, and the level (V) at which the stopped ring leaves each clock of PARKED."""
@@ -246,7 +255,7 @@ def main():
     _, c1, c2 = filter_values(corner)
     figures = {}
 
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(spice.workers(WORKERS)) as pool:
         band, vlock = lock_point(corner, pool)
         note(f"band {band}, vctrl {vlock:.4f} V at N = {N}")
         held = {state: held_state(corner, N, vlock, state, f"held_{state}") for state in STATES}
@@ -298,6 +307,7 @@ def main():
         figures |= {f"{state}_{branch}_ua": last * 1e6 for branch, (last, _) in shares.items()}
         figures[f"{state}_current_change_pct"] = change * 100
 
+    figures["supply_change_max_pct"] = largest_change({state: supply[1] for state, supply in supplies.items()})
     figures |= {"standby_current_ua": supplies["standby"][0] * 1e6,
                 "disabled_current_ua": supplies["disabled"][0] * 1e6,
                 "c1_droop_mv": abs(c1_change) * 1e3, "vctrl_droop_mv": abs(vctrl_change) * 1e3,

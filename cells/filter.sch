@@ -5,12 +5,12 @@ V {}
 S {}
 E {}
 T {LOOP FILTER: R and C1 from vctrl, C2 shunt. Values change here only; keep the names R1 and C1, which the bias bench reads} -100 -560 0 0 0.3 0.3 {}
-T {start value: zero at fc/8} -30 -420 0 0 0.15 0.15 {}
-T {start value: zero at fc/8} 230 -420 0 0 0.15 0.15 {}
-T {start value: pole at 5 fc} 490 -420 0 0 0.15 0.15 {}
+T {2.40k: resistor noise 2.3 ps; least and greatest bandwidth over the crossings equally within 4 to 12 MHz} -30 -420 0 0 0.15 0.15 {}
+T {zero at fc/8, same R C1 as 4.05k and 69.8p} 230 -420 0 0 0.15 0.15 {}
+T {pole at 5 fc} 490 -420 0 0 0.15 0.15 {}
 T {HOLD: opens C1. Off, both gates lie beyond the 0.30 to 0.55 V window, so the switch leaks little} -100 -200 0 0 0.3 0.3 {}
-T {176 fins: under 3% of R low} -30 -60 0 0 0.15 0.15 {}
-T {280 fins: under 3% of R high} 230 -60 0 0 0.15 0.15 {}
+T {314 fins: under 3% of R low} -30 -60 0 0 0.15 0.15 {}
+T {498 fins: under 3% of R high} 230 -60 0 0 0.15 0.15 {}
 T {2 fins: drives switch gates} 490 -60 0 0 0.15 0.15 {}
 T {2 fins: drives switch gates} 750 -60 0 0 0.15 0.15 {}
 T {2 fins: drives switch gates} 1010 -60 0 0 0.15 0.15 {}
@@ -38,12 +38,12 @@ T {2 fins: drives switch gates} 490 780 0 0 0.15 0.15 {}
 T {2 fins: drives switch gates} 750 780 0 0 0.15 0.15 {}
 T {2 fins: drives switch gates} 1010 780 0 0 0.15 0.15 {}
 T {2 fins: drives switch gates} 1270 780 0 0 0.15 0.15 {}
-T {40 fins: carries vlow to C1} -30 1020 0 0 0.15 0.15 {}
-T {8 fins: helps above vlow} 230 1020 0 0 0.15 0.15 {}
-T {48 fins: half of the vmid path} 490 1020 0 0 0.15 0.15 {}
-T {48 fins: half of the vmid path} 750 1020 0 0 0.15 0.15 {}
-T {16 fins: helps below vhigh} 1010 1020 0 0 0.15 0.15 {}
-T {64 fins: carries vhigh to C1} 1270 1020 0 0 0.15 0.15 {}
+T {71 fins: carries vlow to C1} -30 1020 0 0 0.15 0.15 {}
+T {14 fins: helps above vlow} 230 1020 0 0 0.15 0.15 {}
+T {85 fins: half of the vmid path} 490 1020 0 0 0.15 0.15 {}
+T {85 fins: half of the vmid path} 750 1020 0 0 0.15 0.15 {}
+T {28 fins: helps below vhigh} 1010 1020 0 0 0.15 0.15 {}
+T {114 fins: carries vhigh to C1} 1270 1020 0 0 0.15 0.15 {}
 C {iopin.sym} -400 -400 0 1 {name=p1 lab=vctrl}
 C {ipin.sym} -400 -360 0 0 {name=p2 lab=hold}
 C {ipin.sym} -400 -320 0 0 {name=p3 lab=preset0}
@@ -53,21 +53,21 @@ C {ipin.sym} -400 -200 0 0 {name=p6 lab=vmid}
 C {ipin.sym} -400 -160 0 0 {name=p7 lab=vhigh}
 C {iopin.sym} -400 -120 0 1 {name=p8 lab=vdd}
 C {iopin.sym} -400 -80 0 1 {name=p9 lab=vss}
-C {res.sym} 0 -460 0 0 {name=R1 value="\{4.05k*res_scale\}"}
+C {res.sym} 0 -460 0 0 {name=R1 value="\{2.40k*res_scale\}"}
 C {lab_pin.sym} 0 -490 0 1 {name=l1 lab=vctrl}
 C {lab_pin.sym} 0 -430 0 1 {name=l2 lab=vr}
-C {cap.sym} 260 -460 0 0 {name=C1 value="\{69.8p*cap_scale\}"}
+C {cap.sym} 260 -460 0 0 {name=C1 value="\{117.8p*cap_scale\}"}
 C {lab_pin.sym} 260 -490 0 1 {name=l3 lab=vc1}
 C {lab_pin.sym} 260 -430 0 1 {name=l4 lab=vss}
-C {cap.sym} 520 -460 0 0 {name=C2 value="\{1.79p*cap_scale\}"}
+C {cap.sym} 520 -460 0 0 {name=C2 value="\{3.03p*cap_scale\}"}
 C {lab_pin.sym} 520 -490 0 1 {name=l5 lab=vctrl}
 C {lab_pin.sym} 520 -430 0 1 {name=l6 lab=vss}
-C {nfet.sym} 0 -100 0 0 {name=MHN model=nmos_slvt nfin=176}
+C {nfet.sym} 0 -100 0 0 {name=MHN model=nmos_slvt nfin=314}
 C {lab_pin.sym} -20 -100 0 0 {name=l7 lab=hold_b}
 C {lab_pin.sym} 20 -130 0 1 {name=l8 lab=vr}
 C {lab_pin.sym} 20 -70 0 1 {name=l9 lab=vc1}
 C {lab_pin.sym} 20 -100 0 1 {name=l10 lab=vss}
-C {pfet.sym} 260 -100 0 0 {name=MHP model=pmos_sram nfin=280}
+C {pfet.sym} 260 -100 0 0 {name=MHP model=pmos_sram nfin=498}
 C {lab_pin.sym} 240 -100 0 0 {name=l11 lab=hold_d}
 C {lab_pin.sym} 280 -130 0 1 {name=l12 lab=vr}
 C {lab_pin.sym} 280 -70 0 1 {name=l13 lab=vc1}
@@ -202,32 +202,32 @@ C {lab_pin.sym} 1280 740 0 0 {name=l115 lab=high_b}
 C {lab_pin.sym} 1320 710 0 1 {name=l116 lab=high}
 C {lab_pin.sym} 1320 770 0 1 {name=l117 lab=vss}
 C {lab_pin.sym} 1320 740 0 1 {name=l118 lab=vss}
-C {nfet.sym} 0 980 0 0 {name=MPLOWN model=nmos_slvt nfin=40}
+C {nfet.sym} 0 980 0 0 {name=MPLOWN model=nmos_slvt nfin=71}
 C {lab_pin.sym} -20 980 0 0 {name=l119 lab=low}
 C {lab_pin.sym} 20 950 0 1 {name=l120 lab=vr}
 C {lab_pin.sym} 20 1010 0 1 {name=l121 lab=vlow}
 C {lab_pin.sym} 20 980 0 1 {name=l122 lab=vss}
-C {pfet.sym} 260 980 0 0 {name=MPLOWP model=pmos_sram nfin=8}
+C {pfet.sym} 260 980 0 0 {name=MPLOWP model=pmos_sram nfin=14}
 C {lab_pin.sym} 240 980 0 0 {name=l123 lab=low_b}
 C {lab_pin.sym} 280 950 0 1 {name=l124 lab=vr}
 C {lab_pin.sym} 280 1010 0 1 {name=l125 lab=vlow}
 C {lab_pin.sym} 280 980 0 1 {name=l126 lab=vdd}
-C {nfet.sym} 520 980 0 0 {name=MPMIDN model=nmos_slvt nfin=48}
+C {nfet.sym} 520 980 0 0 {name=MPMIDN model=nmos_slvt nfin=85}
 C {lab_pin.sym} 500 980 0 0 {name=l127 lab=mid}
 C {lab_pin.sym} 540 950 0 1 {name=l128 lab=vr}
 C {lab_pin.sym} 540 1010 0 1 {name=l129 lab=vmid}
 C {lab_pin.sym} 540 980 0 1 {name=l130 lab=vss}
-C {pfet.sym} 780 980 0 0 {name=MPMIDP model=pmos_sram nfin=48}
+C {pfet.sym} 780 980 0 0 {name=MPMIDP model=pmos_sram nfin=85}
 C {lab_pin.sym} 760 980 0 0 {name=l131 lab=mid_b}
 C {lab_pin.sym} 800 950 0 1 {name=l132 lab=vr}
 C {lab_pin.sym} 800 1010 0 1 {name=l133 lab=vmid}
 C {lab_pin.sym} 800 980 0 1 {name=l134 lab=vdd}
-C {nfet.sym} 1040 980 0 0 {name=MPHIGHN model=nmos_slvt nfin=16}
+C {nfet.sym} 1040 980 0 0 {name=MPHIGHN model=nmos_slvt nfin=28}
 C {lab_pin.sym} 1020 980 0 0 {name=l135 lab=high}
 C {lab_pin.sym} 1060 950 0 1 {name=l136 lab=vr}
 C {lab_pin.sym} 1060 1010 0 1 {name=l137 lab=vhigh}
 C {lab_pin.sym} 1060 980 0 1 {name=l138 lab=vss}
-C {pfet.sym} 1300 980 0 0 {name=MPHIGHP model=pmos_sram nfin=64}
+C {pfet.sym} 1300 980 0 0 {name=MPHIGHP model=pmos_sram nfin=114}
 C {lab_pin.sym} 1280 980 0 0 {name=l139 lab=high_b}
 C {lab_pin.sym} 1320 950 0 1 {name=l140 lab=vr}
 C {lab_pin.sym} 1320 1010 0 1 {name=l141 lab=vhigh}

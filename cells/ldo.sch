@@ -43,36 +43,36 @@ C {lab_pin.sym} 380 190 0 1 {name=l20 lab=nb}
 C {lab_pin.sym} 380 250 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} 380 220 0 1 {name=l22 lab=vss}
 T {1 fin: bias off} 420 175 0 0 0.2 0.2 {}
-C {nfet.sym} 720 220 0 0 {name=MT model=nmos_lvt nfin=32}
+C {nfet.sym} 720 220 0 0 {name=MT model=nmos_lvt nfin=128}
 C {lab_pin.sym} 700 220 0 0 {name=l23 lab=nb}
 C {lab_pin.sym} 740 190 0 1 {name=l24 lab=tail}
 C {lab_pin.sym} 740 250 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 740 220 0 1 {name=l26 lab=vss}
-T {32 fins: four times the bias} 780 175 0 0 0.2 0.2 {}
-C {nfet.sym} 1080 220 0 0 {name=M1 model=nmos_slvt nfin=16}
+T {128 fins: sixteen times the bias, for the pair's gm} 780 175 0 0 0.2 0.2 {}
+C {nfet.sym} 1080 220 0 0 {name=M1 model=nmos_slvt nfin=256}
 C {lab_pin.sym} 1060 220 0 0 {name=l27 lab=vctrl}
 C {lab_pin.sym} 1100 190 0 1 {name=l28 lab=g}
 C {lab_pin.sym} 1100 250 0 1 {name=l29 lab=tail}
 C {lab_pin.sym} 1100 220 0 1 {name=l30 lab=vss}
-T {16 fins: tail room at 0.30 V} 1140 175 0 0 0.2 0.2 {}
-C {nfet.sym} 0 440 0 0 {name=M2 model=nmos_slvt nfin=16}
+T {256 fins: 1.4 mV offset sigma, low flicker} 1140 175 0 0 0.2 0.2 {}
+C {nfet.sym} 0 440 0 0 {name=M2 model=nmos_slvt nfin=256}
 C {lab_pin.sym} -20 440 0 0 {name=l31 lab=vreg}
 C {lab_pin.sym} 20 410 0 1 {name=l32 lab=d2}
 C {lab_pin.sym} 20 470 0 1 {name=l33 lab=tail}
 C {lab_pin.sym} 20 440 0 1 {name=l34 lab=vss}
-T {16 fins: tail room at 0.30 V} 60 395 0 0 0.2 0.2 {}
-C {pfet.sym} 360 440 0 0 {name=M3 model=pmos_slvt nfin=32}
+T {256 fins: matches M1} 60 395 0 0 0.2 0.2 {}
+C {pfet.sym} 360 440 0 0 {name=M3 model=pmos_lvt nfin=256}
 C {lab_pin.sym} 340 440 0 0 {name=l35 lab=d2}
 C {lab_pin.sym} 380 410 0 1 {name=l36 lab=d2}
 C {lab_pin.sym} 380 470 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 380 440 0 1 {name=l38 lab=vdd}
-T {32 fins: M2 headroom at 0.55 V} 420 395 0 0 0.2 0.2 {}
-C {pfet.sym} 720 440 0 0 {name=M4 model=pmos_slvt nfin=32}
+T {256 fins: offset under the pair's; lvt puts d2 near g at full load} 420 395 0 0 0.2 0.2 {}
+C {pfet.sym} 720 440 0 0 {name=M4 model=pmos_lvt nfin=256}
 C {lab_pin.sym} 700 440 0 0 {name=l39 lab=d2}
 C {lab_pin.sym} 740 410 0 1 {name=l40 lab=g}
 C {lab_pin.sym} 740 470 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 740 440 0 1 {name=l42 lab=vdd}
-T {32 fins: M2 headroom at 0.55 V} 780 395 0 0 0.2 0.2 {}
+T {256 fins: matches M3} 780 395 0 0 0.2 0.2 {}
 C {pfet.sym} 1080 440 0 0 {name=MP model=pmos_slvt nfin=512}
 C {lab_pin.sym} 1060 440 0 0 {name=l43 lab=g}
 C {lab_pin.sym} 1100 410 0 1 {name=l44 lab=vreg}
@@ -91,10 +91,12 @@ C {lab_pin.sym} 380 630 0 1 {name=l52 lab=vreg}
 C {lab_pin.sym} 380 690 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 380 660 0 1 {name=l54 lab=vss}
 T {8 fins: grounds vreg} 420 615 0 0 0.2 0.2 {}
-C {cap.sym} 720 660 0 0 {name=CO value="\{40p*cap_scale\}"}
-C {lab_pin.sym} 720 630 0 1 {name=l55 lab=vreg}
-C {lab_pin.sym} 720 690 0 1 {name=l56 lab=vss}
-T {40 pF: dominant pole on vreg} 780 615 0 0 0.2 0.2 {}
+C {pfet.sym} 720 660 0 0 {name=MCO model=pmos_slvt nfin=640000}
+C {lab_pin.sym} 700 660 0 0 {name=l55 lab=vss}
+C {lab_pin.sym} 740 630 0 1 {name=l56 lab=vreg}
+C {lab_pin.sym} 740 690 0 1 {name=l59 lab=vreg}
+C {lab_pin.sym} 740 660 0 1 {name=l60 lab=vreg}
+T {640000 fins: 40 pF at 0.40 V, tt, inverted from 0.30 V up} 780 615 0 0 0.2 0.2 {}
 C {res.sym} 1080 660 0 0 {name=RBL value="\{2k*res_scale\}"}
 C {lab_pin.sym} 1080 630 0 1 {name=l57 lab=vreg}
 C {lab_pin.sym} 1080 690 0 1 {name=l58 lab=vss}

@@ -4,13 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {TSPC flop with a synchronous load: with load high the rising clk edge stores value, else d.} -160 -300 0 0 0.3 0.3 {}
+T {TSPC flop with a synchronous load: with load high the rising clk edge stores value, else d. rst holds b low.} -160 -300 0 0 0.3 0.3 {}
 T {The mux is a static gate ahead of the first stage. value and load may change while clk is high, and a mux} -160 -270 0 0 0.3 0.3 {}
 T {merged into the first stage would then share charge from its inner nodes onto the floating node a.} -160 -240 0 0 0.3 0.3 {}
 C {ipin.sym} -200 -160 0 0 {name=p1 lab=clk}
 C {ipin.sym} -200 -120 0 0 {name=p2 lab=d}
 C {ipin.sym} -200 -80 0 0 {name=p3 lab=load}
 C {ipin.sym} -200 -40 0 0 {name=p4 lab=value}
+C {ipin.sym} -200 0 0 0 {name=p9 lab=rst}
 C {opin.sym} 400 0 0 0 {name=p5 lab=q}
 C {opin.sym} 400 40 0 0 {name=p6 lab=qb}
 C {iopin.sym} -200 80 0 1 {name=p7 lab=vdd}
@@ -158,3 +159,12 @@ C {lab_pin.sym} 920 1810 0 1 {name=l90 lab=q}
 C {lab_pin.sym} 920 1870 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 920 1840 0 1 {name=l92 lab=vss}
 T {2 fins: fan-out of three} 840 1885 0 0 0.2 0.2 {}
+T {HOLD IN RESET} -160 2110 0 0 0.3 0.3 {}
+T {The divider's reset parks clk high, where b floats whenever a is low and decays into the third stage. rst pulls b low, so n, q and qb} -160 2140 0 0 0.3 0.3 {}
+T {stay driven while the ring is stopped. What the flop holds in reset is never read, since every flop of the divider is written afresh at the first counter edge after the release.} -160 2170 0 0 0.3 0.3 {}
+C {nfet.sym} 0 2260 0 0 {name=MR1 model=nmos_lvt nfin=1}
+C {lab_pin.sym} -20 2260 0 0 {name=l93 lab=rst}
+C {lab_pin.sym} 20 2230 0 1 {name=l94 lab=b}
+C {lab_pin.sym} 20 2290 0 1 {name=l95 lab=vss}
+C {lab_pin.sym} 20 2260 0 1 {name=l96 lab=vss}
+T {1 fin: against leakage only} -60 2305 0 0 0.2 0.2 {}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {TSPC 4/5 prescaler. The reset is synchronous: two clk edges with rst high park q1 q2 at 01, the state just after a counter edge, so out is high.} -160 -300 0 0 0.3 0.3 {}
+T {TSPC 4/5 prescaler. rst parks q1 q2 at 01, the state just after a counter edge, so out is high: through two clk edges while clk runs, and at once through the hold below.} -160 -300 0 0 0.3 0.3 {}
 T {Divides by 5 when the retimed mc is high at the edge that leaves q1 q2 = 01. mc acts one prescaler cycle after the counters set it.} -160 -270 0 0 0.3 0.3 {}
 T {Every clocked pull-up sits next to its dynamic node, so a late input change cannot share charge onto it while clk is high.} -160 -240 0 0 0.3 0.3 {}
 C {ipin.sym} -200 -160 0 0 {name=p1 lab=clk}
@@ -319,3 +319,55 @@ C {lab_pin.sym} 1520 3130 0 1 {name=l206 lab=out}
 C {lab_pin.sym} 1520 3190 0 1 {name=l207 lab=vss}
 C {lab_pin.sym} 1520 3160 0 1 {name=l208 lab=vss}
 T {8 fins: eight counter clocks} 1440 3205 0 0 0.2 0.2 {}
+T {HOLD IN RESET} -160 3430 0 0 0.3 0.3 {}
+T {While the ring is stopped clk parks low and each flop's last stage floats, so its node decays and the gates it drives draw crowbar current.} -160 3460 0 0 0.3 0.3 {}
+T {rst pulls q1 and q2b low, the state that the synchronous reset reaches. It also drives mcrb with not mc, the value that the retiming} -160 3490 0 0 0.3 0.3 {}
+T {flop holds in reset and that the first prescaler cycle after the release reads. q3 still floats, but it only meets q2 in flop 1, and q2 is high.} -160 3520 0 0 0.3 0.3 {}
+C {nfet.sym} 0 3620 0 0 {name=MR1 model=nmos_lvt nfin=1}
+C {lab_pin.sym} -20 3620 0 0 {name=l209 lab=rst}
+C {lab_pin.sym} 20 3590 0 1 {name=l210 lab=q1}
+C {lab_pin.sym} 20 3650 0 1 {name=l211 lab=vss}
+C {lab_pin.sym} 20 3620 0 1 {name=l212 lab=vss}
+T {1 fin: against leakage only} -60 3665 0 0 0.2 0.2 {}
+C {nfet.sym} 300 3620 0 0 {name=MR2 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 280 3620 0 0 {name=l213 lab=rst}
+C {lab_pin.sym} 320 3590 0 1 {name=l214 lab=q2b}
+C {lab_pin.sym} 320 3650 0 1 {name=l215 lab=vss}
+C {lab_pin.sym} 320 3620 0 1 {name=l216 lab=vss}
+T {1 fin: against leakage only} 240 3665 0 0 0.2 0.2 {}
+C {pfet.sym} 600 3620 0 0 {name=MR3 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 580 3620 0 0 {name=l217 lab=rst}
+C {lab_pin.sym} 620 3590 0 1 {name=l218 lab=vdd}
+C {lab_pin.sym} 620 3650 0 1 {name=l219 lab=rstb}
+C {lab_pin.sym} 620 3620 0 1 {name=l220 lab=vdd}
+T {1 fin: rst is slow} 540 3665 0 0 0.2 0.2 {}
+C {nfet.sym} 900 3620 0 0 {name=MR4 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 880 3620 0 0 {name=l221 lab=rst}
+C {lab_pin.sym} 920 3590 0 1 {name=l222 lab=rstb}
+C {lab_pin.sym} 920 3650 0 1 {name=l223 lab=vss}
+C {lab_pin.sym} 920 3620 0 1 {name=l224 lab=vss}
+T {1 fin: rst is slow} 840 3665 0 0 0.2 0.2 {}
+C {pfet.sym} 1200 3620 0 0 {name=MR5 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 1180 3620 0 0 {name=l225 lab=mc}
+C {lab_pin.sym} 1220 3590 0 1 {name=l226 lab=vdd}
+C {lab_pin.sym} 1220 3650 0 1 {name=l227 lab=copy_x}
+C {lab_pin.sym} 1220 3620 0 1 {name=l228 lab=vdd}
+T {1 fin: light load on mc} 1140 3665 0 0 0.2 0.2 {}
+C {pfet.sym} 1500 3620 0 0 {name=MR6 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 1480 3620 0 0 {name=l229 lab=rstb}
+C {lab_pin.sym} 1520 3590 0 1 {name=l230 lab=copy_x}
+C {lab_pin.sym} 1520 3650 0 1 {name=l231 lab=mcrb}
+C {lab_pin.sym} 1520 3620 0 1 {name=l232 lab=vdd}
+T {1 fin: light load on mcrb} 1440 3665 0 0 0.2 0.2 {}
+C {nfet.sym} 0 3820 0 0 {name=MR7 model=nmos_lvt nfin=1}
+C {lab_pin.sym} -20 3820 0 0 {name=l233 lab=rst}
+C {lab_pin.sym} 20 3790 0 1 {name=l234 lab=mcrb}
+C {lab_pin.sym} 20 3850 0 1 {name=l235 lab=copy_u}
+C {lab_pin.sym} 20 3820 0 1 {name=l236 lab=vss}
+T {1 fin: light load on mcrb} -60 3865 0 0 0.2 0.2 {}
+C {nfet.sym} 300 3820 0 0 {name=MR8 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 280 3820 0 0 {name=l237 lab=mc}
+C {lab_pin.sym} 320 3790 0 1 {name=l238 lab=copy_u}
+C {lab_pin.sym} 320 3850 0 1 {name=l239 lab=vss}
+C {lab_pin.sym} 320 3820 0 1 {name=l240 lab=vss}
+T {1 fin: light load on mc} 240 3865 0 0 0.2 0.2 {}

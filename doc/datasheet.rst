@@ -33,12 +33,12 @@ Blocks
    * - cp
      - xschem
      - up upb dn dnb en iref vctrl vdd vss
-     - current steering, unity-gain dummy buffer on the idle branch, replica branch
-       and op-amp that match sink to source at vctrl; en tri-states
+     - current steering at 11/6 of iref, unity-gain dummy buffer on the idle branch,
+       replica branch and op-amp that match sink to source at vctrl; en tri-states
    * - bias
      - xschem
      - en icode0..4 iref vlow vmid vhigh vdd vss
-     - constant-gm core with start-up; Icp = icode x Iu into iref; taps
+     - constant-gm core with start-up; icode x Iu into iref; taps
    * - filter
      - xschem
      - vctrl hold preset0 preset1 vlow vmid vhigh vdd vss
@@ -46,7 +46,8 @@ Blocks
    * - ldo
      - xschem
      - vctrl en vreg vdd vss
-     - five-transistor OTA with NMOS input, PMOS pass device, output capacitor
+     - five-transistor OTA with a 256-fin NMOS input pair and PMOS mirror, PMOS pass
+       device, output capacitor of 640,000 fins of pmos_slvt with its gate on vss
    * - ring_stage
      - xschem
      - inp inn outp outn band0..2 start vreg vss
@@ -112,6 +113,20 @@ current is icode x Iu, and the bias's output mirror was raised from 16 to 19 fin
 that Iu is 0.471 uA at tt (bias bench, ``signoff sim ... bias --corner tt``), 17% above
 the old unit. At tt and N = 14 the pump gives 6.685 uA with the ring at 16.1 GHz/V in
 band 2 (loop bench), so their product is 6% above the design point of the filter.
+
+The control path was later redesigned for the random-jitter budget of 3.3 ps (project
+row jitter_budget). At f6c833c the jitter bench read 4.65 ps at tt, the regulator and
+the filter resistor giving about 3.1 ps each, both reaching the ring at 17.6 GHz/V. The
+regulator's input pair and mirror grew from 16 and 32 fins to 256 each and its tail
+from four to sixteen times its bias, which quiets it and brings its random offset under
+the 2 mV that a second regulator for the DQS line needs. The resistor's noise goes as
+Kvco sqrt(R) at a fixed bandwidth, and the ring's gain is set by its range, so R fell to
+2.40 kOhm with C1 at 117.8 pF and C2 at 3.03 pF (the same R C1 and R C2), and the pump's
+output mirror went from 1:1 to 11:6 of iref so that Icp R, and with it the bandwidth,
+holds. The last step of R was chosen to centre the least bandwidth (ff at 0 C with R
+and C at 1.2) and the greatest (ss at 105 C with R and C at 0.8) within 4 to 12 MHz; see
+the crossings below. The regulator's output capacitor is drawn as kit transistors (see
+the area estimate).
 
 The blocks were then swapped in as transistors. The loop bench (``benches/loop.py``) uses
 the specification's two-run form at every corner:
@@ -183,11 +198,11 @@ written together with standby, brings the bias up and then wakes as from standby
 relocks without a new search. While the PLL is off the bias's taps float up to vdd and
 C1 rises 0.331 mV/us at ff and 105 C (standby bench, ``signoff sim standby``,
 schematic), 41.5 times the held droop in standby that sets the long-standby count
-(31.45 mV in 985,902 cycles). Each cycle off therefore counts 42 cycles toward the
+(30.59 mV in 918,313 cycles at the redesigned control path; the ratio 41.5 was read before it). Each cycle off therefore counts 42 cycles toward the
 long-standby count, and the count stops at its top. At the default count an enable
-after more than 23,472 cycles (93.9 us) off, or a wake after a standby longer than
+after more than 21,863 cycles (87.5 us) off, or a wake after a standby longer than
 the count, presets C1 to vmid for the settling count. Shorter ones keep C1 at its
-held value, which rises at most 30.4 mV while off (logic bench, relock set). Every path to pump_on therefore passes a settle of C1, at vmid or at its held value.
+held value, which rises at most 28.3 mV while off (logic bench, relock set). Every path to pump_on therefore passes a settle of C1, at vmid or at its held value.
 
 .. list-table:: Ports of orcdqs_logic
    :header-rows: 1
@@ -354,7 +369,7 @@ held value, which rises at most 30.4 mV while off (logic bench, relock set). Eve
      -
      - 31:12
      - long-standby count in units of 16 reference cycles (up to 67 ms)
-     - 61618 (985888 cycles, 3.94 ms)
+     - 57394 (918304 cycles, 3.67 ms)
      - read and write
 
 A CONFIG field counts as written only when its value changes. A change of n, band or
@@ -378,7 +393,17 @@ the measured curves for each N, and every band it may choose (the chosen band an
 neighbour whose lock vctrl lies in the control window) is carried into the sampled
 linear reader (``orcdqs/linear.py``) with the filter values of the netlist at the
 corner's scale. The rows take the least and greatest closed-loop bandwidth and the
-greatest peaking over all of them.
+greatest peaking over all of them. The reader builds the loop gain as a python-control
+transfer function, in s without the divider delay and in z at the 250 MHz reference
+with it: each comparison lands one charge and nothing holds it, so the sampled loop is
+the impulse-invariant form of G(s), with the delay folded in as a modified z-transform.
+python-control gives the open- and closed-loop responses, the sampled phase step and
+the continuous loop's crossover and phase margin. The -3 dB bandwidth, the peaking and
+the sampled loop's crossover and phase margin are read by hand from its responses,
+because its bandwidth routine evaluates a sampled system off the unit circle, its
+H-infinity norm needs Slycot for the pole at z = 0 that the delay gives, and its
+polynomial margin of a sampled loop was 0.6% off at low loop gain. The relock point
+reads bandwidth and peaking as well, with the restart run's divider delay.
 
 At the relock point the bench also runs the regulator and ring waking from their
 standby state (reg_en rising, vctrl held at the lock vctrl), then a short restart run
@@ -720,8 +745,8 @@ synchroniser's), a disable followed by enable written with standby and then wake
 disable (no preset) and after one longer than the long-standby count (C1 preset to
 within 1 mV of vmid), relock at ff and 105 C after standbys of 10 us to one cycle past
 the long-standby count and after disables of 1 us to 100 us, each against its figure in
-the relock table below, a disable of 23,472 cycles and one of 23,473 at ff and 105 C with
-C1 rising 0.331 mV/us while off (no preset, C1 30.4 mV up and relock 812 ns after the
+the relock table below, a disable of 21,863 cycles and one of 21,864 at ff and 105 C with
+C1 rising 0.331 mV/us while off (no preset, C1 28.3 mV up and relock 804 ns after the
 release; preset to vmid and relock 840 ns), the held count stepping 42 a cycle off and
 stopping at its top, a reference 10% fast while locked (lost_lock 18 cycles after the
 first miss), a write of SEARCH.window = 0 (refused, window_refused set), a
@@ -777,7 +802,7 @@ these figures.
      - -7.53
      - 648
      - 608
-   * - Standby 985,889 cycles (one past the long-standby count)
+   * - Standby 918,305 cycles (one past the long-standby count)
      - yes
      - +36.25
      - 2480
@@ -802,12 +827,12 @@ these figures.
      - +20.69
      - 1196
      - 756
-   * - Disable 23,472 cycles (93.9 us), then enable
+   * - Disable 21,863 cycles (87.5 us), then enable
      - no
-     - +30.36
-     - 1252
-     - 812
-   * - Disable 23,473 cycles, then enable
+     - +28.28
+     - 1244
+     - 804
+   * - Disable 21,864 cycles, then enable
      - yes
      - +36.26
      - 2880
@@ -827,8 +852,8 @@ Relock stays within 300 ns after a standby of up to 100 us (288 ns). After a dis
 1 us the loop locks 88 ns after the release, but the enable first waits out the bias's
 400 ns start. A preset costs its 1.6 us settling count, so past the long-standby count
 relock is about 2.5 us from the wake and 2.9 us from an enable. In the relock set vmid
-lies 36.3 mV above the lock vctrl, where the model bench's later run gives 31.45 mV,
-because the set predates that run.
+lies 36.3 mV above the lock vctrl, where the model bench's later runs give 31.45 mV
+and, with the redesigned control path, 30.59 mV, because the set predates those runs.
 
 Divider (divider and divider_switch benches in the CI run, on the doubled phase buffer
 that drives its clock, with the PFD's div flop as its load). The divider bench restarts
@@ -1192,50 +1217,67 @@ AC deck at ff and 0 C alone, an output capacitor of 56 pF gave 52.2 degrees and 
 Area estimate (``make area``). Every device is taken as its fins at the kit's 27 nm fin
 pitch by two 54 nm gate pitches (its gate and one shared contact), three times over for
 wells, spacing, guard rings and routing, and kit cells at their library size. A
-capacitor of 1 pF or more is a MOS capacitor at 10 fF/um2 only where the gate current
-of the least leaking kit device, at its node's standby voltage at ff and 105 C, fits its
-node's budget. A held node gets 100 pA per pF (the held-control budget), and a driven
-node 1% of its driver's current. Every other capacitor is metal fingers at 2 fF/um2.
-Every flavour of the kit's cards has the same 0.75 nm oxide, and even nmos_sram leaks
-1.13 nA per pF at vmid, so C1 and C2 are metal. The gate currents come from
-``tools/moscap_leakage.py`` (three ngspice operating points on the kit's ff cards at
-0.735 V and 105 C, run by ``make area``). The kit has no capacitor device and nothing
-here is drawn, so this is an estimate only.
+capacitor element of 1 pF or more is a MOS capacitor at 10 fF/um2 only where the gate
+current of the least leaking kit device, at its node's standby voltage at ff and 105 C,
+fits its node's budget. A held node gets 100 pA per pF (the held-control budget), and a
+driven node 1% of its driver's current. Every other capacitor element is metal fingers
+at 2 fF/um2. Every flavour of the kit's cards has the same 0.75 nm oxide, and even
+nmos_sram leaks 1.13 nA per pF at vmid, so C1 and C2 of the filter are metal. The
+regulator's output capacitor is drawn as kit transistors (NMCO, 640,000 fins of
+pmos_slvt with drain, source and body on vreg and the gate on vss). The estimate counts
+such a transistor as MOS capacitance at 10 fF/um2, of its fins times its capacitance a
+fin at the typical corner and its node's standby voltage (0.0641 fF a fin at 0.426 V,
+41.04 pF), not as devices. Its gate current is read at ff and 105 C like the others and
+must fit its node's budget. The figures come from ``tools/moscap_leakage.py`` (ngspice
+operating points on the kit's ff cards at 0.735 V and 105 C and its tt cards at 0.70 V
+and 25 C, run by ``make area``). The kit has no capacitor device and nothing here is
+drawn, so this is an estimate only.
 
 =======================  =====  =============  ===============  ===============  ==========
 Block                     Fins  MOS caps (pF)  Metal caps (pF)  Kit cells (um2)  Area (um2)
 =======================  =====  =============  ===============  ===============  ==========
 reference buffer            12           0.00             0.00             0.00         0.1
 PFD                         36           0.00             0.00             0.98         1.3
-pump                       297           3.00             0.00             0.00       302.6
+pump                       501           3.80             0.00             0.00       384.4
 bias                       418           0.00             0.52             0.00       263.7
-filter                     716           0.00            71.59             0.00     35801.3
-regulator                  671          40.00             0.00             0.00      4005.9
+filter                    1245           0.00           120.83             0.00     60425.9
+regulator                 1695          41.04             0.00             0.00      4119.2
 ring                      1120           0.00             0.42             0.00       218.6
 phase buffers             1632           0.00             0.00             0.00        14.3
 divider and dummy loads      0           0.00             0.00             0.82         0.8
-divider                    777           0.00             0.00             0.00         6.8
+divider                    793           0.00             0.00             0.00         6.9
 lock window               3376           0.00             0.63             1.25       344.0
 window complement loads   2000           0.00             0.42             0.00       226.3
-total                    11055          43.00            73.57             3.05     41185.6
+total                    12828          44.84           122.81             3.05     66005.4
 =======================  =====  =============  ===============  ===============  ==========
 
-=================  =====  =====  ====================  ========  =========  =========  ===========  ==================================
-Capacitor             pF  Kind   Least leaking device  Node (V)  Gate (nA)  nA per pF  Budget (nA)  Budget from
-=================  =====  =====  ====================  ========  =========  =========  ===========  ==================================
-cp C1 (vbp)         2.00  MOS    pmos_slvt                0.628     11.608      5.804       30.908  driven, 1% of its driver's 3.09 uA
-cp C2 (vdum)        1.00  MOS    nmos_sram                0.449      1.247      1.247      190.377  driven, 1% of its driver's 19 uA
-filter C1 (vc1)    69.80  metal  nmos_sram                0.442     79.153      1.134        6.980  held in standby, 100 pA per pF
-filter C2 (vctrl)   1.79  metal  nmos_sram                0.442      2.030      1.134        0.179  held in standby, 100 pA per pF
-ldo CO (vreg)      40.00  MOS    nmos_sram                0.463     60.068      1.502     2896.920  driven, 1% of its driver's 290 uA
-=================  =====  =====  ====================  ========  =========  =========  ===========  ==================================
+=================  ======  =====  ================  ========  =========  =========  ===========  ==================================
+Capacitor              pF  Kind   Device            Node (V)  Gate (nA)  nA per pF  Budget (nA)  Budget from
+=================  ======  =====  ================  ========  =========  =========  ===========  ==================================
+cp C1 (vbp)          2.00  MOS    pmos_slvt            0.628     11.577      5.788       30.899  driven, 1% of its driver's 3.09 uA
+cp C2 (vdum)         1.80  MOS    nmos_sram            0.449      2.248      1.249      349.252  driven, 1% of its driver's 34.9 uA
+filter C1 (vc1)    117.80  metal  nmos_sram            0.442    133.585      1.134       11.780  held in standby, 100 pA per pF
+filter C2 (vctrl)    3.03  metal  nmos_sram            0.442      3.436      1.134        0.303  held in standby, 100 pA per pF
+ldo NMCO (vreg)     41.04  MOS    pmos_slvt, drawn     0.454    941.216     22.932     2848.520  driven, 1% of its driver's 285 uA
+=================  ======  =====  ================  ========  =========  =========  ===========  ==================================
 
-Of the 0.0412 mm2 in all, the filter's metal capacitors take 0.0358 mm2 and the
-regulator's MOS capacitor 0.0040 mm2; the devices take 96.7 um2. The gate currents are
-from ``tools/moscap_leakage.py`` at ff, 0.735 V and 105 C, in standby. The regulator's
-capacitor is grounded in standby, and while it runs its 60 nA of gate current is supply
-current, 0.02% of the pass device's least current; the pump's two capacitors are held by
-its amplifier and dummy buffer.
+The Device column names the least leaking kit device for a capacitor element and the
+drawn device for NMCO, whose node voltage is vreg in the ff standby operating point.
+
+CO is drawn rather than counted as metal (about 16,000 um2 more) because a MOS capacitor
+of the right kind holds its capacitance at the lock. vreg sits at 0.376 to 0.41 V there,
+near the threshold of the thin-oxide flavours, where an NMOS capacitor with its gate on
+vreg loses much of it: at tt nmos_sram falls from 0.044 fF a fin at 0.44 V to 0.036 at
+0.40 V and 0.030 at 0.376 V, while pmos_slvt with its gate on vss stays in inversion at
+0.063 fF a fin at 0.40 V and 0.062 at 0.376 V (AC operating points of 1000 fins).
+Drawn as transistors, CO is simulated by every bench as the capacitor that the area
+counts, with its process spread: 0.054 fF a fin at ss and 0.077 at ff at 0.40 V.
+
+Of the 0.0660 mm2 in all, the filter's metal capacitors take 0.0604 mm2, since C1 grew
+with the lower R, and the regulator's MOS capacitor 0.0041 mm2; the devices take
+112.2 um2. The regulator's output capacitor is grounded in standby, and while it runs
+its 941 nA of gate current at ff and 105 C is supply current, 0.33% of the pass
+device's 285 uA. The pump's two capacitors are held by its amplifier and dummy buffer.
 
 Planted faults (each a patch applied to a copy by ``signoff run``, in the CI run):
 

@@ -244,7 +244,7 @@ the project's own sampled reader recomputed from the landed parameters.
        to 13 mV from lock and relock took about 1.5 us.
      - Relock hangs on an off-by-one
      - The long-standby count is a SEARCH field in units of 16 cycles, whose default
-       (3.94 ms) is the model bench's figure at ff and 105 C (see U5).
+       (3.67 ms) is the model bench's figure at ff and 105 C (see U5).
      - Logic cases long_standby_below, _at and _above. The model bench prints the
        largest droop that relocks and the count.
    * - L9
@@ -365,8 +365,8 @@ Review of the DQS line, the noise budget and the CPU budget
 -----------------------------------------------------------
 
 The plan's run-time budget was read against the CPU time of the clean-clone CI run of
-bd15d90 (603 core-minutes). Of that review's findings, the CPU budget is worked here;
-the DQS line (D1) is not built yet.
+bd15d90 (603 core-minutes). Of that review's findings, the CPU budget (D2) and the
+regulator's part of D1 are worked here; the DQS line itself is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -377,6 +377,18 @@ the DQS line (D1) is not built yet.
      - Severity
      - Fix
      - Covered by
+   * - D1
+     - dqs_quarter_3sigma at 4 GHz, tap 2: each regulator's random offset was 5.3 to
+       6.5 mV sigma (16-fin input pair, 32-fin mirror at 15 mV/sqrt(nfin)), so vreg_dqs
+       against vreg alone would take 2.1 to 2.6 ps, and a bench that seeds only the
+       line's devices would pass.
+     - Row unmeetable, and a bench blind to it
+     - The regulator's input pair and mirror are 256 fins each (sixteen times the
+       pair), with the tail at sixteen times the bias to keep the pair's gm and the
+       margin; the same change cut the regulator's jitter from 3.02 to 0.87 ps.
+     - Project row regulator_offset (the ldo bench's 30 seeds on every transistor of
+       the regulator, at every corner, 0 and 105 C) and regulator_phase_margin after
+       the resize. dqs_quarter_3sigma with both regulators seeded waits for the line.
    * - D2
      - The benches as listed needed far more than 180 core-minutes (loop about 75,
        ring, phases, model, power and jitter about 164 together at measured CPU), so CI
@@ -400,9 +412,9 @@ Review of the repairs, the flow and the crossings
 -------------------------------------------------
 
 The tree at bd15d90 was read against the repairs T1 to T10 with a clean-clone CI run
-beside it. Of its five findings, U1, U2 and U5 are worked here; U3 (the regulator's
-output capacitor) and U4 (the least bandwidth at ss and 0 C, on the pending list as
-crossing_ss_cold) are not yet.
+beside it. Of its five findings, U1, U2 and U5 were worked first, and U3 (the
+regulator's output capacitor) and U4 (the least bandwidth at ss and 0 C) with the
+redesign of the control path for the random-jitter budget.
 
 .. list-table::
    :header-rows: 1
@@ -434,8 +446,8 @@ crossing_ss_cold) are not yet.
        than the stated figures. The 10 us standby also asserts 300 ns, and the standby
        rows the wake's order (hold closed with the pump off, regulator, release, a
        preset only where stated). disable_below_limit and disable_above_limit assert
-       no preset and C1 within 1 mV of its held value plus the rise at 23,472 cycles
-       off, a preset to vmid at 23,473, and their stated relock. At tt, standby_10us,
+       no preset and C1 within 1 mV of its held value plus the rise at 21,863 cycles
+       off, a preset to vmid at 21,864, and their stated relock. At tt, standby_10us,
        disable_enable (after the bias count) and disable_enable_standby_wake assert
        relock within 300 ns.
    * - U2
@@ -452,6 +464,31 @@ crossing_ss_cold) are not yet.
        case reference_step_lost (a reference 10% fast while locked sets lost_lock
        within 18 cycles of the first miss); tests/test_plant.py (a slipping loop reads
        a miss every cycle, as the window's flops hold it).
+   * - U3
+     - The ldo bench simulated CO as an ideal 40 pF, while the area counted a
+       thin-oxide MOS capacitor sized from its capacitance at 0.463 V. At lock vreg
+       sits at 0.376 to 0.41 V, where an NMOS capacitor with its gate on vreg loses
+       much of its capacitance, and about 0.3 degrees of margin go with each picofarad.
+     - A row figure not of the product
+     - CO is drawn as 640,000 fins of pmos_slvt with drain, source and body on vreg
+       and the gate on vss, inverted over the whole window (0.063 fF a fin at 0.40 V
+       and tt, within 10% from 0.30 to 0.50 V), so every bench simulates the capacitor
+       that the area counts. The area estimate counts such a transistor as MOS
+       capacitance from its fins and its measured capacitance a fin.
+     - Row regulator_phase_margin at every corner, 0 and 105 C, with the redesigned
+       OTA; once with wires doubled at ff and 0 C (``signoff sim ldo``);
+       tests/test_area.py for the count.
+   * - U4
+     - ss at 0 C read 3.987 MHz of least bandwidth at N = 16 in band 1, a band that a
+       search at faster conditions within the rating can leave the loop in.
+     - bandwidth_low missed at a legal condition
+     - The loop gain raised with the noise redesign (pump mirror 11:6, R 2.40 kOhm) and
+       centred between the least bandwidth, at ff and 0 C with R and C at 1.2, and the
+       greatest, at ss with R and C at 0.8. The least sits 2.92 times under the
+       greatest, so each end keeps about 1.5% rather than the 5% planned.
+     - Project row bandwidth_low_cold at ss and 0 C over every N and every band the
+       search can hold there; the model bench reads bandwidth and peaking at its relock
+       point too; ``make crossings`` at every crossing.
    * - U5
      - The lock window leaf carried four caps beside the generated wire caps on the
        same nets. LONG_STANDBY_DEFAULT (1,048,576 cycles) was older than the model
@@ -459,9 +496,10 @@ crossing_ss_cold) are not yet.
        at N = 16) where the leaf measures 27 to 28 ps, under a comment that the leaf
        was not built.
      - Figures slightly off, stale values
-     - The four caps removed. LONG_STANDBY_DEFAULT is 985,888 cycles (3.94 ms), the
-       model bench's 985,902 cycles at ff and 105 C with the caps removed, rounded
-       down to a whole unit of 16. The plant takes the lock_window bench's thresholds
+     - The four caps removed. LONG_STANDBY_DEFAULT was then 985,888 cycles (3.94 ms),
+       the model bench's 985,902 cycles at ff and 105 C with the caps removed, rounded
+       down to a whole unit of 16, and is 918,304 cycles (3.67 ms) from the model
+       bench's 918,313 with the redesigned control path. The plant takes the lock_window bench's thresholds
        by band, frequency and leading side, and the model bench's threshold at the
        relock point.
      - lock_window rows at every corner. tests/test_rtl.py holds the default within

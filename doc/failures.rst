@@ -846,3 +846,105 @@ points at the 3 ps step that the phase buffer allows, so 100 periods cost 12 to 
 core-minutes whatever their order. On the buffer with its stacks swapped the divider
 decks did not step longer either (the divider_switch deck at 4 ps stopped at 0.77 ns at
 ff and 16.6 ns at tt).
+
+The regulator set the random jitter and could not be copied
+-----------------------------------------------------------
+At f6c833c the jitter bench read 4.65 ps at tt, of which the regulator gave 3.02 ps and
+the filter resistor 3.10 ps. The regulator's OTA ran a 16-fin input pair and a 32-fin
+mirror from a tail of four times its bias, all in weak inversion, so the mirror was as
+loud as the pair: 8.35 nV/sqrt(Hz) on vreg at 1 MHz and a floor of 6.65 nV/sqrt(Hz) at
+10 MHz, where the loop weighs it most. The same small devices gave each regulator 5.3 to
+6.5 mV of random offset, which a second copy for the DQS line cannot share with the
+first. The pair and the mirror are now 256 fins each and the tail 128 fins, sixteen
+times the bias, for 0.5 mA more at tt: 2.2 nV/sqrt(Hz) at 1 MHz and 0.87 ps at tt
+(``signoff sim jitter``, schematic), and 1.77 to 1.84 mV of offset sigma over 30 seeds
+at every corner (``signoff sim ldo``). The resistor's share fell by the filter's scale:
+R and C1 went from 4.05 kOhm and 69.8 pF to 2.40 kOhm and 117.8 pF with the same R C1,
+and the pump's output mirror from 1:1 to 11:6 of iref so that Icp R holds the bandwidth.
+
+A large slvt mirror lowered the regulator's gain at the top of the window
+-------------------------------------------------------------------------
+With the mirror at 256 fins of pmos_slvt, its diode node sat 60 mV above the pass
+device's gate at full load, and vreg fell 9.6 mV under vctrl at 0.55 V at ss and 0 C
+(5.1 mV with the old mirror). The error grows with vctrl, so dvreg/dvctrl fell under one
+at the top of the window, and the ring's gain at lock with it: the model bench read
+11.21 GHz/V at N = 16 in band 1 at ss and 0 C. The mirror is now pmos_lvt, whose diode
+sits near the gate's voltage at full load: the error at 0.55 V is -1.9 to +1.3 mV over
+the corners (operating points of the ldo cell alone), and the same point reads
+11.99 GHz/V.
+
+The least and greatest bandwidths sit at opposite crossings
+-----------------------------------------------------------
+The loop's gain goes as N (dlnF/dV)/(mu R), so fast devices with large passives give
+the least bandwidth and slow devices with small passives the greatest. The first scale
+of the filter (2.35 kOhm) read 4.10 MHz at ss and 0 C. At 2.41 kOhm the least at ss and
+0 C was 4.52 MHz, but ss with R and C at 0.8 read 11.92 MHz against 12. At 2.28 kOhm
+those were 4.26 and 11.20 MHz, and then ff at 0 C with R and C at 1.2, which no run had
+read before, gave 3.84 MHz at N = 12 in band 7, a neighbour of the searched band 6. The
+two ends are 2.92 apart against the 3.0 between 4 and 12 MHz, so R is 2.40 kOhm, which
+leaves about 1% at each end (``make crossings``); 5% at both would need a smaller
+spread, for example a pump current that grows less than N.
+
+The regulator's loop gain has no operating point with the lock window on vreg
+-----------------------------------------------------------------------------
+Hung on vreg as the top hangs it, the lock window and its two complement loads leave the
+ldo bench's AC deck singular at internal nodes of the kit flops and phase buffers, with
+gmin and source stepping, the transient operating point, rshunt and a nodeset from a
+settled transient alike. The window's load on vreg was measured instead by transients
+of the three cells on a driven vreg at ff and 0 C: 505 fF behind 18 ohm. Carried so in
+the loop deck it raises the margin by 0.2 degrees (68.14 to 68.36 degrees), so the bench
+leaves it out and errs low.
+
+The PFD overlap deck's start
+----------------------------
+At ff and 0 C with R and C at 1.2 (``make crossings``), the overlap deck that feeds the
+model, loop and jitter benches found no operating point with KLU (timestep too small
+after gmin stepping), and its sparse-solver retry did not finish in 10 CPU-minutes. The
+deck started with pump_on high, so the state of the PFD's flops and their reset loop was
+left to the solver beside the bias and pump. Operating points alone at nine points of
+the corners and crossings found that start fragile either way: with pump_on high KLU
+failed at that crossing, and with pump_on low it failed at ss and 0 C and at ff and
+0 C. The deck now starts as at power-up, with pump_on low and the flops held in reset
+until 0.3 ns, and a nodeset of up, upb, dn and dnb at the levels of that state, and KLU
+finds all nine. At tt the overlap is unchanged (99.7284 ps) and the charge of the last
+comparison moves by 0.004 aC.
+
+The larger pump stopped two decks at ff
+---------------------------------------
+With the pump's output mirror at 11:6, two decks that hold the bias and the pump failed
+at ff. The loop bench's pump operating point (``blocks.pump_currents``) found none with
+KLU even with its 1 TOhm shunts, with trouble at the bias's vbn, and the cp bench's
+transient stopped in the supply ramp at 196 ns, its trapezoidal steps ringing on the
+same node. The sparse solver finds the operating point, so the pump deck now retries
+with it as the model bench's decks do, and the cp bench integrates with gear. At tt the
+cp bench's figures are the same to their printed digits under gear, but for the 0.55 V
+mismatch (0.0008 to 0.0009%) and the pump's leakage (0.1658 to 0.1642 nA).
+
+The divider drew crowbar current while the ring was stopped
+-----------------------------------------------------------
+At ff and 105 C the standby bench's supply was still moving at the end of its 121 ns
+run, 1.7% over the last 16 ns in standby and 12.4% while disabled. The divider's share
+was 13.7 uA at the end and had peaked at 230 uA at 69 ns. In standby and while disabled
+the stopped ring parks clk0, and with it the divider's clock, low. The prescaler's
+reset was synchronous, so it did nothing once the clock had stopped, and the last stage
+of each TSPC flop of the prescaler then floated. Those nodes decayed towards the point
+where their off devices' leakage balances, and the gates they drive drew crowbar
+current. The counters' flops, whose clock the prescaler parks high in reset, floated
+their second stage in the same way. The reset now also holds the divider static. In the
+prescaler, rst pulls q1 and q2b low, the state that the synchronous reset reaches, and a
+tristate inverter from mc, enabled by rst, drives mcrb with the value that the retiming
+flop holds in reset. q3 still floats, but it only meets q2 in flop 1, and q2 is high.
+Each counter flop has an rst input that pulls its second stage low; what a counter flop
+holds in reset is never read, since init loads every flop at the first counter edge
+after the release. Every new device has one fin and is off while rst is low, and the
+divider's load on clk0 is unchanged. At ff and 105 C the divider now draws 1.007 uA of
+leakage in both states (``signoff sim standby``).
+
+The held decks stopped at their first step at tt
+------------------------------------------------
+With the redesigned pump and filter, the standby bench's held runs at tt stopped at
+their first time point on the bias's vbn, with KLU and with the sparse solver alike, at
+the vntol of 1e-9 V that the held droop had been given. The decks held only DC sources,
+and the same decks with the old pump, filter and regulator stopped too, so the
+tolerance rather than a block was at fault. At 1e-7 V the run goes through, and its
+droop after 10 us ends within 0.02 uV of a run at ngspice's default tolerance.

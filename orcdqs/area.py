@@ -18,7 +18,8 @@ LAYOUT_FACTOR = 3.0
 # CAPACITOR KINDS
 # The kit has no capacitor device. A capacitor of a picofarad or more is a MOS capacitor of kit transistors where the
 # gate current of the least leaking one fits its node's budget, and metal fingers otherwise. The smaller ones are
-# metal fingers over the cell.
+# metal fingers over the cell. A transistor drawn as a capacitor (drain, source and body on one net, gate on another)
+# is a MOS capacitor of its fins times its measured capacitance a fin.
 LARGE_CAP_F = 1e-12
 MOS_CAP_F_PER_UM2 = 10e-15
 MOM_CAP_F_PER_UM2 = 2e-15
@@ -76,6 +77,10 @@ class Capacitor:
     budget_amps: float
     budget: str
     kind: str
+    drawn: bool = False
+    fin_farads: float = 0.0
+    fin_volts: float = 0.0
+    fin_corner: str = ""
 
 
 @dataclasses.dataclass(frozen=True)
@@ -131,10 +136,26 @@ def kit_sizes(lef_text):
     return sizes
 
 
+def fins_of(cell, words):
+    """nfin of a transistor line's words."""
+    fins = [word for word in words if word.lower().startswith("nfin=")]
+    if len(fins) != 1:
+        raise AreaError(f"{cell}: {words[0]} has no single nfin")
+    return int(value(fins[0].split("=")[1]))
+
+
+def capacitor_transistor(cell, words):
+    """True where a transistor line's drain, source and body share one net and its gate is on another."""
+    if len(words) < 6:
+        raise AreaError(f"{cell}: {words[0]} has no drain, gate, source, body and model")
+    drain, gate, source, body = (word.lower() for word in words[1:5])
+    return drain == source == body != gate
+
+
 def count(name, cells, kit, capacitors):
     """Fins, capacitance by kind and kit-cell area of subcircuit name and everything under it. Wire loads are not parts.
 
-    capacitors holds the Capacitor of each large capacitor by (subcircuit, element)."""
+    capacitors holds the Capacitor of each large capacitor and capacitor transistor by (subcircuit, element)."""
     if name not in cells:
         raise AreaError(f"no subcircuit {name}")
     total = Count()
@@ -142,10 +163,17 @@ def count(name, cells, kit, capacitors):
         words = line.split()
         kind = words[0][0].lower()
         if kind in "nm":
-            fins = [word for word in words if word.lower().startswith("nfin=")]
-            if len(fins) != 1:
-                raise AreaError(f"{name}: {words[0]} has no single nfin")
-            total.fins += int(value(fins[0].split("=")[1]))
+            fins = fins_of(name, words)
+            if not capacitor_transistor(name, words):
+                total.fins += fins
+                continue
+            capacitor = capacitors.get((name, words[0]))
+            if capacitor is None or not capacitor.drawn:
+                raise AreaError(f"{name}: {words[0]} is wired as a capacitor and has no measured capacitance a fin")
+            if (capacitor.device, capacitor.fins) != (words[5], fins):
+                raise AreaError(f"{name}: {words[0]} is {fins} fins of {words[5]}, its capacitance was read for "
+                                f"{capacitor.fins} fins of {capacitor.device}")
+            total.caps_mos += capacitor.farads
         elif kind == "c":
             if "wire_scale" in line:
                 continue
@@ -154,7 +182,7 @@ def count(name, cells, kit, capacitors):
                 total.caps_metal += farads
                 continue
             capacitor = capacitors.get((name, words[0]))
-            if capacitor is None:
+            if capacitor is None or capacitor.drawn:
                 raise AreaError(f"{name}: {words[0]} of {farads * 1e12:g} pF has no gate-current figure")
             if not math.isclose(capacitor.farads, farads, rel_tol=1e-9):
                 raise AreaError(f"{name}: {words[0]} is {farads * 1e12:g} pF, its gate current was read at "
@@ -203,9 +231,13 @@ def budget(record):
     raise AreaError(f"{record.get('cell')} {record.get('element')}: held is not true or false")
 
 
+def dense_enough(device):
+    return _number(device, "fin_farads") / BARE_FIN_UM2 >= MOS_CAP_F_PER_UM2
+
+
 def choose(devices):
     """The least leaking of the devices dense enough, each sized to the same capacitance."""
-    dense = [device for device in devices if _number(device, "fin_farads") / BARE_FIN_UM2 >= MOS_CAP_F_PER_UM2]
+    dense = [device for device in devices if dense_enough(device)]
     if not dense:
         raise AreaError("no device reaches the MOS capacitor density")
     best = min(dense, key=lambda device: abs(_number(device, "gate_amps")))
@@ -230,6 +262,11 @@ def leakage(text):
             capacitors[key] = Capacitor(record["cell"], record["element"], record["node"], _number(record, "farads"),
                                         _number(record, "volts"), best["device"], int(best["fins"]),
                                         _number(best, "gate_amps"), budget_amps, why, kind(best["gate_amps"], budget_amps))
+        for record in run["transistors"]:
+            key = (record["cell"], record["element"])
+            if key in capacitors:
+                raise AreaError(f"{key} is given twice")
+            capacitors[key] = drawn(record)
         result = Leakage(run["script"], run["corner"], _number(run, "vdd"), _number(run, "temp"), capacitors)
     except AreaError:
         raise
@@ -238,6 +275,31 @@ def leakage(text):
     if not capacitors:
         raise AreaError("the gate-current figures hold no capacitor")
     return result
+
+
+def drawn(record):
+    """The Capacitor of a transistor drawn as a capacitor: its fins times its capacitance a fin, always MOS."""
+    name = f"{record['cell']} {record['element']}"
+    fins = record["fins"]
+    if not isinstance(fins, int) or isinstance(fins, bool) or fins < 1:
+        raise AreaError(f"{name}: {fins!r} is not a count of fins")
+    if _number(record, "fin_farads") <= 0:
+        raise AreaError(f"{name} has no capacitance a fin")
+    if not dense_enough(record):
+        raise AreaError(f"{name}: {record['device']} is below the MOS capacitor density")
+    if _number(record, "gate_amps") == 0:
+        raise AreaError(f"{name} reads no gate current")
+    if not isinstance(record["fin_corner"], str) or not record["fin_corner"]:
+        raise AreaError(f"{name}: {record['fin_corner']!r} is not a corner")
+    farads = fins * _number(record, "fin_farads")
+    budget_amps, why = budget({**record, "farads": farads})
+    # A drawn capacitor has no metal alternative in the estimate, so a gate current over its budget is a fault.
+    if kind(record["gate_amps"], budget_amps) != MOS:
+        raise AreaError(f"{name}: {abs(record['gate_amps']) * 1e9:.3g} nA of gate current is over its budget of "
+                        f"{budget_amps * 1e9:.3g} nA ({why})")
+    return Capacitor(record["cell"], record["element"], record["node"], farads, _number(record, "volts"),
+                     record["device"], fins, _number(record, "gate_amps"), budget_amps, why, MOS, True,
+                     _number(record, "fin_farads"), _number(record, "fin_volts"), record["fin_corner"])
 
 
 def _number(record, name):

@@ -1,10 +1,13 @@
 """Linear loop gain of the charge-pump PLL, continuous and sampled at the reference."""
 
+import functools
 import math
 import numbers
 from dataclasses import dataclass
 
+import control
 import numpy as np
+import scipy.linalg
 from scipy.optimize import brentq, minimize_scalar
 
 GRID_POINTS = 4000
@@ -12,14 +15,6 @@ GRID_POINTS = 4000
 
 class LinearError(ValueError):
     pass
-
-
-def impedance(s, r, c1, c2):
-    """Filter impedance seen by the pump: R in series with C1, C2 shunt."""
-    s = np.asarray(s, complex)
-    total = c1 + c2
-    series = c1 * c2 / total
-    return (1 + s * r * c1) / (s * total * (1 + s * r * series))
 
 
 @dataclass(frozen=True)
@@ -45,7 +40,7 @@ class LinearLoop:
         if not isinstance(self.tau, numbers.Real) or not math.isfinite(self.tau) or self.tau < 0:
             raise LinearError(f"tau must be a finite delay of zero or more, not {self.tau!r}")
 
-    # POLES AND RESIDUES
+    # POLES
     @property
     def w_zero(self):
         return 1 / (self.r * self.c1)
@@ -54,57 +49,71 @@ class LinearLoop:
     def w_pole(self):
         return (self.c1 + self.c2) / (self.r * self.c1 * self.c2)
 
-    def _poles(self):
-        poles = [self.w_pole]
+    # TRANSFER FUNCTIONS
+    def _continuous(self, unit):
+        """G(s) without the delay, with time counted in units of unit (s)."""
+        denominator = np.polymul([1 / (self.w_pole * unit), 1], [1, 0, 0])
         if math.isfinite(self.w_reg):
-            # A regulator pole on top of the third pole is moved by one part in 1e7, so that every pole
-            # stays simple. The response moves by about 1e-7 relative.
-            poles.append(self.w_reg * (1 + 1e-7) if abs(self.w_reg / self.w_pole - 1) < 1e-7 else self.w_reg)
-        return poles
+            denominator = np.polymul(denominator, [1 / (self.w_reg * unit), 1])
+        gain = self.icp * self.kvco * unit ** 2 / (self.n * (self.c1 + self.c2))
+        return control.tf([gain / (self.w_zero * unit), gain], denominator)
 
-    def _residues(self):
-        """G(s) without delay as A/s^2 + B/s + sum C/(s + a)."""
-        gain = self.icp * self.kvco / (self.n * (self.c1 + self.c2))
-        poles = self._poles()
-        step = gain / self.w_zero - gain * sum(1 / a for a in poles)
-        terms = []
-        for i, a in enumerate(poles):
-            others = np.prod([1 - a / b for j, b in enumerate(poles) if j != i])
-            terms.append((gain * (1 - a / self.w_zero) / (a * others), a))
-        return gain, step, terms
+    @functools.cached_property
+    def _sampled(self):
+        # Time runs in reference periods until the end, which keeps the state matrices near unity.
+        plant = control.ss(self._continuous(1 / self.fref))
+        first = math.ceil(self.tau * self.fref - 1e-12)
+        offset = first - self.tau * self.fref
+        # Each comparison lands one charge, with no hold, so the loop samples its impulse response (impulse
+        # invariance, which python-control hands to scipy). The delay puts the samples offset past the reference
+        # edges, a modified z-transform that python-control lacks, so the advance is folded into B here.
+        advanced = control.ss(plant.A, scipy.linalg.expm(plant.A * offset) @ plant.B, plant.C, 0)
+        sampled = advanced.sample(1, method="impulse")
+        sampled = control.tf(control.ss(sampled.A, sampled.B, sampled.C, sampled.D, 1 / self.fref))
+        return sampled * control.tf([1], [1] + [0] * first, 1 / self.fref)
+
+    def open_loop(self, sampled=False):
+        """G as a python-control transfer function: in s (rad/s) without the delay, or in z at the reference rate
+        with it."""
+        return self._sampled if sampled else self._continuous(1.0)
+
+    @functools.cached_property
+    def closed_loop(self):
+        """G/(1+G) of the sampled loop as a python-control transfer function."""
+        return control.feedback(self._sampled, 1)
 
     # RESPONSES
-    def gain(self, frequency, sampled=False):
-        """Open-loop gain at frequency (Hz); sampled gives the reference-rate loop on the unit circle."""
+    def _circle(self, frequency):
         frequency = _frequencies(frequency)
-        if not sampled:
-            s = 2j * np.pi * frequency
-            delay = np.exp(-s * self.tau)
-            regulator = 1 / (1 + s / self.w_reg) if math.isfinite(self.w_reg) else 1.0
-            return (self.icp / (2 * np.pi)) * impedance(s, self.r, self.c1, self.c2) * (2 * np.pi * self.kvco / s) \
-                * delay * regulator / self.n
         if np.any(frequency >= self.fref / 2):
             raise LinearError("the sampled response ends below half the reference frequency")
-        period = 1 / self.fref
-        first = math.ceil(self.tau / period - 1e-12)
-        offset = first * period - self.tau
-        zinv = np.exp(-2j * np.pi * frequency * period)
-        ramp, step, terms = self._residues()
-        total = ramp * (period * zinv / (1 - zinv) ** 2 + offset / (1 - zinv)) + step / (1 - zinv)
-        for residue, a in terms:
-            total = total + residue * math.exp(-a * offset) / (1 - math.exp(-a * period) * zinv)
-        return period * zinv ** first * total
+        return np.exp(2j * np.pi * frequency / self.fref)
+
+    def gain(self, frequency, sampled=False):
+        """Open-loop gain at frequency (Hz); sampled gives the reference-rate loop on the unit circle."""
+        if sampled:
+            return np.atleast_1d(self._sampled(self._circle(frequency)))
+        # delay by hand: python-control has it only as a Pade approximant
+        s = 2j * np.pi * _frequencies(frequency)
+        return np.atleast_1d(self.open_loop()(s)) * np.exp(-s * self.tau)
 
     def closed(self, frequency, sampled=False):
         """Closed-loop response G/(1+G)."""
-        loop = self.gain(frequency, sampled)
+        if sampled:
+            return np.atleast_1d(self.closed_loop(self._circle(frequency)))
+        loop = self.gain(frequency)
         return loop / (1 + loop)
 
     def _top(self, sampled):
         return self.fref / 2 * (1 - 1e-6) if sampled else 1e4 * self.w_pole / (2 * np.pi)
 
+    # MARGINS
     def crossover(self, sampled=False):
         """Unity-gain frequency of the open loop (Hz)."""
+        if not sampled:
+            return self._margins()[0]
+        # Bisection by hand: python-control's polynomial crossing of a sampled loop loses digits to the fourfold root
+        # at z = 1 (0.6% off at a fourteenth of the tt pump current), and its fallback reads a spline through a grid.
         top = self._top(sampled)
         bottom = self.w_zero / (2 * np.pi) / 1e3
 
@@ -117,19 +126,28 @@ class LinearLoop:
 
     def phase_margin(self, sampled=False):
         """180 degrees plus the open-loop phase at crossover."""
-        crossing = self.crossover(sampled)
         if not sampled:
-            f = crossing
-            phase = -180 + math.degrees(math.atan(2 * np.pi * f / self.w_zero) - math.atan(2 * np.pi * f / self.w_pole)) \
-                - 360 * f * self.tau
-            if math.isfinite(self.w_reg):
-                phase -= math.degrees(math.atan(2 * np.pi * f / self.w_reg))
-            return 180 + phase
+            crossing, margin = self._margins()
+            return margin - 360 * crossing * self.tau
+        crossing = self.crossover(sampled)
         grid = np.geomspace(self.w_zero / (2 * np.pi) / 1e3, crossing, GRID_POINTS)
         phase = np.degrees(np.unwrap(np.angle(self.gain(grid, sampled))))
         phase -= 360 * math.floor((phase[0] + 270) / 360)
         return 180 + phase[-1]
 
+    def _margins(self):
+        """Unity-gain frequency (Hz) and phase margin (degrees) of the continuous loop without its delay, which
+        leaves the gain unchanged."""
+        _, margin, _, _, crossing, _ = control.stability_margins(self._continuous(1 / self.fref))
+        crossing = crossing * self.fref / (2 * np.pi)
+        if not (math.isfinite(crossing) and 0 < crossing < self._top(False)):
+            raise LinearError("the open-loop gain stays above one up to the top of the range")
+        return crossing, float(margin)
+
+    # BANDWIDTH AND PEAKING
+    # Both are read by hand from the closed-loop response. python-control's bandwidth bisects on sys(j w), which
+    # for a sampled loop is a point off the unit circle, and its H-infinity norm needs Slycot for a sampled loop
+    # with a pole at z = 0, which the divider delay gives.
     def _grid(self, sampled):
         return np.geomspace(self.crossover(sampled) / 1e3, self._top(sampled), GRID_POINTS)
 
@@ -158,21 +176,15 @@ class LinearLoop:
         return brentq(lambda f: 20 * math.log10(abs(self.closed(f, sampled)[0])) + 3, grid[edge - 1], grid[edge],
                       xtol=1e-9, rtol=1e-12)
 
+    # STEP
     def phase_step(self, error, cycles):
         """Phase error at the PFD (s) on each reference cycle of the sampled model, from error (s) on the first."""
         if not isinstance(cycles, numbers.Integral) or cycles < 1:
             raise LinearError(f"cycles must be a positive integer, not {cycles!r}")
         if not isinstance(error, numbers.Real) or not math.isfinite(error):
             raise LinearError("the initial error must be a finite number")
-        period = 1 / self.fref
-        ramp, step, terms = self._residues()
-        time = np.arange(cycles + 1) * period - self.tau
-        impulse = ramp * time + step + sum(residue * np.exp(-a * np.maximum(time, 0)) for residue, a in terms)
-        impulse = np.where(time > 0, period * impulse, 0.0)
-        errors = np.zeros(cycles)
-        for k in range(cycles):
-            errors[k] = error - np.dot(errors[:k][::-1], impulse[1:k + 1])
-        return errors
+        sensitivity = control.feedback(1, self._sampled)
+        return error * np.asarray(control.step_response(sensitivity, np.arange(cycles) / self.fref).outputs, float)
 
 
 def _frequencies(frequency):

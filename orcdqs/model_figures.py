@@ -231,5 +231,6 @@ def droop_limit(parameters, vlock, counts, restart, threshold, limit, step=0.25e
 
 # RULE OF THE POINT
 def relock_point(corner_name, temperature):
-    """True at the relock row's point, the fast corner at 105 C; every other point judges bandwidth and peaking."""
+    """True at the relock row's point, the fast corner at 105 C, where the bench measures relock beside bandwidth and
+    peaking."""
     return corner_name == "ff" and float(temperature) == 105.0

@@ -1,4 +1,4 @@
-"""Loop gain, phase margin and closed-loop response of the regulator, and the ring's incremental load."""
+"""Loop gain, phase margin, closed-loop response and random offset of the regulator, and the ring's incremental load."""
 
 import math
 import numbers
@@ -153,3 +153,47 @@ def opened(text, cell, port, node, name):
     device[2] = port
     lines[gated[0]] = " ".join(device)
     return "\n".join(lines) + "\n"
+
+
+# RANDOM OFFSET
+def printed_samples(log, name, count):
+    """[value] of the lines name_0 = value to name_{count - 1} = value of an ngspice log, in order.
+
+    A sample whose operating point did not converge prints no line, or a value that is not a number, and fails here
+    rather than leave the statistic."""
+    found = {}
+    for index, text in re.findall(rf"(?m)^\s*{name}_(\d+)\s*=\s*(\S+)\s*$", log):
+        index = int(index)
+        if index in found:
+            raise RegulatorFigureError(f"{name}_{index} is printed twice")
+        try:
+            found[index] = float(text)
+        except ValueError:
+            raise RegulatorFigureError(f"{name}_{index} = {text} is not a number") from None
+    missing = [index for index in range(count) if index not in found]
+    if missing or len(found) != count:
+        raise RegulatorFigureError(f"{name}: samples {missing} of {count} not printed, {len(found)} printed")
+    return [found[index] for index in range(count)]
+
+
+def offset(nominal, samples):
+    """Sigma (ddof 1) and mean of samples of an output less its nominal value, in the samples' unit."""
+    nominal = _number("nominal", nominal)
+    samples = list(samples)
+    if len(samples) < 2:
+        raise RegulatorFigureError(f"{len(samples)} samples; a sigma needs two or more")
+    shifts = np.array([_number(f"sample {index}", value) for index, value in enumerate(samples)]) - nominal
+    return float(shifts.std(ddof=1)), float(shifts.mean())
+
+
+def worst_offset(offsets):
+    """From {load: (sigma, mean)}, the load with the largest sigma."""
+    if not offsets:
+        raise RegulatorFigureError("no offsets to judge")
+    for key, pair in offsets.items():
+        if len(pair) != 2:
+            raise RegulatorFigureError(f"{key} holds {pair!r}, not a sigma and a mean")
+        if _number("sigma", pair[0]) < 0:
+            raise RegulatorFigureError(f"{key}: a sigma of {pair[0]:g} is negative")
+        _number("mean", pair[1])
+    return max(offsets, key=lambda key: offsets[key][0])

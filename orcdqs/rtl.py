@@ -42,7 +42,7 @@ FIELDS = (
     Field("STATUS", "n_refused", 12, 1, 0),
     Field("STATUS", "window_refused", 13, 1, 0),
     Field("SEARCH", "window", 0, 10, 64),
-    Field("SEARCH", "long_standby", 12, 20, 61618),
+    Field("SEARCH", "long_standby", 12, 20, 57394),
 )
 
 

@@ -7,7 +7,7 @@ module orcdqs_logic #(
     parameter int REG_START_CYCLES = 6,           // 24 ns, regulator and ring start in about 20 ns
     parameter int PRESET_SETTLE_CYCLES = 400,     // 1.6 us, 4 R C1 at the slowest corner (0.41 us) take 13 mV to 0.25 mV
     parameter int WINDOW_DEFAULT = 64,            // 256 ns, one count is 1.6% of frequency
-    parameter int LONG_STANDBY_DEFAULT = 985888   // 3.94 ms, the held droop reaches the preset's own 31.45 mV error
+    parameter int LONG_STANDBY_DEFAULT = 918304   // 3.67 ms, the held droop reaches the preset's own 30.59 mV error
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,

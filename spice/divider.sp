@@ -1,6 +1,8 @@
 .subckt divider clk p0 p1 p2 s0 s1 rst div vdd vss
 
 * PRESCALER
+* rst also holds the node that floats in each flop of the prescaler and the counters, so that the divider stays
+* static and draws no crowbar current while the ring is stopped and clk is parked.
 xprescaler clk mc rst count vdd vss prescaler
 
 * START AFTER RESET
@@ -162,7 +164,7 @@ Ndiffer_p2 differ same_b vdd vdd pmos_lvt nfin=1 l=21n
 Ndiffer_n1 differ same_a differ_x vss nmos_lvt nfin=2 l=21n
 Ndiffer_n2 differ_x same_b vss vss nmos_lvt nfin=2 l=21n
 * seen = differ at the last counter edge, keep = not (seen and differ), open = init or not keep
-xseen count differ vss vss seen seenb vdd vss load_flop
+xseen count differ vss vss rst seen seenb vdd vss load_flop
 Nkeep_p1 keep seen vdd vdd pmos_lvt nfin=1 l=21n
 Nkeep_p2 keep differ vdd vdd pmos_lvt nfin=1 l=21n
 Nkeep_n1 keep seen keep_x vss nmos_lvt nfin=2 l=21n
@@ -176,9 +178,9 @@ Nopenb_n openb open vss vss nmos_lvt nfin=2 l=21n
 
 * P COUNTER
 * Counts down from P. The edge after the count of 1 reloads P and S together. The first load after reset takes P - 2.
-xc0 count c0b load v0 c0 c0b vdd vss load_flop
-xc1 count next1 load first1 c1 c1b vdd vss load_flop
-xc2 count next2 load first2 c2 c2b vdd vss load_flop
+xc0 count c0b load v0 rst c0 c0b vdd vss load_flop
+xc1 count next1 load first1 rst c1 c1b vdd vss load_flop
+xc2 count next2 load first2 rst c2 c2b vdd vss load_flop
 * first1 = v1 xor init
 Nfirst1_p1 first1_x v1 vdd vdd pmos_lvt nfin=1 l=21n
 Nfirst1_p2 first1_x init vdd vdd pmos_lvt nfin=1 l=21n
@@ -226,8 +228,8 @@ Nload_n2 load_x initb vss vss nmos_lvt nfin=2 l=21n
 * S COUNTER
 * Counts down from S and stops at 0. mc is high while the count is not 0, and the prescaler acts on it one
 * prescaler cycle later, through its retiming flop. The first load after reset takes S - 2, or 0.
-xs0 count next3 load first3 w0 w0b vdd vss load_flop
-xs1 count next4 load first4 w1 w1b vdd vss load_flop
+xs0 count next3 load first3 rst w0 w0b vdd vss load_flop
+xs1 count next4 load first4 rst w1 w1b vdd vss load_flop
 * next3 = w1 and not w0
 Nnext3_p1 next3_x w0 vdd vdd pmos_lvt nfin=2 l=21n
 Nnext3_p2 next3 w1b next3_x vdd pmos_lvt nfin=2 l=21n
@@ -280,8 +282,8 @@ Nmc_n2 mc_x start_b vss vss nmos_lvt nfin=2 l=21n
 * OUTPUT
 * div rises one counter clock edge after the reload, so each period starts together with the swallows that its
 * reload set up. lead and period are cleared at the first edge after reset, and div stays low while init is high.
-xlead count load init vss lead leadb vdd vss load_flop
-xperiod count lead init vss period periodb vdd vss load_flop
+xlead count load init vss rst lead leadb vdd vss load_flop
+xperiod count lead init vss rst period periodb vdd vss load_flop
 Ndiv_p1 div_x periodb vdd vdd pmos_lvt nfin=4 l=21n
 Ndiv_p2 div init div_x vdd pmos_lvt nfin=4 l=21n
 Ndiv_n1 div periodb vss vss nmos_lvt nfin=2 l=21n

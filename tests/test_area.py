@@ -3,6 +3,7 @@ import json
 import pytest
 
 from orcdqs import area
+from tools import moscap_leakage
 
 CELLS = """
 .subckt stage a b vdd vss
@@ -18,6 +19,11 @@ x1 a b vdd vss stage
 x2 b c vdd vss stage
 x3 vss vdd c d BUFx4_ASAP7_75t_R
 .ends top
+.subckt regulator g vreg vdd vss
+NMP vreg g vdd vdd pmos_slvt nfin=8 l=21n
+NMCO vreg vss vreg vreg pmos_slvt nfin=5000 l=21n
+NMS vreg vss side vreg pmos_slvt nfin=3 l=21n
+.ends regulator
 """
 LEF = """
 MACRO BUFx4_ASAP7_75t_R
@@ -43,7 +49,23 @@ def run(gate_amps=50e-12, held=True):
               "held": held, "devices": [device("nmos_slvt", DENSE_F, 4 * gate_amps), device("nmos_sram", DENSE_F, gate_amps)]}
     if not held:
         record["driver_amps"] = -1e-6
-    return {"script": "tools/moscap_leakage.py", "corner": "ff", "vdd": 0.735, "temp": 105, "capacitors": [record]}
+    return {"script": "tools/moscap_leakage.py", "corner": "ff", "vdd": 0.735, "temp": 105, "capacitors": [record],
+            "transistors": []}
+
+
+def drawn(**changes):
+    """regulator NMCO, 5000 fins of 63 aF at tt (77 aF at ff), driven by 290 uA."""
+    record = {"cell": "regulator", "element": "NMCO", "node": "vreg", "rail": "vss", "device": "pmos_slvt",
+              "fins": 5000, "volts": 0.46, "gate_amps": 2e-9, "corner_fin_farads": 77e-18, "fin_corner": "tt",
+              "fin_volts": 0.44, "fin_farads": 63e-18, "held": False, "driver": "xldo.nmp", "driver_amps": -290e-6}
+    record.update(changes)
+    return record
+
+
+def run_with_drawn(**changes):
+    result = run()
+    result["transistors"] = [drawn(**changes)]
+    return result
 
 
 def test_values_with_suffixes():
@@ -182,3 +204,98 @@ def test_missing_or_garbled_parts_fail():
         area.count("stage", bad, {}, capacitors)
     with pytest.raises(area.AreaError):
         area.subcircuits(CELLS + CELLS)
+
+
+def test_capacitor_transistor_wiring():
+    assert area.capacitor_transistor("x", "NMCO vreg vss vreg vreg pmos_slvt nfin=5".split())
+    assert area.capacitor_transistor("x", "NMCO VREG vss vreg vreg pmos_slvt nfin=5".split())
+    assert not area.capacitor_transistor("x", "NMS vreg vss side vreg pmos_slvt nfin=5".split())
+    assert not area.capacitor_transistor("x", "NMS vreg vss vreg vss pmos_slvt nfin=5".split())
+    assert not area.capacitor_transistor("x", "NMD a a a a nmos_lvt nfin=5".split())
+    with pytest.raises(area.AreaError):
+        area.capacitor_transistor("x", "NMCO vreg vss vreg vreg".split())
+
+
+def test_drawn_capacitor_counted_as_mos_capacitance():
+    cells = area.subcircuits(CELLS)
+    capacitors = area.leakage(json.dumps(run_with_drawn())).capacitors
+    total = area.count("regulator", cells, {}, capacitors)
+    assert total.fins == 11
+    assert total.caps_mos == pytest.approx(315e-15)
+    assert total.caps_metal == 0
+    devices = area.LAYOUT_FACTOR * 11 * 0.027 * 2 * 0.054
+    assert total.total_um2() == pytest.approx(devices + 31.5)
+
+
+def test_drawn_capacitor_figures():
+    capacitor = area.leakage(json.dumps(run_with_drawn())).capacitors[("regulator", "NMCO")]
+    assert capacitor.drawn
+    assert (capacitor.device, capacitor.fins, capacitor.kind) == ("pmos_slvt", 5000, area.MOS)
+    assert capacitor.farads == pytest.approx(315e-15)
+    assert (capacitor.fin_farads, capacitor.fin_volts, capacitor.fin_corner) == (63e-18, 0.44, "tt")
+    assert capacitor.gate_amps == pytest.approx(2e-9)
+    assert capacitor.budget_amps == pytest.approx(2.9e-6)
+    assert "driven" in capacitor.budget
+    held = area.leakage(json.dumps(run_with_drawn(held=True, gate_amps=30e-12))).capacitors[("regulator", "NMCO")]
+    assert held.budget_amps == pytest.approx(31.5e-12)
+    with pytest.raises(area.AreaError):
+        area.leakage(json.dumps(run_with_drawn(held=True, gate_amps=33e-12)))
+    assert area.leakage(json.dumps(run_with_drawn(gate_amps=-2.8e-6))).capacitors[("regulator", "NMCO")].kind == area.MOS
+
+
+def test_drawn_capacitor_over_its_budget_or_garbled_fails():
+    bad = [{"gate_amps": 3e-6}, {"gate_amps": -3e-6}, {"gate_amps": 0.0}, {"fin_farads": 0.0},
+           {"fin_farads": float("nan")}, {"fin_farads": 20e-18}, {"fin_farads": "63a"}, {"fins": "5000"}, {"fins": 0},
+           {"fins": True}, {"fins": 5000.0}, {"fin_corner": ""}, {"fin_corner": None}, {"held": None},
+           {"driver_amps": None}]
+    for changes in bad:
+        with pytest.raises(area.AreaError):
+            area.leakage(json.dumps(run_with_drawn(**changes)))
+    for name in ("fin_farads", "fins", "fin_volts", "fin_corner", "gate_amps", "device", "volts"):
+        broken = run_with_drawn()
+        del broken["transistors"][0][name]
+        with pytest.raises(area.AreaError):
+            area.leakage(json.dumps(broken))
+    twice = run_with_drawn(cell="stage", element="C1")
+    with pytest.raises(area.AreaError):
+        area.leakage(json.dumps(twice))
+    without = run()
+    del without["transistors"]
+    with pytest.raises(area.AreaError):
+        area.leakage(json.dumps(without))
+
+
+def test_drawn_capacitor_without_its_figure_fails():
+    cells = area.subcircuits(CELLS)
+    with pytest.raises(area.AreaError):
+        area.count("regulator", cells, {}, area.leakage(json.dumps(run())).capacitors)
+    capacitors = area.leakage(json.dumps(run_with_drawn())).capacitors
+    as_element = {("regulator", "NMCO"): capacitors[("stage", "C1")]}
+    with pytest.raises(area.AreaError):
+        area.count("regulator", cells, {}, as_element)
+    for old, new in (("nfin=5000", "nfin=6000"), ("vreg vreg pmos_slvt", "vreg vreg pmos_lvt")):
+        with pytest.raises(area.AreaError):
+            area.count("regulator", area.subcircuits(CELLS.replace(old, new)), {}, capacitors)
+    drawn_as_element = {("stage", "C1"): capacitors[("regulator", "NMCO")]}
+    with pytest.raises(area.AreaError):
+        area.count("stage", cells, {}, drawn_as_element)
+
+
+def test_capacitor_transistors_found_in_the_blocks():
+    lines = ["NMP vreg g vdd vdd pmos_slvt nfin=512 l=21n", "NMCO vreg vss vreg vreg pmos_slvt nfin=640000 l=21n"]
+    cells = {"bias": [], "cp": [], "filter": [], "ldo": lines}
+    assert moscap_leakage.capacitor_transistors(cells) == [("ldo", "NMCO", "vreg", "vss", "pmos_slvt", 640000)]
+    for old, new in (("vreg vss vreg vreg", "vreg g vreg vreg"), ("vreg vss vreg vreg", "tail vss tail tail"),
+                     ("vreg vss vreg vreg", "vdd vss vdd vdd"), ("l=21n", "l=42n"), (" l=21n", "")):
+        changed = {**cells, "ldo": [line.replace(old, new) for line in lines]}
+        with pytest.raises(area.AreaError):
+            moscap_leakage.capacitor_transistors(changed)
+
+
+def test_capacitor_wiring_in_the_decks():
+    assert moscap_leakage.part(3, "pmos_slvt", "vss", 0.4, moscap_leakage.CHANNEL, 7) == [
+        "Vn3 n3 0 DC 0.400000", "Ncap3 n3 vss n3 n3 pmos_slvt nfin=7 l=21n"]
+    assert moscap_leakage.part(0, "nmos_sram", "vdd", 0.628, moscap_leakage.GATE, 9, ac=True) == [
+        "Vn0 n0 0 DC 0.628000 AC 1", "Ncap0 vdd n0 vdd vdd nmos_sram nfin=9 l=21n"]
+    with pytest.raises(ValueError):
+        moscap_leakage.part(0, "nmos_sram", "vdd", 0.628, "body", 9)

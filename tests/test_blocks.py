@@ -175,3 +175,59 @@ def test_other_failures_a_second_failure_and_a_deck_without_klu_raise(monkeypatc
     with pytest.raises(spice.SimulationError):
         solver_runs(monkeypatch, tmp_path, 1, option=".option reltol=1e-4\n")
 
+
+
+# PFD OVERLAP
+def overlap_waves(stop, up_width, dn_width, lag, step=1e-12):
+    """ref at 0.5 ns and every period after it, div lag later, up and dn pulses of their widths from ref, and 2 uA into
+    vctrl for the first 50 ps of each comparison."""
+    time = np.arange(0.0, stop + step / 2, step)
+    since = (time - 0.5e-9) % (1 / blocks.FREF)
+    started = time >= 0.5e-9
+    high = lambda begin, width: np.where(started & (since >= begin) & (since < begin + width), 0.7, 0.0)
+    return {"time": time, "v(ref)": high(0, 2e-9), "v(div)": high(lag, 2e-9), "v(up)": high(0, up_width),
+            "v(dn)": high(0, dn_width), "i(vvctrl)": np.where(started & (since < 50e-12), 2e-6, 0.0)}
+
+
+@pytest.mark.parametrize("up_width, dn_width", [(100e-12, 90e-12), (90e-12, 100e-12)])
+def test_reset_overlap_reads_the_shorter_pulse_the_last_charge_and_the_lag(monkeypatch, up_width, dn_width):
+    seen = {}
+
+    def run(corner, deck, name, end):
+        seen["deck"] = deck
+        return "", overlap_waves(end, up_width, dn_width, 12e-12)
+
+    monkeypatch.setattr(blocks, "table_run_any_solver", run)
+    overlap, charge, lag = blocks.reset_overlap(CORNER, 14, 2, "overlap")
+    assert overlap == pytest.approx(90e-12, abs=1.5e-12)
+    assert charge == pytest.approx(100e-18, rel=0.03)
+    assert lag == pytest.approx(12e-12, abs=1.5e-12)
+    assert blocks.pfd_loads(14, 2) in seen["deck"]
+
+
+def test_reset_overlap_starts_with_the_pfd_held_in_reset(monkeypatch):
+    seen = {}
+
+    def run(corner, deck, name, end):
+        seen["deck"] = deck
+        return "", overlap_waves(end, 100e-12, 90e-12, 0.0)
+
+    monkeypatch.setattr(blocks, "table_run_any_solver", run)
+    blocks.reset_overlap(CORNER, 14, 2, "overlap")
+    by_name = {line[0].lower(): line for line in lines_of(seen["deck"]) if not line[0].startswith(".")}
+    assert by_name["xpfd"] == ["xpfd", "ref", "div", "pump_on", "up", "upb", "dn", "dnb", "vdd", "0", "pfd"]
+    # pump_on low at the operating point, high before the first edges at 0.5 ns
+    points = " ".join(by_name["vpumpon"][3:]).removeprefix("pwl(").removesuffix(")").split()
+    times, levels = [blocks.number(text) for text in points[::2]], [float(text) for text in points[1::2]]
+    assert levels[0] == 0 and levels[-1] == CORNER["vdd"] and times[-1] < 0.5e-9
+    assert by_name["ven"][-1] == "{vdd}" and by_name["xcp"][5] == "en"
+    assert ".nodeset v(up)=0 v(upb)=0.7 v(dn)=0 v(dnb)=0.7" in seen["deck"]
+
+
+def test_reset_overlap_without_a_pulse_fails(monkeypatch):
+    def run(corner, deck, name, end):
+        return "", overlap_waves(end, 100e-12, 0.0, 0.0)
+
+    monkeypatch.setattr(blocks, "table_run_any_solver", run)
+    with pytest.raises(spice.SimulationError):
+        blocks.reset_overlap(CORNER, 14, 2, "overlap")

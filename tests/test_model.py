@@ -86,3 +86,69 @@ def test_restart_deck_carries_the_pfd_loads_and_fails_without_a_div_edge(monkeyp
         model.restart(CORNER, 14, 6, {"REG_START_CYCLES": 6}, np.array([2.0e-9, 2.2857e-9]), 3.5e9, "restart")
     assert model.blocks.pfd_loads(14, 6) in seen["deck"]
     assert "xpfd ref div pump_on up upb dn dnb vdd 0 pfd" in seen["deck"]
+
+
+# RELOCK POINT
+def relock_point_run(monkeypatch, tmp_path, capsys):
+    """main at ff and 105 C on stand-in blocks: band b runs at 4.2 GHz x 0.9^b at vmid, in proportion to vctrl. The
+    loop figures stand in too, the bandwidth (n + 2 band) MHz and the peaking 0.1 band + 0.01 n dB, so that the
+    extremes fall at other N than the relock's. The printed figures, and the (n, band) pairs that were modelled."""
+    points = model.VCTRL_POINTS
+    curves = {band: model.loop.TuningCurve(points, 4.2e9 * 0.9 ** band * points / model.VMID)
+              for band in range(model.BANDS)}
+    frequencies = {band: 4.2e9 * 0.9 ** band * points / model.VMID for band in range(model.BANDS)}
+    sweep = {n: (np.linspace(0.30, 0.55, 26), np.full(26, 0.4e-6 * n)) for n in model.N_VALUES}
+    taps = {"vlow": 0.30, "vmid": model.VMID, "vhigh": 0.55}
+    corner = {"name": "ff", "process": "ff", "vdd": 0.735, "temp": 105.0, "dir": tmp_path}
+    counts = {"HOLD_CLOSE_CYCLES": 2, "REG_START_CYCLES": 6, "LOCK_CYCLES": 8, "WINDOW_SYNC_CYCLES": 2}
+    modelled = []
+
+    def figures(parameters):
+        band = next(band for band in frequencies if tuple(frequencies[band]) == parameters.tuning_frequency)
+        modelled.append((parameters.n, band))
+        return 1e6 * (parameters.n + 2 * band), 0.1 * band + 0.01 * parameters.n
+
+    def unused(*args, **kwargs):
+        raise AssertionError("the relock point runs no divider deck of its own")
+
+    relocked = model.model_figures.Relock(hold=8e-9, start=24e-9, release=4e-9, settle=40e-9, lock_count=32e-9,
+                                          synchroniser=8e-9, vc1=0.4, vctrl=0.4, first_error=5e-12, locked=True)
+    monkeypatch.setattr(model.spice, "corner", lambda: corner)
+    monkeypatch.setattr(model.rtl, "parameters", lambda: counts)
+    monkeypatch.setattr(model, "filter_values", lambda corner: (5e3, 80e-12, 2e-12))
+    monkeypatch.setattr(model, "first_period", lambda corner: (1 / 3.5e9, 1e-3))
+    monkeypatch.setattr(model, "pump_and_taps", lambda corner, ns, name: (sweep, sweep, taps))
+    monkeypatch.setattr(model, "start_tuning", lambda corner, pool, period, current: (points, []))
+    monkeypatch.setattr(model, "finish_tuning", lambda corner, pool, levels, runs: (
+        {band: points for band in curves}, frequencies, {band: np.full(5, 1e-3) for band in curves}, curves))
+    monkeypatch.setattr(model, "divider_delay", unused)
+    monkeypatch.setattr(model.blocks, "reset_overlap", lambda corner, n, band, name: (80e-12, -50e-18, -8e-12))
+    monkeypatch.setattr(model, "wake", lambda corner, band, vlock, name: (2e-9, 3.5e9, np.array([2e-9, 2.29e-9])))
+    monkeypatch.setattr(model, "standby_currents", lambda corner, n, vlock, name: (1e-12, 2e-12))
+    monkeypatch.setattr(model, "window_threshold", lambda corner, band, vreg: 30e-12)
+    monkeypatch.setattr(model.blocks, "regulator_pole", lambda corner, vctrl, load, name: 800e6)
+    monkeypatch.setattr(model, "restart", lambda corner, n, band, counts, clocks, frequency, name: (1e-12, 65e-12, 0.0))
+    monkeypatch.setattr(model.model_figures, "loop_figures", figures)
+    monkeypatch.setattr(model.model_figures, "relock", lambda *args, **kwargs: relocked)
+    monkeypatch.setattr(model.model_figures, "droop_limit", lambda *args, **kwargs: 10e-3)
+    model.main()
+    printed = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        printed[name] = float(value)
+    return printed, modelled
+
+
+def test_the_relock_point_reads_bandwidth_and_peaking_over_every_n_beside_relock(monkeypatch, tmp_path, capsys):
+    printed, modelled = relock_point_run(monkeypatch, tmp_path, capsys)
+    assert {n for n, _ in modelled} == set(model.N_VALUES)
+    bandwidths = {key: key[0] + 2 * key[1] for key in modelled}
+    assert printed["bandwidth_min_mhz"] == pytest.approx(min(bandwidths.values()))
+    assert printed["bandwidth_max_mhz"] == pytest.approx(max(bandwidths.values()))
+    assert min(bandwidths, key=bandwidths.get)[0] != max(bandwidths, key=bandwidths.get)[0]
+    assert printed["peaking_max_db"] == pytest.approx(max(0.1 * band + 0.01 * n for n, band in modelled))
+    for n, band in modelled:
+        assert printed[f"bandwidth_mhz_n{n}_b{band}"] == pytest.approx(bandwidths[n, band])
+    # the restart run's divider delay, and relock beside the bandwidth
+    assert printed["div_delay_ps"] == pytest.approx(65)
+    assert printed["relock_ns"] == pytest.approx(116) and printed["relock_locked"] == 1

@@ -160,3 +160,118 @@ def test_opened_needs_one_gate_and_one_cell():
         figures.opened(CELL.replace(".ends ldo", ""), "ldo", "feedback", "vreg", "ldo_open")
     with pytest.raises(figures.RegulatorFigureError):
         figures.opened(CELL, "ldo", "tail", "vreg", "ldo_open")
+
+
+# RANDOM OFFSET
+def test_offset_known_answer():
+    sigma, mean = figures.offset(0.4, [0.401, 0.402, 0.403, 0.404])
+    assert sigma == pytest.approx(math.sqrt(5 / 3) * 1e-3)
+    assert mean == pytest.approx(2.5e-3)
+    sigma, mean = figures.offset(0.41, [0.408, 0.406])
+    assert sigma == pytest.approx(math.sqrt(2) * 1e-3)
+    assert mean == pytest.approx(-3e-3)
+
+
+def test_offset_sample_that_did_not_converge_fails():
+    with pytest.raises(figures.RegulatorFigureError, match="sample 2"):
+        figures.offset(0.4, [0.401, 0.402, None, 0.404])
+    with pytest.raises(figures.RegulatorFigureError):
+        figures.offset(0.4, [0.401, float("nan"), 0.404])
+    with pytest.raises(figures.RegulatorFigureError):
+        figures.offset(0.4, [0.401])
+    with pytest.raises(figures.RegulatorFigureError):
+        figures.offset(None, [0.401, 0.402])
+
+
+LOG = """Doing analysis at TEMP = 0.000000 and TNOM = 27.000000
+vreg_0 = 4.010000e-01
+Note: Starting dynamic gmin stepping
+vreg_1 = 3.990000e-01
+vreg_2 = 4.020000e-01
+"""
+
+
+def test_printed_samples_in_order():
+    assert figures.printed_samples(LOG, "vreg", 3) == [0.401, 0.399, 0.402]
+
+
+def test_printed_sample_missing_garbled_or_twice_fails():
+    with pytest.raises(figures.RegulatorFigureError, match=r"\[1\]"):
+        figures.printed_samples(LOG.replace("vreg_1 = 3.990000e-01\n", ""), "vreg", 3)
+    with pytest.raises(figures.RegulatorFigureError):
+        figures.printed_samples(LOG, "vreg", 4)
+    with pytest.raises(figures.RegulatorFigureError):
+        figures.printed_samples(LOG.replace("3.990000e-01", "3.99e-01x"), "vreg", 3)
+    with pytest.raises(figures.RegulatorFigureError, match="twice"):
+        figures.printed_samples(LOG + "vreg_2 = 4.0e-01\n", "vreg", 3)
+    with pytest.raises(figures.RegulatorFigureError):
+        figures.printed_samples("", "vreg", 3)
+
+
+def test_worst_offset_in_either_order():
+    assert figures.worst_offset({16: (6.1e-3, 1e-3), 12: (5.4e-3, -2e-3)}) == 16
+    assert figures.worst_offset({16: (5.4e-3, 1e-3), 12: (6.1e-3, -2e-3)}) == 12
+    with pytest.raises(figures.RegulatorFigureError):
+        figures.worst_offset({})
+    with pytest.raises(figures.RegulatorFigureError):
+        figures.worst_offset({16: (float("nan"), 0.0)})
+    with pytest.raises(figures.RegulatorFigureError):
+        figures.worst_offset({16: (-1e-3, 0.0)})
+
+
+# OFFSET DECK
+def test_offset_devices_follow_the_netlist():
+    from benches import ldo
+    assert ldo.devices(CELL) == [("NM1", 16), ("NM2", 16), ("NMP", 512)]
+    resized = CELL.replace("NMP vreg", "NM5 d2 d2 vdd vdd pmos_slvt nfin=192 l=21n\nNMP vreg")
+    assert [name for name, _ in ldo.devices(resized)] == ["NM1", "NM2", "NM5", "NMP"]
+    with pytest.raises(Exception, match="without transistors"):
+        ldo.devices(".subckt ldo vctrl en vreg vdd vss\nCO vreg vss 40p\n.ends ldo")
+
+
+def test_offset_draw_scales_with_fins():
+    from benches import ldo
+    samples = ldo.draw([1, 4, 400])
+    assert len(samples) == 30
+    unit = np.random.default_rng(ldo.SEEDS[0]).standard_normal(3)
+    assert samples[0] == pytest.approx(15e-3 * unit / np.sqrt([1, 4, 400]))
+    spread = np.std(samples, axis=0)
+    assert spread[0] / spread[2] > 10
+
+
+def test_offset_deck_alters_every_device_of_each_regulator():
+    from benches import ldo
+    corner = {"header": "header.spice", "netlist": "cells.spice"}
+    points = {16: (0.42, "1e-3*v(vreg)"), 12: (0.38, "2e-3*v(vreg)")}
+    deck = ldo.offset_deck(corner, CELL, [np.array([1e-3, 3e-3, -2e-3])], points)
+    assert "bring_n12 vreg_n12 0 I = 2e-3*v(vreg_n12)" in deck
+    assert "alter @n.xreg_n16.nmp[delvtrand] = -2.000000e-03" in deck
+    assert deck.count("alter @n.xreg_n12.nm2[delvtrand] = 0.000000e+00") == 1
+    assert deck.count("alter @") == 12
+    assert deck.count("\nop\n") == 2 and deck.count("destroy all") == 2
+    assert "print vreg_n12_1" in deck and "print vreg_check_0" in deck
+    # the check copy carries the first sample in its lines, at the first point
+    assert "NM2 d2 vreg tail vss nmos_slvt nfin=16 l=21n delvtrand=3.000000e-03" in deck
+    assert "xcheck vctrl_n16 en vreg_check vdd 0 ldo_check" in deck
+    assert "bring_check vreg_check 0 I = 1e-3*v(vreg_check)" in deck
+
+
+def offset_log(check):
+    lines = [f"vreg_n{n}_{index} = {0.4 + index * 1e-4:.7e}" for n in (16, 12) for index in range(31)]
+    return "\n".join(lines + [f"vreg_check_0 = {check:.7e}"]) + "\n"
+
+
+def test_random_offset_from_the_log_and_its_check(monkeypatch, tmp_path):
+    from benches import ldo
+    corner = {"header": "header.spice", "netlist": "cells.spice", "dir": tmp_path}
+    points = {16: (0.42, "1e-3*v(vreg)"), 12: (0.38, "2e-3*v(vreg)")}
+    monkeypatch.setattr(ldo.spice, "run", lambda *arguments, **options: offset_log(0.4001))
+    found, count = ldo.random_offset(corner, CELL, points)
+    assert count == 3
+    assert found[16] == pytest.approx((1e-4 * math.sqrt(30 * 31 / 12), 15.5e-4))
+    monkeypatch.setattr(ldo.spice, "run", lambda *arguments, **options: offset_log(0.4))
+    with pytest.raises(figures.RegulatorFigureError, match="did not reach"):
+        ldo.random_offset(corner, CELL, points)
+    monkeypatch.setattr(ldo.spice, "run", lambda *arguments, **options: offset_log(0.4001).replace("vreg_n12_7 ", "x "))
+    with pytest.raises(figures.RegulatorFigureError, match=r"\[7\]"):
+        ldo.random_offset(corner, CELL, points)

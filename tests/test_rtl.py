@@ -56,7 +56,7 @@ def test_window_without_its_synchroniser_fails(tmp_path, change):
 
 def test_register_table_known_answers():
     assert {name: rtl.reset_word(name) for name in rtl.ADDRESSES} == {
-        "CTRL": 0x0, "CONFIG": 0x0000010E, "STATUS": 0x00000070, "SEARCH": 0x0F0B2040}
+        "CTRL": 0x0, "CONFIG": 0x0000010E, "STATUS": 0x00000070, "SEARCH": 0x0E032040}
     assert rtl.ADDRESSES == {"CTRL": 0x00, "CONFIG": 0x04, "STATUS": 0x08, "SEARCH": 0x0C}
     status = {field.name: field for field in rtl.fields("STATUS")}
     assert rtl.field_value(status["band"], 0x00003A5D) == 5
@@ -74,9 +74,9 @@ def test_register_fields_do_not_overlap():
             taken |= bits
 
 
-# Standby after which the held droop passes the preset's own 31.45 mV error, from the model bench at ff and 105 C
-# with the lock window's flop-net caps removed (986,000 as printed in the clean-clone CI run of bd15d90)
-MODEL_LONG_STANDBY = 985_902
+# Standby after which the held droop passes the preset's own 30.59 mV error, from the model bench at ff and 105 C
+# with the redesigned regulator, pump and filter (signoff sim model --corner ff --at temp=105)
+MODEL_LONG_STANDBY = 918_313
 
 
 def test_long_standby_default_is_the_model_benchs_figure():

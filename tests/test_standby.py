@@ -94,6 +94,19 @@ def test_settled_mean_refuses_garbled_or_negative_currents():
         standby.settled_mean([-1e-6] * 4, 2)
 
 
+def test_largest_change_known_answer_in_both_orders():
+    assert standby.largest_change({"standby": 0.017, "disabled": -0.124}) == pytest.approx(12.4)
+    assert standby.largest_change({"standby": -0.124, "disabled": 0.017}) == pytest.approx(12.4)
+    assert standby.largest_change({"standby": 0.0003, "disabled": 0.002}) == pytest.approx(0.2)
+
+
+def test_largest_change_refuses_missing_or_garbled_changes():
+    with pytest.raises(standby.StandbyError):
+        standby.largest_change({})
+    with pytest.raises(standby.StandbyError):
+        standby.largest_change({"standby": 0.001, "disabled": np.nan})
+
+
 def reference_table(currents, cycles=12, period=4e-9, step=10e-12):
     """A run with the reference's square wave and constant branch currents (A into each block)."""
     time = np.arange(0, cycles * period + step / 2, step)

@@ -84,14 +84,19 @@ def main():
 
     rows = []
     for (cell, element), capacitor in sorted(capacitors.items()):
+        device = f"{capacitor.device}, drawn" if capacitor.drawn else capacitor.device
         rows.append([f"{cell} {element} ({capacitor.node})", f"{capacitor.farads * 1e12:.2f}", capacitor.kind,
-                     capacitor.device, f"{capacitor.volts:.3f}", f"{abs(capacitor.gate_amps) * 1e9:.3f}",
+                     device, f"{capacitor.volts:.3f}", f"{abs(capacitor.gate_amps) * 1e9:.3f}",
                      f"{abs(capacitor.gate_amps) / capacitor.farads * 1e-3:.3f}", f"{capacitor.budget_amps * 1e9:.3f}",
                      capacitor.budget])
-    header = ["Capacitor", "pF", "Kind", "Least leaking device", "Node (V)", "Gate (nA)", "nA per pF", "Budget (nA)",
+    header = ["Capacitor", "pF", "Kind", "Device", "Node (V)", "Gate (nA)", "nA per pF", "Budget (nA)",
               "Budget from"]
     print("\n".join(table(header, rows)))
     print(f"gate currents from {leakage.script} at {leakage.corner}, {leakage.vdd:g} V, {leakage.temp:g} C, standby")
+    for (cell, element), capacitor in sorted(capacitors.items()):
+        if capacitor.drawn:
+            print(f"{cell} {element} is {capacitor.fins} fins of {capacitor.device} at {capacitor.fin_farads * 1e15:.4f} fF "
+                  f"a fin, read at {capacitor.fin_corner} and {capacitor.fin_volts:.3f} V")
 
 
 if __name__ == "__main__":

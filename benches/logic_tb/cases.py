@@ -42,7 +42,7 @@ RELOCK_ROWS = {
     "disable_100us": (10 * TEN_US, 0, True, 36.26, 2880, 840),
     "disable_then_standby": (64 * TEN_US // 10, TEN_US, False, 20.62, 796, 756),
 }
-RELOCK_BELOW_LIMIT = (False, 30.36, 1252, 812)
+RELOCK_BELOW_LIMIT = (False, 28.28, 1244, 804)
 RELOCK_ABOVE_LIMIT = (True, 36.26, 2880, 840)
 
 

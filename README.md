@@ -10,13 +10,13 @@ those schematics at each corner.
 ```
 ref_in -> refbuf -> pfd --up/dn--> cp --> filter (R, C1, C2) --vctrl--> ldo --vreg--> ring (band[2:0]) -> phase buffers -> clk[7:0]
                      ^ pump_on     ^ cp_en      ^ hold, preset            ^ reg_en                                     |
-                     |            bias (constant gm, Icp = N x Iu, vlow, vmid, vhigh)                                    | clk[0]
+                     |            bias (constant gm, iref = N x Iu, vlow, vmid, vhigh)                                   | clk[0]
                      +---- div <-- P and S counters <-- 4/5 prescaler <-------------------------------------------------+
                      div, in_window --> logic (reference domain): registers, sequencer, band search, lock, standby
 ```
 
-The pump current is N unit currents from a constant-gm bias whose resistor is of the
-same kind as the filter resistor. The band search puts vctrl near vmid at every corner,
+The pump current is 11/6 of N unit currents from a constant-gm bias whose resistor is
+of the same kind as the filter resistor. The band search puts vctrl near vmid at every corner,
 so the ring's gain at lock goes as N fref, the crossover goes as N/(mu R), and the
 matched resistor cancels R in the damping. The logic, clocked at the reference, brings
 the loop up, searches the band, reports lock and loss of lock, and sleeps and wakes
