@@ -47,7 +47,7 @@ def sources(state, names):
 HELD_WIRES = ("ref", "div", "up", "upb", "dn", "dnb", "iref", "vctrl", "vlow", "vmid", "vhigh")
 # A voltage tolerance far below the droop of C1, a few microvolts at ff, which ngspice's default of 1 uV would swamp.
 # A reltol of 1e-5 as well left the deck without an operating point. At 1e-9 and 1e-8 the first step at tt stops on
-# the bias's vbn with the redesigned pump and filter; 1e-7 ends within 0.02 uV of the default's 10 us droop.
+# the bias's vbn; 1e-7 ends within 0.02 uV of the default's 10 us droop.
 HELD_TOLERANCE = ".option vntol=1e-7\n"
 HELD_STEP = "10n"
 C1_NODE = "xfilter.vc1"
@@ -108,10 +108,16 @@ def held_state(corner, n, vlock, state, name):
     return {label: float(found[0]) for label, found in leaks.items()}, nodes
 
 
+# The held nodes start at vlock through 1 S that fades to nothing over the first nanosecond. With .ic in its place the
+# disabled deck at tt found no first time point with either solver.
+PIN_RELEASE = "1n"
+
+
 def held_run(corner, n, vlock, state, name):
-    """The held deck in state over STANDBY, from C1 and vctrl set to vlock and let go."""
+    """The held deck in state over STANDBY, from its held nodes (HELD_SOURCES) pinned at vlock and let go."""
     deck = held_deck(corner, n, state, f"held control in {state}, let go") + HELD_TOLERANCE
-    deck += f".ic v(vctrl)={vlock:.6f} v({C1_NODE})={vlock:.6f}\n"
+    deck += "".join(f"Bpin_{label} {node} 0 I = (v({node}) - {vlock:.6f}) * max(0, 1 - time / {PIN_RELEASE})\n"
+                    for label, node in HELD_SOURCES[state].items())
     deck += blocks.tran_control(HELD_STEP, STANDBY, ["v(vctrl)", f"v({C1_NODE})"], name)
     _, ran = blocks.run_any_solver(corner, deck, name, STANDBY)
     return spice.read_table(corner["dir"] / f"{ran}.txt")

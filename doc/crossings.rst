@@ -6,10 +6,10 @@ tools/crossings.py generated this page from the runs of ``make crossings``: each
 ss_cold: --corner ss --at temp=0 --at wire_scale=1.0
 ----------------------------------------------------
 
-===========  ============  ===========  =====================================
+===========  ============  ===========  =======
 Bench        Wall minutes  CPU minutes  Outcome
-===========  ============  ===========  =====================================
-divider                                 failed: not run: no record of the run
+===========  ============  ===========  =======
+divider      30.9          28.2         ran
 lock_window  5.6           7.0          ran
 ring         6.0           4.5          ran
 ldo          1.6           1.4          ran
@@ -17,11 +17,20 @@ bias         0.7                        ran
 pfd          1.8                        ran
 cp           0.3                        ran
 model        4.2           6.2          ran
-===========  ============  ===========  =====================================
+===========  ============  ===========  =======
 
 ===========  =================================  ======================  ==========================  =========  =======  =================================================
 Bench        Figure                             Row                     Where                       Value      Limit    Verdict
 ===========  =================================  ======================  ==========================  =========  =======  =================================================
+divider      divider.ratio_errors               divider_ratio           ss temp=0.0 wire_scale=1.0  0          max 0    met
+divider      divider.periods_checked            divider_periods         ss temp=0.0 wire_scale=1.0  102        min 100  met
+divider      divider.restart_errors             divider_restart         ss temp=0.0 wire_scale=1.0  0          max 0    met
+divider      divider.restart_cycles_n12         no row                  ss temp=0.0 wire_scale=1.0  12                  no row
+divider      divider.restart_cycles_n13         no row                  ss temp=0.0 wire_scale=1.0  13                  no row
+divider      divider.restart_cycles_n14         no row                  ss temp=0.0 wire_scale=1.0  14                  no row
+divider      divider.restart_cycles_n15         no row                  ss temp=0.0 wire_scale=1.0  15                  no row
+divider      divider.restart_cycles_n16         no row                  ss temp=0.0 wire_scale=1.0  16                  no row
+divider      divider.fmax_ghz                   no row                  ss temp=0.0 wire_scale=1.0  4.8                 no row
 lock_window  lock_window.threshold_max_ps       lock_window             ss temp=0.0 wire_scale=1.0  37.1       max 50   met
 lock_window  lock_window.input_skew_ps          no row                  ss temp=0.0 wire_scale=1.0  -12.38              no row
 lock_window  lock_window.vreg_b0_3g             no row                  ss temp=0.0 wire_scale=1.0  0.4026              no row
@@ -289,10 +298,10 @@ model        model.f_mid_ghz_b7                 no row                  ss temp=
 ff_hot_low_supply: --corner ff --at temp=105 --at vdd=0.665 --at wire_scale=1.0
 -------------------------------------------------------------------------------
 
-===========  ============  ===========  =====================================
+===========  ============  ===========  =======
 Bench        Wall minutes  CPU minutes  Outcome
-===========  ============  ===========  =====================================
-divider                                 failed: not run: no record of the run
+===========  ============  ===========  =======
+divider      28.9          27.4         ran
 lock_window  6.2           9.4          ran
 ring         5.3           3.1          ran
 ldo          1.8           1.4          ran
@@ -300,11 +309,20 @@ bias         0.6                        ran
 pfd          1.8                        ran
 cp           0.4                        ran
 model        4.3           6.7          ran
-===========  ============  ===========  =====================================
+===========  ============  ===========  =======
 
 ===========  =================================  ======================  ======================================  ==========  =======  =======
 Bench        Figure                             Row                     Where                                   Value       Limit    Verdict
 ===========  =================================  ======================  ======================================  ==========  =======  =======
+divider      divider.ratio_errors               divider_ratio           ff temp=105.0 vdd=0.665 wire_scale=1.0  0           max 0    met
+divider      divider.periods_checked            divider_periods         ff temp=105.0 vdd=0.665 wire_scale=1.0  102         min 100  met
+divider      divider.restart_errors             divider_restart         ff temp=105.0 vdd=0.665 wire_scale=1.0  0           max 0    met
+divider      divider.restart_cycles_n12         no row                  ff temp=105.0 vdd=0.665 wire_scale=1.0  12                   no row
+divider      divider.restart_cycles_n13         no row                  ff temp=105.0 vdd=0.665 wire_scale=1.0  13                   no row
+divider      divider.restart_cycles_n14         no row                  ff temp=105.0 vdd=0.665 wire_scale=1.0  14                   no row
+divider      divider.restart_cycles_n15         no row                  ff temp=105.0 vdd=0.665 wire_scale=1.0  15                   no row
+divider      divider.restart_cycles_n16         no row                  ff temp=105.0 vdd=0.665 wire_scale=1.0  16                   no row
+divider      divider.fmax_ghz                   no row                  ff temp=105.0 vdd=0.665 wire_scale=1.0  4.8                  no row
 lock_window  lock_window.threshold_max_ps       lock_window             ff temp=105.0 vdd=0.665 wire_scale=1.0  38          max 50   met
 lock_window  lock_window.input_skew_ps          no row                  ff temp=105.0 vdd=0.665 wire_scale=1.0  -9.48                no row
 lock_window  lock_window.vreg_b0_4g             no row                  ff temp=105.0 vdd=0.665 wire_scale=1.0  0.3149               no row
@@ -636,10 +654,10 @@ model        model.long_standby_cycles          no row                  ff temp=
 ss_small_passives: --corner ss --at res_scale=0.8 --at cap_scale=0.8 --at wire_scale=1.0
 ----------------------------------------------------------------------------------------
 
-===========  ============  ===========  =====================================
+===========  ============  ===========  =======
 Bench        Wall minutes  CPU minutes  Outcome
-===========  ============  ===========  =====================================
-divider                                 failed: not run: no record of the run
+===========  ============  ===========  =======
+divider      34.9          24.4         ran
 lock_window  7.2           10.3         ran
 ring         4.2           6.1          ran
 ldo          4.0           2.6          ran
@@ -647,11 +665,20 @@ bias         0.5                        ran
 pfd          1.8                        ran
 cp           0.4                        ran
 model        7.5           14.1         ran
-===========  ============  ===========  =====================================
+===========  ============  ===========  =======
 
 ===========  =================================  ======================  ======================================================  ========  =======  =================================================
 Bench        Figure                             Row                     Where                                                   Value     Limit    Verdict
 ===========  =================================  ======================  ======================================================  ========  =======  =================================================
+divider      divider.ratio_errors               divider_ratio           ss cap_scale=0.8 res_scale=0.8 wire_scale=1.0           0         max 0    met
+divider      divider.periods_checked            divider_periods         ss cap_scale=0.8 res_scale=0.8 wire_scale=1.0           102       min 100  met
+divider      divider.restart_errors             divider_restart         ss cap_scale=0.8 res_scale=0.8 wire_scale=1.0           0         max 0    met
+divider      divider.restart_cycles_n12         no row                  ss cap_scale=0.8 res_scale=0.8 wire_scale=1.0           12                 no row
+divider      divider.restart_cycles_n13         no row                  ss cap_scale=0.8 res_scale=0.8 wire_scale=1.0           13                 no row
+divider      divider.restart_cycles_n14         no row                  ss cap_scale=0.8 res_scale=0.8 wire_scale=1.0           14                 no row
+divider      divider.restart_cycles_n15         no row                  ss cap_scale=0.8 res_scale=0.8 wire_scale=1.0           15                 no row
+divider      divider.restart_cycles_n16         no row                  ss cap_scale=0.8 res_scale=0.8 wire_scale=1.0           16                 no row
+divider      divider.fmax_ghz                   no row                  ss cap_scale=0.8 res_scale=0.8 wire_scale=1.0           4.8                no row
 lock_window  lock_window.threshold_max_ps       lock_window             ss cap_scale=0.8 res_scale=0.8 wire_scale=1.0           37        max 50   met
 lock_window  lock_window.input_skew_ps          no row                  ss cap_scale=0.8 res_scale=0.8 wire_scale=1.0           -13.13             no row
 lock_window  lock_window.vreg_b0_3g             no row                  ss cap_scale=0.8 res_scale=0.8 wire_scale=1.0           0.3394             no row
@@ -1230,10 +1257,10 @@ model        model.f_mid_ghz_b7                 no row                  ss cap_s
 ff_large_passives: --corner ff --at res_scale=1.2 --at cap_scale=1.2 --at wire_scale=1.0
 ----------------------------------------------------------------------------------------
 
-===========  ============  ===========  =====================================
+===========  ============  ===========  =======
 Bench        Wall minutes  CPU minutes  Outcome
-===========  ============  ===========  =====================================
-divider                                 failed: not run: no record of the run
+===========  ============  ===========  =======
+divider      37.0          28.6         ran
 lock_window  9.0           13.1         ran
 ring         3.9           5.8          ran
 ldo          3.8           2.6          ran
@@ -1241,11 +1268,20 @@ bias         0.5                        ran
 pfd          2.0                        ran
 cp           0.3                        ran
 model        8.7           16.0         ran
-===========  ============  ===========  =====================================
+===========  ============  ===========  =======
 
 ===========  =================================  ======================  ======================================================  =========  =======  =======
 Bench        Figure                             Row                     Where                                                   Value      Limit    Verdict
 ===========  =================================  ======================  ======================================================  =========  =======  =======
+divider      divider.ratio_errors               divider_ratio           ff cap_scale=1.2 res_scale=1.2 wire_scale=1.0           0          max 0    met
+divider      divider.periods_checked            divider_periods         ff cap_scale=1.2 res_scale=1.2 wire_scale=1.0           102        min 100  met
+divider      divider.restart_errors             divider_restart         ff cap_scale=1.2 res_scale=1.2 wire_scale=1.0           0          max 0    met
+divider      divider.restart_cycles_n12         no row                  ff cap_scale=1.2 res_scale=1.2 wire_scale=1.0           12                  no row
+divider      divider.restart_cycles_n13         no row                  ff cap_scale=1.2 res_scale=1.2 wire_scale=1.0           13                  no row
+divider      divider.restart_cycles_n14         no row                  ff cap_scale=1.2 res_scale=1.2 wire_scale=1.0           14                  no row
+divider      divider.restart_cycles_n15         no row                  ff cap_scale=1.2 res_scale=1.2 wire_scale=1.0           15                  no row
+divider      divider.restart_cycles_n16         no row                  ff cap_scale=1.2 res_scale=1.2 wire_scale=1.0           16                  no row
+divider      divider.fmax_ghz                   no row                  ff cap_scale=1.2 res_scale=1.2 wire_scale=1.0           4.8                 no row
 lock_window  lock_window.threshold_max_ps       lock_window             ff cap_scale=1.2 res_scale=1.2 wire_scale=1.0           39         max 50   met
 lock_window  lock_window.input_skew_ps          no row                  ff cap_scale=1.2 res_scale=1.2 wire_scale=1.0           -7.62               no row
 lock_window  lock_window.vreg_b0_3g             no row                  ff cap_scale=1.2 res_scale=1.2 wire_scale=1.0           0.3352              no row

@@ -71,8 +71,9 @@ Blocks
      - TSPC 4/5, NOR merged into the first flop, mc retimed, output from the first flop
    * - load_flop
      - xschem
-     - clk d load value q qb vdd vss
-     - TSPC flop with synchronous load
+     - clk d load value rst q qb vdd vss
+     - TSPC flop with synchronous load, and a reset device that pulls its second stage
+       low while rst is high
    * - window_load
      - SPICE
      - in band0..2 vreg vdd vss
@@ -109,10 +110,10 @@ closed-loop bandwidth of 6.3 MHz (model, N = 14, tt). The first values, 3.3 kOhm
 and 2 pF, had been chosen for the planned 15 GHz/V at 8 uA. The first loop's unit
 current carried a band factor (1 + band/8), which multiplied the process spread because
 a fast corner picks a higher band for the same frequency. The factor is gone: the pump
-current is icode x Iu, and the bias's output mirror was raised from 16 to 19 fins so
+current became icode x Iu, and the bias's output mirror was raised from 16 to 19 fins so
 that Iu is 0.471 uA at tt (bias bench, ``signoff sim ... bias --corner tt``), 17% above
-the old unit. At tt and N = 14 the pump gives 6.685 uA with the ring at 16.1 GHz/V in
-band 2 (loop bench), so their product is 6% above the design point of the filter.
+the old unit. At tt and N = 14 the pump then gave 6.685 uA with the ring at 16.1 GHz/V
+in band 2 (loop bench), so their product was 6% above the design point of the filter.
 
 The control path was later redesigned for the random-jitter budget of 3.3 ps (project
 row jitter_budget). At f6c833c the jitter bench read 4.65 ps at tt, the regulator and
@@ -126,7 +127,10 @@ output mirror went from 1:1 to 11:6 of iref so that Icp R, and with it the bandw
 holds. The last step of R was chosen to centre the least bandwidth (ff at 0 C with R
 and C at 1.2) and the greatest (ss at 105 C with R and C at 0.8) within 4 to 12 MHz; see
 the crossings below. The regulator's output capacitor is drawn as kit transistors (see
-the area estimate).
+the area estimate). In the CI run the loop bench reads 12.26 uA up and down from the
+pump at tt and N = 14, with the ring at 16.0 GHz/V in band 2 (schematic). The CI run's
+jitter bench reads 2.91 ps at tt, with 0.87 ps from the regulator and 2.29 ps from the
+filter resistor (schematic, an estimate).
 
 The blocks were then swapped in as transistors. The loop bench (``benches/loop.py``) uses
 the specification's two-run form at every corner:
@@ -381,8 +385,9 @@ parameters by ``orcdqs/rtl.py``.
 Model bench
 -----------
 
-The model bench (``benches/model.py``) judges bandwidth and peaking at tt, ss and ff
-and relock at ff and 105 C, each from block measurements made at that point in the same
+The model bench (``benches/model.py``) judges bandwidth and peaking at tt, ss and ff,
+the least bandwidth at ss and 0 C as well, and relock at ff and 105 C, each from block
+measurements made at that point in the same
 run. At the bandwidth points it measures the pump's up and down currents at every N
 from the transistor bias and pump (the band no longer enters the pump current), the
 tuning curve of all eight bands on the ring bench's decks (the oscillator level less
@@ -433,7 +438,7 @@ Figures
 -------
 
 Every figure below is on the schematics: each block as its transistor netlist, nothing
-extracted. "The CI run" is the clean-clone ``bash .ci/run`` of commit 417f96b (see Run
+extracted. "The CI run" is the clean-clone ``bash .ci/run`` of commit 3ba0214 (see Run
 time), and its figures below were read from that run's folder and report. Figures from
 ``signoff sim`` runs and other runs are named as such.
 
@@ -450,47 +455,47 @@ vhigh (0.55 V) through the regulator's DC transfer:
      - Start (ns), limit 40
      - Kvco/f at vmid (1/V), band 0 and band 7
    * - tt, 0 C
-     - 1.04
-     - 6.95
-     - 204.4
-     - 1.847
-     - 4.477, 4.636
+     - 1.053
+     - 7.005
+     - 203.1
+     - 1.180
+     - 4.463, 4.640
    * - tt, 105 C
      - 1.393
-     - 6.463
-     - 114.2
-     - 1.868
-     - 3.326, 3.463
+     - 6.493
+     - 115.3
+     - 1.244
+     - 3.366, 3.518
    * - ss, 0 C
-     - 0.6862
-     - 5.035
-     - 214
-     - 2.773
-     - 4.633, 4.790
+     - 0.6954
+     - 5.087
+     - 213.1
+     - 1.288
+     - 4.633, 4.801
    * - ss, 105 C
-     - 0.9266
-     - 4.666
+     - 0.9283
+     - 4.678
      - 118.6
-     - 2.216
-     - 3.447, 3.586
+     - 1.671
+     - 3.492, 3.636
    * - ff, 0 C
-     - 1.57
-     - 9.498
-     - 198.3
-     - 1.535
-     - 4.333, 4.516
+     - 1.59
+     - 9.549
+     - 196.3
+     - 1.046
+     - 4.339, 4.523
    * - ff, 105 C
-     - 2.084
-     - 8.833
-     - 111.6
-     - 1.552
-     - 3.220, 3.387
+     - 2.081
+     - 8.867
+     - 112.6
+     - 0.942
+     - 3.272, 3.435
 
-These are from the CI run. The ring with its buffers draws 1.741 mA
-from vdd at tt and 0 C near 3.894 GHz, with the regulator.
+These are from the CI run. The ring with its buffers draws 2.253 mA
+from vdd at tt and 0 C near 3.908 GHz, with the regulator.
 
-With wire loads doubled the worst figures are 2.074 GHz lowest (ff, 105 C), 4.577 GHz
-highest (ss, 105 C), 112.8% overlap (ff, 105 C) and a start of 2.81 ns (ss, 0 C), from
+With wire loads doubled the worst figures are 2.071 GHz lowest (ff, 105 C), 4.588 GHz
+highest (ss, 105 C), 113.9% overlap (ff, 105 C) and a start of 1.38 ns (ss, 105 C), from
 the CI run. The start is
 measured at both wire loads, on the whole oscillator from a gated supply with no
 initial conditions, to ten periods within 2% of the start run's own last ten. The runs
@@ -520,48 +525,49 @@ over the samples.
      - Largest random spacing sigma (ps)
      - Run
    * - tt, 1
-     - 1, 0.4171
-     - 2.571
-     - 1.244
-     - 0.79
+     - 1, 0.4175
+     - 2.532
+     - 1.218
+     - 0.78
      - CI run
    * - tt, 2
-     - 1, 0.4209
-     - 2.523
-     - 1.224
+     - 1, 0.4208
+     - 2.546
+     - 1.227
      - 0.78
      - CI run
    * - ss, 1
      - 0, 0.4800
-     - 1.877
+     - 1.872
      - 1.065
      - 0.57
      - CI run
    * - ss, 2
      - 0, 0.4870
-     - 1.877
+     - 1.878
      - 1.073
      - 0.57
      - CI run
    * - ff, 1
-     - 6, 0.4354
-     - 2.483
-     - 1.186
-     - 0.77
+     - 7, 0.4515
+     - 2.309
+     - 1.153
+     - 0.71
      - CI run
    * - ff, 2
-     - 6, 0.4374
-     - 2.414
-     - 1.182
+     - 6, 0.4373
+     - 2.408
+     - 1.178
      - 0.75
      - CI run
 
-Every row is from the CI run. At ff bands 6 and 7 lie 0.128 and 0.130 GHz from 4 GHz at
-vmid, closer than the search's count resolution, so the loop may lock in either; the
-bench runs band 6, and a run of band 7 by hand (``--band 7``, ff) read 2.272 ps and
-1.131%. The systematic spacing error of the nominal ring is within 0.03 ps, and
-the doubled buffer brought the systematic duty error from +0.18 to +0.30% down to within
-0.07%. At 16 fins the
+Every row is from the CI run. At ff bands 6 and 7 lie 0.140 and 0.119 GHz from 4 GHz at
+vmid with the drawn wire load, and 0.107 and 0.138 GHz with wire loads doubled. That is
+closer than the search's count resolution, so the loop may lock in either. The bench
+ran band 7 at the drawn wire load and band 6 with wire loads doubled, and an earlier run
+of band 7 by hand (``--band 7``, ff) read 2.272 ps and 1.131%. The systematic spacing
+error of the nominal ring is within 0.02 ps, and the doubled buffer brought the
+systematic duty error from +0.18 to +0.30% down to 0.073% or less. At 16 fins the
 spacing row read 3.57 ps at tt and 3.69 ps at ff, so every device and capacitor of the
 ring stage and phase buffer was doubled (see the failure notes); the stretch figure of
 1.5 ps is not met and would take about eight times the area.
@@ -597,17 +603,17 @@ tap and two INVx1 on the late one, less the flop's setup.
      - CI run
    * - tt, 2
      - 39
-     - 26
+     - 25
      - -11.27
      - CI run
    * - ss, 1
      - 35
-     - 23
+     - 22
      - -13.13
      - CI run
    * - ss, 2
      - 37
-     - 24
+     - 23
      - -15.36
      - CI run
    * - ff, 1
@@ -617,21 +623,23 @@ tap and two INVx1 on the late one, less the flop's setup.
      - CI run
    * - ff, 2
      - 40
-     - 28
+     - 27
      - -8.75
      - CI run
 
-The narrowest threshold is at 4 GHz and the widest at 3 GHz in every corner. The jitter
-bench reads the window at its own point (tt, band 1, 4 GHz) as 27 ps, and with lost_lock
-after 16 misses that gives 507 years between false lost_lock events, against 10 years
-needed. Three designs are recorded in the failure notes. Driven by the PFD rather than
+The narrowest threshold is at 4 GHz and the widest at 3 GHz in every corner. The CI run's
+jitter bench reads the window at its own point (tt, band 1, 4 GHz) as 27 ps on the up side
+and 26 ps on the down side, and with lost_lock after 16 misses that gives 2.26e26 years
+between false lost_lock events, against 10 years needed. Three designs are recorded in
+the failure notes. Driven by the PFD rather than
 by kit buffers with a fixed reset, the window reads 2 to 3 ps wider. Read at vreg set
 from a fit that ran the bands below 3 GHz, the CI run of 11e1fdd gave 41, 43 and 44 ps at tt, ff and ff with wires doubled
 (see the failure notes).
 
-Loop model over N (model bench). Bands are chosen by the logic's search rule on the
+Loop model over N (model bench in the CI run). Bands are chosen by the logic's search rule on the
 measured curves; the bandwidth and peaking columns take every band that the search may
-choose for that N.
+choose for that N. The point at ss and 0 C feeds the row bandwidth_low_cold, and the
+relock point at ff and 105 C reads bandwidth and peaking as well.
 
 .. list-table::
    :header-rows: 1
@@ -640,44 +648,65 @@ choose for that N.
      - tt, 25 C
      - ss, 105 C
      - ff, 0 C
+     - ss, 0 C
+     - ff, 105 C
    * - Bands chosen, N = 12 to 16
      - 4, 3, 2, 2, 1
      - 0, 0, 0, 0, 0
-     - 7, 7, 7, 7, 6
+     - 7, 7, 7, 7, 7
+     - 0, 0, 0, 0, 0
+     - 7, 7, 7, 7, 7
    * - Pump current up, N = 12 to 16 (uA)
-     - 5.75 to 7.61
-     - 6.10 to 8.06
-     - 7.24 to 9.63
+     - 10.55 to 13.95
+     - 11.19 to 14.79
+     - 13.28 to 17.68
+     - 7.35 to 9.74
+     - 19.92 to 26.47
    * - Least closed-loop bandwidth (MHz), limit 4
-     - 4.85 (N = 12, band 5)
-     - 4.27 (N = 16, band 1)
-     - 6.42 (N = 16, band 7)
+     - 5.34 (N = 12, band 5)
+     - 4.61 (N = 16, band 1)
+     - 7.04 (N = 16, band 7)
+     - 4.51 (N = 16, band 1)
+     - 8.20 (N = 16, band 7)
    * - Greatest closed-loop bandwidth (MHz), limit 12
-     - 8.42 (N = 16, band 0)
-     - 6.62 (N = 12, band 0)
-     - 7.62 (N = 16, band 5)
+     - 9.23 (N = 16, band 0)
+     - 7.31 (N = 12, band 0)
+     - 7.92 (N = 12, band 6)
+     - 6.05 (N = 12, band 0)
+     - 9.39 (N = 12, band 6)
    * - Greatest peaking (dB), limit 1.5
-     - 0.97 (N = 12, band 5)
-     - 0.82 (N = 16, band 1)
-     - 1.11 (N = 16, band 7)
+     - 0.91 (N = 12, band 5)
+     - 0.78 (N = 16, band 1)
+     - 1.03 (N = 16, band 7)
+     - 0.79 (N = 16, band 1)
+     - 0.93 (N = 16, band 7)
    * - Regulator pole (MHz)
-     - 875
-     - 393
-     - 1353
+     - 1583
+     - 886
+     - 1785
+     - 1737
+     - 853
    * - Divider delay (ps)
-     - 74.7
-     - 98.6
-     - 60.1
+     - 75.0
+     - 99.0
+     - 60.4
+     - 92.1
+     - 65.3
    * - Bias taps vlow / vmid / vhigh (V)
      - 0.300 / 0.420 / 0.550
      - 0.286 / 0.400 / 0.523
      - 0.315 / 0.441 / 0.578
+     - 0.285 / 0.399 / 0.523
+     - 0.317 / 0.442 / 0.578
 
-The least bandwidth at tt, 4.85 MHz, is the band at the slow end of what the search may
-choose for N = 12 (band 5); the band the search keeps there is band 4 at 5.38 MHz. With
-the ring doubled the regulator carries twice the ring's current, and its pole moved from
-658 to 874 MHz at tt and from 206 to 390 MHz at ss; at ss the least bandwidth fell from
-4.67 to 4.31 MHz (band 1 at N = 16).
+The least bandwidth at tt, 5.34 MHz, is the band at the slow end of what the search may
+choose for N = 12 (band 5); the band the search keeps there is band 4 at 5.90 MHz. With
+the ring doubled the regulator carries twice the ring's current. Before the redesign, the
+doubling moved its pole from 658 to 874 MHz at tt and from 206 to 390 MHz at ss, and the
+least bandwidth at ss fell from 4.67 to 4.31 MHz (band 1 at N = 16). With the redesigned
+regulator the pole is 1583 MHz at tt and 886 MHz at ss. The least bandwidth of the five
+points is 4.51 MHz at ss and 0 C (band 1 at N = 16), against the 4 MHz limit of the row
+bandwidth_low_cold.
 
 Relock after 10 us of standby (model bench at ff and 105 C, N = 14), from the CI run:
 
@@ -689,32 +718,32 @@ Relock after 10 us of standby (model bench at ff and 105 C, N = 14), from the CI
    * - Hold closes, pump off (2 cycles of the logic)
      - 8 ns
    * - Regulator and ring start (6 cycles of the logic)
-     - 24 ns; the measured wake takes 1.906 ns
+     - 24 ns; the measured wake takes 1.352 ns
    * - Release to the first comparison
      - 4 ns
-   * - Settling into the lock threshold (31 ps, measured on the
-       lock_window leaf, 0.8680 of T/8)
-     - 20 ns: the first comparison is 73.1 ps from lock
+   * - Settling into the lock threshold (30 ps, measured on the
+       lock_window leaf, 0.8395 of T/8)
+     - 16 ns: the first comparison is 57.3 ps from lock
    * - Lock count (16 cycles)
      - 64 ns
    * - in_window synchroniser (2 cycles of the logic)
      - 8 ns
    * - Relock, limit 300 ns (stretch 150 ns)
-     - 128 ns
+     - 124 ns
    * - Standby currents out of C1 / out of the vctrl node
-     - 191.3 pA / 265.4 pA
+     - 344.3 pA / 460.7 pA
    * - Droop over 10 us of C1 / of the vctrl node / after C2 shares with C1
-     - 0.03426 mV / 1.854 mV / 0.07975 mV
+     - 0.03653 mV / 1.901 mV / 0.08328 mV
    * - Divider restart error at the first comparison
-     - -74.23 ps
+     - -58.54 ps
    * - Largest droop that still relocks in 300 ns
      - 0.5 mV
-   * - Standby after which the droop exceeds the preset's own error (31.45 mV)
-     - 9.86e+05 cycles, a straight-line estimate
+   * - Standby after which the droop exceeds the preset's own error (30.59 mV)
+     - 9.18e+05 cycles, a straight-line estimate
 
 The restart error depends on the ring's phase when the divider is released, which a
-transistor run sets once; in this run the first comparison came 73 ps from lock and took
-20 ns to settle (against 0.75 ps and none in the CI run of 11e1fdd, before the model's
+transistor run sets once; in this run the first comparison came 57 ps from lock and took
+16 ns to settle (against 0.75 ps and none in the CI run of 11e1fdd, before the model's
 tuning deck carried the top's wire loads). The same model with the restart error moved over the whole
 range that a ring period and the divider delay allow (an offline use of the model
 functions on the relock point's model.json from the model bench's run in the CI run of
@@ -769,7 +798,10 @@ relock takes longer. Past the long-standby count the wake presets C1 to vmid, wh
 the 1.6 us settling count before the release. The table gives relock at ff and 105 C,
 N = 14, against the time off, from the logic bench's relock set with the model bench's
 standby currents, the standby bench's rise while disabled and the lock window's 31 ps at
-that point (model, not schematic; ``signoff sim logic``). Relock is counted from the
+that point (model, not schematic; ``signoff sim logic``). The plant keeps the parameter
+sets recorded in tests/cases, which were measured before the redesign, while the model
+bench's own relock at ff and 105 C from the redesigned blocks, 124 ns in the CI run, is
+in the relock table above. Relock is counted from the
 write that ends the time off, so an enable after a disable includes the bias's 400 ns
 start. The logic case relock_ff and the two off-limit cases assert each row against
 these figures.
@@ -909,7 +941,10 @@ changes that move S between zero and nonzero.
 Phase detector and pump (pfd and cp benches in the CI run). The PFD's four outputs
 carry the pump's switches and the lock window's input, as in the top. A skew is the
 true output's edge less its complement's opposite edge, positive when the true output
-lags.
+lags. The pump's output mirror is 11:6 of iref, so at tt the cp bench reads 12.26 uA up
+from 6.59 uA of iref, 1.86 times. The cp bench integrates with gear, because with the
+larger pump its trapezoidal run stopped in the supply ramp at ff (see the failure notes,
+"The larger pump stopped two decks at ff").
 
 .. list-table::
    :header-rows: 1
@@ -919,25 +954,25 @@ lags.
      - ss
      - ff
    * - PFD reset overlap, worst (ps), limit 160
-     - 104.9
-     - 146.5
-     - 79.09
+     - 104.7
+     - 146.3
+     - 78.91
    * - Input skew, ref against div (ps)
-     - -9.624
-     - -13.08
-     - -7.507
+     - -9.621
+     - -13.06
+     - -7.506
    * - Skew of up against upb, rise / fall (ps)
-     - 0.91 / 1.948
-     - 1.67 / 2.082
-     - 0.532 / 1.569
+     - 1.581 / 1.717
+     - 2.686 / 1.558
+     - 1.047 / 1.448
    * - Skew of dn against dnb, rise / fall (ps)
-     - 0.491 / 2.549
-     - 1.201 / 2.927
-     - 0.113 / 2.053
+     - 0.923 / 2.406
+     - 1.986 / 2.581
+     - 0.335 / 2.054
    * - Pump mismatch, worst of 0.30, 0.42, 0.55 V (%), limit 1.5
-     - 0.0165
-     - 0.0423
-     - 0.0203
+     - 0.0172
+     - 0.0440
+     - 0.0212
 
 Before the complements carried the window's input, up lagged upb by 3.2 to 6.3 ps and
 dn lagged dnb by 2.8 to 7.6 ps (pfd bench on a copy with the old loads, at tt, ss and
@@ -958,53 +993,53 @@ window's input on all four PFD outputs:
      - 0
      - 7
    * - Lock preset vctrl (V)
-     - 0.4098
-     - 0.4323
-     - 0.4175
+     - 0.4092
+     - 0.4320
+     - 0.4169
    * - Pump up / down from the bias (uA)
-     - 6.685 / 6.684
-     - 7.087 / 7.084
-     - 8.452 / 8.451
+     - 12.26 / 12.26
+     - 12.99 / 12.99
+     - 15.50 / 15.49
    * - Kvco at the preset (GHz/V)
-     - 16.06
-     - 11.67
-     - 16.31
+     - 16.02
+     - 11.76
+     - 16.28
    * - Regulator pole (MHz)
-     - 886.4
-     - 369.5
-     - 1351
+     - 1596
+     - 857.9
+     - 1773
    * - Divider delay (ps)
-     - 74.70
-     - 98.60
-     - 60.10
+     - 74.96
+     - 98.95
+     - 60.36
    * - Reset overlap (ps)
-     - 100.3
-     - 139.7
-     - 75.54
+     - 99.73
+     - 138.6
+     - 75.16
    * - Switching charge of one comparison at zero error (aC)
-     - -10.73
-     - -11.07
-     - -15.50
+     - -18.90
+     - -16.70
+     - -30.14
    * - Settling run length (reference cycles)
-     - 201
-     - 250
-     - 154
+     - 196
+     - 241
+     - 151
    * - locked, settling run (limit 1)
      - 1
      - 1
      - 1
    * - Static phase error, settling run (ps), limit 10
-     - -0.6504
-     - -1.250
-     - -0.2023
+     - -0.7028
+     - -2.200
+     - -0.3550
    * - Model against the settling run (%), limit 20
-     - 2.690
-     - 3.340
-     - 2.273
+     - 3.122
+     - 4.246
+     - 2.666
    * - Transistor run: distance from lock at the first comparison (ps), limit 60
-     - 30.35
-     - 30.75
-     - 29.67
+     - 29.74
+     - 33.27
+     - 28.79
    * - Transistor run: ring periods from the release to the first div edge
      - 14
      - 14
@@ -1014,9 +1049,9 @@ window's input on all four PFD outputs:
      - 0
      - 0
    * - Transistor run: vctrl kick of the first comparison (mV), correction_ok
-     - 0.09602, 1
-     - 0.1013, 1
-     - 0.1383, 1
+     - 0.01974, 1
+     - 0.04400, 1
+     - 0.03404, 1
 
 The settling run carries only the window's two input inverters on each PFD output,
 since the copy's ring stages give that deck no operating point; the transistor run
@@ -1039,55 +1074,57 @@ fails if the two measured cycles differ by more than 1%.
      - Power (mW)
      - Budget (mW)
    * - regulator and ring
-     - 0.7619
+     - 1.118
      - 3
    * - phase buffers, into the PHY's inputs too
-     - 0.2873
+     - 0.2870
      - 3
    * - divider with its clock buffer
-     - 0.02386
+     - 0.02375
      - 1
    * - bias
      - 0.1386
      - 1 with the PFD, pump and logic
    * - pump
-     - 0.02804
+     - 0.04921
      - 
    * - PFD
-     - 0.003417
+     - 0.003529
      - 
    * - reference buffer
-     - 0.0001789
+     - 0.0001790
      - 
    * - filter
-     - 4.981e-07
+     - 4.864e-07
      - 
    * - lock window and its copies on upb and dnb
-     - 0.02870
+     - 0.02875
      - 
    * - dummy clock loads
-     - 0.1218
+     - 0.1217
      - 
    * - total_mw, limit 13
-     - 1.394
+     - 1.771
      - 13 (margin 5)
    * - PHY's input buffers, not counted
-     - 0.1392
+     - 0.1390
      - 
 
-The bench locked at 3.996 GHz with no count error, a phase error of
-37.72 ps at the last comparison, and the two measured cycles
-0.0350% apart (CI run). The ring and buffers were doubled for
-mismatch, which is why the ring's and buffers' shares are about twice those of the
-16-fin cells (0.501 and 0.162 mW).
+The bench locked at 3.991 GHz with no count error, a phase error of
+44.80 ps at the last comparison, and the two measured cycles
+0.00987% apart (CI run). The ring and buffers were doubled for
+mismatch, which is why the buffers' share is about twice that of the 16-fin cells
+(0.162 mW). The regulator and ring draw 1.118 mW against 0.501 mW with the 16-fin
+ring, since the ring is doubled and the redesigned regulator's OTA draws about 0.5 mA
+more at tt.
 
 total_mw counts the IP's own cells, the dummy loads included. The PHY's input buffers on
 clk0 to clk7 are the PHY's cells and are left out; the phase buffers' current into
 them is in the phase buffers' share. The logic's power is not in the figure: the flow's
 power report on the routed logic (Logic layout, below) gives 0.255 mW at the fast
 Liberty and 0.161 mW at the slow, at its default switching activity with the reference
-at 250 MHz and div at 400 MHz. With it the IP draws 1.394 + 0.255 = 1.649 mW against the
-13 mW of the power row, and the bias, pump, PFD and logic 0.425 mW against their 1 mW
+at 250 MHz and div at 400 MHz. With it the IP draws 1.771 + 0.255 = 2.026 mW against the
+13 mW of the power row, and the bias, pump, PFD and logic 0.446 mW against their 1 mW
 budget. The logic's figure is from the flow's layout and the rest from the schematic;
 they were not run together. The regulator and ring are one branch, since the ring draws
 through the regulator's pass device.
@@ -1112,30 +1149,34 @@ estimate. Each source is integrated from 10 kHz to 100 MHz.
    * - Source
      - rms jitter (ps)
    * - ring devices (white and flicker), shaped by 1 - H
-     - 1.54
+     - 1.49
    * - regulator, shaped by 1 - H
-     - 3.02
-   * - filter resistor (4.05 kOhm)
-     - 3.10
+     - 0.87
+   * - filter resistor (2.40 kOhm)
+     - 2.29
    * - pump
-     - 0.69
+     - 0.53
    * - bias, through the pump
      - 0.09
-   * - all, root sum of squares, limit 5
-     - 4.65
+   * - all, root sum of squares, limit 5, project row jitter_budget at most 3.3
+     - 2.91
 
-The free-running ring reads -86.3 dBc/Hz at 1 MHz (-87.3 from its white noise alone),
-and the loop's sampled closed-loop bandwidth at this point is 7.43 MHz with 17.6 GHz/V
-and 7.61 uA (band 1, vctrl 0.416 V). The kicks moved each node by 0.54% of its swing, the two
-kicks of twice the charge landed within 2.5% of the sensitivity's peak, and the
-sensitivity peaks at 1400 fs/fC. At 16 fins the ring's share was 2.16 ps and the whole
-4.87 ps (``signoff sim`` at tt); doubling the ring took the ring's share down and left
-the others where they were. The figures are from the CI run.
+The free-running ring reads -86.3 dBc/Hz at 1 MHz (-87.2 from its white noise alone),
+and the loop's sampled closed-loop bandwidth at this point is 8.12 MHz with 17.6 GHz/V
+and 13.95 uA (band 1, vctrl 0.415 V). The kicks moved each node by 0.54% of its swing, the two
+kicks of twice the charge landed within 2.4% of the sensitivity's peak, and the
+sensitivity peaks at 1400 fs/fC. The figures are from the CI run, on the schematic.
+At 16 fins the ring's share was 2.16 ps and the whole 4.87 ps (``signoff sim`` at tt),
+and doubling the ring took the ring's share down and left the others where they were.
+Before the regulator, filter and pump were redesigned, the jitter bench read 4.65 ps at
+f6c833c, with the regulator at 3.02 ps, the resistor at 3.10 ps, the ring at 1.54 ps
+and the pump at 0.69 ps.
 
-doc/phase_noise.png plots each source's phase noise and their sum. The regulator and
-the filter resistor are each about twice the 1.5 ps that the budget gave them: the
-regulator puts 8.4 nV/sqrt(Hz) on vreg at 1 MHz, and the 4.05 kOhm resistor
-8.2 nV/sqrt(Hz) onto vctrl, both at the ring's 17 GHz/V above the loop's bandwidth.
+doc/phase_noise.png plots each source's phase noise and their sum. The regulator now
+puts 2.24 nV/sqrt(Hz) on vreg at 1 MHz, and its share is well under the 1.5 ps that the
+budget gave it. The filter resistor, now 2.40 kOhm, is the largest source at about 1.5
+times its 1.5 ps. The project row jitter_budget holds the estimate to 3.3 ps at tt, a
+third under the specification's 5 ps, and the CI run's 2.91 ps meets it.
 
 False lost_lock in service (jitter bench, tt, the same run). lost_lock sets after 16
 comparisons in a row outside the window. The bench measures the lock window's threshold
@@ -1155,26 +1196,37 @@ spectrum above 100 MHz and any jitter of the reference and the divider.
    * - Figure
      - Value
    * - Window at the loop's band, up / dn leading (ps)
-     - 27.06 / 27.01
+     - 27.06 / 26.00
    * - Correlation of the phase error at 1, 4 and 16 comparisons
-     - 0.949, 0.656 and 0.034
+     - 0.950, 0.636 and -0.009
    * - Mean interval between false lost_lock events (years), project row, at least 10
-     - 507
+     - 2.26e+26
 
 The count of 16 keeps the interval above ten years with the window 1 ps narrower
 (64 years) or the jitter 5% higher (30 years), in ``signoff sim`` runs of the jitter
-bench before the change. At 14, the least count that reads ten years, those cases give
-2.3 and 1.1 years (see the failure notes, "A false lost_lock from one excursion of the
+bench made before the change and before the regulator and filter were redesigned. At
+14, the least count that reads ten years, those cases give 2.3 and 1.1 years (see the failure notes, "A false lost_lock from one excursion of the
 phase error").
 
 Regulator loop (ldo bench at every corner, 0 and 105 C). The regulator is loaded by the
 ring's incremental conductance at the lock vreg for 3.0 and 4.0 GHz in the band that
 the search picks, from the ring with its phase buffers and clock loads at vreg 10 mV
-either side, and its output capacitor at the corner's value. The loop is broken at the
+either side, and its output capacitor, drawn as kit transistors, at the corner's own
+capacitance. The loop is broken at the
 feedback transistor's gate by 1 MH, with 1 F to the AC source. A closed copy beside it
-gives the closed-loop pole and its peaking. The lock window's 12 uA on vreg is left out,
-since its replica stages at rest give the AC deck no operating point (see the failure
-notes); it is under 1% of the ring's conductance.
+gives the closed-loop pole and its peaking. The lock window's load on vreg is left out,
+since the window and its complement loads give the AC deck no operating point. Measured
+by transients at ff and 0 C, that load is 505 fF behind 18 ohm, and carried so in the
+loop deck it raises the margin by about 0.2 degrees, so the bench errs low (see the
+failure notes, "The regulator's loop gain has no operating point with the lock window on
+vreg").
+
+The same bench reads the regulator's random offset. Each of its 14 transistors takes a
+threshold offset of 15 mV over the root of its fins, drawn from each of 30 seeds, and
+the offset is the sigma of vreg about its nominal value at the lock vctrl and ring load,
+for 3.0 and 4.0 GHz, the larger of the two. The project row regulator_offset holds it to
+2 mV at every corner, 0 and 105 C. Each figure below is at the frequency that reads worst
+for its row, and the unity gain and load are at that of the margin.
 
 .. list-table::
    :header-rows: 1
@@ -1183,36 +1235,56 @@ notes); it is under 1% of the ring's conductance.
      - Phase margin (degrees), project row, at least 45
      - Unity gain (MHz)
      - Ring load dI/dV (mS)
+     - Random offset, sigma over 30 seeds (mV), project row, at most 2
+     - Mean offset over 30 seeds (mV)
    * - tt, 0 C
-     - 49.27
-     - 598.9
-     - 4.403
+     - 63.74
+     - 1133
+     - 4.402
+     - 1.819
+     - -0.234
    * - tt, 105 C
-     - 72.64
-     - 349
-     - 3.984
+     - 78.06
+     - 653.3
+     - 3.983
+     - 1.770
+     - -0.196
    * - ss, 0 C
-     - 51.52
-     - 422.6
-     - 3.197
+     - 59.52
+     - 1024
+     - 3.195
+     - 1.841
+     - -0.221
    * - ss, 105 C
-     - 73.52
-     - 268.1
-     - 3.490
+     - 76.79
+     - 571.2
+     - 2.835
+     - 1.807
+     - -0.174
    * - ff, 0 C
-     - 46.09
-     - 856.4
-     - 5.833
+     - 68.14
+     - 1213
+     - 6.079
+     - 1.833
+     - -0.231
    * - ff, 105 C
-     - 66.18
-     - 569.8
-     - 5.563
+     - 79.26
+     - 733.6
+     - 5.562
+     - 1.790
+     - -0.197
 
-The ring's dI/dV is 2.4 to 3.3 times its I/V, and the margins come within a degree of
-those read earlier with a resistor for the ring. The least margin is at ff and 0 C,
-with about 2.4 dB of closed-loop peaking near 1.4 GHz (``signoff sim ldo`` at ff); in an
-AC deck at ff and 0 C alone, an output capacitor of 56 pF gave 52.2 degrees and 64 pF
-54.7 degrees, which would cost area and move the ring's wake and range.
+The figures are from the CI run, on the schematic. The ring's dI/dV is 2.4 to 3.3 times
+its I/V. The regulator's OTA has a 256-fin nmos_slvt input pair and a 256-fin pmos_lvt
+mirror on a 128-fin tail. Its output capacitor CO is drawn as 640,000 fins of pmos_slvt
+with the gate on vss, which give 0.054 fF a fin at ss, 0.063 at tt and 0.077 at ff at
+0.40 V (AC operating points of 1000 fins, see the area estimate), so each corner's
+margin is read with that corner's capacitance. The least margin is 59.52 degrees at ss
+and 0 C, at 3.0 GHz, with 0.39 dB of closed-loop peaking and the closed loop 3 dB down
+at 1.67 GHz. At ff and 0 C the CI run reads 68.14 degrees with the final pmos_lvt
+mirror. One run with the wires doubled at ff and 0 C read 68.81 degrees
+(``signoff sim ldo --corner ff --at temp=0 --at wire_scale=2.0``), but it was made with
+a 256-fin pmos_slvt mirror, before the mirror became pmos_lvt.
 
 Area estimate (``make area``). Every device is taken as its fins at the kit's 27 nm fin
 pitch by two 54 nm gate pitches (its gate and one shared contact), three times over for
@@ -1292,13 +1364,13 @@ Planted faults (each a patch applied to a copy by ``signoff run``, in the CI run
      - caught at tt, ss and ff (4 switch errors at each)
    * - the bias's icode bits in reverse order
      - bandwidth_low at every corner
-     - 0.72 / 0.52 / 0.88 MHz least bandwidth at tt / ss / ff (N = 16 gets one unit)
+     - 0.76 / 0.54 / 0.92 MHz least bandwidth at tt / ss / ff (N = 16 gets one unit)
    * - the lock counter ending at 15
      - logic_bench
      - 46 failed cases of 48
    * - placement at 80% and density 0.95 with routing held to M2 and M3
      - flow_routing
-     - 1 net without a path in detailed routing (route_violations 1)
+     - global routing stopped on congestion, with an overflow of 1 on M2 (route_violations 1)
 
 Logic layout
 ------------
@@ -1318,8 +1390,8 @@ slack from the flow's own reports, and fails if a report or a line of one is mis
 The flow's ``make lvs`` fails as installed, so the bench does not call it, and the
 logic's layout has no LVS.
 
-From the flow's layout, in the flow bench's run in the clean-clone CI run of 417f96b
-(5.4 minutes with the other benches beside it):
+From the flow's layout, in the flow bench's run in the clean-clone CI run of 3ba0214
+(5.7 minutes with the other benches beside it):
 
 .. list-table::
    :header-rows: 1
@@ -1334,19 +1406,19 @@ From the flow's layout, in the flow bench's run in the clean-clone CI run of 417
      -
    * - Worst setup slack (ns)
      - flow_setup, at least 0
-     - 1.4056
-     - 1.5544
+     - 1.3748
+     - 1.5402
    * - Worst hold slack (ns)
      - flow_hold, at least 0
-     - 0.0486
-     - 0.0210
+     - 0.0498
+     - 0.0221
    * - Power, the flow's default activity with div at 400 MHz (uW)
      - logic's share of power
      - 161.0
      - 255.0
 
-The block has 1916 cells in 218.3 um2 on a core of 625.1 um2 (34.9% utilisation, die
-853.8 um2), and the detailed router cleared its 297 first-pass violations in three
+The block has 1916 cells in 218.7 um2 on a core of 625.1 um2 (35.0% utilisation, die
+853.8 um2), and the detailed router cleared its 303 first-pass violations in three
 iterations. The logic's 0.255 mW at the fast Liberty is its share of the power row,
 beside the analog's figure from the power bench.
 
@@ -1363,10 +1435,13 @@ The standby bench (``benches/standby.py``, ``make standby``) holds every block a
 orcdqs_analog holds it in standby (bias and the pump's amplifier on, the PFD held
 through pump_on, hold open, regulator and ring off, divider held) and while disabled
 (bias off, cp_en low), at the lock point that the model bench's tuning and search give
-(band 2 at tt, band 7 at ff, vctrl 0.4105 V at both). The droop is a 10 us transient of
-the blocks on the held control from C1 and vctrl let go at that point, checked against
-the currents that leave the held nodes at their operating point (within 2.6%). The
-supply current is the mean over the last two of 30 reference cycles of the whole top
+(band 2 and vctrl 0.4100 V at tt, band 7 and vctrl 0.4115 V at ff). The droop is a 10 us
+transient of the blocks on the held control, with the held nodes pinned at that point
+through 1 S that fades to nothing over the first nanosecond. With initial conditions in
+its place the disabled deck at tt found no operating point (see the failure notes, "The
+held decks stopped at their first step at tt"). The droop is checked against the
+currents that leave the held nodes at their operating point (within 2.7%). The supply
+current is the mean over the last two of 30 reference cycles of the whole top
 from initial conditions, since the top has no operating point in standby (see the
 failure notes), with the PHY's clock buffers left out as in the power bench. The wake
 is the model bench's run of the regulator and ring from their standby state. All from
@@ -1379,38 +1454,42 @@ the schematic, ``signoff sim standby`` at each point:
      - tt, 25 C
      - ff, 105 C
    * - Supply in standby (uA)
-     - 235.4 (bias 196.7, pump 35.8)
-     - 393.6 (bias 273.5, pump 67.7, regulator 18.0, divider 13.7, lock window 11.6),
-       still falling 1.7% at the end of the run
+     - 262.6 (bias 196.7, pump 63.0)
+     - 432.9 (bias 273.5, pump 119.2, regulator and ring 18.6, lock window 11.7,
+       phase buffers 7.7)
    * - Supply while disabled (uA)
-     - 3.02
-     - 54.4, still falling 12.4% at the end of the run
+     - 3.05 (regulator and ring 0.89, PFD 0.72, lock window 0.58)
+     - 43.6 (regulator and ring 18.6, lock window 11.6, phase buffers 7.7)
    * - C1 / vctrl over 10 us of standby, falling (mV)
-     - 0.0175 / 1.119
-     - 0.0343 / 1.820
+     - 0.0184 / 1.145
+     - 0.0366 / 1.863
    * - Held control once hold closes and C2 shares with C1, falling (mV)
-     - 0.045
-     - 0.079
+     - 0.047
+     - 0.082
    * - C1 / vctrl over 10 us disabled, rising (mV)
-     - 0.0116 / 0.0113
-     - 3.309 / 3.302
+     - 0.0126 / 0.0130
+     - 3.525 / 3.589
    * - Currents out of C1 / vctrl in standby (pA)
-     - 122.1 / 202.3
-     - 191.3 / 265.4
+     - 216.7 / 350.7
+     - 344.3 / 460.7
    * - Current into the joined C1 and vctrl while disabled
-     - 83 pA
-     - 19.0 nA
+     - 152 pA
+     - 34.2 nA
    * - Wake of the regulator and ring, reg_en to every period within 0.5% (ns)
-     - 2.209
-     - 1.906
+     - 1.418
+     - 1.352
 
 In standby the held control meets its budget of 1 mV in 10 us at ff and 105 C with
-0.079 mV (8 pA per pF), and the model's relock from it is 128 ns (Relock, above). While
-disabled the taps float up to vdd and the off preset switches leak into C1, so the
-control rises 3.3 mV in 10 us at ff and 105 C; the logic counts each cycle off as 42
-(Logic, above), so that a disable longer than 93.9 us presets C1 to vmid on the next
-enable. The divider's share of the supply at ff and 105 C was still moving when the run
-ended, so those two supply figures are not settled values (pending list).
+0.082 mV (8 pA per pF), and the model bench's relock from it in the CI run is 124 ns
+(Relock, above). While disabled the taps float up to vdd and the off preset switches
+leak into C1, so the control rises 3.5 mV in 10 us at ff and 105 C. The logic counts each
+cycle off as 42 (Logic, above), so that a disable longer than 21,863 cycles (87.5 us)
+presets C1 to vmid on the next enable. Both supplies settle, since the divider now holds
+a static state in reset. While rst is high the prescaler's q1 and q2b are pulled low and
+a tristate inverter drives mcrb, and each counter flop's second stage is pulled low (see
+the failure notes, "The divider drew crowbar current while the ring was stopped"). The
+divider draws 1.0 uA at ff and 105 C in both states, and at both points each state's
+supply over the last two reference cycles is within 0.01% of the two before.
 
 Crossings
 ---------
@@ -1422,8 +1501,11 @@ ff at 105 C and 0.665 V, ss with resistors and capacitors at 0.8, and ff with th
 the specification). The benches are divider, lock_window, ring, ldo, bias, pfd, cp and
 the model bench for the loop's bandwidth, peaking and relock. Every figure of every run
 is judged against the limit of each row that names it, whatever the row's own corners;
-the generated Crossings page (``doc/crossings.rst``) lists them all. From the
-schematic, worst value at ss 0 C / ff 105 C 0.665 V / ss R and C 0.8 / ff R and C 1.2:
+the generated Crossings page (``doc/crossings.rst``) lists them all. All 32 runs were
+made after the redesign. At the two crossings of the passives the ring, ldo and model
+benches also ran at the other end of the temperature range, and the table gives the worse
+of the two. From the schematic, with the loop's bandwidth, peaking and relock from the
+model, worst value at ss 0 C / ff 105 C 0.665 V / ss R and C 0.8 / ff R and C 1.2:
 
 .. list-table::
    :header-rows: 1
@@ -1433,76 +1515,86 @@ schematic, worst value at ss 0 C / ff 105 C 0.665 V / ss R and C 0.8 / ff R and 
      - ff, 105 C, 0.665 V
      - ss, 105 C, 0.665 V, R and C 0.8
      - ff, 0 C, 0.735 V, R and C 1.2
-   * - divider_ratio, divider_switch, divider_restart (0 errors)
+   * - divider_ratio, divider_restart (0 errors)
      - 0
      - 0
      - 0
      - 0
    * - divider_periods (at least 100)
-     - 100
-     - 100
-     - 100
-     - 100
+     - 102
+     - 102
+     - 102
+     - 102
    * - lock_window (at most 50 ps)
      - 37.1
      - 38
      - 37
      - 39
    * - range_low (at most 3 GHz)
-     - 0.686
-     - 2.08
-     - 1.291
-     - 1.509
+     - 0.6954
+     - 2.0821
+     - 1.2966
+     - 1.5065
    * - range_high (at least 4 GHz)
-     - 5.035
-     - 8.783
-     - 6.014
-     - 7.005
+     - 5.0869
+     - 8.8007
+     - 6.0291
+     - 7.0348
    * - band_overlap (at least 3%)
-     - 213.96
-     - 110.88
-     - 121.33
-     - 110.91
+     - 213.07
+     - 110.93
+     - 120.80
+     - 112.23
    * - ring_start (at most 40 ns)
-     - 2.773
-     - 1.498
-     - 2.066
-     - 2.052
+     - 1.288
+     - 1.201
+     - 1.442
+     - 1.037
    * - regulator_phase_margin (at least 45 degrees)
-     - 51.52
-     - 66.41
-     - 47.85
-     - 46.94
+     - 59.52
+     - 80.04
+     - 63.04
+     - 63.82
+   * - regulator_offset (at most 2 mV)
+     - 1.841
+     - 1.799
+     - 1.808
+     - 1.836
    * - pfd_overlap (at most 160 ps)
-     - 138.6
-     - 99.08
-     - 146.5
-     - 79.12
+     - 138.3
+     - 98.89
+     - 146.3
+     - 78.92
    * - cp_mismatch (at most 1.5%)
-     - 0.0127
-     - 0.0701
-     - 0.0973
-     - 0.0359
+     - 0.0116
+     - 0.0724
+     - 0.0893
+     - 0.0367
    * - bandwidth_low (at least 4 MHz)
-     - **3.987, missed**
-     - not read (relock point only)
-     - 6.626
-     - not read (no operating point)
+     - 4.506
+     - 7.885
+     - 7.309
+     - 4.059
+   * - bandwidth_low_cold (at least 4 MHz, 0 C)
+     - 4.506
+     - not run there
+     - 8.290
+     - 4.059
    * - bandwidth_high (at most 12 MHz)
-     - 5.514
-     - not read
-     - 10.43
-     - not read
+     - 6.051
+     - 9.995
+     - 11.76
+     - 7.853
    * - peaking (at most 1.5 dB)
-     - 0.858
-     - not read
-     - 1.089
-     - not read
+     - 0.787
+     - 0.958
+     - 1.011
+     - 0.845
    * - relock (at most 300 ns)
      - not run there
-     - 108
+     - 120
      - not run there
-     - not read
+     - 108
    * - bias, no row: unit current Iu (uA), start-up
      - 0.332, starts
      - 0.808, starts
@@ -1511,31 +1603,39 @@ schematic, worst value at ss 0 C / ff 105 C 0.665 V / ss R and C 0.8 / ff R and 
 
 The bias at ss, 105 C and R x 0.8, which ran short of headroom in the first landing
 (I0 of 0.79 uA), now gives a unit current of 0.937 uA, starts, and holds its code error
-to 0.62%. Every block row is met at every crossing. The one figure missed is the
-model's least bandwidth at ss and 0 C, 3.987 MHz against 4 MHz (at N = 16 in band 1,
-which the search can keep there; it picks band 0 at every N, 4.95 MHz at N = 16). The
-model bench at ff and 105 C with 0.665 V reads relock alone (108 ns): ff and 105 C is
-the ff corner's relock point, where the bench models N = 14 alone, so the least and
-greatest bandwidth over N are not read there; at N = 14 its candidate bands give 7.07
-to 8.35 MHz with at most 1.03 dB. At ff with R
-and C at 1.2, its 0 C point found no operating point in the PFD overlap deck with KLU,
-and the sparse-solver retry did not finish in over 10 CPU-minutes, so the loop's
-figures there are not read. The three cases are on the pending list.
+to 0.62%. Every crossing is now read, and every row is met at every crossing. The least
+bandwidth over the crossings is 4.06 MHz at ff and 0 C with R and C at 1.2 (N = 12 in
+band 7, a neighbour of the searched band 6), and ss at 0 C reads 4.51 MHz. The greatest
+is 11.76 MHz at ss and 0 C with R and C at 0.8 (N = 14 in band 0), and 11.37 MHz at
+105 C there, the point that the bandwidth_high row reads. The two ends sit at opposite
+crossings, since fast devices with large passives give the least bandwidth and slow
+devices with small passives the greatest. They are 2.90 apart against the 3.0 between
+4 and 12 MHz, so R was set between them, and at 2.40 kOhm it leaves 1.5% at the low end
+and 2% at the high end (see the failure notes, "The least and greatest bandwidths sit
+at opposite crossings"). At ff, 105 C and 0.665 V, where the model bench also runs its
+relock, it now reads the bandwidth and peaking as well, 7.89 to 10.00 MHz with at most
+0.96 dB, and relocks in 120 ns. At ff with R and C at 1.2 the PFD overlap deck now finds
+its operating point, since it starts with pump_on low and a nodeset of the PFD's outputs
+(see the failure notes, "The PFD overlap deck's start"), so the loop's figures are read
+there too, with relock in 108 ns at 105 C.
 
 Run time
 --------
 
-The CI run, a clean-clone ``bash .ci/run`` of 417f96b on this kind of machine (8 cores,
-empty HOME, nothing beside the clone but the shared folder), started at 21:20 UTC on
-2026-12-23. Its spec check passed all 41 rows in 3029 s (50.5 minutes), and the four
-planted faults were caught in 439 s (7.3 minutes). The run exited 0 with SIGNOFF PASS
-after 58.5 minutes of wall time and 425.6 core-minutes of CPU (``/usr/bin/time`` around
-``make check``, as .ci/run prints it: 25,431 s user and 107 s system). The clean-clone
-run of bd15d90 had taken 98.5 minutes and 603 core-minutes, with 31 minutes of faults.
+The CI run, a clean-clone ``bash .ci/run`` of 3ba0214 on this kind of machine (8 cores,
+empty HOME), started at 01:36 UTC on 2026-12-24, while other simulations (the
+crossings and standby runs) ran beside it on the same machine. Its spec check passed
+all 44 rows in 3899 s (65.0 minutes), and the four planted faults were caught in 413 s
+(6.9 minutes). The run exited 0 with SIGNOFF PASS after 72.8 minutes of wall time and
+423.8 core-minutes of CPU (``/usr/bin/time`` around ``make check``, as .ci/run prints
+it: 25,322 s user and 107 s system). The simulations beside it stretched its wall time
+but not its CPU time. The clean-clone run of 417f96b had taken 58.5 minutes and 425.6
+core-minutes, and that of bd15d90 98.5 minutes and 603 core-minutes, with 31 minutes
+of faults.
 
 The run was made on all eight cores rather than under ``taskset -c 0,1``, because the
 benches' measured shares add up to more than 210 core-minutes. On two cores the same
-work would take about 213 minutes, over CI's 120, so CI does not yet land on a
+work would take about 212 minutes, over CI's 120, so CI does not yet land on a
 two-core machine, and bench_time stays on the pending list.
 
 Each bench's core-minutes below are the user and system time of the bench and every
@@ -1543,7 +1643,7 @@ process under it (ngspice, Yosys, OpenROAD), read from /proc every 2 s during th
 for each process that carried the run folder's SIGNOFF_DIR, so each figure may be low by
 up to 2 s a process. With every core busy a run costs more CPU than the same run on a
 lightly loaded machine (the divider bench took 15.5 to 18 core-minutes a corner in
-``signoff sim`` runs and 24 to 27 here).
+``signoff sim`` runs and 25 to 28 here).
 
 .. list-table::
    :header-rows: 1
@@ -1556,149 +1656,154 @@ lightly loaded machine (the divider bench took 15.5 to 18 core-minutes a corner 
      - Target in all
    * - loop
      - 3
-     - 33.9 (tt), 30.9 (ss), 39.1 (ff)
-     - 103.9
+     - 31.7 (tt), 28.7 (ss), 33.4 (ff)
+     - 93.8
      - 18
      - 54
    * - divider
      - 3
-     - 25.6 (tt), 24.4 (ss), 27.4 (ff)
-     - 77.4
+     - 27.1 (tt), 25.2 (ss), 28.3 (ff)
+     - 80.6
      - 3
      - 9
    * - lock_window
      - 6
-     - 12.1, 7.5 and 15.2 at tt, ss and ff; 12.7, 7.5 and 15.2 with wires doubled
-     - 70.2
+     - 12.3, 7.2 and 15.2 at tt, ss and ff; 12.5, 7.7 and 15.9 with wires doubled
+     - 70.8
      - 2.5
      - 15
    * - ring
      - 12
-     - 2.1 to 4.3
-     - 37.5
+     - 2.2 to 4.4
+     - 38.6
      - 1.2
      - 15
-   * - phases
-     - 6
-     - 3.2 to 4.3
-     - 22.1
-     - 2.5
-     - 15
    * - model
-     - 4
-     - 4.6 to 6.2
-     - 21.2
+     - 5
+     - 5.0 to 7.0
+     - 29.7
      - 3.5
      - 14
+   * - phases
+     - 6
+     - 3.7 to 4.6
+     - 24.8
+     - 2.5
+     - 15
    * - divider_switch
      - 3
-     - 3.4 (tt), 3.2 (ss), 6.4 (ff)
-     - 13.0
+     - 3.5 (tt), 3.5 (ss), 3.5 (ff)
+     - 10.5
      - 2.5
      - 7.5
    * - power
      - 1
-     - 8.9
-     - 8.9
+     - 8.1
+     - 8.1
      - 5
      - 5
    * - jitter
      - 1
-     - 5.5
-     - 5.5
+     - 5.7
+     - 5.7
      - 5
      - 5
    * - ldo
      - 6
-     - 1.1 to 1.9
-     - 8.7
+     - 1.3 to 2.2
+     - 9.9
      -
      -
    * - flow
      - 1
-     - 6.5
-     - 6.5
-     -
-     -
-   * - logic
-     - 1
-     - 4.2
-     - 4.2
+     - 5.9
+     - 5.9
      -
      -
    * - pfd
      - 3
-     - 1.0 to 1.5
+     - 1.2 to 1.5
+     - 4.1
+     -
+     -
+   * - logic
+     - 1
+     - 3.7
      - 3.7
      -
      -
    * - cp
      - 3
-     - 0.3
+     - 0.2 to 0.3
      - 0.8
      -
      -
    * - pfd, cp, ldo, logic and flow together
      - 14
      -
-     - 23.9
+     - 24.4
      -
      - 15
    * - planted faults (prescaler on divider_switch at three corners, bias code order on
        model at three, lock counter on logic, layout density on flow)
      - 8
-     - 3.2 to 3.8, 4.1 to 5.6, 4.1 and 3.4
-     - 32.5
+     - 2.9 to 3.7, 3.8 to 5.0, 3.6 and 1.9
+     - 28.1
      -
      - 15
    * - install, netlists, unit tests and signoff itself (the rest of the run)
      -
      -
-     - 9.6
+     - 8.6
      -
      - 4
    * - the whole run
      -
      -
-     - 425.6
+     - 423.8
      -
      - 180
 
-The loop bench holds a quarter of the run, most of it the ten transistor cycles that
+The loop bench holds over a fifth of the run, most of it the ten transistor cycles that
 the specification asks for, and the divider bench its 102 periods at 4.8 GHz, which the
 phase buffer's floating pull-up node holds near a 2 ps step (see the failure notes).
 Signoff starts
 the runs eight at a time in the order of the rows, so the three loop runs and the power
-run started first and the divider runs were the last rows to finish. The standby bench
-(``make standby``) is not in CI.
+run started first and the divider runs were the last rows to finish. New in this run
+are the model bench's fifth point, ss at 0 C for the project row bandwidth_low_cold
+(6.7 core-minutes), and the ldo bench's 30-seed offset run, which takes about 0.35 CPU
+seconds at each temperature. The standby bench (``make standby``) is not in CI.
 
 Open
 ----
 
-- Run time: the CI run took 425.6 core-minutes against the 180 of its budget, so on a
-  two-core machine it would take about 213 minutes, over CI's 120. The loop bench
-  (31 to 39 core-minutes a corner), the divider bench (24 to 27) and the lock_window
-  bench (7.5 to 15) are the largest. Every deck that carries the ring is held near a 2 ps
+- Run time: the CI run took 423.8 core-minutes against the 180 of its budget, so on a
+  two-core machine it would take about 212 minutes, over CI's 120. The loop bench
+  (29 to 33 core-minutes a corner), the divider bench (25 to 28) and the lock_window
+  bench (7.2 to 16) are the largest. Every deck that carries the ring is held near a 2 ps
   step by the phase buffer's floating pull-up node, and three attempts at a cure are in
   the failure notes. bench_time is on the pending list with each bench's figure.
-- The standby and disabled supply at ff and 105 C are not settled values: the divider's
-  share was still moving at the end of the standby bench's 121 ns run.
 - The logic's layout has no LVS, since the flow's ``make lvs`` fails as installed.
-- Crossings (make crossings, outside CI): the model's least bandwidth at ss and 0 C is
-  3.987 MHz against 4 MHz; at ff, 105 C and 0.665 V the model bench reads relock alone;
-  at ff with R and C at 1.2 its 0 C point has no operating point in the PFD overlap deck,
-  so the loop's figures there are not read. All three are on the pending list.
-- The regulator's margin at ff and 0 C is 1.1 degrees over its 45-degree row, with about
-  2.4 dB of closed-loop peaking; its AC deck leaves out the lock window on vreg, and the
-  margin is not run with wire loads doubled.
-- At ff the search sits on a near-tie between bands 6 and 7 (the model bench now picks
-  band 6 for N = 16); the phases bench runs band 6 and does not run both.
-- Each true PFD output still lags its complement by up to 2.9 ps, on the falling edge
-  of dn at ss. A 2-fin pass gate over-corrects by 4.7 ps.
-- The jitter estimate leaves out the phase buffers' own noise. The regulator (3.0 ps) and
-  the filter resistor (3.1 ps) are each twice their 1.5 ps share of the budget.
-- The random spacing sigma is 0.75 to 0.79 ps at tt and ff against the 0.7 ps of the
+- The regulator's margin is least at ss and 0 C, 59.5 degrees against its 45-degree row,
+  with at most 0.39 dB of closed-loop peaking (ldo bench in the CI run). Its AC deck
+  leaves out the lock window on vreg, and the margin is not run with wire loads doubled.
+- At ff the search sits on a near-tie between bands 6 and 7, and the model bench now
+  picks band 7 at every N. The phases bench runs band 7 and does not run both.
+- Each true PFD output still lags its complement by up to 2.7 ps, on the rising edge
+  of up at ss. A 2-fin pass gate over-corrects by 4.7 ps.
+- The jitter estimate leaves out the phase buffers' own noise. The filter resistor
+  (2.3 ps) is about 1.5 times its 1.5 ps share of the budget.
+- The random spacing sigma is 0.71 to 0.78 ps at tt and ff against the 0.7 ps of the
   budget, and the stretch figure of 1.5 ps is not met.
 - The bias taps follow the corner: vlow is 0.286 V at ss and vhigh 0.578 V at ff, just
   outside the 0.30 to 0.55 V control window.
+- The logic counts 42 held cycles for each cycle off (OFF_RATE), set before the redesign
+  from the ratio of C1's rise while disabled to the held droop in standby (41.5). After
+  it, C1 rises 3.52 mV in 10 us while disabled at ff and 105 C (standby bench,
+  ``make standby``, schematic), and the held droop is 30.59 mV in 918,313 cycles (model
+  bench in the CI run), a ratio of 42.3. A cycle off therefore counts 0.8% short, and C1
+  may rise about 0.2 mV past the preset's own error before an enable presets.
+- The logic bench's parameter sets (``tests/cases/model_*.json``) are still those of the
+  model bench before the redesign (C1 of 69.8 pF among them), so its cases do not yet
+  run on the redesigned control path.
 

@@ -387,8 +387,8 @@ regulator's part of D1 are worked here; the DQS line itself is not built yet.
        pair), with the tail at sixteen times the bias to keep the pair's gm and the
        margin; the same change cut the regulator's jitter from 3.02 to 0.87 ps.
      - Project row regulator_offset (the ldo bench's 30 seeds on every transistor of
-       the regulator, at every corner, 0 and 105 C) and regulator_phase_margin after
-       the resize. dqs_quarter_3sigma with both regulators seeded waits for the line.
+       the regulator, at every corner, 0 and 105 C: 1.77 to 1.84 mV in the clean-clone
+       CI run of 3ba0214) and regulator_phase_margin after the resize. dqs_quarter_3sigma with both regulators seeded waits for the line.
    * - D2
      - The benches as listed needed far more than 180 core-minutes (loop about 75,
        ring, phases, model, power and jitter about 164 together at measured CPU), so CI
@@ -476,19 +476,22 @@ redesign of the control path for the random-jitter budget.
        that the area counts. The area estimate counts such a transistor as MOS
        capacitance from its fins and its measured capacitance a fin.
      - Row regulator_phase_margin at every corner, 0 and 105 C, with the redesigned
-       OTA; once with wires doubled at ff and 0 C (``signoff sim ldo``);
-       tests/test_area.py for the count.
+       OTA (59.52 to 79.26 degrees in the clean-clone CI run of 3ba0214, least at ss
+       and 0 C); once with wires doubled at ff and 0 C (``signoff sim ldo``, 68.81
+       degrees before the mirror became pmos_lvt); tests/test_area.py for the count.
    * - U4
      - ss at 0 C read 3.987 MHz of least bandwidth at N = 16 in band 1, a band that a
        search at faster conditions within the rating can leave the loop in.
      - bandwidth_low missed at a legal condition
      - The loop gain raised with the noise redesign (pump mirror 11:6, R 2.40 kOhm) and
        centred between the least bandwidth, at ff and 0 C with R and C at 1.2, and the
-       greatest, at ss with R and C at 0.8. The least sits 2.92 times under the
-       greatest, so each end keeps about 1.5% rather than the 5% planned.
+       greatest, at ss with R and C at 0.8. The least sits 2.90 times under the
+       greatest (4.06 and 11.76 MHz in ``make crossings``), so the ends keep 1.5% and
+       2% rather than the 5% planned.
      - Project row bandwidth_low_cold at ss and 0 C over every N and every band the
-       search can hold there; the model bench reads bandwidth and peaking at its relock
-       point too; ``make crossings`` at every crossing.
+       search can hold there (4.506 MHz in the clean-clone CI run of 3ba0214); the
+       model bench reads bandwidth and peaking at its relock point too; ``make
+       crossings`` at every crossing, every row met.
    * - U5
      - The lock window leaf carried four caps beside the generated wire caps on the
        same nets. LONG_STANDBY_DEFAULT (1,048,576 cycles) was older than the model

@@ -856,9 +856,9 @@ loud as the pair: 8.35 nV/sqrt(Hz) on vreg at 1 MHz and a floor of 6.65 nV/sqrt(
 10 MHz, where the loop weighs it most. The same small devices gave each regulator 5.3 to
 6.5 mV of random offset, which a second copy for the DQS line cannot share with the
 first. The pair and the mirror are now 256 fins each and the tail 128 fins, sixteen
-times the bias, for 0.5 mA more at tt: 2.2 nV/sqrt(Hz) at 1 MHz and 0.87 ps at tt
-(``signoff sim jitter``, schematic), and 1.77 to 1.84 mV of offset sigma over 30 seeds
-at every corner (``signoff sim ldo``). The resistor's share fell by the filter's scale:
+times the bias, for 0.5 mA more at tt: 2.24 nV/sqrt(Hz) at 1 MHz and 0.87 ps at tt,
+and 1.77 to 1.84 mV of offset sigma over 30 seeds at every corner (jitter and ldo
+benches in the clean-clone CI run of 3ba0214, schematic), where the loop reads 2.91 ps. The resistor's share fell by the filter's scale:
 R and C1 went from 4.05 kOhm and 69.8 pF to 2.40 kOhm and 117.8 pF with the same R C1,
 and the pump's output mirror from 1:1 to 11:6 of iref so that Icp R holds the bandwidth.
 
@@ -881,9 +881,9 @@ of the filter (2.35 kOhm) read 4.10 MHz at ss and 0 C. At 2.41 kOhm the least at
 0 C was 4.52 MHz, but ss with R and C at 0.8 read 11.92 MHz against 12. At 2.28 kOhm
 those were 4.26 and 11.20 MHz, and then ff at 0 C with R and C at 1.2, which no run had
 read before, gave 3.84 MHz at N = 12 in band 7, a neighbour of the searched band 6. The
-two ends are 2.92 apart against the 3.0 between 4 and 12 MHz, so R is 2.40 kOhm, which
-leaves about 1% at each end (``make crossings``); 5% at both would need a smaller
-spread, for example a pump current that grows less than N.
+two ends were 2.92 apart against the 3.0 between 4 and 12 MHz, so R is 2.40 kOhm, which
+reads 4.06 and 11.76 MHz, 1.5% and 2% inside the limits (``make crossings``); 5% at both
+would need a smaller spread, for example a pump current that grows less than N.
 
 The regulator's loop gain has no operating point with the lock window on vreg
 -----------------------------------------------------------------------------
@@ -942,9 +942,14 @@ leakage in both states (``signoff sim standby``).
 
 The held decks stopped at their first step at tt
 ------------------------------------------------
-With the redesigned pump and filter, the standby bench's held runs at tt stopped at
-their first time point on the bias's vbn, with KLU and with the sparse solver alike, at
-the vntol of 1e-9 V that the held droop had been given. The decks held only DC sources,
-and the same decks with the old pump, filter and regulator stopped too, so the
-tolerance rather than a block was at fault. At 1e-7 V the run goes through, and its
-droop after 10 us ends within 0.02 uV of a run at ngspice's default tolerance.
+The standby bench's held runs at tt stopped at their first time point on the bias's
+vbn, with KLU and with the sparse solver alike. The same decks with the previous pump,
+filter and regulator stopped too, so no block was at fault. In standby the run went
+through once the voltage tolerance was raised from the 1e-9 V that the held droop had
+been given to 1e-7 V, and its droop after 10 us ends within 0.02 uV of a run at
+ngspice's default tolerance. While disabled, where the pump's amplifier nodes float,
+the operating point under the .ic that set C1 and vctrl to the lock vctrl could not be
+found at any tolerance, with gear, shunts, uic or a nodeset. The held nodes are now
+pinned at the lock vctrl through 1 S that fades to nothing over the first nanosecond,
+and the sparse solver finds that operating point. In standby the pinned run ends within
+0.13 uV of the run under .ic.

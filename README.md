@@ -24,14 +24,13 @@ without a new search.
 
 ## Results
 
-The figures below come from a clean-clone `bash .ci/run` of commit 417f96b (2026-12-23,
-on all eight cores): its spec check met all 41 rows in 50 minutes, the four planted
-faults were caught in 7 minutes, and the run ended in `SIGNOFF PASS` after 58.5 minutes
-of wall time and 426 core-minutes of CPU. Only `SIGNOFF PASS` from `signoff run` is
-signed off. The project's own items in `signoff/pending` stay open beside it: the CI
-run's CPU time is over its 180 core-minutes, so it would take about 213 minutes on two
-cores; the crossings of the specification's ranges are not all read or met; and the
-standby supply at ff and 105 °C does not settle in its run. Each analog figure is the worst over the corners
+The figures below come from a clean-clone `bash .ci/run` of commit 3ba0214 (2026-12-24,
+on all eight cores): its spec check met all 44 rows in 65 minutes, the four planted
+faults were caught in 7 minutes, and the run ended in `SIGNOFF PASS` after 72.8 minutes
+of wall time and 424 core-minutes of CPU, with other simulations beside it on the same
+machine. Only `SIGNOFF PASS` from `signoff run` is signed off. One project item in
+`signoff/pending` stays open beside it: the CI run's CPU time is over its 180
+core-minutes, so it would take about 212 minutes on two cores. Each analog figure is the worst over the corners
 tt, ss (105 °C) and ff (0 °C), with the ring and the regulator also at 0 and 105 °C at
 each and relock at ff and 105 °C, on the schematics; the analog blocks are not drawn, so
 no analog figure comes from an extracted layout. The flow rows come from the logic's
@@ -42,54 +41,56 @@ and fast Liberty corners. "Project" marks a row of the project's own beside the 
 | --- | --- | --- | --- | --- | --- |
 | lock_typical | ≥ 1 | 1 | tt | loop | schematic, settling run (ring and divider behavioural) |
 | lock | ≥ 1 | 1 | tt | loop | schematic, settling run (ring and divider behavioural) |
-| static_phase_error | ≤ 10 ps | -0.2023 | ff | loop | schematic, settling run (ring and divider behavioural) |
-| model_agreement | ≤ 20 % | 3.34 | ss | loop | schematic, settling run (ring and divider behavioural) |
+| static_phase_error | ≤ 10 ps | -0.355 | ff | loop | schematic, settling run (ring and divider behavioural) |
+| model_agreement | ≤ 20 % | 4.246 | ss | loop | schematic, settling run (ring and divider behavioural) |
 | lock_count | ≤ 0 | 0 | tt | loop | schematic, transistor run (every block) |
 | lock_correction | ≥ 1 | 1 | tt | loop | schematic, transistor run (every block) |
-| power | ≤ 13 mW | 1.394 | tt | power | schematic |
+| power | ≤ 13 mW | 1.771 | tt | power | schematic |
 | lock_window | ≤ 50 ps | 40 | ff | lock_window | schematic |
-| flow_routing | ≤ 0 | 0 | slow and fast Liberty | flow | the logic's routed layout, OpenRCX extraction |
-| flow_setup | ≥ 0 ns | 1.406 | slow Liberty | flow | the logic's routed layout, OpenRCX extraction |
-| flow_hold | ≥ 0 ns | 0.021 | fast Liberty | flow | the logic's routed layout, OpenRCX extraction |
+| flow_routing | ≤ 0 | 0 | tt | flow | the logic's routed layout, OpenRCX extraction |
+| flow_setup | ≥ 0 ns | 1.375 | tt | flow | the logic's routed layout, OpenRCX extraction |
+| flow_hold | ≥ 0 ns | 0.0221 | tt | flow | the logic's routed layout, OpenRCX extraction |
 | logic_bench | ≤ 0 | 0 | tt | logic | RTL and model |
 | logic_cases | ≥ 6 | 48 | tt | logic | RTL and model |
 | logic_reset | ≤ 0 | 0 | tt | logic | RTL and model |
-| bandwidth_low | ≥ 4 MHz | 4.27 | ss | model | model from the schematic |
-| bandwidth_high | ≤ 12 MHz | 8.424 | tt | model | model from the schematic |
-| peaking | ≤ 1.5 dB | 1.106 | ff | model | model from the schematic |
-| relock | ≤ 300 ns | 128 | ff 105 °C | model | model from the schematic |
-| relock_stretch (stretch) | ≤ 150 ns | 128 | ff 105 °C | model | model from the schematic |
-| jitter | ≤ 5 ps | 4.647 | tt | jitter | estimate from the schematic through the model |
-| phase_spacing | ≤ 3 ps | 2.571 | tt | phases | schematic |
-| phase_spacing_stretch (stretch) | ≤ 1.5 ps | 2.571 | tt | phases | schematic |
-| duty_cycle | ≤ 2.5 % | 1.244 | tt | phases | schematic |
-| range_low | ≤ 3 GHz | 2.084 | ff 105 °C | ring | schematic |
-| range_high | ≥ 4 GHz | 4.666 | ss 105 °C | ring | schematic |
-| band_overlap | ≥ 3 % | 111.6 | ff 105 °C | ring | schematic |
-| phase_spacing_wire2x | ≤ 3 ps | 2.523 | tt, wires doubled | phases | schematic |
-| duty_cycle_wire2x | ≤ 2.5 % | 1.224 | tt, wires doubled | phases | schematic |
-| range_low_wire2x | ≤ 3 GHz | 2.074 | ff 105 °C, wires doubled | ring | schematic |
-| range_high_wire2x | ≥ 4 GHz | 4.577 | ss 105 °C, wires doubled | ring | schematic |
-| band_overlap_wire2x | ≥ 3 % | 112.8 | ff 105 °C, wires doubled | ring | schematic |
+| bandwidth_low | ≥ 4 MHz | 4.61 | ss | model | model from the schematic |
+| bandwidth_high | ≤ 12 MHz | 9.234 | tt | model | model from the schematic |
+| peaking | ≤ 1.5 dB | 1.034 | ff | model | model from the schematic |
+| relock | ≤ 300 ns | 124 | ff 105 °C | model | model from the schematic |
+| relock_stretch (stretch) | ≤ 150 ns | 124 | ff 105 °C | model | model from the schematic |
+| jitter | ≤ 5 ps | 2.913 | tt | jitter | estimate from the schematic through the model |
+| phase_spacing | ≤ 3 ps | 2.532 | tt | phases | schematic |
+| phase_spacing_stretch (stretch) | ≤ 1.5 ps | 2.532 | tt | phases | schematic |
+| duty_cycle | ≤ 2.5 % | 1.218 | tt | phases | schematic |
+| range_low | ≤ 3 GHz | 2.081 | ff 105 °C | ring | schematic |
+| range_high | ≥ 4 GHz | 4.678 | ss 105 °C | ring | schematic |
+| band_overlap | ≥ 3 % | 112.6 | ff 105 °C | ring | schematic |
+| phase_spacing_wire2x | ≤ 3 ps | 2.546 | tt, wires doubled | phases | schematic |
+| duty_cycle_wire2x | ≤ 2.5 % | 1.227 | tt, wires doubled | phases | schematic |
+| range_low_wire2x | ≤ 3 GHz | 2.071 | ff 105 °C, wires doubled | ring | schematic |
+| range_high_wire2x | ≥ 4 GHz | 4.588 | ss 105 °C, wires doubled | ring | schematic |
+| band_overlap_wire2x | ≥ 3 % | 113.9 | ff 105 °C, wires doubled | ring | schematic |
 | divider_ratio | ≤ 0 | 0 | tt | divider | schematic |
 | divider_switch | ≤ 0 | 0 | tt | divider_switch | schematic |
 | divider_periods | ≥ 100 | 102 | tt | divider | schematic |
-| pfd_overlap (project) | ≤ 160 ps | 146.5 | ss | pfd | schematic |
-| ring_start (project) | ≤ 40 ns | 2.773 | ss 0 °C | ring | schematic |
-| ring_start_wire2x (project) | ≤ 40 ns | 2.809 | ss 0 °C, wires doubled | ring | schematic |
-| cp_mismatch (project) | ≤ 1.5 % | 0.0423 | ss | cp | schematic |
+| pfd_overlap (project) | ≤ 160 ps | 146.3 | ss | pfd | schematic |
+| ring_start (project) | ≤ 40 ns | 1.671 | ss 105 °C | ring | schematic |
+| ring_start_wire2x (project) | ≤ 40 ns | 1.383 | ss 105 °C, wires doubled | ring | schematic |
+| cp_mismatch (project) | ≤ 1.5 % | 0.044 | ss | cp | schematic |
 | divider_restart (project) | ≤ 0 | 0 | tt | divider | schematic |
-| loop_start (project) | ≤ 60 ps | 30.75 | ss | loop | schematic, transistor run (every block) |
+| loop_start (project) | ≤ 60 ps | 33.27 | ss | loop | schematic, transistor run (every block) |
 | lock_window_wire2x (project) | ≤ 50 ps | 40 | ff, wires doubled | lock_window | schematic |
-| regulator_phase_margin (project) | ≥ 45 deg | 46.09 | ff 0 °C | ldo | schematic |
-| false_lost_lock (project) | ≥ 10 years | 507.1 | tt | jitter | estimate from the schematic through the model |
+| regulator_phase_margin (project) | ≥ 45 deg | 59.52 | ss 0 °C | ldo | schematic |
+| jitter_budget (project) | ≤ 3.3 ps | 2.913 | tt | jitter | estimate from the schematic through the model |
+| bandwidth_low_cold (project) | ≥ 4 MHz | 4.506 | ss 0 °C | model | model from the schematic |
+| regulator_offset (project) | ≤ 2 mV | 1.841 | ss 0 °C | ldo | schematic |
+| false_lost_lock (project) | ≥ 10 years | 2.264e+26 | tt | jitter | estimate from the schematic through the model |
 
 Outside CI, each block's shortest bench ran at the crossings of the specification's
-ranges (`make crossings`; doc/crossings.rst and the datasheet's Crossings): every block
-row is met there; the model's least bandwidth at ss and 0 °C is 3.987 MHz against 4 MHz,
-and the loop's bandwidth is not read at ff, 105 °C and 0.665 V (relock point only) or at
-ff with R and C at 1.2 (no operating point in the PFD overlap deck). These three are on
-the pending list.
+ranges (`make crossings`; doc/crossings.rst and the datasheet's Crossings), after the
+control path was redesigned: every row is read and met at every crossing. The least
+bandwidth is 4.06 MHz at ff and 0 °C with R and C at 1.2, and the greatest 11.76 MHz at
+ss and 0 °C with R and C at 0.8.
 
 The whole loop on transistors at tt (`make lock-transient`, 40 reference cycles from an
 88 ps phase error, in the first loop's landing) locked within 6 cycles and settled to
