@@ -128,6 +128,13 @@ def ring_expression(vlock, current, gain):
     return ring.ring_load(current, vlock, gain * vlock / current)
 
 
+def ring_on(node, load, suffix=""):
+    """The ring on node as the top loads vreg: its current (load, in v(vreg)), and the ring's and the oscillator's
+    wire."""
+    return (f"bring{suffix} {node} 0 I = {load.replace('v(vreg)', f'v({node})')}\n"
+            f"cw_{node}_ring {node} 0 {{0.15f*wire_scale}}\ncw_{node}_oscillator {node} 0 {{0.15f*wire_scale}}\n")
+
+
 def loop_deck(corner, open_text, band, vlock, current, gain):
     """The regulator opened at its feedback gate and, beside it, the regulator closed, each loaded by the ring as its
     current at vlock with dI/dV = gain about it.
@@ -147,15 +154,9 @@ def loop_deck(corner, open_text, band, vlock, current, gain):
     deck += "\n* OPENED AT THE FEEDBACK GATE\n"
     deck += "xopen vctrl en vreg vdd 0 feedback ldo_open\n"
     deck += f"lbreak vreg feedback {BREAK['inductor']}\ncinject feedback inject {BREAK['capacitor']}\n"
-    deck += "vinject inject 0 dc 0 ac 1\n"
-    deck += f"bring vreg 0 I = {load}\n"
+    deck += "vinject inject 0 dc 0 ac 1\n" + ring_on("vreg", load)
     deck += "\n* CLOSED\n"
-    deck += "xclosed vctrl_closed en vreg_closed vdd 0 ldo\n"
-    deck += f"bring_closed vreg_closed 0 I = {load.replace('v(vreg)', 'v(vreg_closed)')}\n"
-    deck += "\n* WIRE LOADS\n"
-    # the ring's and the oscillator's wire on vreg
-    for node in ("vreg", "vreg_closed"):
-        deck += f"cw_{node}_ring {node} 0 {{0.15f*wire_scale}}\ncw_{node}_oscillator {node} 0 {{0.15f*wire_scale}}\n"
+    deck += "xclosed vctrl_closed en vreg_closed vdd 0 ldo\n" + ring_on("vreg_closed", load, "_closed")
     return deck
 
 
@@ -220,15 +221,10 @@ def offset_deck(corner, text, samples, points):
     deck = deck_head(corner, "random offset", ".option reltol=1e-6 klu") + "vvdd vdd 0 {vdd}\nven en 0 {vdd}\n"
     for n, (vctrl, load) in points.items():
         deck += f"\n* N = {n}\nvvctrl_n{n} vctrl_n{n} 0 dc {vctrl:.6f}\nxreg_n{n} vctrl_n{n} en vreg_n{n} vdd 0 ldo\n"
-        deck += f"bring_n{n} vreg_n{n} 0 I = {load.replace('v(vreg)', f'v(vreg_n{n})')}\n"
-        deck += (f"cw_vreg_n{n}_ring vreg_n{n} 0 {{0.15f*wire_scale}}\n"
-                 f"cw_vreg_n{n}_oscillator vreg_n{n} 0 {{0.15f*wire_scale}}\n")
+        deck += ring_on(f"vreg_n{n}", load, f"_n{n}")
     # An alter that reached no device would read a sigma of zero, so the copy checks it.
     deck += "\n* FIRST SAMPLE WRITTEN INTO A COPY\n" + phases.copy_cell(text, "ldo", "ldo_check", samples[0])
-    deck += f"xcheck vctrl_n{first} en vreg_check vdd 0 ldo_check\n"
-    deck += f"bring_check vreg_check 0 I = {points[first][1].replace('v(vreg)', 'v(vreg_check)')}\n"
-    deck += ("cw_vreg_check_ring vreg_check 0 {0.15f*wire_scale}\n"
-             "cw_vreg_check_oscillator vreg_check 0 {0.15f*wire_scale}\n")
+    deck += f"xcheck vctrl_n{first} en vreg_check vdd 0 ldo_check\n" + ring_on("vreg_check", points[first][1], "_check")
     deck += "\n.control\n"
     # Each sample's plot is destroyed once printed, so that a sample whose operating point fails finds no vector
     # of an earlier one to print.
