@@ -1638,6 +1638,8 @@ benches' measured shares add up to more than 210 core-minutes. On two cores the 
 work would take about 212 minutes, over CI's 120, so CI does not yet land on a
 two-core machine, and bench_time stays on the pending list.
 
+A second clean-clone run, of 1c10f62, whose only change to a bench regroups the ldo bench's deck lines, printed every figure of its 54 bench runs to the same digits as the run of 3ba0214 and ended in SIGNOFF PASS (spec 3640 s, faults 513 s) after 70.1 minutes of wall time and 504.8 core-minutes (30,174 s user, 116 s system) on an otherwise idle machine, more CPU than the 423.8 core-minutes of the loaded run for the same work.
+
 Each bench's core-minutes below are the user and system time of the bench and every
 process under it (ngspice, Yosys, OpenROAD), read from /proc every 2 s during the run
 for each process that carried the run folder's SIGNOFF_DIR, so each figure may be low by

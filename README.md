@@ -30,7 +30,7 @@ faults were caught in 7 minutes, and the run ended in `SIGNOFF PASS` after 72.8 
 of wall time and 424 core-minutes of CPU, with other simulations beside it on the same
 machine. Only `SIGNOFF PASS` from `signoff run` is signed off. One project item in
 `signoff/pending` stays open beside it: the CI run's CPU time is over its 180
-core-minutes, so it would take about 212 minutes on two cores. Each analog figure is the worst over the corners
+core-minutes, so it would take about 212 minutes on two cores. A second clean-clone run, of 1c10f62 (the ldo bench's decks regrouped, with no figure changed), printed every bench figure to the same digits and ended in `SIGNOFF PASS` after 70.1 minutes and 504.8 core-minutes on an otherwise idle machine. Each analog figure is the worst over the corners
 tt, ss (105 °C) and ff (0 °C), with the ring and the regulator also at 0 and 105 °C at
 each and relock at ff and 105 °C, on the schematics; the analog blocks are not drawn, so
 no analog figure comes from an extracted layout. The flow rows come from the logic's
